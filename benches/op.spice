@@ -1,0 +1,32 @@
+* KOSTA bench: operating point and supply current.
+* The op-amp is a unity-gain buffer with its input at the common mode vcm.
+* Supply current is all current drawn from vdd, the reference branch (M6 and
+* the bench's 10 uA sink at ibias) included.
+* Run folder: setup.spice (corner, temperature, supply, load) and dut.spice
+* (the block, schematic or extracted) are written beside this deck by
+* `bin/kosta sim VARIANT`; then `ngspice -b op.spice` reruns it by hand.
+
+.include setup.spice
+.include dut.spice
+
+Vdd   vdd   0   {vsup}
+Vss   vss   0   0
+Ibias ibias vss {ibias}
+Vin   inp   vss {vcm}
+CL    out   vss {cload}
+XDUT  inp out out vdd vss ibias dut
+
+.control
+set num_threads=1
+op
+let supply_current = -i(vdd)
+echo KOSTA supply_current $&supply_current
+* Raw data for the independent check: supply current and the drain current of
+* each PMOS whose source sits on vdd (M6, M7, M8), for a KCL sum at vdd.
+let id_m6 = @n.xdut.x1.xm6.nsg13_hv_pmos[ids]
+let id_m7 = @n.xdut.x1.xm7.nsg13_hv_pmos[ids]
+let id_m8 = @n.xdut.x1.xm8.nsg13_hv_pmos[ids]
+set wr_vecnames
+wrdata op_raw.txt supply_current id_m6 id_m7 id_m8
+.endc
+.end

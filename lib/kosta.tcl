@@ -1,0 +1,90 @@
+# KOSTA common procs: where things are, variants, run folders and tool calls.
+# Every stage file (netlist, sim, layout, drc, lvs, pex, spec, unmet) is sourced from here.
+
+namespace eval kosta {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable variants [dict create]
+}
+
+proc kosta::root {} {
+    variable root
+    return $root
+}
+
+proc kosta::kit_dir {} {
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set: the IHP SG13G2 kit cannot be found" }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $kit]} { error "kit folder $kit is missing" }
+    return $kit
+}
+
+# The machine sets PDK to another kit; every tool started here must see ihp-sg13g2.
+proc kosta::set_tool_env {} {
+    set ::env(PDK) ihp-sg13g2
+    kit_dir
+}
+
+# Run folders live under build/<variant>/<stage>/...; tests point KOSTA_BUILD elsewhere.
+proc kosta::build_dir {args} {
+    if {[info exists ::env(KOSTA_BUILD)]} {
+        set base $::env(KOSTA_BUILD)
+    } else {
+        set base [file join [root] build]
+    }
+    return [file join $base {*}$args]
+}
+
+proc kosta::fresh_dir {path} {
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+proc kosta::write_file {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+proc kosta::read_file {path} {
+    if {![file readable $path]} { error "file $path is missing or unreadable" }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+proc kosta::require_tool {name} {
+    if {[auto_execok $name] eq ""} { error "tool $name is not on PATH" }
+}
+
+# Runs a command in a folder, its output to a log there; a non-zero exit is an error.
+proc kosta::run_logged {dir log args} {
+    set here [pwd]
+    cd $dir
+    set status [catch {exec {*}$args > $log 2>@1} message]
+    cd $here
+    if {$status} { error "[lindex $args 0] failed in $dir (see $log): $message" }
+    return [file join $dir $log]
+}
+
+# A variant file calls kosta::variant NAME DICT; the dict holds the generator
+# parameters and the device sizes.
+proc kosta::variant {name params} {
+    variable variants
+    dict set variants $name $params
+}
+
+proc kosta::load_variant {name} {
+    variable variants
+    set path [file join [root] variants $name.tcl]
+    if {![file readable $path]} { error "variant $name has no file variants/$name.tcl" }
+    source $path
+    if {![dict exists $variants $name]} { error "variants/$name.tcl does not define variant $name" }
+    return [dict get $variants $name]
+}
+
+foreach stage {topology netlist sim spec layout drc lvs pex unmet flow} {
+    source [file join $kosta::root lib $stage.tcl]
+}

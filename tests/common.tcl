@@ -1,0 +1,54 @@
+# Shared set-up for every tests/*.test file: tcltest, the KOSTA procs, and
+# helpers that run the flow on a copy of the repository (planted faults are
+# patches applied to such a copy, never switches in the product).
+
+package require tcltest 2
+namespace import ::tcltest::*
+::tcltest::configure -verbose {start pass error}
+
+set kosta_test_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $kosta_test_root lib kosta.tcl]
+kosta::set_tool_env
+
+namespace eval kosta_test {
+    variable root $::kosta_test_root
+}
+
+# A scratch folder for one test, under build/tests/ (fresh each time).
+proc kosta_test::scratch {name} {
+    variable root
+    return [kosta::fresh_dir [file join $root build tests $name]]
+}
+
+# Copies the repository (without build/ and .git) into build/tests/<name>/repo.
+proc kosta_test::copy_repo {name} {
+    variable root
+    set dest [file join [scratch $name] repo]
+    file mkdir $dest
+    foreach item [glob -directory $root -tails *] {
+        if {$item in {build}} continue
+        file copy [file join $root $item] [file join $dest $item]
+    }
+    return $dest
+}
+
+# Applies a planted patch from tests/faults/ to a copy; a patch that does not
+# apply cleanly is an error, so a stale fault cannot pass silently.
+proc kosta_test::apply_fault {copy fault} {
+    variable root
+    set patch [file join $root tests faults $fault]
+    exec patch -p1 -d $copy --forward --batch -i $patch
+}
+
+# Runs bin/kosta of a repository copy; returns {exit_code output}.
+proc kosta_test::kosta {copy args} {
+    set code [catch {exec tclsh [file join $copy bin kosta] {*}$args 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 0]
+        if {$status eq "CHILDSTATUS"} {
+            return [list [lindex [dict get $options -errorcode] 2] $output]
+        }
+        return [list 255 $output]
+    }
+    return [list 0 $output]
+}

@@ -1,0 +1,22 @@
+# Netlist stage: the subcircuit line carries the documented pin order and every
+# device of the topology, with the variant's sizes.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+test netlist-pins-1 {the .subckt line lists inp inn out vdd vss ibias in that order} -body {
+    set text [kosta::netlist::subckt_text sc_buffer_1p [kosta::load_variant sc_buffer_1p]]
+    regexp -line {^\.subckt sc_buffer_1p (.*)$} $text -> pins
+    set pins
+} -result {inp inn out vdd vss ibias}
+
+test netlist-devices-1 {every device uses the kit model the requirements name} -body {
+    set text [kosta::netlist::subckt_text sc_buffer_1p [kosta::load_variant sc_buffer_1p]]
+    lsort -unique [regexp -all -inline {sg13_hv_nmos|sg13_hv_pmos|cap_cmim|rppd} $text]
+} -result {cap_cmim rppd sg13_hv_nmos sg13_hv_pmos}
+
+test netlist-size-missing-1 {a variant without a device size is refused} -body {
+    set variant [kosta::load_variant sc_buffer_1p]
+    dict unset variant devices M5
+    kosta::netlist::subckt_text sc_buffer_1p $variant
+} -returnCodes error -match glob -result {*no size for device M5*}
+
+cleanupTests
