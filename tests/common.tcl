@@ -14,10 +14,10 @@ namespace eval kosta_test {
     variable root $::kosta_test_root
 }
 
-# A scratch folder for one test, under build/tests/ (fresh each time).
+# A scratch folder for one test, under the build folder's tests/ (fresh each time).
+# KOSTA_BUILD moves it, so that runs side by side keep apart.
 proc kosta_test::scratch {name} {
-    variable root
-    return [kosta::fresh_dir [file join $root build tests $name]]
+    return [kosta::fresh_dir [kosta::build_dir tests $name]]
 }
 
 # Copies the repository (without build/ and .git) into build/tests/<name>/repo.
@@ -40,9 +40,11 @@ proc kosta_test::apply_fault {copy fault} {
     exec patch -p1 -d $copy --forward --batch -i $patch
 }
 
-# Runs bin/kosta of a repository copy; returns {exit_code output}.
+# Runs bin/kosta of a repository copy, building into the copy's own build/;
+# returns {exit_code output}.
 proc kosta_test::kosta {copy args} {
-    set code [catch {exec tclsh [file join $copy bin kosta] {*}$args 2>@1} output options]
+    set code [catch {exec env KOSTA_BUILD=[file join $copy build] \
+        tclsh [file join $copy bin kosta] {*}$args 2>@1} output options]
     if {$code} {
         set status [lindex [dict get $options -errorcode] 0]
         if {$status eq "CHILDSTATUS"} {
