@@ -62,10 +62,15 @@ proc kosta::sim::prepare_run {dir variant_name variant corner_name netlist bench
     file copy -force [file join [kosta::root] benches $bench.spice] [file join $dir $bench.spice]
 }
 
-# Reads "KOSTA name value" lines from a bench log; every wanted figure must be a number.
+# Reads "KOSTA name value" lines from a bench log; every wanted figure must be
+# a number, and a log with an ngspice error line fails.
 proc kosta::sim::parse_figures {log wanted} {
     set figures [dict create]
     foreach line [split [kosta::read_file $log] \n] {
+        # ngspice exits 0 after a failed measurement or an unloadable model: read its text.
+        if {[regexp {^\s*Error|failed!\s*$} $line]} {
+            error "bench log $log reports: [string trim $line]"
+        }
         if {[regexp {^KOSTA\s+(\S+)\s+(.*)$} $line -> name value]} {
             set value [string trim $value]
             if {![string is double -strict $value]} {

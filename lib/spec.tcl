@@ -1,1 +1,217 @@
-namespace eval kosta::spec {}
+# Specification stage: holds each measured figure against its row of the
+# specification table (spec/<variant>.spec) and prints figure, limit, margin
+# and verdict. A binding row recorded in spec/met_rows.txt that is missed, or
+# whose figure is missing, fails the gate.
+
+namespace eval kosta::spec {
+    # The views a row is judged on, and the corners the KOSTA requirements ask
+    # for ("Release 2": typical, slow and fast hv sections). A row is met in full
+    # only when met in every view at every one of these corners.
+    variable views {sch pex}
+    variable required_corners {tt ss ff}
+    variable unit_scale {
+        V/V 1  degrees 1  MHz 1e6  ns 1e-9  uA 1e-6  dB 1  {uV rms} 1e-6  V 1
+    }
+}
+
+proc kosta::spec::table_path {variant_name} {
+    return [file join [kosta::root] spec $variant_name.spec]
+}
+
+# Returns a list of row dicts {row kind sense limit unit figure text}.
+proc kosta::spec::read_table {path} {
+    set rows {}
+    set number 0
+    foreach line [split [kosta::read_file $path] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        if {[catch {llength $line} count] || $count != 7} {
+            error "$path line $number: unparsed row '$line'"
+        }
+        lassign $line row kind sense limit unit figure text
+        if {$kind ni {binding stretch}} { error "$path line $number: kind '$kind' is not binding or stretch" }
+        if {$sense ni {{at least} {at most} above under within}} { error "$path line $number: unknown sense '$sense'" }
+        if {![string is double -strict $limit]} { error "$path line $number: limit '$limit' is not a number" }
+        scale_of $unit
+        lappend rows [dict create row $row kind $kind sense $sense limit $limit unit $unit figure $figure text $text]
+    }
+    if {![llength $rows]} { error "$path holds no rows" }
+    return $rows
+}
+
+proc kosta::spec::scale_of {unit} {
+    variable unit_scale
+    if {![dict exists $unit_scale $unit]} { error "unit '$unit' has no scale" }
+    return [dict get $unit_scale $unit]
+}
+
+# A bench figure (SI) in the row's unit.
+proc kosta::spec::in_row_unit {row value} {
+    return [expr {double($value) / [scale_of [dict get $row unit]]}]
+}
+
+# 1 when a value (row's unit) meets the row.
+proc kosta::spec::meets {row value} {
+    set limit [dict get $row limit]
+    switch -- [dict get $row sense] {
+        "at least" { return [expr {$value >= $limit}] }
+        "at most"  { return [expr {$value <= $limit}] }
+        "above"    { return [expr {$value > $limit}] }
+        "under"    { return [expr {$value < $limit}] }
+        "within"   { return [expr {$value <= $limit}] }
+    }
+    error "unknown sense [dict get $row sense]"
+}
+
+# Margin in the row's unit: positive when met, negative when missed.
+proc kosta::spec::margin {row value} {
+    set limit [dict get $row limit]
+    switch -- [dict get $row sense] {
+        "at least" - "above" { return [expr {$value - $limit}] }
+        "at most" - "under" - "within" { return [expr {$limit - $value}] }
+    }
+    error "unknown sense [dict get $row sense]"
+}
+
+# The worst of several values for a row: least for at-least/above rows,
+# greatest for at-most/under/within rows.
+proc kosta::spec::worst {row values} {
+    if {![llength $values]} { error "no values to take the worst of" }
+    switch -- [dict get $row sense] {
+        "at least" - "above" { return [tcl::mathfunc::min {*}$values] }
+        "at most" - "under" - "within" { return [tcl::mathfunc::max {*}$values] }
+    }
+    error "unknown sense [dict get $row sense]"
+}
+
+proc kosta::spec::met_path {} {
+    return [file join [kosta::root] spec met_rows.txt]
+}
+
+# Returns the recorded {row view corner} triples of one variant.
+proc kosta::spec::recorded_met {variant_name {path {}}} {
+    if {$path eq ""} { set path [met_path] }
+    set entries {}
+    foreach line [split [kosta::read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 4} { error "$path: unparsed line '$line'" }
+        lassign $line variant row view corner
+        if {$variant eq $variant_name} { lappend entries [list $row $view $corner] }
+    }
+    return $entries
+}
+
+# Figures of every view and corner that has a figures file:
+# dict view -> corner -> figure -> value. A figures file that exists but does not
+# parse is an error.
+proc kosta::spec::measured {variant_name} {
+    variable views
+    set measured [dict create]
+    foreach view $views {
+        foreach corner [dict keys $kosta::conditions::corners] {
+            if {[file exists [kosta::sim::figures_path $variant_name $view $corner]]} {
+                dict set measured $view $corner [kosta::sim::read_figures $variant_name $view $corner]
+            }
+        }
+    }
+    return $measured
+}
+
+# One row's figure at one view and corner, in the row's unit, or "" when not measured.
+proc kosta::spec::figure_at {measured row view corner} {
+    set figure [dict get $row figure]
+    if {[dict exists $measured $view $corner $figure]} {
+        return [in_row_unit $row [dict get $measured $view $corner $figure]]
+    }
+    return ""
+}
+
+# Judges every row on every view and corner measured. Returns a list of dicts
+# {row ... results {{view corner value met} ...} worst verdict}.
+proc kosta::spec::judge_all {rows measured} {
+    variable views
+    set judged {}
+    foreach row $rows {
+        set results {}
+        set values {}
+        foreach view $views {
+            foreach corner [dict keys $kosta::conditions::corners] {
+                set value [figure_at $measured $row $view $corner]
+                if {$value eq ""} continue
+                lappend results [list $view $corner $value [meets $row $value]]
+                lappend values $value
+            }
+        }
+        if {![llength $values]} {
+            set verdict "not measured"
+            set worst ""
+        } else {
+            set worst [worst $row $values]
+            set verdict [expr {[meets $row $worst] ? "met" : "MISSED"}]
+        }
+        lappend judged [dict merge $row [dict create results $results worst $worst verdict $verdict]]
+    }
+    return $judged
+}
+
+proc kosta::spec::format_value {value} {
+    if {$value eq ""} { return "-" }
+    return [format %.4g $value]
+}
+
+proc kosta::spec::print_table {variant_name judged} {
+    variable views
+    set corners [dict keys $kosta::conditions::corners]
+    set header [format "%-15s %-8s %-20s" row kind limit]
+    foreach view $views { foreach corner $corners { append header [format " %12s" $view/$corner] } }
+    append header [format " %10s  %s" margin verdict]
+    puts "Specification for $variant_name (figures in the row's unit; margin of the worst figure)"
+    puts $header
+    foreach row $judged {
+        set line [format "%-15s %-8s %-20s" [dict get $row row] [dict get $row kind] \
+            "[dict get $row sense] [dict get $row limit] [dict get $row unit]"]
+        foreach view $views {
+            foreach corner $corners {
+                set value ""
+                foreach result [dict get $row results] {
+                    if {[lindex $result 0] eq $view && [lindex $result 1] eq $corner} { set value [lindex $result 2] }
+                }
+                append line [format " %12s" [format_value $value]]
+            }
+        }
+        set margin [expr {[dict get $row worst] eq "" ? "" : [margin $row [dict get $row worst]]}]
+        append line [format " %10s  %s" [format_value $margin] [dict get $row verdict]]
+        puts $line
+    }
+}
+
+# Recorded binding rows that are missed or not measured. Returns a list of messages.
+proc kosta::spec::recorded_misses {variant_name rows measured {met_file {}}} {
+    set misses {}
+    foreach entry [recorded_met $variant_name $met_file] {
+        lassign $entry row_name view corner
+        set found ""
+        foreach r $rows { if {[dict get $r row] eq $row_name} { set found $r } }
+        if {$found eq ""} { lappend misses "$row_name: recorded as met but not in the specification table"; continue }
+        set value [figure_at $measured $found $view $corner]
+        if {$value eq ""} {
+            lappend misses "$row_name at $view/$corner: recorded as met, not measured in this run"
+        } elseif {![meets $found $value]} {
+            lappend misses "$row_name at $view/$corner: recorded as met, missed: [format_value $value] [dict get $found unit] against [dict get $found sense] [dict get $found limit]"
+        }
+    }
+    return $misses
+}
+
+# The gate: prints the table; fails when a recorded row is missed or unmeasured.
+proc kosta::spec::gate {variant_name {met_file {}}} {
+    set rows [read_table [table_path $variant_name]]
+    set measured [measured $variant_name]
+    print_table $variant_name [judge_all $rows $measured]
+    set misses [recorded_misses $variant_name $rows $measured $met_file]
+    foreach miss $misses { puts "check: FAIL: $miss" }
+    if {[llength $misses]} { return 1 }
+    puts "check: every row recorded as met in spec/met_rows.txt is met in this run"
+    return 0
+}

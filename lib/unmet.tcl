@@ -1,1 +1,70 @@
+# The unmet list: every specification row not met in full (every view at every
+# corner the KOSTA requirements ask for) and every item of spec/not_built.txt.
+# It is empty only when all are done.
+
 namespace eval kosta::unmet {}
+
+proc kosta::unmet::not_built {} {
+    set path [file join [kosta::root] spec not_built.txt]
+    set items {}
+    foreach line [split [kosta::read_file $path] \n] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        if {[catch {llength $line} count] || $count != 3} { error "$path: unparsed line '$line'" }
+        lappend items $line
+    }
+    return $items
+}
+
+# Why one judged row is not met in full, or "" when it is.
+proc kosta::unmet::row_shortfall {row} {
+    set outcome [dict create]
+    foreach result [dict get $row results] {
+        lassign $result view corner value met
+        dict set outcome $view/$corner [list $value $met]
+    }
+    set done {}
+    set missed {}
+    set not_run {}
+    foreach view $kosta::spec::views {
+        foreach corner $kosta::spec::required_corners {
+            set key $view/$corner
+            if {![dict exists $outcome $key]} {
+                lappend not_run $key
+            } elseif {[lindex [dict get $outcome $key] 1]} {
+                lappend done $key
+            } else {
+                lappend missed "$key [kosta::spec::format_value [lindex [dict get $outcome $key] 0]]"
+            }
+        }
+    }
+    if {![llength $missed] && ![llength $not_run]} { return "" }
+    set parts {}
+    if {[llength $missed]} { lappend parts "MISSED at [join $missed {, }]" }
+    if {[llength $done]} { lappend parts "met at [join $done {, }]" }
+    if {[llength $not_run]} { lappend parts "not measured at [join $not_run {, }]" }
+    return [join $parts "; "]
+}
+
+proc kosta::unmet::rows {variant_name} {
+    set rows [kosta::spec::read_table [kosta::spec::table_path $variant_name]]
+    set lines {}
+    foreach row [kosta::spec::judge_all $rows [kosta::spec::measured $variant_name]] {
+        set why [row_shortfall $row]
+        if {$why eq ""} continue
+        set best [expr {[dict get $row worst] eq "" ? "" : " (worst figure [kosta::spec::format_value [dict get $row worst]] [dict get $row unit])"}]
+        set tag [expr {[dict get $row kind] eq "stretch" ? "stretch row, gates nothing" : "binding row"}]
+        lappend lines "$variant_name [dict get $row row] ($tag: [dict get $row sense] [dict get $row limit] [dict get $row unit]): $why$best"
+    }
+    return $lines
+}
+
+proc kosta::unmet::print {variant_name} {
+    set lines [rows $variant_name]
+    foreach item [not_built] {
+        lassign $item section kind what
+        lappend lines "not built ($section, $kind): $what"
+    }
+    puts "Unmet list ([llength $lines] items; empty only when every row is met and everything is built):"
+    foreach line $lines { puts "  - $line" }
+    return [llength $lines]
+}

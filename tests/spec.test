@@ -1,0 +1,200 @@
+# Specification gate: limits at and just past, one item failing while the rest
+# pass (each view, each side), garbled or missing inputs, worst-value order.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set table [kosta::spec::read_table [kosta::spec::table_path sc_buffer_1p]]
+
+proc row_named {name} {
+    foreach row $::table { if {[dict get $row row] eq $name} { return $row } }
+    error "no row $name"
+}
+
+# A value just past a row's limit on its failing side, and the limit itself.
+proc just_past {row} {
+    set limit [dict get $row limit]
+    switch -- [dict get $row sense] {
+        "at least" - "above" { return [expr {$limit * (1 - 1e-6)}] }
+        default { return [expr {$limit * (1 + 1e-6)}] }
+    }
+}
+proc just_inside {row} {
+    set limit [dict get $row limit]
+    switch -- [dict get $row sense] {
+        "at least" - "above" { return [expr {$limit * (1 + 1e-6)}] }
+        default { return [expr {$limit * (1 - 1e-6)}] }
+    }
+}
+
+foreach row $table {
+    set name [dict get $row row]
+    test spec-at-limit-$name "$name: a figure exactly at the limit passes for at least / at most / within, fails for above / under" -body {
+        kosta::spec::meets $row [dict get $row limit]
+    } -result [expr {[dict get $row sense] in {above under} ? 0 : 1}]
+    test spec-just-past-$name "$name: a figure just past the limit fails" -body {
+        kosta::spec::meets $row [just_past $row]
+    } -result 0
+    test spec-just-inside-$name "$name: a figure just inside the limit passes" -body {
+        kosta::spec::meets $row [just_inside $row]
+    } -result 1
+}
+
+test spec-margin-sign-1 {margin is positive when met and negative when missed, on both sides} -body {
+    list [expr {[kosta::spec::margin [row_named dc_gain] 6000] > 0}] \
+         [expr {[kosta::spec::margin [row_named dc_gain] 4000] < 0}] \
+         [expr {[kosta::spec::margin [row_named supply_current] 700] > 0}] \
+         [expr {[kosta::spec::margin [row_named supply_current] 800] < 0}]
+} -result {1 1 1 1}
+
+test spec-worst-least-1 {the worst of an at-least row is the least value, in either order} -body {
+    set row [row_named dc_gain]
+    list [kosta::spec::worst $row {6000 4000}] [kosta::spec::worst $row {4000 6000}]
+} -result {4000 4000}
+
+test spec-worst-greatest-1 {the worst of an at-most row is the greatest value, in either order} -body {
+    set row [row_named supply_current]
+    list [kosta::spec::worst $row {700 800}] [kosta::spec::worst $row {800 700}]
+} -result {800 800}
+
+test spec-unit-1 {bench figures in SI become the row's unit} -body {
+    list [kosta::spec::in_row_unit [row_named ugf] 1.5e8] \
+         [kosta::spec::in_row_unit [row_named supply_current] 7e-4] \
+         [kosta::spec::in_row_unit [row_named settling_0p1] 2e-8]
+} -result {150.0 700.0 20.0}
+
+# --- the gate on figures files in a scratch build folder -------------------
+
+# Good figures (SI) for the three measured binding rows.
+set good {supply_current 7.0e-4 dc_gain 1.0e4 ugf 1.3e8}
+set measured_rows {dc_gain ugf supply_current}
+
+proc write_figures {build view figures} {
+    set dir [file join $build sc_buffer_1p sim $view tt]
+    file mkdir $dir
+    set text ""
+    dict for {name value} $figures { append text "$name $value\n" }
+    kosta::write_file [file join $dir figures.tcl] $text
+}
+
+proc write_met {build rows views} {
+    set text ""
+    foreach row $rows { foreach view $views { append text "sc_buffer_1p $row $view tt\n" } }
+    return [kosta::write_file [file join $build met_rows.txt] $text]
+}
+
+# Runs the gate with sch and pex figures; returns its result (0 pass, 1 fail).
+proc gate_with {name sch pex {rows {}} {views {sch pex}}} {
+    if {$rows eq ""} { set rows $::measured_rows }
+    set build [kosta_test::scratch spec-$name]
+    if {$sch ne "none"} { write_figures $build sch $sch }
+    if {$pex ne "none"} { write_figures $build pex $pex }
+    set met [write_met $build $rows $views]
+    set saved [expr {[info exists ::env(KOSTA_BUILD)] ? $::env(KOSTA_BUILD) : ""}]
+    set ::env(KOSTA_BUILD) $build
+    try {
+        return [kosta::spec::gate sc_buffer_1p $met]
+    } finally {
+        if {$saved eq ""} { unset ::env(KOSTA_BUILD) } else { set ::env(KOSTA_BUILD) $saved }
+    }
+}
+
+test spec-gate-pass-1 {good figures in both views pass the gate} -body {
+    gate_with pass $good $good
+} -result 0 -output {*} -match glob
+
+# One figure just past its limit in one view while every other figure passes:
+# for each measured row (both sides of the limit: at least and at most) and each view.
+set past_si {dc_gain 4999.99 ugf 99.999e6 supply_current 750.001e-6}
+set at_si   {dc_gain 5000    ugf 100e6    supply_current 750e-6}
+foreach row $measured_rows {
+    foreach view {sch pex} {
+        set bad [dict replace $good $row [dict get $past_si $row]]
+        set sch [expr {$view eq "sch" ? $bad : $good}]
+        set pex [expr {$view eq "pex" ? $bad : $good}]
+        test spec-gate-one-past-$row-$view "$row just past its limit in $view only fails the gate" -body {
+            gate_with past-$row-$view $sch $pex
+        } -result 1 -output {*} -match glob
+        set at [dict replace $good $row [dict get $at_si $row]]
+        set sch [expr {$view eq "sch" ? $at : $good}]
+        set pex [expr {$view eq "pex" ? $at : $good}]
+        test spec-gate-at-limit-$row-$view "$row exactly at its limit in $view passes the gate" -body {
+            gate_with at-$row-$view $sch $pex
+        } -result 0 -output {*} -match glob
+    }
+}
+
+test spec-gate-missing-figure-1 {a recorded row whose figure is missing fails the gate} -body {
+    gate_with missing-figure [dict remove $good ugf] $good
+} -result 1 -output {*} -match glob
+
+test spec-gate-missing-view-1 {a recorded view with no figures file fails the gate} -body {
+    gate_with missing-view $good none
+} -result 1 -output {*} -match glob
+
+test spec-gate-garbled-figures-1 {a garbled figures file is an error, not a pass} -body {
+    set build [kosta_test::scratch spec-garbled]
+    set dir [file join $build sc_buffer_1p sim sch tt]
+    file mkdir $dir
+    kosta::write_file [file join $dir figures.tcl] "dc_gain 1.0e4\nugf one-hundred-MHz\n"
+    set ::env(KOSTA_BUILD) $build
+    try {
+        kosta::spec::gate sc_buffer_1p [write_met $build {ugf} {sch}]
+    } finally { unset ::env(KOSTA_BUILD) }
+} -returnCodes error -match glob -result {*unparsed line*}
+
+test spec-gate-unrecorded-miss-1 {a missed row that is not recorded as met is printed, not a gate failure} -body {
+    gate_with unrecorded [dict replace $good ugf 50e6] $good {dc_gain supply_current}
+} -result 0 -output {*ugf*MISSED*} -match glob
+
+test spec-verdict-worst-view-1 {a row met in one view and missed in the other is MISSED, in either order} -body {
+    set row [row_named dc_gain]
+    set a [kosta::spec::judge_all [list $row] [dict create sch {tt {dc_gain 6000}} pex {tt {dc_gain 4000}}]]
+    set b [kosta::spec::judge_all [list $row] [dict create sch {tt {dc_gain 4000}} pex {tt {dc_gain 6000}}]]
+    list [dict get [lindex $a 0] verdict] [dict get [lindex $a 0] worst] \
+         [dict get [lindex $b 0] verdict] [dict get [lindex $b 0] worst]
+} -result {MISSED 4000.0 MISSED 4000.0}
+
+# --- table and bench logs ----------------------------------------------------
+
+test spec-table-garbled-1 {a specification table with an unparsed row is an error} -body {
+    set dir [kosta_test::scratch spec-table]
+    kosta::write_file [file join $dir bad.spec] "dc_gain binding {at least} 5000 V/V\n"
+    kosta::spec::read_table [file join $dir bad.spec]
+} -returnCodes error -match glob -result {*unparsed row*}
+
+test spec-table-bad-limit-1 {a limit that is not a number is an error} -body {
+    set dir [kosta_test::scratch spec-table-limit]
+    kosta::write_file [file join $dir bad.spec] "dc_gain binding {at least} 5k V/V dc_gain {DC gain}\n"
+    kosta::spec::read_table [file join $dir bad.spec]
+} -returnCodes error -match glob -result {*not a number*}
+
+test spec-table-missing-1 {a missing specification table is an error} -body {
+    kosta::spec::read_table [file join [kosta_test::scratch spec-none] none.spec]
+} -returnCodes error -match glob -result {*missing*}
+
+foreach {case log_text expected} {
+    missing  "KOSTA dc_gain 1.0e4\n"                         {*figure ugf is missing*}
+    garbled  "KOSTA dc_gain 1.0e4\nKOSTA ugf 1.3e8x\n"      {*figure ugf is not a number*}
+    empty    "KOSTA dc_gain 1.0e4\nKOSTA ugf\n"              {*figure ugf is missing*}
+    error    "Error: measure ugf when(WHEN) : out of interval\nKOSTA dc_gain 1e4\nKOSTA ugf 1e8\n" {*reports: Error*}
+    failed   " meas ac ugf when gain=1 fall=1 failed!\nKOSTA dc_gain 1e4\nKOSTA ugf 1e8\n" {*reports:*failed!*}
+} {
+    test spec-bench-log-$case "a bench log with the measurement $case fails" -body {
+        set dir [kosta_test::scratch spec-log-$case]
+        kosta::sim::parse_figures [kosta::write_file [file join $dir ac.log] $log_text] {dc_gain ugf}
+    } -returnCodes error -match glob -result $expected
+}
+
+test spec-bench-log-none-1 {a missing bench log fails} -body {
+    kosta::sim::parse_figures [file join [kosta_test::scratch spec-log-none] ac.log] {dc_gain}
+} -returnCodes error -match glob -result {*missing or unreadable*}
+
+test spec-bench-short-sweep-1 {a real open-loop run whose sweep stops before the crossover fails the sim stage} -body {
+    set copy [kosta_test::copy_repo spec-short-sweep]
+    set bench [file join $copy benches ac_open_loop.spice]
+    kosta::write_file $bench [string map {"ac dec 100 1 10G" "ac dec 100 1 1Meg"} [kosta::read_file $bench]]
+    kosta_test::kosta $copy netlist sc_buffer_1p
+    lassign [kosta_test::kosta $copy sim sc_buffer_1p] code output
+    list $code [string match {*FAIL*ugf*} $output]
+} -result {1 1}
+
+cleanupTests
