@@ -19,4 +19,14 @@ test netlist-size-missing-1 {a variant without a device size is refused} -body {
     kosta::netlist::subckt_text sc_buffer_1p $variant
 } -returnCodes error -match glob -result {*no size for device M5*}
 
+test sim-missing-netlist-1 {the sim stage without a schematic netlist fails} -body {
+    set copy [kosta_test::copy_repo sim-no-netlist]
+    lassign [kosta_test::kosta $copy sim sc_buffer_1p] code output
+    list $code [string match {*netlist*missing*} $output]
+} -result {1 1}
+
+test variant-missing-1 {an unknown variant is refused} -body {
+    kosta::load_variant nokit_buffer
+} -returnCodes error -match glob -result {*has no file*}
+
 cleanupTests
