@@ -21,12 +21,9 @@ set num_threads=1
 op
 let supply_current = -i(vdd)
 echo KOSTA supply_current $&supply_current
-* Raw data for the independent check: supply current and the drain current of
-* each PMOS whose source sits on vdd (M6, M7, M8), for a KCL sum at vdd.
-let id_m6 = @n.xdut.x1.xm6.nsg13_hv_pmos[ids]
-let id_m7 = @n.xdut.x1.xm7.nsg13_hv_pmos[ids]
-let id_m8 = @n.xdut.x1.xm8.nsg13_hv_pmos[ids]
 set wr_vecnames
-wrdata op_raw.txt supply_current id_m6 id_m7 id_m8
+* Raw data for the independent check: the vdd source's own branch current.
+let vdd_branch = i(vdd)
+wrdata op_raw.txt vdd_branch
 .endc
 .end

@@ -10,7 +10,10 @@ namespace eval kosta::sim {
     variable benches {
         op           {supply_current}
         ac_open_loop {dc_gain ugf}
+        op_devices   {}
     }
+    # Benches that address schematic device names, so run on the sch view only.
+    variable sch_only {op_devices}
 }
 
 proc kosta::sim::benches {} {
@@ -100,7 +103,9 @@ proc kosta::sim::run_view {variant_name view netlist corner_name} {
     set variant [kosta::load_variant $variant_name]
     set dir [kosta::fresh_dir [kosta::build_dir $variant_name sim $view $corner_name]]
     set figures [dict create]
+    variable sch_only
     foreach {bench wanted} [benches] {
+        if {$view ne "sch" && $bench in $sch_only} continue
         prepare_run $dir $variant_name $variant $corner_name $netlist $bench
         set figures [dict merge $figures [run_bench $dir $bench $wanted]]
     }

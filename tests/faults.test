@@ -1,8 +1,10 @@
 # The fixed list of planted faults of the KOSTA requirements ("Planted patches
 # applied to a copy must fail") that the specification check catches. Each is a
 # patch in tests/faults/ applied to a copy of the repository; the check must
-# fail, and fail on the row the fault aims at. The layout faults (metal spacing
-# shrunk: DRC; mirror output shorted: LVS) are in drc.test and lvs.test.
+# fail, and fail on the row the fault aims at. The layout faults are tested
+# where their gate is: metal spacing shrunk (DRC) in drc.test, mirror output
+# shorted and a net opened (LVS) in lvs.test. Cc cut to a fifth waits for the
+# phase-margin bench and is on the unmet list.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # patch  stages to run on the copy  pattern the failing check must print

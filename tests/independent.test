@@ -1,8 +1,9 @@
 # Each figure the project reports (supply current, DC gain, unity-gain
-# frequency) against tests/recompute_figures.py, a separate script that works on
-# the raw bench data (wrdata) with other methods: KCL at vdd for the current,
-# log-log interpolation for the crossover. Agreement within 1 % catches a factor
-# of 2, a swapped figure and a wrong sense.
+# frequency), schematic and extracted, against tests/recompute_figures.py, a
+# separate script that works on the raw bench data (wrdata) with other methods:
+# log-log interpolation for the crossover, the vdd branch current read raw and,
+# on the schematic, KCL at vdd over the PMOS drain currents. Agreement within
+# 1 % catches a factor of 2, a swapped figure and a wrong sense.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set tolerance 0.01
@@ -31,15 +32,32 @@ proc disagreements {project independent} {
     return $diffs
 }
 
+proc project_figures {run_dir} {
+    set project [dict create]
+    foreach line [split [string trim [kosta::read_file [file join $run_dir figures.tcl]]] \n] { dict set project {*}$line }
+    return $project
+}
+
 set copy [kosta_test::copy_repo independent]
-kosta_test::kosta $copy netlist sc_buffer_1p
-kosta_test::kosta $copy sim sc_buffer_1p
+foreach stage {netlist sim layout pex} {
+    lassign [kosta_test::kosta $copy $stage sc_buffer_1p] code output
+    if {$code} { puts "stage $stage failed on the copy: $output" }
+}
 set sch_dir [file join $copy build sc_buffer_1p sim sch tt]
+set pex_dir [file join $copy build sc_buffer_1p sim pex tt]
 
 test independent-sch-tt-1 {schematic, typical: project figures agree with the independent script within 1 %} -body {
-    set project [dict create]
-    foreach line [split [string trim [kosta::read_file [file join $sch_dir figures.tcl]]] \n] { dict set project {*}$line }
-    disagreements $project [recompute $sch_dir]
+    disagreements [project_figures $sch_dir] [recompute $sch_dir]
+} -result {}
+
+test independent-sch-kcl-1 {schematic, typical: the supply current agrees with KCL at vdd within 1 %} -body {
+    set project [dict get [project_figures $sch_dir] supply_current]
+    set kcl [dict get [recompute $sch_dir] supply_current_kcl]
+    expr {abs($project - $kcl) <= $tolerance * abs($kcl)}
+} -result 1
+
+test independent-pex-tt-1 {extracted, typical: project figures agree with the independent script within 1 %} -body {
+    disagreements [project_figures $pex_dir] [recompute $pex_dir]
 } -result {}
 
 test independent-catches-factor-2-1 {a figure off by a factor of 2 is caught} -body {

@@ -6,8 +6,10 @@ benches write with wrdata (no ngspice meas, no Tcl):
   ugf             frequency where |v(out)| first falls through 1, interpolated
                   linearly in log|H| against log f (ngspice meas interpolates
                   linearly in f and |H|: a second method)
-  supply_current  KCL at vdd: the sum of the drain currents of the PMOS devices
-                  whose source is vdd (M6, M7, M8), not the supply's own current
+  supply_current  minus the vdd source's branch current, read from op_raw.txt
+  supply_current_kcl  (schematic runs, where op_devices_raw.txt exists) KCL at
+                  vdd: the sum of the drain currents of the PMOS devices whose
+                  source is vdd (M6, M7, M8), a second method
 
 Usage: recompute_figures.py RUN_FOLDER   (prints "name value" lines)
 """
@@ -47,19 +49,33 @@ def open_loop_figures(path):
     raise SystemExit(f"{path}: |v(out)| never falls through 1")
 
 
-def supply_current(path):
+def named_row(path):
     lines = [l for l in path.read_text().splitlines() if l.strip()]
     if len(lines) < 2:
         raise SystemExit(f"{path}: header or data row missing")
     names = lines[0].split()
-    values = [float(v) for v in lines[1].split()]
+    try:
+        values = [float(v) for v in lines[1].split()]
+    except ValueError:
+        raise SystemExit(f"{path}: data row is not numbers: {lines[1]!r}")
     if len(names) != len(values):
         raise SystemExit(f"{path}: header and data row differ in length")
-    table = dict(zip(names, values))
-    try:
-        return table["id_m6"] + table["id_m7"] + table["id_m8"]
-    except KeyError as missing:
-        raise SystemExit(f"{path}: column {missing} missing")
+    return dict(zip(names, values))
+
+
+def column(table, name, path):
+    if name not in table:
+        raise SystemExit(f"{path}: column {name} missing")
+    return table[name]
+
+
+def supply_current(path):
+    return -column(named_row(path), "vdd_branch", path)
+
+
+def supply_current_kcl(path):
+    table = named_row(path)
+    return sum(column(table, name, path) for name in ("id_m6", "id_m7", "id_m8"))
 
 
 def main():
@@ -70,6 +86,9 @@ def main():
     print(f"dc_gain {dc_gain:.9g}")
     print(f"ugf {ugf:.9g}")
     print(f"supply_current {supply_current(run / 'op_raw.txt'):.9g}")
+    devices = run / "op_devices_raw.txt"
+    if devices.exists():
+        print(f"supply_current_kcl {supply_current_kcl(devices):.9g}")
 
 
 if __name__ == "__main__":

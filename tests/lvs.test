@@ -1,0 +1,208 @@
+# LVS gate: the real layout of sc_buffer_1p passes; a metal short and an open
+# planted in the layout script, a W or L just past netgen's tolerance (each side), two
+# ports swapped in the subcircuit line, a missing layout netlist and an empty,
+# truncated or garbled netgen report each fail. Each failing case checks that
+# its own term of the verdict is the one that failed.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval lvs_test {
+    variable real {}
+    # The kit's netgen setup compares MOS w and l with this relative tolerance
+    # (lvs-setup-1 checks that the setup still says so); netgen fails a pair
+    # when 2|a-b|/(a+b) exceeds it.
+    variable tolerance 0.01
+}
+
+# Netlist, layout and LVS of an unmodified copy of the repository, once per
+# file; returns {copy exit_code output}.
+proc lvs_test::real_run {} {
+    variable real
+    if {[llength $real]} { return $real }
+    set copy [kosta_test::copy_repo lvs_real]
+    foreach stage {netlist layout} {
+        lassign [kosta_test::kosta $copy $stage sc_buffer_1p] code output
+        if {$code} { error "kosta $stage on the copy failed: $output" }
+    }
+    lassign [kosta_test::kosta $copy lvs sc_buffer_1p] code output
+    set real [list $copy $code $output]
+    return $real
+}
+
+proc lvs_test::real_layout_netlist {} {
+    set copy [lindex [real_run] 0]
+    return [file join $copy build sc_buffer_1p lvs lay.spice]
+}
+
+proc lvs_test::real_report {} {
+    set copy [lindex [real_run] 0]
+    return [file join $copy build sc_buffer_1p lvs report.txt]
+}
+
+proc lvs_test::delta {a b} {
+    return [expr {2.0 * abs($a - $b) / ($a + $b)}]
+}
+
+# Values of one size just inside and just past the tolerance on each side,
+# on a grid of $step; each is checked against the formula before use.
+proc lvs_test::edges {nominal step} {
+    variable tolerance
+    set hi [expr {$nominal * (2.0 + $tolerance) / (2.0 - $tolerance)}]
+    set lo [expr {$nominal * (2.0 - $tolerance) / (2.0 + $tolerance)}]
+    set up_in [expr {floor($hi / $step) * $step}]
+    set down_in [expr {ceil($lo / $step) * $step}]
+    set values [dict create \
+        up_inside [format %.6g $up_in] up_past [format %.6g [expr {$up_in + $step}]] \
+        down_inside [format %.6g $down_in] down_past [format %.6g [expr {$down_in - $step}]]]
+    foreach {key value} $values {
+        set d [delta $nominal $value]
+        if {[string match *inside $key] && !($d < $tolerance)} { error "$key $value is not inside the tolerance" }
+        if {[string match *past $key] && !($d > $tolerance)} { error "$key $value is not past the tolerance" }
+    }
+    return $values
+}
+
+# A schematic copy with one size changed, compared with the real layout;
+# returns the verdict dict.
+proc lvs_test::compare_with_size {name device key value} {
+    set variant [kosta::load_variant sc_buffer_1p]
+    dict set variant devices $device $key $value
+    set dir [kosta_test::scratch $name]
+    set schematic [kosta::write_file [file join $dir sch.spice] [kosta::netlist::subckt_text sc_buffer_1p $variant]]
+    return [kosta::lvs::compare [real_layout_netlist] $schematic sc_buffer_1p $dir]
+}
+
+proc lvs_test::size_of {device key} {
+    return [dict get [kosta::load_variant sc_buffer_1p] devices $device $key]
+}
+
+test lvs-setup-1 {the kit's netgen setup still compares MOS w and l at 1 %} -body {
+    set text [kosta::read_file [kosta::lvs::netgen_setup]]
+    string first {tolerance {w 0.01} {l 0.01}} $text
+} -match regexp -result {^[0-9]+$}
+
+test lvs-real-1 {the real layout of sc_buffer_1p passes LVS} -body {
+    lassign [lvs_test::real_run] copy code output
+    list $code [regexp {netgen final result: Circuits match uniquely\.} $output] \
+        [regexp {property errors: none} $output] [regexp {lvs: sc_buffer_1p: PASS} $output]
+} -result {0 1 1 1}
+
+test lvs-real-2 {the layout netlist's subcircuit line has the schematic's pin order} -body {
+    kosta::lvs::subckt_pins [lvs_test::real_layout_netlist] sc_buffer_1p
+} -result {inp inn out vdd vss ibias}
+
+test lvs-mirror-short-1 {the mirror output shorted in the layout script fails LVS} -body {
+    set copy [kosta_test::copy_repo lvs_mirror_short]
+    kosta_test::apply_fault $copy layout_mirror_short.patch
+    foreach stage {netlist layout} {
+        lassign [kosta_test::kosta $copy $stage sc_buffer_1p] code output
+        if {$code} { error "kosta $stage on the patched copy failed: $output" }
+    }
+    lassign [kosta_test::kosta $copy lvs sc_buffer_1p] code output
+    list $code [regexp {lvs: sc_buffer_1p: FAIL: netgen:} $output] [regexp {Circuits match uniquely} $output]
+} -result {1 1 0}
+
+test lvs-net-open-1 {the second stage's gate left off net stage1 in the layout script (an open) fails LVS} -body {
+    set copy [kosta_test::copy_repo lvs_net_open]
+    kosta_test::apply_fault $copy layout_net_open.patch
+    foreach stage {netlist layout} {
+        lassign [kosta_test::kosta $copy $stage sc_buffer_1p] code output
+        if {$code} { error "kosta $stage on the patched copy failed: $output" }
+    }
+    lassign [kosta_test::kosta $copy lvs sc_buffer_1p] code output
+    list $code [regexp {lvs: sc_buffer_1p: FAIL: netgen:} $output] [regexp {Circuits match uniquely} $output]
+} -result {1 1 0}
+
+foreach {device key step} {M1 w 0.001 M5 l 0.0001} {
+    foreach side {up down} {
+        test lvs-$key-$side-inside-1 "$device $key just inside netgen's tolerance ($side) passes" -body {
+            set value [dict get [lvs_test::edges [lvs_test::size_of $device $key] $step] ${side}_inside]
+            set verdict [lvs_test::compare_with_size lvs_${key}_${side}_inside $device $key $value]
+            list [dict get $verdict pass] [dict get $verdict reasons]
+        } -result {1 {}}
+
+        test lvs-$key-$side-past-1 "$device $key just past netgen's tolerance ($side) fails on property errors only" -body {
+            set value [dict get [lvs_test::edges [lvs_test::size_of $device $key] $step] ${side}_past]
+            set verdict [lvs_test::compare_with_size lvs_${key}_${side}_past $device $key $value]
+            list [dict get $verdict pass] [dict get $verdict final] [dict get $verdict reasons]
+        } -result {0 {Circuits match uniquely.} {{netgen: property errors}}}
+    }
+}
+
+test lvs-pin-swap-1 {inp and inn swapped in the schematic's .subckt line alone fail on pin order} -body {
+    set text [kosta::netlist::subckt_text sc_buffer_1p [kosta::load_variant sc_buffer_1p]]
+    set swapped [regsub -line {^(\.subckt sc_buffer_1p) inp inn } $text {\1 inn inp }]
+    if {$swapped eq $text} { error "the .subckt line was not changed" }
+    set dir [kosta_test::scratch lvs_pin_swap]
+    set schematic [kosta::write_file [file join $dir sch.spice] $swapped]
+    set verdict [kosta::lvs::compare [lvs_test::real_layout_netlist] $schematic sc_buffer_1p $dir]
+    # netgen alone matches pins by name and passes; the pin order check fails.
+    list [dict get $verdict pass] [dict get $verdict final] [dict get $verdict reasons] \
+        [dict get $verdict schematic_pins]
+} -result {0 {Circuits match uniquely.} {{pin order differs}} {inn inp out vdd vss ibias}}
+
+# A schematic copy with one device line edited; returns the verdict dict.
+proc lvs_test::compare_with_line {name from to} {
+    set text [kosta::netlist::subckt_text sc_buffer_1p [kosta::load_variant sc_buffer_1p]]
+    set edited [regsub -line $from $text $to]
+    if {$edited eq $text} { error "no line matched $from" }
+    set dir [kosta_test::scratch $name]
+    set schematic [kosta::write_file [file join $dir sch.spice] $edited]
+    return [kosta::lvs::compare [lvs_test::real_layout_netlist] $schematic sc_buffer_1p $dir]
+}
+
+test lvs-rppd-body-1 {Rz's third (body) terminal is compared: on vdd in the schematic it fails} -body {
+    set verdict [lvs_test::compare_with_line lvs_rppd_body {^(XRz \S+ \S+) vss } {\1 vdd }]
+    list [dict get $verdict pass] [dict get $verdict match]
+} -result {0 0}
+
+test lvs-cap-plates-1 {Cc's plates are compared in order: swapped in the schematic it fails} -body {
+    set verdict [lvs_test::compare_with_line lvs_cap_plates {^XCc (\S+) (\S+) } {XCc \2 \1 }]
+    list [dict get $verdict pass] [dict get $verdict match]
+} -result {0 0}
+
+test lvs-missing-layout-netlist-1 {a missing layout netlist is an error, not a pass} -body {
+    set dir [kosta_test::scratch lvs_missing_layout]
+    set schematic [kosta::write_file [file join $dir sch.spice] \
+        [kosta::netlist::subckt_text sc_buffer_1p [kosta::load_variant sc_buffer_1p]]]
+    kosta::lvs::compare [file join $dir lay.spice] $schematic sc_buffer_1p $dir
+} -returnCodes error -match glob -result {*lay.spice is missing*}
+
+test lvs-missing-layout-1 {the gate without a drawn layout fails} -body {
+    set copy [kosta_test::copy_repo lvs_no_layout]
+    lassign [kosta_test::kosta $copy netlist sc_buffer_1p] code output
+    if {$code} { error "kosta netlist on the copy failed: $output" }
+    lassign [kosta_test::kosta $copy lvs sc_buffer_1p] code output
+    list $code [regexp {FAIL: .*sc_buffer_1p.mag is missing} $output]
+} -result {1 1}
+
+test lvs-report-empty-1 {an empty netgen report is an error} -body {
+    set dir [kosta_test::scratch lvs_report_empty]
+    kosta::lvs::read_report [kosta::write_file [file join $dir report.txt] ""] sc_buffer_1p
+} -returnCodes error -match glob -result {*is empty*}
+
+test lvs-report-missing-1 {a missing netgen report is an error} -body {
+    set dir [kosta_test::scratch lvs_report_missing]
+    kosta::lvs::read_report [file join $dir report.txt] sc_buffer_1p
+} -returnCodes error -match glob -result {*is missing*}
+
+test lvs-report-truncated-1 {the real report cut before its final result is an error} -body {
+    set text [kosta::read_file [lvs_test::real_report]]
+    set cut [string first "Final result:" $text]
+    if {$cut < 0} { error "the real report has no final result" }
+    set dir [kosta_test::scratch lvs_report_truncated]
+    kosta::lvs::read_report [kosta::write_file [file join $dir report.txt] [string range $text 0 [expr {$cut - 1}]]] sc_buffer_1p
+} -returnCodes error -match glob -result {*no final result*}
+
+test lvs-report-garbled-1 {the real report with every line garbled is an error} -body {
+    set garbled {}
+    foreach line [split [kosta::read_file [lvs_test::real_report]] \n] { lappend garbled [string reverse $line] }
+    set dir [kosta_test::scratch lvs_report_garbled]
+    kosta::lvs::read_report [kosta::write_file [file join $dir report.txt] [join $garbled \n]] sc_buffer_1p
+} -returnCodes error -match glob -result {*no comparison of top cell*}
+
+test lvs-report-real-1 {the real report reads as a unique match without property errors} -body {
+    set verdict [kosta::lvs::read_report [lvs_test::real_report] sc_buffer_1p]
+    list [dict get $verdict match] [dict get $verdict property_errors] [dict get $verdict final]
+} -result {1 0 {Circuits match uniquely.}}
+
+cleanupTests
