@@ -32,6 +32,17 @@ proc kosta_test::copy_repo {name} {
     return $dest
 }
 
+# Runs script in the caller's frame with KOSTA_BUILD pointing at dir, then
+# puts KOSTA_BUILD back as it was.
+proc kosta_test::with_build {dir script} {
+    set had [info exists ::env(KOSTA_BUILD)]
+    if {$had} { set saved $::env(KOSTA_BUILD) }
+    set ::env(KOSTA_BUILD) $dir
+    set code [catch {uplevel 1 $script} result options]
+    if {$had} { set ::env(KOSTA_BUILD) $saved } else { unset ::env(KOSTA_BUILD) }
+    return -options $options $result
+}
+
 # Applies a planted patch from tests/faults/ to a copy; a patch that does not
 # apply cleanly is an error, so a stale fault cannot pass silently.
 proc kosta_test::apply_fault {copy fault} {

@@ -35,16 +35,6 @@ proc drc_test::drop_categories {text name_re} {
     return $text
 }
 
-# Runs script with KOSTA_BUILD pointing at dir, then puts it back.
-proc drc_test::with_build {dir script} {
-    set had [info exists ::env(KOSTA_BUILD)]
-    if {$had} { set saved $::env(KOSTA_BUILD) }
-    set ::env(KOSTA_BUILD) $dir
-    set code [catch {uplevel 1 $script} result options]
-    if {$had} { set ::env(KOSTA_BUILD) $saved } else { unset ::env(KOSTA_BUILD) }
-    return -options $options $result
-}
-
 # The verdict and the reasons joined, for -match glob.
 proc drc_test::judged {args} {
     set result [kosta::drc::judge {*}$args]
@@ -135,7 +125,7 @@ test drc-log-2 {a non-zero exit of run_drc.py fails even with complete logs} -bo
 } -match glob -result {*run_drc.py exited 1*}
 
 test drc-gds-missing-1 {the gate cannot run without a GDS: an error, not a pass} -body {
-    drc_test::with_build [kosta_test::scratch drc_nogds] {
+    kosta_test::with_build [kosta_test::scratch drc_nogds] {
         set code [catch {kosta::drc::gate $variant} message]
     }
     list $code $message
@@ -146,7 +136,7 @@ test drc-fault-spacing-1 {planted patch drc_metal_spacing.patch: layout and DRC 
     kosta_test::apply_fault $copy drc_metal_spacing.patch
     lassign [kosta_test::kosta $copy layout $variant] layout_code layout_output
     lassign [kosta_test::kosta $copy drc $variant] drc_code drc_output
-    set result [drc_test::with_build [file join $copy build] {
+    set result [kosta_test::with_build [file join $copy build] {
         kosta::drc::judge [kosta::drc::report_path $variant]
     }]
     set spacing {}

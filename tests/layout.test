@@ -17,12 +17,11 @@ proc layout_test::fake_magic {dir body} {
 # build folder moved to a scratch folder; returns {code message}.
 proc layout_test::run_with_path {name bin_dir} {
     set saved_path $::env(PATH)
-    set saved_build [expr {[info exists ::env(KOSTA_BUILD)] ? $::env(KOSTA_BUILD) : ""}]
     set ::env(PATH) "$bin_dir:$saved_path"
-    set ::env(KOSTA_BUILD) [kosta_test::scratch $name]
-    set code [catch {kosta::layout::run sc_buffer_1p} message]
+    kosta_test::with_build [kosta_test::scratch $name] {
+        set code [catch {kosta::layout::run sc_buffer_1p} message]
+    }
     set ::env(PATH) $saved_path
-    if {$saved_build eq ""} { unset ::env(KOSTA_BUILD) } else { set ::env(KOSTA_BUILD) $saved_build }
     return [list $code $message]
 }
 

@@ -92,16 +92,6 @@ proc pex_test::join_two_internal_nets {text} {
     return [join $out \n]
 }
 
-# Runs script with KOSTA_BUILD pointing at dir, then puts it back.
-proc pex_test::with_build {dir script} {
-    set had [info exists ::env(KOSTA_BUILD)]
-    if {$had} { set saved $::env(KOSTA_BUILD) }
-    set ::env(KOSTA_BUILD) $dir
-    set code [catch {uplevel 1 $script} result options]
-    if {$had} { set ::env(KOSTA_BUILD) $saved } else { unset ::env(KOSTA_BUILD) }
-    return -options $options $result
-}
-
 proc pex_test::verdict {path} {
     set result [kosta::pex::check $::variant $path]
     return "[dict get $result verdict]: [join [dict get $result reasons] {; }]"
@@ -228,14 +218,14 @@ test pex-value-2 {a value that is not a number is refused} -body {
 } -returnCodes error -match glob -result {*not a SPICE number*}
 
 test pex-mag-missing-1 {the gate cannot run without the layout: an error, not a pass} -body {
-    pex_test::with_build [kosta_test::scratch pex_nomag] {
+    kosta_test::with_build [kosta_test::scratch pex_nomag] {
         set code [catch {kosta::pex::gate $variant} message]
     }
     list $code $message
 } -match glob -result {1 {layout *.mag is missing*}}
 
 test pex-magic-fail-1 {Magic exiting non-zero without a netlist fails} -body {
-    pex_test::with_build [kosta_test::scratch pex_magic_fail] {
+    kosta_test::with_build [kosta_test::scratch pex_magic_fail] {
         set reasons [kosta::pex::prepare_netlist $variant 1 [file join [kosta::build_dir] none.ext.spice]]
     }
     join $reasons "; "
@@ -245,7 +235,7 @@ test pex-magic-stopped-1 {a Magic script that stopped on an error fails even wit
     set dir [kosta_test::scratch pex_magic_stopped]
     file copy $raw_netlist [file join $dir $variant.ext.spice]
     kosta::write_file [file join $dir extract.log] "Loading \"extract.tcl\" from command line.\nError parsing \"extract.tcl\": invalid command name \"flatten\"\n"
-    pex_test::with_build $dir {
+    kosta_test::with_build $dir {
         file mkdir [kosta::build_dir $variant pex]
         set reasons [kosta::pex::prepare_netlist $variant 0 [file join $dir $variant.ext.spice]]
     }
@@ -253,7 +243,7 @@ test pex-magic-stopped-1 {a Magic script that stopped on an error fails even wit
 } -match glob -result {the Magic script stopped: Error parsing*}
 
 test pex-singular-1 {a pex bench log with a singular matrix fails} -body {
-    pex_test::with_build [kosta_test::scratch pex_singular] {
+    kosta_test::with_build [kosta_test::scratch pex_singular] {
         set dir [kosta::build_dir $variant sim pex tt]
         file mkdir $dir
         kosta::write_file [file join $dir op.log] "Warning: singular matrix:  check node xdut.x1.a_1_2#\nKOSTA supply_current 7e-4\n"

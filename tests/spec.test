@@ -88,13 +88,7 @@ proc gate_with {name sch pex {rows {}} {views {sch pex}}} {
     if {$sch ne "none"} { write_figures $build sch $sch }
     if {$pex ne "none"} { write_figures $build pex $pex }
     set met [write_met $build $rows $views]
-    set saved [expr {[info exists ::env(KOSTA_BUILD)] ? $::env(KOSTA_BUILD) : ""}]
-    set ::env(KOSTA_BUILD) $build
-    try {
-        return [kosta::spec::gate sc_buffer_1p $met]
-    } finally {
-        if {$saved eq ""} { unset ::env(KOSTA_BUILD) } else { set ::env(KOSTA_BUILD) $saved }
-    }
+    return [kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p $met }]
 }
 
 test spec-gate-pass-1 {good figures in both views pass the gate} -body {
@@ -135,10 +129,7 @@ test spec-gate-garbled-figures-1 {a garbled figures file is an error, not a pass
     set dir [file join $build sc_buffer_1p sim sch tt]
     file mkdir $dir
     kosta::write_file [file join $dir figures.tcl] "dc_gain 1.0e4\nugf one-hundred-MHz\n"
-    set ::env(KOSTA_BUILD) $build
-    try {
-        kosta::spec::gate sc_buffer_1p [write_met $build {ugf} {sch}]
-    } finally { unset ::env(KOSTA_BUILD) }
+    kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p [write_met $build {ugf} {sch}] }
 } -returnCodes error -match glob -result {*unparsed line*}
 
 test spec-gate-unrecorded-miss-1 {a missed row that is not recorded as met is printed, not a gate failure} -body {
