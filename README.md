@@ -143,3 +143,25 @@ It is empty only when all are done.
 Nothing named in the requirements was missing for this work. The independent
 check uses Python's standard library only. Python/scipy, which the requirements
 name for Release 1's proof, is not used yet.
+
+## Tool facts measured in this work
+
+Each was seen in runs made for this issue (Magic 8.3.629, netgen 1.5.321,
+KLayout 0.30.8, ngspice 45). Some differ from ../shared/kit-notes.md:
+
+- Magic's MOS generator with nf=4 labels D0 S1 D2 S3 (only the last column is
+  bare), not only D0 and S1.
+- Magic's `quit` exits 0 whatever happened: the layout script ends with `exit N`.
+  An uncaught error leaves Magic at its prompt, so every Magic run here reads
+  stdin from /dev/null. `findlabel` does not work under -dnull. Devices with
+  equal parameters share one generated cell. `random seed 1` keeps generated
+  cell names the same from run to run.
+- `extresist` on the hierarchical layout lost the connections between the top
+  cell and the device cells (40 nets instead of 10); on the flattened layout it
+  gives the schematic's 10 nets. `ext2spice cthresh 0` wrote 242 capacitors,
+  and after `ext2spice lvs` it wrote 0.
+- netgen fails a MOS pair when 2|a-b|/(a+b) > 0.01: for W = 48 um, 48.482 passes
+  and 48.483 fails.
+- One run of the kit's `run_drc.py` exited with code 11 after its extra-rules
+  deck had finished; the rerun was clean. The DRC gate fails on any non-zero
+  exit, so such a crash fails CI.
