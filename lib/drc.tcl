@@ -211,21 +211,13 @@ proc kosta::drc::check_logs {dir variant_name exit_code} {
     return $reasons
 }
 
-# Runs run_drc.py in the run folder; returns its exit code .
+# Runs run_drc.py in the run folder; returns its exit code.
 proc kosta::drc::run_deck {dir gds variant_name} {
     kosta::require_tool klayout
-    set command [list env HOME=$dir KLAYOUT_HOME=$dir PDK=ihp-sg13g2 \
+    return [kosta::run_status $dir run_drc.log env HOME=$dir KLAYOUT_HOME=$dir PDK=ihp-sg13g2 \
         [python_exe] [deck_script] \
         --path=$gds --topcell=$variant_name --run_dir=$dir \
         --mp=1 --density_thr=2 --antenna --no_density]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec {*}$command > run_drc.log 2>@1} message options]
-    cd $here
-    if {!$status} { return 0 }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] eq "CHILDSTATUS"} { return [lindex $code 2] }
-    error "run_drc.py could not be started in $dir: $message"
 }
 
 proc kosta::drc::gds_path {variant_name} {

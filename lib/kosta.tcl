@@ -55,17 +55,46 @@ proc kosta::read_file {path} {
     return $text
 }
 
+# The records of a data file (spec tables, the met-row record, the not-built
+# list): one Tcl list of exactly $fields words per line; blank lines and lines
+# starting with # are skipped. Any other line is an error naming its number.
+proc kosta::data_records {path fields} {
+    set records {}
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} continue
+        if {[catch {llength $trimmed} count] || $count != $fields} {
+            error "$path line $number: unparsed line '$trimmed' (want $fields fields)"
+        }
+        lappend records $trimmed
+    }
+    return $records
+}
+
 proc kosta::require_tool {name} {
     if {[auto_execok $name] eq ""} { error "tool $name is not on PATH" }
 }
 
-# Runs a command in a folder, its output to a log there; a non-zero exit is an error.
-proc kosta::run_logged {dir log args} {
+# Runs a command in a folder, its output to a log there, stdin from /dev/null
+# (Magic that meets an error waits at its prompt otherwise); returns its exit
+# code. A command that cannot be started is an error.
+proc kosta::run_status {dir log args} {
     set here [pwd]
     cd $dir
-    set status [catch {exec {*}$args > $log 2>@1} message]
+    set status [catch {exec {*}$args < /dev/null > $log 2>@1} message options]
     cd $here
-    if {$status} { error "[lindex $args 0] failed in $dir (see $log): $message" }
+    if {!$status} { return 0 }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "CHILDSTATUS"} { return [lindex $code 2] }
+    error "[lindex $args 0] could not be run in $dir: $message"
+}
+
+# As run_status, but a non-zero exit is an error; returns the log's path.
+proc kosta::run_logged {dir log args} {
+    set code [run_status $dir $log {*}$args]
+    if {$code} { error "[lindex $args 0] exited $code in $dir (see $log)" }
     return [file join $dir $log]
 }
 

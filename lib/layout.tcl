@@ -37,8 +37,7 @@ proc kosta::layout::run {variant_name} {
     set dir [kosta::fresh_dir [kosta::build_dir $variant_name layout]]
     kosta::write_file [file join $dir params.tcl] [params_text $variant_name $variant]
     set script [file join [kosta::root] layout two_stage.tcl]
-    # stdin from /dev/null: a Magic that drops to its prompt ends instead of waiting.
-    if {[catch {kosta::run_logged $dir magic.log magic -dnull -noconsole -rcfile [magicrc] $script < /dev/null} message]} {
+    if {[catch {kosta::run_logged $dir magic.log magic -dnull -noconsole -rcfile [magicrc] $script} message]} {
         # Name the script's own reason when it gave one.
         set reason ""
         catch {regexp -line {^KOSTA layout FAILED: (.*)$} [kosta::read_file [file join $dir magic.log]] -> reason}

@@ -31,7 +31,7 @@ proc kosta::lvs::extract {mag_dir top rundir} {
         "ext2spice -o lay.spice" \
         "exit 0" ""] \n]
     kosta::run_logged $rundir extract.log magic -dnull -noconsole \
-        -rcfile [kosta::layout::magicrc] extract.tcl < /dev/null
+        -rcfile [kosta::layout::magicrc] extract.tcl
     set netlist [file join $rundir lay.spice]
     if {![file exists $netlist] || [file size $netlist] == 0} {
         error "Magic wrote no layout netlist $netlist (see [file join $rundir extract.log])"
@@ -111,7 +111,7 @@ proc kosta::lvs::compare {layout_spice schematic_spice top rundir} {
     file delete -force $report
     kosta::run_logged $rundir netgen.log netgen -batch lvs \
         "[file normalize $layout_spice] $top" "[file normalize $schematic_spice] $top" \
-        [netgen_setup] $report < /dev/null
+        [netgen_setup] $report
     set verdict [read_report $report $top]
     set reasons {}
     if {![dict get $verdict match]} { lappend reasons "netgen: [dict get $verdict final]" }

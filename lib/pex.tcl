@@ -68,7 +68,7 @@ proc kosta::pex::magic_script {variant_name raw_name} {
 }
 
 # Runs Magic in the run folder on copies of the layout's .mag files; returns
-# {exit_code raw_netlist_path}. Magic reads no stdin, so a script error ends it.
+# {exit_code raw_netlist_path}.
 proc kosta::pex::extract {variant_name dir} {
     kosta::require_tool magic
     set mag [mag_path $variant_name]
@@ -77,18 +77,8 @@ proc kosta::pex::extract {variant_name dir} {
     }
     set raw_name $variant_name.ext.spice
     kosta::write_file [file join $dir extract.tcl] [magic_script $variant_name $raw_name]
-    set rc [file join [kosta::kit_dir] libs.tech magic ihp-sg13g2.magicrc]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec env PDK=ihp-sg13g2 \
-        magic -dnull -noconsole -rcfile $rc extract.tcl < /dev/null > extract.log 2>@1} message options]
-    cd $here
-    set code 0
-    if {$status} {
-        set errorcode [dict get $options -errorcode]
-        if {[lindex $errorcode 0] ne "CHILDSTATUS"} { error "magic could not be started in $dir: $message" }
-        set code [lindex $errorcode 2]
-    }
+    set code [kosta::run_status $dir extract.log env PDK=ihp-sg13g2 \
+        magic -dnull -noconsole -rcfile [kosta::layout::magicrc] extract.tcl]
     return [list $code [file join $dir $raw_name]]
 }
 

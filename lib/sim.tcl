@@ -57,12 +57,12 @@ proc kosta::sim::dut_text {variant_name netlist} {
         ".ends dut" ""] \n]
 }
 
-proc kosta::sim::prepare_run {dir variant_name variant corner_name netlist bench} {
-    file mkdir $dir
+# One run folder per view and corner: the kit's .spiceinit, setup.spice and
+# dut.spice, written once before any bench starts there.
+proc kosta::sim::prepare_run {dir variant_name variant corner_name netlist} {
     file copy -force [file join [kosta::kit_dir] libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
     kosta::write_file [file join $dir setup.spice] [setup_text $variant_name $variant $corner_name]
     kosta::write_file [file join $dir dut.spice] [dut_text $variant_name $netlist]
-    file copy -force [file join [kosta::root] benches $bench.spice] [file join $dir $bench.spice]
 }
 
 # Reads "KOSTA name value" lines from a bench log; every wanted figure must be
@@ -90,6 +90,7 @@ proc kosta::sim::parse_figures {log wanted} {
 
 proc kosta::sim::run_bench {dir bench wanted} {
     kosta::require_tool ngspice
+    file copy -force [file join [kosta::root] benches $bench.spice] [file join $dir $bench.spice]
     kosta::run_logged $dir $bench.log ngspice -b $bench.spice
     return [parse_figures [file join $dir $bench.log] $wanted]
 }
@@ -102,11 +103,11 @@ proc kosta::sim::figures_path {variant_name view corner_name} {
 proc kosta::sim::run_view {variant_name view netlist corner_name} {
     set variant [kosta::load_variant $variant_name]
     set dir [kosta::fresh_dir [kosta::build_dir $variant_name sim $view $corner_name]]
+    prepare_run $dir $variant_name $variant $corner_name $netlist
     set figures [dict create]
     variable sch_only
     foreach {bench wanted} [benches] {
         if {$view ne "sch" && $bench in $sch_only} continue
-        prepare_run $dir $variant_name $variant $corner_name $netlist $bench
         set figures [dict merge $figures [run_bench $dir $bench $wanted]]
     }
     set text ""

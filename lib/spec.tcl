@@ -21,22 +21,24 @@ proc kosta::spec::table_path {variant_name} {
 # Returns a list of row dicts {row kind sense limit unit figure text}.
 proc kosta::spec::read_table {path} {
     set rows {}
-    set number 0
-    foreach line [split [kosta::read_file $path] \n] {
-        incr number
-        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
-        if {[catch {llength $line} count] || $count != 7} {
-            error "$path line $number: unparsed row '$line'"
-        }
-        lassign $line row kind sense limit unit figure text
-        if {$kind ni {binding stretch}} { error "$path line $number: kind '$kind' is not binding or stretch" }
-        if {$sense ni {{at least} {at most} above under within}} { error "$path line $number: unknown sense '$sense'" }
-        if {![string is double -strict $limit]} { error "$path line $number: limit '$limit' is not a number" }
+    foreach record [kosta::data_records $path 7] {
+        lassign $record row kind sense limit unit figure text
+        if {$kind ni {binding stretch}} { error "$path row $row: kind '$kind' is not binding or stretch" }
+        if {$sense ni {{at least} {at most} above under within}} { error "$path row $row: unknown sense '$sense'" }
+        if {![string is double -strict $limit]} { error "$path row $row: limit '$limit' is not a number" }
         scale_of $unit
         lappend rows [dict create row $row kind $kind sense $sense limit $limit unit $unit figure $figure text $text]
     }
     if {![llength $rows]} { error "$path holds no rows" }
     return $rows
+}
+
+# The row named $name among rows, or "" when there is none.
+proc kosta::spec::row_of {rows name} {
+    foreach row $rows {
+        if {[dict get $row row] eq $name} { return $row }
+    }
+    return ""
 }
 
 proc kosta::spec::scale_of {unit} {
@@ -92,11 +94,8 @@ proc kosta::spec::met_path {} {
 proc kosta::spec::recorded_met {variant_name {path {}}} {
     if {$path eq ""} { set path [met_path] }
     set entries {}
-    foreach line [split [kosta::read_file $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[llength $line] != 4} { error "$path: unparsed line '$line'" }
-        lassign $line variant row view corner
+    foreach record [kosta::data_records $path 4] {
+        lassign $record variant row view corner
         if {$variant eq $variant_name} { lappend entries [list $row $view $corner] }
     }
     return $entries
@@ -191,8 +190,7 @@ proc kosta::spec::recorded_misses {variant_name rows measured {met_file {}}} {
     set misses {}
     foreach entry [recorded_met $variant_name $met_file] {
         lassign $entry row_name view corner
-        set found ""
-        foreach r $rows { if {[dict get $r row] eq $row_name} { set found $r } }
+        set found [row_of $rows $row_name]
         if {$found eq ""} { lappend misses "$row_name: recorded as met but not in the specification table"; continue }
         set value [figure_at $measured $found $view $corner]
         if {$value eq ""} {

@@ -5,14 +5,7 @@
 namespace eval kosta::unmet {}
 
 proc kosta::unmet::not_built {} {
-    set path [file join [kosta::root] spec not_built.txt]
-    set items {}
-    foreach line [split [kosta::read_file $path] \n] {
-        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
-        if {[catch {llength $line} count] || $count != 3} { error "$path: unparsed line '$line'" }
-        lappend items $line
-    }
-    return $items
+    return [kosta::data_records [file join [kosta::root] spec not_built.txt] 3]
 }
 
 # Why one judged row is not met in full, or "" when it is.

@@ -48,7 +48,7 @@ test layout-real-1 {bin/kosta layout on a copy writes the .mag and the GDS} -bod
 test layout-magic-exit-1 {Magic exiting non-zero fails the stage} -body {
     set bin [layout_test::fake_magic [file join [kosta_test::scratch layout_magic_exit_bin] bin] "exit 3"]
     lassign [layout_test::run_with_path layout_magic_exit $bin] code message
-    list $code [string match "magic failed*" $message]
+    list $code [string match "magic exited 3 in *" $message]
 } -result {1 1}
 
 test layout-magic-silent-1 {Magic exiting 0 without writing a layout fails the stage} -body {

@@ -4,10 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set table [kosta::spec::read_table [kosta::spec::table_path sc_buffer_1p]]
 
-proc row_named {name} {
-    foreach row $::table { if {[dict get $row row] eq $name} { return $row } }
-    error "no row $name"
-}
+proc row_named {name} { kosta::spec::row_of $::table $name }
 
 # A value just past a row's limit on its failing side, and the limit itself.
 proc just_past {row} {
@@ -132,6 +129,20 @@ test spec-gate-garbled-figures-1 {a garbled figures file is an error, not a pass
     kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p [write_met $build {ugf} {sch}] }
 } -returnCodes error -match glob -result {*unparsed line*}
 
+test spec-gate-garbled-met-1 {a garbled line in the met-row record is an error, not a pass} -body {
+    set build [kosta_test::scratch spec-garbled-met]
+    write_figures $build sch $good
+    set met [kosta::write_file [file join $build met_rows.txt] "sc_buffer_1p dc_gain sch\n"]
+    kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p $met }
+} -returnCodes error -match glob -result {*line 1: unparsed line*}
+
+test spec-gate-unknown-row-1 {a recorded row that the table does not hold fails the gate} -body {
+    set build [kosta_test::scratch spec-unknown-row]
+    write_figures $build sch $good
+    set met [kosta::write_file [file join $build met_rows.txt] "sc_buffer_1p slew_rate sch tt\n"]
+    kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p $met }
+} -result 1 -output {*slew_rate: recorded as met but not in the specification table*} -match glob
+
 test spec-gate-unrecorded-miss-1 {a missed row that is not recorded as met is printed, not a gate failure} -body {
     gate_with unrecorded [dict replace $good ugf 50e6] $good {dc_gain supply_current}
 } -result 0 -output {*ugf*MISSED*} -match glob
@@ -150,7 +161,7 @@ test spec-table-garbled-1 {a specification table with an unparsed row is an erro
     set dir [kosta_test::scratch spec-table]
     kosta::write_file [file join $dir bad.spec] "dc_gain binding {at least} 5000 V/V\n"
     kosta::spec::read_table [file join $dir bad.spec]
-} -returnCodes error -match glob -result {*unparsed row*}
+} -returnCodes error -match glob -result {*line 1: unparsed line*}
 
 test spec-table-bad-limit-1 {a limit that is not a number is an error} -body {
     set dir [kosta_test::scratch spec-table-limit]

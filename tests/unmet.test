@@ -2,9 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set table [kosta::spec::read_table [kosta::spec::table_path sc_buffer_1p]]
-proc row_named {name} {
-    foreach row $::table { if {[dict get $row row] eq $name} { return $row } }
-}
+proc row_named {name} { kosta::spec::row_of $::table $name }
 
 # A judged row with the given {view corner value} results.
 proc judged {name results} {
