@@ -11,7 +11,7 @@ Vdd   vdd   0   {vsup}
 Vss   vss   0   0
 Ibias ibias vss {ibias}
 Vin   inp   vss {vcm}
-CL    out   vss {cload}
+XLOAD out   vss load
 XDUT  inp out out vdd vss ibias dut
 
 .control

@@ -599,14 +599,15 @@ proc two_stage::generate_device {name model size} {
     dict set devices $name $f
 }
 
-proc two_stage::net_track_order {nets supplies} {
-    # Supplies on the outside of the channel, signals in between.
+proc two_stage::net_track_order {nets supplies quiet} {
+    # Supplies on the outside of the channel, signals in between; the quiet
+    # nets (the PMOS bias) next to vdd, so that no moving net runs beside them.
     lassign $supplies vdd vss
     set signals {}
     foreach net $nets {
-        if {$net ni $supplies} { lappend signals $net }
+        if {$net ni $supplies && $net ni $quiet} { lappend signals $net }
     }
-    return [concat [list $vdd] $signals [list $vss]]
+    return [concat [list $vdd] $quiet $signals [list $vss]]
 }
 
 # Supplies: the PMOS body net (vdd) and the NMOS body net (vss) of the topology.
@@ -725,7 +726,7 @@ proc two_stage::build {params} {
     }
     foreach pin $pins { if {$pin ni $all_nets} { error "pin $pin is on no device" } }
 
-    set order [net_track_order $all_nets [list $vdd $vss]]
+    set order [net_track_order $all_nets [list $vdd $vss] [dict get $params quiet_nets]]
     lassign [channel_tracks $order [list $vdd $vss]] track_y track_w channel_top
     place_row $lower 0 -1.0 up
     place_row $upper 0 [expr {$channel_top + 1.0}] down

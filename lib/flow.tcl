@@ -2,9 +2,28 @@
 # A stage returns 1 when its gate failed (after printing why) and 0 when it passed;
 # a stage that cannot run raises an error, which is a failure too.
 
-namespace eval kosta::flow {}
+namespace eval kosta::flow {
+    # What each stage makes stale when it starts: its own run folder and the
+    # outputs made from it. They are deleted before the stage runs, so that a
+    # stage that fails leaves nothing of an earlier run for a later stage to
+    # judge (the figures also carry their netlist's CRC: kosta::sim::read_figures).
+    variable stale_outputs {
+        netlist {netlist sim/sch}
+        layout  {layout drc lvs pex sim/pex}
+        pex     {pex sim/pex}
+    }
+}
+
+proc kosta::flow::clear_stale {name variant_name} {
+    variable stale_outputs
+    if {![dict exists $stale_outputs $name]} return
+    foreach path [dict get $stale_outputs $name] {
+        file delete -force [kosta::build_dir $variant_name {*}[split $path /]]
+    }
+}
 
 proc kosta::flow::stage {name variant_name} {
+    clear_stale $name $variant_name
     switch -- $name {
         netlist { puts "netlist: [kosta::netlist::run $variant_name]"; return 0 }
         sim     { kosta::sim::run $variant_name; return 0 }

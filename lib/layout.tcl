@@ -9,8 +9,9 @@ proc kosta::layout::magicrc {} {
     return [file join [kosta::kit_dir] libs.tech magic ihp-sg13g2.magicrc]
 }
 
-# params.tcl: the variant name, the pins in subcircuit order, and one entry
-# per device {name model nets size}; no machine paths.
+# params.tcl: the variant name, the pins in subcircuit order, the quiet nets
+# (kept beside vdd in the routing channel) and one entry per device
+# {name model nets size}; no machine paths.
 proc kosta::layout::params_text {variant_name variant} {
     set sizes [dict get $variant devices]
     set devices {}
@@ -24,6 +25,7 @@ proc kosta::layout::params_text {variant_name variant} {
         "set kosta_layout \{" \
         "    variant [list $variant_name]" \
         "    pins [list [kosta::topology::pins]]" \
+        "    quiet_nets [list [kosta::topology::quiet_nets]]" \
         "    devices \{" \
         "$devices    \}" \
         "\}" ""] \n]

@@ -17,7 +17,8 @@
 # the parasitic resistors) other than the schematic's, a pin on no device, a
 # node left with only capacitors on it, a MIM cap with a parasitic across its
 # plates near its own value (a duplicated top plate), a bench that fails on the
-# extracted netlist, or a singular matrix in a bench log. The figures are judged
+# extracted netlist (kosta::sim::parse_figures reads each bench log for
+# singular matrices and other failures, as on the schematic). The figures are judged
 # against the specification by the spec checker (kosta check), not here. LVS,
 # not this gate, judges whether the layout matches the schematic.
 
@@ -419,24 +420,9 @@ proc kosta::pex::print_check {result} {
 # ---------------------------------------------------------------------------
 # Simulating the extracted netlist.
 
-# Lines of the pex bench logs that show ngspice could not solve the netlist.
-proc kosta::pex::log_problems {variant_name corner_name} {
-    set reasons {}
-    set dir [kosta::build_dir $variant_name sim pex $corner_name]
-    foreach log [glob -nocomplain -directory $dir *.log] {
-        foreach line [split [kosta::read_file $log] \n] {
-            if {[string match -nocase {*singular matrix*} $line]} {
-                lappend reasons "$corner_name [file tail $log]: [string trim $line]"
-                break
-            }
-        }
-    }
-    return $reasons
-}
-
 proc kosta::pex::print_figures {variant_name corner_name pex_figures} {
     set sch_figures [dict create]
-    catch {set sch_figures [kosta::sim::read_figures $variant_name sch $corner_name]}
+    catch {set sch_figures [lindex [kosta::sim::read_figures $variant_name sch $corner_name] 0]}
     dict for {name value} $pex_figures {
         if {[dict exists $sch_figures $name]} {
             set sch [dict get $sch_figures $name]
@@ -457,7 +443,6 @@ proc kosta::pex::simulate {variant_name netlist_path} {
             continue
         }
         print_figures $variant_name $corner_name $figures
-        lappend reasons {*}[log_problems $variant_name $corner_name]
     }
     return $reasons
 }

@@ -1,7 +1,10 @@
 # Simulation stage: each bench in benches/ runs in its own run folder per view
 # (sch: the schematic netlist, pex: the extracted layout) and corner, with the
 # kit's .spiceinit copied in. Each bench prints "KOSTA <figure> <value>" lines;
-# every figure a bench owes must be there and be a number, or the run fails.
+# every figure a bench owes must be there and be a number, and its log must
+# hold no line that shows ngspice failed, or the run fails. figures.tcl
+# records the netlist the figures were simulated from (path and CRC-32), so
+# that the check refuses figures of another netlist.
 
 source [file join [kosta::root] spec conditions.tcl]
 
@@ -10,7 +13,26 @@ namespace eval kosta::sim {
     variable benches {
         op           {supply_current}
         ac_open_loop {dc_gain ugf}
+        loop_gain    {phase_margin loop_crossover gain_margin phase_margin_res loop_crossover_res gain_margin_res}
+        settling     {settling_0p1 settling_rise settling_fall output_step_rise output_step_fall settle_drift_rise settle_drift_fall}
+        ac_cmrr      {cmrr_dc}
+        ac_psrr      {psrr_dc psrr_50k}
+        zout         {zout_1k zout_1meg zout_10meg}
+        noise        {noise_rms}
+        swing        {swing_low swing_high}
         op_devices   {}
+    }
+    # Lines of a bench log that show ngspice failed (it exits 0 after a failed
+    # measurement, an unloadable model or a singular matrix): case-insensitive
+    # regular expressions, one check for every bench and view.
+    variable failure_patterns {
+        {^\s*error}
+        {failed!\s*$}
+        {singular matrix}
+        {timestep too small}
+        {aborted}
+        {fatal}
+        {no convergence}
     }
     # Benches that address schematic device names, so run on the sch view only.
     variable sch_only {op_devices}
@@ -29,7 +51,6 @@ proc kosta::sim::corner {name} {
 
 proc kosta::sim::setup_text {variant_name variant corner_name} {
     set corner [corner $corner_name]
-    set load_r [dict get $variant load_r]
     set lines [list \
         "* Conditions of this run, written by bin/kosta sim $variant_name: corner $corner_name." \
         ".lib cornerMOShv.lib [dict get $corner mos]" \
@@ -37,11 +58,26 @@ proc kosta::sim::setup_text {variant_name variant corner_name} {
         ".lib cornerCAP.lib [dict get $corner cap]" \
         ".temp [dict get $corner temp]" \
         ".param vsup=$kosta::conditions::supply vcm=$kosta::conditions::common_mode" \
-        ".param ibias=$kosta::conditions::ibias cload=[dict get $variant load_c]" \
-        ".options reltol=1e-5"]
+        ".param ibias=$kosta::conditions::ibias" \
+        ".csparam vsup=$kosta::conditions::supply vcm=$kosta::conditions::common_mode" \
+        ".options reltol=1e-5" \
+        "* The operating point starts with gmin stepping: for some sizes the direct" \
+        "* Newton attempt from zero meets a singular matrix at the Rz-Cc node before" \
+        "* gmin stepping recovers. Any singular matrix reported now fails the bench." \
+        ".options noopiter" \
+        "* Bench conditions (spec/conditions.tcl)."]
+    foreach {name value unit meaning} $kosta::conditions::bench {
+        lappend lines ".param $name=$value" ".csparam $name=$value"
+    }
+    lappend lines \
+        "* The variant's load, placed by every loaded bench as XLOAD out vss load." \
+        ".subckt load out vss" \
+        "CL out vss [dict get $variant load_c]"
+    set load_r [dict get $variant load_r]
     if {$load_r ne "none"} {
         lappend lines "RL out vss $load_r"
     }
+    lappend lines ".ends load"
     return "[join $lines \n]\n"
 }
 
@@ -65,16 +101,26 @@ proc kosta::sim::prepare_run {dir variant_name variant corner_name netlist} {
     kosta::write_file [file join $dir dut.spice] [dut_text $variant_name $netlist]
 }
 
-# Reads "KOSTA name value" lines from a bench log; every wanted figure must be
-# a number, and a log with an ngspice error line fails.
-proc kosta::sim::parse_figures {log wanted} {
-    set figures [dict create]
-    foreach line [split [kosta::read_file $log] \n] {
-        # ngspice exits 0 after a failed measurement or an unloadable model: read its text.
-        if {[regexp {^\s*Error|failed!\s*$} $line]} {
-            error "bench log $log reports: [string trim $line]"
+# The first line of a bench log that shows ngspice failed, or "".
+proc kosta::sim::failure_line {text} {
+    variable failure_patterns
+    foreach line [split $text \n] {
+        foreach pattern $failure_patterns {
+            if {[regexp -nocase -- $pattern $line]} { return [string trim $line] }
         }
-        if {[regexp {^KOSTA\s+(\S+)\s+(.*)$} $line -> name value]} {
+    }
+    return ""
+}
+
+# Reads "KOSTA name value" lines from a bench log; every wanted figure must be
+# a number, and a log that shows a failure fails.
+proc kosta::sim::parse_figures {log wanted} {
+    set text [kosta::read_file $log]
+    set failure [failure_line $text]
+    if {$failure ne ""} { error "bench log $log reports: $failure" }
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^KOSTA\s+(\S+)\s*(.*)$} $line -> name value]} {
             set value [string trim $value]
             if {![string is double -strict $value]} {
                 error "bench log $log: figure $name is not a number: '$value'"
@@ -99,7 +145,13 @@ proc kosta::sim::figures_path {variant_name view corner_name} {
     return [kosta::build_dir $variant_name sim $view $corner_name figures.tcl]
 }
 
-# Runs every bench for one view and corner; writes figures.tcl (name value lines).
+# The CRC-32 of a file, as the provenance of the figures made from it.
+proc kosta::sim::file_crc {path} {
+    return [format %08x [zlib crc32 [kosta::read_file $path]]]
+}
+
+# Runs every bench for one view and corner; writes figures.tcl: a provenance
+# line "# netlist PATH crc CRC", then one "name value" line per figure.
 proc kosta::sim::run_view {variant_name view netlist corner_name} {
     set variant [kosta::load_variant $variant_name]
     set dir [kosta::fresh_dir [kosta::build_dir $variant_name sim $view $corner_name]]
@@ -110,23 +162,52 @@ proc kosta::sim::run_view {variant_name view netlist corner_name} {
         if {$view ne "sch" && $bench in $sch_only} continue
         set figures [dict merge $figures [run_bench $dir $bench $wanted]]
     }
-    set text ""
+    set text "# netlist [file normalize $netlist] crc [file_crc $netlist]\n"
     dict for {name value} $figures { append text "$name $value\n" }
     kosta::write_file [figures_path $variant_name $view $corner_name] $text
     return $figures
 }
 
+# The netlist each view is simulated from.
+proc kosta::sim::view_netlist {variant_name view} {
+    switch -- $view {
+        sch { return [kosta::build_dir $variant_name netlist $variant_name.spice] }
+        pex { return [kosta::build_dir $variant_name pex $variant_name.pex.spice] }
+    }
+    error "unknown view $view"
+}
+
+# Returns {figures problem}: the figures of one view and corner, and "" or
+# why they are refused (made from another netlist than the view's current
+# one, or from a netlist that is gone). A file that does not parse is an error.
 proc kosta::sim::read_figures {variant_name view corner_name} {
     set path [figures_path $variant_name $view $corner_name]
     set figures [dict create]
+    set source ""
     foreach line [split [kosta::read_file $path] \n] {
         if {[string trim $line] eq ""} continue
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+        if {[regexp {^# netlist (\S+) crc ([0-9a-f]{8})$} $line -> netlist crc]} {
+            set source [list $netlist $crc]
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2 || ![string is double -strict [lindex $line 1]]} {
             error "$path: unparsed line '$line'"
         }
         dict set figures {*}$line
     }
-    return $figures
+    if {$source eq ""} { error "$path: no provenance line (# netlist PATH crc CRC)" }
+    lassign $source netlist crc
+    set current [file normalize [view_netlist $variant_name $view]]
+    if {$netlist ne $current} {
+        return [list $figures "made from $netlist, not from the view's netlist $current"]
+    }
+    if {![file readable $current]} {
+        return [list $figures "its netlist $current is gone (an earlier stage failed or was rerun)"]
+    }
+    if {[file_crc $current] ne $crc} {
+        return [list $figures "its netlist $current changed after the run (crc [file_crc $current], figures made from crc $crc)"]
+    }
+    return [list $figures ""]
 }
 
 proc kosta::sim::run {variant_name} {

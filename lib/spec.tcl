@@ -47,9 +47,11 @@ proc kosta::spec::scale_of {unit} {
     return [dict get $unit_scale $unit]
 }
 
-# A bench figure (SI) in the row's unit.
+# A bench figure (SI) in the row's unit, rounded to 12 significant digits:
+# the division leaves binary noise (15e-9 s / 1e-9 gives 14.999999999999998),
+# and a figure written exactly at a limit must be judged at the limit.
 proc kosta::spec::in_row_unit {row value} {
-    return [expr {double($value) / [scale_of [dict get $row unit]]}]
+    return [expr {double([format %.12g [expr {double($value) / [scale_of [dict get $row unit]]}]])}]
 }
 
 # 1 when a value (row's unit) meets the row.
@@ -101,20 +103,31 @@ proc kosta::spec::recorded_met {variant_name {path {}}} {
     return $entries
 }
 
-# Figures of every view and corner that has a figures file:
-# dict view -> corner -> figure -> value. A figures file that exists but does not
-# parse is an error.
-proc kosta::spec::measured {variant_name} {
+# Figures of every view and corner that has a figures file. Returns
+# {measured refused}: measured is a dict view -> corner -> figure -> value;
+# refused lists "view/corner: why" for figures files made from another
+# netlist than the view's current one (left out of measured). A figures file
+# that exists but does not parse is an error.
+proc kosta::spec::read_measured {variant_name} {
     variable views
     set measured [dict create]
+    set refused {}
     foreach view $views {
         foreach corner [dict keys $kosta::conditions::corners] {
-            if {[file exists [kosta::sim::figures_path $variant_name $view $corner]]} {
-                dict set measured $view $corner [kosta::sim::read_figures $variant_name $view $corner]
+            if {![file exists [kosta::sim::figures_path $variant_name $view $corner]]} continue
+            lassign [kosta::sim::read_figures $variant_name $view $corner] figures problem
+            if {$problem ne ""} {
+                lappend refused "$view/$corner: $problem"
+            } else {
+                dict set measured $view $corner $figures
             }
         }
     }
-    return $measured
+    return [list $measured $refused]
+}
+
+proc kosta::spec::measured {variant_name} {
+    return [lindex [read_measured $variant_name] 0]
 }
 
 # One row's figure at one view and corner, in the row's unit, or "" when not measured.
@@ -202,12 +215,14 @@ proc kosta::spec::recorded_misses {variant_name rows measured {met_file {}}} {
     return $misses
 }
 
-# The gate: prints the table; fails when a recorded row is missed or unmeasured.
+# The gate: prints the table; fails when a recorded row is missed or
+# unmeasured, or when a figures file was made from another netlist.
 proc kosta::spec::gate {variant_name {met_file {}}} {
     set rows [read_table [table_path $variant_name]]
-    set measured [measured $variant_name]
+    lassign [read_measured $variant_name] measured refused
     print_table $variant_name [judge_all $rows $measured]
     set misses [recorded_misses $variant_name $rows $measured $met_file]
+    foreach item $refused { lappend misses "figures refused, $item" }
     foreach miss $misses { puts "check: FAIL: $miss" }
     if {[llength $misses]} { return 1 }
     puts "check: every row recorded as met in spec/met_rows.txt is met in this run"

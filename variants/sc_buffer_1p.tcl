@@ -1,9 +1,9 @@
 # sc_buffer_1p: buffer for switched-capacitor stages, 1 pF load, no load resistor.
 # Specification: KOSTA requirements, section "Specification for sc_buffer_1p".
 #
-# Sizes are set by hand for now (sizing as code is Release 1 of the KOSTA
-# requirements, not built yet). They come from ngspice runs of the open-loop
-# bench at mos_tt/res_typ/cap_typ, 27 C, 3.3 V; see README "Hand sizes".
+# Sizing as code (KOSTA requirements, "Release 1") is not built yet: these
+# sizes were chosen from ngspice runs of this project's benches at
+# mos_tt/res_typ/cap_typ, 27 C, 3.3 V (README, "How the sizes were chosen").
 # w is the total SPICE width in um, nf the number of gate fingers (the layout
 # draws w/nf per finger), l in um. Rz and Cc: drawn w and l in um.
 
@@ -20,7 +20,8 @@ kosta::variant sc_buffer_1p {
         M6 {w 4   l 2   nf 1}
         M7 {w 40  l 2   nf 4}
         M8 {w 240 l 2   nf 12}
-        Rz {w 1   l 12}
-        Cc {w 15  l 15}
+        M9 {w 300 l 10  nf 10}
+        Rz {w 1   l 20}
+        Cc {w 16  l 16}
     }
 }

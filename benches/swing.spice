@@ -1,0 +1,40 @@
+* KOSTA bench: output swing at the gain-of-1000 points (Two-stage Miller
+* op-amp design report, section 6.6). The unloaded op-amp (no XLOAD), inn at
+* vcm, inp = vcm + vd: a DC sweep of vd. A coarse sweep finds the vd range over
+* which out runs from 3 % to 97 % of the supply; a fine sweep of 4000 steps
+* over it gives dVout/dVin. The two output levels where |dVout/dVin| falls to
+* swing_gain are reported as distances from vss (swing_low) and from vdd
+* (swing_high). This deck sets reltol 1e-9: the derivative needs DC solutions
+* finer than the benches' 1e-5. Run folder: see op.spice.
+
+.include setup.spice
+.include dut.spice
+.options reltol=1e-9
+
+Vdd   vdd   0   {vsup}
+Vss   vss   0   0
+Ibias ibias vss {ibias}
+Vcm   cm    vss {vcm}
+Vd    inp   cm  0
+XDUT  inp cm out vdd vss ibias dut
+
+.control
+set num_threads=1
+let out_lo = 0.03*vsup
+let out_hi = 0.97*vsup
+dc vd -50m 50m 10u
+meas dc vd_lo when v(out)=$&out_lo rise=1
+meas dc vd_hi when v(out)=$&out_hi rise=1
+let vd_step = (vd_hi - vd_lo)/4000
+dc vd $&vd_lo $&vd_hi $&vd_step
+let gain = abs(deriv(v(out)))
+meas dc out_low find v(out) when gain=$&swing_gain rise=1
+meas dc out_high find v(out) when gain=$&swing_gain fall=last
+let swing_low = out_low
+let swing_high = vsup - out_high
+echo KOSTA swing_low $&swing_low
+echo KOSTA swing_high $&swing_high
+* Raw data for the post-processing check: vd and v(out) of the fine sweep.
+wrdata swing_raw.txt v(out)
+.endc
+.end
