@@ -151,20 +151,29 @@ proc kosta::sim::file_crc {path} {
 }
 
 # Runs every bench for one view and corner; writes figures.tcl: a provenance
-# line "# netlist PATH crc CRC", then one "name value" line per figure.
+# line "# netlist PATH crc CRC", then one "name value" line per figure of
+# every bench that passed. A bench that fails leaves its figures out (the
+# check then finds them not measured), the others still run, and the view
+# fails with every bench's reason.
 proc kosta::sim::run_view {variant_name view netlist corner_name} {
     set variant [kosta::load_variant $variant_name]
     set dir [kosta::fresh_dir [kosta::build_dir $variant_name sim $view $corner_name]]
     prepare_run $dir $variant_name $variant $corner_name $netlist
     set figures [dict create]
+    set failures {}
     variable sch_only
     foreach {bench wanted} [benches] {
         if {$view ne "sch" && $bench in $sch_only} continue
-        set figures [dict merge $figures [run_bench $dir $bench $wanted]]
+        if {[catch {run_bench $dir $bench $wanted} result]} {
+            lappend failures $result
+        } else {
+            set figures [dict merge $figures $result]
+        }
     }
     set text "# netlist [file normalize $netlist] crc [file_crc $netlist]\n"
     dict for {name value} $figures { append text "$name $value\n" }
     kosta::write_file [figures_path $variant_name $view $corner_name] $text
+    if {[llength $failures]} { error [join $failures "\n"] }
     return $figures
 }
 

@@ -11,6 +11,7 @@ namespace eval kosta::spec {
     variable required_corners {tt ss ff}
     variable unit_scale {
         V/V 1  degrees 1  MHz 1e6  ns 1e-9  uA 1e-6  dB 1  {uV rms} 1e-6  V 1
+        mV 1e-3  Ohm 1  1 1
     }
 }
 
@@ -198,6 +199,72 @@ proc kosta::spec::print_table {variant_name judged} {
     }
 }
 
+# ---------------------------------------------------------------------------
+# Figures without a row (spec/figures.txt) and the bench conditions.
+
+proc kosta::spec::figure_list_path {} {
+    return [file join [kosta::root] spec figures.txt]
+}
+
+# Returns a list of dicts {figure unit text}.
+proc kosta::spec::read_figure_list {path} {
+    set list {}
+    foreach record [kosta::data_records $path 3] {
+        lassign $record figure unit text
+        scale_of $unit
+        lappend list [dict create figure $figure unit $unit text $text]
+    }
+    return $list
+}
+
+# Figures measured that neither a row nor the figure list names.
+proc kosta::spec::unnamed_figures {rows figure_list measured} {
+    set named [concat [lmap row $rows {dict get $row figure}] [lmap item $figure_list {dict get $item figure}]]
+    set unnamed {}
+    dict for {view corners} $measured {
+        dict for {corner figures} $corners {
+            foreach name [dict keys $figures] {
+                if {$name ni $named && $name ni $unnamed} { lappend unnamed $name }
+            }
+        }
+    }
+    return $unnamed
+}
+
+proc kosta::spec::print_figure_list {figure_list measured} {
+    variable views
+    set corners [dict keys $kosta::conditions::corners]
+    puts "Figures with no specification row (datasheet; they gate nothing):"
+    set header [format "%-19s %-8s" figure unit]
+    foreach view $views { foreach corner $corners { append header [format " %12s" $view/$corner] } }
+    puts "$header  what"
+    foreach item $figure_list {
+        set line [format "%-19s %-8s" [dict get $item figure] [dict get $item unit]]
+        foreach view $views {
+            foreach corner $corners {
+                set value ""
+                if {[dict exists $measured $view $corner [dict get $item figure]]} {
+                    set value [in_row_unit $item [dict get $measured $view $corner [dict get $item figure]]]
+                }
+                append line [format " %12s" [format_value $value]]
+            }
+        }
+        puts "$line  [dict get $item text]"
+    }
+}
+
+proc kosta::spec::print_conditions {variant} {
+    puts "Bench conditions (spec/conditions.tcl; supply $kosta::conditions::supply V, input common mode\
+$kosta::conditions::common_mode V, reference $kosta::conditions::ibias A into ibias, load\
+[dict get $variant load_c] F, load resistor [dict get $variant load_r]):"
+    foreach {name value unit meaning} $kosta::conditions::bench {
+        puts [format "  %-14s %-8s %-4s %s" $name $value $unit $meaning]
+    }
+    dict for {corner set} $kosta::conditions::corners {
+        puts "  corner $corner: [dict get $set mos], [dict get $set res], [dict get $set cap], [dict get $set temp] C"
+    }
+}
+
 # Recorded binding rows that are missed or not measured. Returns a list of messages.
 proc kosta::spec::recorded_misses {variant_name rows measured {met_file {}}} {
     set misses {}
@@ -215,14 +282,22 @@ proc kosta::spec::recorded_misses {variant_name rows measured {met_file {}}} {
     return $misses
 }
 
-# The gate: prints the table; fails when a recorded row is missed or
-# unmeasured, or when a figures file was made from another netlist.
+# The gate: prints the table, the figures without a row and the bench
+# conditions; fails when a recorded row is missed or unmeasured, when a
+# figures file was made from another netlist, or when a figure has no name
+# in the table or the figure list.
 proc kosta::spec::gate {variant_name {met_file {}}} {
     set rows [read_table [table_path $variant_name]]
+    set figure_list [read_figure_list [figure_list_path]]
     lassign [read_measured $variant_name] measured refused
     print_table $variant_name [judge_all $rows $measured]
+    print_figure_list $figure_list $measured
+    print_conditions [kosta::load_variant $variant_name]
     set misses [recorded_misses $variant_name $rows $measured $met_file]
     foreach item $refused { lappend misses "figures refused, $item" }
+    foreach name [unnamed_figures $rows $figure_list $measured] {
+        lappend misses "figure $name is measured but neither a specification row nor spec/figures.txt names it"
+    }
     foreach miss $misses { puts "check: FAIL: $miss" }
     if {[llength $misses]} { return 1 }
     puts "check: every row recorded as met in spec/met_rows.txt is met in this run"

@@ -4,7 +4,9 @@
 
 package require tcltest 2
 namespace import ::tcltest::*
-::tcltest::configure -verbose {start pass error}
+# skip: each skipped test prints "++++ NAME SKIPPED: reason", which tests/run.tcl
+# counts as failed and names.
+::tcltest::configure -verbose {start pass error skip}
 
 set kosta_test_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $kosta_test_root lib kosta.tcl]

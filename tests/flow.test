@@ -1,7 +1,7 @@
 # The main job of the README (`make all`: bin/kosta all sc_buffer_1p) as a CI
-# gate: netlist, typical-corner benches, layout, the kit's KLayout DRC, LVS
-# (Magic extraction and netgen), RC extraction with the benches re-run on it,
-# and the specification check against spec/met_rows.txt. It runs in the
+# gate: netlist, every bench at the typical corner, layout, the kit's KLayout
+# DRC, LVS (Magic extraction and netgen), RC extraction with every bench re-run
+# on it, and the specification check against spec/met_rows.txt. It runs in the
 # repository's build/ so that CI prints the unmet list from the same figures.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -26,9 +26,15 @@ foreach {name pattern} {
     } -result 1
 }
 
-test flow-table-1 {the table shows schematic and extracted figures for supply current, DC gain and unity-gain frequency} -body {
+test flow-conditions-1 {the bench conditions and the figures without a row are printed beside the table} -body {
+    list [string match "*Bench conditions (spec/conditions.tcl; supply 3.3 V*" $output] \
+         [regexp -line {^  cnet\s+1e-12\s+F\s} $output] \
+         [regexp -line {^loop_crossover\s+MHz\s} $output]
+} -result {1 1 1}
+
+test flow-table-1 {the table shows schematic and extracted figures, met, for every binding row} -body {
     set missing {}
-    foreach row {supply_current dc_gain ugf} {
+    foreach row {supply_current dc_gain ugf phase_margin settling_0p1 cmrr_dc} {
         if {![regexp -line "^$row\\s+binding\\s+.*\\s(\[0-9.e+-\]+)\\s+(\[0-9.e+-\]+)\\s+\[-0-9.e+\]+\\s+met\$" $output]} {
             lappend missing $row
         }

@@ -25,7 +25,7 @@ proc layout_test::run_with_path {name bin_dir} {
     return [list $code $message]
 }
 
-test layout-params-1 {params.tcl names every device of the topology with the variant's size, pins in order} -body {
+test layout-params-1 {params.tcl names every device of the topology with the variant's size, pins in order, the quiet nets} -body {
     set variant [kosta::load_variant sc_buffer_1p]
     set text [kosta::layout::params_text sc_buffer_1p $variant]
     eval $text
@@ -34,8 +34,9 @@ test layout-params-1 {params.tcl names every device of the topology with the var
         if {$model ne [kosta::topology::model_of $name]} { lappend wrong "$name model" }
         if {$size ne [dict get $variant devices $name]} { lappend wrong "$name size" }
     }
-    list [dict get $kosta_layout pins] [expr {[llength [dict get $kosta_layout devices]] / 4}] $wrong
-} -result {{inp inn out vdd vss ibias} 10 {}}
+    list [dict get $kosta_layout pins] [expr {[llength [dict get $kosta_layout devices]] / 4}] $wrong \
+        [dict get $kosta_layout quiet_nets]
+} -result {{inp inn out vdd vss ibias} 11 {} ibias}
 
 test layout-real-1 {bin/kosta layout on a copy writes the .mag and the GDS} -body {
     set copy [kosta_test::copy_repo layout_real]

@@ -242,14 +242,10 @@ test pex-magic-stopped-1 {a Magic script that stopped on an error fails even wit
     join $reasons "; "
 } -match glob -result {the Magic script stopped: Error parsing*}
 
-test pex-singular-1 {a pex bench log with a singular matrix fails} -body {
-    kosta_test::with_build [kosta_test::scratch pex_singular] {
-        set dir [kosta::build_dir $variant sim pex tt]
-        file mkdir $dir
-        kosta::write_file [file join $dir op.log] "Warning: singular matrix:  check node xdut.x1.a_1_2#\nKOSTA supply_current 7e-4\n"
-        set reasons [kosta::pex::log_problems $variant tt]
-    }
-    set reasons
-} -result {{tt op.log: Warning: singular matrix:  check node xdut.x1.a_1_2#}}
+test pex-singular-1 {a pex bench log with a singular matrix fails, by the same check as every view} -body {
+    set dir [kosta_test::scratch pex_singular]
+    kosta::write_file [file join $dir op.log] "Warning: singular matrix:  check node xdut.x1.a_1_2#\nKOSTA supply_current 7e-4\n"
+    kosta::sim::parse_figures [file join $dir op.log] {supply_current}
+} -returnCodes error -match glob -result {*op.log reports: Warning: singular matrix:  check node xdut.x1.a_1_2#}
 
 cleanupTests

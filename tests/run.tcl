@@ -1,29 +1,56 @@
 #!/usr/bin/env tclsh
 # Runs every tests/*.test file (or those named) in its own tclsh, reads tcltest's
-# per-test lines, and prints "N passed, N failed". tcltest alone exits 0 when a
-# test fails, so this runner sets the exit code. A skipped test counts as failed
-# (nothing may be skipped). A test named in tests/known_misses.txt that fails is
-# printed as a listed miss and does not fail the run.
+# per-test lines and summaries, and prints "N passed, N failed". tcltest alone
+# exits 0 when a test fails, so this runner sets the exit code: 1 when anything
+# counts as failed, else 0.
+#
+# Counted as failed, and named in the "Failed:" line:
+# - a test that tcltest reports FAILED, unless it is a listed miss (below);
+# - a skipped test (nothing may be skipped): tests/common.tcl has tcltest print
+#   "++++ NAME SKIPPED: reason" for each, and the summary's Skipped count is
+#   held against those lines, so a skip that prints no line (tcltest's -skip
+#   and -match) is counted too, under its file's name;
+# - a file without tcltest's summary (it crashed or exited before
+#   cleanupTests): once, under its file's name;
+# - a file whose tclsh exited non-zero after its summary: once.
+#
+# Listed misses: a test named in the known-misses list that fails is printed
+# as a listed miss and does not fail the run; a listed test that is skipped
+# still counts as failed. The list is tests/known_misses.txt beside this
+# script (no file: no listed misses), or the file that the environment
+# variable KOSTA_KNOWN_MISSES names (tests/runner.test points it at lists of
+# its own); a KOSTA_KNOWN_MISSES file that cannot be read fails the run. One
+# test name a line, as the first word; blank lines and lines starting with #
+# are skipped.
 
 set tests_dir [file dirname [file normalize [info script]]]
 
-proc known_misses {tests_dir} {
-    set path [file join $tests_dir known_misses.txt]
-    set names {}
-    if {[file exists $path]} {
-        set fh [open $path]
-        foreach line [split [read $fh] \n] {
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "#"} continue
-            lappend names [lindex $line 0]
-        }
-        close $fh
+proc known_misses_path {tests_dir} {
+    if {[info exists ::env(KOSTA_KNOWN_MISSES)] && $::env(KOSTA_KNOWN_MISSES) ne ""} {
+        return $::env(KOSTA_KNOWN_MISSES)
     }
+    return [file join $tests_dir known_misses.txt]
+}
+
+proc known_misses {path required} {
+    set names {}
+    if {![file exists $path] && !$required} { return $names }
+    set fh [open $path]
+    foreach line [split [read $fh] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend names [lindex $line 0]
+    }
+    close $fh
     return $names
 }
 
 proc run_file {path} {
-    set code [catch {exec tclsh $path 2>@1} output]
+    set code [catch {exec tclsh $path 2>@1} output options]
+    if {$code} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : 255}]
+    }
     return [list $code $output]
 }
 
@@ -31,26 +58,46 @@ set files $argv
 if {![llength $files]} {
     set files [lsort [glob -directory $tests_dir *.test]]
 }
-set misses [known_misses $tests_dir]
+set misses_path [known_misses_path $tests_dir]
+set misses_given [expr {[info exists ::env(KOSTA_KNOWN_MISSES)] && $::env(KOSTA_KNOWN_MISSES) ne ""}]
+if {[catch {known_misses $misses_path $misses_given} misses]} {
+    puts "The known-misses list cannot be read: $misses"
+    puts "0 passed, 1 failed"
+    exit 1
+}
 set passed 0
 set failed 0
 set failed_names {}
 set listed_misses {}
 foreach path $files {
+    set file [file tail $path]
     lassign [run_file $path] code output
     puts $output
-    set file_passed [regexp -all -line {^\+\+\+\+ \S+ PASSED} $output]
-    set file_failed_names [regexp -all -inline -line {^==== (\S+) FAILED} $output]
-    set file_skipped [regexp -all -line {^\+\+\+\+ \S+ SKIPPED} $output]
-    if {![regexp -line {Total\s+\d+\s+Passed\s+\d+\s+Skipped\s+\d+\s+Failed\s+\d+} $output]} {
+    set summaries [regexp -all -inline -line {Total\s+\d+\s+Passed\s+\d+\s+Skipped\s+(\d+)\s+Failed\s+\d+} $output]
+    if {![llength $summaries]} {
         # The file crashed before tcltest's summary: its tests did not all run.
         incr failed
-        lappend failed_names "[file tail $path] (no tcltest summary: crashed or exited early)"
+        lappend failed_names "$file (no tcltest summary: crashed or exited early)"
+    } elseif {$code != 0} {
+        incr failed
+        lappend failed_names "$file (tclsh exited $code after its tcltest summary)"
     }
-    incr passed $file_passed
-    incr failed $file_skipped
-    if {$file_skipped} { lappend failed_names "[file tail $path]: $file_skipped skipped" }
-    foreach {- name} $file_failed_names {
+    incr passed [regexp -all -line {^\+\+\+\+ \S+ PASSED} $output]
+
+    set summary_skipped 0
+    foreach {- n} $summaries { incr summary_skipped $n }
+    set skipped_lines [regexp -all -inline -line {^\+\+\+\+ (\S+) SKIPPED: (.*)$} $output]
+    foreach {- name reason} $skipped_lines {
+        incr failed
+        lappend failed_names "$name (skipped: [string trim $reason])"
+    }
+    set unnamed [expr {$summary_skipped - [llength $skipped_lines] / 3}]
+    if {$unnamed > 0} {
+        incr failed $unnamed
+        lappend failed_names "$file ($unnamed skipped without a SKIPPED line)"
+    }
+
+    foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED} $output] {
         if {$name in $misses} {
             lappend listed_misses $name
         } else {
@@ -60,7 +107,7 @@ foreach path $files {
     }
 }
 if {[llength $listed_misses]} {
-    puts "Listed misses (failing, kept in, in tests/known_misses.txt): [join $listed_misses {, }]"
+    puts "Listed misses (failing, kept in, in [file tail $misses_path]): [join $listed_misses {, }]"
 }
 if {[llength $failed_names]} {
     puts "Failed: [join $failed_names {, }]"

@@ -58,16 +58,29 @@ test spec-unit-1 {bench figures in SI become the row's unit} -body {
          [kosta::spec::in_row_unit [row_named settling_0p1] 2e-8]
 } -result {150.0 700.0 20.0}
 
+test spec-unit-exact-1 {a figure written exactly at a limit is judged at the limit after the unit conversion} -body {
+    set fast [row_named settling_fast]
+    set binding [row_named settling_0p1]
+    list [kosta::spec::in_row_unit $fast 15e-9] [kosta::spec::meets $fast [kosta::spec::in_row_unit $fast 15e-9]] \
+         [kosta::spec::meets $binding [kosta::spec::in_row_unit $binding 40e-9]] \
+         [kosta::spec::meets $binding [kosta::spec::in_row_unit $binding 40.00001e-9]]
+} -result {15.0 0 1 0}
+
 # --- the gate on figures files in a scratch build folder -------------------
 
-# Good figures (SI) for the three measured binding rows.
-set good {supply_current 7.0e-4 dc_gain 1.0e4 ugf 1.3e8}
-set measured_rows {dc_gain ugf supply_current}
+# Good figures (SI) for the six binding rows.
+set good {supply_current 7.0e-4 dc_gain 1.0e4 ugf 1.3e8 phase_margin 70 settling_0p1 2.0e-8 cmrr_dc 77}
+set measured_rows {dc_gain ugf supply_current phase_margin settling_0p1 cmrr_dc}
 
-proc write_figures {build view figures} {
+# The netlist a view is simulated from, written as a stand-in in the scratch
+# build folder; the figures file names it with its CRC, as kosta::sim::run_view does.
+proc write_figures {build view figures {netlist_text "* stand-in netlist\n"}} {
+    set netlist [kosta_test::with_build $build { kosta::sim::view_netlist sc_buffer_1p $view }]
+    file mkdir [file dirname $netlist]
+    kosta::write_file $netlist $netlist_text
     set dir [file join $build sc_buffer_1p sim $view tt]
     file mkdir $dir
-    set text ""
+    set text "# netlist [file normalize $netlist] crc [kosta::sim::file_crc $netlist]\n"
     dict for {name value} $figures { append text "$name $value\n" }
     kosta::write_file [file join $dir figures.tcl] $text
 }
@@ -93,17 +106,17 @@ test spec-gate-pass-1 {good figures in both views pass the gate} -body {
 } -result 0 -output {*} -match glob
 
 # One figure just past its limit in one view while every other figure passes:
-# for each measured row (both sides of the limit: at least and at most) and each view.
-set past_si {dc_gain 4999.99 ugf 99.999e6 supply_current 750.001e-6}
-set at_si   {dc_gain 5000    ugf 100e6    supply_current 750e-6}
+# for each binding row (both sides of the limit: at least and at most) and each view.
+set past_si {dc_gain 4999.99 ugf 99.999e6 supply_current 750.001e-6 phase_margin 59.999 settling_0p1 40.001e-9 cmrr_dc 59.999}
+set at_si   {dc_gain 5000    ugf 100e6    supply_current 750e-6     phase_margin 60     settling_0p1 40e-9     cmrr_dc 60}
 foreach row $measured_rows {
     foreach view {sch pex} {
         set bad [dict replace $good $row [dict get $past_si $row]]
         set sch [expr {$view eq "sch" ? $bad : $good}]
         set pex [expr {$view eq "pex" ? $bad : $good}]
-        test spec-gate-one-past-$row-$view "$row just past its limit in $view only fails the gate" -body {
+        test spec-gate-one-past-$row-$view "$row just past its limit in $view only fails the gate, naming row and view" -body {
             gate_with past-$row-$view $sch $pex
-        } -result 1 -output {*} -match glob
+        } -result 1 -output "*check: FAIL: $row at $view/tt: recorded as met, missed*" -match glob
         set at [dict replace $good $row [dict get $at_si $row]]
         set sch [expr {$view eq "sch" ? $at : $good}]
         set pex [expr {$view eq "pex" ? $at : $good}]
@@ -112,6 +125,43 @@ foreach row $measured_rows {
         } -result 0 -output {*} -match glob
     }
 }
+
+test spec-gate-stale-changed-1 {figures made from a netlist that changed afterwards are refused and fail the gate} -body {
+    set build [kosta_test::scratch spec-stale-changed]
+    write_figures $build sch $good
+    write_figures $build pex $good
+    kosta::write_file [kosta_test::with_build $build { kosta::sim::view_netlist sc_buffer_1p sch }] "* another netlist\n"
+    kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p [write_met $build $measured_rows {sch pex}] }
+} -result 1 -output {*check: FAIL: figures refused, sch/tt: its netlist * changed after the run*} -match glob
+
+test spec-gate-stale-gone-1 {figures whose netlist is gone (an earlier stage failed) are refused and fail the gate} -body {
+    set build [kosta_test::scratch spec-stale-gone]
+    write_figures $build sch $good
+    write_figures $build pex $good
+    file delete [kosta_test::with_build $build { kosta::sim::view_netlist sc_buffer_1p pex }]
+    kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p [write_met $build $measured_rows {sch pex}] }
+} -result 1 -output {*check: FAIL: figures refused, pex/tt: its netlist * is gone*} -match glob
+
+test spec-gate-no-provenance-1 {a figures file without its provenance line is an error, not a pass} -body {
+    set build [kosta_test::scratch spec-no-provenance]
+    set dir [file join $build sc_buffer_1p sim sch tt]
+    file mkdir $dir
+    kosta::write_file [file join $dir figures.tcl] "dc_gain 1.0e4\n"
+    kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p [write_met $build {dc_gain} {sch}] }
+} -returnCodes error -match glob -result {*no provenance line*}
+
+test spec-gate-unnamed-figure-1 {a measured figure that neither the table nor spec/figures.txt names fails the gate} -body {
+    gate_with unnamed [dict replace $good slew_rate 1e8] $good
+} -result 1 -output {*figure slew_rate is measured but neither a specification row nor spec/figures.txt names it*} -match glob
+
+test spec-stale-cleared-1 {rerunning the netlist stage deletes the schematic figures made from the earlier netlist} -body {
+    set copy [kosta_test::copy_repo spec-stale-cleared]
+    set figures [file join $copy build sc_buffer_1p sim sch tt figures.tcl]
+    file mkdir [file dirname $figures]
+    kosta::write_file $figures "# netlist none crc 00000000\ndc_gain 1e4\n"
+    kosta_test::kosta $copy netlist sc_buffer_1p
+    file exists $figures
+} -result 0
 
 test spec-gate-missing-figure-1 {a recorded row whose figure is missing fails the gate} -body {
     gate_with missing-figure [dict remove $good ugf] $good
@@ -125,7 +175,7 @@ test spec-gate-garbled-figures-1 {a garbled figures file is an error, not a pass
     set build [kosta_test::scratch spec-garbled]
     set dir [file join $build sc_buffer_1p sim sch tt]
     file mkdir $dir
-    kosta::write_file [file join $dir figures.tcl] "dc_gain 1.0e4\nugf one-hundred-MHz\n"
+    kosta::write_file [file join $dir figures.tcl] "# netlist x crc 00000000\ndc_gain 1.0e4\nugf one-hundred-MHz\n"
     kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p [write_met $build {ugf} {sch}] }
 } -returnCodes error -match glob -result {*unparsed line*}
 
@@ -176,9 +226,13 @@ test spec-table-missing-1 {a missing specification table is an error} -body {
 foreach {case log_text expected} {
     missing  "KOSTA dc_gain 1.0e4\n"                         {*figure ugf is missing*}
     garbled  "KOSTA dc_gain 1.0e4\nKOSTA ugf 1.3e8x\n"      {*figure ugf is not a number*}
-    empty    "KOSTA dc_gain 1.0e4\nKOSTA ugf\n"              {*figure ugf is missing*}
+    empty    "KOSTA dc_gain 1.0e4\nKOSTA ugf\n"              {*figure ugf is not a number: ''*}
     error    "Error: measure ugf when(WHEN) : out of interval\nKOSTA dc_gain 1e4\nKOSTA ugf 1e8\n" {*reports: Error*}
+    lowercase "error: no such vector gain\nKOSTA dc_gain 1e4\nKOSTA ugf 1e8\n" {*reports: error: no such vector*}
     failed   " meas ac ugf when gain=1 fall=1 failed!\nKOSTA dc_gain 1e4\nKOSTA ugf 1e8\n" {*reports:*failed!*}
+    singular "Warning: singular matrix:  check node xdut.x1.rzcc\nKOSTA dc_gain 1e4\nKOSTA ugf 1e8\n" {*reports: Warning: singular matrix*}
+    timestep "doAnalyses: TRAN:  Timestep too small; time = 2e-08, timestep = 1e-21\nKOSTA dc_gain 1e4\nKOSTA ugf 1e8\n" {*reports: doAnalyses: TRAN:  Timestep too small*}
+    aborted  "run simulation(s) aborted\nKOSTA dc_gain 1e4\nKOSTA ugf 1e8\n" {*reports: run simulation(s) aborted*}
 } {
     test spec-bench-log-$case "a bench log with the measurement $case fails" -body {
         set dir [kosta_test::scratch spec-log-$case]

@@ -26,10 +26,11 @@ test unmet-row-missed-1 {a missed view is named with its figure} -body {
     kosta::unmet::row_shortfall [judged supply_current {{sch tt 700} {pex tt 800}}]
 } -match glob -result {MISSED at pex/tt 800; met at sch/tt;*}
 
-test unmet-not-built-1 {every not-built item parses and the list names the phase-margin bench} -body {
+test unmet-not-built-1 {every not-built item parses; the list names line_drive_5p and no bench that is built} -body {
     set items [kosta::unmet::not_built]
-    list [expr {[llength $items] > 0}] [expr {[lsearch -glob $items {*phase margin by a loop probe*}] >= 0}]
-} -result {1 1}
+    list [expr {[llength $items] > 0}] [expr {[lsearch -glob $items {*line_drive_5p*}] >= 0}] \
+        [lsearch -all -inline -index 1 $items bench]
+} -result {1 1 {{{Next release} bench {bias block start-up and line benches}}}}
 
 test unmet-garbled-1 {a garbled line in spec/not_built.txt fails the list} -body {
     set copy [kosta_test::copy_repo unmet-garbled]

@@ -1,0 +1,268 @@
+# The benches themselves, run on an ideal op-amp whose figures are known in
+# closed form (tests/cases/ideal_opamp.spice): each bench in benches/ is run
+# unchanged (kosta::sim::run_bench) in a run folder whose dut.spice wraps that
+# ideal op-amp instead of the block. The closed-form figures are computed here
+# in Tcl from the op-amp's parameters, with no ngspice. This checks each
+# deck's circuit, its formula, its sense and its sweep, not the block.
+# Also: the settling figure is the worse edge in both orders, an untrusted
+# final value fails the bench, and halving the settling bench's maximum step
+# on the real schematic moves its figure by under 1 %.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval bench_test {
+    variable pi 3.141592653589793
+    variable defaults {a0 1e4 p1 10e3 p2 1e9 p3 10e9 acm 1 avdd 0 fz 1e6 dz 0
+        vmin 0.02 vmax 3.22 irise 1 ifall 1 rn 1 isup 1e-3 rout 0 vmid 0.6 clamp 0}
+}
+
+# A run folder whose DUT is the ideal op-amp with the given parameters.
+proc bench_test::ideal_run {name params} {
+    variable defaults
+    set params [dict merge $defaults $params]
+    set dir [kosta_test::scratch bench-$name]
+    set text [kosta::read_file [file join $::kosta_test_root tests cases ideal_opamp.spice]]
+    # The parameter defaults are the two "+" lines after the .subckt line.
+    set lines {}
+    set skip 0
+    foreach line [split $text \n] {
+        if {[string match ".subckt *" $line]} {
+            lappend lines $line "+ [join [lmap {k v} $params {string cat $k = $v}]]"
+            set skip 1
+            continue
+        }
+        if {$skip && [string match "+*" $line]} continue
+        set skip 0
+        lappend lines $line
+    }
+    set netlist [kosta::write_file [file join $dir ideal_opamp.spice] [join $lines \n]]
+    kosta::sim::prepare_run $dir sc_buffer_1p [kosta::load_variant sc_buffer_1p] tt $netlist
+    return $dir
+}
+
+# Runs one bench of benches/ in the folder; returns its figures.
+proc bench_test::run {dir bench} {
+    kosta::sim::run_bench $dir $bench {}
+}
+
+# |A(f)| and its phase (rad) of the ideal op-amp (three poles, doublet off).
+proc bench_test::gain_at {params f} {
+    variable defaults
+    set params [dict merge $defaults $params]
+    set mag [dict get $params a0]
+    set phase 0.0
+    foreach p {p1 p2 p3} {
+        set x [expr {$f / [dict get $params $p]}]
+        set mag [expr {$mag / sqrt(1 + $x * $x)}]
+        set phase [expr {$phase - atan($x)}]
+    }
+    return [list $mag $phase]
+}
+
+# The f in [lo, hi] (log bisection) where the expression script, called with
+# f, changes sign.
+proc bench_test::solve {lo hi script} {
+    set s_lo [{*}$script $lo]
+    for {set i 0} {$i < 200} {incr i} {
+        set mid [expr {sqrt($lo * $hi)}]
+        if {([{*}$script $mid] > 0) == ($s_lo > 0)} { set lo $mid } else { set hi $mid }
+    }
+    return [expr {sqrt($lo * $hi)}]
+}
+
+proc bench_test::loop_excess {params f} {
+    lassign [gain_at $params $f] mag
+    return [expr {$mag * 0.5 - 1}]
+}
+
+proc bench_test::phase_excess {params f} {
+    variable pi
+    lassign [gain_at $params $f] mag phase
+    return [expr {$phase + $pi}]
+}
+
+# Closed form for the gain of -1 with equal network halves: T = A/2.
+proc bench_test::loop_figures {params} {
+    variable pi
+    set fc [solve 1.0 1e12 [list bench_test::loop_excess $params]]
+    lassign [gain_at $params $fc] mag phase
+    set f180 [solve 1.0 1e12 [list bench_test::phase_excess $params]]
+    lassign [gain_at $params $f180] mag180
+    return [dict create phase_margin [expr {180 + $phase * 180 / $pi}] loop_crossover $fc \
+        gain_margin [expr {-20 * log10($mag180 * 0.5)}]]
+}
+
+proc bench_test::close {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance * abs($b)}]
+}
+
+# --- loop gain --------------------------------------------------------------
+
+set loop_params {a0 1e4 p1 10e3 p2 100e6 p3 1e9}
+set loop_dir [bench_test::ideal_run loop $loop_params]
+set loop_figures [bench_test::run $loop_dir loop_gain]
+set loop_expected [bench_test::loop_figures $loop_params]
+
+test bench-loop-pm-1 {loop_gain.spice on the ideal op-amp: phase margin within 0.3 degrees of the closed form} -body {
+    set got [dict get $loop_figures phase_margin]
+    set want [dict get $loop_expected phase_margin]
+    list [expr {abs($got - $want) <= 0.3}] [format %.2f $want]
+} -match glob -result {1 *}
+
+test bench-loop-fc-1 {loop_gain.spice on the ideal op-amp: loop crossover within 1 % of the closed form} -body {
+    bench_test::close [dict get $loop_figures loop_crossover] [dict get $loop_expected loop_crossover] 0.01
+} -result 1
+
+test bench-loop-gm-1 {loop_gain.spice on the ideal op-amp: gain margin within 0.3 dB of the closed form} -body {
+    expr {abs([dict get $loop_figures gain_margin] - [dict get $loop_expected gain_margin]) <= 0.3}
+} -result 1
+
+test bench-loop-res-1 {the resistive network gives the same loop on an ideal op-amp (no input capacitance): same phase margin} -body {
+    expr {abs([dict get $loop_figures phase_margin_res] - [dict get $loop_expected phase_margin]) <= 0.3}
+} -result 1
+
+test bench-loop-sense-1 {a second pole twice as far out raises the phase margin, as the closed form does} -body {
+    set params [dict replace $loop_params p2 200e6]
+    set figures [bench_test::run [bench_test::ideal_run loop-p2x2 $params] loop_gain]
+    set want [dict get [bench_test::loop_figures $params] phase_margin]
+    list [expr {[dict get $figures phase_margin] > [dict get $loop_figures phase_margin] + 5}] \
+         [expr {abs([dict get $figures phase_margin] - $want) <= 0.3}]
+} -result {1 1}
+
+# --- op, CMRR, PSRR+ -----------------------------------------------------------
+
+test bench-op-1 {op.spice on the ideal op-amp: supply current = isup + the 10 uA reference} -body {
+    set figures [bench_test::run [bench_test::ideal_run op {isup 1e-3}] op]
+    bench_test::close [dict get $figures supply_current] 1.01e-3 1e-6
+} -result 1
+
+test bench-cmrr-1 {ac_cmrr.spice on the ideal op-amp: 20 log10(a0/acm), and a larger acm lowers it} -body {
+    set a [dict get [bench_test::run [bench_test::ideal_run cmrr-a {acm 1}] ac_cmrr] cmrr_dc]
+    set b [dict get [bench_test::run [bench_test::ideal_run cmrr-b {acm 10}] ac_cmrr] cmrr_dc]
+    list [expr {abs($a - 80.0) <= 0.05}] [expr {abs($b - 60.0) <= 0.05}]
+} -result {1 1}
+
+test bench-psrr-1 {ac_psrr.spice on the ideal op-amp: |A(f)|/avdd at DC and at 50 kHz, not swapped} -body {
+    set params {a0 1e4 p1 10e3 avdd 0.1}
+    set figures [bench_test::run [bench_test::ideal_run psrr $params] ac_psrr]
+    lassign [bench_test::gain_at $params 1.0] a_dc
+    lassign [bench_test::gain_at $params 50e3] a_50k
+    list [expr {abs([dict get $figures psrr_dc] - 20 * log10($a_dc / 0.1)) <= 0.05}] \
+         [expr {abs([dict get $figures psrr_50k] - 20 * log10($a_50k / 0.1)) <= 0.05}] \
+         [expr {[dict get $figures psrr_dc] > [dict get $figures psrr_50k] + 10}]
+} -result {1 1 1}
+
+# --- noise ---------------------------------------------------------------------
+
+# Closed form: rn's density 4 k T rn at the op-amp input, times the noise gain
+# of the gain of -1, |A/(1 + A/2)|, integrated over the bench's band
+# (trapezoid on 20000 log-spaced points).
+proc bench_test::noise_expected {params} {
+    set k 1.380649e-23
+    set t 300.15
+    set density [expr {4 * $k * $t * [dict get $params rn]}]
+    set f1 [dict get $kosta::conditions::bench noise_fstart]
+    set f2 [dict get $kosta::conditions::bench noise_fstop]
+    set n 20000
+    set sum 0.0
+    set prev_f $f1
+    set prev_p ""
+    for {set i 0} {$i <= $n} {incr i} {
+        set f [expr {$f1 * pow($f2 / $f1, double($i) / $n)}]
+        lassign [gain_at $params $f] mag phase
+        set re [expr {$mag * cos($phase)}]
+        set im [expr {$mag * sin($phase)}]
+        # |A / (1 + A/2)|^2
+        set den_re [expr {1 + $re / 2}]
+        set den_im [expr {$im / 2}]
+        set g2 [expr {($mag * $mag) / ($den_re * $den_re + $den_im * $den_im)}]
+        set p [expr {$density * $g2}]
+        if {$prev_p ne ""} { set sum [expr {$sum + ($p + $prev_p) / 2 * ($f - $prev_f)}] }
+        set prev_f $f
+        set prev_p $p
+    }
+    return [expr {sqrt($sum)}]
+}
+
+test bench-noise-1 {noise.spice on the ideal op-amp: rn's noise through the gain of -1, within 1 % of the closed form} -body {
+    set params {a0 1e4 p1 10e3 p2 1e9 p3 10e9 rn 1e6}
+    set figures [bench_test::run [bench_test::ideal_run noise $params] noise]
+    bench_test::close [dict get $figures noise_rms] [bench_test::noise_expected $params] 0.01
+} -result 1
+
+# --- swing -----------------------------------------------------------------------
+
+# Closed form for the tanh clamp: |dout/dvd| = a0 sech^2(z) = swing_gain at
+# z = +-acosh(sqrt(a0 / swing_gain)).
+proc bench_test::swing_expected {params} {
+    set a0 [dict get $params a0]
+    set mid [expr {([dict get $params vmin] + [dict get $params vmax]) / 2.0}]
+    set half [expr {([dict get $params vmax] - [dict get $params vmin]) / 2.0}]
+    set x [expr {sqrt($a0 / double([dict get $kosta::conditions::bench swing_gain]))}]
+    set z [expr {log($x + sqrt($x * $x - 1))}]
+    set low [expr {$mid - $half * tanh($z)}]
+    set high [expr {$mid + $half * tanh($z)}]
+    return [list $low [expr {$kosta::conditions::supply - $high}]]
+}
+
+test bench-swing-1 {swing.spice on the ideal op-amp with unequal rails: each distance within 2 mV of the closed form, not swapped} -body {
+    set params {a0 1e4 clamp 1 vmin 0.02 vmax 3.22 acm 0}
+    set figures [bench_test::run [bench_test::ideal_run swing $params] swing]
+    lassign [bench_test::swing_expected $params] low high
+    list [expr {abs([dict get $figures swing_low] - $low) <= 2e-3}] \
+         [expr {abs([dict get $figures swing_high] - $high) <= 2e-3}] \
+         [expr {abs($low - $high) > 0.04}]
+} -result {1 1 1}
+
+# --- settling -----------------------------------------------------------------------
+
+# Slew-limited ideal op-amp: the falling output (rising input edge) slews at
+# ifall / C1, the rising output at irise / C1.
+set slow_fall [bench_test::run [bench_test::ideal_run settle-slow-fall {p1 10e3 p2 10e9 ifall 0.15 irise 2}] settling]
+set slow_rise [bench_test::run [bench_test::ideal_run settle-slow-rise {p1 10e3 p2 10e9 ifall 2 irise 0.15}] settling]
+
+test bench-settle-worst-1 {settling_0p1 is the longer edge when the rising input edge is the slow one} -body {
+    set r [dict get $slow_fall settling_rise]
+    set f [dict get $slow_fall settling_fall]
+    list [expr {$r > 1.2 * $f}] [expr {[dict get $slow_fall settling_0p1] == $r}]
+} -result {1 1}
+
+test bench-settle-worst-2 {settling_0p1 is the longer edge when the falling input edge is the slow one} -body {
+    set r [dict get $slow_rise settling_rise]
+    set f [dict get $slow_rise settling_fall]
+    list [expr {$f > 1.2 * $r}] [expr {[dict get $slow_rise settling_0p1] == $f}]
+} -result {1 1}
+
+test bench-settle-edges-1 {each edge's output step has the sense of an inverting gain of -1 on the 200 mV input step} -body {
+    list [bench_test::close [dict get $slow_fall output_step_rise] -0.2 0.01] \
+         [bench_test::close [dict get $slow_fall output_step_fall] 0.2 0.01]
+} -result {1 1}
+
+test bench-settle-untrusted-1 {a slow tail (a doublet at 1 MHz) makes the final value untrusted: the bench fails} -body {
+    set dir [bench_test::ideal_run settle-tail {p1 10e3 p2 10e9 fz 1e6 dz 0.05}]
+    bench_test::run $dir settling
+} -returnCodes error -match glob -result {*reports: Error: rising edge: v(out) moved by * bands between one and two windows: final value not trusted*}
+
+# --- the real schematic: maximum step halved ----------------------------------------------
+
+test bench-settle-maxstep-1 {halving tran_maxstep moves the schematic's settling figure by under 1 %} -body {
+    set copy [kosta_test::copy_repo bench-maxstep]
+    lassign [kosta_test::kosta $copy netlist sc_buffer_1p] code output
+    if {$code} { error "netlist stage failed on the copy: $output" }
+    set netlist [file join $copy build sc_buffer_1p netlist sc_buffer_1p.spice]
+    set figures {}
+    foreach {name factor} {full 1.0 half 0.5} {
+        set dir [kosta_test::scratch bench-maxstep-$name]
+        kosta::sim::prepare_run $dir sc_buffer_1p [kosta::load_variant sc_buffer_1p] tt $netlist
+        set step [expr {$factor * [dict get $kosta::conditions::bench tran_maxstep]}]
+        set setup [file join $dir setup.spice]
+        set text [kosta::read_file $setup]
+        set changed [regsub -all -line {^(\.(?:cs)?param tran_maxstep)=.*$} $text "\\1=$step" text]
+        if {$changed != 2} { error "tran_maxstep not found twice in setup.spice" }
+        kosta::write_file $setup $text
+        lappend figures [dict get [bench_test::run $dir settling] settling_0p1]
+    }
+    lassign $figures full half
+    list [expr {abs($half - $full) < 0.01 * $full}] [format %.4g $full] [format %.4g $half]
+} -match glob -result {1 *}
+
+cleanupTests

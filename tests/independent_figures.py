@@ -1,0 +1,394 @@
+#!/usr/bin/env python3
+"""Independent KOSTA figures: each figure the benches report, reached by a
+second simulation with another method (the decks in tests/cases/independent/,
+run in a run folder beside setup.spice and dut.spice) and computed here from
+the raw data those decks write with wrdata. No ngspice meas is used; every
+interpolation, integral and difference is this script's own.
+
+  supply_current       supply_tran.spice: mean of -i(vdd) over a 1 us transient
+                       at rest (trapezoidal integral in time / duration)
+  dc_gain, cmrr_dc, psrr_dc
+                       dc_servo.spice: central differences of DC operating
+                       points with out held by an ideal servo: dVout/dVd,
+                       |dVcm/dVd|, |dVdd/dVd| (Vd = v(inp) - v(inn)); CMRR and
+                       PSRR in dB. Also printed: the same at twice the step
+                       (*_wide) and at the looser tolerance setting (*_loose).
+  ugf                  ugf_inn_drive.spice: |v(out)/v(inn)| falls through 1
+                       (log |H| linear in log f between grid points)
+  phase_margin, loop_crossover, gain_margin (and *_res, resistive network)
+                       loop_closed.spice: T = -H/(1+H) from the closed-loop
+                       gain H; crossover where |T| falls through 1, PM = 180 +
+                       phase(T) there, GM = -20 log10 |T| where the phase first
+                       falls through -180 (also printed: gain_margin_freq*)
+  settling_rise, settling_fall, settling_0p1, output_step_rise, output_step_fall
+                       settling_gear.spice: per edge, the final value at the end
+                       of the hold (2 settle_window after the edge starts), the
+                       band settle_band |step|, the last exit from the band
+                       (linear interpolation in time); settling_0p1 is the
+                       larger edge; output steps are signed (final - start)
+  psrr_50k             psrr_closed.spice: closed loop, A = -v(out)/v(inn) from
+                       the input run, Avdd = v(out) + A v(inn) from the vdd run,
+                       PSRR+ = 20 log10 |A/Avdd| at psrr_freq (dB linear in
+                       log f). Also printed, as information only:
+                       psrr_50k_beta_cap and psrr_50k_beta_res, the estimate
+                       1/(beta |v(out)/v(vdd)|) with beta = 1/2 in the
+                       capacitive and the resistive network
+  zout_1k, zout_1meg, zout_10meg
+                       zout_force.spice: |v(out) / i| with the current i that
+                       the forcing source drives into out (log |Z| linear in
+                       log f)
+  noise_rms            noise_log.spice: sqrt of the integral of the density
+                       squared over exactly noise_fstart..noise_fstop, each
+                       grid interval taken as a power law in f (exact integral
+                       of it), the ends interpolated the same way
+  swing_low, swing_high
+                       swing_servo.spice: the output level (the operating
+                       point's own v(out)) where the 1 Hz gain |v(out)/v(inp)|
+                       crosses swing_gain, log |gain| linear in the level;
+                       swing_low from vss, swing_high from vsup
+
+Bench conditions (step_start, settle_window, ...) are read from the run
+folder's setup.spice (.param lines).
+
+Usage: independent_figures.py RUN_FOLDER   (prints "name value" lines; exits
+non-zero with a message naming the file on a missing or garbled raw file)
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class Failure(Exception):
+    pass
+
+
+# --- reading -----------------------------------------------------------------
+
+def read_params(run):
+    path = run / "setup.spice"
+    if not path.is_file():
+        raise Failure(f"{path}: missing (not a run folder of kosta::sim::prepare_run)")
+    params = {}
+    for line in path.read_text().splitlines():
+        m = re.match(r"^\.param\s+(.*)$", line.strip(), re.IGNORECASE)
+        if not m:
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", m.group(1)):
+            try:
+                params[name.lower()] = float(value)
+            except ValueError:
+                pass
+    return params
+
+
+def param(params, name):
+    if name not in params:
+        raise Failure(f"setup.spice: .param {name} missing")
+    return params[name]
+
+
+def read_raw(run, name, deck):
+    """A wrdata file written with wr_vecnames and wr_singlescale: a header of
+    names (a complex vector's name twice, real then imaginary), then rows of
+    numbers. Returns {name: real or complex numpy array}."""
+    path = run / name
+    if not path.is_file():
+        raise Failure(f"raw file {path} is missing (deck {deck} did not run or did not finish)")
+    lines = [l for l in path.read_text().splitlines() if l.strip()]
+    if not lines:
+        raise Failure(f"raw file {path} is empty (deck {deck})")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise Failure(f"raw file {path} line {number}: not a number row: {line.strip()!r}")
+        if len(values) != len(header) or not all(math.isfinite(v) for v in values):
+            raise Failure(f"raw file {path} line {number}: {len(values)} numbers for "
+                          f"{len(header)} columns or a value not finite: {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise Failure(f"raw file {path}: header but no data rows (deck {deck})")
+    data = np.array(rows)
+    columns = {}
+    for index, vec in enumerate(header):
+        columns.setdefault(vec, []).append(index)
+    table = {}
+    for vec, idx in columns.items():
+        if len(idx) == 1:
+            table[vec] = data[:, idx[0]]
+        elif len(idx) == 2:
+            table[vec] = data[:, idx[0]] + 1j * data[:, idx[1]]
+        else:
+            raise Failure(f"raw file {path}: column {vec} appears {len(idx)} times")
+    return path, table
+
+
+def vector(path, table, name, count=None):
+    if name not in table:
+        raise Failure(f"raw file {path}: column {name} missing (has {', '.join(table)})")
+    values = table[name]
+    if count is not None and len(values) != count:
+        raise Failure(f"raw file {path}: {len(values)} rows, expected {count}")
+    return values
+
+
+def increasing(path, x):
+    if len(x) < 2 or np.any(np.diff(x) <= 0):
+        raise Failure(f"raw file {path}: its scale does not increase strictly")
+
+
+# --- interpolation -------------------------------------------------------------
+
+def loglog_at(path, f, y, f0):
+    """|y| at f0, log |y| linear in log f between the two grid points around f0."""
+    increasing(path, f)
+    if not f[0] <= f0 <= f[-1]:
+        raise Failure(f"raw file {path}: {f0:g} Hz outside its grid {f[0]:g}..{f[-1]:g} Hz")
+    return 10 ** np.interp(math.log10(f0), np.log10(f), np.log10(np.abs(y)))
+
+
+def first_fall_through(x, y, level):
+    """The first i with y[i-1] >= level > y[i], or None."""
+    for i in range(1, len(y)):
+        if y[i - 1] >= level > y[i]:
+            return i
+    return None
+
+
+def cross_log(f, mag, i, level):
+    """log f at which log mag reaches level between grid points i-1 and i."""
+    x0, x1 = math.log10(f[i - 1]), math.log10(f[i])
+    y0, y1 = math.log10(mag[i - 1]), math.log10(mag[i])
+    return x0 + (math.log10(level) - y0) * (x1 - x0) / (y1 - y0)
+
+
+# --- figures --------------------------------------------------------------------
+
+def supply_current(run):
+    path, t = read_raw(run, "indep_supply.txt", "supply_tran.spice")
+    time = vector(path, t, "time")
+    idd = vector(path, t, "idd")
+    increasing(path, time)
+    area = float(np.sum(0.5 * (idd[1:] + idd[:-1]) * np.diff(time)))
+    return {"supply_current": area / (time[-1] - time[0])}
+
+
+def dc_figures(run):
+    out = {}
+    for setting, suffix in (("2", ""), ("1", "_loose")):
+        diffs = {}
+        for sweep in ("target", "cm", "vdd"):
+            path, t = read_raw(run, f"indep_dc_{sweep}_{setting}.txt", "dc_servo.spice")
+            vout = vector(path, t, "v(out)", 5)
+            vinp = vector(path, t, "v(inp)", 5)
+            vinn = vector(path, t, "v(inn)", 5)
+            vdd = vector(path, t, "v(vdd)", 5)
+            vd = vinp - vinn
+            moved = {"target": vout, "cm": vinp, "vdd": vdd}[sweep]
+            for span, (a, b) in (("", (1, 3)), ("_wide", (0, 4))):
+                dvd = vd[b] - vd[a]
+                if dvd == 0:
+                    raise Failure(f"raw file {path}: Vd does not move over the sweep")
+                diffs[sweep + span] = (moved[b] - moved[a]) / dvd
+        for span in ("", "_wide"):
+            if span and suffix:
+                continue
+            out["dc_gain" + span + suffix] = diffs["target" + span]
+            out["cmrr_dc" + span + suffix] = 20 * math.log10(abs(diffs["cm" + span]))
+            out["psrr_dc" + span + suffix] = 20 * math.log10(abs(diffs["vdd" + span]))
+    return out
+
+
+def ugf(run):
+    path, t = read_raw(run, "indep_ugf.txt", "ugf_inn_drive.spice")
+    f = vector(path, t, "frequency")
+    increasing(path, f)
+    mag = np.abs(vector(path, t, "h"))
+    i = first_fall_through(f, mag, 1.0)
+    if i is None:
+        raise Failure(f"raw file {path}: |v(out)/v(inn)| never falls through 1")
+    return {"ugf": 10 ** cross_log(f, mag, i, 1.0)}
+
+
+def loop_figures(run, name, suffix):
+    path, t = read_raw(run, name, "loop_closed.spice")
+    f = vector(path, t, "frequency")
+    increasing(path, f)
+    h = vector(path, t, "h")
+    if not np.iscomplexobj(h):
+        raise Failure(f"raw file {path}: h is not complex")
+    loop = -h / (1 + h)
+    mag = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    # The loop gain of negative feedback is positive at low frequency: the
+    # unwrapped phase starts within (-180, 180].
+    phase -= 360 * math.floor((phase[0] + 180) / 360)
+    if phase[0] == -180:
+        phase += 360
+    i = first_fall_through(f, mag, 1.0)
+    if i is None:
+        raise Failure(f"raw file {path}: |T| never falls through 1")
+    lfc = cross_log(f, mag, i, 1.0)
+    lf = np.log10(f)
+    phase_fc = np.interp(lfc, lf[i - 1:i + 1], phase[i - 1:i + 1])
+    j = first_fall_through(f, phase, -180.0)
+    if j is None:
+        raise Failure(f"raw file {path}: the phase of T never falls through -180 degrees")
+    lf180 = lf[j - 1] + (-180.0 - phase[j - 1]) * (lf[j] - lf[j - 1]) / (phase[j] - phase[j - 1])
+    mag180 = 10 ** np.interp(lf180, lf[j - 1:j + 1], np.log10(mag[j - 1:j + 1]))
+    return {
+        "phase_margin" + suffix: 180.0 + phase_fc,
+        "loop_crossover" + suffix: 10 ** lfc,
+        "gain_margin" + suffix: -20 * math.log10(mag180),
+        "gain_margin_freq" + suffix: 10 ** lf180,
+    }
+
+
+def settling(run, params):
+    path, t = read_raw(run, "indep_settling.txt", "settling_gear.spice")
+    time = vector(path, t, "time")
+    vout = vector(path, t, "vout")
+    increasing(path, time)
+    start = param(params, "step_start")
+    window = param(params, "settle_window")
+    band_fraction = param(params, "settle_band")
+    out = {}
+    for edge, t_edge in (("rise", start), ("fall", start + 2 * window)):
+        t_end = t_edge + 2 * window
+        if time[-1] < t_end:
+            raise Failure(f"raw file {path}: ends at {time[-1]:g} s, before the {edge} hold ends ({t_end:g} s)")
+        v_start = float(np.interp(t_edge, time, vout))
+        v_final = float(np.interp(t_end, time, vout))
+        step = v_final - v_start
+        band = band_fraction * abs(step)
+        inside = (time > t_edge) & (time < t_end)
+        tt = np.concatenate(([t_edge], time[inside], [t_end]))
+        dev = np.abs(np.concatenate(([v_start], vout[inside], [v_final])) - v_final) - band
+        outside = np.nonzero(dev > 0)[0]
+        if len(outside) == 0:
+            raise Failure(f"raw file {path}: {edge} edge: v(out) never leaves the band")
+        k = outside[-1]
+        if k == len(tt) - 1:
+            raise Failure(f"raw file {path}: {edge} edge: v(out) is outside the band at the end of the hold")
+        t_cross = tt[k] + (tt[k + 1] - tt[k]) * dev[k] / (dev[k] - dev[k + 1])
+        out["settling_" + edge] = t_cross - t_edge
+        out["output_step_" + edge] = step
+    out["settling_0p1"] = max(out["settling_rise"], out["settling_fall"])
+    return out
+
+
+def psrr_50k(run, params):
+    f0 = param(params, "psrr_freq")
+    path_in, t_in = read_raw(run, "indep_psrr_in.txt", "psrr_closed.spice")
+    path_dd, t_dd = read_raw(run, "indep_psrr_vdd.txt", "psrr_closed.spice")
+    path_rr, t_rr = read_raw(run, "indep_psrr_vdd_res.txt", "psrr_closed.spice")
+    f = vector(path_in, t_in, "frequency")
+    for path, t in ((path_dd, t_dd), (path_rr, t_rr)):
+        if not np.array_equal(vector(path, t, "frequency"), f):
+            raise Failure(f"raw file {path}: frequency grid differs from {path_in}")
+    a = -vector(path_in, t_in, "vo") / vector(path_in, t_in, "vn")
+    a_vdd = vector(path_dd, t_dd, "vo") + a * vector(path_dd, t_dd, "vn")
+    beta = 0.5
+    return {
+        "psrr_50k": 20 * math.log10(loglog_at(path_dd, f, a / a_vdd, f0)),
+        "psrr_50k_beta_cap": 20 * math.log10(1 / (beta * loglog_at(path_dd, f, vector(path_dd, t_dd, "vo"), f0))),
+        "psrr_50k_beta_res": 20 * math.log10(1 / (beta * loglog_at(path_rr, f, vector(path_rr, t_rr, "vo"), f0))),
+    }
+
+
+def zout(run, params):
+    path, t = read_raw(run, "indep_zout.txt", "zout_force.spice")
+    f = vector(path, t, "frequency")
+    z = vector(path, t, "vo") / vector(path, t, "iin")
+    return {name: loglog_at(path, f, z, param(params, key))
+            for name, key in (("zout_1k", "zout_f1"), ("zout_1meg", "zout_f2"), ("zout_10meg", "zout_f3"))}
+
+
+def power_law_integral(f1, s1, f2, s2):
+    """Integral over f1..f2 of s(f) = s1 (f/f1)^a through (f2, s2)."""
+    ratio = f2 / f1
+    a = math.log(s2 / s1) / math.log(ratio)
+    if abs(a + 1) < 1e-9:
+        return s1 * f1 * math.log(ratio)
+    return s1 * f1 * (ratio ** (a + 1) - 1) / (a + 1)
+
+
+def noise_rms(run, params):
+    path, t = read_raw(run, "indep_noise.txt", "noise_log.spice")
+    f = vector(path, t, "frequency")
+    increasing(path, f)
+    density = vector(path, t, "onoise_spectrum")
+    if np.any(density <= 0):
+        raise Failure(f"raw file {path}: a noise density that is not positive")
+    s = density ** 2
+    lo, hi = param(params, "noise_fstart"), param(params, "noise_fstop")
+    if not (f[0] < lo and f[-1] > hi):
+        raise Failure(f"raw file {path}: grid {f[0]:g}..{f[-1]:g} Hz does not extend past {lo:g}..{hi:g} Hz")
+    inner = (f > lo) & (f < hi)
+    ff = np.concatenate(([lo], f[inner], [hi]))
+    ss = np.concatenate(([loglog_at(path, f, s, lo)], s[inner], [loglog_at(path, f, s, hi)]))
+    total = sum(power_law_integral(ff[k], ss[k], ff[k + 1], ss[k + 1]) for k in range(len(ff) - 1))
+    return {"noise_rms": math.sqrt(total)}
+
+
+def swing(run, params):
+    path, t = read_raw(run, "indep_swing.txt", "swing_servo.spice")
+    level = vector(path, t, "out_dc")
+    gain = np.hypot(vector(path, t, "gain_re"), vector(path, t, "gain_im"))
+    vsup = param(params, "vsup")
+    target = param(params, "swing_gain")
+    out = {}
+    for side in ("low", "high"):
+        pick = level < vsup / 2 if side == "low" else level > vsup / 2
+        x, g = level[pick], gain[pick]
+        order = np.argsort(x)
+        x, g = x[order], g[order]
+        # Low side: the gain rises through the target as the level leaves vss;
+        # high side: it falls through it as the level nears vdd.
+        if side == "high":
+            x, g = x[::-1], g[::-1]
+        hits = [i for i in range(1, len(g)) if g[i - 1] < target <= g[i]]
+        if len(hits) != 1:
+            raise Failure(f"raw file {path}: the {side} levels cross |gain| = {target:g} "
+                          f"{len(hits)} times (want once)")
+        i = hits[0]
+        y0, y1 = math.log10(g[i - 1]), math.log10(g[i])
+        at = x[i - 1] + (math.log10(target) - y0) * (x[i] - x[i - 1]) / (y1 - y0)
+        out["swing_" + side] = at if side == "low" else vsup - at
+    return out
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.stderr.write(__doc__)
+        return 2
+    run = Path(sys.argv[1])
+    try:
+        params = read_params(run)
+        figures = {}
+        figures.update(supply_current(run))
+        figures.update(dc_figures(run))
+        figures.update(ugf(run))
+        figures.update(loop_figures(run, "indep_loop_cap.txt", ""))
+        figures.update(loop_figures(run, "indep_loop_res.txt", "_res"))
+        figures.update(settling(run, params))
+        figures.update(psrr_50k(run, params))
+        figures.update(zout(run, params))
+        figures.update(noise_rms(run, params))
+        figures.update(swing(run, params))
+    except Failure as failure:
+        sys.stderr.write(f"independent_figures: {failure}\n")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} {float(value):.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
