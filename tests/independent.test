@@ -1,12 +1,227 @@
-# Each figure the project reports (supply current, DC gain, unity-gain
-# frequency), schematic and extracted, against tests/recompute_figures.py, a
-# separate script that works on the raw bench data (wrdata) with other methods:
-# log-log interpolation for the crossover, the vdd branch current read raw and,
-# on the schematic, KCL at vdd over the PMOS drain currents. Agreement within
-# 1 % catches a factor of 2, a swapped figure and a wrong sense.
+# Every figure the benches report, schematic (sch) and extracted (pex), at the
+# typical corner, held against a second simulation that reaches the same figure
+# by another method: the decks in tests/cases/independent/ (run here in a run
+# folder of their own, written by kosta::sim::prepare_run) and
+# tests/independent_figures.py, which computes each figure from the raw data the
+# decks write (wrdata). The flow runs on a repository copy (netlist, sim,
+# layout, pex); the project figures are the copy's figures.tcl per view, and
+# kosta::sim::read_figures confirms that they were made from the same netlist
+# (path and CRC) that the decks here simulate.
+#
+# What every pair shares: the netlist of the view (dut.spice wraps it the same
+# way), setup.spice (corner sections, temperature, supply, bench conditions,
+# the load subcircuit, reltol 1e-5 unless a deck sets its own, noopiter), the
+# kit's models and .spiceinit, ngspice 45 itself. What none shares: the bench
+# deck, the analysis or excitation that gives the figure, and the measurement
+# (no ngspice meas; every interpolation, integral and difference is Python's).
+#
+#   figure(s)                 bench (project)                  independent deck: method
+#   supply_current            op: -i(vdd) at the op point      supply_tran: mean of -i(vdd) over a 1 us transient at rest
+#   dc_gain, cmrr_dc, psrr_dc ac_open_loop, ac_cmrr, ac_psrr:  dc_servo: out held at vcm by an ideal DC servo into inn;
+#                             AC ratios at 1 Hz, out fed back   central differences of operating points: dVout/dVd,
+#                             to inn through 1 GH, inn at AC    |dVcm/dVd|, |dVdd/dVd| (Vd = v(inp) - v(inn)); out sits at
+#                             ground by 1 F                     vcm here, at vcm minus the offset in the bench
+#   ugf                       ac_open_loop: AC on inp, meas     ugf_inn_drive: AC on inn, inp from a DC-only servo (low-pass
+#                                                               1 GOhm / 1 F), crossing in Python
+#   phase_margin,             loop_gain: Tian's double          loop_closed: two closed-loop runs (input driven, current
+#   loop_crossover,           injection at the break fb-inn     forced into out), the amplifier's 2-port admittances from
+#   gain_margin (+ _res)                                        them, Bode's return ratio with the network (cnet, rnet or
+#                                                               rres) and the measured load admittance
+#   settling_rise, _fall,     settling: trapezoidal, max step   settling_gear: Gear, max step 40 ps; final value at the end
+#   settling_0p1,             20 ps, final value one window     of each hold (two windows), last exit from the band by
+#   output_step_rise, _fall   after the edge, meas              linear interpolation in Python
+#   psrr_50k                  ac_psrr: open loop, Adm/Avdd      psrr_closed: the gain-of-(-1) loop closed; A = -v(out)/v(inn)
+#                             at 50 kHz                         from an input run, Avdd = v(out) + A v(inn) from a vdd run
+#   zout_1k, _1meg, _10meg    zout: 1 A AC into out, |v(out)|   zout_force: AC voltage forced onto out through 1 F, v(out)/i
+#   noise_rms                 noise: linear grid of 5001        noise_log: 200 points a decade, 1 kHz to 2 GHz; power-law
+#                             points, ngspice's integral        integral of the density squared over exactly 10 kHz..500 MHz
+#   swing_low, swing_high     swing: DC sweep of vd, deriv,     swing_servo: out held by a 1 GH / 1 F DC-only servo at 62
+#                             meas                              levels, AC gain at 1 Hz, level of |gain| = 1000 interpolated
+#
+# Not held here: settle_drift_rise/_fall (the bench's own check of its final
+# value). Printed by the script but gating nothing: the closed-loop estimate
+# T = -H/(1+H) of the loop gain (*_simple: it does not agree with the
+# capacitive network, whose feed-forward from in to out dominates H above
+# ~100 MHz, and with the resistive one it gives the crossover 3-4 % low and the
+# gain margin ~0.4 dB low), and 1/(beta |v(out)/v(vdd)|) (psrr_50k_beta_*: the
+# closed-loop supply rejection, which includes vdd coupled into the
+# high-impedance inn node through the input pair's gate-to-body capacitance;
+# it is not the bench's open-loop PSRR+).
+#
+# Tolerances were chosen from the agreement measured on sc_buffer_1p (both
+# views, figures in the commit that added them): each is at least 5 times the
+# largest disagreement seen and small enough that a factor of 2, the pairs
+# swapped (swing_low/swing_high, psrr_dc/psrr_50k), a swapped sense and a
+# swapped edge are caught; the tests below feed such project figures to the
+# comparison. A swap of the two edges' settling times alone is caught only
+# where the edges differ by more than the tolerance (the sign of each edge's
+# output step catches a swapped edge).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set tolerance 0.01
+set variant_name sc_buffer_1p
+set views {sch pex}
+set decks_dir [file join $kosta_test_root tests cases independent]
+set script [file join $kosta_test_root tests independent_figures.py]
+# ngspice processes at once (the machine's cores are shared with other runs).
+set deck_limit 3
+
+# Pair: figure, kind, tolerance. rel: |project - independent| <= tol |independent|;
+# abs: |project - independent| <= tol (dB, degrees); step: rel and the same sign.
+set pairs {
+    supply_current     rel  1e-4
+    dc_gain            rel  0.01
+    cmrr_dc            abs  0.02
+    psrr_dc            abs  0.02
+    ugf                rel  0.03
+    phase_margin       abs  0.5
+    loop_crossover     rel  0.01
+    gain_margin        abs  0.2
+    phase_margin_res   abs  0.5
+    loop_crossover_res rel  0.01
+    gain_margin_res    abs  0.2
+    settling_rise      rel  0.02
+    settling_fall      rel  0.02
+    settling_0p1       rel  0.02
+    output_step_rise   step 1e-3
+    output_step_fall   step 1e-3
+    psrr_50k           abs  0.02
+    zout_1k            rel  1e-3
+    zout_1meg          rel  1e-3
+    zout_10meg         rel  1e-3
+    noise_rms          rel  1e-3
+    swing_low          rel  0.005
+    swing_high         rel  0.005
+}
+
+set pair_tolerance [dict create]
+foreach {name kind tolerance} $pairs { dict set pair_tolerance $name $tolerance }
+
+# Figures of dc_servo.spice also computed at the looser tolerance setting
+# (*_loose) and at twice the step (*_wide); they must stay within these
+# fractions of the pair's tolerance.
+set dc_checks {dc_gain cmrr_dc psrr_dc}
+set loose_fraction 0.1
+set wide_fraction 0.5
+
+# --- comparison ------------------------------------------------------------
+
+# One pair: "" when the project figure agrees with the independent one, else why not.
+proc pair_problem {kind tolerance project independent} {
+    set diff [expr {abs($project - $independent)}]
+    switch -- $kind {
+        rel { set ok [expr {$diff <= $tolerance * abs($independent)}] }
+        abs { set ok [expr {$diff <= $tolerance}] }
+        step {
+            if {($project < 0) != ($independent < 0) || $project == 0} {
+                return "sign differs: project $project, independent $independent"
+            }
+            set ok [expr {$diff <= $tolerance * abs($independent)}]
+        }
+        default { error "unknown kind $kind" }
+    }
+    if {$ok} { return "" }
+    return "project $project, independent $independent, differ by $diff ($kind tolerance $tolerance)"
+}
+
+# Every disagreement between project and independent figures, as a list of
+# {name reason}. Besides the pairs: settling_0p1 must be the larger of the
+# project's own two edges (to 1e-6 relative), so that the smaller edge reported
+# as the figure is caught even where the edges differ by less than the
+# tolerance.
+proc disagreements {project independent} {
+    set found {}
+    foreach {name kind tolerance} $::pairs {
+        foreach {which figures} [list project $project independent $independent] {
+            if {![dict exists $figures $name]} { lappend found [list $name "missing in the $which figures"] }
+        }
+        if {![dict exists $project $name] || ![dict exists $independent $name]} continue
+        set problem [pair_problem $kind $tolerance [dict get $project $name] [dict get $independent $name]]
+        if {$problem ne ""} { lappend found [list $name $problem] }
+    }
+    if {[dict exists $project settling_0p1] && [dict exists $project settling_rise] && [dict exists $project settling_fall]} {
+        set larger [expr {max([dict get $project settling_rise], [dict get $project settling_fall])}]
+        set figure [dict get $project settling_0p1]
+        if {abs($figure - $larger) > 1e-6 * abs($larger)} {
+            lappend found [list settling_0p1 "project settling_0p1 $figure is not the larger edge $larger"]
+        }
+    }
+    return $found
+}
+
+proc flagged_names {found} {
+    set names {}
+    foreach item $found {
+        set name [lindex $item 0]
+        if {$name ni $names} { lappend names $name }
+    }
+    return [lsort $names]
+}
+
+# --- running the decks ------------------------------------------------------
+
+# Runs ngspice on each {dir deck} job, at most $limit at once, each deck's
+# output in <deck>.log beside it; returns {dir/deck exit-status ...}.
+proc run_decks {jobs limit} {
+    set ::deck_results [dict create]
+    set ::decks_running 0
+    set queue $jobs
+    while {[llength $queue] || $::decks_running} {
+        while {[llength $queue] && $::decks_running < $limit} {
+            set queue [lassign $queue job]
+            start_deck {*}$job
+        }
+        vwait ::decks_running
+    }
+    return $::deck_results
+}
+
+proc start_deck {dir deck} {
+    set here [pwd]
+    cd $dir
+    set chan [open |[list ngspice -b $deck 2>@1] r]
+    cd $here
+    set log [open [file join $dir [file rootname $deck].log] w]
+    fconfigure $chan -blocking 0 -translation binary
+    fconfigure $log -translation binary
+    incr ::decks_running
+    fileevent $chan readable [list deck_output $chan $log $dir $deck]
+}
+
+proc deck_output {chan log dir deck} {
+    puts -nonewline $log [read $chan]
+    if {![eof $chan]} return
+    fileevent $chan readable {}
+    fconfigure $chan -blocking 1
+    set status 0
+    if {[catch {close $chan} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "not run: $message"}]
+    }
+    close $log
+    dict set ::deck_results [file join $dir $deck] $status
+    incr ::decks_running -1
+}
+
+# Runs tests/independent_figures.py on a folder; returns {exit-code output}.
+proc script_result {dir} {
+    set code [catch {exec python3 $::script $dir 2>@1} output options]
+    if {!$code} { return [list 0 $output] }
+    set errorcode [dict get $options -errorcode]
+    if {[lindex $errorcode 0] eq "CHILDSTATUS"} { return [list [lindex $errorcode 2] $output] }
+    return [list 255 $output]
+}
+
+proc independent_figures {dir} {
+    lassign [script_result $dir] code output
+    if {$code} { error "independent_figures.py exited $code: $output" }
+    set figures [dict create]
+    foreach line [split [string trim $output] \n] { dict set figures {*}$line }
+    return $figures
+}
+
+# --- tests/recompute_figures.py (the benches' own raw data) -------------------
+
+set recompute_tolerance 0.01
 
 proc recompute {run_dir} {
     set script [file join $::kosta_test_root tests recompute_figures.py]
@@ -18,7 +233,7 @@ proc recompute {run_dir} {
 }
 
 # Figures that differ by more than the tolerance, as "name project independent".
-proc disagreements {project independent} {
+proc recompute_disagreements {project independent} {
     set diffs {}
     foreach name {supply_current dc_gain ugf} {
         if {![dict exists $project $name] || ![dict exists $independent $name]} {
@@ -27,59 +242,306 @@ proc disagreements {project independent} {
         }
         set a [dict get $project $name]
         set b [dict get $independent $name]
-        if {abs($a - $b) > $::tolerance * abs($b)} { lappend diffs [list $name $a $b] }
+        if {abs($a - $b) > $::recompute_tolerance * abs($b)} { lappend diffs [list $name $a $b] }
     }
     return $diffs
 }
 
-proc project_figures {run_dir} {
-    set project [dict create]
-    foreach line [split [string trim [kosta::read_file [file join $run_dir figures.tcl]]] \n] { dict set project {*}$line }
-    return $project
-}
+# --- the flow on a copy, and the decks ----------------------------------------
 
+set started [clock seconds]
 set copy [kosta_test::copy_repo independent]
+set copy_build [file join $copy build]
+set flow_failures {}
 foreach stage {netlist sim layout pex} {
-    lassign [kosta_test::kosta $copy $stage sc_buffer_1p] code output
-    if {$code} { puts "stage $stage failed on the copy: $output" }
+    lassign [kosta_test::kosta $copy $stage $variant_name] code output
+    if {$code} {
+        puts "stage $stage failed on the copy: $output"
+        lappend flow_failures $stage
+    }
 }
-set sch_dir [file join $copy build sc_buffer_1p sim sch tt]
-set pex_dir [file join $copy build sc_buffer_1p sim pex tt]
+puts "independent: flow on the copy took [expr {[clock seconds] - $started}] s"
 
-test independent-sch-tt-1 {schematic, typical: project figures agree with the independent script within 1 %} -body {
-    disagreements [project_figures $sch_dir] [recompute $sch_dir]
+# Project figures and whether they belong to the view's current netlist.
+set project [dict create]
+set provenance [dict create]
+foreach view $views {
+    if {![catch {kosta_test::with_build $copy_build { kosta::sim::read_figures $variant_name $view tt }} read]} {
+        dict set project $view [lindex $read 0]
+        dict set provenance $view [lindex $read 1]
+    } else {
+        dict set project $view [dict create]
+        dict set provenance $view "figures not readable: $read"
+    }
+}
+
+# A run folder per view for the independent decks.
+set variant [kosta::load_variant $variant_name]
+set netlists [dict create \
+    sch [file join $copy_build $variant_name netlist $variant_name.spice] \
+    pex [file join $copy_build $variant_name pex $variant_name.pex.spice]]
+set decks [lsort [glob -directory $decks_dir -tails *.spice]]
+# Longest first, so that the pool of three stays full.
+set order {settling_gear.spice swing_servo.spice dc_servo.spice}
+set decks [concat $order [lmap d $decks {if {$d in $order} continue; set d}]]
+set run_dirs [dict create]
+set jobs {}
+foreach view $views {
+    set dir [kosta_test::scratch independent-run-$view]
+    dict set run_dirs $view $dir
+    kosta::sim::prepare_run $dir $variant_name $variant tt [dict get $netlists $view]
+    foreach deck $decks { file copy -force [file join $decks_dir $deck] $dir }
+}
+foreach deck $decks { foreach view {pex sch} { lappend jobs [list [dict get $run_dirs $view] $deck] } }
+set started [clock seconds]
+set deck_status [run_decks $jobs $deck_limit]
+puts "independent: [llength $jobs] decks took [expr {[clock seconds] - $started}] s"
+
+set independent [dict create]
+set script_errors [dict create]
+foreach view $views {
+    if {[catch {independent_figures [dict get $run_dirs $view]} figures]} {
+        dict set script_errors $view $figures
+        set figures [dict create]
+    }
+    dict set independent $view $figures
+}
+
+# --- tests --------------------------------------------------------------------
+
+test independent-flow-1 {the flow ran on the copy: netlist, sim, layout, pex} -body {
+    set flow_failures
+} -result {}
+
+foreach view $views {
+    test independent-provenance-$view "$view: the project figures were made from the netlist the independent decks simulate (path and CRC)" -body {
+        dict get $provenance $view
+    } -result {}
+
+    test independent-decks-$view "$view: every independent deck exits 0 and its log shows no ngspice failure" -body {
+        set problems {}
+        foreach deck $decks {
+            set dir [dict get $run_dirs $view]
+            set status [dict get $deck_status [file join $dir $deck]]
+            if {$status ne "0"} { lappend problems "$deck exited $status" }
+            set log [file join $dir [file rootname $deck].log]
+            if {![file readable $log]} { lappend problems "$deck: no log"; continue }
+            set failure [kosta::sim::failure_line [kosta::read_file $log]]
+            if {$failure ne ""} { lappend problems "$deck: $failure" }
+        }
+        set problems
+    } -result {}
+
+    test independent-script-$view "$view: independent_figures.py computes every figure from the decks' raw data" -body {
+        if {[dict exists $script_errors $view]} { return [dict get $script_errors $view] }
+        set missing {}
+        foreach {name kind tolerance} $pairs {
+            if {![dict exists $independent $view $name]} { lappend missing $name }
+        }
+        set missing
+    } -result {}
+
+    foreach {name kind tolerance} $pairs {
+        test independent-$view-$name "$view: project $name agrees with the independent figure ($kind tolerance $tolerance)" -body {
+            set found {}
+            foreach item [disagreements [dict get $project $view] [dict get $independent $view]] {
+                if {[lindex $item 0] eq $name} { lappend found [lindex $item 1] }
+            }
+            set found
+        } -result {}
+    }
+
+    test independent-settling-larger-edge-$view "$view: project settling_0p1 is the larger of its two edges" -body {
+        set p [dict get $project $view]
+        expr {[dict get $p settling_0p1] == max([dict get $p settling_rise], [dict get $p settling_fall])}
+    } -result 1
+
+    test independent-dc-tolerance-$view "$view: the DC-servo figures move by less than $loose_fraction of their tolerance at the looser solver tolerances and less than $wide_fraction at twice the step" -body {
+        set problems {}
+        set figures [dict get $independent $view]
+        foreach name $dc_checks {
+            set tolerance [dict get $pair_tolerance $name]
+            set value [dict get $figures $name]
+            # dc_gain's tolerance is relative, the dB figures' absolute.
+            set scale [expr {$name eq "dc_gain" ? abs($value) : 1.0}]
+            foreach {suffix fraction} [list _loose $loose_fraction _wide $wide_fraction] {
+                set other [dict get $figures $name$suffix]
+                if {abs($other - $value) > $fraction * $tolerance * $scale} {
+                    lappend problems "$name$suffix $other against $name $value"
+                }
+            }
+        }
+        set problems
+    } -result {}
+}
+
+foreach view $views {
+    set p [dict get $project $view]
+    set i [dict get $independent $view]
+
+    test independent-catches-doubled-$view "$view: each project figure doubled (and each dB figure raised by 6.02 dB) is caught, and only that figure" -body {
+        set missed {}
+        foreach {name kind tolerance} $pairs {
+            set changes [list [expr {2.0 * [dict get $p $name]}]]
+            if {$name in {cmrr_dc psrr_dc psrr_50k gain_margin gain_margin_res}} {
+                lappend changes [expr {[dict get $p $name] + 20 * log10(2)}]
+            }
+            foreach changed $changes {
+                set flagged [flagged_names [disagreements [dict replace $p $name $changed] $i]]
+                # Doubling an edge's settling time changes which edge is larger.
+                set expected [expr {$name in {settling_rise settling_fall} ? [list settling_0p1 $name] : [list $name]}]
+                if {$name ni $flagged} { lappend missed "$name=$changed not caught" }
+                foreach other $flagged {
+                    if {$other ni $expected} { lappend missed "$name=$changed also flagged $other" }
+                }
+            }
+        }
+        set missed
+    } -result {}
+
+    test independent-catches-halved-$view "$view: each project figure halved is caught" -body {
+        set missed {}
+        foreach {name kind tolerance} $pairs {
+            set flagged [flagged_names [disagreements [dict replace $p $name [expr {0.5 * [dict get $p $name]}]] $i]]
+            if {$name ni $flagged} { lappend missed $name }
+        }
+        set missed
+    } -result {}
+
+    test independent-catches-swing-swap-$view "$view: swing_low and swing_high swapped are caught" -body {
+        flagged_names [disagreements [dict replace $p swing_low [dict get $p swing_high] swing_high [dict get $p swing_low]] $i]
+    } -result {swing_high swing_low}
+
+    test independent-catches-psrr-swap-$view "$view: psrr_dc and psrr_50k swapped are caught" -body {
+        flagged_names [disagreements [dict replace $p psrr_dc [dict get $p psrr_50k] psrr_50k [dict get $p psrr_dc]] $i]
+    } -result {psrr_50k psrr_dc}
+
+    test independent-catches-edge-swap-$view "$view: the two edges swapped (settling time and output step of each) are caught by the steps' signs" -body {
+        set swapped [dict replace $p \
+            settling_rise [dict get $p settling_fall] settling_fall [dict get $p settling_rise] \
+            output_step_rise [dict get $p output_step_fall] output_step_fall [dict get $p output_step_rise]]
+        set flagged [flagged_names [disagreements $swapped $i]]
+        list [expr {"output_step_rise" in $flagged}] [expr {"output_step_fall" in $flagged}]
+    } -result {1 1}
+
+    test independent-catches-step-sign-$view "$view: output steps of the wrong sign (unsigned or inverted) are caught" -body {
+        set inverted [dict replace $p output_step_rise [expr {-[dict get $p output_step_rise]}] \
+            output_step_fall [expr {-[dict get $p output_step_fall]}]]
+        set unsigned [dict replace $p output_step_rise [expr {abs([dict get $p output_step_rise])}] \
+            output_step_fall [expr {abs([dict get $p output_step_fall])}]]
+        list [flagged_names [disagreements $inverted $i]] [flagged_names [disagreements $unsigned $i]]
+    } -result {{output_step_fall output_step_rise} output_step_rise}
+
+    test independent-catches-min-for-max-$view "$view: settling_0p1 reported as the smaller edge is caught" -body {
+        set smaller [expr {min([dict get $p settling_rise], [dict get $p settling_fall])}]
+        flagged_names [disagreements [dict replace $p settling_0p1 $smaller] $i]
+    } -result {settling_0p1}
+
+    test independent-catches-sense-$view "$view: swapped senses are caught: swing_high from vss instead of from vdd, CMRR and PSRR+ as Acm/Adm and Avdd/Adm (negative dB), phase at crossover instead of the margin, gain margin negated" -body {
+        set vsup $kosta::conditions::supply
+        set flagged {}
+        foreach {name value} [list \
+            swing_high [expr {$vsup - [dict get $p swing_high]}] \
+            cmrr_dc [expr {-[dict get $p cmrr_dc]}] \
+            psrr_dc [expr {-[dict get $p psrr_dc]}] \
+            psrr_50k [expr {-[dict get $p psrr_50k]}] \
+            phase_margin [expr {[dict get $p phase_margin] - 180}] \
+            gain_margin [expr {-[dict get $p gain_margin]}]] {
+            lappend flagged [flagged_names [disagreements [dict replace $p $name $value] $i]]
+        }
+        set flagged
+    } -result {swing_high cmrr_dc psrr_dc psrr_50k phase_margin gain_margin}
+
+    test independent-catches-missing-$view "$view: a project figure that is missing is caught" -body {
+        flagged_names [disagreements [dict remove $p noise_rms] $i]
+    } -result {noise_rms}
+}
+
+# Raw files of the schematic run, copied into a scratch folder, one spoiled.
+proc spoiled_run {name spoil} {
+    set dir [kosta_test::scratch independent-$name]
+    set source [dict get $::run_dirs sch]
+    foreach path [glob -directory $source indep_*.txt] { file copy $path $dir }
+    file copy [file join $source setup.spice] $dir
+    eval $spoil
+    return $dir
+}
+
+test independent-script-missing-raw-1 {a missing raw file makes independent_figures.py exit 1 with its own message naming the file and the deck} -body {
+    set dir [spoiled_run missing-raw { file delete [file join $dir indep_zout.txt] }]
+    lassign [script_result $dir] code output
+    list $code [string match "independent_figures: raw file */indep_zout.txt is missing (deck zout_force.spice did not run or did not finish)*" $output]
+} -result {1 1}
+
+test independent-script-garbled-raw-1 {a raw file with a row that is not numbers makes independent_figures.py exit 1 with its own message} -body {
+    set dir [spoiled_run garbled-raw {
+        set path [file join $dir indep_noise.txt]
+        set lines [split [kosta::read_file $path] \n]
+        kosta::write_file $path [join [lreplace $lines 2 2 " 1.0e+04 garbled"] \n]
+    }]
+    lassign [script_result $dir] code output
+    list $code [string match "independent_figures: raw file */indep_noise.txt line 3: not a number row: '1.0e+04 garbled'*" $output]
+} -result {1 1}
+
+test independent-script-short-row-1 {a raw file with a row cut short makes independent_figures.py exit 1 with its own message} -body {
+    set dir [spoiled_run short-row {
+        set path [file join $dir indep_settling.txt]
+        set lines [split [kosta::read_file $path] \n]
+        kosta::write_file $path [join [lreplace $lines 5 5 [lrange [lindex $lines 5] 0 1]] \n]
+    }]
+    lassign [script_result $dir] code output
+    list $code [string match "independent_figures: raw file */indep_settling.txt line 6: 2 numbers for 3 columns or a value not finite:*" $output]
+} -result {1 1}
+
+test independent-script-empty-raw-1 {an empty raw file makes independent_figures.py exit 1 with its own message} -body {
+    set dir [spoiled_run empty-raw { kosta::write_file [file join $dir indep_dc_vdd_2.txt] "" }]
+    lassign [script_result $dir] code output
+    list $code [string match "independent_figures: raw file */indep_dc_vdd_2.txt is empty (deck dc_servo.spice)*" $output]
+} -result {1 1}
+
+# --- the recompute of the benches' own raw data (tests/recompute_figures.py) ---
+# Supply current, DC gain and unity-gain frequency re-read from the benches'
+# raw data with other post-processing (log-log interpolation for the
+# crossover, the vdd branch current read raw and, on the schematic, KCL at vdd
+# over the PMOS drain currents); 1 % catches a factor of 2, a swapped figure
+# and a wrong sense.
+set sch_dir [file join $copy_build $variant_name sim sch tt]
+set pex_dir [file join $copy_build $variant_name sim pex tt]
+
+test independent-sch-tt-1 {schematic, typical: project figures agree with recompute_figures.py within 1 %} -body {
+    recompute_disagreements [dict get $project sch] [recompute $sch_dir]
 } -result {}
 
 test independent-sch-kcl-1 {schematic, typical: the supply current agrees with KCL at vdd within 1 %} -body {
-    set project [dict get [project_figures $sch_dir] supply_current]
+    set value [dict get $project sch supply_current]
     set kcl [dict get [recompute $sch_dir] supply_current_kcl]
-    expr {abs($project - $kcl) <= $tolerance * abs($kcl)}
+    expr {abs($value - $kcl) <= $recompute_tolerance * abs($kcl)}
 } -result 1
 
-test independent-pex-tt-1 {extracted, typical: project figures agree with the independent script within 1 %} -body {
-    disagreements [project_figures $pex_dir] [recompute $pex_dir]
+test independent-pex-tt-1 {extracted, typical: project figures agree with recompute_figures.py within 1 %} -body {
+    recompute_disagreements [dict get $project pex] [recompute $pex_dir]
 } -result {}
 
-test independent-catches-factor-2-1 {a figure off by a factor of 2 is caught} -body {
-    set independent [recompute $sch_dir]
-    set doubled [dict replace $independent dc_gain [expr {2 * [dict get $independent dc_gain]}]]
-    llength [disagreements $doubled $independent]
+test independent-catches-factor-2-1 {recompute: a figure off by a factor of 2 is caught} -body {
+    set recomputed [recompute $sch_dir]
+    set doubled [dict replace $recomputed dc_gain [expr {2 * [dict get $recomputed dc_gain]}]]
+    llength [recompute_disagreements $doubled $recomputed]
 } -result 1
 
-test independent-catches-swap-1 {two figures swapped (DC gain reported as the crossover) are caught} -body {
-    set independent [recompute $sch_dir]
-    set swapped [dict replace $independent dc_gain [dict get $independent ugf] ugf [dict get $independent dc_gain]]
-    llength [disagreements $swapped $independent]
+test independent-catches-swap-1 {recompute: two figures swapped (DC gain reported as the crossover) are caught} -body {
+    set recomputed [recompute $sch_dir]
+    set swapped [dict replace $recomputed dc_gain [dict get $recomputed ugf] ugf [dict get $recomputed dc_gain]]
+    llength [recompute_disagreements $swapped $recomputed]
 } -result 2
 
-test independent-garbled-raw-1 {a garbled raw data file makes the independent script fail} -body {
+test independent-garbled-raw-1 {a garbled raw data file makes recompute_figures.py fail} -body {
     set dir [kosta_test::scratch independent-garbled]
     foreach file {ac_raw.txt op_raw.txt} { file copy [file join $sch_dir $file] $dir }
     kosta::write_file [file join $dir ac_raw.txt] "1.0 1.0e4 x\n"
     recompute $dir
 } -returnCodes error -match glob -result {*not a number row*}
 
-test independent-missing-raw-1 {a missing raw data file makes the independent script fail} -body {
+test independent-missing-raw-1 {a missing raw data file makes recompute_figures.py fail} -body {
     recompute [kosta_test::scratch independent-missing]
 } -returnCodes error -match glob -result {*}
 

@@ -16,10 +16,16 @@ interpolation, integral and difference is this script's own.
   ugf                  ugf_inn_drive.spice: |v(out)/v(inn)| falls through 1
                        (log |H| linear in log f between grid points)
   phase_margin, loop_crossover, gain_margin (and *_res, resistive network)
-                       loop_closed.spice: T = -H/(1+H) from the closed-loop
-                       gain H; crossover where |T| falls through 1, PM = 180 +
-                       phase(T) there, GM = -20 log10 |T| where the phase first
-                       falls through -180 (also printed: gain_margin_freq*)
+                       loop_closed.spice: two closed-loop runs (input driven;
+                       current forced into out) give the amplifier's 2-port
+                       admittances, and from them and the network Bode's
+                       return ratio T (see loop_figures); crossover where |T|
+                       first falls through 1 (log |T| linear in log f), PM =
+                       180 + phase(T) there, GM = -20 log10 |T| where the phase
+                       first falls through -180 (also printed:
+                       gain_margin_freq*). Printed for information only:
+                       *_simple, the same from T = -H/(1+H) of the input run
+                       alone, where its crossings exist
   settling_rise, settling_fall, settling_0p1, output_step_rise, output_step_fall
                        settling_gear.spice: per edge, the final value at the end
                        of the hold (2 settle_window after the edge starts), the
@@ -97,12 +103,12 @@ def read_raw(run, name, deck):
     path = run / name
     if not path.is_file():
         raise Failure(f"raw file {path} is missing (deck {deck} did not run or did not finish)")
-    lines = [l for l in path.read_text().splitlines() if l.strip()]
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
     if not lines:
         raise Failure(f"raw file {path} is empty (deck {deck})")
-    header = lines[0].split()
+    header = lines[0][1].split()
     rows = []
-    for number, line in enumerate(lines[1:], 2):
+    for number, line in lines[1:]:
         fields = line.split()
         try:
             values = [float(f) for f in fields]
@@ -216,38 +222,80 @@ def ugf(run):
     return {"ugf": 10 ** cross_log(f, mag, i, 1.0)}
 
 
-def loop_figures(run, name, suffix):
-    path, t = read_raw(run, name, "loop_closed.spice")
-    f = vector(path, t, "frequency")
-    increasing(path, f)
-    h = vector(path, t, "h")
-    if not np.iscomplexobj(h):
-        raise Failure(f"raw file {path}: h is not complex")
-    loop = -h / (1 + h)
+def loop_margins(path, f, loop):
+    """Phase margin, crossover, gain margin and its frequency of a loop gain
+    sampled on the grid f (positive real at low frequency for negative
+    feedback). Returns a dict; a margin whose crossing is not on the grid is
+    left out."""
     mag = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    # The loop gain of negative feedback is positive at low frequency: the
-    # unwrapped phase starts within (-180, 180].
-    phase -= 360 * math.floor((phase[0] + 180) / 360)
-    if phase[0] == -180:
-        phase += 360
-    i = first_fall_through(f, mag, 1.0)
-    if i is None:
-        raise Failure(f"raw file {path}: |T| never falls through 1")
-    lfc = cross_log(f, mag, i, 1.0)
+    # The unwrapped phase is shifted by whole turns to start within (-180, 180].
+    phase -= 360 * math.ceil((phase[0] - 180) / 360)
     lf = np.log10(f)
-    phase_fc = np.interp(lfc, lf[i - 1:i + 1], phase[i - 1:i + 1])
+    out = {}
+    i = first_fall_through(f, mag, 1.0)
+    if i is not None:
+        lfc = cross_log(f, mag, i, 1.0)
+        out["phase_margin"] = 180.0 + np.interp(lfc, lf[i - 1:i + 1], phase[i - 1:i + 1])
+        out["loop_crossover"] = 10 ** lfc
     j = first_fall_through(f, phase, -180.0)
-    if j is None:
-        raise Failure(f"raw file {path}: the phase of T never falls through -180 degrees")
-    lf180 = lf[j - 1] + (-180.0 - phase[j - 1]) * (lf[j] - lf[j - 1]) / (phase[j] - phase[j - 1])
-    mag180 = 10 ** np.interp(lf180, lf[j - 1:j + 1], np.log10(mag[j - 1:j + 1]))
-    return {
-        "phase_margin" + suffix: 180.0 + phase_fc,
-        "loop_crossover" + suffix: 10 ** lfc,
-        "gain_margin" + suffix: -20 * math.log10(mag180),
-        "gain_margin_freq" + suffix: 10 ** lf180,
-    }
+    if j is not None:
+        lf180 = lf[j - 1] + (-180.0 - phase[j - 1]) * (lf[j] - lf[j - 1]) / (phase[j] - phase[j - 1])
+        out["gain_margin"] = -20 * np.interp(lf180, lf[j - 1:j + 1], np.log10(mag[j - 1:j + 1]))
+        out["gain_margin_freq"] = 10 ** lf180
+    return out
+
+
+def loop_figures(run, params, network, suffix):
+    """Loop gain from the two closed-loop runs of loop_closed.spice.
+    Run a (input driven) and run b (current forced into out) give, per
+    frequency, two sets of port voltages (v1 = v(inn), v2 = v(out)) and port
+    currents into the amplifier (i1, i2); the amplifier's admittances follow as
+    [[y11 y12] [y21 y22]] = I V^-1. With the network's admittances Yin, Yf
+    (cnet, rnet or rres of setup.spice) and the load's YL = i_load / v(out),
+    Bode's return ratio of y21 is
+        T = y21 (Yf - y12) / ((Yin + Yf + y11)(YL + Yf + y22) - Yf (Yf - y12)),
+    positive at DC for negative feedback (1 + T is the ratio of the circuit's
+    determinant to its determinant with y21 = 0). Run a alone also gives the
+    simple estimate T = -H/(1+H), H = v(out)/v(in), printed as *_simple
+    where its crossings exist."""
+    deck = "loop_closed.spice"
+    path_a, a = read_raw(run, f"indep_loop_{network}_a.txt", deck)
+    path_b, b = read_raw(run, f"indep_loop_{network}_b.txt", deck)
+    f = vector(path_a, a, "frequency")
+    increasing(path_a, f)
+    if not np.array_equal(vector(path_b, b, "frequency"), f):
+        raise Failure(f"raw file {path_b}: frequency grid differs from {path_a}")
+    names = ("vi", "v1", "v2", "i1", "i2", "il")
+    ra = {n: vector(path_a, a, n) for n in names}
+    rb = {n: vector(path_b, b, n) for n in names}
+    for path, r in ((path_a, ra), (path_b, rb)):
+        if not all(np.iscomplexobj(r[n]) for n in names):
+            raise Failure(f"raw file {path}: expected complex columns {', '.join(names)}")
+    omega = 2 * np.pi * f
+    if network == "cap":
+        y_net = 1 / param(params, "rnet") + 1j * omega * param(params, "cnet")
+    else:
+        y_net = np.full(len(f), 1 / param(params, "rres"), dtype=complex)
+    y_in = y_f = y_net
+    y_load = ra["il"] / ra["v2"]
+    det = ra["v1"] * rb["v2"] - rb["v1"] * ra["v2"]
+    if np.any(det == 0):
+        raise Failure(f"raw files {path_a}, {path_b}: the two runs' port voltages are not independent")
+    y11 = (ra["i1"] * rb["v2"] - rb["i1"] * ra["v2"]) / det
+    y12 = (rb["i1"] * ra["v1"] - ra["i1"] * rb["v1"]) / det
+    y21 = (ra["i2"] * rb["v2"] - rb["i2"] * ra["v2"]) / det
+    y22 = (rb["i2"] * ra["v1"] - ra["i2"] * rb["v1"]) / det
+    loop = y21 * (y_f - y12) / ((y_in + y_f + y11) * (y_load + y_f + y22) - y_f * (y_f - y12))
+    margins = loop_margins(path_a, f, loop)
+    for name in ("phase_margin", "loop_crossover", "gain_margin"):
+        if name not in margins:
+            raise Failure(f"raw files {path_a}, {path_b}: no {name} (its crossing is not on the grid)")
+    h = ra["v2"] / ra["vi"]
+    simple = loop_margins(path_a, f, -h / (1 + h))
+    out = {name + suffix: value for name, value in margins.items()}
+    out.update({name + suffix + "_simple": value for name, value in simple.items()})
+    return out
 
 
 def settling(run, params):
@@ -375,8 +423,8 @@ def main():
         figures.update(supply_current(run))
         figures.update(dc_figures(run))
         figures.update(ugf(run))
-        figures.update(loop_figures(run, "indep_loop_cap.txt", ""))
-        figures.update(loop_figures(run, "indep_loop_res.txt", "_res"))
+        figures.update(loop_figures(run, params, "cap", ""))
+        figures.update(loop_figures(run, params, "res", "_res"))
         figures.update(settling(run, params))
         figures.update(psrr_50k(run, params))
         figures.update(zout(run, params))

@@ -98,17 +98,19 @@ proc pex_test::verdict {path} {
 }
 
 proc pex_test::figures {corner_name} {
-    return [lsort [dict keys [kosta::sim::read_figures $::variant pex $corner_name]]]
+    lassign [kosta::sim::read_figures $::variant pex $corner_name] figures problem
+    if {$problem ne ""} { error "pex figures refused: $problem" }
+    return [lsort [dict keys $figures]]
 }
 
 test pex-real-1 {the real layout's extracted netlist passes the gate} -body {
     list $real_code $real_result [pex_test::verdict $real_netlist]
 } -result {0 0 {PASS: }}
 
-test pex-real-2 {the benches ran on the extracted netlist in every corner: figures file has supply_current, dc_gain, ugf} -body {
+test pex-real-2 {every bench ran on the extracted netlist in every corner: its figures file has every figure they owe} -body {
     set missing {}
     foreach corner_name [dict keys $kosta::conditions::corners] {
-        foreach name {supply_current dc_gain ugf} {
+        foreach name [concat {*}[dict values [kosta::sim::benches]]] {
             if {$name ni [pex_test::figures $corner_name]} { lappend missing "$corner_name $name" }
         }
     }

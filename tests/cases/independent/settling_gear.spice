@@ -2,7 +2,7 @@
 * step of each, from a second transient of the step circuit of
 * benches/settling.spice (inverting gain of -1, cnet and rnet, the same input
 * steps and the same load), integrated differently: Gear's method
-* (.options method=gear) and a maximum step of 10 ps (the bench: trapezoidal,
+* (.options method=gear) and a maximum step of 40 ps (the bench: trapezoidal,
 * tran_maxstep 20 ps). The deck measures nothing: it writes time and v(out),
 * and tests/independent_figures.py takes each edge's final value at the end of
 * its hold (twice settle_window after the edge starts), the value at the edge
@@ -35,7 +35,7 @@ set wr_singlescale
 set numdgt=15
 * Past the end of the second hold by 5 ns, so that its end lies inside the data.
 let t_end = step_start + 4*settle_window + 5e-9
-tran 5p $&t_end 0 10p
+tran 5p $&t_end 0 40p
 let vout = v(out)
 let vin = v(in)
 wrdata indep_settling.txt vout vin
