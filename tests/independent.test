@@ -33,29 +33,35 @@
 #   psrr_50k                  ac_psrr: open loop, Adm/Avdd      psrr_closed: the gain-of-(-1) loop closed; A = -v(out)/v(inn)
 #                             at 50 kHz                         from an input run, Avdd = v(out) + A v(inn) from a vdd run
 #   zout_1k, _1meg, _10meg    zout: 1 A AC into out, |v(out)|   zout_force: AC voltage forced onto out through 1 F, v(out)/i
-#   noise_rms                 noise: linear grid of 5001        noise_log: 200 points a decade, 1 kHz to 2 GHz; power-law
+#   noise_rms                 noise: linear grid of 5001        noise_log: 1000 points a decade, 1 kHz to 2 GHz; power-law
 #                             points, ngspice's integral        integral of the density squared over exactly 10 kHz..500 MHz
 #   swing_low, swing_high     swing: DC sweep of vd, deriv,     swing_servo: out held by a 1 GH / 1 F DC-only servo at 62
 #                             meas                              levels, AC gain at 1 Hz, level of |gain| = 1000 interpolated
 #
 # Not held here: settle_drift_rise/_fall (the bench's own check of its final
-# value). Printed by the script but gating nothing: the closed-loop estimate
-# T = -H/(1+H) of the loop gain (*_simple: it does not agree with the
-# capacitive network, whose feed-forward from in to out dominates H above
-# ~100 MHz, and with the resistive one it gives the crossover 3-4 % low and the
-# gain margin ~0.4 dB low), and 1/(beta |v(out)/v(vdd)|) (psrr_50k_beta_*: the
-# closed-loop supply rejection, which includes vdd coupled into the
-# high-impedance inn node through the input pair's gate-to-body capacitance;
-# it is not the bench's open-loop PSRR+).
+# value). Printed by the script but gating nothing:
+# - the loop gain estimated from the input run alone as T = -H/(1+H)
+#   (*_simple). With the capacitive network it does not agree: the
+#   feed-forward from in through Cin and Cf to out dominates H from ~100 MHz
+#   up, so the phase never reaches -180 (no gain margin) and it gave PM 59.4 /
+#   57.6 deg and crossover 88.6 / 73.6 MHz (sch / pex) against the bench's
+#   74.8 / 69.4 deg and 74.2 / 64.7 MHz. With the resistive network it gave
+#   the phase margin within 0.03 deg but the crossover 3-4 % low and the gain
+#   margin 0.4-0.5 dB low. Hence the 2-port method above.
+# - 1/(beta |v(out)/v(vdd)|) with beta = 1/2 (psrr_50k_beta_cap, _res): the
+#   closed-loop supply rejection, which includes vdd coupled into the
+#   high-impedance inn node (M1's gate-to-body capacitance, body on vdd); it
+#   gave about 31 dB (capacitive network) and 81 dB (resistive) at 50 kHz, and
+#   is not the bench's open-loop PSRR+ (about 101 dB).
 #
-# Tolerances were chosen from the agreement measured on sc_buffer_1p (both
-# views, figures in the commit that added them): each is at least 5 times the
-# largest disagreement seen and small enough that a factor of 2, the pairs
-# swapped (swing_low/swing_high, psrr_dc/psrr_50k), a swapped sense and a
-# swapped edge are caught; the tests below feed such project figures to the
-# comparison. A swap of the two edges' settling times alone is caught only
-# where the edges differ by more than the tolerance (the sign of each edge's
-# output step catches a swapped edge).
+# Tolerances (set pairs, below) come from the agreement that runs of this file
+# measured on sc_buffer_1p in both views: each is at least 5 times the largest
+# disagreement seen and small enough that a factor of 2, the pairs swapped
+# (swing_low/swing_high, psrr_dc/psrr_50k), a swapped sense and a swapped edge
+# are caught; the tests below feed such project figures to the comparison. A
+# swap of the two edges' settling times alone is caught only where the edges
+# differ by more than the tolerance (on sc_buffer_1p: pex yes, sch no); the
+# sign of each edge's output step catches a whole edge swapped.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set variant_name sc_buffer_1p
@@ -67,12 +73,14 @@ set deck_limit 3
 
 # Pair: figure, kind, tolerance. rel: |project - independent| <= tol |independent|;
 # abs: |project - independent| <= tol (dB, degrees); step: rel and the same sign.
+# Below the table: the largest disagreement that runs of this file measured on
+# sc_buffer_1p, sch and pex at tt (relative, or absolute in dB / degrees).
 set pairs {
     supply_current     rel  1e-4
     dc_gain            rel  0.01
     cmrr_dc            abs  0.02
     psrr_dc            abs  0.02
-    ugf                rel  0.03
+    ugf                rel  0.05
     phase_margin       abs  0.5
     loop_crossover     rel  0.01
     gain_margin        abs  0.2
@@ -85,13 +93,24 @@ set pairs {
     output_step_rise   step 1e-3
     output_step_fall   step 1e-3
     psrr_50k           abs  0.02
-    zout_1k            rel  1e-3
-    zout_1meg          rel  1e-3
-    zout_10meg         rel  1e-3
-    noise_rms          rel  1e-3
+    zout_1k            rel  2e-4
+    zout_1meg          rel  2e-4
+    zout_10meg         rel  2e-4
+    noise_rms          rel  1e-4
     swing_low          rel  0.005
     swing_high         rel  0.005
 }
+# Measured (largest of sch and pex): supply_current 4.4e-7; dc_gain 1.0e-3 (out
+# at vcm in dc_servo, at vcm minus the 0.38 mV offset in the bench); cmrr_dc
+# 0.0030 dB; psrr_dc 0.0015 dB; ugf 8.4e-3 (driving inn instead of inp: the
+# same deck driving inp gave 197.75 MHz against the bench's 197.85 MHz on sch);
+# phase_margin 0.019 deg; loop_crossover 4.9e-4; gain_margin 0.0071 dB;
+# phase_margin_res 0.084 deg; loop_crossover_res 9.4e-4; gain_margin_res
+# 0.026 dB; settling_rise 2.4e-3; settling_fall and settling_0p1 3.9e-3;
+# output steps 5.3e-5; psrr_50k 0.0010 dB; zout 2.8e-5; noise_rms 1.1e-6;
+# swing 1.1e-4. Each tolerance is at least 5 times these. The sch psrr_dc and
+# psrr_50k differ by 0.20 dB, the two edges' settling times by 0.3 % on sch
+# and 9 % on pex, swing_low and swing_high by 11 %.
 
 set pair_tolerance [dict create]
 foreach {name kind tolerance} $pairs { dict set pair_tolerance $name $tolerance }
@@ -375,71 +394,95 @@ foreach view $views {
     } -result {}
 }
 
+# The catch tests start from the project figures of each view and change some
+# of them. A change is caught when every name in expected is flagged, and no
+# other name is flagged that the unchanged project figures do not flag
+# already; returns what is not so (a list of problems, empty when caught).
+proc catch_problems {project independent changes expected} {
+    set baseline [flagged_names [disagreements $project $independent]]
+    set flagged [flagged_names [disagreements [dict replace $project {*}$changes] $independent]]
+    set problems {}
+    foreach name $expected {
+        if {$name ni $flagged} { lappend problems "$changes: $name not caught" }
+    }
+    foreach name $flagged {
+        if {$name ni $expected && $name ni $baseline} { lappend problems "$changes: also flagged $name" }
+    }
+    return $problems
+}
+
+# The names that changing one figure to value must flag: the figure, and
+# settling_0p1 too where an edge's new time leaves settling_0p1 no longer the
+# larger edge.
+proc expected_flags {project name value} {
+    set expected [list $name]
+    if {$name in {settling_rise settling_fall}} {
+        set changed [dict replace $project $name $value]
+        set larger [expr {max([dict get $changed settling_rise], [dict get $changed settling_fall])}]
+        if {$larger != [dict get $project settling_0p1]} { lappend expected settling_0p1 }
+    }
+    return $expected
+}
+
 foreach view $views {
     set p [dict get $project $view]
     set i [dict get $independent $view]
 
     test independent-catches-doubled-$view "$view: each project figure doubled (and each dB figure raised by 6.02 dB) is caught, and only that figure" -body {
-        set missed {}
+        set problems {}
         foreach {name kind tolerance} $pairs {
             set changes [list [expr {2.0 * [dict get $p $name]}]]
             if {$name in {cmrr_dc psrr_dc psrr_50k gain_margin gain_margin_res}} {
                 lappend changes [expr {[dict get $p $name] + 20 * log10(2)}]
             }
             foreach changed $changes {
-                set flagged [flagged_names [disagreements [dict replace $p $name $changed] $i]]
-                # Doubling an edge's settling time changes which edge is larger.
-                set expected [expr {$name in {settling_rise settling_fall} ? [list settling_0p1 $name] : [list $name]}]
-                if {$name ni $flagged} { lappend missed "$name=$changed not caught" }
-                foreach other $flagged {
-                    if {$other ni $expected} { lappend missed "$name=$changed also flagged $other" }
-                }
+                lappend problems {*}[catch_problems $p $i [list $name $changed] [expected_flags $p $name $changed]]
             }
         }
-        set missed
+        set problems
     } -result {}
 
     test independent-catches-halved-$view "$view: each project figure halved is caught" -body {
-        set missed {}
+        set problems {}
         foreach {name kind tolerance} $pairs {
-            set flagged [flagged_names [disagreements [dict replace $p $name [expr {0.5 * [dict get $p $name]}]] $i]]
-            if {$name ni $flagged} { lappend missed $name }
+            set changed [expr {0.5 * [dict get $p $name]}]
+            lappend problems {*}[catch_problems $p $i [list $name $changed] [expected_flags $p $name $changed]]
         }
-        set missed
+        set problems
     } -result {}
 
     test independent-catches-swing-swap-$view "$view: swing_low and swing_high swapped are caught" -body {
-        flagged_names [disagreements [dict replace $p swing_low [dict get $p swing_high] swing_high [dict get $p swing_low]] $i]
-    } -result {swing_high swing_low}
+        catch_problems $p $i [list swing_low [dict get $p swing_high] swing_high [dict get $p swing_low]] {swing_low swing_high}
+    } -result {}
 
     test independent-catches-psrr-swap-$view "$view: psrr_dc and psrr_50k swapped are caught" -body {
-        flagged_names [disagreements [dict replace $p psrr_dc [dict get $p psrr_50k] psrr_50k [dict get $p psrr_dc]] $i]
-    } -result {psrr_50k psrr_dc}
+        catch_problems $p $i [list psrr_dc [dict get $p psrr_50k] psrr_50k [dict get $p psrr_dc]] {psrr_dc psrr_50k}
+    } -result {}
 
     test independent-catches-edge-swap-$view "$view: the two edges swapped (settling time and output step of each) are caught by the steps' signs" -body {
-        set swapped [dict replace $p \
+        set swapped [list \
             settling_rise [dict get $p settling_fall] settling_fall [dict get $p settling_rise] \
             output_step_rise [dict get $p output_step_fall] output_step_fall [dict get $p output_step_rise]]
-        set flagged [flagged_names [disagreements $swapped $i]]
+        set flagged [flagged_names [disagreements [dict replace $p {*}$swapped] $i]]
         list [expr {"output_step_rise" in $flagged}] [expr {"output_step_fall" in $flagged}]
     } -result {1 1}
 
-    test independent-catches-step-sign-$view "$view: output steps of the wrong sign (unsigned or inverted) are caught" -body {
-        set inverted [dict replace $p output_step_rise [expr {-[dict get $p output_step_rise]}] \
-            output_step_fall [expr {-[dict get $p output_step_fall]}]]
-        set unsigned [dict replace $p output_step_rise [expr {abs([dict get $p output_step_rise])}] \
-            output_step_fall [expr {abs([dict get $p output_step_fall])}]]
-        list [flagged_names [disagreements $inverted $i]] [flagged_names [disagreements $unsigned $i]]
-    } -result {{output_step_fall output_step_rise} output_step_rise}
+    test independent-catches-step-sign-$view "$view: output steps of the wrong sign (inverted, or unsigned) are caught" -body {
+        concat \
+            [catch_problems $p $i [list output_step_rise [expr {-[dict get $p output_step_rise]}] \
+                output_step_fall [expr {-[dict get $p output_step_fall]}]] {output_step_rise output_step_fall}] \
+            [catch_problems $p $i [list output_step_rise [expr {abs([dict get $p output_step_rise])}] \
+                output_step_fall [expr {abs([dict get $p output_step_fall])}]] {output_step_rise}]
+    } -result {}
 
     test independent-catches-min-for-max-$view "$view: settling_0p1 reported as the smaller edge is caught" -body {
         set smaller [expr {min([dict get $p settling_rise], [dict get $p settling_fall])}]
-        flagged_names [disagreements [dict replace $p settling_0p1 $smaller] $i]
-    } -result {settling_0p1}
+        catch_problems $p $i [list settling_0p1 $smaller] {settling_0p1}
+    } -result {}
 
     test independent-catches-sense-$view "$view: swapped senses are caught: swing_high from vss instead of from vdd, CMRR and PSRR+ as Acm/Adm and Avdd/Adm (negative dB), phase at crossover instead of the margin, gain margin negated" -body {
         set vsup $kosta::conditions::supply
-        set flagged {}
+        set problems {}
         foreach {name value} [list \
             swing_high [expr {$vsup - [dict get $p swing_high]}] \
             cmrr_dc [expr {-[dict get $p cmrr_dc]}] \
@@ -447,14 +490,15 @@ foreach view $views {
             psrr_50k [expr {-[dict get $p psrr_50k]}] \
             phase_margin [expr {[dict get $p phase_margin] - 180}] \
             gain_margin [expr {-[dict get $p gain_margin]}]] {
-            lappend flagged [flagged_names [disagreements [dict replace $p $name $value] $i]]
+            lappend problems {*}[catch_problems $p $i [list $name $value] [list $name]]
         }
-        set flagged
-    } -result {swing_high cmrr_dc psrr_dc psrr_50k phase_margin gain_margin}
+        set problems
+    } -result {}
 
     test independent-catches-missing-$view "$view: a project figure that is missing is caught" -body {
-        flagged_names [disagreements [dict remove $p noise_rms] $i]
-    } -result {noise_rms}
+        set flagged [flagged_names [disagreements [dict remove $p noise_rms] $i]]
+        expr {"noise_rms" in $flagged}
+    } -result 1
 }
 
 # Raw files of the schematic run, copied into a scratch folder, one spoiled.

@@ -107,6 +107,13 @@ def read_raw(run, name, deck):
     if not lines:
         raise Failure(f"raw file {path} is empty (deck {deck})")
     header = lines[0][1].split()
+    try:
+        [float(f) for f in header]
+    except ValueError:
+        pass
+    else:
+        raise Failure(f"raw file {path} line {lines[0][0]}: numbers where the header of names "
+                      f"(wr_vecnames) belongs (deck {deck})")
     rows = []
     for number, line in lines[1:]:
         fields = line.split()

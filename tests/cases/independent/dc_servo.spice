@@ -13,8 +13,11 @@
 * disturbance). Vd moves by tens of nV over a supply step, so each sweep runs
 * at two tolerance settings, 1: reltol 1e-8, vntol 1e-11, abstol 1e-14 and
 * 2: reltol 1e-10, vntol 1e-13, abstol 1e-16, written to separate files; the
-* script prints the figures of both. (A third setting 100 times tighter than 2
-* was tried on the schematic and did not converge.) Load: the variant's.
+* script prints the figures of both. (Tighter settings were tried once on
+* sc_buffer_1p: reltol 1e-11, vntol 1e-14, abstol 1e-17 converged on the
+* schematic and gave setting 2's figures to 7 digits, and did not converge on
+* the extracted netlist; 100 times tighter than 2 did not converge on the
+* schematic.) Load: the variant's.
 * Run folder: setup.spice and dut.spice as written by kosta::sim::prepare_run.
 
 .include setup.spice
@@ -28,8 +31,8 @@ Vtarget target vss {vcm}
 Eservo  inn    inp out target 100
 XLOAD   out    vss load
 XDUT    inp inn out vdd vss ibias dut
-* Starting point near the solution (without it the servo's first Newton
-* steps can settle on an input far outside the supply).
+* Starting point near the solution (a first version of this deck, servo gain
+* 1e4 and no .nodeset, converged to a false solution with inn near 26 kV).
 .nodeset v(out)={vcm} v(inn)={vcm}
 
 .control

@@ -1,11 +1,13 @@
 * KOSTA independent check: integrated output noise on a grid of its own.
 * The circuit of benches/noise.spice (inverting gain of -1, input source at
 * vcm, the two rnet resistors noiseless, the variant's load); the sweep here is
-* logarithmic, 200 points a decade from 1 kHz to 2 GHz, past both ends of the
-* 10 kHz to 500 MHz band (the bench: a linear sweep of noise_points points over
-* exactly the band). The script integrates the density squared over exactly
-* noise_fstart to noise_fstop itself, with its own interpolation at the ends;
-* ngspice's integral (noise2) is not used.
+* logarithmic, 1000 points a decade from 1 kHz to 2 GHz (its last point is
+* 1.9999 GHz), past both ends of the 10 kHz to 500 MHz band: about 4700 points
+* inside the band, finer than the bench below 43 MHz (the bench: a linear
+* sweep of noise_points points, 100 kHz apart, over exactly the band). The
+* script integrates the density squared over exactly noise_fstart to
+* noise_fstop itself, with its own interpolation at the ends; ngspice's
+* integral (noise2) is not used.
 * Run folder: setup.spice and dut.spice as written by kosta::sim::prepare_run.
 
 .include setup.spice
@@ -28,7 +30,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 set numdgt=15
-noise v(out) vin dec 200 1k 2G
+noise v(out) vin dec 1000 1k 2G
 setplot noise1
 wrdata indep_noise.txt onoise_spectrum
 .endc

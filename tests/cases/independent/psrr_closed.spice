@@ -8,9 +8,15 @@
 * PSRR+ = |A / Avdd|. This assumes the amplifier's output depends on inn and
 * vdd only through A and Avdd with the closed loop's load on out (the network's
 * Cf and Rf besides the variant's load; the bench's out sees the load and a
-* 1 GH inductor). The script also prints the estimate 1/(beta |v(out)/v(vdd)|)
-* with beta = 1/2 (the network alone, the amplifier's input capacitance left
-* out) for comparison.
+* 1 GH inductor). Run 3 repeats run 2 with the resistive network (Cin = Cf =
+* 0, Rin = Rf = rres). The script also prints, as information, the estimate
+* 1/(beta |v(out)/v(vdd)|) with beta = 1/2 for runs 2 and 3: it assumes that
+* vdd reaches out only through the amplifier's output (inn moving only by the
+* network's share of v(out)); on sc_buffer_1p it does not hold: vdd couples
+* into the high-impedance inn node (M1's gate-to-body capacitance, body on
+* vdd, is 23 fF at the schematic's operating point), and the estimate gives
+* about 31 dB (capacitive network) and 81 dB (resistive) at 50 kHz against
+* 101 dB.
 * Run folder: setup.spice and dut.spice as written by kosta::sim::prepare_run.
 
 .include setup.spice

@@ -4,9 +4,12 @@
 * Here the AC source drives inn (in series from vcm), and inp is the output of
 * a DC-only servo: Eservo sets inp = vcm + 100 (vcm - v(slow)), where slow is
 * v(out) through a 1 GOhm / 1 F low-pass (a buffered copy, so that out carries
-* no extra load). At DC the servo holds out at vcm; from 1 mHz up its loop
-* gain is below 1e-6 of the amplifier's, so -v(out)/v(inn) is the open-loop
-* gain. The script finds |v(out)/v(inn)| = 1 with its own interpolation.
+* no extra load). At DC the servo holds out at vcm; at 10 kHz, where the sweep
+* starts, what it feeds back to inp is 100 / (2 pi 10 kHz 1e9 s), about 2e-12,
+* times v(out), so -v(out)/v(inn) is the open-loop gain from inn. The script
+* finds |v(out)/v(inn)| = 1 with its own interpolation. (Driving inn instead of
+* inp moves the crossing by about 1 % on sc_buffer_1p: at a few hundred MHz
+* the two inputs' paths differ.)
 * Load: the variant's (XLOAD).
 * Run folder: setup.spice and dut.spice as written by kosta::sim::prepare_run.
 

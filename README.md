@@ -3,12 +3,12 @@
 A Tcl generator and sign-off flow for one analog block: a fast two-stage Miller
 op-amp at 3.3 V on IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim for Cc, rppd
 for Rz). From a variant's parameters it writes a hand-readable ngspice netlist,
-simulates it, draws its layout in Magic through Tcl and signs it off: the kit's
-KLayout DRC, LVS (Magic extraction and netgen with the kit's setup), RC
-extraction and the benches re-run on the extracted netlist, all held against
-the same specification table. What the KOSTA requirements ask for is in
-../shared/references/ (index README.md there); this project cites them by title
-and section.
+simulates it on every bench of the KOSTA requirements' "Release 2", draws its
+layout in Magic through Tcl and signs it off: the kit's KLayout DRC, LVS
+(Magic extraction and netgen with the kit's setup), RC extraction and every
+bench re-run on the extracted netlist, all held against the same specification
+table. What the KOSTA requirements ask for is in ../shared/references/ (index
+README.md there); this project cites them by title and section.
 
 ## On a fresh machine
 
@@ -31,38 +31,123 @@ main job.
 ## Figures
 
 Run: `make all` (= `tclsh bin/kosta all sc_buffer_1p`), variant sc_buffer_1p,
-corner tt (mos_tt, res_typ, cap_typ), 27 C, 3.3 V, 1 pF load, 10 uA reference,
-input common mode 0.6 V. Schematic (sch) and extracted layout (pex).
+corner tt (mos_tt, res_typ, cap_typ), 27 C, 3.3 V, 10 uA reference into ibias,
+input common mode 0.6 V, load 1 pF (no load resistor). Views: schematic (sch)
+and the RC-extracted layout (pex). Bench conditions beside the table.
 
-| row (binding) | limit | sch/tt | pex/tt | verdict |
-|---|---|---|---|---|
-| supply current | at most 750 uA | 699.1 uA | 699.0 uA | met |
-| DC gain | at least 5000 V/V | 10057 | 10045 | met |
-| unity-gain frequency | at least 100 MHz | 138.3 MHz | 116.2 MHz | met |
-| phase margin | at least 60 degrees | not measured | not measured | no bench yet |
-| 0.1% settling | at most 40 ns | not measured | not measured | no bench yet |
-| DC CMRR | at least 60 dB | not measured | not measured | no bench yet |
+| row | kind | limit | sch/tt | pex/tt | verdict |
+|---|---|---|---|---|---|
+| DC gain | binding | at least 5000 V/V | 10057 | 10045 | met |
+| phase margin | binding | at least 60 degrees | 74.8 | 69.4 | met |
+| unity-gain frequency | binding | at least 100 MHz | 197.9 MHz | 157.6 MHz | met |
+| 0.1% settling | binding | at most 40 ns | 22.2 ns | 21.8 ns | met |
+| supply current at 3.3 V | binding | at most 750 uA | 699.1 uA | 699.0 uA | met |
+| DC CMRR | binding | at least 60 dB | 77.1 dB | 77.1 dB | met |
+| PSRR+ at DC | stretch | above 60 dB | 101.7 dB | 101.7 dB | met |
+| PSRR+ at 50 kHz | stretch | above 40 dB | 101.5 dB | 98.9 dB | met |
+| noise, 10 kHz to 500 MHz | stretch | under 400 uV rms | 362.6 uV | 338.3 uV | met |
+| settling | stretch | under 15 ns | 22.2 ns | 21.8 ns | missed |
+| swing, low side (from vss) | stretch | within 0.3 V | 0.288 V | 0.288 V | met |
+| swing, high side (from vdd) | stretch | within 0.3 V | 0.323 V | 0.323 V | missed |
 
 Limits are the specification's (KOSTA requirements, "Specification for
-sc_buffer_1p"); they never change. Only the typical corner has been run; the
-slow and fast hv sections and mismatch have not, and are on the unmet list.
+sc_buffer_1p"); they never change. Stretch rows gate nothing. The six binding
+rows are recorded as met at sch/tt and pex/tt in `spec/met_rows.txt`: from now
+on a miss there fails CI. Only the typical corner has been run; the slow and
+fast hv sections, temperature and mismatch have not, and are on the unmet list.
+
+Figures with no specification row, from the same run:
+
+| figure | sch/tt | pex/tt |
+|---|---|---|
+| loop crossover, capacitive network | 74.2 MHz | 64.7 MHz |
+| gain margin, capacitive network | 11.7 dB | 12.3 dB |
+| phase margin, resistive 2 x 10 kOhm network (labelled, gates nothing) | 68.9 degrees | 61.2 degrees |
+| gain margin, resistive network | 7.5 dB | 7.7 dB |
+| 0.1 % settling, rising / falling input edge | 22.1 / 22.2 ns | 19.8 / 21.8 ns |
+| final value moved from one to two windows, rising / falling (in bands; must be under 0.1) | 0.038 / 0.023 | 0.050 / 0.028 |
+| closed-loop output impedance at 1 kHz / 1 MHz / 10 MHz | 3.7 / 11.0 / 102 ohm | 3.7 / 12.6 / 119 ohm |
+
+Bench conditions (data in `spec/conditions.tcl`, printed by `kosta check`):
+
+- Gain of -1 (phase margin, settling, output impedance, noise): input
+  capacitor and feedback capacitor 1 pF each, with 100 MOhm across each (equal
+  ratio, so the gain is -1 at every frequency; noiseless in the noise bench);
+  inp at 0.6 V; the variant's load on out. sc_buffer_1p drives
+  switched-capacitor stages, hence the capacitive network.
+- Settling: input 500 mV to 700 mV and back (Two-stage Miller op-amp design
+  report, section 6.1), 0.1 ns edges, both edges judged, the worse one is the
+  figure, timed from the start of the input edge; band 0.1 % of the output step
+  around the final value read 200 ns after the edge; that value is trusted only
+  if the value at 400 ns lies within a tenth of the band of it (else the bench
+  fails); trapezoidal integration, reltol 1e-5, maximum step 20 ps
+  (`tests/benches.test` shows that 10 ps moves the figure by under 1 %).
+- DC gain, DC CMRR, DC PSRR+ at 1 Hz; PSRR+ also at 50 kHz; the operating point
+  of the open-loop bench (out fed back to inn through 1 GH, inn held by 1 F).
+- Noise integrated over exactly 10 kHz to 500 MHz (a linear sweep of 5001
+  points that has both ends on its grid), referred to the output (section 6.4).
+- Swing: the unloaded op-amp, DC sweep of the differential input, the output
+  levels where |dVout/dVin| falls to 1000 (section 6.6).
 
 From the same run: DRC 0 violations (893 rules listed: main deck, extra rules,
-antenna), LVS "Circuits match uniquely" with no property errors, and the
-extracted netlist holds 244 parasitic capacitors (708 fF in all) and 407
-parasitic resistors. The layout's substrate ring is 88.30 x 56.32 um.
+antenna; density not run), LVS "Circuits match uniquely" with no property
+errors, and the extracted netlist holds 297 parasitic capacitors (1877 fF in
+all) and 503 parasitic resistors. The layout's substrate ring is 199.3 x 73.1 um.
+The extracted capacitance counts each coupling capacitor twice (Magic's
+`extresist`; see "Kit and tool notes for IHP SG13G2 on this machine", section
+Extraction): the pex figures are pessimistic by that much. Mending it is the
+next issue's work; it has not been done here.
 
-### Hand sizes
+## The bias-node bypass
 
-Sizing as code (KOSTA requirements, "Release 1") is not built. The sizes in
-`variants/sc_buffer_1p.tcl` were set by hand. Open-loop runs of the
-two-stage topology at mos_tt/res_typ/cap_typ, 27 C, 3.3 V, 1 pF chose them
-from a few tries over tail and output-stage lengths, Rz length and Cc size.
-For the phase, the phase where |A| = 2 was read, as the Two-stage Miller
-op-amp design report does in section 6.7; the loop-probe bench that the
-requirements ask for is not built.
-The input pair is PMOS, because the benches' 0.6 V common mode is below what
-an hv NMOS pair can take.
+The gates of M6, M7 and M8 (net ibias) were held only by the 10 uA diode M6.
+An output step pushes charge into that node through M8's gate-drain
+capacitance and the layout's coupling; M6 drains it with a time constant of
+about Cgg(M6+M7+M8)/gm(M6) = 1.85 pF / 33 uS = 56 ns (gate capacitance and gm
+read from the operating point of the schematic at tt). Measured with the
+settling bench on the design before this change: the bias node dipped by 4 mV
+and the output crept in with that time constant; 0.1 % settling 35.8 ns
+(schematic) and 57 ns (extracted), and on the extracted view the final value
+moved by 0.12 bands between 200 and 400 ns, so the bench refused it.
+
+The cure is M9, an sg13_hv_pmos used as a capacitor (gate on ibias; source,
+drain and body on vdd; inverted, about 3.3 fF/um^2, so about 9.8 pF for
+300 x 10 um). It holds the node: the dip shrinks with the total capacitance,
+and the output error it causes with its square (the loop suppresses a slower
+error more). Runs of the settling bench on the schematic at tt for M9 widths
+of 120, 200, 300 and 400 um (L 10 um) gave a final-value move of 0.091, 0.060,
+0.038 and 0.026 bands; 300 um was taken. In the layout the ibias track now runs
+beside vdd in the routing channel, away from out (`quiet_nets` in
+`lib/topology.tcl`): on the extracted view that took the move from 0.088 to
+0.080 bands at 200 um. Two other cures were tried and not taken:
+- shorter M6, M7 and M8 (L 1 um, a quarter of the gate area): the node
+  recovered faster but dipped further; the output error 40 ns after the edge
+  was 513 uV against 266 uV, and Magic's router found no free drop for the
+  2 um wide M6;
+- a lower-impedance bias (an internal current multiplier): it needs tens of uA
+  more, and the supply current is 699 uA of the 750 uA the specification allows.
+
+## How the sizes were chosen
+
+Sizing as code (KOSTA requirements, "Release 1") is not built: the sizes are in
+`variants/sc_buffer_1p.tcl`. M1 to M8 come from open-loop runs of the first
+version (few tries over tail and output-stage lengths). Rz, Cc and M9 were
+chosen for this issue from runs of this project's benches at tt on both views
+(scratch copies of the repository, not committed):
+
+| Rz (rppd, w x l um) | Cc (um) | phase margin sch / pex | unity-gain frequency pex | settling pex |
+|---|---|---|---|---|
+| 1 x 12 | 15 x 15 | 64.5 / 59.7 degrees | 118.7 MHz | 17.1 ns |
+| 1 x 16 | 15 x 15 | 67.6 / 62.3 degrees | 137.3 MHz | 17.3 ns |
+| 1 x 20 | 16 x 16 | 74.8 / 69.4 degrees | 157.6 MHz | 21.8 ns |
+
+(with M9 200 x 10 um in the first two rows, 300 x 10 um in the last). The larger
+Rz puts the left-half-plane zero of the Miller network near the output pole,
+which adds phase and lifts the open-loop crossover; 1 x 20 um with 16 x 16 um
+was taken for phase margin (aimed at the fast corner, where an earlier review
+measured 59.5 degrees) at the cost of the 15 ns settling stretch row. The input
+pair is PMOS, because the benches' 0.6 V common mode is below what an hv NMOS
+pair can take.
 
 ## How it is laid out
 
@@ -72,9 +157,9 @@ an hv NMOS pair can take.
 | `lib/` | one Tcl file per stage: `topology` (the circuit as data), `netlist`, `sim`, `layout`, `drc`, `lvs`, `pex`, `spec` (the check), `unmet`, `flow` |
 | `layout/two_stage.tcl` | the Magic Tcl script that draws the block |
 | `variants/` | one file per variant: loads, device sizes |
-| `spec/` | the specification table per variant, bench conditions and corners, the record of met rows, the not-built list |
+| `spec/` | the specification table per variant, the figures without a row (`figures.txt`), bench conditions and corners (`conditions.tcl`), the record of met rows, the not-built list |
 | `benches/` | ngspice decks; `kosta sim` copies each into a run folder with `setup.spice`, `dut.spice` and the kit's `.spiceinit`, where `ngspice -b <bench>.spice` reruns it by hand |
-| `tests/` | tcltest files, `run.tcl` (the runner), `faults/` (planted patches), `cases/`, `fixtures/` |
+| `tests/` | tcltest files, `run.tcl` (the runner), `faults/` (planted patches), `cases/` (test inputs written for this project: the ideal op-amp, the independent decks, the DRC case at the rule) |
 | `build/` | run folders (not in git): `build/<variant>/<stage>/` |
 
 ## What each gate runs, and what it does not run yet
@@ -82,21 +167,36 @@ an hv NMOS pair can take.
 - **Netlist**: writes the `.subckt` with pins `inp inn out vdd vss ibias`. The
   block holds kit devices only; the 10 uA reference, the supply and the load are
   the benches'.
-- **Simulation** (`kosta sim`): operating point (supply current: all current
-  from vdd, the reference branch included) and open-loop AC (DC gain at 1 Hz,
-  unity-gain frequency) at the typical corner only, one thread per ngspice run.
-  A bench log with an ngspice error line, or a figure missing or not a number,
-  fails. Not run yet: phase margin, settling, PSRR+, CMRR, output impedance,
-  noise, swing, the slow and fast corners, mismatch.
+- **Simulation** (`kosta sim`): every bench at the typical corner, one thread
+  per ngspice run: `op` (supply current: all current from vdd, the reference
+  branch included), `ac_open_loop` (DC gain, unity-gain frequency),
+  `loop_gain` (phase margin, crossover and gain margin by Tian's double
+  injection in the gain of -1; the same with the resistive network, labelled),
+  `settling`, `ac_cmrr`, `ac_psrr`, `zout`, `noise`, `swing`. A bench fails when
+  a figure it owes is missing or not a number, or when its log holds a line
+  that shows ngspice failed (error, failed, singular matrix, timestep too
+  small, aborted, fatal, no convergence; the same check on every bench and
+  view). A failing bench leaves its figures out and the others still run. The
+  operating point starts with gmin stepping (`.options noopiter`): for some
+  sizes ngspice's first direct attempt met a singular matrix at the Rz-Cc node
+  before gmin stepping recovered the same operating point, and such a line now
+  fails the bench. Each figures file records the netlist it was made from and
+  its CRC-32. Not run yet: the slow and fast corners, temperature, mismatch.
 - **Specification check** (`kosta check`): every row of `spec/sc_buffer_1p.spec`
   (six binding, six stretch terms) against every measured figure, with limit,
-  margin and verdict. A binding row recorded in `spec/met_rows.txt` that is
-  missed or not measured fails. A row not yet measured or not met goes on the
-  unmet list.
+  margin and verdict; then the figures of `spec/figures.txt` and the bench
+  conditions. A binding row recorded in `spec/met_rows.txt` that is missed or
+  not measured fails; so does a figures file made from another netlist than
+  the view's current one (or from one that is gone), and a figure that neither
+  table names. A figure is converted to the row's unit and rounded to 12
+  significant digits, so 40e-9 s is judged at 40 ns. Each stage deletes, when
+  it starts, the outputs that it makes stale (`lib/flow.tcl`), so figures of an
+  earlier run are never judged after a stage failed.
 - **Layout** (`kosta layout`): the kit's Magic device generators, a plain row
-  placement (PMOS row, NMOS/Rz/Cc row), every net routed in metal, a p-tap
-  substrate ring tied to vss, six pin labels in the netlist's order. Not drawn
-  yet: common-centroid pair, dummies, guard rings, and the guard-ring check.
+  placement (PMOS row including M9, NMOS/Rz/Cc row), every net routed in metal
+  with ibias beside vdd, a p-tap substrate ring tied to vss, six pin labels in
+  the netlist's order. Not drawn yet: common-centroid pair, dummies, guard
+  rings, and the guard-ring check.
 - **DRC** (`kosta drc`): the kit's `run_drc.py` with the main deck, the extra
   rules and the antenna rules, `--mp=1`. Density is not run: it belongs to a
   finished tile, and the gate prints that. It passes only on a complete report
@@ -108,27 +208,48 @@ an hv NMOS pair can take.
   LVS run in netgen where the setup allows.
 - **Extraction** (`kosta pex`): Magic RC extraction of the flattened layout
   (`extract do resistance`, `extresist`, `cthresh 0`), checks of the netlist
-  (pins, parasitic capacitance present, nets, devices), and the same two benches
-  re-run on it. The rppd body node, which Magic leaves with capacitors only,
-  has its capacitance moved half to each end of the resistor. The reason is
-  in `lib/pex.tcl`.
+  (pins, parasitic capacitance present, nets, devices), and every bench re-run
+  on it. The rppd body node, which Magic leaves with capacitors only, has its
+  capacitance moved half to each end of the resistor. The reason is in
+  `lib/pex.tcl`. The parasitic values are one set: they do not follow corners.
 
 ## Tests
 
 `make test` runs every `tests/*.test` in its own tclsh and prints
 `N passed, N failed`. tcltest alone exits 0 on failures, so the runner sets the
-exit code; a skipped test counts as failed. Each gate has cases that must fail.
-DRC: a metal spacing one grid step under the rule, and empty, truncated and
-damaged reports. LVS: the mirror output shorted, a net opened, W and L just past
-netgen's tolerance, two ports swapped, and a missing netlist. Extraction: a
-missing netlist, and one with no capacitance. Specification: a figure just past
-the limit in one view while the rest pass. The planted faults are
-patches in `tests/faults/` applied to a copy of the repository.
-`tests/recompute_figures.py` recomputes DC gain, unity-gain frequency and supply
-current from the raw bench data (and, on the schematic, the supply current by
-KCL at vdd). `tests/independent.test` holds the project's figures to it within 1 %.
-`tests/requirements.test` reads the KOSTA requirements and compares every limit,
-sense and unit, the supply and the corner sections with the project's.
+exit code; a skipped test counts as failed, and so does a file that crashes
+(`tests/runner.test` runs the runner on small files to show each).
+
+- **Benches** (`tests/benches.test`): each bench deck, unchanged, run on an
+  ideal op-amp (`tests/cases/ideal_opamp.spice`) whose figures are known in
+  closed form, computed in Tcl: phase margin within 0.3 degrees, crossover
+  within 1 %, gain margin within 0.3 dB, supply current, CMRR, PSRR+ at DC and
+  at 50 kHz (not swapped), noise within 1 %, swing on unequal rails within 2 mV
+  (not swapped). The settling figure is the longer edge with either edge the
+  slow one, an untrusted final value fails the bench, and halving the maximum
+  step on the real schematic moves the figure by under 1 %.
+- **Specification**: a figure just past each binding row's limit in one view
+  while every other figure passes fails, naming row and view; the same at the
+  limit passes; stale figures (netlist changed, netlist gone, no provenance
+  line) and an unnamed figure fail; bench logs with each failure line fail.
+- **DRC**: a metal spacing one grid step under M5.b fails and a case exactly at
+  the rule passes (`tests/cases/drc_metal_spacing_at_rule.patch`, not a bug);
+  empty, truncated and damaged reports fail. **LVS**: the mirror output
+  shorted, a net opened, W and L just past netgen's tolerance, two ports
+  swapped, and a missing netlist. **Extraction**: a missing netlist, one with no
+  capacitance, wrong pins, a singular-matrix log.
+- **Planted faults** (`tests/faults/`, patches applied to a copy): tail width
+  tripled fails the supply-current row; Cc cut to a fifth fails the
+  phase-margin row (9.2 degrees on the schematic), each named with its figure.
+- **Independent simulations** (`tests/independent.test`): see below.
+- **Requirements** (`tests/requirements.test`): every limit, sense and unit,
+  the supply, the common mode, the load and the corner libraries are read from
+  the KOSTA requirements' text and compared with the project's; edited copies
+  of the text must each show their difference.
+
+### Independent simulations
+
+INDEPENDENT-PAIRS
 
 ## The unmet list
 
@@ -140,14 +261,15 @@ It is empty only when all are done.
 
 ## Packages
 
-Nothing named in the requirements was missing for this work. The independent
-check uses Python's standard library only. Python/scipy, which the requirements
-name for Release 1's proof, is not used yet.
+Nothing named in the requirements was missing for this work. PACKAGES
+Python/scipy, which the requirements name for Release 1's proof, is not used
+yet.
 
 ## Tool facts measured in this work
 
-Each was seen in runs made for this issue (Magic 8.3.629, netgen 1.5.321,
-KLayout 0.30.8, ngspice 45). Some differ from ../shared/kit-notes.md:
+Each was seen in runs made for this project (Magic 8.3.629, netgen 1.5.321,
+KLayout 0.30.8, ngspice 45). Some differ from "Kit and tool notes for IHP
+SG13G2 on this machine":
 
 - Magic's MOS generator with nf=4 labels D0 S1 D2 S3 (only the last column is
   bare), not only D0 and S1.
@@ -165,3 +287,11 @@ KLayout 0.30.8, ngspice 45). Some differ from ../shared/kit-notes.md:
 - One run of the kit's `run_drc.py` exited with code 11 after its extra-rules
   deck had finished; the rerun was clean. The DRC gate fails on any non-zero
   exit, so such a crash fails CI.
+- ngspice inserts a braced parameter expression into a B-source expression
+  without brackets: `x/{(a-b)/2}` was evaluated as `x/(a-b)/2`. Bracket each.
+- ngspice's noise analysis on a decade sweep stops at the sweep's last point
+  below the stop frequency (478.6 MHz for 50 points a decade from 10 kHz to
+  500 MHz); its `onoise_total` then misses the rest of the band. A linear sweep
+  has both ends on its grid.
+- The kit's rppd model prints "V(i2,c) voltage is greater than specified by
+  vmax" during some operating-point iterations that converge; the logs are kept.
