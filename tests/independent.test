@@ -240,7 +240,13 @@ proc independent_figures {dir} {
 
 # --- tests/recompute_figures.py (the benches' own raw data) -------------------
 
+# Same simulation, other post-processing: every figure within 1 % (the largest
+# difference seen was 0.15 %, the noise integral: ngspice integrates between
+# points by a power law, the script by trapezoids).
 set recompute_tolerance 0.01
+set recomputed_figures {supply_current dc_gain ugf phase_margin loop_crossover gain_margin
+    phase_margin_res loop_crossover_res gain_margin_res settling_rise settling_fall settling_0p1
+    cmrr_dc psrr_dc psrr_50k zout_1k zout_1meg zout_10meg noise_rms swing_low swing_high}
 
 proc recompute {run_dir} {
     set script [file join $::kosta_test_root tests recompute_figures.py]
@@ -254,7 +260,7 @@ proc recompute {run_dir} {
 # Figures that differ by more than the tolerance, as "name project independent".
 proc recompute_disagreements {project independent} {
     set diffs {}
-    foreach name {supply_current dc_gain ugf} {
+    foreach name $::recomputed_figures {
         if {![dict exists $project $name] || ![dict exists $independent $name]} {
             lappend diffs "$name missing"
             continue
@@ -587,6 +593,13 @@ test independent-garbled-raw-1 {a garbled raw data file makes recompute_figures.
 
 test independent-missing-raw-1 {a missing raw data file makes recompute_figures.py fail} -body {
     recompute [kosta_test::scratch independent-missing]
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -match glob -result {*ac_raw.txt: raw data file is missing*}
+
+test independent-missing-raw-2 {a run folder without one bench's raw data makes recompute_figures.py fail, not skip it} -body {
+    set dir [kosta_test::scratch independent-missing-noise]
+    foreach file [glob -directory $sch_dir *] { file copy $file $dir }
+    file delete [file join $dir noise_raw.txt]
+    recompute $dir
+} -returnCodes error -match glob -result {*noise_raw.txt: raw data file is missing*}
 
 cleanupTests

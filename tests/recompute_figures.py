@@ -24,9 +24,9 @@ not the figures; tests/independent_figures.py does that with other decks.
   noise_rms       trapezoid integral of the density squared (noise_raw.txt)
   swing_low, swing_high: central differences of v(out) over vd (swing_raw.txt)
 
-Usage: recompute_figures.py RUN_FOLDER   (prints "name value" lines; a raw file
-the folder lacks is skipped for the optional benches, op and open-loop ones
-are required)
+Usage: recompute_figures.py RUN_FOLDER   (prints "name value" lines). Every
+raw file is required; op_devices_raw.txt only where the folder holds the
+op_devices bench (the schematic view). A missing or garbled file is an error.
 """
 import math
 import sys
@@ -34,6 +34,8 @@ from pathlib import Path
 
 
 def read_columns(path):
+    if not path.is_file():
+        raise SystemExit(f"{path}: raw data file is missing")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
@@ -97,6 +99,8 @@ def conditions(run):
     """The .param name=value lines of the run folder's setup.spice."""
     values = {}
     path = run / "setup.spice"
+    if not path.is_file():
+        raise SystemExit(f"{path}: the run folder's setup.spice is missing")
     for line in path.read_text().splitlines():
         if line.startswith(".param "):
             for item in line.split()[1:]:
@@ -218,36 +222,29 @@ def swing_figures(path, vsup, gain_limit):
     return low, vsup - high
 
 
-def optional_figures(run):
+def bench_figures(run):
     cond = conditions(run)
     for raw, suffix in (("loop_gain_raw.txt", ""), ("loop_gain_res_raw.txt", "_res")):
-        if (run / raw).exists():
-            pm, fc, gm = loop_figures(run / raw)
-            print(f"phase_margin{suffix} {pm:.9g}")
-            print(f"loop_crossover{suffix} {fc:.9g}")
-            print(f"gain_margin{suffix} {gm:.9g}")
-    if (run / "settling_raw.txt").exists():
-        edges = settling_figures(run / "settling_raw.txt", cond)
-        print(f"settling_rise {edges['rise']:.9g}")
-        print(f"settling_fall {edges['fall']:.9g}")
-        print(f"settling_0p1 {max(edges.values()):.9g}")
-    if (run / "cmrr_raw.txt").exists():
-        print(f"cmrr_dc {ratio_figure(run / 'cmrr_raw.txt', cond['low_freq']):.9g}")
-    if (run / "psrr_raw.txt").exists():
-        print(f"psrr_dc {ratio_figure(run / 'psrr_raw.txt', cond['low_freq']):.9g}")
-        print(f"psrr_50k {ratio_figure(run / 'psrr_raw.txt', cond['psrr_freq']):.9g}")
-    if (run / "zout_raw.txt").exists():
-        rows = columns(run / "zout_raw.txt", 3)
-        freq = [r[0] for r in rows]
-        mag = [math.hypot(r[1], r[2]) for r in rows]
-        for name, key in (("zout_1k", "zout_f1"), ("zout_1meg", "zout_f2"), ("zout_10meg", "zout_f3")):
-            print(f"{name} {log_interp(freq, mag, cond[key]):.9g}")
-    if (run / "noise_raw.txt").exists():
-        print(f"noise_rms {noise_figure(run / 'noise_raw.txt'):.9g}")
-    if (run / "swing_raw.txt").exists():
-        low, high = swing_figures(run / "swing_raw.txt", cond["vsup"], cond["swing_gain"])
-        print(f"swing_low {low:.9g}")
-        print(f"swing_high {high:.9g}")
+        pm, fc, gm = loop_figures(run / raw)
+        print(f"phase_margin{suffix} {pm:.9g}")
+        print(f"loop_crossover{suffix} {fc:.9g}")
+        print(f"gain_margin{suffix} {gm:.9g}")
+    edges = settling_figures(run / "settling_raw.txt", cond)
+    print(f"settling_rise {edges['rise']:.9g}")
+    print(f"settling_fall {edges['fall']:.9g}")
+    print(f"settling_0p1 {max(edges.values()):.9g}")
+    print(f"cmrr_dc {ratio_figure(run / 'cmrr_raw.txt', cond['low_freq']):.9g}")
+    print(f"psrr_dc {ratio_figure(run / 'psrr_raw.txt', cond['low_freq']):.9g}")
+    print(f"psrr_50k {ratio_figure(run / 'psrr_raw.txt', cond['psrr_freq']):.9g}")
+    rows = columns(run / "zout_raw.txt", 3)
+    freq = [r[0] for r in rows]
+    mag = [math.hypot(r[1], r[2]) for r in rows]
+    for name, key in (("zout_1k", "zout_f1"), ("zout_1meg", "zout_f2"), ("zout_10meg", "zout_f3")):
+        print(f"{name} {log_interp(freq, mag, cond[key]):.9g}")
+    print(f"noise_rms {noise_figure(run / 'noise_raw.txt'):.9g}")
+    low, high = swing_figures(run / "swing_raw.txt", cond["vsup"], cond["swing_gain"])
+    print(f"swing_low {low:.9g}")
+    print(f"swing_high {high:.9g}")
 
 
 def main():
@@ -258,10 +255,9 @@ def main():
     print(f"dc_gain {dc_gain:.9g}")
     print(f"ugf {ugf:.9g}")
     print(f"supply_current {supply_current(run / 'op_raw.txt'):.9g}")
-    devices = run / "op_devices_raw.txt"
-    if devices.exists():
-        print(f"supply_current_kcl {supply_current_kcl(devices):.9g}")
-    optional_figures(run)
+    if (run / "op_devices.spice").exists():
+        print(f"supply_current_kcl {supply_current_kcl(run / 'op_devices_raw.txt'):.9g}")
+    bench_figures(run)
 
 
 if __name__ == "__main__":

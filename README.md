@@ -249,7 +249,53 @@ exit code; a skipped test counts as failed, and so does a file that crashes
 
 ### Independent simulations
 
-INDEPENDENT-PAIRS
+Each figure is held to a second simulation that reaches it by another method
+and shares no measurement code: the decks in `tests/cases/independent/`, run
+in a run folder of their own, and `tests/independent_figures.py`, which
+computes each figure from the raw data they write. Both views, typical corner.
+What every pair shares: the view's netlist, `setup.spice` (corner, supply,
+bench conditions, load), the kit's models and ngspice itself. Tolerances are at
+least five times the largest disagreement measured, and tests feed doubled,
+swapped, wrong-sense and min-for-max figures to the comparison, which must
+catch them (head comment of `tests/independent.test` for each tolerance).
+
+| figure | bench | independent deck: method |
+|---|---|---|
+| supply current | op: -i(vdd) at the operating point | supply_tran: mean of -i(vdd) over a 1 us transient at rest |
+| DC gain, DC CMRR, DC PSRR+ | AC ratios at 1 Hz, open loop | dc_servo: out held at vcm by an ideal DC servo; central differences of operating points |
+| unity-gain frequency | AC on inp | ugf_inn_drive: AC on inn, inp from a DC-only servo, crossing found in Python |
+| phase margin, crossover, gain margin (and the resistive network's) | Tian's double injection | loop_closed: two closed-loop runs (input driven, current forced into out), the amplifier's 2-port admittances, Bode's return ratio with the network and load |
+| 0.1 % settling per edge, the worse edge, output step per edge | trapezoidal, 20 ps, ngspice meas | settling_gear: Gear, 40 ps, final value at twice the window, band crossing in Python |
+| PSRR+ at 50 kHz | open loop, Adm/Avdd | psrr_closed: loop closed; A and Avdd from an input run and a vdd run |
+| output impedance | 1 A into out | zout_force: AC voltage forced onto out through 1 F, Z = V/I |
+| noise | linear grid, ngspice's integral | noise_log: 1000 points a decade, power-law integral over exactly 10 kHz to 500 MHz |
+| swing, both sides | DC sweep, derivative | swing_servo: out held at 62 levels, AC gain at 1 Hz, level of gain 1000 interpolated |
+
+Measured on sc_buffer_1p (`tclsh tests/run.tcl tests/independent.test`):
+every pair within 0.1 degree, 0.03 dB or 1 % in both views. What it cannot
+tell apart: on the schematic the two settling edges differ by 0.3 %, so a swap
+of the two edge times alone is caught only by the signed output steps; the two
+loop crossovers (capacitive, resistive) differ by 0.16 % on the schematic.
+Two simpler methods were tried and are printed, gating nothing: the loop gain
+from the closed-loop response alone, T = -H/(1+H), which with the capacitive
+network is dominated above 100 MHz by the feed-forward through Cin and Cf (it
+gave 59.4 / 57.6 degrees against the bench's 74.8 / 69.4); and the closed-loop
+supply rejection 1/(beta |vout/vdd|), which is not the bench's quantity (see
+the next paragraph).
+
+In the capacitive gain of -1, supply ripple reaches the output with only about
+31 dB of rejection at 50 kHz (30 dB extracted): the input pair's bodies are on
+vdd, and their gate-to-body capacitance (23 fF for M1 at the operating point)
+couples vdd into the high-impedance inn node. The PSRR+ bench follows the
+Two-stage Miller op-amp design report, section 6.8 (open loop, inn held by
+1 F) and reads 101 dB. Tying the pair's bodies to the tail was tried on both
+views: DC CMRR fell to 51.9 dB, below the specification's 60 dB, and DC gain to
+7280; it was not taken.
+
+`tests/recompute_figures.py` recomputes every figure from the benches' own raw
+data (wrdata): it re-reads the same simulation, so it checks the benches'
+post-processing (ngspice meas, the last band crossing, interpolation), not the
+figures; `tests/independent.test` holds each figure to it within 1 %.
 
 ## The unmet list
 
@@ -261,9 +307,10 @@ It is empty only when all are done.
 
 ## Packages
 
-Nothing named in the requirements was missing for this work. PACKAGES
-Python/scipy, which the requirements name for Release 1's proof, is not used
-yet.
+Nothing named in the requirements was missing for this work. The test
+scripts use Python's standard library and numpy (`.ci/install` installs numpy
+with pip where python3 lacks it). Python/scipy, which the requirements name for
+Release 1's proof, is not used yet.
 
 ## Tool facts measured in this work
 
