@@ -181,7 +181,7 @@ proc kosta::sim::run_view {variant_name view netlist corner_name} {
 proc kosta::sim::view_netlist {variant_name view} {
     switch -- $view {
         sch { return [kosta::build_dir $variant_name netlist $variant_name.spice] }
-        pex { return [kosta::build_dir $variant_name pex $variant_name.pex.spice] }
+        pex { return [kosta::pex::netlist_path $variant_name] }
     }
     error "unknown view $view"
 }
@@ -220,7 +220,7 @@ proc kosta::sim::read_figures {variant_name view corner_name} {
 }
 
 proc kosta::sim::run {variant_name} {
-    set netlist [kosta::build_dir $variant_name netlist $variant_name.spice]
+    set netlist [view_netlist $variant_name sch]
     if {![file readable $netlist]} { error "schematic netlist $netlist is missing: run kosta netlist first" }
     foreach corner_name [dict keys $kosta::conditions::corners] {
         run_view $variant_name sch $netlist $corner_name
