@@ -173,26 +173,41 @@ proc kosta::spec::format_value {value} {
     return [format %.4g $value]
 }
 
-proc kosta::spec::print_table {variant_name judged} {
+# One fixed-width cell per view and corner, in table order: the text that
+# the command prefix cell_of returns when called with the view and corner.
+proc kosta::spec::view_corner_cells {cell_of} {
     variable views
-    set corners [dict keys $kosta::conditions::corners]
+    set cells ""
+    foreach view $views {
+        foreach corner [dict keys $kosta::conditions::corners] {
+            append cells [format " %12s" [{*}$cell_of $view $corner]]
+        }
+    }
+    return $cells
+}
+
+proc kosta::spec::view_corner_label {view corner} {
+    return $view/$corner
+}
+
+# A judged row's figure at one view and corner, formatted ("-" when not measured).
+proc kosta::spec::result_cell {row view corner} {
+    foreach result [dict get $row results] {
+        if {[lindex $result 0] eq $view && [lindex $result 1] eq $corner} { return [format_value [lindex $result 2]] }
+    }
+    return [format_value ""]
+}
+
+proc kosta::spec::print_table {variant_name judged} {
     set header [format "%-15s %-8s %-20s" row kind limit]
-    foreach view $views { foreach corner $corners { append header [format " %12s" $view/$corner] } }
+    append header [view_corner_cells kosta::spec::view_corner_label]
     append header [format " %10s  %s" margin verdict]
     puts "Specification for $variant_name (figures in the row's unit; margin of the worst figure)"
     puts $header
     foreach row $judged {
         set line [format "%-15s %-8s %-20s" [dict get $row row] [dict get $row kind] \
             "[dict get $row sense] [dict get $row limit] [dict get $row unit]"]
-        foreach view $views {
-            foreach corner $corners {
-                set value ""
-                foreach result [dict get $row results] {
-                    if {[lindex $result 0] eq $view && [lindex $result 1] eq $corner} { set value [lindex $result 2] }
-                }
-                append line [format " %12s" [format_value $value]]
-            }
-        }
+        append line [view_corner_cells [list kosta::spec::result_cell $row]]
         set margin [expr {[dict get $row worst] eq "" ? "" : [margin $row [dict get $row worst]]}]
         append line [format " %10s  %s" [format_value $margin] [dict get $row verdict]]
         puts $line
@@ -231,24 +246,21 @@ proc kosta::spec::unnamed_figures {rows figure_list measured} {
     return $unnamed
 }
 
+# A figure of the list at one view and corner, formatted ("-" when not measured).
+proc kosta::spec::figure_cell {item measured view corner} {
+    set value ""
+    if {[dict exists $measured $view $corner [dict get $item figure]]} {
+        set value [in_row_unit $item [dict get $measured $view $corner [dict get $item figure]]]
+    }
+    return [format_value $value]
+}
+
 proc kosta::spec::print_figure_list {figure_list measured} {
-    variable views
-    set corners [dict keys $kosta::conditions::corners]
     puts "Figures with no specification row (datasheet; they gate nothing):"
-    set header [format "%-19s %-8s" figure unit]
-    foreach view $views { foreach corner $corners { append header [format " %12s" $view/$corner] } }
-    puts "$header  what"
+    puts "[format "%-19s %-8s" figure unit][view_corner_cells kosta::spec::view_corner_label]  what"
     foreach item $figure_list {
         set line [format "%-19s %-8s" [dict get $item figure] [dict get $item unit]]
-        foreach view $views {
-            foreach corner $corners {
-                set value ""
-                if {[dict exists $measured $view $corner [dict get $item figure]]} {
-                    set value [in_row_unit $item [dict get $measured $view $corner [dict get $item figure]]]
-                }
-                append line [format " %12s" [format_value $value]]
-            }
-        }
+        append line [view_corner_cells [list kosta::spec::figure_cell $item $measured]]
         puts "$line  [dict get $item text]"
     }
 }

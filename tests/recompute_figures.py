@@ -50,10 +50,15 @@ def read_columns(path):
     return rows
 
 
-def open_loop_figures(path):
+def columns(path, count):
     rows = read_columns(path)
-    if any(len(r) != 3 for r in rows):
-        raise SystemExit(f"{path}: expected frequency, real, imaginary columns")
+    if any(len(r) != count for r in rows):
+        raise SystemExit(f"{path}: expected {count} columns in every row")
+    return rows
+
+
+def open_loop_figures(path):
+    rows = columns(path, 3)
     freq = [r[0] for r in rows]
     mag = [math.hypot(r[1], r[2]) for r in rows]
     dc_gain = mag[0]
@@ -110,13 +115,6 @@ def conditions(run):
                 except ValueError:
                     raise SystemExit(f"{path}: parameter {name} is not a number: {value!r}")
     return values
-
-
-def columns(path, count):
-    rows = read_columns(path)
-    if any(len(r) != count for r in rows):
-        raise SystemExit(f"{path}: expected {count} columns in every row")
-    return rows
 
 
 def log_interp(freq, values, at):
