@@ -3,7 +3,17 @@
 VARIANT ?= sc_buffer_1p
 KOSTA   := tclsh bin/kosta
 
-.PHONY: all test unmet netlist sim layout drc lvs pex check clean
+# CORNERS=...: run a subset of the corner set of spec/conditions.tcl (the
+# check then fails every recorded row at a corner left out: not measured).
+# JOBS=N: at most N ngspice workers at once (default: the machine's cores).
+ifdef CORNERS
+export KOSTA_CORNERS := $(CORNERS)
+endif
+ifdef JOBS
+export KOSTA_JOBS := $(JOBS)
+endif
+
+.PHONY: all test unmet netlist sim layout drc lvs pex check clean mc
 
 all:
 	$(KOSTA) all $(VARIANT)
@@ -16,6 +26,11 @@ unmet:
 
 netlist sim layout drc lvs pex check:
 	$(KOSTA) $@ $(VARIANT)
+
+# Mismatch runs: `make mc` runs the listed seeds of spec/mismatch.tcl;
+# `make mc N=COUNT SEED=FIRST` runs seeds FIRST .. FIRST+COUNT-1 (give both).
+mc:
+	$(KOSTA) mc $(VARIANT) $(N) $(SEED)
 
 clean:
 	rm -rf build

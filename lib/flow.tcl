@@ -8,7 +8,7 @@ namespace eval kosta::flow {
     # stage that fails leaves nothing of an earlier run for a later stage to
     # judge (the figures also carry their netlist's CRC: kosta::sim::read_figures).
     variable stale_outputs {
-        netlist {netlist sim/sch}
+        netlist {netlist sim/sch mc}
         layout  {layout drc lvs pex sim/pex}
         pex     {pex sim/pex}
     }
@@ -27,6 +27,7 @@ proc kosta::flow::stage {name variant_name} {
     switch -- $name {
         netlist { puts "netlist: [kosta::netlist::run $variant_name]"; return 0 }
         sim     { kosta::sim::run $variant_name; return 0 }
+        mc      { kosta::mc::run $variant_name; return 0 }
         layout  { kosta::layout::run $variant_name; return 0 }
         drc     { return [kosta::drc::gate $variant_name] }
         lvs     { return [kosta::lvs::gate $variant_name] }
@@ -40,7 +41,7 @@ proc kosta::flow::stage {name variant_name} {
 # Runs every stage; a failed gate does not stop the later ones, so the table shows all.
 proc kosta::flow::all {variant_name} {
     set failed 0
-    foreach name {netlist sim layout drc lvs pex check} {
+    foreach name {netlist sim mc layout drc lvs pex check} {
         if {[catch {stage $name $variant_name} result]} {
             puts "$name: FAIL: $result"
             set failed 1

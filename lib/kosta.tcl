@@ -114,6 +114,6 @@ proc kosta::load_variant {name} {
     return [dict get $variants $name]
 }
 
-foreach stage {topology netlist sim spec layout drc lvs pex unmet flow} {
+foreach stage {pool topology netlist sim mc spec layout drc lvs pex unmet flow} {
     source [file join $kosta::root lib $stage.tcl]
 }

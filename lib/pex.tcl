@@ -1,35 +1,52 @@
 # Extraction (PEX) stage: Magic RC extraction of build/<v>/layout/<v>.mag into
 # build/<v>/pex/<v>.pex.spice, then the same benches as the schematic on it
-# (kosta::sim::run_view, view "pex", every corner of spec/conditions.tcl).
+# (kosta::sim::run_views, view "pex", every corner of the run, side by side).
 #
-# What Magic runs (in build/<v>/pex/, on copies of the layout's .mag files):
-#   flatten the top cell; extract do resistance; extract all; ext2sim;
-#   extresist all; ext2spice extresist on; ext2spice cthresh 0;
-#   ext2spice subcircuit top on
+# What Magic runs (in build/<v>/pex/, on copies of the layout's .mag files),
+# on the flattened top cell, in two passes (kosta::pex::magic_script says why):
+#   1. extract no coupling; extract do resistance; extract all; ext2sim;
+#      extresist all -> <v>.res.ext (wire resistances);
+#   2. extract do coupling; extract no resistance; extract all -> <v>.ext
+#      (every capacitance once; pass 1's <v>.res.ext stays);
+#      ext2spice extresist on; ext2spice cthresh 0; ext2spice subcircuit top on
 # giving <v>.ext.spice: kit device subcircuits (one per finger), the wire
 # resistances and every coupling and ground capacitance. `ext2spice lvs` is not
 # used: it resets cthresh (measured: 0 capacitors written after it).
 #
+# Two audits of the netlist that is simulated:
+# - capacitance: a capacitance-only extraction (extract all; ext2spice
+#   cthresh 0, in pex/conly/) gives the reference total; the two totals must
+#   agree within c_total_tolerance;
+# - connectivity: a copy with the parasitic resistors shorted and the
+#   capacitors dropped (pex/connectivity/) is compared with the schematic
+#   netlist by netgen under the kit's setup (kosta::lvs::compare, as the LVS
+#   stage does), so the nets the benches see are the schematic's.
+#
 # The gate fails on: Magic stopping on a script error or exiting non-zero, no
 # extracted netlist, a line it cannot read, a subcircuit not named <v> or with
 # pins other than the schematic's in the schematic's order, no parasitic
-# capacitance, a kit device kind missing, a count of nets (nodes joined through
-# the parasitic resistors) other than the schematic's, a pin on no device, a
-# node left with only capacitors on it, a MIM cap with a parasitic across its
-# plates near its own value (a duplicated top plate), a bench that fails on the
-# extracted netlist (kosta::sim::parse_figures reads each bench log for
-# singular matrices and other failures, as on the schematic). The figures are judged
-# against the specification by the spec checker (kosta check), not here. LVS,
-# not this gate, judges whether the layout matches the schematic.
+# capacitance or resistance, a kit device kind missing, a count of nets (nodes
+# joined through the parasitic resistors) other than the schematic's, a pin on
+# no device, a node left with only capacitors on it, a MIM cap with a
+# parasitic across its plates near its drawn value at any cap section of the
+# corner set (a duplicated top plate), either audit failing or unable to run,
+# a bench that fails on the extracted netlist (kosta::sim::parse_figures reads
+# each bench log for singular matrices and other failures, as on the
+# schematic). The figures are judged against the specification by the spec
+# checker (kosta check), not here. LVS judges the layout's own extraction.
 
 namespace eval kosta::pex {
-    # cap_cmim at cap_typ (cornerCAP.lib cap_carea, capacitors_mod.lib cmim_core
-    # CJSW): F per um^2 of plate and F per um of perimeter.
-    variable cmim_area_cap 1.5e-15
-    variable cmim_perimeter_cap 40e-18
     # A parasitic across the MIM plates this large a fraction of the drawn value
     # means the plate capacitance was extracted twice (it would be ~1.0).
     variable cmim_duplicate_fraction 0.5
+    # Largest relative difference allowed between the total capacitance of the
+    # simulated netlist and of the capacitance-only extraction. Both come from
+    # the same geometry, so they should differ only by what the rppd body merge
+    # drops (measured 0.14 fF of 691.9 fF, 0.02 %) and by rounding; the
+    # double count this guards against was +171 %. 1 % lets 50x the measured
+    # difference through and still fails one duplicated capacitor of more than
+    # 1 % of the total (6.9 fF here; the output load is 1 pF).
+    variable c_total_tolerance 0.01
 }
 
 proc kosta::pex::mag_path {variant_name} {
@@ -45,42 +62,107 @@ proc kosta::pex::netlist_path {variant_name} {
 # between the top cell and the device cells; on the first layout of
 # sc_buffer_1p its netlist held 40 separate nets instead of 10, with the out
 # pin on no device. Flattened, it held the schematic's 10 nets.
-proc kosta::pex::magic_script {variant_name raw_name} {
+proc kosta::pex::flatten_lines {variant_name} {
     set flat ${variant_name}_flat
-    return [join [list \
-        "# Written by kosta::pex::extract: RC extraction of $variant_name." \
+    return [list \
         "load $variant_name" \
         "flatten $flat" \
         "load $flat" \
         "cellname delete $variant_name" \
         "cellname rename $flat $variant_name" \
-        "select top cell" \
+        "select top cell"]
+}
+
+# Two passes, because Magic 8.3.629's extresist counts coupling twice: its
+# .res.ext rnode capacitances (written as capacitance to ground) sum to each
+# net's coupling, and ext2spice still adds the net's substrate capacitance.
+# Measured on sc_buffer_1p: 1877.3 fF against 691.9 fF capacitance-only.
+# Pass 1 without coupling gives the same 503 resistors with rnode
+# capacitances of 0; pass 2 without resistance writes the .ext that every
+# capacitance comes from: 691.9 fF, the capacitance-only values line for line.
+# Pass 2 leaves the .res.ext in place; if it did not, no resistors would be
+# written and kosta::pex::check fails.
+# Rescaling the rnode capacitances to each net's substrate capacitance (the
+# kit notes' other way) gave 789.9 fF (substrate counted at the port node
+# too); with the .ext node capacitances zeroed as well, 688.9 fF (the rppd
+# body, a net without rnodes, lost) - and it rewrites Magic's files by format.
+# Cost of the two passes: each net's capacitance sits at one node, not along
+# its wires (rescaling would spread only the substrate 14 % of it).
+proc kosta::pex::magic_script {variant_name raw_name} {
+    return [join [concat \
+        [list "# Written by kosta::pex::extract: RC extraction of $variant_name, two passes."] \
+        [flatten_lines $variant_name] \
+        [list \
+        "extract no coupling" \
         "extract do resistance" \
         "extract all" \
         "ext2sim labels on" \
         "ext2sim" \
         "extresist all" \
-        "ext2spice extresist on" \
+        "extract do coupling" \
+        "extract no resistance" \
+        "extract all" \
+        "ext2spice extresist on"] \
+        [netlist_lines $raw_name]] \n]
+}
+
+# The netlist write shared by both extractions: every capacitance, the top
+# cell as a subcircuit, ngspice syntax; then quit.
+proc kosta::pex::netlist_lines {out_name} {
+    return [list \
         "ext2spice cthresh 0" \
         "ext2spice subcircuit top on" \
         "ext2spice format ngspice" \
-        "ext2spice -o $raw_name" \
-        "quit -noprompt" ""] \n]
+        "ext2spice -o $out_name" \
+        "quit -noprompt" ""]
 }
 
-# Runs Magic in the run folder on copies of the layout's .mag files; returns
-# {exit_code raw_netlist_path}.
-proc kosta::pex::extract {variant_name dir} {
+# The capacitance-only extraction, flattened as the RC one is (hierarchical,
+# it gave 710.4 fF against 691.9 fF flat: not like with like).
+proc kosta::pex::conly_script {variant_name conly_name} {
+    return [join [concat \
+        [list "# Written by kosta::pex::extract_conly: capacitance-only extraction of $variant_name."] \
+        [flatten_lines $variant_name] \
+        [list "extract all"] \
+        [netlist_lines $conly_name]] \n]
+}
+
+# Runs a Magic script in the run folder on copies of the layout's .mag files;
+# returns {exit_code netlist_path}.
+proc kosta::pex::run_magic {variant_name dir script out_name} {
     kosta::require_tool magic
     set mag [mag_path $variant_name]
     foreach cell [glob -nocomplain -directory [file dirname $mag] *.mag] {
         file copy -force $cell $dir
     }
-    set raw_name $variant_name.ext.spice
-    kosta::write_file [file join $dir extract.tcl] [magic_script $variant_name $raw_name]
+    kosta::write_file [file join $dir extract.tcl] $script
     set code [kosta::run_status $dir extract.log env PDK=ihp-sg13g2 \
         magic -dnull -noconsole -rcfile [kosta::layout::magicrc] extract.tcl]
-    return [list $code [file join $dir $raw_name]]
+    return [list $code [file join $dir $out_name]]
+}
+
+proc kosta::pex::extract {variant_name dir} {
+    set raw_name $variant_name.ext.spice
+    return [run_magic $variant_name $dir [magic_script $variant_name $raw_name] $raw_name]
+}
+
+proc kosta::pex::conly_path {variant_name} {
+    return [kosta::build_dir $variant_name pex conly $variant_name.conly.spice]
+}
+
+proc kosta::pex::extract_conly {variant_name} {
+    set dir [kosta::fresh_dir [file dirname [conly_path $variant_name]]]
+    set name [file tail [conly_path $variant_name]]
+    return [run_magic $variant_name $dir [conly_script $variant_name $name] $name]
+}
+
+# "Error parsing ..." from a Magic log beside the netlist, or "".
+proc kosta::pex::magic_stopped {out_path} {
+    set log [file join [file dirname $out_path] extract.log]
+    if {[file readable $log] && [regexp -line {^Error parsing.*$} [kosta::read_file $log] stopped]} {
+        return $stopped
+    }
+    return ""
 }
 
 # ---------------------------------------------------------------------------
@@ -174,10 +256,8 @@ proc kosta::pex::capacitor_only_nodes {netlist} {
     return $result
 }
 
-# The nets of the extracted netlist: nodes joined through parasitic resistors,
-# counting only groups with a device terminal or a pin. Returns a dict
-# representative node -> members.
-proc kosta::pex::nets {netlist} {
+# Union-find parents of the nodes joined through parasitic resistors (kosta::pex::find_root reads them).
+proc kosta::pex::resistor_parents {netlist} {
     set parent [dict create]
     foreach element [dict get $netlist elements] {
         lassign $element kind name nodes
@@ -186,6 +266,14 @@ proc kosta::pex::nets {netlist} {
         set b [find_root parent [lindex $nodes 1]]
         if {$a ne $b} { dict set parent $a $b }
     }
+    return $parent
+}
+
+# The nets of the extracted netlist: nodes joined through parasitic resistors,
+# counting only groups with a device terminal or a pin. Returns a dict
+# representative node -> members.
+proc kosta::pex::nets {netlist} {
+    set parent [resistor_parents $netlist]
     set groups [dict create]
     foreach element [dict get $netlist elements] {
         lassign $element kind name nodes
@@ -296,7 +384,8 @@ proc kosta::pex::write_netlist {path netlist raw_path moved} {
 # ---------------------------------------------------------------------------
 # Checking an extracted netlist. Returns a dict:
 #   verdict PASS|FAIL, reasons, capacitors (count), nonzero, total_c (F),
-#   resistors, devices {model count}, cmim {{name drawn parasitic}...}.
+#   resistors, devices {model count}, nets, cmim (from kosta::pex::cmim_parasitics),
+#   cap_sections (from kosta::pex::cap_section_params).
 
 proc kosta::pex::summary {netlist} {
     set result [dict create capacitors 0 nonzero 0 total_c 0.0 resistors 0 devices [dict create]]
@@ -319,11 +408,74 @@ proc kosta::pex::summary {netlist} {
     return $result
 }
 
-# Each cap_cmim: its drawn value at cap_typ and the parasitic capacitance
-# Magic reports between the nets of its two plates.
-proc kosta::pex::cmim_parasitics {netlist} {
-    variable cmim_area_cap
-    variable cmim_perimeter_cap
+# The MIM capacitance of each cap section of the corner set, read from the
+# kit: cornerCAP.lib sets cap_carea and cap_cpara per section; capacitors_mod.lib
+# has cmim_core CJ=cap_carea (F per um^2, as cap_cmim passes w and l in um)
+# and CJSW (F per um, the same in every section). cap_cpara scales only the
+# kit's cparasitic subcircuit, which this netlist does not use (Magic writes
+# plain C lines): the parasitics are the same in every corner.
+
+# The cap sections the corners of spec/conditions.tcl name, in order. All of
+# them, not only the run's (KOSTA_CORNERS): this check runs no simulation.
+proc kosta::pex::cap_sections {} {
+    set sections {}
+    dict for {name corner} $kosta::conditions::corners {
+        if {![dict exists $corner cap]} { error "corner $name names no cap section" }
+        if {[dict get $corner cap] ni $sections} { lappend sections [dict get $corner cap] }
+    }
+    return $sections
+}
+
+# A kit .param value: a number or a product of numbers (cornerCAP.lib writes
+# 0.9*1.5E-15); anything else is an error, not a guess.
+proc kosta::pex::kit_number {text where} {
+    if {[string trim $text] eq ""} { error "$where: no value" }
+    set product 1.0
+    foreach factor [split [string trim $text] *] {
+        if {![string is double -strict [string trim $factor]]} {
+            error "$where: '$text' is not a number or a product of numbers"
+        }
+        set product [expr {$product * [string trim $factor]}]
+    }
+    return $product
+}
+
+# Returns a dict section -> {carea F/um^2 cpara 1 cjsw F/um}.
+proc kosta::pex::cap_section_params {sections} {
+    set models [file join [kosta::kit_dir] libs.tech ngspice models]
+    set corner_lib [file join $models cornerCAP.lib]
+    set mod_lib [file join $models capacitors_mod.lib]
+    set mod [kosta::read_file $mod_lib]
+    if {![regexp -nocase -line {^\.model\s+cmim_core\s+C\s*\((.*)\)\s*$} $mod -> card]} {
+        error "$mod_lib has no '.model cmim_core C (...)' line"
+    }
+    if {![regexp -nocase {\mCJ\s*=\s*(\S+)} $card -> cj] || [string tolower $cj] ne "cap_carea"} {
+        error "$mod_lib: cmim_core CJ is not cap_carea (the area capacitance is read from cornerCAP.lib as cap_carea)"
+    }
+    if {![regexp -nocase {\mCJSW\s*=\s*(\S+)} $card -> cjsw]} { error "$mod_lib: cmim_core has no CJSW" }
+    set cjsw [kit_number $cjsw "$mod_lib cmim_core CJSW"]
+    set text [kosta::read_file $corner_lib]
+    set result [dict create]
+    foreach section $sections {
+        if {![regexp -nocase "\\n\\.lib\\s+$section\\s*\\n(.*?)\\n\\.endl\\s+$section" "\n$text" -> body]} {
+            error "$corner_lib has no section $section"
+        }
+        set params [dict create cjsw $cjsw]
+        foreach name {carea cpara} {
+            if {![regexp -nocase -line "^\\.param\\s+cap_$name\\s*=\\s*(.*?)\\s*\$" $body -> value]} {
+                error "$corner_lib section $section sets no cap_$name"
+            }
+            dict set params $name [kit_number $value "$corner_lib section $section cap_$name"]
+        }
+        dict set result $section $params
+    }
+    return $result
+}
+
+# Each cap_cmim: {name across {section drawn ...}}: the parasitic capacitance
+# Magic reports between the nets of its two plates and its drawn value in
+# each cap section (sections: from kosta::pex::cap_section_params).
+proc kosta::pex::cmim_parasitics {netlist sections} {
     set result {}
     foreach device [dict get $netlist elements] {
         lassign $device kind name nodes - model text
@@ -334,7 +486,11 @@ proc kosta::pex::cmim_parasitics {netlist} {
         }
         set w_um [expr {[spice_value $w] * 1e6}]
         set l_um [expr {[spice_value $l] * 1e6}]
-        set drawn [expr {$cmim_area_cap * $w_um * $l_um + $cmim_perimeter_cap * 2 * ($w_um + $l_um)}]
+        set drawn [dict create]
+        dict for {section params} $sections {
+            dict set drawn $section [expr {[dict get $params carea] * $w_um * $l_um \
+                + [dict get $params cjsw] * 2 * ($w_um + $l_um)}]
+        }
         set plates [lsort [list [net_of $plus] [net_of $minus]]]
         set across 0.0
         foreach element [dict get $netlist elements] {
@@ -343,7 +499,7 @@ proc kosta::pex::cmim_parasitics {netlist} {
                 set across [expr {$across + $value}]
             }
         }
-        lappend result [list $name $drawn $across]
+        lappend result [list $name $across $drawn]
     }
     return $result
 }
@@ -353,7 +509,7 @@ proc kosta::pex::check {variant_name path} {
     set reasons {}
     if {[catch {parse_netlist $path} netlist]} {
         return [dict create verdict FAIL reasons [list $netlist] capacitors 0 nonzero 0 total_c 0.0 \
-            resistors 0 devices {} cmim {} nets 0]
+            resistors 0 devices {} cmim {} nets 0 cap_sections {}]
     }
     set result [summary $netlist]
     set pins [kosta::topology::pins]
@@ -367,6 +523,8 @@ proc kosta::pex::check {variant_name path} {
     if {[dict get $result nonzero] == 0 || [dict get $result total_c] <= 0} {
         lappend reasons "the netlist holds no parasitic capacitance"
     }
+    # Pass 2 uses pass 1's .res.ext: one that did not fit would leave no resistors.
+    if {[dict get $result resistors] == 0} { lappend reasons "the netlist holds no parasitic resistance" }
     set models [lsort -unique [lmap {name model terminals} [kosta::topology::devices] {set model}]]
     foreach model $models {
         if {![dict exists [dict get $result devices] $model]} { lappend reasons "no $model device was extracted" }
@@ -384,16 +542,26 @@ proc kosta::pex::check {variant_name path} {
     foreach node [capacitor_only_nodes $netlist] {
         lappend reasons "node $node has only capacitors on it (ngspice: singular matrix)"
     }
-    if {[catch {cmim_parasitics $netlist} cmim]} {
+    set sections {}
+    set cmim {}
+    if {[catch {cap_section_params [cap_sections]} sections]} {
+        lappend reasons "the MIM capacitance of the cap sections cannot be read from the kit: $sections"
+        set sections {}
+    } elseif {[catch {cmim_parasitics $netlist $sections} cmim]} {
         lappend reasons $cmim
         set cmim {}
     }
+    dict set result cap_sections $sections
     dict set result cmim $cmim
+    # Judged against every section: the parasitic is the same in each, so the
+    # least drawn value (cap_bcs) is the one that binds.
     foreach item $cmim {
-        lassign $item name drawn across
-        if {$across > $cmim_duplicate_fraction * $drawn} {
-            lappend reasons [format "%s: %.4g fF of parasitic across its plates against %.4g fF drawn: plate capacitance extracted twice" \
-                $name [expr {$across * 1e15}] [expr {$drawn * 1e15}]]
+        lassign $item name across drawn
+        dict for {section value} $drawn {
+            if {$across > $cmim_duplicate_fraction * $value} {
+                lappend reasons [format "%s: %.4g fF of parasitic across its plates against %.4g fF drawn at %s: plate capacitance extracted twice" \
+                    $name [expr {$across * 1e15}] [expr {$value * 1e15}] $section]
+            }
         }
     }
     dict set result reasons $reasons
@@ -409,10 +577,152 @@ proc kosta::pex::print_check {result} {
     dict for {model count} [dict get $result devices] {
         puts [format "pex:   %-14s %d device line(s)" $model $count]
     }
+    dict for {section params} [dict get $result cap_sections] {
+        puts [format "pex:   %-8s cap_carea %.4g F/um^2, cap_cpara %.3g, cmim CJSW %.3g F/um (kit)" \
+            $section [dict get $params carea] [dict get $params cpara] [dict get $params cjsw]]
+    }
     foreach item [dict get $result cmim] {
-        lassign $item name drawn across
-        puts [format "pex:   %s: drawn %.4g fF, parasitic across its plates %.4g fF (%.2g %%)" \
-            $name [expr {$drawn * 1e15}] [expr {$across * 1e15}] [expr {$drawn > 0 ? 100.0 * $across / $drawn : 0}]]
+        lassign $item name across drawn
+        dict for {section value} $drawn {
+            puts [format "pex:   %s at %-8s drawn %.4g fF, parasitic across its plates %.4g fF (%.2g %%)" \
+                $name $section [expr {$value * 1e15}] [expr {$across * 1e15}] [expr {$value > 0 ? 100.0 * $across / $value : 0}]]
+        }
+    }
+    foreach reason [dict get $result reasons] { puts "pex:   FAIL: $reason" }
+}
+
+# ---------------------------------------------------------------------------
+# Capacitance audit: the simulated netlist's total against the
+# capacitance-only extraction's. Returns a dict verdict, reasons, total_c,
+# conly_c (F), difference (relative to conly_c, "" when not computed).
+
+proc kosta::pex::capacitance_audit {netlist_path conly_path} {
+    variable c_total_tolerance
+    set result [dict create verdict FAIL reasons {} total_c "" conly_c "" difference "" tolerance $c_total_tolerance]
+    set reasons {}
+    if {[catch {summary [parse_netlist $netlist_path]} simulated]} {
+        lappend reasons "capacitance audit: the simulated netlist cannot be read: $simulated"
+    } else {
+        dict set result total_c [dict get $simulated total_c]
+    }
+    if {[catch {parse_netlist $conly_path} conly]} {
+        lappend reasons "capacitance audit: no usable capacitance-only netlist: $conly"
+    } elseif {![dict get $conly ends]} {
+        lappend reasons "capacitance audit: the capacitance-only netlist $conly_path has no .ends: cut short"
+    } else {
+        set conly_c [dict get [summary $conly] total_c]
+        dict set result conly_c $conly_c
+        if {$conly_c <= 0} {
+            lappend reasons "capacitance audit: the capacitance-only netlist $conly_path holds no capacitance"
+        }
+    }
+    if {![llength $reasons]} {
+        set difference [expr {([dict get $result total_c] - $conly_c) / $conly_c}]
+        dict set result difference $difference
+        if {abs($difference) > $c_total_tolerance} {
+            lappend reasons [format "capacitance audit: the simulated netlist holds %.4g fF, the capacitance-only extraction %.4g fF: %+.2f %%, beyond %.3g %% (a capacitance counted twice or lost)" \
+                [expr {[dict get $result total_c] * 1e15}] [expr {$conly_c * 1e15}] [expr {100.0 * $difference}] \
+                [expr {100.0 * $c_total_tolerance}]]
+        }
+    }
+    dict set result reasons $reasons
+    dict set result verdict [expr {[llength $reasons] ? "FAIL" : "PASS"}]
+    return $result
+}
+
+proc kosta::pex::print_capacitance_audit {result} {
+    if {[dict get $result difference] ne ""} {
+        puts [format "pex:   total capacitance: simulated netlist %.4g fF, capacitance-only extraction %.4g fF (%+.3f %%, tolerance %.3g %%)" \
+            [expr {[dict get $result total_c] * 1e15}] [expr {[dict get $result conly_c] * 1e15}] \
+            [expr {100.0 * [dict get $result difference]}] [expr {100.0 * [dict get $result tolerance]}]]
+    }
+    foreach reason [dict get $result reasons] { puts "pex:   FAIL: $reason" }
+}
+
+# ---------------------------------------------------------------------------
+# Connectivity audit: the simulated netlist with its parasitic resistors
+# shorted (their nodes merged) and its capacitors dropped, against the
+# schematic netlist, by netgen under the kit's setup (kosta::lvs::compare:
+# fingers merge into one device as in the LVS stage; pin order checked too).
+
+# The netlist text with each group of nodes joined through parasitic resistors
+# named once: a pin on it gives the name (the first pin in pin order when two
+# share a group: the other pin is then left on nothing and netgen reports
+# it), else n_<net>, made unique so that two pieces of an open net stay apart.
+proc kosta::pex::shorted_text {netlist} {
+    set parent [resistor_parents $netlist]
+    set pins [dict get $netlist pins]
+    set group_name [dict create]
+    foreach pin $pins {
+        set root [find_root parent $pin]
+        if {![dict exists $group_name $root]} { dict set group_name $root $pin }
+    }
+    set used [concat $pins [dict values $group_name]]
+    set lines [list "* [dict get $netlist name]: connectivity copy written by kosta::pex (parasitic resistors shorted, capacitors dropped)." \
+        ".subckt [dict get $netlist name] [join $pins]"]
+    foreach element [dict get $netlist elements] {
+        lassign $element kind name nodes value model text
+        if {$kind ne "X"} continue
+        set mapped {}
+        foreach node $nodes {
+            set root [find_root parent $node]
+            if {![dict exists $group_name $root]} {
+                set base n_[net_of $root]
+                set unique $base
+                for {set i 2} {$unique in $used} {incr i} { set unique ${base}_$i }
+                dict set group_name $root $unique
+                lappend used $unique
+            }
+            lappend mapped [dict get $group_name $root]
+        }
+        set params [lsearch -all -inline -glob [lrange [split $text] 1 end] *=*]
+        lappend lines [join [concat [list $name] $mapped [list $model] $params]]
+    }
+    lappend lines ".ends [dict get $netlist name]" ""
+    return [join $lines \n]
+}
+
+# Writes the shorted copy of netlist_path into rundir and has netgen compare
+# it with schematic_path. Returns a dict verdict, reasons, final (netgen's
+# final result, "" when it did not run), shorted (path).
+proc kosta::pex::connectivity_audit {variant_name netlist_path schematic_path rundir} {
+    set result [dict create verdict FAIL reasons {} final "" shorted ""]
+    if {[catch {parse_netlist $netlist_path} netlist]} {
+        dict set result reasons [list "connectivity audit: the simulated netlist cannot be read: $netlist"]
+        return $result
+    }
+    if {![file readable $schematic_path]} {
+        dict set result reasons [list "connectivity audit: schematic netlist $schematic_path is missing: run kosta netlist first"]
+        return $result
+    }
+    set shorted [file join $rundir $variant_name.shorted.spice]
+    kosta::write_file $shorted [shorted_text $netlist]
+    dict set result shorted $shorted
+    set schematic [file join $rundir sch.spice]
+    file copy -force $schematic_path $schematic
+    if {[catch {kosta::lvs::compare $shorted $schematic $variant_name $rundir} verdict]} {
+        dict set result reasons [list "connectivity audit: netgen could not judge it: $verdict"]
+        return $result
+    }
+    dict set result final [dict get $verdict final]
+    set reasons {}
+    # netgen's final line can name only the pins; its netlist line says whether the nets matched.
+    set detail [expr {[dict get $verdict netlists] ne [dict get $verdict final] ? "[dict get $verdict netlists]; " : ""}]
+    foreach reason [dict get $verdict reasons] {
+        lappend reasons "connectivity audit against the schematic: $reason (${detail}see [file join $rundir report.txt])"
+    }
+    dict set result reasons $reasons
+    dict set result verdict [expr {[llength $reasons] ? "FAIL" : "PASS"}]
+    return $result
+}
+
+proc kosta::pex::connectivity_dir {variant_name} {
+    return [kosta::build_dir $variant_name pex connectivity]
+}
+
+proc kosta::pex::print_connectivity_audit {result} {
+    if {[dict get $result final] ne ""} {
+        puts "pex:   connectivity (resistors shorted, capacitors dropped) against the schematic: netgen: [dict get $result final]"
     }
     foreach reason [dict get $result reasons] { puts "pex:   FAIL: $reason" }
 }
@@ -434,15 +744,16 @@ proc kosta::pex::print_figures {variant_name corner_name pex_figures} {
     }
 }
 
-# Runs the benches on the extracted netlist in every corner; returns reasons.
+# Runs the benches on the extracted netlist in every corner of the run
+# (kosta::sim::run_views, corners side by side); returns reasons.
 proc kosta::pex::simulate {variant_name netlist_path} {
     set reasons {}
-    foreach corner_name [dict keys $kosta::conditions::corners] {
-        if {[catch {kosta::sim::run_view $variant_name pex $netlist_path $corner_name} figures]} {
-            lappend reasons "benches on the extracted netlist, corner $corner_name: $figures"
+    dict for {corner_name why} [kosta::sim::run_views $variant_name pex $netlist_path] {
+        if {$why ne ""} {
+            lappend reasons "benches on the extracted netlist, corner $corner_name: $why"
             continue
         }
-        print_figures $variant_name $corner_name $figures
+        print_figures $variant_name $corner_name [lindex [kosta::sim::read_figures $variant_name pex $corner_name] 0]
     }
     return $reasons
 }
@@ -462,6 +773,9 @@ proc kosta::pex::gate {variant_name} {
         [expr {([clock milliseconds] - $started) / 1000.0}] $dir]
     set reasons [prepare_netlist $variant_name $exit_code $raw_path]
     if {![llength $reasons]} {
+        set reasons [audit $variant_name]
+    }
+    if {![llength $reasons]} {
         set reasons [simulate $variant_name [netlist_path $variant_name]]
         foreach reason $reasons { puts "pex:   FAIL: $reason" }
     } else {
@@ -472,15 +786,33 @@ proc kosta::pex::gate {variant_name} {
     return [expr {$verdict eq "PASS" ? 0 : 1}]
 }
 
+# Both audits of build/<v>/pex/<v>.pex.spice (the capacitance-only extraction
+# is run here); prints what they found and returns the reasons they failed.
+proc kosta::pex::audit {variant_name} {
+    set netlist [netlist_path $variant_name]
+    puts "pex: $variant_name: capacitance-only extraction (extract all; ext2spice cthresh 0)"
+    lassign [extract_conly $variant_name] exit_code conly
+    set reasons {}
+    if {$exit_code != 0} { lappend reasons "capacitance audit: magic exited $exit_code (see [file join [file dirname $conly] extract.log])" }
+    set stopped [magic_stopped $conly]
+    if {$stopped ne ""} { lappend reasons "capacitance audit: the Magic script stopped: $stopped" }
+    foreach reason $reasons { puts "pex:   FAIL: $reason" }
+    set capacitance [capacitance_audit $netlist $conly]
+    print_capacitance_audit $capacitance
+    set rundir [kosta::fresh_dir [connectivity_dir $variant_name]]
+    set connectivity [connectivity_audit $variant_name $netlist \
+        [kosta::build_dir $variant_name netlist $variant_name.spice] $rundir]
+    print_connectivity_audit $connectivity
+    return [concat $reasons [dict get $capacitance reasons] [dict get $connectivity reasons]]
+}
+
 # Magic's netlist -> build/<v>/pex/<v>.pex.spice (rppd bodies merged), checked;
 # prints what it found and returns the reasons it failed.
 proc kosta::pex::prepare_netlist {variant_name exit_code raw_path} {
     set reasons {}
     if {$exit_code != 0} { lappend reasons "magic exited $exit_code (see extract.log beside it)" }
-    set log [file join [file dirname $raw_path] extract.log]
-    if {[file readable $log] && [regexp -line {^Error parsing.*$} [kosta::read_file $log] stopped]} {
-        lappend reasons "the Magic script stopped: $stopped"
-    }
+    set stopped [magic_stopped $raw_path]
+    if {$stopped ne ""} { lappend reasons "the Magic script stopped: $stopped" }
     if {[catch {parse_netlist $raw_path} raw]} {
         lappend reasons "no usable extracted netlist: $raw"
         foreach reason $reasons { puts "pex:   FAIL: $reason" }

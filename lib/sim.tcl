@@ -49,10 +49,52 @@ proc kosta::sim::corner {name} {
     return [dict get $corners $name]
 }
 
-proc kosta::sim::setup_text {variant_name variant corner_name} {
-    set corner [corner $corner_name]
+# The corners a run covers: every corner of spec/conditions.tcl in its order,
+# or the subset KOSTA_CORNERS names (a space-separated list; `make sim
+# CORNERS=...`). A corner a run leaves out is not measured there, and the
+# check fails every row recorded as met at it.
+proc kosta::sim::corner_names {} {
+    set all [dict keys $kosta::conditions::corners]
+    if {![info exists ::env(KOSTA_CORNERS)] || [string trim $::env(KOSTA_CORNERS)] eq ""} { return $all }
+    set chosen {}
+    foreach name $::env(KOSTA_CORNERS) {
+        if {$name ni $all} { error "KOSTA_CORNERS names corner $name, which spec/conditions.tcl does not hold (it holds: $all)" }
+        if {$name ni $chosen} { lappend chosen $name }
+    }
+    return $chosen
+}
+
+# The sections each corner library of the kit defines (".LIB name" lines).
+proc kosta::sim::kit_sections {library} {
+    set path [file join [kosta::kit_dir] libs.tech ngspice models $library]
+    set sections {}
+    foreach {- name} [regexp -all -inline -line -nocase {^\.lib\s+(\S+)\s*$} [kosta::read_file $path]] {
+        lappend sections $name
+    }
+    return $sections
+}
+
+# A corner whose section the kit lacks, or whose temperature is no number,
+# is an error naming it: ngspice would stop on the .lib line of every bench.
+proc kosta::sim::check_corner {name sections} {
+    foreach {key library} {mos cornerMOShv.lib res cornerRES.lib cap cornerCAP.lib} {
+        if {![dict exists $sections $key]} { error "corner $name names no $key section" }
+        set section [dict get $sections $key]
+        if {$section ni [kit_sections $library]} {
+            error "corner $name: section $section is not in the kit's $library (it holds: [kit_sections $library])"
+        }
+    }
+    if {![dict exists $sections temp]} { error "corner $name has no temperature (temp, in degrees C)" }
+    if {![string is double -strict [dict get $sections temp]]} {
+        error "corner $name: temperature '[dict get $sections temp]' is not a number of degrees C"
+    }
+}
+
+# setup.spice of a run: the corner's sections (a dict mos res cap temp) under
+# the name label, supply, reference, options, bench conditions and the load.
+proc kosta::sim::setup_text {variant_name variant label corner} {
     set lines [list \
-        "* Conditions of this run, written by bin/kosta sim $variant_name: corner $corner_name." \
+        "* Conditions of this run, written by bin/kosta for $variant_name: corner $label." \
         ".lib cornerMOShv.lib [dict get $corner mos]" \
         ".lib cornerRES.lib [dict get $corner res]" \
         ".lib cornerCAP.lib [dict get $corner cap]" \
@@ -97,7 +139,7 @@ proc kosta::sim::dut_text {variant_name netlist} {
 # dut.spice, written once before any bench starts there.
 proc kosta::sim::prepare_run {dir variant_name variant corner_name netlist} {
     file copy -force [file join [kosta::kit_dir] libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    kosta::write_file [file join $dir setup.spice] [setup_text $variant_name $variant $corner_name]
+    kosta::write_file [file join $dir setup.spice] [setup_text $variant_name $variant $corner_name [corner $corner_name]]
     kosta::write_file [file join $dir dut.spice] [dut_text $variant_name $netlist]
 }
 
@@ -150,15 +192,26 @@ proc kosta::sim::file_crc {path} {
     return [format %08x [zlib crc32 [kosta::read_file $path]]]
 }
 
-# Runs every bench for one view and corner; writes figures.tcl: a provenance
+proc kosta::sim::run_dir {variant_name view corner_name} {
+    return [kosta::build_dir $variant_name sim $view $corner_name]
+}
+
+# A fresh run folder for one view and corner, prepared; returns its path.
+proc kosta::sim::prepare_view {variant_name view netlist corner_name} {
+    set variant [kosta::load_variant $variant_name]
+    check_corner $corner_name [corner $corner_name]
+    set dir [kosta::fresh_dir [run_dir $variant_name $view $corner_name]]
+    prepare_run $dir $variant_name $variant $corner_name $netlist
+    return $dir
+}
+
+# Runs every bench in a prepared run folder; writes figures.tcl: a provenance
 # line "# netlist PATH crc CRC", then one "name value" line per figure of
 # every bench that passed. A bench that fails leaves its figures out (the
 # check then finds them not measured), the others still run, and the view
 # fails with every bench's reason.
-proc kosta::sim::run_view {variant_name view netlist corner_name} {
-    set variant [kosta::load_variant $variant_name]
-    set dir [kosta::fresh_dir [kosta::build_dir $variant_name sim $view $corner_name]]
-    prepare_run $dir $variant_name $variant $corner_name $netlist
+proc kosta::sim::run_prepared {variant_name view netlist corner_name} {
+    set dir [run_dir $variant_name $view $corner_name]
     set figures [dict create]
     set failures {}
     variable sch_only
@@ -175,6 +228,42 @@ proc kosta::sim::run_view {variant_name view netlist corner_name} {
     kosta::write_file [figures_path $variant_name $view $corner_name] $text
     if {[llength $failures]} { error [join $failures "\n"] }
     return $figures
+}
+
+# Every bench for one view and corner, in this process.
+proc kosta::sim::run_view {variant_name view netlist corner_name} {
+    prepare_view $variant_name $view $netlist $corner_name
+    return [run_prepared $variant_name $view $netlist $corner_name]
+}
+
+# Every bench for one view at every corner of the run (corner_names), one
+# worker process per corner in its own run folder, as many at once as
+# kosta::pool::width allows. Returns a dict corner -> "" when its benches
+# passed, or why they failed (the worker's log, worker.log in the run folder).
+proc kosta::sim::run_views {variant_name view netlist} {
+    set jobs {}
+    set worker [file join [kosta::root] lib sim_worker.tcl]
+    set started [clock milliseconds]
+    foreach corner_name [corner_names] {
+        set dir [prepare_view $variant_name $view $netlist $corner_name]
+        lappend jobs [list $corner_name $dir worker.log \
+            [info nameofexecutable] $worker $variant_name $view $netlist $corner_name]
+    }
+    set codes [kosta::pool::run $jobs]
+    set outcome [dict create]
+    foreach corner_name [corner_names] {
+        set log [file join [run_dir $variant_name $view $corner_name] worker.log]
+        if {[dict get $codes $corner_name] == 0} {
+            dict set outcome $corner_name ""
+        } else {
+            set text [string trim [kosta::read_file $log]]
+            if {$text eq ""} { set text "the worker exited [dict get $codes $corner_name] and wrote nothing" }
+            dict set outcome $corner_name $text
+        }
+    }
+    puts [format "sim: %s: %d corner(s) of %s run in %.1f s, %d worker(s) at once" $view \
+        [dict size $outcome] $variant_name [expr {([clock milliseconds] - $started) / 1000.0}] [kosta::pool::width]]
+    return $outcome
 }
 
 # The netlist each view is simulated from.
@@ -222,7 +311,9 @@ proc kosta::sim::read_figures {variant_name view corner_name} {
 proc kosta::sim::run {variant_name} {
     set netlist [view_netlist $variant_name sch]
     if {![file readable $netlist]} { error "schematic netlist $netlist is missing: run kosta netlist first" }
-    foreach corner_name [dict keys $kosta::conditions::corners] {
-        run_view $variant_name sch $netlist $corner_name
+    set failures {}
+    dict for {corner_name why} [run_views $variant_name sch $netlist] {
+        if {$why ne ""} { lappend failures "corner $corner_name: $why" }
     }
+    if {[llength $failures]} { error [join $failures "\n"] }
 }

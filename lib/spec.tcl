@@ -4,15 +4,34 @@
 # whose figure is missing, fails the gate.
 
 namespace eval kosta::spec {
-    # The views a row is judged on, and the corners the KOSTA requirements ask
-    # for ("Release 2": typical, slow and fast hv sections). A row is met in full
-    # only when met in every view at every one of these corners.
+    # The views a row is judged on. The corners are the whole corner set of
+    # spec/conditions.tcl (it holds the typical, slow and fast hv sections the
+    # KOSTA requirements ask for, "Release 2", each over temperature): a row is
+    # met in full only when met in every view at every corner of the set.
     variable views {sch pex}
-    variable required_corners {tt ss ff}
+    # Rows also judged on the mismatch runs (typical corner, schematic view),
+    # under the corner name "mismatch": row -> the keys of kosta::mc::summary
+    # that hold the least and the greatest of the runs. The worst of the two
+    # for the row's sense is judged.
+    variable mismatch_rows {cmrr_dc {cmrr_min cmrr_max}}
     variable unit_scale {
         V/V 1  degrees 1  MHz 1e6  ns 1e-9  uA 1e-6  dB 1  {uV rms} 1e-6  V 1
         mV 1e-3  Ohm 1  1 1
     }
+}
+
+# The corner set, in the order of spec/conditions.tcl.
+proc kosta::spec::corner_set {} {
+    return [dict keys $kosta::conditions::corners]
+}
+
+# The corners a row is judged at in one view: the corner set, and "mismatch"
+# in the schematic view for the rows the mismatch runs judge.
+proc kosta::spec::corners_of {row view} {
+    variable mismatch_rows
+    set corners [corner_set]
+    if {$view eq "sch" && [dict exists $mismatch_rows [dict get $row row]]} { lappend corners mismatch }
+    return $corners
 }
 
 proc kosta::spec::table_path {variant_name} {
@@ -104,17 +123,18 @@ proc kosta::spec::recorded_met {variant_name {path {}}} {
     return $entries
 }
 
-# Figures of every view and corner that has a figures file. Returns
-# {measured refused}: measured is a dict view -> corner -> figure -> value;
-# refused lists "view/corner: why" for figures files made from another
-# netlist than the view's current one (left out of measured). A figures file
-# that exists but does not parse is an error.
+# Figures of every view and corner that has a figures file, and of the
+# mismatch runs. Returns {measured refused}: measured is a dict view -> corner
+# -> figure -> value; refused lists "view/corner: why" for figures files made
+# from another netlist than the view's current one and for mismatch runs that
+# are incomplete (left out of measured). A figures file that exists but does
+# not parse is an error.
 proc kosta::spec::read_measured {variant_name} {
     variable views
     set measured [dict create]
     set refused {}
     foreach view $views {
-        foreach corner [dict keys $kosta::conditions::corners] {
+        foreach corner [corner_set] {
             if {![file exists [kosta::sim::figures_path $variant_name $view $corner]]} continue
             lassign [kosta::sim::read_figures $variant_name $view $corner] figures problem
             if {$problem ne ""} {
@@ -124,7 +144,34 @@ proc kosta::spec::read_measured {variant_name} {
             }
         }
     }
+    if {[file exists [kosta::build_dir $variant_name mc]]} {
+        set rows [read_table [table_path $variant_name]]
+        if {[catch {mismatch_figures [kosta::mc::summary $variant_name] $rows} figures]} {
+            lappend refused "sch/mismatch: $figures"
+        } else {
+            dict set measured sch mismatch $figures
+        }
+    }
     return [list $measured $refused]
+}
+
+# The figures the mismatch runs give the rows they judge: for each, the
+# least or the greatest of the runs, whichever is worse for the row's sense.
+proc kosta::spec::mismatch_figures {summary rows} {
+    variable mismatch_rows
+    set figures [dict create]
+    dict for {name keys} $mismatch_rows {
+        set row [row_of $rows $name]
+        if {$row eq ""} { error "mismatch row $name is not in the specification table" }
+        lassign $keys least_key greatest_key
+        foreach key $keys {
+            if {![dict exists $summary $key]} { error "the mismatch summary has no $key" }
+        }
+        set values [list [dict get $summary $least_key] [dict get $summary $greatest_key]]
+        # SI values: the unit scales are positive, so the order is the row unit's.
+        dict set figures [dict get $row figure] [worst $row $values]
+    }
+    return $figures
 }
 
 proc kosta::spec::measured {variant_name} {
@@ -141,29 +188,32 @@ proc kosta::spec::figure_at {measured row view corner} {
 }
 
 # Judges every row on every view and corner measured. Returns a list of dicts
-# {row ... results {{view corner value met} ...} worst verdict}.
+# {row ... results {{view corner value met} ...} worst worst_at verdict};
+# worst_at is the view/corner of the worst figure (the first in table order
+# where several share it).
 proc kosta::spec::judge_all {rows measured} {
     variable views
     set judged {}
     foreach row $rows {
         set results {}
-        set values {}
         foreach view $views {
-            foreach corner [dict keys $kosta::conditions::corners] {
+            foreach corner [corners_of $row $view] {
                 set value [figure_at $measured $row $view $corner]
                 if {$value eq ""} continue
                 lappend results [list $view $corner $value [meets $row $value]]
-                lappend values $value
             }
         }
-        if {![llength $values]} {
-            set verdict "not measured"
-            set worst ""
-        } else {
-            set worst [worst $row $values]
+        set worst ""
+        set worst_at ""
+        set verdict "not measured"
+        if {[llength $results]} {
+            set worst [worst $row [lmap result $results {lindex $result 2}]]
+            foreach result $results {
+                if {[lindex $result 2] == $worst} { set worst_at [lindex $result 0]/[lindex $result 1]; break }
+            }
             set verdict [expr {[meets $row $worst] ? "met" : "MISSED"}]
         }
-        lappend judged [dict merge $row [dict create results $results worst $worst verdict $verdict]]
+        lappend judged [dict merge $row [dict create results $results worst $worst worst_at $worst_at verdict $verdict]]
     }
     return $judged
 }
@@ -171,23 +221,6 @@ proc kosta::spec::judge_all {rows measured} {
 proc kosta::spec::format_value {value} {
     if {$value eq ""} { return "-" }
     return [format %.4g $value]
-}
-
-# One fixed-width cell per view and corner, in table order: the text that
-# the command prefix cell_of returns when called with the view and corner.
-proc kosta::spec::view_corner_cells {cell_of} {
-    variable views
-    set cells ""
-    foreach view $views {
-        foreach corner [dict keys $kosta::conditions::corners] {
-            append cells [format " %12s" [{*}$cell_of $view $corner]]
-        }
-    }
-    return $cells
-}
-
-proc kosta::spec::view_corner_label {view corner} {
-    return $view/$corner
 }
 
 # A judged row's figure at one view and corner, formatted ("-" when not measured).
@@ -198,19 +231,42 @@ proc kosta::spec::result_cell {row view corner} {
     return [format_value ""]
 }
 
+# The table: per row the typical figure in each view, the worst figure over
+# every view and corner, where it was found, its margin and the verdict.
 proc kosta::spec::print_table {variant_name judged} {
-    set header [format "%-15s %-8s %-20s" row kind limit]
-    append header [view_corner_cells kosta::spec::view_corner_label]
-    append header [format " %10s  %s" margin verdict]
-    puts "Specification for $variant_name (figures in the row's unit; margin of the worst figure)"
-    puts $header
+    puts "Specification for $variant_name (limits are the specification's; figures in the row's unit;\
+worst over both views and every corner, and the mismatch runs where named)"
+    puts [format "%-15s %-8s %-20s %10s %10s %10s %-14s %10s  %s" row kind limit sch/tt pex/tt worst "worst at" margin verdict]
     foreach row $judged {
-        set line [format "%-15s %-8s %-20s" [dict get $row row] [dict get $row kind] \
-            "[dict get $row sense] [dict get $row limit] [dict get $row unit]"]
-        append line [view_corner_cells [list kosta::spec::result_cell $row]]
         set margin [expr {[dict get $row worst] eq "" ? "" : [margin $row [dict get $row worst]]}]
-        append line [format " %10s  %s" [format_value $margin] [dict get $row verdict]]
-        puts $line
+        set worst_at [expr {[dict get $row worst_at] eq "" ? "-" : [dict get $row worst_at]}]
+        puts [format "%-15s %-8s %-20s %10s %10s %10s %-14s %10s  %s" [dict get $row row] [dict get $row kind] \
+            "[dict get $row sense] [dict get $row limit] [dict get $row unit]" \
+            [result_cell $row sch tt] [result_cell $row pex tt] [format_value [dict get $row worst]] \
+            $worst_at [format_value $margin] [dict get $row verdict]]
+    }
+}
+
+# Every row's figure at every corner of one view: a line per corner, a column per row.
+proc kosta::spec::print_corner_matrix {judged view} {
+    puts "Figures at every corner, view $view (row's unit; * marks a figure that misses its row):"
+    set header [format "  %-9s" corner]
+    foreach row $judged { append header [format " %14s" [dict get $row row]] }
+    puts $header
+    set corners [corner_set]
+    if {$view eq "sch"} { lappend corners mismatch }
+    foreach corner $corners {
+        set line [format "  %-9s" $corner]
+        set any 0
+        foreach row $judged {
+            set cell [result_cell $row $view $corner]
+            foreach result [dict get $row results] {
+                lassign $result v c value met
+                if {$v eq $view && $c eq $corner} { set any 1; if {!$met} { append cell * } }
+            }
+            append line [format " %14s" $cell]
+        }
+        if {$corner ne "mismatch" || $any} { puts $line }
     }
 }
 
@@ -246,23 +302,79 @@ proc kosta::spec::unnamed_figures {rows figure_list measured} {
     return $unnamed
 }
 
-# A figure of the list at one view and corner, formatted ("-" when not measured).
-proc kosta::spec::figure_cell {item measured view corner} {
-    set value ""
-    if {[dict exists $measured $view $corner [dict get $item figure]]} {
-        set value [in_row_unit $item [dict get $measured $view $corner [dict get $item figure]]]
-    }
-    return [format_value $value]
+# A figure of the list at one view and corner, in its unit, or "" when not measured.
+proc kosta::spec::figure_value {item measured view corner} {
+    if {![dict exists $measured $view $corner [dict get $item figure]]} { return "" }
+    return [in_row_unit $item [dict get $measured $view $corner [dict get $item figure]]]
 }
 
-proc kosta::spec::print_figure_list {figure_list measured} {
-    puts "Figures with no specification row (datasheet; they gate nothing):"
-    puts "[format "%-19s %-8s" figure unit][view_corner_cells kosta::spec::view_corner_label]  what"
-    foreach item $figure_list {
-        set line [format "%-19s %-8s" [dict get $item figure] [dict get $item unit]]
-        append line [view_corner_cells [list kosta::spec::figure_cell $item $measured]]
-        puts "$line  [dict get $item text]"
+# {least least_at greatest greatest_at} of a figure over every view and corner
+# of the corner set and the mismatch runs (empty strings when it was measured
+# nowhere).
+proc kosta::spec::figure_range {item measured} {
+    variable views
+    set least ""
+    set least_at ""
+    set greatest ""
+    set greatest_at ""
+    foreach view $views {
+        foreach corner [concat [corner_set] mismatch] {
+            set value [figure_value $item $measured $view $corner]
+            if {$value eq ""} continue
+            if {$least eq "" || $value < $least} { set least $value; set least_at $view/$corner }
+            if {$greatest eq "" || $value > $greatest} { set greatest $value; set greatest_at $view/$corner }
+        }
     }
+    return [list $least $least_at $greatest $greatest_at]
+}
+
+# One datasheet line: MIN and MAX over both views, every corner and the
+# mismatch runs where they judge the figure, each with where it was found;
+# TYP is the extracted view at the typical corner (the schematic's when the
+# extracted view was not run).
+proc kosta::spec::datasheet_line {item measured text} {
+    lassign [figure_range $item $measured] least least_at greatest greatest_at
+    set typical [figure_value $item $measured pex tt]
+    if {$typical eq ""} { set typical [figure_value $item $measured sch tt] }
+    return [format "%-19s %-8s %10s %-14s %10s %10s %-14s  %s" [dict get $item figure] [dict get $item unit] \
+        [format_value $least] [expr {$least_at eq "" ? "-" : $least_at}] [format_value $typical] \
+        [format_value $greatest] [expr {$greatest_at eq "" ? "-" : $greatest_at}] $text]
+}
+
+# The datasheet table: every row's figure and every figure of spec/figures.txt
+# (no row: gates nothing), MIN / TYP / MAX with the basis stated.
+proc kosta::spec::print_datasheet {rows figure_list measured} {
+    set corners [corner_set]
+    puts "Datasheet figures: MIN and MAX over the schematic and extracted views at the [llength $corners] corners\
+([join $corners {, }]) and, for the rows named in kosta::spec::mismatch_rows, the mismatch runs;\
+TYP: extracted view at tt. No row of these gates anything here; the table above judges."
+    puts [format "%-19s %-8s %10s %-14s %10s %10s %-14s  %s" figure unit MIN at TYP MAX at what]
+    set done {}
+    foreach row $rows {
+        if {[dict get $row figure] in $done} continue
+        lappend done [dict get $row figure]
+        puts [datasheet_line $row $measured [dict get $row text]]
+    }
+    foreach item $figure_list {
+        puts [datasheet_line $item $measured [dict get $item text]]
+    }
+}
+
+# The figures of the mismatch runs (kosta::mc), with their seeds; the basis
+# of the MIN and MAX of the offset. Nothing is printed when they were not
+# run; a refused summary is printed by the gate's failure lines.
+proc kosta::spec::print_mismatch {variant_name} {
+    if {![file exists [kosta::build_dir $variant_name mc]]} {
+        puts "Mismatch runs: not run (kosta mc $variant_name)"
+        return
+    }
+    if {[catch {kosta::mc::summary $variant_name} summary]} return
+    puts -nonewline [kosta::mc::figures_text $variant_name $summary]
+    puts [format "  datasheet input offset: MIN %.4f mV (seed %s), TYP %.4f mV (mean), MAX %.4f mV (seed %s), sigma %.4f mV" \
+        [expr {[dict get $summary offset_min] * 1e3}] [dict get $summary offset_min_seed] \
+        [expr {[dict get $summary offset_mean] * 1e3}] \
+        [expr {[dict get $summary offset_max] * 1e3}] [dict get $summary offset_max_seed] \
+        [expr {[dict get $summary offset_sigma] * 1e3}]]
 }
 
 proc kosta::spec::print_conditions {variant} {
@@ -302,8 +414,11 @@ proc kosta::spec::gate {variant_name {met_file {}}} {
     set rows [read_table [table_path $variant_name]]
     set figure_list [read_figure_list [figure_list_path]]
     lassign [read_measured $variant_name] measured refused
-    print_table $variant_name [judge_all $rows $measured]
-    print_figure_list $figure_list $measured
+    set judged [judge_all $rows $measured]
+    print_table $variant_name $judged
+    foreach view $kosta::spec::views { print_corner_matrix $judged $view }
+    print_datasheet $rows $figure_list $measured
+    print_mismatch $variant_name
     print_conditions [kosta::load_variant $variant_name]
     set misses [recorded_misses $variant_name $rows $measured $met_file]
     foreach item $refused { lappend misses "figures refused, $item" }

@@ -1,5 +1,6 @@
 # The unmet list: every specification row not met in full (every view at every
-# corner the KOSTA requirements ask for) and every item of spec/not_built.txt.
+# corner of the corner set, and the mismatch runs where they judge the row) and
+# every item of spec/not_built.txt.
 # It is empty only when all are done.
 
 namespace eval kosta::unmet {}
@@ -19,7 +20,7 @@ proc kosta::unmet::row_shortfall {row} {
     set missed {}
     set not_run {}
     foreach view $kosta::spec::views {
-        foreach corner $kosta::spec::required_corners {
+        foreach corner [kosta::spec::corners_of $row $view] {
             set key $view/$corner
             if {![dict exists $outcome $key]} {
                 lappend not_run $key

@@ -3,16 +3,32 @@
 # "Release 2"; the rest are bench conditions chosen here and printed beside
 # the figures they made (bin/kosta check). Each corner names its cornerMOShv,
 # cornerRES and cornerCAP sections and its temperature.
-# Only the typical corner is run yet; the slow and fast hv sections are on the unmet list.
+#
+# The corner set: the KOSTA requirements ("Release 2") ask for typical and the
+# slow and fast hv sections; a circuit designer signs off over temperature too,
+# so each of the three runs at -40, 27 and 125 C, and the skewed sections
+# mos_sf and mos_fs run at 27 C. Each MOS section goes with its paired RES and
+# CAP sections (slow with worst case, fast with best case). This set never
+# narrows. The supply is 3.3 V at every corner.
 
 namespace eval kosta::conditions {
     variable supply 3.3
     variable common_mode 0.6
     variable ibias 10e-6
+    # name {mos SECTION res SECTION cap SECTION temp CELSIUS}
     variable corners {
-        tt {mos mos_tt res res_typ cap cap_typ temp 27}
+        tt      {mos mos_tt res res_typ cap cap_typ temp 27}
+        tt_m40  {mos mos_tt res res_typ cap cap_typ temp -40}
+        tt_125  {mos mos_tt res res_typ cap cap_typ temp 125}
+        ss      {mos mos_ss res res_wcs cap cap_wcs temp 27}
+        ss_m40  {mos mos_ss res res_wcs cap cap_wcs temp -40}
+        ss_125  {mos mos_ss res res_wcs cap cap_wcs temp 125}
+        ff      {mos mos_ff res res_bcs cap cap_bcs temp 27}
+        ff_m40  {mos mos_ff res res_bcs cap cap_bcs temp -40}
+        ff_125  {mos mos_ff res res_bcs cap cap_bcs temp 125}
+        sf      {mos mos_sf res res_typ cap cap_typ temp 27}
+        fs      {mos mos_fs res res_typ cap cap_typ temp 27}
     }
-
     # Bench conditions: name value unit meaning. Each is written into every
     # run folder's setup.spice as .param and .csparam (ngspice control blocks
     # read it as a vector of that name).

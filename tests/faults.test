@@ -10,6 +10,12 @@
 # lvs.test.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+# The faults run at the typical corner only (KOSTA_CORNERS): each fault makes
+# its row miss there already, and CI time is shared. The
+# check then also names the other corners as not measured; the patterns
+# below ask for the row's own miss at sch/tt.
+set ::env(KOSTA_CORNERS) tt
+
 # patch  stages run on the copy before the check  pattern the failing check must print
 set spec_faults {
     tail_width_tripled.patch {netlist sim} {*check: FAIL: supply_current at sch/tt: recorded as met, missed: * uA against at most 750*}

@@ -1,5 +1,5 @@
 # The main job of the README (`make all`: bin/kosta all sc_buffer_1p) as a CI
-# gate: netlist, every bench at the typical corner, layout, the kit's KLayout
+# gate: netlist, every bench at every corner of the set, layout, the kit's KLayout
 # DRC, LVS (Magic extraction and netgen), RC extraction with every bench re-run
 # on it, and the specification check against spec/met_rows.txt. It runs in the
 # repository's build/ so that CI prints the unmet list from the same figures.
@@ -32,14 +32,33 @@ test flow-conditions-1 {the bench conditions and the figures without a row are p
          [regexp -line {^loop_crossover\s+MHz\s} $output]
 } -result {1 1 1}
 
-test flow-table-1 {the table shows schematic and extracted figures, met, for every binding row} -body {
+test flow-table-1 {the table shows the typical figures of both views and the worst with its view and corner, met, for every binding row} -body {
     set missing {}
+    set number {[-0-9.e+]+}
     foreach row {supply_current dc_gain ugf phase_margin settling_0p1 cmrr_dc} {
-        if {![regexp -line "^$row\\s+binding\\s+.*\\s(\[0-9.e+-\]+)\\s+(\[0-9.e+-\]+)\\s+\[-0-9.e+\]+\\s+met\$" $output]} {
+        if {![regexp -line "^$row\\s+binding\\s+.*\\s$number\\s+$number\\s+$number\\s+(sch|pex)/\\S+\\s+$number\\s+met\$" $output]} {
             lappend missing $row
         }
     }
     set missing
 } -result {}
+
+test flow-corners-1 {the figures of every corner of the set are printed for both views} -body {
+    set missing {}
+    foreach view {sch pex} {
+        set block [lindex [regexp -inline "Figures at every corner, view $view \[^\n\]*\n(.*?)\n(Figures|Bench)" $output] 1]
+        foreach corner [kosta::spec::corner_set] {
+            if {![regexp -line "^  $corner\\s+\[-0-9.e+\]+" $block]} { lappend missing $view/$corner }
+        }
+    }
+    set missing
+} -result {}
+
+test flow-mismatch-1 {the main job runs the 30 listed mismatch seeds and prints the offset and CMRR with the seeds of the extremes} -body {
+    list [regexp {mc: sc_buffer_1p: 30 mismatch runs, seeds 1 \.\. 30} $output] \
+         [regexp {least -?[0-9.]+ mV \(seed [0-9]+\), greatest -?[0-9.]+ mV \(seed [0-9]+\)} $output] \
+         [regexp {datasheet input offset: MIN -?[0-9.]+ mV \(seed [0-9]+\), TYP} $output] \
+         [regexp -line {^  mismatch\s+-\s+-\s+-\s+-\s+-\s+[0-9.]+} $output]
+} -result {1 1 1 1}
 
 cleanupTests

@@ -1,12 +1,20 @@
-# Every figure the benches report, schematic (sch) and extracted (pex), at the
-# typical corner, held against a second simulation that reaches the same figure
-# by another method: the decks in tests/cases/independent/ (run here in a run
-# folder of their own, written by kosta::sim::prepare_run) and
-# tests/independent_figures.py, which computes each figure from the raw data the
-# decks write (wrdata). The flow runs on a repository copy (netlist, sim,
-# layout, pex); the project figures are the copy's figures.tcl per view, and
-# kosta::sim::read_figures confirms that they were made from the same netlist
-# (path and CRC) that the decks here simulate.
+# Every figure the benches report, schematic (sch) and extracted (pex), at two
+# corners of spec/conditions.tcl, held against a second simulation that
+# reaches the same figure by another method: the decks in
+# tests/cases/independent/ (run here in a run folder of their own per view and
+# corner, written by kosta::sim::prepare_run) and tests/independent_figures.py,
+# which computes each figure from the raw data the decks write (wrdata).
+#
+# Corners (the project's issue: each figure keeps its independent simulation
+# at typical and at one extreme corner at least): tt (mos_tt, res_typ,
+# cap_typ, 27 C) and ff_125 (mos_ff, res_bcs, cap_bcs, 125 C). The other nine
+# corners are not held here. The flow runs on a repository copy (netlist, sim,
+# layout, pex) with KOSTA_CORNERS set to these two, so that the copy's sim and
+# pex stages run only them; the project figures are the copy's figures.tcl per
+# view and corner, and kosta::sim::read_figures confirms that they were made
+# from the same netlist (path and CRC) that the decks here simulate. Each
+# decks' run folder must hold the same setup.spice as the bench run folder of
+# its view and corner, so that a pair cannot compare two corners.
 #
 # What every pair shares: the netlist of the view (dut.spice wraps it the same
 # way), setup.spice (corner sections, temperature, supply, bench conditions,
@@ -43,44 +51,53 @@
 # - the loop gain estimated from the input run alone as T = -H/(1+H)
 #   (*_simple). With the capacitive network it does not agree: the
 #   feed-forward from in through Cin and Cf to out dominates H from ~100 MHz
-#   up, so the phase never reaches -180 (no gain margin) and it gave PM 59.4 /
-#   57.6 deg and crossover 88.6 / 73.6 MHz (sch / pex) against the bench's
-#   74.8 / 69.4 deg and 74.2 / 64.7 MHz. With the resistive network it gave
-#   the phase margin within 0.03 deg but the crossover 3-4 % low and the gain
-#   margin 0.4-0.5 dB low. Hence the 2-port method above.
+#   up, so the phase never reaches -180 (no gain margin) and at tt it gave
+#   PM 59.4 / 57.6 deg and crossover 88.6 / 73.6 MHz (sch / pex, the extracted
+#   netlist before its capacitance change) against the bench's 74.8 / 69.4
+#   deg and 74.2 / 64.7 MHz. With the resistive network
+#   it gave the phase margin within 0.03 deg but the crossover 3-4 % low and
+#   the gain margin 0.4-0.5 dB low. Hence the 2-port method above.
 # - 1/(beta |v(out)/v(vdd)|) with beta = 1/2 (psrr_50k_beta_cap, _res): the
 #   closed-loop supply rejection, which includes vdd coupled into the
-#   high-impedance inn node (M1's gate-to-body capacitance, body on vdd); it
-#   gave about 31 dB (capacitive network) and 81 dB (resistive) at 50 kHz, and
-#   is not the bench's open-loop PSRR+ (about 101 dB).
+#   high-impedance inn node (M1's gate-to-body capacitance, body on vdd); at
+#   tt it gave about 31 dB (capacitive network) and 81 dB (resistive) at 50
+#   kHz, and is not the bench's open-loop PSRR+ (about 101 dB).
 #
 # Tolerances (set pairs, below) come from the agreement that runs of this file
-# measured on sc_buffer_1p in both views: each is at least 5 times the largest
-# disagreement seen and small enough that a factor of 2, the pairs swapped
-# (swing_low/swing_high, psrr_dc/psrr_50k), a swapped sense and a swapped edge
-# are caught; the tests below feed such project figures to the comparison. A
+# measured on sc_buffer_1p in both views at both corners; one tolerance per
+# pair serves both corners. Each is at least 5 times the largest disagreement
+# seen and small enough that a factor of 2, the pairs swapped
+# (swing_low/swing_high, psrr_dc/psrr_50k), a swapped sense, a swapped edge,
+# min for max and tt's figures reported as ff_125's are caught; the tests
+# below feed such project figures to the comparison, per view and corner. A
 # swap of the two edges' settling times alone is caught only where the edges
-# differ by more than the tolerance (on sc_buffer_1p: pex yes, sch no); the
-# sign of each edge's output step catches a whole edge swapped.
+# differ by more than the tolerance (on sc_buffer_1p in the last run: at
+# ff_125 yes, at tt no); the sign of each edge's output step catches a whole
+# edge swapped, and settling_0p1 reported as the smaller edge is caught at
+# both corners by the check that it is the larger of the project's own edges.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set variant_name sc_buffer_1p
 set views {sch pex}
+# The typical corner and one extreme corner (see the head of this file).
+set corners {tt ff_125}
 set decks_dir [file join $kosta_test_root tests cases independent]
 set script [file join $kosta_test_root tests independent_figures.py]
-# ngspice processes at once (the machine's cores are shared with other runs).
-set deck_limit 3
+# ngspice processes at once: KOSTA_JOBS, as the flow's own worker pool (the
+# machine's cores are shared with other runs; each ngspice keeps one thread).
+set deck_limit [kosta::pool::width]
 
 # Pair: figure, kind, tolerance. rel: |project - independent| <= tol |independent|;
 # abs: |project - independent| <= tol (dB, degrees); step: rel and the same sign.
 # Below the table: the largest disagreement that runs of this file measured on
-# sc_buffer_1p, sch and pex at tt (relative, or absolute in dB / degrees).
+# sc_buffer_1p, sch and pex, at tt and at ff_125 (relative, or absolute in dB /
+# degrees).
 set pairs {
     supply_current     rel  1e-4
     dc_gain            rel  0.01
-    cmrr_dc            abs  0.02
-    psrr_dc            abs  0.02
-    ugf                rel  0.05
+    cmrr_dc            abs  0.03
+    psrr_dc            abs  0.03
+    ugf                rel  0.07
     phase_margin       abs  0.5
     loop_crossover     rel  0.01
     gain_margin        abs  0.2
@@ -100,17 +117,29 @@ set pairs {
     swing_low          rel  0.005
     swing_high         rel  0.005
 }
-# Measured (largest of sch and pex): supply_current 4.4e-7; dc_gain 1.0e-3 (out
-# at vcm in dc_servo, at vcm minus the 0.38 mV offset in the bench); cmrr_dc
-# 0.0030 dB; psrr_dc 0.0015 dB; ugf 8.4e-3 (driving inn instead of inp: the
-# same deck driving inp gave 197.75 MHz against the bench's 197.85 MHz on sch);
-# phase_margin 0.019 deg; loop_crossover 4.9e-4; gain_margin 0.0071 dB;
-# phase_margin_res 0.084 deg; loop_crossover_res 9.4e-4; gain_margin_res
-# 0.026 dB; settling_rise 2.4e-3; settling_fall and settling_0p1 3.9e-3;
-# output steps 5.3e-5; psrr_50k 0.0010 dB; zout 2.8e-5; noise_rms 1.1e-6;
-# swing 1.1e-4. Each tolerance is at least 5 times these. The sch psrr_dc and
-# psrr_50k differ by 0.20 dB, the two edges' settling times by 0.3 % on sch
-# and 9 % on pex, swing_low and swing_high by 11 %.
+# Measured, largest of sch and pex over two runs (the extracted netlist changed
+# between them), tt / ff_125: supply_current 4.4e-7 / 4.6e-7; dc_gain 1.0e-3 /
+# 2.0e-3 (out at vcm in dc_servo, at vcm minus the offset in the bench: 0.38
+# mV at tt, 0.50 mV at ff_125 on sch); cmrr_dc 0.0030 / 0.0050 dB; psrr_dc
+# 0.0015 / 0.0041 dB; ugf 1.28e-2 / 1.03e-2 (driving inn instead of inp: the
+# same deck driving inp gave 197.75 MHz against the bench's 197.85 MHz on sch
+# at tt); phase_margin 0.019 / 0.013 deg; loop_crossover 4.9e-4 / 2.9e-4;
+# gain_margin 0.0071 / 0.0049 dB; phase_margin_res 0.087 / 0.070 deg;
+# loop_crossover_res 9.4e-4 / 8.3e-4; gain_margin_res 0.031 / 0.035 dB;
+# settling_rise 2.4e-3 / 1.9e-3; settling_fall and settling_0p1 3.9e-3 /
+# 3.2e-3; output steps 5.3e-5 / 4.7e-5; psrr_50k 0.0010 / 0.0010 dB; zout
+# 2.8e-5 / 3.0e-5; noise_rms 1.1e-6 / 2.4e-6; swing 1.1e-4 / 5.8e-5. Each
+# tolerance is at least 5 times these. Raised when the corners were added:
+# cmrr_dc and psrr_dc from 0.02 to 0.03 dB (0.02 dB was under 5 times the
+# ff_125 disagreements), ugf from 0.05 to 0.07 (1.03e-2 at ff_125, 1.28e-2 on
+# the changed extracted netlist at tt). With dc_servo's target moved to the
+# bench's out level (vcm - 0.50 mV), sch at ff_125 gave dc_gain 2.6e-4,
+# cmrr_dc 0.0037 dB and psrr_dc 0.0030 dB: the offset explains the DC gain's
+# share; the rest is of the size of the central differences' own step
+# dependence (cmrr_dc_wide differs from cmrr_dc by 0.0053 dB there). In the
+# last run psrr_dc and psrr_50k differed by 0.20 dB on sch at both corners and
+# 0.36 / 0.39 dB on pex, the two edges' settling times by 0.3 % / 37 % on sch
+# and 1.7 % / 24 % on pex, swing_low and swing_high by 11 % / 10 %.
 
 set pair_tolerance [dict create]
 foreach {name kind tolerance} $pairs { dict set pair_tolerance $name $tolerance }
@@ -278,6 +307,11 @@ set started [clock seconds]
 set copy [kosta_test::copy_repo independent]
 set copy_build [file join $copy build]
 set flow_failures {}
+# The copy's sim and pex stages run the two corners only (a full corner set
+# costs about 11 x 60 CPU-s); KOSTA_CORNERS is put back as it was afterwards.
+set had_corners [info exists ::env(KOSTA_CORNERS)]
+if {$had_corners} { set saved_corners $::env(KOSTA_CORNERS) }
+set ::env(KOSTA_CORNERS) $corners
 foreach stage {netlist sim layout pex} {
     lassign [kosta_test::kosta $copy $stage $variant_name] code output
     if {$code} {
@@ -285,51 +319,65 @@ foreach stage {netlist sim layout pex} {
         lappend flow_failures $stage
     }
 }
-puts "independent: flow on the copy took [expr {[clock seconds] - $started}] s"
+if {$had_corners} { set ::env(KOSTA_CORNERS) $saved_corners } else { unset ::env(KOSTA_CORNERS) }
+puts "independent: flow on the copy ($corners) took [expr {[clock seconds] - $started}] s"
 
-# Project figures and whether they belong to the view's current netlist.
+# Project figures per view and corner, and whether they belong to the view's
+# current netlist.
 set project [dict create]
 set provenance [dict create]
 foreach view $views {
-    if {![catch {kosta_test::with_build $copy_build { kosta::sim::read_figures $variant_name $view tt }} read]} {
-        dict set project $view [lindex $read 0]
-        dict set provenance $view [lindex $read 1]
-    } else {
-        dict set project $view [dict create]
-        dict set provenance $view "figures not readable: $read"
+    foreach corner $corners {
+        if {![catch {kosta_test::with_build $copy_build { kosta::sim::read_figures $variant_name $view $corner }} read]} {
+            dict set project $view $corner [lindex $read 0]
+            dict set provenance $view $corner [lindex $read 1]
+        } else {
+            dict set project $view $corner [dict create]
+            dict set provenance $view $corner "figures not readable: $read"
+        }
     }
 }
 
-# A run folder per view for the independent decks.
+# A run folder per view and corner for the independent decks.
 set variant [kosta::load_variant $variant_name]
-set netlists [dict create \
-    sch [file join $copy_build $variant_name netlist $variant_name.spice] \
-    pex [file join $copy_build $variant_name pex $variant_name.pex.spice]]
+set netlists [dict create]
+foreach view $views {
+    dict set netlists $view [kosta_test::with_build $copy_build { kosta::sim::view_netlist $variant_name $view }]
+}
 set decks [lsort [glob -directory $decks_dir -tails *.spice]]
-# Longest first, so that the pool of three stays full.
-set order {settling_gear.spice swing_servo.spice dc_servo.spice}
+# Longest first, so that the pool stays full (on the extracted netlist
+# swing_servo takes about 17 s, settling_gear 14 s, dc_servo 4 s).
+set order {swing_servo.spice settling_gear.spice dc_servo.spice}
 set decks [concat $order [lmap d $decks {if {$d in $order} continue; set d}]]
 set run_dirs [dict create]
 set jobs {}
 foreach view $views {
-    set dir [kosta_test::scratch independent-run-$view]
-    dict set run_dirs $view $dir
-    kosta::sim::prepare_run $dir $variant_name $variant tt [dict get $netlists $view]
-    foreach deck $decks { file copy -force [file join $decks_dir $deck] $dir }
+    foreach corner $corners {
+        set dir [kosta_test::scratch independent-run-$view-$corner]
+        dict set run_dirs $view $corner $dir
+        kosta::sim::prepare_run $dir $variant_name $variant $corner [dict get $netlists $view]
+        foreach deck $decks { file copy -force [file join $decks_dir $deck] $dir }
+    }
 }
-foreach deck $decks { foreach view {pex sch} { lappend jobs [list [dict get $run_dirs $view] $deck] } }
+foreach deck $decks {
+    foreach view {pex sch} {
+        foreach corner $corners { lappend jobs [list [dict get $run_dirs $view $corner] $deck] }
+    }
+}
 set started [clock seconds]
 set deck_status [run_decks $jobs $deck_limit]
-puts "independent: [llength $jobs] decks took [expr {[clock seconds] - $started}] s"
+puts "independent: [llength $jobs] decks took [expr {[clock seconds] - $started}] s, $deck_limit at once"
 
 set independent [dict create]
 set script_errors [dict create]
 foreach view $views {
-    if {[catch {independent_figures [dict get $run_dirs $view]} figures]} {
-        dict set script_errors $view $figures
-        set figures [dict create]
+    foreach corner $corners {
+        if {[catch {independent_figures [dict get $run_dirs $view $corner]} figures]} {
+            dict set script_errors $view $corner $figures
+            set figures [dict create]
+        }
+        dict set independent $view $corner $figures
     }
-    dict set independent $view $figures
 }
 
 # --- tests --------------------------------------------------------------------
@@ -339,65 +387,86 @@ test independent-flow-1 {the flow ran on the copy: netlist, sim, layout, pex} -b
 } -result {}
 
 foreach view $views {
-    test independent-provenance-$view "$view: the project figures were made from the netlist the independent decks simulate (path and CRC)" -body {
-        dict get $provenance $view
-    } -result {}
-
-    test independent-decks-$view "$view: every independent deck exits 0 and its log shows no ngspice failure" -body {
-        set problems {}
-        foreach deck $decks {
-            set dir [dict get $run_dirs $view]
-            set status [dict get $deck_status [file join $dir $deck]]
-            if {$status ne "0"} { lappend problems "$deck exited $status" }
-            set log [file join $dir [file rootname $deck].log]
-            if {![file readable $log]} { lappend problems "$deck: no log"; continue }
-            set failure [kosta::sim::failure_line [kosta::read_file $log]]
-            if {$failure ne ""} { lappend problems "$deck: $failure" }
-        }
-        set problems
-    } -result {}
-
-    test independent-script-$view "$view: independent_figures.py computes every figure from the decks' raw data" -body {
-        if {[dict exists $script_errors $view]} { return [dict get $script_errors $view] }
-        set missing {}
-        foreach {name kind tolerance} $pairs {
-            if {![dict exists $independent $view $name]} { lappend missing $name }
-        }
-        set missing
-    } -result {}
-
-    foreach {name kind tolerance} $pairs {
-        test independent-$view-$name "$view: project $name agrees with the independent figure ($kind tolerance $tolerance)" -body {
-            set found {}
-            foreach item [disagreements [dict get $project $view] [dict get $independent $view]] {
-                if {[lindex $item 0] eq $name} { lappend found [lindex $item 1] }
-            }
-            set found
+    foreach corner $corners {
+        test independent-provenance-$view-$corner "$view $corner: the project figures were made from the netlist the independent decks simulate (path and CRC)" -body {
+            dict get $provenance $view $corner
         } -result {}
-    }
 
-    test independent-settling-larger-edge-$view "$view: project settling_0p1 is the larger of its two edges" -body {
-        set p [dict get $project $view]
-        expr {[dict get $p settling_0p1] == max([dict get $p settling_rise], [dict get $p settling_fall])}
-    } -result 1
+        # Both run folders' setup.spice come from kosta::sim::setup_text; equal
+        # text means the same sections, temperature and conditions, and its
+        # .lib and .temp lines must be the corner's of spec/conditions.tcl.
+        test independent-setup-$view-$corner "$view $corner: the decks ran with the bench run folder's setup.spice, which loads the corner's sections and temperature" -body {
+            set bench_setup [kosta::read_file [file join $copy_build $variant_name sim $view $corner setup.spice]]
+            set deck_setup [kosta::read_file [file join [dict get $run_dirs $view $corner] setup.spice]]
+            set sections [kosta::sim::corner $corner]
+            set problems {}
+            if {$bench_setup ne $deck_setup} { lappend problems "setup.spice differs between the bench and deck run folders" }
+            foreach {key library} {mos cornerMOShv.lib res cornerRES.lib cap cornerCAP.lib} {
+                set line ".lib $library [dict get $sections $key]"
+                if {[lsearch -exact [split $deck_setup \n] $line] < 0} { lappend problems "no line '$line'" }
+            }
+            if {[lsearch -exact [split $deck_setup \n] ".temp [dict get $sections temp]"] < 0} {
+                lappend problems "no line '.temp [dict get $sections temp]'"
+            }
+            set problems
+        } -result {}
 
-    test independent-dc-tolerance-$view "$view: the DC-servo figures move by less than $loose_fraction of their tolerance at the looser solver tolerances and less than $wide_fraction at twice the step" -body {
-        set problems {}
-        set figures [dict get $independent $view]
-        foreach name $dc_checks {
-            set tolerance [dict get $pair_tolerance $name]
-            set value [dict get $figures $name]
-            # dc_gain's tolerance is relative, the dB figures' absolute.
-            set scale [expr {$name eq "dc_gain" ? abs($value) : 1.0}]
-            foreach {suffix fraction} [list _loose $loose_fraction _wide $wide_fraction] {
-                set other [dict get $figures $name$suffix]
-                if {abs($other - $value) > $fraction * $tolerance * $scale} {
-                    lappend problems "$name$suffix $other against $name $value"
+        test independent-decks-$view-$corner "$view $corner: every independent deck exits 0 and its log shows no ngspice failure" -body {
+            set problems {}
+            set dir [dict get $run_dirs $view $corner]
+            foreach deck $decks {
+                set status [dict get $deck_status [file join $dir $deck]]
+                if {$status ne "0"} { lappend problems "$deck exited $status" }
+                set log [file join $dir [file rootname $deck].log]
+                if {![file readable $log]} { lappend problems "$deck: no log"; continue }
+                set failure [kosta::sim::failure_line [kosta::read_file $log]]
+                if {$failure ne ""} { lappend problems "$deck: $failure" }
+            }
+            set problems
+        } -result {}
+
+        test independent-script-$view-$corner "$view $corner: independent_figures.py computes every figure from the decks' raw data" -body {
+            if {[dict exists $script_errors $view $corner]} { return [dict get $script_errors $view $corner] }
+            set missing {}
+            foreach {name kind tolerance} $pairs {
+                if {![dict exists $independent $view $corner $name]} { lappend missing $name }
+            }
+            set missing
+        } -result {}
+
+        foreach {name kind tolerance} $pairs {
+            test independent-$view-$corner-$name "$view $corner: project $name agrees with the independent figure ($kind tolerance $tolerance)" -body {
+                set found {}
+                foreach item [disagreements [dict get $project $view $corner] [dict get $independent $view $corner]] {
+                    if {[lindex $item 0] eq $name} { lappend found [lindex $item 1] }
+                }
+                set found
+            } -result {}
+        }
+
+        test independent-settling-larger-edge-$view-$corner "$view $corner: project settling_0p1 is the larger of its two edges" -body {
+            set p [dict get $project $view $corner]
+            expr {[dict get $p settling_0p1] == max([dict get $p settling_rise], [dict get $p settling_fall])}
+        } -result 1
+
+        test independent-dc-tolerance-$view-$corner "$view $corner: the DC-servo figures move by less than $loose_fraction of their tolerance at the looser solver tolerances and less than $wide_fraction at twice the step" -body {
+            set problems {}
+            set figures [dict get $independent $view $corner]
+            foreach name $dc_checks {
+                set tolerance [dict get $pair_tolerance $name]
+                set value [dict get $figures $name]
+                # dc_gain's tolerance is relative, the dB figures' absolute.
+                set scale [expr {$name eq "dc_gain" ? abs($value) : 1.0}]
+                foreach {suffix fraction} [list _loose $loose_fraction _wide $wide_fraction] {
+                    set other [dict get $figures $name$suffix]
+                    if {abs($other - $value) > $fraction * $tolerance * $scale} {
+                        lappend problems "$name$suffix $other against $name $value"
+                    }
                 }
             }
-        }
-        set problems
-    } -result {}
+            set problems
+        } -result {}
+    }
 }
 
 # The catch tests start from the project figures of each view and change some
@@ -431,86 +500,111 @@ proc expected_flags {project name value} {
 }
 
 foreach view $views {
-    set p [dict get $project $view]
-    set i [dict get $independent $view]
+    foreach corner $corners {
+        set p [dict get $project $view $corner]
+        set i [dict get $independent $view $corner]
 
-    test independent-catches-doubled-$view "$view: each project figure doubled (and each dB figure raised by 6.02 dB) is caught, and only that figure" -body {
-        set problems {}
-        foreach {name kind tolerance} $pairs {
-            set changes [list [expr {2.0 * [dict get $p $name]}]]
-            if {$name in {cmrr_dc psrr_dc psrr_50k gain_margin gain_margin_res}} {
-                lappend changes [expr {[dict get $p $name] + 20 * log10(2)}]
+        test independent-catches-doubled-$view-$corner "$view $corner: each project figure doubled (and each dB figure raised by 6.02 dB) is caught, and only that figure" -body {
+            set problems {}
+            foreach {name kind tolerance} $pairs {
+                set changes [list [expr {2.0 * [dict get $p $name]}]]
+                if {$name in {cmrr_dc psrr_dc psrr_50k gain_margin gain_margin_res}} {
+                    lappend changes [expr {[dict get $p $name] + 20 * log10(2)}]
+                }
+                foreach changed $changes {
+                    lappend problems {*}[catch_problems $p $i [list $name $changed] [expected_flags $p $name $changed]]
+                }
             }
-            foreach changed $changes {
+            set problems
+        } -result {}
+
+        test independent-catches-halved-$view-$corner "$view $corner: each project figure halved is caught" -body {
+            set problems {}
+            foreach {name kind tolerance} $pairs {
+                set changed [expr {0.5 * [dict get $p $name]}]
                 lappend problems {*}[catch_problems $p $i [list $name $changed] [expected_flags $p $name $changed]]
             }
-        }
-        set problems
-    } -result {}
+            set problems
+        } -result {}
 
-    test independent-catches-halved-$view "$view: each project figure halved is caught" -body {
-        set problems {}
-        foreach {name kind tolerance} $pairs {
-            set changed [expr {0.5 * [dict get $p $name]}]
-            lappend problems {*}[catch_problems $p $i [list $name $changed] [expected_flags $p $name $changed]]
-        }
-        set problems
-    } -result {}
+        test independent-catches-swing-swap-$view-$corner "$view $corner: swing_low and swing_high swapped are caught" -body {
+            catch_problems $p $i [list swing_low [dict get $p swing_high] swing_high [dict get $p swing_low]] {swing_low swing_high}
+        } -result {}
 
-    test independent-catches-swing-swap-$view "$view: swing_low and swing_high swapped are caught" -body {
-        catch_problems $p $i [list swing_low [dict get $p swing_high] swing_high [dict get $p swing_low]] {swing_low swing_high}
-    } -result {}
+        test independent-catches-psrr-swap-$view-$corner "$view $corner: psrr_dc and psrr_50k swapped are caught" -body {
+            catch_problems $p $i [list psrr_dc [dict get $p psrr_50k] psrr_50k [dict get $p psrr_dc]] {psrr_dc psrr_50k}
+        } -result {}
 
-    test independent-catches-psrr-swap-$view "$view: psrr_dc and psrr_50k swapped are caught" -body {
-        catch_problems $p $i [list psrr_dc [dict get $p psrr_50k] psrr_50k [dict get $p psrr_dc]] {psrr_dc psrr_50k}
-    } -result {}
+        test independent-catches-edge-swap-$view-$corner "$view $corner: the two edges swapped (settling time and output step of each) are caught by the steps' signs" -body {
+            set swapped [list \
+                settling_rise [dict get $p settling_fall] settling_fall [dict get $p settling_rise] \
+                output_step_rise [dict get $p output_step_fall] output_step_fall [dict get $p output_step_rise]]
+            set flagged [flagged_names [disagreements [dict replace $p {*}$swapped] $i]]
+            list [expr {"output_step_rise" in $flagged}] [expr {"output_step_fall" in $flagged}]
+        } -result {1 1}
 
-    test independent-catches-edge-swap-$view "$view: the two edges swapped (settling time and output step of each) are caught by the steps' signs" -body {
-        set swapped [list \
-            settling_rise [dict get $p settling_fall] settling_fall [dict get $p settling_rise] \
-            output_step_rise [dict get $p output_step_fall] output_step_fall [dict get $p output_step_rise]]
-        set flagged [flagged_names [disagreements [dict replace $p {*}$swapped] $i]]
-        list [expr {"output_step_rise" in $flagged}] [expr {"output_step_fall" in $flagged}]
-    } -result {1 1}
+        test independent-catches-step-sign-$view-$corner "$view $corner: output steps of the wrong sign (inverted, or unsigned) are caught" -body {
+            concat \
+                [catch_problems $p $i [list output_step_rise [expr {-[dict get $p output_step_rise]}] \
+                    output_step_fall [expr {-[dict get $p output_step_fall]}]] {output_step_rise output_step_fall}] \
+                [catch_problems $p $i [list output_step_rise [expr {abs([dict get $p output_step_rise])}] \
+                    output_step_fall [expr {abs([dict get $p output_step_fall])}]] {output_step_rise}]
+        } -result {}
 
-    test independent-catches-step-sign-$view "$view: output steps of the wrong sign (inverted, or unsigned) are caught" -body {
-        concat \
-            [catch_problems $p $i [list output_step_rise [expr {-[dict get $p output_step_rise]}] \
-                output_step_fall [expr {-[dict get $p output_step_fall]}]] {output_step_rise output_step_fall}] \
-            [catch_problems $p $i [list output_step_rise [expr {abs([dict get $p output_step_rise])}] \
-                output_step_fall [expr {abs([dict get $p output_step_fall])}]] {output_step_rise}]
-    } -result {}
+        test independent-catches-min-for-max-$view-$corner "$view $corner: settling_0p1 reported as the smaller edge is caught" -body {
+            set smaller [expr {min([dict get $p settling_rise], [dict get $p settling_fall])}]
+            catch_problems $p $i [list settling_0p1 $smaller] {settling_0p1}
+        } -result {}
 
-    test independent-catches-min-for-max-$view "$view: settling_0p1 reported as the smaller edge is caught" -body {
-        set smaller [expr {min([dict get $p settling_rise], [dict get $p settling_fall])}]
-        catch_problems $p $i [list settling_0p1 $smaller] {settling_0p1}
-    } -result {}
+        test independent-catches-sense-$view-$corner "$view $corner: swapped senses are caught: swing_high from vss instead of from vdd, CMRR and PSRR+ as Acm/Adm and Avdd/Adm (negative dB), phase at crossover instead of the margin, gain margin negated" -body {
+            set vsup $kosta::conditions::supply
+            set problems {}
+            foreach {name value} [list \
+                swing_high [expr {$vsup - [dict get $p swing_high]}] \
+                cmrr_dc [expr {-[dict get $p cmrr_dc]}] \
+                psrr_dc [expr {-[dict get $p psrr_dc]}] \
+                psrr_50k [expr {-[dict get $p psrr_50k]}] \
+                phase_margin [expr {[dict get $p phase_margin] - 180}] \
+                gain_margin [expr {-[dict get $p gain_margin]}]] {
+                lappend problems {*}[catch_problems $p $i [list $name $value] [list $name]]
+            }
+            set problems
+        } -result {}
 
-    test independent-catches-sense-$view "$view: swapped senses are caught: swing_high from vss instead of from vdd, CMRR and PSRR+ as Acm/Adm and Avdd/Adm (negative dB), phase at crossover instead of the margin, gain margin negated" -body {
-        set vsup $kosta::conditions::supply
-        set problems {}
-        foreach {name value} [list \
-            swing_high [expr {$vsup - [dict get $p swing_high]}] \
-            cmrr_dc [expr {-[dict get $p cmrr_dc]}] \
-            psrr_dc [expr {-[dict get $p psrr_dc]}] \
-            psrr_50k [expr {-[dict get $p psrr_50k]}] \
-            phase_margin [expr {[dict get $p phase_margin] - 180}] \
-            gain_margin [expr {-[dict get $p gain_margin]}]] {
-            lappend problems {*}[catch_problems $p $i [list $name $value] [list $name]]
-        }
-        set problems
-    } -result {}
+        test independent-catches-missing-$view-$corner "$view $corner: a project figure that is missing is caught" -body {
+            set flagged [flagged_names [disagreements [dict remove $p noise_rms] $i]]
+            expr {"noise_rms" in $flagged}
+        } -result 1
+    }
 
-    test independent-catches-missing-$view "$view: a project figure that is missing is caught" -body {
-        set flagged [flagged_names [disagreements [dict remove $p noise_rms] $i]]
-        expr {"noise_rms" in $flagged}
-    } -result 1
+    # One corner's figures reported as the other's (a corner that ran as the
+    # other, or a mix-up of run folders) must be caught, by every pair whose
+    # independent figures at the two corners differ by more than twice its
+    # tolerance (project and independent agree to a fifth of it). Which pairs
+    # those are is read from the data. On sc_buffer_1p: all but the two output
+    # steps (set by the input step and the gain of -1; 1.6e-4 apart) on sch;
+    # on pex in one run also not settling_fall and settling_0p1 (18.9 and
+    # 19.1 ns, inside twice their 2 % tolerance).
+    foreach {from to} [list [lindex $corners 0] [lindex $corners 1] [lindex $corners 1] [lindex $corners 0]] {
+        test independent-catches-corner-$view-$from-as-$to "$view: the project figures of $from reported as those of $to are caught, by every pair that tells the two corners apart" -body {
+            set separated {}
+            foreach {name kind tolerance} $pairs {
+                set a [dict get $independent $view $from $name]
+                set b [dict get $independent $view $to $name]
+                if {[pair_problem $kind [expr {2 * $tolerance}] $a $b] ne ""} { lappend separated $name }
+            }
+            set flagged [flagged_names [disagreements [dict get $project $view $from] [dict get $independent $view $to]]]
+            set missed [lmap name $separated { if {$name in $flagged} continue; set name }]
+            puts "independent: $view $from as $to: [llength $separated] pairs tell the corners apart, [llength $flagged] flag it"
+            list [expr {[llength $flagged] > 0}] $missed
+        } -result {1 {}}
+    }
 }
 
-# Raw files of the schematic run, copied into a scratch folder, one spoiled.
+# Raw files of the schematic run at tt, copied into a scratch folder, one spoiled.
 proc spoiled_run {name spoil} {
     set dir [kosta_test::scratch independent-$name]
-    set source [dict get $::run_dirs sch]
+    set source [dict get $::run_dirs sch tt]
     foreach path [glob -directory $source indep_*.txt] { file copy $path $dir }
     file copy [file join $source setup.spice] $dir
     eval $spoil
@@ -550,27 +644,29 @@ test independent-script-empty-raw-1 {an empty raw file makes independent_figures
 } -result {1 1}
 
 # --- the recompute of the benches' own raw data (tests/recompute_figures.py) ---
-# Supply current, DC gain and unity-gain frequency re-read from the benches'
-# raw data with other post-processing (log-log interpolation for the
+# The figures of recomputed_figures re-read from the benches' raw data, at
+# both corners, with other post-processing (log-log interpolation for the
 # crossover, the vdd branch current read raw and, on the schematic, KCL at vdd
 # over the PMOS drain currents); 1 % catches a factor of 2, a swapped figure
 # and a wrong sense.
+foreach view $views {
+    foreach corner $corners {
+        test independent-recompute-$view-$corner "$view $corner: project figures agree with recompute_figures.py within 1 %" -body {
+            recompute_disagreements [dict get $project $view $corner] \
+                [recompute [file join $copy_build $variant_name sim $view $corner]]
+        } -result {}
+    }
+}
+
+foreach corner $corners {
+    test independent-sch-kcl-$corner "sch $corner: the supply current agrees with KCL at vdd within 1 %" -body {
+        set value [dict get $project sch $corner supply_current]
+        set kcl [dict get [recompute [file join $copy_build $variant_name sim sch $corner]] supply_current_kcl]
+        expr {abs($value - $kcl) <= $recompute_tolerance * abs($kcl)}
+    } -result 1
+}
+
 set sch_dir [file join $copy_build $variant_name sim sch tt]
-set pex_dir [file join $copy_build $variant_name sim pex tt]
-
-test independent-sch-tt-1 {schematic, typical: project figures agree with recompute_figures.py within 1 %} -body {
-    recompute_disagreements [dict get $project sch] [recompute $sch_dir]
-} -result {}
-
-test independent-sch-kcl-1 {schematic, typical: the supply current agrees with KCL at vdd within 1 %} -body {
-    set value [dict get $project sch supply_current]
-    set kcl [dict get [recompute $sch_dir] supply_current_kcl]
-    expr {abs($value - $kcl) <= $recompute_tolerance * abs($kcl)}
-} -result 1
-
-test independent-pex-tt-1 {extracted, typical: project figures agree with recompute_figures.py within 1 %} -body {
-    recompute_disagreements [dict get $project pex] [recompute $pex_dir]
-} -result {}
 
 test independent-catches-factor-2-1 {recompute: a figure off by a factor of 2 is caught} -body {
     set recomputed [recompute $sch_dir]

@@ -1,10 +1,19 @@
 # Extraction (PEX) gate: the real layout's RC-extracted netlist passes and the
 # benches run on it; a missing, capacitance-free, cut-short or garbled netlist,
-# one with wrong pins, and one whose MIM cap is extracted twice each fail.
-# Damaged netlists are made here from the real extracted netlist, in a scratch folder.
+# one with wrong pins, and one whose MIM cap is extracted twice each fail. Its
+# two audits: the total capacitance against a capacitance-only extraction, and
+# the connectivity (resistors shorted) against the schematic by netgen.
+# Damaged netlists are made here from the real extracted netlist, in a scratch
+# folder; planted cases kept beside their unplanted source are in
+# tests/cases/pex_*.spice.
+#
+# The real run covers typical and one extreme corner (cap_bcs, 125 C) to keep
+# this file short; tests/flow.test runs every corner.
+set ::env(KOSTA_CORNERS) {tt ff_125}
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set variant sc_buffer_1p
+set cases_dir [file join $kosta_test_root tests cases]
 
 # One real run (layout, then the PEX gate), shared by the tests below. The
 # schematic benches run first so that the gate prints pex against sch.
@@ -16,6 +25,8 @@ set real_code [catch {
 } real_result]
 set real_netlist [kosta::pex::netlist_path $variant]
 set raw_netlist [kosta::build_dir $variant pex $variant.ext.spice]
+set conly_netlist [kosta::pex::conly_path $variant]
+set schematic_netlist [kosta::build_dir $variant netlist $variant.spice]
 
 namespace eval pex_test {}
 
@@ -42,10 +53,12 @@ proc pex_test::subckt_line {pins text} {
 }
 
 # Adds one capacitor across the first cap_cmim's plates, sized so that the
-# parasitic across them becomes fraction x the drawn value.
-proc pex_test::cmim_across {fraction text} {
+# parasitic across them becomes fraction x its drawn value at the cap section.
+proc pex_test::cmim_across {section fraction text} {
     set netlist [kosta::pex::parse_netlist $::real_netlist]
-    lassign [lindex [kosta::pex::cmim_parasitics $netlist] 0] name drawn across
+    set sections [kosta::pex::cap_section_params [kosta::pex::cap_sections]]
+    lassign [lindex [kosta::pex::cmim_parasitics $netlist $sections] 0] name across drawn
+    set drawn [dict get $drawn $section]
     foreach element [dict get $netlist elements] {
         if {[lindex $element 1] eq $name} { lassign [lindex $element 2] plus minus }
     }
@@ -97,6 +110,88 @@ proc pex_test::verdict {path} {
     return "[dict get $result verdict]: [join [dict get $result reasons] {; }]"
 }
 
+# The netlist text with its largest capacitor changed so that the total
+# capacitance becomes (1 + fraction) x the capacitance-only extraction's.
+proc pex_test::total_off_by {fraction text} {
+    set netlist [kosta::pex::parse_netlist $::real_netlist]
+    set total [dict get [kosta::pex::summary $netlist] total_c]
+    set conly [dict get [kosta::pex::summary [kosta::pex::parse_netlist $::conly_netlist]] total_c]
+    set largest {}
+    foreach element [dict get $netlist elements] {
+        if {[lindex $element 0] eq "C" && ($largest eq "" || [lindex $element 3] > [lindex $largest 3])} {
+            set largest $element
+        }
+    }
+    lassign $largest - name nodes value
+    set changed [expr {$value + (1.0 + $fraction) * $conly - $total}]
+    if {$changed <= 0} { error "the largest capacitor cannot take the change" }
+    set count [regsub -line "^[join [list $name {*}$nodes] { }] \\S+\$" $text "$name [join $nodes] $changed" text]
+    if {$count != 1} { error "capacitor $name not found once in the netlist text" }
+    return $text
+}
+
+proc pex_test::capacitance {netlist conly} {
+    set result [kosta::pex::capacitance_audit $netlist $conly]
+    return "[dict get $result verdict]: [join [dict get $result reasons] {; }]"
+}
+
+# The connectivity audit of a netlist against a schematic, in a scratch folder.
+proc pex_test::connectivity {name netlist schematic} {
+    set result [kosta::pex::connectivity_audit $::variant $netlist $schematic [kosta_test::scratch pex_netgen_$name]]
+    return "[dict get $result verdict]: [join [dict get $result reasons] {; }]"
+}
+
+# The gate of the first finger of the NMOS model (the text's first such line)
+# moved to a node of another net that a device of another net uses.
+proc pex_test::move_one_gate {text} {
+    set netlist [kosta::pex::parse_netlist $::real_netlist]
+    set target ""
+    foreach element [dict get $netlist elements] {
+        lassign $element kind name nodes - model
+        if {$kind ne "X"} continue
+        if {$model eq "sg13_hv_nmos" && ![info exists finger]} { set finger $element }
+    }
+    lassign $finger - finger_name finger_nodes
+    set gate [lindex $finger_nodes 1]
+    foreach element [dict get $netlist elements] {
+        lassign $element kind name nodes - model
+        if {$kind ne "X"} continue
+        foreach node $nodes {
+            if {$target eq "" && [kosta::pex::net_of $node] ni [list [kosta::pex::net_of $gate] vss vdd]} {
+                set target $node
+            }
+        }
+    }
+    set out {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $finger_name} { set line [lreplace $line 2 2 $target] }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# A copy of a kit with its ngspice model files edited by the command prefix
+# edit (called with the file name and text); returns the fake PDK_ROOT.
+proc pex_test::fake_kit {name edit} {
+    set root [kosta_test::scratch pex_kit_$name]
+    set models [file join $root ihp-sg13g2 libs.tech ngspice models]
+    file mkdir $models
+    foreach file {cornerCAP.lib capacitors_mod.lib} {
+        set text [kosta::read_file [file join [kosta::kit_dir] libs.tech ngspice models $file]]
+        kosta::write_file [file join $models $file] [{*}$edit $file $text]
+    }
+    return $root
+}
+
+# Runs script with PDK_ROOT pointing at root, then puts it back.
+proc pex_test::with_kit {root script} {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $root
+    set code [catch {uplevel 1 $script} result options]
+    set ::env(PDK_ROOT) $saved
+    return -options $options $result
+}
+
 proc pex_test::figures {corner_name} {
     lassign [kosta::sim::read_figures $::variant pex $corner_name] figures problem
     if {$problem ne ""} { error "pex figures refused: $problem" }
@@ -107,9 +202,9 @@ test pex-real-1 {the real layout's extracted netlist passes the gate} -body {
     list $real_code $real_result [pex_test::verdict $real_netlist]
 } -result {0 0 {PASS: }}
 
-test pex-real-2 {every bench ran on the extracted netlist in every corner: its figures file has every figure they owe} -body {
+test pex-real-2 {every bench ran on the extracted netlist in every corner of the run: its figures file has every figure they owe} -body {
     set missing {}
-    foreach corner_name [dict keys $kosta::conditions::corners] {
+    foreach corner_name [kosta::sim::corner_names] {
         foreach name [concat {*}[dict values [kosta::sim::benches]]] {
             if {$name ni [pex_test::figures $corner_name]} { lappend missing "$corner_name $name" }
         }
@@ -118,7 +213,7 @@ test pex-real-2 {every bench ran on the extracted netlist in every corner: its f
 } -result {}
 
 test pex-real-3 {the benches read the extracted netlist, not the schematic} -body {
-    set dut [kosta::read_file [kosta::build_dir $variant sim pex [lindex [dict keys $kosta::conditions::corners] 0] dut.spice]]
+    set dut [kosta::read_file [kosta::build_dir $variant sim pex [lindex [kosta::sim::corner_names] 0] dut.spice]]
     string match "*.include $real_netlist*" $dut
 } -result 1
 
@@ -203,13 +298,190 @@ test pex-floating-1 {a node with only capacitors on it fails} -body {
     }}}]
 } -match glob -result {FAIL: *node lone_node has only capacitors*}
 
-test pex-cmim-1 {a parasitic across the MIM plates just past half its drawn value (a duplicated plate) fails} -body {
-    pex_test::verdict [pex_test::damaged cmim_over {pex_test::cmim_across 0.51}]
-} -match glob -result {FAIL: *plate capacitance extracted twice*}
+test pex-cmim-1 {a parasitic across the MIM plates just past half its least drawn value (cap_bcs) fails, at cap_bcs only} -body {
+    set result [kosta::pex::check $variant [pex_test::damaged cmim_over {pex_test::cmim_across cap_bcs 0.51}]]
+    list [dict get $result verdict] [llength [dict get $result reasons]] [dict get $result reasons]
+} -match glob -result {FAIL 1 {{*drawn at cap_bcs: plate capacitance extracted twice}}}
 
-test pex-cmim-2 {a parasitic across the MIM plates just under half its drawn value passes that check} -body {
-    pex_test::verdict [pex_test::damaged cmim_under {pex_test::cmim_across 0.49}]
+test pex-cmim-2 {a parasitic across the MIM plates just under half its least drawn value (cap_bcs) passes that check} -body {
+    pex_test::verdict [pex_test::damaged cmim_under {pex_test::cmim_across cap_bcs 0.49}]
 } -result {PASS: }
+
+test pex-cmim-3 {just past half the cap_typ drawn value fails at cap_typ and cap_bcs, not at cap_wcs (larger plate capacitance)} -body {
+    set result [kosta::pex::check $variant [pex_test::damaged cmim_typ {pex_test::cmim_across cap_typ 0.51}]]
+    lmap reason [dict get $result reasons] { regexp -inline {at cap_\w+} $reason }
+} -result {{{at cap_typ}} {{at cap_bcs}}}
+
+test pex-cmim-4 {the cap sections of the corner set and their MIM constants are read from the kit files} -body {
+    set sections [kosta::pex::cap_section_params [kosta::pex::cap_sections]]
+    dict map {section params} $sections {
+        lmap key {carea cpara cjsw} { format %.4g [dict get $params $key] }
+    }
+} -result {cap_typ {1.5e-15 1 4e-17} cap_wcs {1.65e-15 1.1 4e-17} cap_bcs {1.35e-15 0.9 4e-17}}
+
+test pex-cmim-5 {the drawn MIM value per section: carea x area + CJSW x perimeter of its w and l} -body {
+    set netlist [kosta::pex::parse_netlist $real_netlist]
+    set sections [kosta::pex::cap_section_params [kosta::pex::cap_sections]]
+    lassign [lindex [kosta::pex::cmim_parasitics $netlist $sections] 0] name across drawn
+    dict map {section value} $drawn { format %.4g [expr {$value * 1e15}] }
+} -result {cap_typ 386.6 cap_wcs 425 cap_bcs 348.2}
+
+test pex-cmim-kit-1 {a kit whose cornerCAP.lib lacks the cap_bcs section fails the check} -body {
+    set root [pex_test::fake_kit nobcs {apply {{file text} {
+        if {$file ne "cornerCAP.lib"} { return $text }
+        regsub -all -nocase {\.LIB cap_bcs\n} $text ".LIB cap_bcs_gone\n" text
+        return $text
+    }}}]
+    pex_test::with_kit $root { pex_test::verdict $real_netlist }
+} -match glob -result {FAIL: *cannot be read from the kit: *has no section cap_bcs*}
+
+test pex-cmim-kit-2 {a cap_carea the reader cannot evaluate fails the check, not a guess} -body {
+    set root [pex_test::fake_kit garbled {apply {{file text} {
+        if {$file ne "cornerCAP.lib"} { return $text }
+        return [string map {".param cap_carea = 1.1*1.5E-15" ".param cap_carea = {1.1*carea_nom}"} $text]
+    }}}]
+    pex_test::with_kit $root { pex_test::verdict $real_netlist }
+} -match glob -result {FAIL: *cap_wcs cap_carea: '{1.1*carea_nom}' is not a number*}
+
+test pex-cmim-kit-3 {a cmim_core whose CJ is not cap_carea fails the check} -body {
+    set root [pex_test::fake_kit cj {apply {{file text} {
+        if {$file ne "capacitors_mod.lib"} { return $text }
+        return [string map {"CJ=cap_carea" "CJ=1.5E-15"} $text]
+    }}}]
+    pex_test::with_kit $root { pex_test::verdict $real_netlist }
+} -match glob -result {FAIL: *CJ is not cap_carea*}
+
+test pex-cmim-kit-4 {kit .param values: a number or a product of numbers, nothing else} -body {
+    list [format %.4g [kosta::pex::kit_number 0.9*1.5E-15 t]] [format %.4g [kosta::pex::kit_number 40E-18 t]] \
+        [catch {kosta::pex::kit_number 1.5E-15* t} m1] $m1 [catch {kosta::pex::kit_number "" t} m2] $m2
+} -result {1.35e-15 4e-17 1 {t: '1.5E-15*' is not a number or a product of numbers} 1 {t: no value}}
+
+test pex-resistors-1 {an extracted netlist without its R lines (pass 1 resistances lost) fails} -body {
+    pex_test::verdict [pex_test::damaged nores {pex_test::lines_without {^R}}]
+} -match glob -result {FAIL: *no parasitic resistance*}
+
+# --- Capacitance audit -------------------------------------------------------
+
+test pex-ctotal-real-1 {the real netlist's total matches the capacitance-only extraction within the tolerance} -body {
+    set result [kosta::pex::capacitance_audit $real_netlist $conly_netlist]
+    list [dict get $result verdict] [expr {abs([dict get $result difference]) < [dict get $result tolerance]}] \
+        [expr {[dict get $result conly_c] > 0}]
+} -result {PASS 1 1}
+
+test pex-ctotal-real-2 {Magic's RC netlist counts each capacitance once: its total and the capacitance-only total agree to 0.1 %} -body {
+    set raw [dict get [kosta::pex::summary [kosta::pex::parse_netlist $raw_netlist]] total_c]
+    set conly [dict get [kosta::pex::summary [kosta::pex::parse_netlist $conly_netlist]] total_c]
+    expr {abs($raw - $conly) / $conly < 0.001}
+} -result 1
+
+test pex-ctotal-case-1 {the kept unplanted netlist passes against its capacitance-only extraction} -body {
+    pex_test::capacitance [file join $cases_dir pex_extracted.spice] [file join $cases_dir pex_conly.spice]
+} -result {PASS: }
+
+test pex-ctotal-case-2 {the planted case (one capacitor written twice) fails} -body {
+    pex_test::capacitance [file join $cases_dir pex_cap_twice.spice] [file join $cases_dir pex_conly.spice]
+} -match glob -result {FAIL: capacitance audit: the simulated netlist holds * fF, the capacitance-only extraction * fF: +2.6* %, beyond 1 %*}
+
+test pex-ctotal-over-1 {a total just past the tolerance above the capacitance-only total fails} -body {
+    pex_test::capacitance [pex_test::damaged c_over {pex_test::total_off_by 0.0101}] $conly_netlist
+} -match glob -result {FAIL: *+1.01 %, beyond 1 %*}
+
+test pex-ctotal-over-2 {a total just inside the tolerance above passes} -body {
+    pex_test::capacitance [pex_test::damaged c_over_in {pex_test::total_off_by 0.0099}] $conly_netlist
+} -result {PASS: }
+
+test pex-ctotal-under-1 {a total just past the tolerance below the capacitance-only total fails} -body {
+    pex_test::capacitance [pex_test::damaged c_under {pex_test::total_off_by -0.0101}] $conly_netlist
+} -match glob -result {FAIL: *-1.01 %, beyond 1 %*}
+
+test pex-ctotal-under-2 {a total just inside the tolerance below passes} -body {
+    pex_test::capacitance [pex_test::damaged c_under_in {pex_test::total_off_by -0.0099}] $conly_netlist
+} -result {PASS: }
+
+test pex-ctotal-missing-1 {a missing capacitance-only netlist fails} -body {
+    pex_test::capacitance $real_netlist [file join [kosta_test::scratch pex_conly_missing] none.conly.spice]
+} -match glob -result {FAIL: *no usable capacitance-only netlist: *none.conly.spice is missing*}
+
+test pex-ctotal-garbled-1 {a capacitance-only netlist with a line the reader does not know fails} -body {
+    set path [file join [kosta_test::scratch pex_conly_garbled] garbled.conly.spice]
+    kosta::write_file $path [string map [list "\n.ends" "\nC0 out vss 1.2.3f\n.ends"] [kosta::read_file $conly_netlist]]
+    pex_test::capacitance $real_netlist $path
+} -match glob -result {FAIL: *no usable capacitance-only netlist: *'1.2.3f' is not a SPICE number*}
+
+test pex-ctotal-garbled-2 {a capacitance-only netlist cut before .ends fails} -body {
+    set path [file join [kosta_test::scratch pex_conly_cut] cut.conly.spice]
+    kosta::write_file $path [pex_test::lines_without {^\.ends} [kosta::read_file $conly_netlist]]
+    pex_test::capacitance $real_netlist $path
+} -match glob -result {FAIL: *has no .ends: cut short*}
+
+test pex-ctotal-empty-1 {an empty capacitance-only netlist fails} -body {
+    set path [kosta::write_file [file join [kosta_test::scratch pex_conly_empty] empty.conly.spice] ""]
+    pex_test::capacitance $real_netlist $path
+} -match glob -result {FAIL: *is empty*}
+
+test pex-ctotal-nocap-1 {a capacitance-only netlist without capacitors fails} -body {
+    set path [file join [kosta_test::scratch pex_conly_nocap] nocap.conly.spice]
+    kosta::write_file $path [pex_test::lines_without {^C} [kosta::read_file $conly_netlist]]
+    pex_test::capacitance $real_netlist $path
+} -match glob -result {FAIL: *holds no capacitance*}
+
+# --- Connectivity audit ------------------------------------------------------
+
+test pex-conn-real-1 {the real netlist, resistors shorted, matches the schematic in netgen} -body {
+    set result [kosta::pex::connectivity_audit $variant $real_netlist $schematic_netlist [kosta_test::scratch pex_conn_real]]
+    list [dict get $result verdict] [dict get $result final] [dict get $result reasons]
+} -result {PASS {Circuits match uniquely.} {}}
+
+test pex-conn-real-2 {netgen merged the fingers: the shorted copy holds one line per finger, the report one device per schematic device} -body {
+    set dir [kosta_test::scratch pex_conn_real_fingers]
+    kosta::pex::connectivity_audit $variant $real_netlist $schematic_netlist $dir
+    set report [kosta::read_file [file join $dir report.txt]]
+    list [regexp {sg13_hv_nmos \(10->3\)} $report] [regexp {sg13_hv_pmos \(35->6\)} $report]
+} -result {1 1}
+
+test pex-conn-case-1 {the kept unplanted netlist matches its schematic} -body {
+    pex_test::connectivity case_ok [file join $cases_dir pex_extracted.spice] [file join $cases_dir pex_schematic.spice]
+} -result {PASS: }
+
+test pex-conn-case-2 {the planted case (one finger's gate moved to another net) passes the netlist check but fails the connectivity audit} -body {
+    set path [file join $cases_dir pex_terminal_moved.spice]
+    list [pex_test::verdict $path] [pex_test::connectivity case_moved $path [file join $cases_dir pex_schematic.spice]]
+} -match glob -result {{PASS: } {FAIL: connectivity audit against the schematic: netgen: * (Netlists do not match.*}}
+
+test pex-conn-moved-1 {a copy of the real netlist with one finger's gate moved to another net fails the connectivity audit} -body {
+    pex_test::connectivity moved [pex_test::damaged conn_moved pex_test::move_one_gate] $schematic_netlist
+} -match glob -result {FAIL: connectivity audit against the schematic: netgen: *}
+
+test pex-conn-short-1 {two internal nets joined fail the connectivity audit too} -body {
+    pex_test::connectivity short [pex_test::damaged conn_short pex_test::join_two_internal_nets] $schematic_netlist
+} -match glob -result {FAIL: connectivity audit against the schematic: netgen: *}
+
+test pex-conn-missing-1 {a missing schematic netlist fails the connectivity audit} -body {
+    pex_test::connectivity nosch $real_netlist [file join [kosta_test::scratch pex_conn_nosch] none.spice]
+} -match glob -result {FAIL: connectivity audit: schematic netlist *none.spice is missing*}
+
+test pex-conn-missing-2 {a missing simulated netlist fails the connectivity audit} -body {
+    pex_test::connectivity nopex [file join [kosta_test::scratch pex_conn_nopex] none.pex.spice] $schematic_netlist
+} -match glob -result {FAIL: connectivity audit: the simulated netlist cannot be read: *is missing*}
+
+test pex-conn-garbled-1 {a schematic netlist netgen cannot compare (no .subckt of the variant) fails, not passes} -body {
+    set path [kosta::write_file [file join [kosta_test::scratch pex_conn_garbled] sch.spice] "* nothing here\n"]
+    pex_test::connectivity garbled $real_netlist $path
+} -match glob -result {FAIL: connectivity audit: netgen could not judge it: *}
+
+test pex-audit-1 {the gate's audits (capacitance-only extraction run anew) fail a netlist with a capacitor doubled and a gate moved in place of the real one} -body {
+    set dir [kosta_test::scratch pex_audit]
+    set planted [pex_test::move_one_gate [pex_test::total_off_by 0.05 [kosta::read_file $real_netlist]]]
+    set mags [glob -directory [file dirname [kosta::pex::mag_path $variant]] *.mag]
+    kosta_test::with_build $dir {
+        foreach sub {layout netlist pex} { file mkdir [kosta::build_dir $variant $sub] }
+        foreach mag $mags { file copy $mag [kosta::build_dir $variant layout] }
+        file copy $schematic_netlist [kosta::build_dir $variant netlist]
+        kosta::write_file [kosta::pex::netlist_path $variant] $planted
+        set reasons [kosta::pex::audit $variant]
+    }
+    lmap reason $reasons { lindex [split $reason :] 0 }
+} -result {{capacitance audit} {connectivity audit against the schematic}}
 
 test pex-value-1 {SPICE numbers with scale suffixes} -body {
     lmap text {0 1.5f 0.46244f 2p 3n 4u 5m 6k 7meg 8 1e-15} {format %.3g [kosta::pex::spice_value $text]}

@@ -247,7 +247,7 @@ proc req::corner_library_diffs {text} {
     set diffs {}
     foreach corner [dict keys $kosta::conditions::corners] {
         set loaded {}
-        foreach {- lib} [regexp -all -inline -line {^\.lib (\S+) } [kosta::sim::setup_text $variant $params $corner]] {
+        foreach {- lib} [regexp -all -inline -line {^\.lib (\S+) } [kosta::sim::setup_text $variant $params $corner [kosta::sim::corner $corner]]] {
             lappend loaded $lib
         }
         foreach lib $named {
@@ -342,11 +342,13 @@ test requirements-load-edit-2 {a load resistor added to sc_buffer_1p in a copy i
 
 test requirements-corner-libraries-edit-1 {cornerRES dropped from a copy's list of corner libraries is reported} -body {
     req::corner_library_diffs [req::edit [req::real_text] "cornerMOShv, cornerRES and cornerCAP.lib" "cornerMOShv and cornerCAP.lib"]
-} -result {{corner tt: the benches load cornerRES.lib, which the requirements do not name}}
+} -result [lmap corner [kosta::spec::corner_set] {set _ "corner $corner: the benches load cornerRES.lib, which the requirements do not name"}]
 
 test requirements-corner-libraries-edit-2 {a corner library renamed in a copy is reported both ways} -body {
     req::corner_library_diffs [req::edit [req::real_text] "cornerMOShv, cornerRES" "cornerMOSlv, cornerRES"]
-} -result {{corner tt: the requirements name cornerMOSlv.lib, the benches do not load it} {corner tt: the benches load cornerMOShv.lib, which the requirements do not name}}
+} -result [concat {*}[lmap corner [kosta::spec::corner_set] {list \
+    "corner $corner: the requirements name cornerMOSlv.lib, the benches do not load it" \
+    "corner $corner: the benches load cornerMOShv.lib, which the requirements do not name"}]]
 
 test requirements-edit-unfound-1 {an edit that finds nothing is an error, not an unedited copy} -body {
     req::edit [req::real_text] "500 to 800 mV" "400 to 800 mV"

@@ -74,20 +74,20 @@ set measured_rows {dc_gain ugf supply_current phase_margin settling_0p1 cmrr_dc}
 
 # The netlist a view is simulated from, written as a stand-in in the scratch
 # build folder; the figures file names it with its CRC, as kosta::sim::run_view does.
-proc write_figures {build view figures {netlist_text "* stand-in netlist\n"}} {
+proc write_figures {build view figures {netlist_text "* stand-in netlist\n"} {corner tt}} {
     set netlist [kosta_test::with_build $build { kosta::sim::view_netlist sc_buffer_1p $view }]
     file mkdir [file dirname $netlist]
     kosta::write_file $netlist $netlist_text
-    set dir [file join $build sc_buffer_1p sim $view tt]
+    set dir [file join $build sc_buffer_1p sim $view $corner]
     file mkdir $dir
     set text "# netlist [file normalize $netlist] crc [kosta::sim::file_crc $netlist]\n"
     dict for {name value} $figures { append text "$name $value\n" }
     kosta::write_file [file join $dir figures.tcl] $text
 }
 
-proc write_met {build rows views} {
+proc write_met {build rows views {corners tt}} {
     set text ""
-    foreach row $rows { foreach view $views { append text "sc_buffer_1p $row $view tt\n" } }
+    foreach row $rows { foreach view $views { foreach corner $corners { append text "sc_buffer_1p $row $view $corner\n" } } }
     return [kosta::write_file [file join $build met_rows.txt] $text]
 }
 
@@ -125,6 +125,148 @@ foreach row $measured_rows {
         } -result 0 -output {*} -match glob
     }
 }
+
+# --- every corner of the set -----------------------------------------------
+
+# Good figures at every corner of the set in both views, recorded at every
+# corner; then one row at one corner of one view is set to $value.
+proc gate_corners {name row view corner value} {
+    set build [kosta_test::scratch spec-corners-$name]
+    foreach v {sch pex} {
+        foreach c [kosta::spec::corner_set] {
+            set figures $::good
+            if {$v eq $view && $c eq $corner} { dict set figures $row $value }
+            write_figures $build $v $figures "* stand-in netlist\n" $c
+        }
+    }
+    set met [write_met $build $::measured_rows {sch pex} [kosta::spec::corner_set]]
+    return [kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p $met }]
+}
+
+# For each binding row (at-least and at-most rows: both sides of a limit),
+# one corner just past in one view while every other corner and view
+# passes; the corner differs per view so neither is the typical one.
+foreach row $measured_rows {
+    foreach {view corner} {sch ff_125 pex ss_m40} {
+        test spec-corner-one-past-$row-$view "$row just past its limit at $view/$corner only fails the gate, naming row, view and corner" -body {
+            gate_corners past-$row-$view $row $view $corner [dict get $past_si $row]
+        } -result 1 -output "*check: FAIL: $row at $view/$corner: recorded as met, missed*" -match glob
+        test spec-corner-at-limit-$row-$view "$row exactly at its limit at $view/$corner passes the gate" -body {
+            gate_corners at-$row-$view $row $view $corner [dict get $at_si $row]
+        } -result 0 -output {*} -match glob
+    }
+}
+
+test spec-corner-not-run-1 {a row recorded at a corner that the run left out fails as not measured} -body {
+    set build [kosta_test::scratch spec-corner-not-run]
+    write_figures $build sch $good
+    set met [write_met $build {dc_gain} {sch} {tt ss_125}]
+    kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p $met }
+} -result 1 -output {*dc_gain at sch/ss_125: recorded as met, not measured in this run*} -match glob
+
+# judge_all's worst and where it was found, on two corners with unequal
+# figures in both orders: least for at-least rows, greatest for at-most rows.
+proc worst_of_two {name first second} {
+    set row [row_named $name]
+    set figure [dict get $row figure]
+    set scale [kosta::spec::scale_of [dict get $row unit]]
+    set measured [dict create sch [dict create tt [dict create $figure [expr {$first * $scale}]] \
+        ss_125 [dict create $figure [expr {$second * $scale}]]]]
+    set judged [lindex [kosta::spec::judge_all [list $row] $measured] 0]
+    list [dict get $judged worst] [dict get $judged worst_at]
+}
+foreach {name low high least_wins} {
+    dc_gain       4000 6000 1
+    settling_0p1  20   45   0
+    psrr_dc       50   70   1
+    noise_rms     350  420  0
+    swing_high    0.25 0.35 0
+} {
+    set want [expr {$least_wins ? [list [expr {double($low)}]] : [list [expr {double($high)}]]}]
+    test spec-worst-at-$name-1 "$name: the worst over corners and where it was found, low figure first" -body {
+        worst_of_two $name $low $high
+    } -result [list {*}$want [expr {$least_wins ? "sch/tt" : "sch/ss_125"}]]
+    test spec-worst-at-$name-2 "$name: the worst over corners and where it was found, high figure first" -body {
+        worst_of_two $name $high $low
+    } -result [list {*}$want [expr {$least_wins ? "sch/ss_125" : "sch/tt"}]]
+}
+
+# The stretch senses: above (PSRR), under (noise, fast settling), within
+# (swing): verdict and margin on each side of the limit.
+foreach {name inside outside margin_inside margin_outside} {
+    psrr_dc       70   50   10.0  -10.0
+    psrr_50k      45   35   5.0   -5.0
+    noise_rms     380  420  20.0  -20.0
+    settling_fast 12   18   3.0   -3.0
+    swing_low     0.25 0.35 0.05  -0.05
+    swing_high    0.2  0.4  0.1   -0.1
+} {
+    test spec-stretch-$name-1 "$name ([dict get [row_named $name] sense]): verdict and margin inside and outside the limit" -body {
+        set row [row_named $name]
+        list [kosta::spec::meets $row $inside] [format %.6g [kosta::spec::margin $row $inside]] \
+             [kosta::spec::meets $row $outside] [format %.6g [kosta::spec::margin $row $outside]]
+    } -result [list 1 [format %.6g $margin_inside] 0 [format %.6g $margin_outside]]
+}
+
+# The datasheet range of a figure without a row: least and greatest over
+# views and corners, with where each was found, in both orders.
+foreach {order first second} {1 3.0 5.0 2 5.0 3.0} {
+    test spec-figure-range-$order "a datasheet figure's least and greatest and where they were found (order $order)" -body {
+        set item [dict create figure zout_1k unit Ohm text x]
+        set measured [dict create sch [dict create tt {zout_1k 4.0}] pex [dict create tt [list zout_1k $first] ff_125 [list zout_1k $second]]]
+        kosta::spec::figure_range $item $measured
+    } -result [expr {$order == 1 ? {3.0 pex/tt 5.0 pex/ff_125} : {3.0 pex/ff_125 5.0 pex/tt}}]
+}
+
+# The mismatch runs judge the CMRR row on the worse of their least and
+# greatest: the least for an at-least row, whichever key holds it.
+foreach {order least greatest} {1 61.0 75.0 2 75.0 61.0} {
+    test spec-mismatch-worst-$order "the mismatch figure of the CMRR row is the least of the runs (order $order)" -body {
+        kosta::spec::mismatch_figures [dict create cmrr_min $least cmrr_max $greatest] $table
+    } -result {cmrr_dc 61.0}
+}
+
+# The gate on the mismatch runs: every corner good, the CMRR row recorded at
+# sch/mismatch, and the mismatch summary replaced in this test by a stub (the
+# real runs are tests/mc.test's) whose least CMRR is given.
+proc gate_mismatch {name cmrr_min} {
+    set build [kosta_test::scratch spec-mismatch-$name]
+    foreach v {sch pex} {
+        foreach c [kosta::spec::corner_set] { write_figures $build $v $::good "* stand-in netlist\n" $c }
+    }
+    file mkdir [file join $build sc_buffer_1p mc]
+    set met [write_met $build $::measured_rows {sch pex} [kosta::spec::corner_set]]
+    kosta::write_file $met "[kosta::read_file $met]sc_buffer_1p cmrr_dc sch mismatch\n"
+    rename kosta::mc::summary real_mc_summary
+    if {$cmrr_min eq "refused"} {
+        proc kosta::mc::summary {args} { error "seed 7 is missing" }
+    } else {
+        proc kosta::mc::summary {args} "dict create runs 2 seeds {1 2} offset_mean 1e-4 offset_sigma 1e-3 \
+            offset_min -1e-3 offset_min_seed 1 offset_max 1e-3 offset_max_seed 2 \
+            cmrr_min $cmrr_min cmrr_min_seed 1 cmrr_max 80.0 cmrr_max_seed 2 cmrr_mean 70.0"
+    }
+    set code [catch {kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p $met }} result]
+    rename kosta::mc::summary {}
+    rename real_mc_summary kosta::mc::summary
+    if {$code} { error $result }
+    return $result
+}
+
+test spec-mismatch-gate-past-1 {the least CMRR of the mismatch runs just past the limit fails the gate, every corner passing} -body {
+    gate_mismatch past 59.999
+} -result 1 -output {*check: FAIL: cmrr_dc at sch/mismatch: recorded as met, missed: 60 dB against at least 60*} -match glob
+
+test spec-mismatch-gate-at-1 {the least CMRR of the mismatch runs exactly at the limit passes the gate} -body {
+    gate_mismatch at 60
+} -result 0 -output {*} -match glob
+
+test spec-mismatch-gate-refused-1 {mismatch runs whose summary is refused fail the gate with the reason} -body {
+    gate_mismatch refused refused
+} -result 1 -output {*check: FAIL: figures refused, sch/mismatch: seed 7 is missing*} -match glob
+
+test spec-mismatch-missing-key-1 {a mismatch summary without the CMRR extremes is an error} -body {
+    kosta::spec::mismatch_figures [dict create cmrr_min 61.0] $table
+} -returnCodes error -result {the mismatch summary has no cmrr_max}
 
 test spec-gate-stale-changed-1 {figures made from a netlist that changed afterwards are refused and fail the gate} -body {
     set build [kosta_test::scratch spec-stale-changed]
@@ -249,7 +391,9 @@ test spec-bench-short-sweep-1 {a real open-loop run whose sweep stops before the
     set bench [file join $copy benches ac_open_loop.spice]
     kosta::write_file $bench [string map {"ac dec 100 1 10G" "ac dec 100 1 1Meg"} [kosta::read_file $bench]]
     kosta_test::kosta $copy netlist sc_buffer_1p
+    set ::env(KOSTA_CORNERS) tt
     lassign [kosta_test::kosta $copy sim sc_buffer_1p] code output
+    unset ::env(KOSTA_CORNERS)
     list $code [string match {*FAIL*ugf*} $output]
 } -result {1 1}
 

@@ -12,15 +12,34 @@ proc judged {name results} {
     dict merge $row [dict create results $list worst "" verdict ""]
 }
 
-test unmet-row-all-met-1 {a row met in every view at every required corner is not on the list} -body {
+# Results for one row at every corner of the set in both views, all $value.
+proc everywhere {value} {
     set results {}
-    foreach view {sch pex} { foreach corner {tt ss ff} { lappend results [list $view $corner 6000] } }
-    kosta::unmet::row_shortfall [judged dc_gain $results]
+    foreach view {sch pex} { foreach corner [kosta::spec::corner_set] { lappend results [list $view $corner $value] } }
+    return $results
+}
+
+test unmet-row-all-met-1 {a row met in every view at every corner of the set is not on the list} -body {
+    kosta::unmet::row_shortfall [judged dc_gain [everywhere 6000]]
 } -result {}
 
 test unmet-row-typical-only-1 {a row met at typical only stays on the list, naming the corners not measured} -body {
     kosta::unmet::row_shortfall [judged dc_gain {{sch tt 6000} {pex tt 6000}}]
-} -result {met at sch/tt, pex/tt; not measured at sch/ss, sch/ff, pex/ss, pex/ff}
+} -match glob -result {met at sch/tt, pex/tt; not measured at sch/tt_m40, sch/tt_125, sch/ss, *, pex/sf, pex/fs}
+
+test unmet-row-one-corner-1 {a row missed at one corner of one view stays on the list with that corner and figure} -body {
+    set results [everywhere 6000]
+    lset results [lsearch -exact $results {pex ff_125 6000}] {pex ff_125 4000}
+    kosta::unmet::row_shortfall [judged dc_gain $results]
+} -match glob -result {MISSED at pex/ff_125 4000; met at sch/tt, *}
+
+test unmet-row-mismatch-1 {the CMRR row met at every corner but not measured over the mismatch runs stays on the list} -body {
+    kosta::unmet::row_shortfall [judged cmrr_dc [everywhere 70]]
+} -result "met at [join [lmap r [everywhere 70] {join [lrange $r 0 1] /}] {, }]; not measured at sch/mismatch"
+
+test unmet-row-mismatch-2 {the CMRR row met everywhere and over the mismatch runs is not on the list} -body {
+    kosta::unmet::row_shortfall [judged cmrr_dc [concat [everywhere 70] {{sch mismatch 65}}]]
+} -result {}
 
 test unmet-row-missed-1 {a missed view is named with its figure} -body {
     kosta::unmet::row_shortfall [judged supply_current {{sch tt 700} {pex tt 800}}]

@@ -31,42 +31,85 @@ main job.
 ## Figures
 
 Run: `make all` (= `tclsh bin/kosta all sc_buffer_1p`), variant sc_buffer_1p,
-corner tt (mos_tt, res_typ, cap_typ), 27 C, 3.3 V, 10 uA reference into ibias,
-input common mode 0.6 V, load 1 pF (no load resistor). Views: schematic (sch)
-and the RC-extracted layout (pex). Bench conditions beside the table.
+3.3 V, 10 uA reference into ibias, input common mode 0.6 V, load 1 pF (no load
+resistor), at every corner of the set below, in both views: schematic (sch)
+and the RC-extracted layout (pex); then 30 mismatch runs. `kosta check`
+prints the table with the bench conditions beside it.
 
-| row | kind | limit | sch/tt | pex/tt | verdict |
-|---|---|---|---|---|---|
-| DC gain | binding | at least 5000 V/V | 10057 | 10045 | met |
-| phase margin | binding | at least 60 degrees | 74.8 | 69.4 | met |
-| unity-gain frequency | binding | at least 100 MHz | 197.9 MHz | 157.6 MHz | met |
-| 0.1% settling | binding | at most 40 ns | 22.2 ns | 21.8 ns | met |
-| supply current at 3.3 V | binding | at most 750 uA | 699.1 uA | 699.0 uA | met |
-| DC CMRR | binding | at least 60 dB | 77.1 dB | 77.1 dB | met |
-| PSRR+ at DC | stretch | above 60 dB | 101.7 dB | 101.7 dB | met |
-| PSRR+ at 50 kHz | stretch | above 40 dB | 101.5 dB | 98.9 dB | met |
-| noise, 10 kHz to 500 MHz | stretch | under 400 uV rms | 362.6 uV | 338.3 uV | met |
-| settling | stretch | under 15 ns | 22.2 ns | 21.8 ns | missed |
-| swing, low side (from vss) | stretch | within 0.3 V | 0.288 V | 0.288 V | met |
-| swing, high side (from vdd) | stretch | within 0.3 V | 0.323 V | 0.323 V | missed |
+Corner set (data in `spec/conditions.tcl`; one loop runs them):
+
+| corner | MOS section | RES | CAP | temperature |
+|---|---|---|---|---|
+| tt, tt_m40, tt_125 | mos_tt | res_typ | cap_typ | 27, -40, 125 C |
+| ss, ss_m40, ss_125 | mos_ss | res_wcs | cap_wcs | 27, -40, 125 C |
+| ff, ff_m40, ff_125 | mos_ff | res_bcs | cap_bcs | 27, -40, 125 C |
+| sf, fs | mos_sf, mos_fs | res_typ | cap_typ | 27 C |
+
+The KOSTA requirements ("Release 2") ask for typical and the slow and fast hv
+sections; temperature and the skewed sections are added here, and the set
+never narrows. Slow MOS goes with the worst-case (higher) resistance and
+capacitance, fast with the best case (`tests/corners.test` reads the kit's
+files for that order).
+
+| row | kind | limit | sch/tt | pex/tt | worst (view/corner) | margin | verdict |
+|---|---|---|---|---|---|---|---|
+| DC gain | binding | at least 5000 V/V | 10057 | 10045 | 5402 (pex/ss_125) | 402 | met |
+| phase margin | binding | at least 60 degrees | 74.8 | 71.3 | 64.6 (pex/ff_125) | 4.6 | met |
+| unity-gain frequency | binding | at least 100 MHz | 197.9 | 166.7 | 117.3 (pex/ff_125) | 17.3 | met |
+| 0.1% settling | binding | at most 40 ns | 22.2 | 19.3 | 28.1 (sch/ss_125) | 11.9 | met |
+| supply current at 3.3 V | binding | at most 750 uA | 699.1 | 699.0 | 702.6 (sch/ss_125) | 47.4 | met |
+| DC CMRR | binding | at least 60 dB | 77.1 | 77.1 | 71.8 (sch/ss_125); mismatch runs: least 72.0 (seed 9) | 11.8 | met |
+| PSRR+ at DC | stretch | above 60 dB | 101.7 | 101.7 | 92.3 (pex/ss_125) | 32.3 | met |
+| PSRR+ at 50 kHz | stretch | above 40 dB | 101.5 | 101.3 | 92.4 (sch/ss_125) | 52.4 | met |
+| noise, 10 kHz to 500 MHz | stretch | under 400 uV rms | 362.6 | 339.2 | 384.8 (sch/ss_125) | 15.2 | met |
+| settling | stretch | under 15 ns | 22.2 | 19.3 | 28.1 (sch/ss_125) | -13.1 | missed |
+| swing, low side (from vss) | stretch | within 0.3 V | 0.288 | 0.288 | 0.369 (pex/ss_125) | -0.069 | missed at 125 C |
+| swing, high side (from vdd) | stretch | within 0.3 V | 0.323 | 0.323 | 0.403 (sch/ss_125) | -0.103 | missed |
 
 Limits are the specification's (KOSTA requirements, "Specification for
 sc_buffer_1p"); they never change. Stretch rows gate nothing. The six binding
-rows are recorded as met at sch/tt and pex/tt in `spec/met_rows.txt`: from now
-on a miss there fails CI. Only the typical corner has been run; the slow and
-fast hv sections, temperature and mismatch have not, and are on the unmet list.
+rows are met at all 11 corners in both views, and the CMRR row also over the
+30 mismatch runs; each of those 133 results is recorded in
+`spec/met_rows.txt`, and from now on a miss there fails CI. `kosta check`
+also prints every row at every corner of each view.
 
-Figures with no specification row, from the same run:
+The thinnest margins are the phase margin at pex/ff_125 (64.6 degrees) and the
+DC gain at 125 C (5402 at pex/ss_125: the output resistances fall as the
+temperature rises). A review of an earlier design (before the bias-node
+bypass, and on the extraction that counted capacitance twice) measured
+87 to 93 MHz unity-gain frequency at 125 C and 58 degrees at mos_ff 125 C; on
+this design and extraction those corners give 117.3 to 126.5 MHz and 64.6
+degrees. No size was changed for the corners.
 
-| figure | sch/tt | pex/tt |
-|---|---|---|
-| loop crossover, capacitive network | 74.2 MHz | 64.7 MHz |
-| gain margin, capacitive network | 11.7 dB | 12.3 dB |
-| phase margin, resistive 2 x 10 kOhm network (labelled, gates nothing) | 68.9 degrees | 61.2 degrees |
-| gain margin, resistive network | 7.5 dB | 7.7 dB |
-| 0.1 % settling, rising / falling input edge | 22.1 / 22.2 ns | 19.8 / 21.8 ns |
-| final value moved from one to two windows, rising / falling (in bands; must be under 0.1) | 0.038 / 0.023 | 0.050 / 0.028 |
-| closed-loop output impedance at 1 kHz / 1 MHz / 10 MHz | 3.7 / 11.0 / 102 ohm | 3.7 / 12.6 / 119 ohm |
+Mismatch (same run): 30 runs at mos_tt_mismatch, res_typ_mismatch,
+cap_typ_mismatch, 27 C, schematic, seeds 1 to 30 (`spec/mismatch.tcl`), each
+run `setseed N` then `reset`. Input offset (the differential input that brings
+out to the common mode, inn at 0.6 V, open loop): mean 0.421 mV, sigma
+1.409 mV, least -1.787 mV (seed 15), greatest 3.741 mV (seed 9). DC CMRR: least
+72.04 dB (seed 9), greatest 81.44 dB (seed 3). `make mc N=COUNT SEED=FIRST`
+runs any count and draws the offset histogram
+(`build/sc_buffer_1p/mc/offset_histogram.png`); it replaces the main job's
+runs in that folder, so run `make mc` without N before `make check`.
+
+Datasheet MIN / TYP / MAX (printed by `kosta check`; basis: MIN and MAX over
+both views at the 11 corners, and for DC CMRR and the offset the 30 mismatch
+runs of seeds 1 to 30; TYP: pex/tt, the offset's TYP is the mean of the runs):
+
+| figure | MIN | TYP | MAX |
+|---|---|---|---|
+| DC gain | 5402 (pex/ss_125) | 10045 | 13423 (sch/tt_m40) |
+| phase margin | 64.6 deg (pex/ff_125) | 71.3 deg | 79.9 deg (sch/ss_125) |
+| unity-gain frequency | 117.3 MHz (pex/ff_125) | 166.7 MHz | 237.7 MHz (sch/ss_m40) |
+| 0.1 % settling | 16.6 ns (sch/ff) | 19.3 ns | 28.1 ns (sch/ss_125) |
+| supply current | 695.6 uA (pex/ff_m40) | 699.0 uA | 702.6 uA (sch/ss_125) |
+| DC CMRR | 71.8 dB (sch/ss_125) | 77.1 dB | 79.7 dB (pex/ff_m40) |
+| input offset | -1.787 mV (seed 15) | 0.421 mV | 3.741 mV (seed 9) |
+| PSRR+ at DC / 50 kHz | 92.3 / 92.4 dB | 101.7 / 101.3 dB | 110 / 109.4 dB (sf) |
+| noise | 310.4 uV (pex/ff_m40) | 339.2 uV | 384.8 uV (sch/ss_125) |
+| loop crossover, capacitive network | 47.6 MHz (pex/ss_125) | 66.0 MHz | 102 MHz (sch/ss_m40) |
+| gain margin, capacitive network | 9.8 dB (sch/ss_m40) | 12.6 dB | 14.9 dB (pex/ff_125) |
+| phase margin, resistive 2 x 10 kOhm (labelled, gates nothing) | 56.0 deg (pex/ff_m40) | 64.4 deg | 76.4 deg (sch/ss_125) |
+| closed-loop output impedance 1 kHz / 1 MHz / 10 MHz | 3.0 / 8.1 / 74 ohm | 3.7 / 12.2 / 114 ohm | 5.2 / 19.0 / 179 ohm |
 
 Bench conditions (data in `spec/conditions.tcl`, printed by `kosta check`):
 
@@ -91,12 +134,17 @@ Bench conditions (data in `spec/conditions.tcl`, printed by `kosta check`):
 
 From the same run: DRC 0 violations (893 rules listed: main deck, extra rules,
 antenna; density not run), LVS "Circuits match uniquely" with no property
-errors, and the extracted netlist holds 297 parasitic capacitors (1877 fF in
-all) and 503 parasitic resistors. The layout's substrate ring is 199.3 x 73.1 um.
-The extracted capacitance counts each coupling capacitor twice (Magic's
-`extresist`; see "Kit and tool notes for IHP SG13G2 on this machine", section
-Extraction): the pex figures are pessimistic by that much. Mending it is the
-next issue's work; it has not been done here.
+errors; the extracted netlist holds 46 parasitic capacitors (691.7 fF in all,
+against 691.9 fF from the capacitance-only extraction) and 503 parasitic
+resistors, and its connectivity (resistors shorted, capacitors dropped)
+matches the schematic in netgen. The layout's substrate ring is 199.3 x 73.1 um.
+
+The extracted netlist is one set of parasitics: its wire resistances and
+capacitances are written as plain R and C and do not follow the corners (the
+kit's `res_rpara` and `cap_cpara` do not scale them). The devices in it (MOS,
+rppd, cap_cmim) do follow the corner's sections. The extraction stage reads
+the cap_cmim constants of every CAP section from the kit (cornerCAP.lib,
+capacitors_mod.lib) for its check of the MIM plates.
 
 ## The bias-node bypass
 
@@ -167,8 +215,12 @@ pair can take.
 - **Netlist**: writes the `.subckt` with pins `inp inn out vdd vss ibias`. The
   block holds kit devices only; the 10 uA reference, the supply and the load are
   the benches'.
-- **Simulation** (`kosta sim`): every bench at the typical corner, one thread
-  per ngspice run: `op` (supply current: all current from vdd, the reference
+- **Simulation** (`kosta sim`): every bench at every corner of the set, one
+  worker process per corner in its own run folder (`build/<variant>/sim/<view>/<corner>`),
+  as many at once as the machine has cores (`JOBS=N` caps them), one thread
+  per ngspice run. `CORNERS="tt ff_125"` runs a subset (the tests that are not
+  about corners do that, to share CI time); the check then fails every
+  recorded row at a corner left out, as not measured. The benches: `op` (supply current: all current from vdd, the reference
   branch included), `ac_open_loop` (DC gain, unity-gain frequency),
   `loop_gain` (phase margin, crossover and gain margin by Tian's double
   injection in the gain of -1; the same with the resistive network, labelled),
@@ -181,10 +233,22 @@ pair can take.
   sizes ngspice's first direct attempt met a singular matrix at the Rz-Cc node
   before gmin stepping recovered the same operating point, and such a line now
   fails the bench. Each figures file records the netlist it was made from and
-  its CRC-32. Not run yet: the slow and fast corners, temperature, mismatch.
+  its CRC-32. A corner whose section the kit lacks is refused before any
+  bench runs.
+- **Mismatch** (`kosta mc`, also in the main job): the 30 seeds of
+  `spec/mismatch.tcl` at mos_tt_mismatch (with res_typ_mismatch and
+  cap_typ_mismatch), 27 C, schematic view, split among workers, one ngspice
+  run per seed (`benches/mismatch.spice`: `setseed N`, `reset`). Per run: input
+  offset and DC CMRR. A seed that is missing, twice there, not a number, whose
+  log shows a failure or whose runs were made from another netlist fails the
+  summary; the count never shrinks.
 - **Specification check** (`kosta check`): every row of `spec/sc_buffer_1p.spec`
-  (six binding, six stretch terms) against every measured figure, with limit,
-  margin and verdict; then the figures of `spec/figures.txt` and the bench
+  (six binding, six stretch terms) against every measured figure at every
+  view and corner (and the CMRR row against the least CMRR of the mismatch
+  runs): per row the typical figures, the worst figure with the view and
+  corner that made it, its margin and the verdict; then every row at every
+  corner of each view, the datasheet MIN / TYP / MAX of every figure with where
+  each was found, the mismatch figures with their seeds, and the bench
   conditions. A binding row recorded in `spec/met_rows.txt` that is missed or
   not measured fails; so does a figures file made from another netlist than
   the view's current one (or from one that is gone), and a figure that neither
@@ -206,12 +270,32 @@ pair can take.
   errors, read from netgen's text, and on equal ordered pin lists of the two
   `.subckt` lines. The kit's KLayout LVS deck is not run. The requirements let
   LVS run in netgen where the setup allows.
-- **Extraction** (`kosta pex`): Magic RC extraction of the flattened layout
-  (`extract do resistance`, `extresist`, `cthresh 0`), checks of the netlist
-  (pins, parasitic capacitance present, nets, devices), and every bench re-run
-  on it. The rppd body node, which Magic leaves with capacitors only, has its
-  capacitance moved half to each end of the resistor. The reason is in
+- **Extraction** (`kosta pex`): Magic RC extraction of the flattened layout in
+  two passes: the wire resistances from a pass without coupling capacitance
+  (`extract do resistance`, `extresist`), every capacitance from a pass without
+  resistance (`cthresh 0`). One pass counted each coupling capacitor twice
+  (Magic's `extresist` adds it again as capacitance to ground: 1877 fF against
+  692 fF on this layout). Then checks of the netlist (pins, parasitic
+  capacitance present, nets, devices, MIM plates at each CAP section); a
+  capacitance-only extraction (`extract all; ext2spice cthresh 0`) whose total
+  must agree within 1 %; the connectivity of the re-simulated netlist
+  (resistors shorted, capacitors dropped, netgen with the kit's setup against
+  the schematic), which must match; and every bench re-run on it at every
+  corner. The rppd body node, which Magic leaves with capacitors only, has its
+  capacitance moved half to each end of the resistor. The reasons are in
   `lib/pex.tcl`. The parasitic values are one set: they do not follow corners.
+  In two passes, each net's capacitance sits on one node of the net rather
+  than along its wires.
+
+  What the kit's Magic extraction deck does not model (measured on this
+  layout, capacitance-only extraction at tt): the n-well junction (the deck
+  marks it "TBD"; no capacitor joins vdd's n-wells to vss; diffusion junctions
+  come from the models' as/ad/ps/pd); and gate poly over the channel is
+  counted at the field-poly rate (`allpoly` includes the FET types): 335.5 fF
+  of the 691.9 fF, 312 fF of it between ibias and vdd on the gates of M6 to M9,
+  about 2.2 % of the models' 15.49 pF of gate capacitance counted again. With
+  it removed (a scratch copy of the deck) the typical unity-gain frequency on
+  the extracted view read 168.8 MHz instead of 166.7 MHz.
 
 ## Tests
 
@@ -228,19 +312,48 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   (not swapped). The settling figure is the longer edge with either edge the
   slow one, an untrusted final value fails the bench, and halving the maximum
   step on the real schematic moves the figure by under 1 %.
-- **Specification**: a figure just past each binding row's limit in one view
-  while every other figure passes fails, naming row and view; the same at the
-  limit passes; stale figures (netlist changed, netlist gone, no provenance
-  line) and an unnamed figure fail; bench logs with each failure line fail.
+- **Specification** (`tests/spec.test`): a figure just past each binding row's
+  limit in one view while every other figure passes fails, naming row and
+  view; the same at the limit passes; the same at one corner (ff_125 in the
+  schematic view, ss_m40 in the extracted view) while the other 21 view-corners
+  pass, and at the mismatch runs' least CMRR; a row recorded at a corner that
+  was not run fails; stale figures (netlist changed, netlist gone, no
+  provenance line) and an unnamed figure fail; bench logs with each failure
+  line fail. The worst over corners and where it was found, the datasheet's
+  least and greatest, and the mismatch figure of the CMRR row are each tested
+  on unequal inputs in both orders; the stretch senses (above, under, within)
+  with their margins on each side of the limit.
+- **Corners** (`tests/corners.test`): each corner is really loaded: the
+  threshold of M5 and M7 read from the operating point orders ss > tt > ff,
+  sf and fs skew the two devices apart, and -40 / 125 C move it the right way
+  (a run folder named ss that loads mos_tt fails that ordering, as the test
+  asserts); a section the kit lacks (the made-up `nokit`) for MOS, RES or CAP,
+  and a temperature that is no number, are refused with the section and file
+  named; the corner set is compared with the KOSTA requirements ("Release 2")
+  and with the kit's files, and edited copies fail.
+- **Mismatch** (`tests/mc.test`): the 30 listed seeds are 30 distinct
+  integers; a run's summary is recomputed from its per-seed file; the same
+  seeds in two build folders with 1 and 2 workers give identical figures; a
+  missing, duplicated, garbled or failed run fails the summary, naming its
+  seed; the least and greatest (with their seeds) on unequal inputs in both
+  orders; `make mc N=3 SEED=40` writes the PNG; a closed-loop follower deck
+  (`tests/cases/mc_closed_loop.spice`) gives each seed's offset within 2 uV
+  and CMRR within 0.1 dB.
 - **DRC**: a metal spacing one grid step under M5.b fails and a case exactly at
   the rule passes (`tests/cases/drc_metal_spacing_at_rule.patch`, not a bug);
   empty, truncated and damaged reports fail. **LVS**: the mirror output
   shorted, a net opened, W and L just past netgen's tolerance, two ports
-  swapped, and a missing netlist. **Extraction**: a missing netlist, one with no
-  capacitance, wrong pins, a singular-matrix log.
-- **Planted faults** (`tests/faults/`, patches applied to a copy): tail width
-  tripled fails the supply-current row; Cc cut to a fifth fails the
-  phase-margin row (9.2 degrees on the schematic), each named with its figure.
+  swapped, and a missing netlist. **Extraction** (`tests/pex.test`): a missing
+  netlist, one with no capacitance, wrong pins, a singular-matrix log; a
+  capacitor counted twice (`tests/cases/pex_cap_twice.spice`) and totals just
+  past 1 % on each side fail the capacitance audit, just inside pass; one
+  finger's gate moved to another net (`tests/cases/pex_terminal_moved.spice`)
+  passes the older netlist checks and fails the connectivity audit; missing,
+  empty or garbled capacitance-only netlists fail.
+- **Planted faults** (`tests/faults/`, patches applied to a copy, run at the
+  typical corner): tail width tripled fails the supply-current row; Cc cut to a
+  fifth fails the phase-margin row (9.2 degrees on the schematic), each named
+  with its figure.
 - **Independent simulations** (`tests/independent.test`): see below.
 - **Requirements** (`tests/requirements.test`): every limit, sense and unit,
   the supply, the common mode, the load and the corner libraries are read from
@@ -252,7 +365,9 @@ exit code; a skipped test counts as failed, and so does a file that crashes
 Each figure is held to a second simulation that reaches it by another method
 and shares no measurement code: the decks in `tests/cases/independent/`, run
 in a run folder of their own, and `tests/independent_figures.py`, which
-computes each figure from the raw data they write. Both views, typical corner.
+computes each figure from the raw data they write. Both views, at the typical
+corner and at ff_125 (mos_ff, res_bcs, cap_bcs, 125 C); the other nine corners
+are not held to a second simulation.
 What every pair shares: the view's netlist, `setup.spice` (corner, supply,
 bench conditions, load), the kit's models and ngspice itself. Tolerances are at
 least five times the largest disagreement measured, and tests feed doubled,
@@ -271,11 +386,17 @@ catch them (head comment of `tests/independent.test` for each tolerance).
 | noise | linear grid, ngspice's integral | noise_log: 1000 points a decade, power-law integral over exactly 10 kHz to 500 MHz |
 | swing, both sides | DC sweep, derivative | swing_servo: out held at 62 levels, AC gain at 1 Hz, level of gain 1000 interpolated |
 
-Measured on sc_buffer_1p (`tclsh tests/run.tcl tests/independent.test`):
-every pair within 0.1 degree, 0.03 dB or 1 % in both views. What it cannot
-tell apart: on the schematic the two settling edges differ by 0.3 %, so a swap
-of the two edge times alone is caught only by the signed output steps; the two
-loop crossovers (capacitive, resistive) differ by 0.16 % on the schematic.
+Measured on sc_buffer_1p (`tclsh tests/run.tcl tests/independent.test`, tt
+and ff_125, both views): every pair within 0.1 degree, 0.04 dB or 1.3 %
+(the unity-gain frequency: driving inn instead of inp moves the crossing by
+about 1 %; its tolerance is 7 %). A figure of one corner reported as the
+other's is caught, in both orders, by every pair whose independent figures at
+the two corners differ by more than twice the tolerance (21 pairs on the
+schematic, 19 extracted). What it cannot tell apart: at tt the two settling
+edges differ by 0.3 % (schematic) and 1.7 % (extracted), under the 2 %
+tolerance, so a swap of the two edge times alone is caught there only by the
+signed output steps (at ff_125 it is caught); the two loop crossovers
+(capacitive, resistive) differ by 0.16 % on the schematic.
 Two simpler methods were tried and are printed, gating nothing: the loop gain
 from the closed-loop response alone, T = -H/(1+H), which with the capacitive
 network is dominated above 100 MHz by the feed-forward through Cin and Cf (it
@@ -300,16 +421,17 @@ figures; `tests/independent.test` holds each figure to it within 1 %.
 ## The unmet list
 
 `make unmet` (and CI at the end of every run) prints it: every specification
-row not met in every view (schematic, extracted) at every corner the
-requirements ask for (typical, slow, fast), and every item of
+row not met in every view (schematic, extracted) at every corner of the set
+(and, for the CMRR row, over the mismatch runs), and every item of
 `spec/not_built.txt`, which walks the KOSTA requirements section by section.
 It is empty only when all are done.
 
 ## Packages
 
 Nothing named in the requirements was missing for this work. The test
-scripts use Python's standard library and numpy (`.ci/install` installs numpy
-with pip where python3 lacks it). Python/scipy, which the requirements name for
+scripts use Python's standard library and numpy, and `make mc` draws its
+histogram with matplotlib (`lib/mc_histogram.py`); `.ci/install` installs
+each with pip where python3 lacks it. Python/scipy, which the requirements name for
 Release 1's proof, is not used yet.
 
 ## Tool facts measured in this work
