@@ -213,10 +213,12 @@ proc kosta::mc::extremes {pairs} {
     return [list $least $least_seed $greatest $greatest_seed]
 }
 
-# Mean and sample standard deviation (n-1) of a list of numbers.
+# Mean and sample standard deviation (n-1) of a list of numbers; one value
+# has no sample deviation: its sigma is "" (printed as not defined).
 proc kosta::mc::mean_sigma {values} {
     set n [llength $values]
-    if {$n < 2} { error "a sigma needs at least 2 runs, there are $n" }
+    if {$n < 1} { error "no runs to take a mean of" }
+    if {$n == 1} { return [list [expr {double([lindex $values 0])}] ""] }
     set sum 0.0
     foreach v $values { set sum [expr {$sum + $v}] }
     set mean [expr {$sum / $n}]
@@ -270,6 +272,12 @@ proc kosta::mc::summary {variant_name {seeds ""}} {
     return $result
 }
 
+# A sigma in V as printed: mV, or why there is none.
+proc kosta::mc::sigma_text {sigma} {
+    if {$sigma eq ""} { return "not defined for one run" }
+    return [format "%.4f mV (sample, n-1)" [expr {$sigma * 1e3}]]
+}
+
 # The figures as printed by kosta mc and written to summary.txt.
 proc kosta::mc::figures_text {variant_name summary} {
     set corner $kosta::mismatch::corner
@@ -278,7 +286,7 @@ proc kosta::mc::figures_text {variant_name summary} {
             "mc: $variant_name: $runs mismatch runs, seeds [lindex $seeds 0] .. [lindex $seeds end] ($runs listed in runs.txt)" \
             "    corner [dict get $corner mos] [dict get $corner res] [dict get $corner cap], [dict get $corner temp] C, $kosta::conditions::supply V, schematic netlist" \
             "  offset (v(inp)-v(inn) that brings out to vcm, inn at vcm, open loop):" \
-            [format "    mean %.4f mV, sigma %.4f mV (sample, n-1)" [expr {$offset_mean * 1e3}] [expr {$offset_sigma * 1e3}]] \
+            [format "    mean %.4f mV, sigma %s" [expr {$offset_mean * 1e3}] [sigma_text $offset_sigma]] \
             [format "    least %.4f mV (seed %s), greatest %.4f mV (seed %s)" \
                 [expr {$offset_min * 1e3}] $offset_min_seed [expr {$offset_max * 1e3}] $offset_max_seed] \
             "  DC CMRR (at low_freq, operating point held):" \
@@ -301,7 +309,6 @@ proc kosta::mc::run {variant_name {count ""} {first ""}} {
     } else {
         set seeds [seed_range $count $first]
     }
-    if {[llength $seeds] < 2} { error "a sigma needs at least 2 runs: ask for 2 or more" }
     kosta::require_tool ngspice
     set variant [kosta::load_variant $variant_name]
     set netlist [kosta::sim::view_netlist $variant_name sch]

@@ -5,7 +5,7 @@ Usage: mc_histogram.py RUNS_TXT PNG VARIANT
 
 Reads runs.txt (lines "seed offset_V cmrr_dB"; lines starting with # are
 comments) and draws the offsets in mV as a PNG. Any line it cannot read, or a
-file with fewer than 2 runs, stops it with exit code 1 and no PNG.
+file with no run, stops it with exit code 1 and no PNG.
 """
 import math
 import sys
@@ -30,8 +30,8 @@ def read_offsets(path):
             if not math.isfinite(value):
                 raise ValueError(f"{path} line {number}: offset is not finite: '{fields[1]}'")
             offsets.append(value)
-    if len(offsets) < 2:
-        raise ValueError(f"{path}: {len(offsets)} run(s), a histogram needs at least 2")
+    if not offsets:
+        raise ValueError(f"{path}: no run")
     return offsets
 
 
@@ -47,7 +47,7 @@ def main(argv):
         return 1
     n = len(offsets)
     mean = sum(offsets) / n
-    sigma = math.sqrt(sum((v - mean) ** 2 for v in offsets) / (n - 1))
+    sigma = f"{math.sqrt(sum((v - mean) ** 2 for v in offsets) / (n - 1)):.3f} mV" if n > 1 else "not defined (one run)"
     # About sqrt(n) bins, at least 5 (30 runs give 5).
     bins = max(5, round(math.sqrt(n)))
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
@@ -55,7 +55,7 @@ def main(argv):
     ax.axvline(mean, color="black", linestyle="--", linewidth=1)
     ax.set_xlabel("input offset voltage (mV): v(inp)-v(inn) that brings out to vcm")
     ax.set_ylabel("runs")
-    ax.set_title(f"{variant}: {n} mismatch runs, mean {mean:.3f} mV, sigma {sigma:.3f} mV")
+    ax.set_title(f"{variant}: {n} mismatch runs, mean {mean:.3f} mV, sigma {sigma}")
     fig.tight_layout()
     fig.savefig(png, format="png")
     return 0

@@ -370,11 +370,11 @@ proc kosta::spec::print_mismatch {variant_name} {
     }
     if {[catch {kosta::mc::summary $variant_name} summary]} return
     puts -nonewline [kosta::mc::figures_text $variant_name $summary]
-    puts [format "  datasheet input offset: MIN %.4f mV (seed %s), TYP %.4f mV (mean), MAX %.4f mV (seed %s), sigma %.4f mV" \
+    puts [format "  datasheet input offset: MIN %.4f mV (seed %s), TYP %.4f mV (mean), MAX %.4f mV (seed %s), sigma %s" \
         [expr {[dict get $summary offset_min] * 1e3}] [dict get $summary offset_min_seed] \
         [expr {[dict get $summary offset_mean] * 1e3}] \
         [expr {[dict get $summary offset_max] * 1e3}] [dict get $summary offset_max_seed] \
-        [expr {[dict get $summary offset_sigma] * 1e3}]]
+        [kosta::mc::sigma_text [dict get $summary offset_sigma]]]
 }
 
 proc kosta::spec::print_conditions {variant} {

@@ -7,6 +7,11 @@
 # Damaged reports are made here from the real run's report, in a scratch folder.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+# This file's real run builds in a folder of its own, so that the main
+# job's figures in build/ (tests/flow.test), from which CI prints the unmet
+# list, stay as the main job left them.
+set ::env(KOSTA_BUILD) [kosta::fresh_dir [kosta::build_dir tests [file rootname [file tail [info script]]]_build]]
+
 set variant sc_buffer_1p
 
 # One real run (layout, then the DRC gate), shared by the tests below.

@@ -372,6 +372,15 @@ test mc-make {make mc N=3 SEED=40 prints the figures and writes the offset histo
         [dict keys [mc_test::runs_lines $build]]
 } -result {0 1 1 1 1 1 {40 41 42}}
 
+test mc-make-one {make mc N=1 runs one seed: its offset, a sigma named as not defined, and the PNG} -body {
+    set build [mc_test::build mc-make-one]
+    lassign [mc_test::make_mc $build {} N=1 SEED=41] code output
+    list $code [regexp {1 mismatch runs, seeds 41 \.\. 41} $output] \
+        [regexp {sigma not defined for one run} $output] \
+        [file exists [file join $build $mc_test::variant mc offset_histogram.png]] \
+        [dict keys [mc_test::runs_lines $build]]
+} -result {0 1 1 1 41}
+
 test mc-make-plot-fails {make mc fails, and leaves no PNG, when the histogram cannot be drawn (a matplotlib that does not import)} -body {
     set build [mc_test::build mc-make-plot-fails]
     set fake [file join $build fake_python]

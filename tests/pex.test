@@ -12,6 +12,11 @@
 set ::env(KOSTA_CORNERS) {tt ff_125}
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+# This file's real run builds in a folder of its own, so that the main
+# job's figures in build/ (tests/flow.test), from which CI prints the unmet
+# list, stay as the main job left them.
+set ::env(KOSTA_BUILD) [kosta::fresh_dir [kosta::build_dir tests [file rootname [file tail [info script]]]_build]]
+
 set variant sc_buffer_1p
 set cases_dir [file join $kosta_test_root tests cases]
 

@@ -87,7 +87,7 @@ run `setseed N` then `reset`. Input offset (the differential input that brings
 out to the common mode, inn at 0.6 V, open loop): mean 0.421 mV, sigma
 1.409 mV, least -1.787 mV (seed 15), greatest 3.741 mV (seed 9). DC CMRR: least
 72.04 dB (seed 9), greatest 81.44 dB (seed 3). `make mc N=COUNT SEED=FIRST`
-runs any count and draws the offset histogram
+runs any count (one run has no sigma, and says so) and draws the offset histogram
 (`build/sc_buffer_1p/mc/offset_histogram.png`); it replaces the main job's
 runs in that folder, so run `make mc` without N before `make check`.
 
