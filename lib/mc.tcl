@@ -91,9 +91,7 @@ proc kosta::mc::prepare_worker {dir variant_name variant netlist} {
     set corner $kosta::mismatch::corner
     kosta::sim::check_corner mismatch $corner
     file mkdir $dir
-    file copy -force [file join [kosta::kit_dir] libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    kosta::write_file [file join $dir setup.spice] [kosta::sim::setup_text $variant_name $variant mismatch $corner]
-    kosta::write_file [file join $dir dut.spice] [kosta::sim::dut_text $variant_name $netlist]
+    kosta::sim::prepare_run $dir $variant_name $variant mismatch $netlist $corner
     file copy -force [file join [kosta::root] benches mismatch.spice] [file join $dir mismatch.spice]
 }
 

@@ -136,10 +136,13 @@ proc kosta::sim::dut_text {variant_name netlist} {
 }
 
 # One run folder per view and corner: the kit's .spiceinit, setup.spice and
-# dut.spice, written once before any bench starts there.
-proc kosta::sim::prepare_run {dir variant_name variant corner_name netlist} {
+# dut.spice, written once before any bench starts there. sections: the
+# corner's {mos res cap temp}, by default those of the named corner of the
+# set (the mismatch runs give their own).
+proc kosta::sim::prepare_run {dir variant_name variant corner_name netlist {sections {}}} {
+    if {$sections eq ""} { set sections [corner $corner_name] }
     file copy -force [file join [kosta::kit_dir] libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    kosta::write_file [file join $dir setup.spice] [setup_text $variant_name $variant $corner_name [corner $corner_name]]
+    kosta::write_file [file join $dir setup.spice] [setup_text $variant_name $variant $corner_name $sections]
     kosta::write_file [file join $dir dut.spice] [dut_text $variant_name $netlist]
 }
 
