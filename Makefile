@@ -13,7 +13,7 @@ ifdef JOBS
 export KOSTA_JOBS := $(JOBS)
 endif
 
-.PHONY: all test unmet netlist sim layout drc lvs pex check clean mc
+.PHONY: all test unmet size netlist sim layout drc lvs pex check clean mc tables proof
 
 all:
 	$(KOSTA) all $(VARIANT)
@@ -24,13 +24,23 @@ test:
 unmet:
 	$(KOSTA) unmet $(VARIANT)
 
-netlist sim layout drc lvs pex check:
+size netlist sim layout drc lvs pex check:
 	$(KOSTA) $@ $(VARIANT)
 
 # Mismatch runs: `make mc` runs the listed seeds of spec/mismatch.tcl;
 # `make mc N=COUNT SEED=FIRST` runs seeds FIRST .. FIRST+COUNT-1 (give both).
 mc:
 	$(KOSTA) mc $(VARIANT) $(N) $(SEED)
+
+# The gm/ID tables of the hv devices and the rppd / cap_cmim constants the
+# sizing flow reads (tables/, committed): regenerated from ngspice runs.
+tables:
+	$(KOSTA) tables
+
+# The Two-stage Miller op-amp design report's pole pair through the model of
+# lib/model.tcl (tests/model.test holds it against scipy).
+proof:
+	$(KOSTA) proof
 
 clean:
 	rm -rf build

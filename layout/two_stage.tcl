@@ -369,7 +369,11 @@ proc two_stage::mos_terminals {name nets side} {
     # The gate bar nearest the channel.
     set bar [dict get $f [expr {$side eq "down" ? "bottom_bar" : "top_bar"}]]
     lassign $bar bx1 by1 bx2 by2
-    add_terminal $name g $g m2 [expr {$bx1 + $pad / 2.0}] [expr {$bx2 - $pad / 2.0}] [expr {($by1 + $by2) / 2.0}]
+    # x may also lie up to 1 um beyond the bar's right end (a short gate bar
+    # leaves no free drop beside the drain and source drops of a one-finger
+    # device): the Metal2 bar is then extended to the via (kind m2bar).
+    add_terminal $name g $g m2bar [expr {$bx1 + $pad / 2.0}] [expr {$bx2 - $pad / 2.0 + 1.0}] [expr {($by1 + $by2) / 2.0}] \
+        bar_x2 $bx2
     ring_terminal $name $b [dict get $f ring] $side
 }
 
@@ -454,6 +458,14 @@ proc two_stage::draw_terminal_stack {terminal x} {
     switch -- [dict get $terminal kind] {
         m3 { via_stack $x $y 3 4 }
         m2 { via_stack $x $y 2 4 }
+        m2bar {
+            set hw [expr {$pad / 2.0}]
+            set bar_x2 [dict get $terminal bar_x2]
+            if {$x + $hw > $bar_x2} {
+                paint_rect m2 [expr {$bar_x2 - $hw}] [expr {$y - $hw}] [expr {$x + $hw}] [expr {$y + $hw}]
+            }
+            via_stack $x $y 2 4
+        }
         m2jog {
             set from_x [dict get $terminal from_x]
             via_stack $from_x $y 2 3

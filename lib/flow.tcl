@@ -8,6 +8,7 @@ namespace eval kosta::flow {
     # stage that fails leaves nothing of an earlier run for a later stage to
     # judge (the figures also carry their netlist's CRC: kosta::sim::read_figures).
     variable stale_outputs {
+        size    {size sim/size}
         netlist {netlist sim/sch mc}
         layout  {layout drc lvs pex sim/pex}
         pex     {pex sim/pex}
@@ -25,6 +26,7 @@ proc kosta::flow::clear_stale {name variant_name} {
 proc kosta::flow::stage {name variant_name} {
     clear_stale $name $variant_name
     switch -- $name {
+        size    { kosta::size::command $variant_name; return 0 }
         netlist { puts "netlist: [kosta::netlist::run $variant_name]"; return 0 }
         sim     { kosta::sim::run $variant_name; return 0 }
         mc      { kosta::mc::run $variant_name; return 0 }
@@ -38,10 +40,12 @@ proc kosta::flow::stage {name variant_name} {
     error "unknown stage $name"
 }
 
-# Runs every stage; a failed gate does not stop the later ones, so the table shows all.
+# Runs every stage; a failed gate does not stop the later ones, so the table
+# shows all. A failed size stage writes no sizes: the later stages then run on
+# the sizes/ file as it was, and the job fails.
 proc kosta::flow::all {variant_name} {
     set failed 0
-    foreach name {netlist sim mc layout drc lvs pex check} {
+    foreach name {size netlist sim mc layout drc lvs pex check} {
         if {[catch {stage $name $variant_name} result]} {
             puts "$name: FAIL: $result"
             set failed 1

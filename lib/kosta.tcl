@@ -4,6 +4,7 @@
 namespace eval kosta {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable variants [dict create]
+    variable sizes [dict create]
 }
 
 proc kosta::root {} {
@@ -99,13 +100,20 @@ proc kosta::run_logged {dir log args} {
 }
 
 # A variant file calls kosta::variant NAME DICT; the dict holds the generator
-# parameters and the device sizes.
+# parameters (load, Cc, current budget). The device sizes are the sizing
+# flow's output: sizes/NAME.tcl calls kosta::sizes NAME DICT (lib/size.tcl).
 proc kosta::variant {name params} {
     variable variants
     dict set variants $name $params
 }
 
-proc kosta::load_variant {name} {
+proc kosta::sizes {name devices} {
+    variable sizes
+    dict set sizes $name $devices
+}
+
+# The variant's parameters (variants/NAME.tcl).
+proc kosta::load_params {name} {
     variable variants
     set path [file join [root] variants $name.tcl]
     if {![file readable $path]} { error "variant $name has no file variants/$name.tcl" }
@@ -114,6 +122,17 @@ proc kosta::load_variant {name} {
     return [dict get $variants $name]
 }
 
-foreach stage {pool topology netlist sim mc spec layout drc lvs pex unmet flow} {
+# The parameters with the generated sizes under the key devices.
+proc kosta::load_variant {name} {
+    variable sizes
+    set params [load_params $name]
+    set path [file join [root] sizes $name.tcl]
+    if {![file readable $path]} { error "variant $name has no sizes: sizes/$name.tcl is missing (run kosta size $name)" }
+    source $path
+    if {![info exists sizes] || ![dict exists $sizes $name]} { error "sizes/$name.tcl does not define the sizes of $name" }
+    return [dict merge $params [dict create devices [dict get $sizes $name]]]
+}
+
+foreach stage {pool topology tables passives model size netlist sim mc spec layout drc lvs pex unmet flow} {
     source [file join $kosta::root lib $stage.tcl]
 }

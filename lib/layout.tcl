@@ -20,7 +20,7 @@ proc kosta::layout::params_text {variant_name variant} {
         append devices "        [list $name $model $terminals [dict get $sizes $name]]\n"
     }
     return [join [list \
-        "# Written by bin/kosta layout $variant_name from variants/$variant_name.tcl and lib/topology.tcl;" \
+        "# Written by bin/kosta layout $variant_name from sizes/$variant_name.tcl and lib/topology.tcl;" \
         "# read by layout/two_stage.tcl in this folder." \
         "set kosta_layout \{" \
         "    variant [list $variant_name]" \

@@ -24,7 +24,7 @@ proc kosta::netlist::subckt_text {variant_name variant} {
     set pins [kosta::topology::pins]
     set lines [list \
         "* $variant_name: two-stage Miller op-amp on IHP SG13G2, 3.3 V hv devices." \
-        "* Written by: bin/kosta netlist $variant_name (from variants/$variant_name.tcl and lib/topology.tcl)." \
+        "* Written by: bin/kosta netlist $variant_name (from sizes/$variant_name.tcl, variants/$variant_name.tcl and lib/topology.tcl)." \
         "* Pins: inp, inn inputs; out output; vdd, vss supply; ibias sinks the 10 uA reference" \
         "* (the PMOS diode M6 sources it; the bias block of a later release supplies it)." \
         ".subckt $variant_name [join $pins]"]

@@ -201,7 +201,7 @@ proc kosta::sim::run_dir {variant_name view corner_name} {
 
 # A fresh run folder for one view and corner, prepared; returns its path.
 proc kosta::sim::prepare_view {variant_name view netlist corner_name} {
-    set variant [kosta::load_variant $variant_name]
+    set variant [kosta::load_params $variant_name]
     check_corner $corner_name [corner $corner_name]
     set dir [kosta::fresh_dir [run_dir $variant_name $view $corner_name]]
     prepare_run $dir $variant_name $variant $corner_name $netlist
@@ -239,22 +239,24 @@ proc kosta::sim::run_view {variant_name view netlist corner_name} {
     return [run_prepared $variant_name $view $netlist $corner_name]
 }
 
-# Every bench for one view at every corner of the run (corner_names), one
-# worker process per corner in its own run folder, as many at once as
-# kosta::pool::width allows. Returns a dict corner -> "" when its benches
-# passed, or why they failed (the worker's log, worker.log in the run folder).
-proc kosta::sim::run_views {variant_name view netlist} {
+# Every bench for one view at every corner of the run (corner_names, or the
+# corners given: the sizing flow's refinement), one worker process per corner
+# in its own run folder, as many at once as kosta::pool::width allows. Returns
+# a dict corner -> "" when its benches passed, or why they failed (the
+# worker's log, worker.log in the run folder).
+proc kosta::sim::run_views {variant_name view netlist {corners {}}} {
+    if {![llength $corners]} { set corners [corner_names] }
     set jobs {}
     set worker [file join [kosta::root] lib sim_worker.tcl]
     set started [clock milliseconds]
-    foreach corner_name [corner_names] {
+    foreach corner_name $corners {
         set dir [prepare_view $variant_name $view $netlist $corner_name]
         lappend jobs [list $corner_name $dir worker.log \
             [info nameofexecutable] $worker $variant_name $view $netlist $corner_name]
     }
     set codes [kosta::pool::run $jobs]
     set outcome [dict create]
-    foreach corner_name [corner_names] {
+    foreach corner_name $corners {
         set log [file join [run_dir $variant_name $view $corner_name] worker.log]
         if {[dict get $codes $corner_name] == 0} {
             dict set outcome $corner_name ""
@@ -278,11 +280,10 @@ proc kosta::sim::view_netlist {variant_name view} {
     error "unknown view $view"
 }
 
-# Returns {figures problem}: the figures of one view and corner, and "" or
-# why they are refused (made from another netlist than the view's current
-# one, or from a netlist that is gone). A file that does not parse is an error.
-proc kosta::sim::read_figures {variant_name view corner_name} {
-    set path [figures_path $variant_name $view $corner_name]
+# Returns {figures source}: the figures of a figures.tcl file and its
+# provenance {netlist crc}. A line that does not parse, or a missing
+# provenance line, is an error.
+proc kosta::sim::read_figures_file {path} {
     set figures [dict create]
     set source ""
     foreach line [split [kosta::read_file $path] \n] {
@@ -297,6 +298,14 @@ proc kosta::sim::read_figures {variant_name view corner_name} {
         dict set figures {*}$line
     }
     if {$source eq ""} { error "$path: no provenance line (# netlist PATH crc CRC)" }
+    return [list $figures $source]
+}
+
+# Returns {figures problem}: the figures of one view and corner, and "" or
+# why they are refused (made from another netlist than the view's current
+# one, or from a netlist that is gone). A file that does not parse is an error.
+proc kosta::sim::read_figures {variant_name view corner_name} {
+    lassign [read_figures_file [figures_path $variant_name $view $corner_name]] figures source
     lassign $source netlist crc
     set current [file normalize [view_netlist $variant_name $view]]
     if {$netlist ne $current} {

@@ -1,5 +1,5 @@
 # The main job of the README (`make all`: bin/kosta all sc_buffer_1p) as a CI
-# gate: netlist, every bench at every corner of the set, layout, the kit's KLayout
+# gate: the sizing flow (kosta size), netlist, every bench at every corner of the set, layout, the kit's KLayout
 # DRC, LVS (Magic extraction and netgen), RC extraction with every bench re-run
 # on it, and the specification check against spec/met_rows.txt. It runs in the
 # repository's build/ so that CI prints the unmet list from the same figures.
@@ -14,6 +14,24 @@ puts "---- end of main job output ----"
 test flow-all-1 {the main job passes every gate for sc_buffer_1p} -body {
     set code
 } -result 0
+
+test flow-size-1 {the main job's sizing flow met every aim and wrote the sizes} -body {
+    list [regexp {refinement: every aim met after round [0-9]+} $output] \
+         [string match "*size: wrote *sizes/sc_buffer_1p.tcl and *sizes/sc_buffer_1p.txt*" $output]
+} -result {1 1}
+
+# The same inputs give the same sizes: what the main job wrote into sizes/
+# equals the copy committed (git HEAD). A checkout without git cannot show it,
+# and fails.
+test flow-size-2 {the sizes and the sizing report the main job wrote equal the committed sizes/ files} -body {
+    set differ {}
+    foreach name {sc_buffer_1p.tcl sc_buffer_1p.txt} {
+        set committed [exec git -C $kosta_test_root show HEAD:sizes/$name]
+        set written [string trimright [kosta::read_file [file join $kosta_test_root sizes $name]] \n]
+        if {$committed ne $written} { lappend differ $name }
+    }
+    set differ
+} -result {}
 
 foreach {name pattern} {
     drc   {*drc: sc_buffer_1p: PASS*}

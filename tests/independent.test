@@ -380,6 +380,26 @@ foreach view $views {
     }
 }
 
+# The largest disagreement of each pair over the views and corners, printed
+# beside its tolerance (relative for rel and step pairs, absolute for abs).
+foreach {name kind tolerance} $pairs {
+    set largest -1
+    set where ""
+    foreach view $views {
+        foreach corner $corners {
+            if {![dict exists $project $view $corner $name] || ![dict exists $independent $view $corner $name]} continue
+            set a [dict get $project $view $corner $name]
+            set b [dict get $independent $view $corner $name]
+            set diff [expr {abs($a - $b)}]
+            if {$kind ne "abs" && $b != 0} { set diff [expr {$diff / abs($b)}] }
+            if {$diff > $largest} { set largest $diff; set where $view/$corner }
+        }
+    }
+    if {$largest >= 0} {
+        puts [format "independent: largest disagreement %-18s %.3g (%s, tolerance %g) at %s" $name $largest $kind $tolerance $where]
+    }
+}
+
 # --- tests --------------------------------------------------------------------
 
 test independent-flow-1 {the flow ran on the copy: netlist, sim, layout, pex} -body {

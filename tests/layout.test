@@ -60,10 +60,10 @@ test layout-magic-silent-1 {Magic exiting 0 without writing a layout fails the s
 
 test layout-finger-grid-1 {a width whose per-finger value is off the 0.01 um grid is refused} -body {
     set copy [kosta_test::copy_repo layout_finger_grid]
-    set text [kosta::read_file [file join $copy variants sc_buffer_1p.tcl]]
-    set changed [regsub {M1 \{w 48 } $text "M1 \{w 48.02 " text]
-    if {!$changed} { error "M1's width was not found in the variant file" }
-    kosta::write_file [file join $copy variants sc_buffer_1p.tcl] $text
+    set text [kosta::read_file [file join $copy sizes sc_buffer_1p.tcl]]
+    set changed [regsub {M1 \{w [0-9.]+ l ([0-9.]+) nf 4\}} $text "M1 \{w 48.02 l \\1 nf 4\}" text]
+    if {!$changed} { error "M1's size (4 fingers) was not found in sizes/sc_buffer_1p.tcl" }
+    kosta::write_file [file join $copy sizes sc_buffer_1p.tcl] $text
     lassign [kosta_test::kosta $copy layout sc_buffer_1p] code output
     list $code [regexp {M1: w/nf = 12.005 um is not on the 0.01 um grid} $output]
 } -result {1 1}

@@ -324,12 +324,20 @@ test pex-cmim-4 {the cap sections of the corner set and their MIM constants are 
     }
 } -result {cap_typ {1.5e-15 1 4e-17} cap_wcs {1.65e-15 1.1 4e-17} cap_bcs {1.35e-15 0.9 4e-17}}
 
+# Expected: the capacitance per area and perimeter measured by ngspice runs
+# of cap_cmim (tables/passives.txt, lib/passives.tcl) at Cc's generated w and l.
 test pex-cmim-5 {the drawn MIM value per section: carea x area + CJSW x perimeter of its w and l} -body {
     set netlist [kosta::pex::parse_netlist $real_netlist]
     set sections [kosta::pex::cap_section_params [kosta::pex::cap_sections]]
     lassign [lindex [kosta::pex::cmim_parasitics $netlist $sections] 0] name across drawn
-    dict map {section value} $drawn { format %.4g [expr {$value * 1e15}] }
-} -result {cap_typ 386.6 cap_wcs 425 cap_bcs 348.2}
+    set cc [dict get [kosta::load_variant sc_buffer_1p] devices Cc]
+    set differ {}
+    dict for {section value} $drawn {
+        set measured [kosta::passives::cmim_capacitance [dict get $cc w] [dict get $cc l] $section]
+        if {abs($value - $measured) > 1e-3 * $measured} { lappend differ "$section [format %.4g [expr {$value * 1e15}]] fF against [format %.4g [expr {$measured * 1e15}]] fF" }
+    }
+    list [lsort [dict keys $drawn]] $differ
+} -result {{cap_bcs cap_typ cap_wcs} {}}
 
 test pex-cmim-kit-1 {a kit whose cornerCAP.lib lacks the cap_bcs section fails the check} -body {
     set root [pex_test::fake_kit nobcs {apply {{file text} {
@@ -441,7 +449,18 @@ test pex-conn-real-2 {netgen merged the fingers: the shorted copy holds one line
     set dir [kosta_test::scratch pex_conn_real_fingers]
     kosta::pex::connectivity_audit $variant $real_netlist $schematic_netlist $dir
     set report [kosta::read_file [file join $dir report.txt]]
-    list [regexp {sg13_hv_nmos \(10->3\)} $report] [regexp {sg13_hv_pmos \(35->6\)} $report]
+    # Fingers and devices per model, from the generated sizes.
+    set fingers [dict create sg13_hv_nmos 0 sg13_hv_pmos 0]
+    set count [dict create sg13_hv_nmos 0 sg13_hv_pmos 0]
+    dict for {name size} [dict get [kosta::load_variant sc_buffer_1p] devices] {
+        set model [kosta::topology::model_of $name]
+        if {![dict exists $fingers $model]} continue
+        dict incr fingers $model [dict get $size nf]
+        dict incr count $model
+    }
+    lmap model {sg13_hv_nmos sg13_hv_pmos} {
+        regexp "$model \\([dict get $fingers $model]->[dict get $count $model]\\)" $report
+    }
 } -result {1 1}
 
 test pex-conn-case-1 {the kept unplanted netlist matches its schematic} -body {

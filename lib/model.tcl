@@ -1,0 +1,232 @@
+# The two-pole op-amp model of the KOSTA requirements ("Release 1") and of the
+# Two-stage Miller op-amp design report, section 4.
+#
+# Open loop: H(s) = a0*wp1*wp2 / ((s + wp1)(s + wp2)), a0 the DC gain. The
+# report writes A0/((s + wp1)(s + wp2)); its A0 there is this whole constant
+# a0*wp1*wp2 (with a0 alone the DC gain would be a0/(wp1*wp2)).
+# Loop gain beta*H; the inverting amplifier of gain minus one closes the loop
+# with beta = 1/2, as T(s) = H/(2 + H), which settling below steps.
+# Frequencies are in rad/s in and out, except where a name says Hz.
+
+namespace eval kosta::model {
+    # Fixed iteration counts of the searches below (no time limits).
+    variable bisections 200
+    variable bracket_steps 400
+}
+
+proc kosta::model::require_positive {args} {
+    foreach {name value} $args {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "model: $name must be a positive number, not '$value'"
+        }
+    }
+}
+
+# w where |beta*H(jw)| = 1. With x = w^2:
+# x^2 + b x + c = 0, b = wp1^2 + wp2^2, c = wp1^2 wp2^2 - K^2 (< 0),
+# K = beta*a0*wp1*wp2; the positive root is written as
+# -2c/(b + sqrt(b^2 - 4c)), b^2 - 4c = (wp2^2 - wp1^2)^2 + 4K^2 (no cancellation).
+proc kosta::model::crossover {a0 wp1 wp2 {beta 1}} {
+    require_positive a0 $a0 wp1 $wp1 wp2 $wp2 beta $beta
+    if {$beta * $a0 <= 1} {
+        error "model: no crossover: beta*a0 = [expr {$beta * $a0}] is not above 1"
+    }
+    set k [expr {$beta * $a0 * $wp1 * $wp2}]
+    set b [expr {$wp1 * $wp1 + $wp2 * $wp2}]
+    set minus_c [expr {($k - $wp1 * $wp2) * ($k + $wp1 * $wp2)}]
+    set root [expr {sqrt(($wp2 * $wp2 - $wp1 * $wp1) ** 2 + 4.0 * $k * $k)}]
+    return [expr {sqrt(2.0 * $minus_c / ($b + $root))}]
+}
+
+# 180 - atan(wc/wp1) - atan(wc/wp2), degrees, at the crossover of beta*H.
+proc kosta::model::phase_margin {a0 wp1 wp2 {beta 1}} {
+    set wc [crossover $a0 $wp1 $wp2 $beta]
+    set pi [expr {acos(-1)}]
+    return [expr {180.0 - (atan($wc / $wp1) + atan($wc / $wp2)) * 180.0 / $pi}]
+}
+
+# T = H/(2 + H) = (a0*wp1*wp2/2) / (s^2 + 2 sigma s + wn^2):
+# sigma = (wp1 + wp2)/2, wn^2 = wp1*wp2*(1 + a0/2), and
+# delta^2 = sigma^2 - wn^2 = (wp1 - wp2)^2/4 - a0*wp1*wp2/2
+# (> 0 over-damped, = 0 critically damped, < 0 under-damped).
+proc kosta::model::closed_loop {a0 wp1 wp2} {
+    require_positive a0 $a0 wp1 $wp1 wp2 $wp2
+    return [dict create sigma [expr {($wp1 + $wp2) / 2.0}] \
+        wn2 [expr {$wp1 * $wp2 * (1.0 + $a0 / 2.0)}] \
+        delta2 [expr {($wp1 - $wp2) ** 2 / 4.0 - $a0 * $wp1 * $wp2 / 2.0}]]
+}
+
+# (1 - exp(-x))/x for x >= 0, 1 at x = 0; accurate for small x: with
+# u = exp(-x) as computed, (1 - u)/(-log(u)) (Kahan's expm1).
+proc kosta::model::decay_ratio {x} {
+    if {$x == 0} { return 1.0 }
+    set u [expr {exp(-$x)}]
+    if {$u == 1.0} { return 1.0 }
+    return [expr {(1.0 - $u) / -log($u)}]
+}
+
+# The step response's error relative to its final value, y(t)/y_final - 1,
+# for the loop dict of closed_loop. Over-damped (roots -sigma +- delta):
+# -e^-(sigma-delta)t * [(1 - m/2) + sigma*t*r] with m = 1 - e^-2 delta t and
+# r = m/(2 delta t), sigma - delta = wn^2/(sigma + delta); critically damped:
+# -(1 + sigma t) e^-sigma t; under-damped (wd^2 = -delta^2):
+# -e^-sigma t * [cos(wd t) + sigma/wd sin(wd t)].
+proc kosta::model::step_error {loop t} {
+    dict with loop {}
+    if {$delta2 > 0} {
+        set delta [expr {sqrt($delta2)}]
+        set r [decay_ratio [expr {2.0 * $delta * $t}]]
+        set m [expr {2.0 * $delta * $t * $r}]
+        return [expr {-exp(-$wn2 / ($sigma + $delta) * $t) * ((1.0 - $m / 2.0) + $sigma * $t * $r)}]
+    }
+    if {$delta2 == 0} {
+        return [expr {-(1.0 + $sigma * $t) * exp(-$sigma * $t)}]
+    }
+    set wd [expr {sqrt(-$delta2)}]
+    return [expr {-exp(-$sigma * $t) * (cos($wd * $t) + $sigma / $wd * sin($wd * $t))}]
+}
+
+# Bisection on [lo, hi] for the time where |error| falls to tolerance: |error|
+# is above tolerance before it and at most tolerance from it to hi.
+proc kosta::model::band_exit {loop tolerance lo hi} {
+    variable bisections
+    for {set i 0} {$i < $bisections} {incr i} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        if {abs([step_error $loop $mid]) > $tolerance} { set lo $mid } else { set hi $mid }
+    }
+    return $hi
+}
+
+# Over- or critically damped: the error rises monotonically from -1 to 0, so
+# one exit; hi doubles from 1/(sigma - delta) until the error is inside the band.
+proc kosta::model::settle_monotonic {loop tolerance} {
+    variable bracket_steps
+    dict with loop {}
+    set hi [expr {($sigma + sqrt($delta2)) / $wn2}]
+    for {set i 0} {$i < $bracket_steps} {incr i} {
+        if {abs([step_error $loop $hi]) <= $tolerance} {
+            return [band_exit $loop $tolerance 0.0 $hi]
+        }
+        set hi [expr {2.0 * $hi}]
+    }
+    error "model: settling not bracketed in $bracket_steps doublings"
+}
+
+# Under-damped: the error's extrema are at t_k = k*pi/wd with |error| =
+# e^-sigma t_k. The last exit lies after the last extremum above the band
+# (t_0 = 0 when no overshoot leaves it) and before the next one.
+proc kosta::model::settle_ringing {loop tolerance} {
+    set sigma [dict get $loop sigma]
+    set half_period [expr {acos(-1) / sqrt(-[dict get $loop delta2])}]
+    set k [expr {int(floor(log(1.0 / $tolerance) / ($sigma * $half_period)))}]
+    while {exp(-$sigma * ($k + 1) * $half_period) > $tolerance} { incr k }
+    while {$k > 0 && exp(-$sigma * $k * $half_period) <= $tolerance} { incr k -1 }
+    return [band_exit $loop $tolerance [expr {$k * $half_period}] [expr {($k + 1) * $half_period}]]
+}
+
+# The time after which the step response of T = H/(2 + H) stays within
+# tolerance*|final| of its final value a0/(2 + a0), seconds.
+proc kosta::model::settling {a0 wp1 wp2 {tolerance 1e-3}} {
+    if {![string is double -strict $tolerance] || !($tolerance > 0 && $tolerance < 1)} {
+        error "model: tolerance must lie between 0 and 1, not '$tolerance'"
+    }
+    set loop [closed_loop $a0 $wp1 $wp2]
+    if {[dict get $loop delta2] >= 0} { return [settle_monotonic $loop $tolerance] }
+    return [settle_ringing $loop $tolerance]
+}
+
+# {wp1 wp2} for a DC gain a0, a gain-bandwidth gbw_rad = a0*wp1 and a phase
+# margin pm_deg of beta*H: wp1 = gbw_rad/a0 (the dominant pole), wp2 >= wp1 by
+# bisection on log(wp2). Over wp2 >= wp1 the phase margin goes from
+# 180 - 2*atan(sqrt(beta*a0 - 1)) (wp2 = wp1) towards
+# 180 - atan(sqrt((beta*a0)^2 - 1)) (wp2 -> infinity), rising with wp2 (a
+# scan of a0 1.5 to 1e5 at beta 1 and 1/2, 4000 points over ten decades of
+# wp2/wp1, found it monotonic); outside that range the ask is unreachable.
+proc kosta::model::pole_pair {a0 gbw_rad beta pm_deg} {
+    variable bisections
+    variable bracket_steps
+    require_positive a0 $a0 gbw_rad $gbw_rad beta $beta
+    if {![string is double -strict $pm_deg]} { error "model: phase margin '$pm_deg' is not a number" }
+    set wp1 [expr {double($gbw_rad) / $a0}]
+    set lowest [phase_margin $a0 $wp1 $wp1 $beta]
+    set pi [expr {acos(-1)}]
+    set limit [expr {180.0 - atan(sqrt(($beta * $a0) ** 2 - 1.0)) * 180.0 / $pi}]
+    if {$pm_deg < $lowest || $pm_deg >= $limit} {
+        error [format "model: phase margin %g degrees unreachable: with wp2 >= wp1 it lies from %.6g (wp2 = wp1) up to, not reaching, %.6g degrees" \
+            $pm_deg $lowest $limit]
+    }
+    set lo $wp1
+    set hi [expr {2.0 * $wp1}]
+    set steps 0
+    while {[phase_margin $a0 $wp1 $hi $beta] < $pm_deg} {
+        if {[incr steps] > $bracket_steps} { error "model: phase margin $pm_deg degrees not bracketed" }
+        set lo $hi
+        set hi [expr {2.0 * $hi}]
+    }
+    for {set i 0} {$i < $bisections} {incr i} {
+        set mid [expr {sqrt($lo * $hi)}]
+        if {[phase_margin $a0 $wp1 $mid $beta] < $pm_deg} { set lo $mid } else { set hi $mid }
+    }
+    return [list $wp1 $hi]
+}
+
+# Crossover (rad/s), phase margin (degrees) and 0.1 % settling (s) of one pair.
+proc kosta::model::figures {a0 wp1 wp2 beta} {
+    return [dict create crossover [crossover $a0 $wp1 $wp2 $beta] \
+        phase_margin [phase_margin $a0 $wp1 $wp2 $beta] settling [settling $a0 $wp1 $wp2]]
+}
+
+# The proof of the KOSTA requirements ("Release 1"): the pole pair of the
+# Two-stage Miller op-amp design report, section 4 (wp1 = 2 pi 80 kHz,
+# wp2 = 2 pi 1600 MHz) with a0 = 5000, the report's DC gain requirement there
+# (the report does not print the A0 of its MATLAB model). Crossover in Hz and
+# phase margin at beta = 1 (the report's "phase margin of the open loop
+# transfer function"; it prints 388 MHz and 75 degrees) and at beta = 1/2 (the
+# loop the inverting amplifier closes), the 0.1 % settling of T = H/(2 + H)
+# and its 2 % settling (the report prints a 2.8 ns settling time without its
+# band). Returns a dict.
+proc kosta::model::report_proof {} {
+    set pi [expr {acos(-1)}]
+    set a0 5000.0
+    set wp1 [expr {2 * $pi * 80e3}]
+    set wp2 [expr {2 * $pi * 1600e6}]
+    set proof [dict create a0 $a0 wp1 $wp1 wp2 $wp2]
+    foreach {key beta} {beta_1 1.0 beta_half 0.5} {
+        dict set proof crossover_hz_$key [expr {[crossover $a0 $wp1 $wp2 $beta] / (2 * $pi)}]
+        dict set proof phase_margin_$key [phase_margin $a0 $wp1 $wp2 $beta]
+    }
+    dict set proof settling_0p1 [settling $a0 $wp1 $wp2 1e-3]
+    dict set proof settling_2 [settling $a0 $wp1 $wp2 0.02]
+    dict set proof report {crossover_hz 388e6 phase_margin 75 settling 2.8e-9}
+    return $proof
+}
+
+# report_proof as lines: "name value".
+proc kosta::model::report_proof_lines {} {
+    set lines {}
+    dict for {name value} [report_proof] {
+        if {$name eq "report"} {
+            dict for {figure printed} $value { lappend lines "report_$figure $printed" }
+        } else {
+            lappend lines "$name $value"
+        }
+    }
+    return [join $lines \n]
+}
+
+# `kosta proof`: the report's pole pair through this model, beside the
+# figures the report prints. tests/model.test holds the same figures against
+# tests/model_scipy.py (scipy.signal).
+proc kosta::model::print_report_proof {} {
+    set p [report_proof]
+    set pi [expr {acos(-1)}]
+    puts "proof: the pole pair of the Two-stage Miller op-amp design report, section 4:"
+    puts [format "  wp1 = 2 pi %g kHz, wp2 = 2 pi %g MHz, A0 %g (the report's DC gain requirement; its MATLAB model's A0 is not printed)" \
+        [expr {[dict get $p wp1] / 2 / $pi / 1e3}] [expr {[dict get $p wp2] / 2 / $pi / 1e6}] [dict get $p a0]]
+    puts [format "  crossover, beta 1 (open loop):     %.2f MHz    report: 388 MHz" [expr {[dict get $p crossover_hz_beta_1] / 1e6}]]
+    puts [format "  phase margin, beta 1:              %.2f degrees  report: 75 degrees" [dict get $p phase_margin_beta_1]]
+    puts [format "  crossover, beta 1/2 (gain of -1):  %.2f MHz    report: not printed" [expr {[dict get $p crossover_hz_beta_half] / 1e6}]]
+    puts [format "  phase margin, beta 1/2:            %.2f degrees  report: not printed" [dict get $p phase_margin_beta_half]]
+    puts [format "  0.1 %% settling of H/(2+H):         %.3f ns     report: not printed" [expr {[dict get $p settling_0p1] * 1e9}]]
+    puts [format "  2 %% settling of H/(2+H):           %.3f ns     report: 2.8 ns (\"settling time\", band not named)" [expr {[dict get $p settling_2] * 1e9}]]
+}

@@ -1,0 +1,704 @@
+# Sizing stage: the two-stage sizing flow of the Two-stage Miller op-amp
+# design report (section 4, "Selection of Initial Design Parameters", and
+# section 5, "Modifications to Meet Specs"), on the gm/ID tables measured from
+# this kit (tables/, lib/tables.tcl) and the measured rppd and cap_cmim
+# constants (tables/passives.txt, lib/passives.tcl). None of the report's own
+# figures (its 270 nm length, current densities and gm/W) enters the flow.
+#
+# `kosta size VARIANT` prints every step with its inputs and outputs, runs the
+# refinement (simulate, compare, adjust, by a count of rounds) and writes
+# sizes/VARIANT.tcl (the sizes the netlist and layout stages read) and
+# sizes/VARIANT.txt (the printed steps). A specification the flow cannot reach
+# is an error naming the row and the figure reached, and nothing is written.
+
+source [file join [kosta::root] spec sizing.tcl]
+
+namespace eval kosta::size {
+    variable log {}
+    # role -> device model of the table it is read from
+    variable role_model {
+        pair sg13_hv_pmos mirror sg13_hv_nmos second sg13_hv_nmos source sg13_hv_pmos
+    }
+    # The refinement's rules, the first missed row in this order is adjusted.
+    variable rule_order {supply_current phase_margin dc_gain cmrr_dc ugf settle_drift settling_0p1}
+    # device -> role; M9 (the bias bypass) is sized by its own step.
+    variable device_role {
+        M1 pair M2 pair M3 mirror M4 mirror M5 second M6 source M7 source M8 source
+    }
+}
+
+# ---------------------------------------------------------------- data
+
+proc kosta::size::choice {name} {
+    variable choices
+    foreach {key value unit why} $choices {
+        if {$key eq $name} { return $value }
+    }
+    error "spec/sizing.tcl has no choice $name"
+}
+
+proc kosta::size::say {text} {
+    variable log
+    append log $text \n
+    puts $text
+}
+
+# The limit of a binding row of the variant's specification, in SI units.
+proc kosta::size::row_limit {rows name} {
+    set row [kosta::spec::row_of $rows $name]
+    if {$row eq ""} { error "the specification has no row $name" }
+    return [expr {[dict get $row limit] * [kosta::spec::scale_of [dict get $row unit]]}]
+}
+
+# The refinement aim of a row: the row with its limit tightened (spec/sizing.tcl, aims).
+proc kosta::size::aim_row {row} {
+    variable aims
+    set name [dict get $row row]
+    if {![dict exists $aims $name]} { error "spec/sizing.tcl has no refinement aim for row $name" }
+    lassign [dict get $aims $name] how amount
+    set limit [dict get $row limit]
+    switch -- $how {
+        scale { set limit [expr {$limit * $amount}] }
+        add   { set limit [expr {$limit + $amount}] }
+        default { error "aim of row $name: '$how' is neither scale nor add" }
+    }
+    dict set row limit $limit
+    return $row
+}
+
+# Everything the flow starts from: the variant's parameters, the bench
+# conditions and the binding rows.
+proc kosta::size::inputs {variant_name} {
+    set params [kosta::load_params $variant_name]
+    set rows [kosta::spec::read_table [kosta::spec::table_path $variant_name]]
+    foreach key {load_c load_r current_budget cc} {
+        if {![dict exists $params $key]} { error "variants/$variant_name.tcl gives no $key" }
+    }
+    set cnet [bench_condition cnet]
+    return [dict create \
+        variant $variant_name rows $rows \
+        load_c [dict get $params load_c] load_r [dict get $params load_r] \
+        budget [dict get $params current_budget] cc [dict get $params cc] \
+        vsup $kosta::conditions::supply vcm $kosta::conditions::common_mode \
+        iref $kosta::conditions::ibias cnet $cnet \
+        a0_row [row_limit $rows dc_gain] ugf_row [row_limit $rows ugf] \
+        pm_row [row_limit $rows phase_margin] supply_row [row_limit $rows supply_current]]
+}
+
+proc kosta::size::bench_condition {name} {
+    foreach {key value unit meaning} $kosta::conditions::bench {
+        if {$key eq $name} { return $value }
+    }
+    error "spec/conditions.tcl has no bench condition $name"
+}
+
+# A column of the gm/ID table of a role's device at the table temperature.
+proc kosta::size::table {role column l vds gm_id} {
+    variable role_model
+    return [kosta::tables::value [dict get $role_model $role] $column [choice table_temp] $l $vds $gm_id]
+}
+
+# ---------------------------------------------------------------- formulas
+# Each is one line of the report's section 4 (or of this flow where the
+# report has none), tested against a computation written out in tests/size.test.
+
+# Equation (1): A0 = (gm*ro/2)^2, so each device needs gm*ro = 2*sqrt(A0).
+proc kosta::size::intrinsic_gain_needed {a0} {
+    return [expr {2.0 * sqrt($a0)}]
+}
+
+# Gain of one stage: input device (gm/ID, gm*ro) into a load device carrying
+# the same current: gm_in/(gds_in + gds_load). With equal devices it is the
+# report's gm*ro/2.
+proc kosta::size::stage_gain {gm_ro_in gm_id_in gm_ro_load gm_id_load} {
+    return [expr {1.0 / (1.0 / $gm_ro_in + ($gm_id_load / double($gm_id_in)) / $gm_ro_load)}]
+}
+
+# Early voltage of a device from its table row: gm*ro / (gm/ID).
+proc kosta::size::early_voltage {gm_ro gm_id} {
+    return [expr {$gm_ro / double($gm_id)}]
+}
+
+# Equation (13): wu = gm1/Cc.
+proc kosta::size::gm_for_crossover {wu cc} {
+    return [expr {$wu * $cc}]
+}
+
+# Equation (9): wp2 = gm5/CL.
+proc kosta::size::gm_for_pole {wp2 cl} {
+    return [expr {$wp2 * $cl}]
+}
+
+# Equations (10), (14): W = gm/(gm/W); gm_w in uS/um gives um.
+proc kosta::size::width_for_gm {gm gm_w_us_um} {
+    return [expr {$gm / ($gm_w_us_um * 1e-6)}]
+}
+
+# Equations (12), (17), (18): W = ID/(ID/W); id_w in uA/um gives um.
+proc kosta::size::width_for_current {id id_w_ua_um} {
+    return [expr {$id / ($id_w_ua_um * 1e-6)}]
+}
+
+# Equation (11) in gm/ID form: ID = gm/(gm/ID).
+proc kosta::size::current_for_gm {gm gm_id} {
+    return [expr {$gm / double($gm_id)}]
+}
+
+# Equation (19): Rz = 1/gm1.
+proc kosta::size::rz_for_gm {gm1} {
+    return [expr {1.0 / $gm1}]
+}
+
+# The feedback factor and the capacitance the gain of -1 adds at out: input
+# and feedback capacitor cnet each, the input side held by the source.
+proc kosta::size::network_beta {cnet} {
+    return [expr {$cnet / ($cnet + $cnet)}]
+}
+proc kosta::size::network_load {cnet} {
+    return [expr {$cnet * $cnet / ($cnet + $cnet)}]
+}
+
+# Gate fingers: nf = ceil(W / finger_max) (even where asked), each finger
+# rounded up to the width grid; returns {w nf} with w the total.
+proc kosta::size::fingers {w finger_max grid even} {
+    set nf [expr {max(1, int(ceil(double($w) / $finger_max - 1e-9)))}]
+    if {$even && $nf % 2} { incr nf }
+    set steps [expr {int(ceil(double($w) / $nf / $grid - 1e-9))}]
+    set finger [expr {$steps * $grid}]
+    return [list [expr {double([format %.4f [expr {$finger * $nf}]])}] $nf]
+}
+
+# ---------------------------------------------------------------- steps
+# Each step takes the design dict, prints its inputs and outputs, and returns
+# the dict with its outputs added.
+
+# Lengths: the report's rule (gm*ro = 2*sqrt(A0) for every device) for the
+# pair, the mirror and the current sources; the sources also as long as the
+# mirror accuracy asks. The second stage M5 gets its length later (step 4),
+# from its gate capacitance, and the pair is lengthened then if the product
+# of the two stage gains falls short (step 5).
+proc kosta::size::step_lengths {design} {
+    set a0_aim [expr {[dict get $design a0_row] * [choice gain_margin]}]
+    dict set design a0_aim $a0_aim
+    set need [intrinsic_gain_needed $a0_aim]
+    say "step 1, lengths: A0 aimed at = DC gain row [dict get $design a0_row] x gain margin [choice gain_margin] = [fmt $a0_aim]"
+    say "  equation (1), A0 = (gm*ro/2)^2: each device needs gm*ro >= 2*sqrt(A0) = [fmt $need]"
+    set temp [choice table_temp]
+    foreach {role vds} [list pair [choice vds_pair] mirror [choice vds_mirror]] {
+        set l [length_for_gain $role $temp $vds [choice gm_id_$role] $need]
+        dict set design l_$role $l
+        say "  $role ([model_of $role], VDS $vds V, gm/ID [choice gm_id_$role]): shortest L with gm*ro >= [fmt $need]: L = $l um (gm*ro [fmt [table $role gm_ro $l $vds [choice gm_id_$role]]])"
+    }
+    # Sources: gain rule at M8's VDS, and the mirror accuracy at M6's VDS.
+    set vds8 [expr {[dict get $design vsup] - [dict get $design vcm]}]
+    set l_gain [length_for_gain source $temp $vds8 [choice gm_id_source] $need]
+    set va_need [expr {($vds8 - [choice vds_diode]) / [choice mirror_accuracy]}]
+    set l_match [length_for_early_voltage source [choice vds_diode] [choice gm_id_source] $va_need]
+    set l_source [expr {max($l_gain, $l_match)}]
+    dict set design l_source $l_source
+    say "  source (M6/M7/M8): gain rule at VDS [fmt $vds8] V gives L = $l_gain um; mirror accuracy [choice mirror_accuracy] over VDS8 - VDS6 = [fmt [expr {$vds8 - [choice vds_diode]}]] V needs an Early voltage of [fmt $va_need] V: L = $l_match um; L = $l_source um"
+    return $design
+}
+
+# Step 4: M5's length. Equation (9), wp2 = gm5/CL, holds while the
+# capacitance at the first stage's output (M5's gate) stays small against Cc
+# and CL; the flow takes the longest length of the tables whose M5, sized for
+# gm5, has a gate capacitance of at most c1_fraction x Cc.
+proc kosta::size::step_second_length {design} {
+    set gm5 [dict get $design gm5]
+    set vcm [dict get $design vcm]
+    set gm_id [choice gm_id_second]
+    set c1_max [expr {[choice c1_fraction] * [dict get $design cc]}]
+    set chosen ""
+    foreach l [kosta::tables::lengths [model_of second]] {
+        set c1 [gate_capacitance_second $gm5 $l $vcm $gm_id]
+        if {$c1 > $c1_max} break
+        set chosen $l
+        set chosen_c1 $c1
+    }
+    if {$chosen eq ""} {
+        error "phase_margin row: M5 sized for gm5 [fmt [expr {$gm5 * 1e3}]] mS has a gate capacitance of [fmt [expr {$c1 * 1e15}]] fF at the shortest length, over [choice c1_fraction] x Cc = [fmt [expr {$c1_max * 1e15}]] fF"
+    }
+    dict set design l_second $chosen
+    say "step 4, second-stage length: M5's gate capacitance at most [choice c1_fraction] x Cc = [fmt [expr {$c1_max * 1e15}]] fF: longest L = $chosen um ([fmt [expr {$chosen_c1 * 1e15}]] fF)"
+    size_second_stage_from_gm5 design $gm5
+    print_second_stage $design
+    check_budget $design
+    return $design
+}
+
+# Gate capacitance (F) of M5 sized for gm5 at length l: W5 = gm5/(gm/W), times Cgg/W.
+proc kosta::size::gate_capacitance_second {gm5 l vcm gm_id} {
+    set w [width_for_gm $gm5 [table second gm_w_us_um $l $vcm $gm_id]]
+    return [expr {$w * [table second cgg_w_ff_um $l $vcm $gm_id] * 1e-15}]
+}
+
+# Step 5: the DC gain. A1 = gm2/(gds2+gds4), A2 = gm5/(gds5+gds8) from the
+# tables; while A1*A2 is under the aim the pair (a small-current device, the
+# first stage carries the gain) is lengthened one step of the tables.
+proc kosta::size::step_gain {design} {
+    set vds8 [expr {[dict get $design vsup] - [dict get $design vcm]}]
+    set a2 [stage_gain [table second gm_ro [dict get $design l_second] [dict get $design vcm] [choice gm_id_second]] [choice gm_id_second] \
+                       [table source gm_ro [dict get $design l_source] $vds8 [choice gm_id_source]] [choice gm_id_source]]
+    set a0_aim [dict get $design a0_aim]
+    say "step 5, DC gain: second stage gm5/(gds5+gds8) = [fmt $a2]; the first stage must give [fmt [expr {$a0_aim / $a2}]]"
+    set lengths [kosta::tables::lengths [model_of pair]]
+    while 1 {
+        set a1 [first_stage_gain $design]
+        if {$a1 * $a2 >= $a0_aim} break
+        set next [lindex $lengths [lsearch -exact -real $lengths [dict get $design l_pair]]+1]
+        if {$next eq ""} {
+            error "dc_gain row: the aim [fmt $a0_aim] is not reached: at the longest length of the tables the pair gives a first-stage gain of [fmt $a1], A0 [fmt [expr {$a1 * $a2}]]"
+        }
+        say "  first stage gm2/(gds2+gds4) = [fmt $a1] with the pair at L [dict get $design l_pair] um: A0 [fmt [expr {$a1 * $a2}]] short; the pair one step longer, L $next um"
+        dict set design l_pair $next
+    }
+    size_first_stage_from_gm1 design [dict get $design gm1]
+    dict set design a0 [expr {$a1 * $a2}]
+    say "  first stage gm2/(gds2+gds4) = [fmt $a1] (pair L [dict get $design l_pair] um); A0 predicted = [fmt $a1] x [fmt $a2] = [fmt [dict get $design a0]]"
+    say "  the pair at L [dict get $design l_pair] um: W1 = W2 = [fmt [dict get $design w1]] um, W7 = [fmt [dict get $design w7]] um, W3 = W4 = [fmt [dict get $design w3]] um"
+    return $design
+}
+
+proc kosta::size::first_stage_gain {design} {
+    return [stage_gain [table pair gm_ro [dict get $design l_pair] [choice vds_pair] [choice gm_id_pair]] [choice gm_id_pair] \
+                       [table mirror gm_ro [dict get $design l_mirror] [choice vds_mirror] [choice gm_id_mirror]] [choice gm_id_mirror]]
+}
+
+# The shortest table length of a role whose gm*ro reaches need; when none
+# does, an error naming the DC gain row and the gm*ro reached.
+proc kosta::size::length_for_gain {role temp vds gm_id need} {
+    if {[catch {kosta::tables::row_for_gm_ro [model_of $role] $temp $vds $gm_id $need} row]} {
+        error "dc_gain row: the A0 aimed at needs gm*ro [fmt $need] of every device; $row"
+    }
+    return [dict get $row l_um]
+}
+
+# The shortest table length of a role whose Early voltage reaches va_need.
+proc kosta::size::length_for_early_voltage {role vds gm_id va_need} {
+    set best 0
+    foreach l [kosta::tables::lengths [model_of $role]] {
+        set va [early_voltage [table $role gm_ro $l $vds $gm_id] $gm_id]
+        if {$va >= $va_need} { return $l }
+        set best $va
+    }
+    error "mirror accuracy: an Early voltage of [fmt $va_need] V is needed; the longest length of the tables gives [fmt $best] V"
+}
+
+proc kosta::size::model_of {role} {
+    variable role_model
+    return [dict get $role_model $role]
+}
+
+# First stage: wu = gm1/Cc for the crossover aimed at; the pair, the tail and
+# the mirror from gm1 and the current densities.
+proc kosta::size::step_first_stage {design} {
+    set fu [expr {[dict get $design ugf_row] * [choice ugf_aim_factor]}]
+    set wu [expr {2 * acos(-1) * $fu}]
+    set cc [dict get $design cc]
+    set gm1 [gm_for_crossover $wu $cc]
+    dict set design wu $wu
+    size_first_stage_from_gm1 design $gm1
+    say "step 2, first stage: crossover aimed at = unity-gain frequency row x [choice ugf_aim_factor] = [fmt [expr {$fu / 1e6}]] MHz"
+    say "  equation (13), wu = gm1/Cc with Cc = [fmt [expr {$cc * 1e15}]] fF: gm1 = [fmt [expr {$gm1 * 1e6}]] uS"
+    print_first_stage $design
+    return $design
+}
+
+# gm1 -> ID1, W1 = W2, I7, W7, W3 = W4 (used again by the refinement).
+proc kosta::size::size_first_stage_from_gm1 {design_var gm1} {
+    upvar 1 $design_var design
+    set l1 [dict get $design l_pair]
+    set l3 [dict get $design l_mirror]
+    set l7 [dict get $design l_source]
+    set id1 [current_for_gm $gm1 [choice gm_id_pair]]
+    dict set design gm1 $gm1
+    dict set design id1 $id1
+    dict set design i7 [expr {2 * $id1}]
+    dict set design w1 [width_for_gm $gm1 [table pair gm_w_us_um $l1 [choice vds_pair] [choice gm_id_pair]]]
+    dict set design w3 [width_for_current $id1 [table mirror id_w_ua_um $l3 [choice vds_mirror] [choice gm_id_mirror]]]
+    dict set design w7 [width_for_current [expr {2 * $id1}] [table source id_w_ua_um $l7 [choice vds_tail] [choice gm_id_source]]]
+}
+
+proc kosta::size::print_first_stage {design} {
+    say "  ID1 = gm1/(gm/ID) = [fmt [expr {[dict get $design id1] * 1e6}]] uA; equation (14), W1 = W2 = gm1/(gm/W) = [fmt [dict get $design w1]] um (L [dict get $design l_pair])"
+    say "  equation (15) in current form, I7 = 2 ID1 = [fmt [expr {[dict get $design i7] * 1e6}]] uA: W7 = I7/(ID/W) = [fmt [dict get $design w7]] um (L [dict get $design l_source], VDS [choice vds_tail] V)"
+    say "  equation (17), W3 = W4 = ID1/(ID/W) = [fmt [dict get $design w3]] um (L [dict get $design l_mirror])"
+}
+
+# Step 3, the pole pair: the model A0/((s+wp1)(s+wp2)) with the A0 aimed at
+# and the crossover aimed at; wp2 chosen for the phase margin aimed at in the
+# loop of the gain of -1; then wp2 = gm5/CL (CL: the load and the network)
+# gives gm5.
+proc kosta::size::step_pole_pair {design} {
+    set beta [network_beta [dict get $design cnet]]
+    set cl [expr {[dict get $design load_c] + [network_load [dict get $design cnet]]}]
+    lassign [kosta::model::pole_pair [dict get $design a0_aim] [dict get $design wu] $beta [choice pm_aim]] wp1 wp2
+    say "step 3, pole pair: A0 [fmt [dict get $design a0_aim]], gain-bandwidth [fmt [expr {[dict get $design wu] / 2 / acos(-1) / 1e6}]] MHz, loop of the gain of -1 (beta [fmt $beta]), phase margin aimed at [choice pm_aim] degrees"
+    say "  wp1 = 2 pi [fmt [expr {$wp1 / 2 / acos(-1) / 1e3}]] kHz, wp2 = 2 pi [fmt [expr {$wp2 / 2 / acos(-1) / 1e6}]] MHz"
+    set gm5 [gm_for_pole $wp2 $cl]
+    dict set design wp1 $wp1
+    dict set design wp2 $wp2
+    dict set design cl_loop $cl
+    dict set design gm5 $gm5
+    say "  equation (9), wp2 = gm5/CL with CL = load [fmt [expr {[dict get $design load_c] * 1e12}]] pF + network [fmt [expr {[network_load [dict get $design cnet]] * 1e12}]] pF: gm5 = [fmt [expr {$gm5 * 1e3}]] mS"
+    return $design
+}
+
+proc kosta::size::size_second_stage_from_gm5 {design_var gm5} {
+    upvar 1 $design_var design
+    set l5 [dict get $design l_second]
+    set l8 [dict get $design l_source]
+    set vds8 [expr {[dict get $design vsup] - [dict get $design vcm]}]
+    set id5 [current_for_gm $gm5 [choice gm_id_second]]
+    dict set design gm5 $gm5
+    dict set design id5 $id5
+    dict set design w5 [width_for_gm $gm5 [table second gm_w_us_um $l5 [dict get $design vcm] [choice gm_id_second]]]
+    dict set design w8 [width_for_current $id5 [table source id_w_ua_um $l8 $vds8 [choice gm_id_source]]]
+    dict set design w6 [width_for_current [dict get $design iref] [table source id_w_ua_um $l8 [choice vds_diode] [choice gm_id_source]]]
+    dict set design supply [expr {[dict get $design iref] + [dict get $design i7] + $id5}]
+}
+
+proc kosta::size::print_second_stage {design} {
+    say "  ID5 = gm5/(gm/ID) = [fmt [expr {[dict get $design id5] * 1e6}]] uA; equation (10), W5 = gm5/(gm/W) = [fmt [dict get $design w5]] um (L [dict get $design l_second])"
+    say "  equation (12), ID8 = ID5: W8 = ID8/(ID/W) = [fmt [dict get $design w8]] um (L [dict get $design l_source])"
+    say "  equation (18), the [fmt [expr {[dict get $design iref] * 1e6}]] uA reference: W6 = Iref/(ID/W) = [fmt [dict get $design w6]] um"
+    say "  supply current = Iref + I7 + I5 = [fmt [expr {[dict get $design supply] * 1e6}]] uA"
+}
+
+# The variant's current budget must lie within the supply-current row and
+# hold the reference branch; checked before any step.
+proc kosta::size::check_inputs {design} {
+    set budget [dict get $design budget]
+    set iref [dict get $design iref]
+    if {$budget > [dict get $design supply_row]} {
+        error "supply_current row: the variant's current budget [fmt [expr {$budget * 1e6}]] uA exceeds the row's [fmt [expr {[dict get $design supply_row] * 1e6}]] uA"
+    }
+    if {$budget <= $iref} {
+        error "supply_current row: the variant's current budget [fmt [expr {$budget * 1e6}]] uA does not hold the [fmt [expr {$iref * 1e6}]] uA reference branch"
+    }
+}
+
+# The sized currents must lie within the variant's current budget.
+proc kosta::size::check_budget {design} {
+    set budget [dict get $design budget]
+    if {[dict get $design supply] > $budget} {
+        error "supply_current row: the sizing needs [fmt [expr {[dict get $design supply] * 1e6}]] uA, over the variant's current budget [fmt [expr {$budget * 1e6}]] uA"
+    }
+}
+
+# Rz = 1/gm1 drawn as rppd, Cc drawn as cap_cmim, from the constants measured
+# in this kit (tables/passives.txt).
+proc kosta::size::step_passives {design} {
+    if {![dict exists $design rz]} { dict set design rz [rz_for_gm [dict get $design gm1]] }
+    set w [choice rz_width]
+    set l [kosta::passives::rppd_length [dict get $design rz] $w]
+    dict set design rz_l $l
+    set side [kosta::passives::cmim_side [dict get $design cc]]
+    dict set design cc_side $side
+    say "step 6, Rz and Cc: Rz = [fmt [dict get $design rz]] ohm (equation (19), 1/gm1, or as refined): rppd w $w um, l $l um ([fmt [kosta::passives::rppd_resistance $w $l]] ohm drawn)"
+    say "  Cc = [fmt [expr {[dict get $design cc] * 1e15}]] fF: cap_cmim [format %g $side] x [format %g $side] um ([fmt [expr {[kosta::passives::cmim_capacitance $side $side] * 1e15}]] fF drawn)"
+    return $design
+}
+
+# The bias-node bypass M9 (README, "The bias-node bypass"): gate capacitance
+# bypass_ratio times that of M6+M7+M8, at the bypass length.
+proc kosta::size::step_bypass {design} {
+    if {![dict exists $design bypass_ratio]} { dict set design bypass_ratio [choice bypass_ratio] }
+    set l8 [dict get $design l_source]
+    set vds8 [expr {[dict get $design vsup] - [dict get $design vcm]}]
+    set gm_id [choice gm_id_source]
+    set cgg [expr {([dict get $design w6] * [table source cgg_w_ff_um $l8 [choice vds_diode] $gm_id] \
+                  + [dict get $design w7] * [table source cgg_w_ff_um $l8 [choice vds_tail] $gm_id] \
+                  + [dict get $design w8] * [table source cgg_w_ff_um $l8 $vds8 $gm_id]) * 1e-15}]
+    set c9 [expr {[dict get $design bypass_ratio] * $cgg}]
+    # M9 sits at VDS 0 in strong inversion: the table's strongest level at its lowest VDS.
+    set l9 [choice bypass_length]
+    set vds_low [lindex [kosta::tables::vds_grid [model_of source]] 0]
+    set gm_id_low [lindex [kosta::tables::gm_id_grid [model_of source]] 0]
+    set cgg_w9 [table source cgg_w_ff_um $l9 $vds_low $gm_id_low]
+    dict set design w9 [expr {$c9 / ($cgg_w9 * 1e-15)}]
+    dict set design l9 $l9
+    say "step 7, bias bypass M9: gate capacitance of M6+M7+M8 [fmt [expr {$cgg * 1e12}]] pF x [fmt [dict get $design bypass_ratio]] = [fmt [expr {$c9 * 1e12}]] pF; at L $l9 um, [fmt $cgg_w9] fF/um: W9 = [fmt [dict get $design w9]] um"
+    return $design
+}
+
+# Device sizes with fingers, in the variant's device form.
+proc kosta::size::devices {design} {
+    set max [choice finger_max]
+    set grid [choice width_grid]
+    set sizes [dict create]
+    foreach {name w l even} [list \
+        M1 [dict get $design w1] [dict get $design l_pair] 1 \
+        M2 [dict get $design w1] [dict get $design l_pair] 1 \
+        M3 [dict get $design w3] [dict get $design l_mirror] 1 \
+        M4 [dict get $design w3] [dict get $design l_mirror] 1 \
+        M5 [dict get $design w5] [dict get $design l_second] 0 \
+        M6 [dict get $design w6] [dict get $design l_source] 0 \
+        M7 [dict get $design w7] [dict get $design l_source] 0 \
+        M8 [dict get $design w8] [dict get $design l_source] 0] {
+        lassign [fingers $w $max $grid $even] wt nf
+        dict set sizes $name [dict create w $wt l $l nf $nf]
+    }
+    lassign [fingers [dict get $design w9] [choice bypass_finger] $grid 0] wt nf
+    dict set sizes M9 [dict create w $wt l [dict get $design l9] nf $nf]
+    dict set sizes Rz [dict create w [choice rz_width] l [dict get $design rz_l]]
+    dict set sizes Cc [dict create w [dict get $design cc_side] l [dict get $design cc_side]]
+    return $sizes
+}
+
+# The model's figures for the rows: A0, the open-loop crossover (AC bench:
+# the load alone), the phase margin and 0.1 % settling in the gain of -1 (the
+# load and the network), the supply current.
+proc kosta::size::predict {design} {
+    set a0 [dict get $design a0]
+    set wp1 [dict get $design wp1]
+    set gm5 [dict get $design gm5]
+    set wp2_open [expr {$gm5 / [dict get $design load_c]}]
+    set wp2_loop [expr {$gm5 / [dict get $design cl_loop]}]
+    set beta [network_beta [dict get $design cnet]]
+    return [dict create \
+        dc_gain $a0 \
+        ugf [expr {[kosta::model::crossover $a0 $wp1 $wp2_open] / 2 / acos(-1)}] \
+        phase_margin [kosta::model::phase_margin $a0 $wp1 $wp2_loop $beta] \
+        settling_0p1 [kosta::model::settling $a0 $wp1 $wp2_loop] \
+        supply_current [dict get $design supply]]
+}
+
+# The initial sizes: steps 1 to 7 (the report's section 4).
+proc kosta::size::initial {variant_name} {
+    set design [inputs $variant_name]
+    check_inputs $design
+    set design [step_lengths $design]
+    set design [step_first_stage $design]
+    set design [step_pole_pair $design]
+    set design [step_second_length $design]
+    set design [step_gain $design]
+    set design [step_passives $design]
+    set design [step_bypass $design]
+    return $design
+}
+
+# ---------------------------------------------------------------- refinement
+# Section 5 as code: simulate the schematic at the refinement corners, hold
+# each binding row's worst figure against its aim, adjust by the rules below,
+# and stop when every aim is met or after the count of rounds.
+
+# Runs every bench on the design's netlist at the refinement corners; returns
+# a dict row -> {worst corner} over those corners.
+proc kosta::size::simulate {variant_name design round} {
+    set variant [dict merge [kosta::load_params $variant_name] [dict create devices [devices $design]]]
+    set dir [kosta::fresh_dir [kosta::build_dir $variant_name size round$round]]
+    set netlist [kosta::write_file [file join $dir $variant_name.spice] [kosta::netlist::subckt_text $variant_name $variant]]
+    set outcome [kosta::sim::run_views $variant_name size/round$round $netlist [choice refine_corners]]
+    set figures [dict create]
+    dict for {corner why} $outcome {
+        if {$why ne ""} { error "refinement round $round: the benches failed at $corner: $why" }
+        dict set figures $corner [lindex [kosta::sim::read_figures_file [kosta::sim::figures_path $variant_name size/round$round $corner]] 0]
+    }
+    return $figures
+}
+
+# row -> {worst corner} of the binding rows over the simulated corners.
+proc kosta::size::worst_figures {rows figures} {
+    set result [dict create]
+    foreach row $rows {
+        if {[dict get $row kind] ne "binding"} continue
+        set values {}
+        dict for {corner values_of} $figures {
+            set name [dict get $row figure]
+            if {![dict exists $values_of $name]} { error "refinement: figure $name missing at $corner" }
+            lappend values [kosta::spec::in_row_unit $row [dict get $values_of $name]]
+            lappend corners $corner
+        }
+        set worst [kosta::spec::worst $row $values]
+        dict set result [dict get $row row] [list $worst [lindex $corners [lsearch -exact -real $values $worst]]]
+        unset corners
+    }
+    return $result
+}
+
+# The greatest move of the final value between one and two settling windows
+# (both edges) over the simulated corners, in bands: {drift corner}.
+proc kosta::size::worst_drift {figures} {
+    set values {}
+    set corners {}
+    dict for {corner values_of} $figures {
+        foreach name {settle_drift_rise settle_drift_fall} {
+            if {![dict exists $values_of $name]} { error "refinement: figure $name missing at $corner" }
+            lappend values [dict get $values_of $name]
+            lappend corners $corner
+        }
+    }
+    set worst [tcl::mathfunc::max {*}$values]
+    return [list $worst [lindex $corners [lsearch -exact -real $values $worst]]]
+}
+
+# Adjusts the design for the first missed aim in the order of the rules
+# (one change a round, since the rules act on each other: a larger Rz also
+# lifts the crossover); returns {design changes}. A missed row without a rule
+# is an error.
+proc kosta::size::adjust {design missed} {
+    variable rule_order
+    set changes {}
+    set first ""
+    foreach name $rule_order {
+        set at [lsearch -exact $missed $name]
+        if {$at >= 0 && $at % 3 == 0} { set first [lrange $missed $at [expr {$at + 2}]]; break }
+    }
+    if {$first eq ""} { set first [lrange $missed 0 2] }
+    foreach {row figure aim} $first {
+        switch -- $row {
+            dc_gain - cmrr_dc {
+                # The first stage carries the gain (M5 stays short for the
+                # second pole); a longer pair also lowers its output
+                # conductance, through which a common-mode step reaches the
+                # output.
+                set lengths [kosta::tables::lengths [model_of pair]]
+                set next [lindex $lengths [lsearch -exact -real $lengths [dict get $design l_pair]]+1]
+                if {$next eq ""} { error "$row row: the pair is at the longest length of the tables and the row reached [fmt $figure]" }
+                dict set design l_pair $next
+                size_first_stage_from_gm1 design [dict get $design gm1]
+                lappend changes "$row [fmt $figure] against the aim [fmt $aim]: the pair M1/M2 one length step longer, L $next um"
+            }
+            phase_margin {
+                dict set design rz [expr {[dict get $design rz] * [choice rz_step]}]
+                lappend changes "phase_margin [fmt $figure] under the aim [fmt $aim]: Rz x [choice rz_step] = [fmt [dict get $design rz]] ohm"
+            }
+            ugf {
+                set gm1 [expr {[dict get $design gm1] * $aim / $figure}]
+                size_first_stage_from_gm1 design $gm1
+                dict set design supply [expr {[dict get $design iref] + [dict get $design i7] + [dict get $design id5]}]
+                lappend changes "ugf [fmt $figure] MHz under the aim [fmt $aim]: gm1 x [fmt [expr {$aim / $figure}]] = [fmt [expr {$gm1 * 1e6}]] uS"
+            }
+            settle_drift {
+                dict set design bypass_ratio [expr {[dict get $design bypass_ratio] * [choice bypass_step]}]
+                lappend changes "settle_drift [fmt $figure] bands over the aim [fmt $aim]: bypass ratio x [choice bypass_step]"
+            }
+            settling_0p1 {
+                dict set design bypass_ratio [expr {[dict get $design bypass_ratio] * [choice bypass_step]}]
+                lappend changes "settling_0p1 [fmt $figure] ns over the aim [fmt $aim]: bypass ratio x [choice bypass_step]"
+            }
+            supply_current {
+                set room [expr {$aim * 1e-6 - [dict get $design iref] - [dict get $design i7]}]
+                size_second_stage_from_gm5 design [expr {[dict get $design gm5] * $room / [dict get $design id5]}]
+                lappend changes "supply_current [fmt $figure] uA over the aim [fmt $aim]: gm5 and ID5 scaled to [fmt [expr {$room * 1e6}]] uA"
+            }
+            default { error "$row row: [fmt $figure] misses the aim [fmt $aim] and the flow has no rule for it" }
+        }
+    }
+    return [list $design $changes]
+}
+
+proc kosta::size::refine {variant_name design} {
+    set rows [dict get $design rows]
+    for {set round 1} {$round <= [choice iterations]} {incr round} {
+        if {$round > 1} {
+            # Rz, Cc and M9 again from the adjusted design.
+            set design [step_passives $design]
+            set design [step_bypass $design]
+        }
+        say "refinement round $round: schematic at [join [choice refine_corners] {, }]"
+        set figures [simulate $variant_name $design $round]
+        set worst [worst_figures $rows $figures]
+        set model [predict $design]
+        set missed {}
+        foreach row $rows {
+            set name [dict get $row row]
+            if {![dict exists $worst $name]} continue
+            lassign [dict get $worst $name] figure corner
+            set aim [aim_row $row]
+            set verdict [expr {[kosta::spec::meets $aim $figure] ? "aim met" : "aim missed"}]
+            set predicted [expr {[dict exists $model [dict get $row figure]] ? [fmt [kosta::spec::in_row_unit $row [dict get $model [dict get $row figure]]]] : "-"}]
+            say [format "  %-15s model %-9s simulated worst %-9s (%s)  aim %s %s %s: %s" $name $predicted [fmt $figure] $corner \
+                [dict get $aim sense] [fmt [dict get $aim limit]] [dict get $row unit] $verdict]
+            if {$verdict eq "aim missed"} { lappend missed $name $figure [dict get $aim limit] }
+        }
+        # The settling bench trusts its final value only while the output
+        # moves by less than trust_band bands between one and two windows;
+        # the extracted view moved about twice the schematic's on the
+        # bench-chosen design, so the schematic is held to drift_aim.
+        lassign [worst_drift $figures] drift drift_corner
+        set drift_ok [expr {$drift <= [choice drift_aim]}]
+        say [format "  %-15s simulated worst %-9s (%s)  aim at most %s bands: %s" settle_drift [fmt $drift] $drift_corner \
+            [choice drift_aim] [expr {$drift_ok ? "aim met" : "aim missed"}]]
+        if {!$drift_ok} { lappend missed settle_drift $drift [choice drift_aim] }
+        dict set design simulated $worst
+        if {![dict exists $figures tt]} { error "refinement: the corners of spec/sizing.tcl must include tt" }
+        dict set design simulated_tt [dict get $figures tt]
+        if {![llength $missed]} {
+            say "refinement: every aim met after round $round"
+            return $design
+        }
+        if {$round == [choice iterations]} break
+        lassign [adjust $design $missed] design changes
+        foreach change $changes { say "  adjust: $change" }
+        check_budget $design
+    }
+    set text {}
+    foreach {name figure aim} $missed { lappend text "$name reached [fmt $figure] against the aim [fmt $aim]" }
+    error "refinement: [choice iterations] rounds run and aims still missed: [join $text {; }]"
+}
+
+# ---------------------------------------------------------------- output
+
+proc kosta::size::fmt {value} {
+    return [format %.4g $value]
+}
+
+proc kosta::size::sizes_path {variant_name ext} {
+    return [file join [kosta::root] sizes $variant_name.$ext]
+}
+
+proc kosta::size::sizes_text {variant_name sizes} {
+    set lines [list \
+        "# Sizes of $variant_name, written by `kosta size $variant_name` (lib/size.tcl) from" \
+        "# variants/$variant_name.tcl, spec/$variant_name.spec, spec/sizing.tcl, spec/conditions.tcl," \
+        "# tables/ and the refinement runs; the steps are in sizes/$variant_name.txt. Do not edit:" \
+        "# rerun kosta size. w: total SPICE width in um, l in um, nf gate fingers; Rz" \
+        "# and Cc: drawn w and l in um." \
+        "kosta::sizes $variant_name \{"]
+    foreach {name model terminals} [kosta::topology::devices] {
+        set size [dict get $sizes $name]
+        set words {}
+        dict for {key value} $size { lappend words $key [format %g $value] }
+        lappend lines "    $name \{[join $words]\}"
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# The model's prediction beside the simulated figure of the last refinement
+# round: at the typical corner (the tables' corner) and the worst over the
+# refinement corners. The gap is a score, not a gate.
+proc kosta::size::comparison {design} {
+    set model [predict $design]
+    set lines [list "model against simulation (schematic, last refinement round; model: A0 wp1 wp2/((s+wp1)(s+wp2)), the gain of -1 closing H/(2+H)):"]
+    lappend lines [format "  %-15s %-10s %-10s %-10s %s" row model "sim tt" "sim worst" "(corner) unit"]
+    foreach {row unit scale} {dc_gain V/V 1 ugf MHz 1e6 phase_margin degrees 1 settling_0p1 ns 1e-9 supply_current uA 1e-6} {
+        lassign [dict get $design simulated $row] figure corner
+        set typical [expr {[dict get $design simulated_tt $row] / $scale}]
+        set predicted [expr {[dict get $model $row] / $scale}]
+        lappend lines [format "  %-15s %-10s %-10s %-10s (%s) %s" $row [fmt $predicted] [fmt $typical] [fmt $figure] $corner $unit]
+    }
+    return $lines
+}
+
+# kosta size VARIANT: every step printed, sizes/VARIANT.tcl and .txt written
+# only when the flow ends with every aim met.
+proc kosta::size::command {variant_name} {
+    variable log
+    set log {}
+    say "size: $variant_name (sizing flow of the Two-stage Miller op-amp design report, sections 4 and 5; choices in spec/sizing.tcl)"
+    set design [initial $variant_name]
+    set model [predict $design]
+    say "model of the initial sizes: A0 [fmt [dict get $model dc_gain]], crossover [fmt [expr {[dict get $model ugf] / 1e6}]] MHz, phase margin (gain of -1) [fmt [dict get $model phase_margin]] degrees, 0.1 % settling [fmt [expr {[dict get $model settling_0p1] * 1e9}]] ns, supply [fmt [expr {[dict get $model supply_current] * 1e6}]] uA"
+    set design [refine $variant_name $design]
+    foreach line [comparison $design] { say $line }
+    set sizes [devices $design]
+    file mkdir [file join [kosta::root] sizes]
+    kosta::write_file [sizes_path $variant_name tcl] [sizes_text $variant_name $sizes]
+    kosta::write_file [sizes_path $variant_name txt] $log
+    say "size: wrote [sizes_path $variant_name tcl] and [sizes_path $variant_name txt]"
+    return $sizes
+}

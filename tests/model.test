@@ -1,0 +1,414 @@
+# The two-pole op-amp model (lib/model.tcl): crossover, phase margin, 0.1 %
+# settling of T = H/(2 + H) and pole_pair, held against
+# tests/model_scipy.py (scipy.signal: freqresp with brentq for the crossover,
+# the unwrapped phase for the phase margin, step on a dense grid for the
+# settling) and against computations written out below from stated inputs.
+#
+# Tolerances:
+# - model vs scipy: 0.1 % relative for each of crossover, phase margin and
+#   settling (in the last run of this file they agreed within 1.4e-9 for the
+#   settling and 1.2e-15 for crossover and phase margin);
+# - computations written out in the test: the relative or absolute bound written in each test;
+# - pole_pair: the asked phase margin within 1e-9 degrees.
+#
+# Pole pairs (rad/s; beta of the crossover and phase margin, the settling is
+# always that of T = H/(2 + H)):
+#   report     a0 5000, 2 pi 80 kHz, 2 pi 1600 MHz, beta 1 (Two-stage Miller
+#              op-amp design report, section 4); over-damped closed loop
+#   report_half  the same at beta 1/2
+#   swapped    the report's pair given as wp1 = 2 pi 1600 MHz, wp2 = 2 pi 80 kHz
+#   ringing    a0 5000, 2 pi 80 kHz, 2 pi 200 MHz, beta 1: the second pole
+#              below the crossover (about 1.25 times it), phase margin about
+#              39 degrees, under-damped closed loop with four overshoots
+#              outside the 0.1 % band
+#   damped     a0 1.4, 1e6, 4e6 rad/s, beta 1: under-damped closed loop whose
+#              first overshoot stays inside the band
+#   half       a0 1000, 2 pi 100 kHz, 2 pi 500 MHz, beta 1/2
+#   low_gain   a0 100, 2 pi 1 MHz, 2 pi 300 MHz, beta 1
+#   critical   a0 1.125, 1e6, 4e6 rad/s, beta 1: critically damped closed loop
+#              ((wp1 - wp2)^2/4 = a0*wp1*wp2/2 exactly in binary floating point)
+#
+# A factor of 2 in either pole (scipy on the doubled pole, the model on the
+# original) is caught, for every pair above and each pole, by all three
+# figures; the changes the model itself gives for a doubled pole (crossover,
+# phase margin, settling) were, in percent:
+#   report       wp1: 87, -14, -62      wp2: 2.1, 8.6, 7.6
+#   report_half  wp1: 96, -7.9, -62     wp2: 0.57, 4.2, 7.6
+#   swapped      wp1: 2.1, 8.6, 7.6     wp2: 87, -14, -62
+#   ringing      wp1: 50, -28, 1.3      wp2: 26, 34, -43
+#   damped       wp1: 77, -4.8, -23     wp2: 4.1, 4.0, 24
+#   half         wp1: 97, -6.4, -57     wp2: 0.37, 3.3, 5.6
+#   low_gain     wp1: 82, -17, -55      wp2: 3.5, 11, 12
+#   critical     wp1: 82, -2.4, -33     wp2: 2.8, 1.9, 13
+# so the crossover catches a doubled dominant pole most widely, the phase
+# margin and the settling a doubled second pole; the thinnest catch is 0.37 %
+# (crossover, half, wp2), still 3.7 times the tolerance.
+#
+# A check that cannot run fails: model_test::scipy_figures is an error when
+# python3 or the script is missing, when scipy cannot be imported, when the
+# script exits non-zero, and when its output is not exactly the three
+# "name number" lines; the tests at the end run each of those.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval model_test {
+    variable script [file join $::kosta_test_root tests model_scipy.py]
+    variable tolerance 1e-3
+    variable names {crossover phase_margin settling}
+    variable two_pi [expr {2 * acos(-1)}]
+    variable pairs [dict create \
+        report      [list 5000 [expr {$two_pi * 80e3}] [expr {$two_pi * 1600e6}] 1] \
+        report_half [list 5000 [expr {$two_pi * 80e3}] [expr {$two_pi * 1600e6}] 0.5] \
+        swapped     [list 5000 [expr {$two_pi * 1600e6}] [expr {$two_pi * 80e3}] 1] \
+        ringing     [list 5000 [expr {$two_pi * 80e3}] [expr {$two_pi * 200e6}] 1] \
+        damped      [list 1.4 1e6 4e6 1] \
+        half        [list 1000 [expr {$two_pi * 100e3}] [expr {$two_pi * 500e6}] 0.5] \
+        low_gain    [list 100 [expr {$two_pi * 1e6}] [expr {$two_pi * 300e6}] 1] \
+        critical    [list 1.125 1e6 4e6 1]]
+}
+
+# Runs the scipy script on one pair {a0 wp1 wp2 beta}; returns its figures as
+# a dict. Any failure to run, non-zero exit, or output other than exactly the
+# three "name number" lines is an error. env_vars: NAME=VALUE words for env.
+proc model_test::scipy_figures {pair {script ""} {python python3} {env_vars {}}} {
+    variable names
+    if {$script eq ""} { set script $model_test::script }
+    if {![file readable $script]} { error "scipy check: script $script is missing" }
+    if {[catch {exec env {*}$env_vars $python $script {*}$pair 2>@1} output]} {
+        error "scipy check: $python $script did not run cleanly: $output"
+    }
+    set figures [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {[catch {llength $line} count] || $count != 2} { error "scipy check: unparsed line '$line'" }
+        lassign $line name value
+        if {$name ni $names || [dict exists $figures $name]} { error "scipy check: unexpected line '$line'" }
+        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+            error "scipy check: '$value' for $name is not a finite number"
+        }
+        dict set figures $name $value
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} { error "scipy check: no $name line in the output" }
+    }
+    return $figures
+}
+
+# The model's figures for the pair, as kosta::model::figures gives them.
+proc model_test::tcl_figures {pair} {
+    return [kosta::model::figures {*}$pair]
+}
+
+# The names of the figures whose relative difference exceeds the tolerance.
+proc model_test::disagreements {ours theirs} {
+    variable names
+    variable tolerance
+    set out {}
+    foreach name $names {
+        set a [dict get $ours $name]
+        set b [dict get $theirs $name]
+        if {abs($a - $b) > $tolerance * abs($b)} { lappend out $name }
+    }
+    return $out
+}
+
+# The model on pair against scipy on scipy_pair (pair when ""): the figures
+# that disagree; an error when the scipy side cannot give its figures.
+proc model_test::compare {pair {scipy_pair ""} args} {
+    if {$scipy_pair eq ""} { set scipy_pair $pair }
+    return [disagreements [tcl_figures $pair] [scipy_figures $scipy_pair {*}$args]]
+}
+
+proc model_test::pair {name} {
+    variable pairs
+    return [dict get $pairs $name]
+}
+
+# The pair with pole index (1 or 2) doubled.
+proc model_test::doubled {pair pole} {
+    lset pair $pole [expr {2.0 * [lindex $pair $pole]}]
+    return $pair
+}
+
+# Relative difference |a - b|/|b|.
+proc model_test::relative {a b} {
+    return [expr {abs($a - $b) / abs($b)}]
+}
+
+# --- (1) the model against scipy --------------------------------------------
+
+foreach name [dict keys $model_test::pairs] {
+    test model-scipy-$name "$name: crossover, phase margin and settling within 0.1 % of scipy" -body {
+        model_test::compare [model_test::pair $name]
+    } -result {}
+}
+
+test model-scipy-swapped-same-1 {the swapped pair gives the model the same figures as the report's pair} -body {
+    set a [model_test::tcl_figures [model_test::pair report]]
+    set b [model_test::tcl_figures [model_test::pair swapped]]
+    model_test::disagreements $a $b
+} -result {}
+
+test model-scipy-ringing-1 {ringing: by scipy, the second pole lies below the crossover and the phase margin is under 45 degrees} -body {
+    set figures [model_test::scipy_figures [model_test::pair ringing]]
+    list [expr {[lindex [model_test::pair ringing] 2] < [dict get $figures crossover]}] \
+         [expr {[dict get $figures phase_margin] < 45}]
+} -result {1 1}
+
+test model-scipy-settling-2pct-1 {report: the 2 % settling agrees with scipy's within 0.1 %} -body {
+    set pair [model_test::pair report]
+    set ours [kosta::model::settling {*}[lrange $pair 0 2] 0.02]
+    set theirs [dict get [model_test::scipy_figures [list {*}$pair 0.02]] settling]
+    expr {[model_test::relative $ours $theirs] < 1e-3}
+} -result 1
+
+# --- (2) a factor of 2 in either pole is caught -----------------------------
+
+foreach name [dict keys $model_test::pairs] {
+    foreach pole {1 2} {
+        test model-double-$name-wp$pole "$name: scipy on wp$pole doubled disagrees with the model on the pair in every figure" -body {
+            set pair [model_test::pair $name]
+            model_test::compare $pair [model_test::doubled $pair $pole]
+        } -result {crossover phase_margin settling}
+    }
+}
+
+# --- (3) each formula against a computation written out here ----------------
+
+test model-written-crossover-1 {poles 3 and 3 rad/s, a0 25/9: |H(j4)| = (25/9)*9/(16 + 9) = 1, so the crossover is 4 rad/s} -body {
+    expr {[model_test::relative [kosta::model::crossover [expr {25.0 / 9}] 3 3] 4.0] < 1e-12}
+} -result 1
+
+test model-written-crossover-2 {poles 1 and 7 rad/s, a0 10: (49 + 1)(49 + 49) = 70^2 = (10*7)^2, so the crossover is 7 rad/s (also at beta 1/2 with a0 20)} -body {
+    list [expr {[model_test::relative [kosta::model::crossover 10 1 7] 7.0] < 1e-12}] \
+         [expr {[model_test::relative [kosta::model::crossover 20 1 7 0.5] 7.0] < 1e-12}]
+} -result {1 1}
+
+test model-written-crossover-3 {a0 1000, wp1 1e3, wp2 1e14 rad/s (wp2 >> a0*wp1): crossover = wp1*sqrt(a0^2 - 1) within 1e-9, and a0*wp1 within 1e-6} -body {
+    set wc [kosta::model::crossover 1000 1e3 1e14]
+    list [expr {[model_test::relative $wc [expr {1e3 * sqrt(1000.0**2 - 1)}]] < 1e-9}] \
+         [expr {[model_test::relative $wc 1e6] < 1e-6}]
+} -result {1 1}
+
+test model-written-pm-1 {poles 3 and 3, a0 25/9 (crossover 4): phase margin 180 - 2*atan(4/3) = 73.7398 degrees, within 1e-9} -body {
+    set expected [expr {180 - 2 * atan(4.0 / 3) * 180 / acos(-1)}]
+    expr {abs([kosta::model::phase_margin [expr {25.0 / 9}] 3 3] - $expected) < 1e-9}
+} -result 1
+
+test model-written-pm-2 {poles 1 and 7, a0 10 (crossover 7): phase margin 180 - atan(7) - 45 = 53.1301 degrees, within 1e-9} -body {
+    set expected [expr {180 - atan(7.0) * 180 / acos(-1) - 45}]
+    expr {abs([kosta::model::phase_margin 10 1 7] - $expected) < 1e-9}
+} -result 1
+
+test model-written-pm-3 {single-pole-like (a0 1000, wp1 1e3, wp2 1e14): phase margin 90 + atan(1/sqrt(a0^2 - 1)) = 90.0573 degrees within 1e-6} -body {
+    set expected [expr {90 + atan(1 / sqrt(1000.0**2 - 1)) * 180 / acos(-1)}]
+    expr {abs([kosta::model::phase_margin 1000 1e3 1e14] - $expected) < 1e-6}
+} -result 1
+
+test model-written-settling-1 {nearly single pole (a0 1000, wp1 1e3, wp2 1e14): T has one pole at wp1*(1 + a0/2), settling = tau*ln(1000) with tau = 1/(501e3) s, within 1e-6} -body {
+    set tau [expr {1 / (1e3 * (1 + 1000 / 2.0))}]
+    expr {[model_test::relative [kosta::model::settling 1000 1e3 1e14] [expr {$tau * log(1000)}]] < 1e-6}
+} -result 1
+
+# Newton's method on f from x0, 100 steps.
+proc model_test::newton {f df x} {
+    for {set i 0} {$i < 100} {incr i} {
+        set x [expr {$x - [apply $f $x] / [apply $df $x]}]
+    }
+    return $x
+}
+
+test model-written-settling-2 {critically damped (a0 1.125, poles 1e6 and 4e6): T's double pole at 2.5e6 rad/s, error (1 + x) e^-x with x = 2.5e6 t; x at 1e-3 by Newton; within 1e-9} -body {
+    set x [model_test::newton {x {expr {(1 + $x) * exp(-$x) - 1e-3}}} {x {expr {-$x * exp(-$x)}}} 9.0]
+    expr {[model_test::relative [kosta::model::settling 1.125 1e6 4e6] [expr {$x / 2.5e6}]] < 1e-9}
+} -result 1
+
+test model-written-settling-3 {over-damped (a0 1, poles 1e6 and 4e6): s^2 + 5e6 s + 6e12 has roots -2e6 and -3e6, error -3 e^-2e6t + 2 e^-3e6t; its 1e-3 point by Newton; within 1e-9} -body {
+    set u [model_test::newton {u {expr {3 * exp(-$u) - 2 * exp(-1.5 * $u) - 1e-3}}} \
+        {u {expr {-3 * exp(-$u) + 3 * exp(-1.5 * $u)}}} 7.0]
+    expr {[model_test::relative [kosta::model::settling 1 1e6 4e6] [expr {$u / 2e6}]] < 1e-9}
+} -result 1
+
+# The last time |e(t)| > tolerance of e(t) = -e^-sigma t (cos wd t + sigma/wd sin wd t)
+# (sigma = (wp1 + wp2)/2, wd^2 = wp1 wp2 (1 + a0/2) - sigma^2), by a scan of
+# 20000 steps a period up to 3 ln(1/tolerance)/sigma and linear interpolation.
+proc model_test::ringing_settling_scan {a0 wp1 wp2 tolerance} {
+    set sigma [expr {($wp1 + $wp2) / 2.0}]
+    set wd [expr {sqrt($wp1 * $wp2 * (1 + $a0 / 2.0) - $sigma ** 2)}]
+    set dt [expr {2 * acos(-1) / $wd / 20000}]
+    set end [expr {3 * log(1.0 / $tolerance) / $sigma}]
+    set last_t 0.0
+    set last_e 1.0
+    set exit ""
+    for {set t 0.0} {$t < $end} {set t [expr {$t + $dt}]} {
+        set e [expr {abs(exp(-$sigma * $t) * (cos($wd * $t) + $sigma / $wd * sin($wd * $t)))}]
+        if {$last_e > $tolerance && $e <= $tolerance} {
+            set exit [expr {$last_t + $dt * ($last_e - $tolerance) / ($last_e - $e)}]
+        }
+        set last_t $t
+        set last_e $e
+    }
+    return $exit
+}
+
+test model-written-settling-4 {under-damped, four overshoots out of the band (ringing pair): settling within 1e-6 of a scan of the written-out response} -body {
+    lassign [model_test::pair ringing] a0 wp1 wp2
+    set scan [model_test::ringing_settling_scan $a0 $wp1 $wp2 1e-3]
+    expr {[model_test::relative [kosta::model::settling $a0 $wp1 $wp2] $scan] < 1e-6}
+} -result 1
+
+test model-written-settling-5 {under-damped, first overshoot inside the band (a0 1.4, poles 1e6 and 4e6): settling within 1e-6 of the scan} -body {
+    set scan [model_test::ringing_settling_scan 1.4 1e6 4e6 1e-3]
+    expr {[model_test::relative [kosta::model::settling 1.4 1e6 4e6] $scan] < 1e-6}
+} -result 1
+
+test model-written-settling-6 {settling is continuous through critical damping: a0 1.125 and 1.125*(1 -+ 1e-9) within 1e-6 of each other} -body {
+    set mid [kosta::model::settling 1.125 1e6 4e6]
+    list [expr {[model_test::relative [kosta::model::settling [expr {1.125 * (1 - 1e-9)}] 1e6 4e6] $mid] < 1e-6}] \
+         [expr {[model_test::relative [kosta::model::settling [expr {1.125 * (1 + 1e-9)}] 1e6 4e6] $mid] < 1e-6}]
+} -result {1 1}
+
+test model-written-settling-7 {a widely split pair (a0 100, poles 1 and 1e12 rad/s): T's slow pole 1*(1 + 100/2) = 51 rad/s, settling ln(1000)/51 s within 1e-6} -body {
+    expr {[model_test::relative [kosta::model::settling 100 1 1e12] [expr {log(1000) / 51}]] < 1e-6}
+} -result 1
+
+# --- (4) pole_pair ------------------------------------------------------------
+
+test model-pole-pair-1 {a0 5000, gbw 2 pi 400 MHz, beta 1: wp1 = gbw/a0 and the phase margin of the pair is the one asked (60 to 85 degrees) within 1e-9} -body {
+    set gbw [expr {$model_test::two_pi * 400e6}]
+    set out {}
+    foreach pm {60 65 70 75 80 85} {
+        lassign [kosta::model::pole_pair 5000 $gbw 1 $pm] wp1 wp2
+        lappend out [expr {$wp1 == $gbw / 5000 && abs([kosta::model::phase_margin 5000 $wp1 $wp2 1] - $pm) < 1e-9}]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+test model-pole-pair-2 {wp2 rises strictly with the asked phase margin, at beta 1 and 1/2} -body {
+    set gbw [expr {$model_test::two_pi * 400e6}]
+    set out {}
+    foreach beta {1 0.5} {
+        set last 0
+        set rising 1
+        foreach pm {30 45 60 70 75 80 85 89} {
+            set wp2 [lindex [kosta::model::pole_pair 5000 $gbw $beta $pm] 1]
+            if {$wp2 <= $last} { set rising 0 }
+            set last $wp2
+        }
+        lappend out $rising
+    }
+    set out
+} -result {1 1}
+
+test model-pole-pair-3 {the pair pole_pair gives for 75 degrees at beta 1/2 has that phase margin by scipy within 0.1 %} -body {
+    set pair [list 5000 {*}[kosta::model::pole_pair 5000 [expr {$model_test::two_pi * 400e6}] 0.5 75] 0.5]
+    expr {[model_test::relative [dict get [model_test::scipy_figures $pair] phase_margin] 75.0] < 1e-3}
+} -result 1
+
+test model-pole-pair-4 {unreachable asks are errors naming the reachable range: above 180 - atan(sqrt(a0^2 - 1)) = 90.0115 and below 180 - 2 atan(sqrt(a0 - 1)) = 1.62 degrees (a0 5000, beta 1)} -body {
+    set gbw [expr {$model_test::two_pi * 400e6}]
+    set out {}
+    foreach pm {95 90.02 1 -10} {
+        lappend out [list [catch {kosta::model::pole_pair 5000 $gbw 1 $pm} message] \
+            [string match "*unreachable*" $message]]
+    }
+    set out
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+test model-pole-pair-5 {pole_pair with beta*a0 <= 1 is an error} -body {
+    catch {kosta::model::pole_pair 2 1e6 0.5 60} message
+    string match "*beta*a0*not above 1*" $message
+} -result 1
+
+# --- (5) no crossover when beta*a0 <= 1 ---------------------------------------
+
+test model-no-crossover-1 {crossover and phase_margin are errors at beta*a0 = 1 and below} -body {
+    set out {}
+    foreach {a0 beta} {2 0.5 1 1 0.8 1 1.9 0.5} {
+        lappend out [catch {kosta::model::crossover $a0 1e6 1e9 $beta} message] \
+            [string match "*beta*a0*not above 1*" $message] \
+            [catch {kosta::model::phase_margin $a0 1e6 1e9 $beta}]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test model-no-crossover-2 {just above beta*a0 = 1 there is a crossover} -body {
+    expr {[kosta::model::crossover 2.001 1e6 1e9 0.5] > 0}
+} -result 1
+
+test model-bad-input-1 {a non-positive pole, gain or tolerance outside (0, 1) is an error} -body {
+    list [catch {kosta::model::crossover 5000 0 1e9}] [catch {kosta::model::crossover 5000 1e6 -1e9}] \
+         [catch {kosta::model::settling -5 1e6 1e9}] [catch {kosta::model::settling 5000 1e6 1e9 0}] \
+         [catch {kosta::model::settling 5000 1e6 1e9 1.5}] [catch {kosta::model::settling 5000 1e6 abc}]
+} -result {1 1 1 1 1 1}
+
+# --- (6) a comparison that cannot run fails ------------------------------------
+
+proc model_test::fake_script {name text} {
+    set dir [kosta_test::scratch model-$name]
+    return [kosta::write_file [file join $dir fake.py] $text]
+}
+
+test model-check-garbage-1 {a script that prints garbage and exits 0 fails the comparison} -body {
+    set fake [model_test::fake_script garbage "print('crossover banana')\nprint('phase_margin 75')\nprint('settling 1e-9')\n"]
+    list [catch {model_test::compare [model_test::pair report] "" $fake} message] [string match "*not a finite number*" $message]
+} -result {1 1}
+
+test model-check-garbage-2 {output lacking a figure, with an unknown line, with an extra word, empty, NaN or inf fails the comparison} -body {
+    set out {}
+    foreach text {
+        "print('crossover 2.4e9')\nprint('phase_margin 76.4')\n"
+        "print('crossover 2.4e9')\nprint('phase_margin 76.4')\nprint('settling 4.8e-9')\nprint('gain 5000')\n"
+        "print('crossover 2.4e9 rad/s')\nprint('phase_margin 76.4')\nprint('settling 4.8e-9')\n"
+        ""
+        "print('crossover nan')\nprint('phase_margin 76.4')\nprint('settling 4.8e-9')\n"
+        "print('crossover 2.4e9')\nprint('phase_margin inf')\nprint('settling 4.8e-9')\n"
+    } {
+        lappend out [catch {model_test::compare [model_test::pair report] "" [model_test::fake_script garbled $text]}]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+test model-check-exit-1 {a script that prints the right lines but exits 1 fails the comparison} -body {
+    set pair [model_test::pair report]
+    set figures [model_test::tcl_figures $pair]
+    set text "import sys\n"
+    dict for {name value} $figures { append text "print('$name $value')\n" }
+    append text "sys.exit(1)\n"
+    catch {model_test::compare $pair "" [model_test::fake_script exit $text]}
+} -result 1
+
+test model-check-missing-1 {a missing script or a missing python fails the comparison} -body {
+    list [catch {model_test::compare [model_test::pair report] "" /nonexistent/model_scipy.py}] \
+         [catch {model_test::compare [model_test::pair report] "" "" no-such-python3}]
+} -result {1 1}
+
+test model-check-no-scipy-1 {the real script where scipy cannot be imported (a scipy package that raises ImportError first on PYTHONPATH) fails the comparison} -body {
+    set dir [file join [kosta_test::scratch model-no-scipy] scipy]
+    file mkdir $dir
+    kosta::write_file [file join $dir __init__.py] "raise ImportError('scipy withheld by tests/model.test')\n"
+    list [catch {model_test::compare [model_test::pair report] "" "" python3 [list PYTHONPATH=[file dirname $dir]]} message] \
+         [string match "*scipy withheld*" $message]
+} -result {1 1}
+
+test model-check-fake-agrees-1 {the comparison passes a script printing the model's own figures (so the failures above come from the garbling)} -body {
+    set pair [model_test::pair report]
+    set text ""
+    dict for {name value} [model_test::tcl_figures $pair] { append text "print('$name $value')\n" }
+    model_test::compare $pair "" [model_test::fake_script agrees $text]
+} -result {}
+
+# --- report_proof ---------------------------------------------------------------
+
+test model-proof-1 {report_proof's figures are those of the report's pair at beta 1 and 1/2, and its settlings those of settling at 1e-3 and 0.02} -body {
+    set proof [kosta::model::report_proof]
+    set pair [model_test::pair report]
+    set at_1 [model_test::tcl_figures $pair]
+    set at_half [model_test::tcl_figures [model_test::pair report_half]]
+    list [expr {[dict get $proof crossover_hz_beta_1] == [dict get $at_1 crossover] / $model_test::two_pi}] \
+         [expr {[dict get $proof phase_margin_beta_1] == [dict get $at_1 phase_margin]}] \
+         [expr {[dict get $proof crossover_hz_beta_half] == [dict get $at_half crossover] / $model_test::two_pi}] \
+         [expr {[dict get $proof phase_margin_beta_half] == [dict get $at_half phase_margin]}] \
+         [expr {[dict get $proof settling_0p1] == [dict get $at_1 settling]}] \
+         [expr {[dict get $proof settling_2] == [kosta::model::settling {*}[lrange $pair 0 2] 0.02]}]
+} -result {1 1 1 1 1 1}
+
+cleanupTests

@@ -1,0 +1,376 @@
+# The sizing flow (lib/size.tcl; KOSTA requirements, "Release 1"; the
+# Two-stage Miller op-amp design report, sections 4 and 5).
+#
+# - Each formula against a computation written out here from stated inputs,
+#   and for each a changed input that must move the output the right way.
+# - The length, second-stage-length and gain steps against lookups this file
+#   makes itself from the committed tables (its own reader and interpolation,
+#   not kosta::tables).
+# - The worst figure of the refinement and the worst settling drift on
+#   unequal inputs, in both orders.
+# - Specifications the flow cannot reach: a clear error naming the row and
+#   the figure reached, and nothing written (sizes/ of a copy unchanged).
+# - The refinement aims are tighter than the specification's limits.
+# The main job (tests/flow.test) runs `kosta size` and holds the sizes it
+# writes against the committed sizes/ files.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval size_test {
+    variable pi [expr {acos(-1)}]
+}
+
+proc size_test::near {a b {rel 1e-9}} {
+    return [expr {abs($a - $b) <= $rel * max(abs($a), abs($b))}]
+}
+
+# Runs script with one choice of spec/sizing.tcl set to value, then restores it.
+proc size_test::with_choice {name value script} {
+    set saved $kosta::size::choices
+    set new {}
+    set found 0
+    foreach {key old unit why} $saved {
+        if {$key eq $name} { set old $value; set found 1 }
+        lappend new $key $old $unit $why
+    }
+    if {!$found} { error "no choice $name" }
+    set kosta::size::choices $new
+    set code [catch {uplevel 1 $script} result options]
+    set kosta::size::choices $saved
+    return -options $options $result
+}
+
+# This file's own reader of a committed table: rows {temp l vds gm_id column...}.
+proc size_test::table_rows {device} {
+    set rows {}
+    set fh [open [file join $::kosta_test_root tables $device.txt]]
+    while {[gets $fh line] >= 0} {
+        if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
+        lappend rows $line
+    }
+    close $fh
+    return $rows
+}
+
+# Column index: temp_c l_um vds_v gm_id_s_a id_w gm_w gm_ro ft cgg_w vgs
+proc size_test::column_index {column} {
+    return [lsearch -exact {temp_c l_um vds_v gm_id_s_a id_w gm_w gm_ro ft cgg_w vgs} $column]
+}
+
+proc size_test::raw {device column temp l vds gm_id} {
+    foreach row [table_rows $device] {
+        if {[lindex $row 0] == $temp && [lindex $row 1] == $l && [lindex $row 2] == $vds && [lindex $row 3] == $gm_id} {
+            return [lindex $row [column_index $column]]
+        }
+    }
+    error "no row $device $temp $l $vds $gm_id"
+}
+
+# Linear in VDS between the grid's 0.6/1.0/1.65/2.7 V and in gm/ID between even levels.
+proc size_test::lookup {device column temp l vds gm_id} {
+    set grid {0.6 1.0 1.65 2.7}
+    for {set i 0} {$i < 3} {incr i} {
+        if {$vds >= [lindex $grid $i] && $vds <= [lindex $grid $i+1]} break
+    }
+    set v0 [lindex $grid $i]
+    set v1 [lindex $grid $i+1]
+    set g0 [expr {2 * int(floor($gm_id / 2.0))}]
+    set g1 [expr {$g0 == $gm_id ? $g0 : $g0 + 2}]
+    set f [expr {($vds - $v0) / ($v1 - $v0)}]
+    set h [expr {$g1 == $g0 ? 0.0 : ($gm_id - $g0) / double($g1 - $g0)}]
+    set a [expr {(1 - $f) * [raw $device $column $temp $l $v0 $g0] + $f * [raw $device $column $temp $l $v1 $g0]}]
+    if {$g1 == $g0} { return $a }
+    set b [expr {(1 - $f) * [raw $device $column $temp $l $v0 $g1] + $f * [raw $device $column $temp $l $v1 $g1]}]
+    return [expr {(1 - $h) * $a + $h * $b}]
+}
+
+proc size_test::lengths {device} {
+    set ls {}
+    foreach row [table_rows $device] { if {[lindex $row 1] ni $ls} { lappend ls [lindex $row 1] } }
+    return [lsort -real $ls]
+}
+
+proc size_test::design {} {
+    return [kosta::size::inputs sc_buffer_1p]
+}
+
+# ---------------------------------------------------------------- formulas
+
+test size-formula-a0-1 {equation (1): gm*ro = 2*sqrt(A0); 10000 needs 200, 5000 needs 141.42; more gain needs more} -body {
+    list [size_test::near [kosta::size::intrinsic_gain_needed 10000] 200.0] \
+         [size_test::near [kosta::size::intrinsic_gain_needed 5000] 141.4213562373095] \
+         [expr {[kosta::size::intrinsic_gain_needed 20000] > [kosta::size::intrinsic_gain_needed 10000]}]
+} -result {1 1 1}
+
+test size-formula-stage-1 {stage gain: equal devices give the report's gm*ro/2; 500/8 into 200/4 gives 1/(1/500 + 0.5/200) = 222.2} -body {
+    list [size_test::near [kosta::size::stage_gain 300 6 300 6] 150.0] \
+         [size_test::near [kosta::size::stage_gain 500 8 200 4] [expr {1.0 / (1.0 / 500 + 0.5 / 200)}]] \
+         [expr {[kosta::size::stage_gain 500 8 400 4] > [kosta::size::stage_gain 500 8 200 4]}] \
+         [expr {[kosta::size::stage_gain 500 8 200 6] < [kosta::size::stage_gain 500 8 200 4]}]
+} -result {1 1 1 1}
+
+test size-formula-early-1 {Early voltage gm*ro/(gm/ID): 300 at 4 S/A is 75 V; a lower gm/ID raises it} -body {
+    list [size_test::near [kosta::size::early_voltage 300 4] 75.0] \
+         [expr {[kosta::size::early_voltage 300 3] > 75.0}]
+} -result {1 1}
+
+test size-formula-gm1-1 {equation (13): gm1 = wu*Cc; 2 pi 140 MHz x 0.39 pF = 343.06 uS; a larger Cc needs more gm1} -body {
+    set wu [expr {2 * $size_test::pi * 140e6}]
+    list [size_test::near [kosta::size::gm_for_crossover $wu 0.39e-12] 3.430619177720e-4 1e-9] \
+         [expr {[kosta::size::gm_for_crossover $wu 0.5e-12] > [kosta::size::gm_for_crossover $wu 0.39e-12]}]
+} -result {1 1}
+
+test size-formula-gm5-1 {equation (9): gm5 = wp2*CL; 2 pi 252 MHz x 1.5 pF = 2.375 mS; a larger load needs more gm5} -body {
+    set wp2 [expr {2 * $size_test::pi * 252e6}]
+    list [size_test::near [kosta::size::gm_for_pole $wp2 1.5e-12] 2.375044046e-3 1e-9] \
+         [expr {[kosta::size::gm_for_pole $wp2 2e-12] > [kosta::size::gm_for_pole $wp2 1.5e-12]}]
+} -result {1 1}
+
+test size-formula-width-1 {equations (10), (14): W = gm/(gm/W); 1 mS at 25 uS/um is 40 um; a higher gm/W gives a narrower device} -body {
+    list [size_test::near [kosta::size::width_for_gm 1e-3 25] 40.0] \
+         [expr {[kosta::size::width_for_gm 1e-3 50] < 40.0}]
+} -result {1 1}
+
+test size-formula-width-2 {equations (12), (17), (18): W = ID/(ID/W); 100 uA at 2.5 uA/um is 40 um; more current, wider} -body {
+    list [size_test::near [kosta::size::width_for_current 100e-6 2.5] 40.0] \
+         [expr {[kosta::size::width_for_current 200e-6 2.5] > 40.0}]
+} -result {1 1}
+
+test size-formula-current-1 {equation (11) in gm/ID form: ID = gm/(gm/ID); 1 mS at 5 S/A is 200 uA; a higher gm/ID needs less} -body {
+    list [size_test::near [kosta::size::current_for_gm 1e-3 5] 200e-6] \
+         [expr {[kosta::size::current_for_gm 1e-3 8] < 200e-6}]
+} -result {1 1}
+
+test size-formula-rz-1 {equation (19): Rz = 1/gm1; 500 uS gives 2 kOhm; more gm1, smaller Rz} -body {
+    list [size_test::near [kosta::size::rz_for_gm 500e-6] 2000.0] \
+         [expr {[kosta::size::rz_for_gm 1e-3] < 2000.0}]
+} -result {1 1}
+
+test size-formula-network-1 {gain of -1 with cnet each side: feedback factor 1/2, load cnet/2 at out; a larger cnet loads more} -body {
+    list [size_test::near [kosta::size::network_beta 1e-12] 0.5] \
+         [size_test::near [kosta::size::network_load 1e-12] 0.5e-12] \
+         [expr {[kosta::size::network_load 2e-12] > 0.5e-12}]
+} -result {1 1 1}
+
+test size-formula-fingers-1 {fingers: ceil(W/20 um), even where asked, finger rounded up to 0.1 um} -body {
+    list [kosta::size::fingers 46 20 0.1 1] \
+         [kosta::size::fingers 207.9 20 0.1 0] \
+         [kosta::size::fingers 4.4 20 0.1 0] \
+         [kosta::size::fingers 45.01 20 0.1 0] \
+         [kosta::size::fingers 41 20 0.1 1] \
+         [kosta::size::fingers 41 20 0.1 0]
+} -result {{46.0 4} {207.9 11} {4.4 1} {45.3 3} {41.2 4} {41.1 3}}
+
+test size-formula-c1-1 {M5's gate capacitance: gm5/(gm/W) x Cgg/W from the table (27 C, L 1.2, VDS 0.6, gm/ID 5, midway between the 4 and 6 rows); a longer M5 has more} -body {
+    set gm_w [size_test::lookup sg13_hv_nmos gm_w 27 1.2 0.6 5]
+    set cgg_w [size_test::lookup sg13_hv_nmos cgg_w 27 1.2 0.6 5]
+    set expected [expr {3e-3 / ($gm_w * 1e-6) * $cgg_w * 1e-15}]
+    list [size_test::near [kosta::size::gate_capacitance_second 3e-3 1.2 0.6 5] $expected 1e-6] \
+         [expr {[kosta::size::gate_capacitance_second 3e-3 1.5 0.6 5] > $expected}]
+} -result {1 1}
+
+# ---------------------------------------------------------------- steps against the tables
+
+# Shortest length whose gm*ro (this file's lookup) reaches need.
+proc size_test::shortest_length {device vds gm_id need} {
+    foreach l [lengths $device] {
+        if {[lookup $device gm_ro 27 $l $vds $gm_id] >= $need} { return $l }
+    }
+    return ""
+}
+
+test size-step-lengths-1 {step 1: pair and mirror at the shortest length with gm*ro >= 2*sqrt(2 x 5000) = 200, the sources also for a 1 % mirror error over 1.5 V} -body {
+    set design [kosta::size::step_lengths [size_test::design]]
+    set pair [size_test::shortest_length sg13_hv_pmos 0.9 7 200.0]
+    set mirror [size_test::shortest_length sg13_hv_nmos 1.0 4 200.0]
+    set gain_l [size_test::shortest_length sg13_hv_pmos 2.7 4 200.0]
+    # Early voltage gm*ro/(gm/ID) >= (2.7 - 1.2) / 0.01 = 150 V at VDS 1.2 V.
+    set match_l ""
+    foreach l [size_test::lengths sg13_hv_pmos] {
+        if {[size_test::lookup sg13_hv_pmos gm_ro 27 $l 1.2 4] / 4.0 >= 150.0} { set match_l $l; break }
+    }
+    list [expr {[dict get $design l_pair] == $pair}] [expr {[dict get $design l_mirror] == $mirror}] \
+         [expr {[dict get $design l_source] == max($gain_l, $match_l)}] [dict get $design a0_aim]
+} -result {1 1 1 10000.0}
+
+test size-step-lengths-2 {step 1 with a gain margin of 8 (gm*ro 400): the pair and the mirror get longer} -body {
+    set base [kosta::size::step_lengths [size_test::design]]
+    set longer [size_test::with_choice gain_margin 8 { kosta::size::step_lengths [size_test::design] }]
+    list [expr {[dict get $longer l_pair] > [dict get $base l_pair]}] \
+         [expr {[dict get $longer l_mirror] > [dict get $base l_mirror]}]
+} -output {*} -match glob -result {1 1}
+
+test size-step-lengths-3 {step 1 with a mirror accuracy of 0.5 %: the sources get longer} -body {
+    set base [kosta::size::step_lengths [size_test::design]]
+    set longer [size_test::with_choice mirror_accuracy 0.005 { kosta::size::step_lengths [size_test::design] }]
+    expr {[dict get $longer l_source] > [dict get $base l_source]}
+} -output {*} -match glob -result 1
+
+proc size_test::to_step {last} {
+    set design [kosta::size::step_lengths [size_test::design]]
+    set design [kosta::size::step_first_stage $design]
+    set design [kosta::size::step_pole_pair $design]
+    if {$last eq "pole_pair"} { return $design }
+    set design [kosta::size::step_second_length $design]
+    if {$last eq "second_length"} { return $design }
+    return [kosta::size::step_gain $design]
+}
+
+test size-step-second-1 {step 4: the longest M5 whose gate capacitance is at most 0.8 x Cc, by this file's lookup} -body {
+    set design [size_test::to_step second_length]
+    set gm5 [dict get $design gm5]
+    set limit [expr {0.8 * 0.39e-12}]
+    set expected ""
+    foreach l [size_test::lengths sg13_hv_nmos] {
+        set c1 [expr {$gm5 / ([size_test::lookup sg13_hv_nmos gm_w 27 $l 0.6 5] * 1e-6) * [size_test::lookup sg13_hv_nmos cgg_w 27 $l 0.6 5] * 1e-15}]
+        if {$c1 > $limit} break
+        set expected $l
+    }
+    list [expr {[dict get $design l_second] == $expected}] [expr {$expected ne ""}]
+} -output {*} -match glob -result {1 1}
+
+test size-step-second-2 {step 4 with a smaller capacitance allowed (0.3 x Cc): M5 gets shorter} -body {
+    set base [size_test::to_step second_length]
+    set shorter [size_test::with_choice c1_fraction 0.3 { size_test::to_step second_length }]
+    expr {[dict get $shorter l_second] < [dict get $base l_second]}
+} -output {*} -match glob -result 1
+
+test size-step-gain-1 {step 5: the pair is the shortest length at which A1*A2 (this file's lookup) reaches the 10000 aimed at} -body {
+    set design [size_test::to_step gain]
+    set l5 [dict get $design l_second]
+    set l8 [dict get $design l_source]
+    set a2 [kosta::size::stage_gain [size_test::lookup sg13_hv_nmos gm_ro 27 $l5 0.6 5] 5 [size_test::lookup sg13_hv_pmos gm_ro 27 $l8 2.7 4] 4]
+    set expected ""
+    foreach l [size_test::lengths sg13_hv_pmos] {
+        if {$l < [size_test::shortest_length sg13_hv_pmos 0.9 7 200.0]} continue
+        set a1 [kosta::size::stage_gain [size_test::lookup sg13_hv_pmos gm_ro 27 $l 0.9 7] 7 [size_test::lookup sg13_hv_nmos gm_ro 27 [dict get $design l_mirror] 1.0 4] 4]
+        if {$a1 * $a2 >= 10000} { set expected $l; break }
+    }
+    list [expr {[dict get $design l_pair] == $expected}] [size_test::near [dict get $design a0] [expr {$a1 * $a2}] 1e-6]
+} -output {*} -match glob -result {1 1}
+
+test size-step-gain-2 {step 5 with a gain margin of 3: the pair gets longer} -body {
+    set base [size_test::to_step gain]
+    set longer [size_test::with_choice gain_margin 3 { size_test::to_step gain }]
+    expr {[dict get $longer l_pair] > [dict get $base l_pair]}
+} -output {*} -match glob -result 1
+
+test size-step-first-1 {step 2: gm1 = 2 pi x 1.4 x 100 MHz x 0.39 pF, ID1 = gm1/7, W1 = gm1/(gm/W) at the pair's length (this file's lookup)} -body {
+    set design [size_test::to_step gain]
+    set gm1 [expr {2 * $size_test::pi * 140e6 * 0.39e-12}]
+    set l1 [dict get $design l_pair]
+    set w1 [expr {$gm1 / ([size_test::lookup sg13_hv_pmos gm_w 27 $l1 0.9 7] * 1e-6)}]
+    list [size_test::near [dict get $design gm1] $gm1 1e-9] [size_test::near [dict get $design id1] [expr {$gm1 / 7}] 1e-9] \
+         [size_test::near [dict get $design w1] $w1 1e-6]
+} -output {*} -match glob -result {1 1 1}
+
+test size-step-pole-1 {step 3: the pole pair gives the phase margin aimed at (75 degrees) in the loop of the gain of -1, and gm5 = wp2 x (1 pF + 0.5 pF)} -body {
+    set design [size_test::to_step pole_pair]
+    list [size_test::near [kosta::model::phase_margin [dict get $design a0_aim] [dict get $design wp1] [dict get $design wp2] 0.5] 75.0 1e-6] \
+         [size_test::near [dict get $design gm5] [expr {[dict get $design wp2] * 1.5e-12}] 1e-9]
+} -output {*} -match glob -result {1 1}
+
+test size-step-pole-2 {step 3 with a phase margin of 80 degrees aimed at: a higher second pole and more gm5} -body {
+    set base [size_test::to_step pole_pair]
+    set more [size_test::with_choice pm_aim 80 { size_test::to_step pole_pair }]
+    expr {[dict get $more gm5] > [dict get $base gm5]}
+} -output {*} -match glob -result 1
+
+# ---------------------------------------------------------------- worst values
+
+test size-worst-1 {the refinement's worst figure per row on unequal inputs, both orders: least DC gain, greatest supply current, with the corner} -body {
+    set rows [dict get [size_test::design] rows]
+    set a {dc_gain 6000 ugf 150e6 phase_margin 70 settling_0p1 20e-9 supply_current 600e-6 cmrr_dc 70}
+    set b {dc_gain 5500 ugf 140e6 phase_margin 68 settling_0p1 25e-9 supply_current 650e-6 cmrr_dc 72}
+    set one [kosta::size::worst_figures $rows [dict create tt $a ss_125 $b]]
+    set two [kosta::size::worst_figures $rows [dict create ss_125 $b tt $a]]
+    set three [kosta::size::worst_figures $rows [dict create tt $b ss_125 $a]]
+    list [dict get $one dc_gain] [dict get $two dc_gain] [dict get $one supply_current] [dict get $two settling_0p1] \
+         [dict get $three dc_gain] [dict get $three cmrr_dc]
+} -result {{5500.0 ss_125} {5500.0 ss_125} {650.0 ss_125} {25.0 ss_125} {5500.0 tt} {70.0 ss_125}}
+
+test size-worst-2 {the worst settling drift is the greatest over both edges and corners, both orders} -body {
+    set a {settle_drift_rise 0.02 settle_drift_fall 0.05}
+    set b {settle_drift_rise 0.03 settle_drift_fall 0.01}
+    list [kosta::size::worst_drift [dict create tt $a ff_125 $b]] [kosta::size::worst_drift [dict create ff_125 $b tt $a]] \
+         [kosta::size::worst_drift [dict create tt $b ff_125 $a]]
+} -result {{0.05 tt} {0.05 tt} {0.05 ff_125}}
+
+test size-worst-3 {a figure missing at a corner is an error, not a pass} -body {
+    set rows [dict get [size_test::design] rows]
+    kosta::size::worst_figures $rows [dict create tt {dc_gain 6000}]
+} -returnCodes error -match glob -result {*figure phase_margin missing at tt*}
+
+# ---------------------------------------------------------------- aims
+
+test size-aims-1 {every refinement aim is tighter than its row's limit (the limits are the specification's and never change)} -body {
+    set loose {}
+    foreach row [dict get [size_test::design] rows] {
+        if {[dict get $row kind] ne "binding"} continue
+        set aim [kosta::size::aim_row $row]
+        set limit [dict get $row limit]
+        set tight [dict get $aim limit]
+        switch -- [dict get $row sense] {
+            "at least" { if {!($tight > $limit)} { lappend loose [dict get $row row] } }
+            "at most"  { if {!($tight < $limit)} { lappend loose [dict get $row row] } }
+        }
+    }
+    set loose
+} -result {}
+
+# ---------------------------------------------------------------- unreachable
+
+test size-unreachable-1 {a DC gain that needs a length beyond the tables is an error naming the row and the figure reached} -body {
+    set design [size_test::design]
+    dict set design a0_row 1e8
+    kosta::size::step_lengths $design
+} -output {*} -match glob -returnCodes error -result {dc_gain row: *gm_ro * the longest L 10 um gives *}
+
+test size-unreachable-2 {a current budget below the reference branch is an error naming the row and both currents} -body {
+    set design [size_test::design]
+    dict set design budget 5e-6
+    kosta::size::check_inputs $design
+} -returnCodes error -result {supply_current row: the variant's current budget 5 uA does not hold the 10 uA reference branch}
+
+test size-unreachable-3 {a current budget above the specification's supply-current row is an error} -body {
+    set design [size_test::design]
+    dict set design budget 800e-6
+    kosta::size::check_inputs $design
+} -returnCodes error -result {supply_current row: the variant's current budget 800 uA exceeds the row's 750 uA}
+
+# kosta size on a copy whose inputs cannot be met: exit 1, the reason, and
+# sizes/ exactly as it was.
+proc size_test::run_on_copy {name edit_file from to} {
+    set copy [kosta_test::copy_repo $name]
+    set path [file join $copy $edit_file]
+    set text [kosta::read_file $path]
+    if {[string first $from $text] < 0} { error "$edit_file holds no '$from'" }
+    kosta::write_file $path [string map [list $from $to] $text]
+    set before {}
+    foreach f [lsort [glob -directory [file join $copy sizes] *]] { lappend before [file tail $f] [kosta::read_file $f] }
+    lassign [kosta_test::kosta $copy size sc_buffer_1p] code output
+    set after {}
+    foreach f [lsort [glob -directory [file join $copy sizes] *]] { lappend after [file tail $f] [kosta::read_file $f] }
+    return [list $code $output [expr {$before eq $after}]]
+}
+
+test size-unreachable-4 {kosta size with a current budget of 5 uA: exit 1, the row named, sizes/ unchanged} -body {
+    lassign [size_test::run_on_copy size-budget variants/sc_buffer_1p.tcl "current_budget 700e-6" "current_budget 5e-6"] code output same
+    list $code [string match "*supply_current row: the variant's current budget 5 uA does not hold the 10 uA reference branch*" $output] $same
+} -result {1 1 1}
+
+test size-unreachable-5 {kosta size with a current budget of 400 uA: the sizing needs more, exit 1, sizes/ unchanged} -body {
+    lassign [size_test::run_on_copy size-budget-low variants/sc_buffer_1p.tcl "current_budget 700e-6" "current_budget 400e-6"] code output same
+    list $code [regexp {supply_current row: the sizing needs [0-9.]+ uA, over the variant's current budget 400 uA} $output] $same
+} -result {1 1 1}
+
+test size-unreachable-6 {kosta size with a DC gain row of 1e8 (a copy of the specification): exit 1, the row and the gain reached named, sizes/ unchanged} -body {
+    lassign [size_test::run_on_copy size-gain spec/sc_buffer_1p.spec {"at least" 5000 } {"at least" 100000000 }] code output same
+    list $code [string match "*dc_gain row: * the longest L 10 um gives *" $output] $same
+} -result {1 1 1}
+
+test size-unreachable-7 {the refinement stopped by its count with an aim missed: exit 1, each missed row with its figure, sizes/ unchanged} -body {
+    lassign [size_test::run_on_copy size-rounds spec/sizing.tcl {iterations      8 } {iterations      1 }] code output same
+    list $code [regexp {refinement: 1 rounds run and aims still missed: phase_margin reached [0-9.]+ against the aim 66} $output] $same
+} -result {1 1 1}
+
+cleanupTests

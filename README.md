@@ -2,7 +2,9 @@
 
 A Tcl generator and sign-off flow for one analog block: a fast two-stage Miller
 op-amp at 3.3 V on IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim for Cc, rppd
-for Rz). From a variant's parameters it writes a hand-readable ngspice netlist,
+for Rz). From a variant's parameters (load, Cc, current budget) it sizes the
+amplifier on gm/ID tables measured from the kit (the sizing flow of the
+KOSTA requirements' "Release 1"), writes a hand-readable ngspice netlist,
 simulates it on every bench of the KOSTA requirements' "Release 2", draws its
 layout in Magic through Tcl and signs it off: the kit's KLayout DRC, LVS
 (Magic extraction and netgen with the kit's setup), RC extraction and every
@@ -16,7 +18,7 @@ The machine kind this was built on provides Magic, Netgen, KLayout, ngspice 45
 and the kit at `$PDK_ROOT/ihp-sg13g2`. `.ci/install` installs the Debian and
 PyPI packages KOSTA uses and fails if one of those tools is missing.
 
-- Main job: generate, simulate and sign off the default variant, then print its table:
+- Main job: size, generate, simulate and sign off the default variant, then print its table:
 
       bash .ci/install && make all
 
@@ -30,8 +32,8 @@ main job.
 
 ## Figures
 
-Run: `make all` (= `tclsh bin/kosta all sc_buffer_1p`), variant sc_buffer_1p,
-3.3 V, 10 uA reference into ibias, input common mode 0.6 V, load 1 pF (no load
+Run: `make all` (= `tclsh bin/kosta all sc_buffer_1p`: the sizing flow, then
+every later stage on the generated sizes), variant sc_buffer_1p, 3.3 V, 10 uA reference into ibias, input common mode 0.6 V, load 1 pF (no load
 resistor), at every corner of the set below, in both views: schematic (sch)
 and the RC-extracted layout (pex); then 30 mismatch runs. `kosta check`
 prints the table with the bench conditions beside it.
@@ -53,18 +55,18 @@ files for that order).
 
 | row | kind | limit | sch/tt | pex/tt | worst (view/corner) | margin | verdict |
 |---|---|---|---|---|---|---|---|
-| DC gain | binding | at least 5000 V/V | 10057 | 10045 | 5402 (pex/ss_125) | 402 | met |
-| phase margin | binding | at least 60 degrees | 74.8 | 71.3 | 64.6 (pex/ff_125) | 4.6 | met |
-| unity-gain frequency | binding | at least 100 MHz | 197.9 | 166.7 | 117.3 (pex/ff_125) | 17.3 | met |
-| 0.1% settling | binding | at most 40 ns | 22.2 | 19.3 | 28.1 (sch/ss_125) | 11.9 | met |
-| supply current at 3.3 V | binding | at most 750 uA | 699.1 | 699.0 | 702.6 (sch/ss_125) | 47.4 | met |
-| DC CMRR | binding | at least 60 dB | 77.1 | 77.1 | 71.8 (sch/ss_125); mismatch runs: least 72.0 (seed 9) | 11.8 | met |
-| PSRR+ at DC | stretch | above 60 dB | 101.7 | 101.7 | 92.3 (pex/ss_125) | 32.3 | met |
-| PSRR+ at 50 kHz | stretch | above 40 dB | 101.5 | 101.3 | 92.4 (sch/ss_125) | 52.4 | met |
-| noise, 10 kHz to 500 MHz | stretch | under 400 uV rms | 362.6 | 339.2 | 384.8 (sch/ss_125) | 15.2 | met |
-| settling | stretch | under 15 ns | 22.2 | 19.3 | 28.1 (sch/ss_125) | -13.1 | missed |
-| swing, low side (from vss) | stretch | within 0.3 V | 0.288 | 0.288 | 0.369 (pex/ss_125) | -0.069 | missed at 125 C |
-| swing, high side (from vdd) | stretch | within 0.3 V | 0.323 | 0.323 | 0.403 (sch/ss_125) | -0.103 | missed |
+| DC gain | binding | at least 5000 V/V | 10070 | 10050 | 5452 (pex/ss_125) | 452 | met |
+| phase margin | binding | at least 60 degrees | 73.6 | 70.0 | 63.7 (pex/ff_m40) | 3.7 | met |
+| unity-gain frequency | binding | at least 100 MHz | 193.5 | 165.5 | 117.9 (pex/ff_125) | 17.9 | met |
+| 0.1% settling | binding | at most 40 ns | 23.3 | 21.4 | 29.5 (pex/ss_m40) | 10.5 | met |
+| supply current at 3.3 V | binding | at most 750 uA | 573.4 | 573.3 | 576.2 (sch/ss_125) | 173.8 | met |
+| DC CMRR | binding | at least 60 dB | 75.7 | 75.7 | 70.1 (sch/ss_125); mismatch runs: least 71.1 (seed 18) | 10.1 | met |
+| PSRR+ at DC | stretch | above 60 dB | 101.1 | 101.1 | 90.1 (pex/ss_125) | 30.1 | met |
+| PSRR+ at 50 kHz | stretch | above 40 dB | 100.9 | 100.8 | 90.2 (sch/ss_125) | 50.2 | met |
+| noise, 10 kHz to 500 MHz | stretch | under 400 uV rms | 363.2 | 344.0 | 385.7 (sch/ss_125) | 14.3 | met |
+| settling | stretch | under 15 ns | 23.3 | 21.4 | 29.5 (pex/ss_m40) | -14.5 | missed |
+| swing, low side (from vss) | stretch | within 0.3 V | 0.286 | 0.287 | 0.367 (pex/ss_125) | -0.067 | missed at 125 C |
+| swing, high side (from vdd) | stretch | within 0.3 V | 0.279 | 0.279 | 0.349 (sch/ss_125) | -0.049 | missed at 125 C |
 
 Limits are the specification's (KOSTA requirements, "Specification for
 sc_buffer_1p"); they never change. Stretch rows gate nothing. The six binding
@@ -73,20 +75,20 @@ rows are met at all 11 corners in both views, and the CMRR row also over the
 `spec/met_rows.txt`, and from now on a miss there fails CI. `kosta check`
 also prints every row at every corner of each view.
 
-The thinnest margins are the phase margin at pex/ff_125 (64.6 degrees) and the
-DC gain at 125 C (5402 at pex/ss_125: the output resistances fall as the
-temperature rises). A review of an earlier design (before the bias-node
-bypass, and on the extraction that counted capacitance twice) measured
-87 to 93 MHz unity-gain frequency at 125 C and 58 degrees at mos_ff 125 C; on
-this design and extraction those corners give 117.3 to 126.5 MHz and 64.6
-degrees. No size was changed for the corners.
+The thinnest margins are the phase margin at pex/ff_m40 (63.7 degrees) and the
+DC gain at 125 C (5452 at pex/ss_125: the output resistances fall as the
+temperature rises). Every size is the sizing flow's output
+(`sizes/sc_buffer_1p.tcl`, "How the sizes are made" below). The bench-chosen
+design of the previous stop (supply 699 uA) gave 5402, 64.6 degrees
+(pex/ff_125), 117.3 MHz and 28.1 ns at its worst corners; the generated one
+draws 576 uA.
 
 Mismatch (same run): 30 runs at mos_tt_mismatch, res_typ_mismatch,
 cap_typ_mismatch, 27 C, schematic, seeds 1 to 30 (`spec/mismatch.tcl`), each
 run `setseed N` then `reset`. Input offset (the differential input that brings
-out to the common mode, inn at 0.6 V, open loop): mean 0.421 mV, sigma
-1.409 mV, least -1.787 mV (seed 15), greatest 3.741 mV (seed 9). DC CMRR: least
-72.04 dB (seed 9), greatest 81.44 dB (seed 3). `make mc N=COUNT SEED=FIRST`
+out to the common mode, inn at 0.6 V, open loop): mean 0.483 mV, sigma
+1.435 mV, least -1.772 mV (seed 15), greatest 3.850 mV (seed 9). DC CMRR: least
+71.08 dB (seed 18), greatest 78.94 dB (seed 3). `make mc N=COUNT SEED=FIRST`
 runs any count (one run has no sigma, and says so) and draws the offset histogram
 (`build/sc_buffer_1p/mc/offset_histogram.png`); it replaces the main job's
 runs in that folder, so run `make mc` without N before `make check`.
@@ -97,19 +99,19 @@ runs of seeds 1 to 30; TYP: pex/tt, the offset's TYP is the mean of the runs):
 
 | figure | MIN | TYP | MAX |
 |---|---|---|---|
-| DC gain | 5402 (pex/ss_125) | 10045 | 13423 (sch/tt_m40) |
-| phase margin | 64.6 deg (pex/ff_125) | 71.3 deg | 79.9 deg (sch/ss_125) |
-| unity-gain frequency | 117.3 MHz (pex/ff_125) | 166.7 MHz | 237.7 MHz (sch/ss_m40) |
-| 0.1 % settling | 16.6 ns (sch/ff) | 19.3 ns | 28.1 ns (sch/ss_125) |
-| supply current | 695.6 uA (pex/ff_m40) | 699.0 uA | 702.6 uA (sch/ss_125) |
-| DC CMRR | 71.8 dB (sch/ss_125) | 77.1 dB | 79.7 dB (pex/ff_m40) |
-| input offset | -1.787 mV (seed 15) | 0.421 mV | 3.741 mV (seed 9) |
-| PSRR+ at DC / 50 kHz | 92.3 / 92.4 dB | 101.7 / 101.3 dB | 110 / 109.4 dB (sf) |
-| noise | 310.4 uV (pex/ff_m40) | 339.2 uV | 384.8 uV (sch/ss_125) |
-| loop crossover, capacitive network | 47.6 MHz (pex/ss_125) | 66.0 MHz | 102 MHz (sch/ss_m40) |
-| gain margin, capacitive network | 9.8 dB (sch/ss_m40) | 12.6 dB | 14.9 dB (pex/ff_125) |
-| phase margin, resistive 2 x 10 kOhm (labelled, gates nothing) | 56.0 deg (pex/ff_m40) | 64.4 deg | 76.4 deg (sch/ss_125) |
-| closed-loop output impedance 1 kHz / 1 MHz / 10 MHz | 3.0 / 8.1 / 74 ohm | 3.7 / 12.2 / 114 ohm | 5.2 / 19.0 / 179 ohm |
+| DC gain | 5452 (pex/ss_125) | 10050 | 13370 (sch/tt_m40) |
+| phase margin | 63.7 deg (pex/ff_m40) | 70.0 deg | 79.2 deg (sch/ss_125) |
+| unity-gain frequency | 117.9 MHz (pex/ff_125) | 165.5 MHz | 231.2 MHz (sch/ss_m40) |
+| 0.1 % settling | 17.4 ns (sch/ff) | 21.4 ns | 29.5 ns (pex/ss_m40) |
+| supply current | 570.6 uA (pex/ff_m40) | 573.3 uA | 576.2 uA (sch/ss_125) |
+| DC CMRR | 70.1 dB (sch/ss_125) | 75.7 dB | 78.3 dB (pex/ff_m40) |
+| input offset | -1.772 mV (seed 15) | 0.483 mV | 3.850 mV (seed 9) |
+| PSRR+ at DC / 50 kHz | 90.1 / 90.2 dB | 101.1 / 100.8 dB | 111.2 / 110.7 dB (sf) |
+| noise | 315.2 uV (pex/ff_m40) | 344.0 uV | 385.7 uV (sch/ss_125) |
+| loop crossover, capacitive network | 48.2 MHz (pex/ss_125) | 66.9 MHz | 104.1 MHz (sch/ss_m40) |
+| gain margin, capacitive network | 9.9 dB (sch/ss_m40) | 12.5 dB | 14.9 dB (pex/ff_125) |
+| phase margin, resistive 2 x 10 kOhm (labelled, gates nothing) | 55.8 deg (pex/ff_m40) | 64.5 deg | 77.3 deg (sch/ss_125) |
+| closed-loop output impedance 1 kHz / 1 MHz / 10 MHz | 3.8 / 9.6 / 87 ohm | 4.7 / 14.5 / 134 ohm | 6.7 / 22.6 / 210 ohm |
 
 Bench conditions (data in `spec/conditions.tcl`, printed by `kosta check`):
 
@@ -134,10 +136,11 @@ Bench conditions (data in `spec/conditions.tcl`, printed by `kosta check`):
 
 From the same run: DRC 0 violations (893 rules listed: main deck, extra rules,
 antenna; density not run), LVS "Circuits match uniquely" with no property
-errors; the extracted netlist holds 46 parasitic capacitors (691.7 fF in all,
-against 691.9 fF from the capacitance-only extraction) and 503 parasitic
+errors; the extracted netlist holds 46 parasitic capacitors (772.9 fF in all,
+against 773.1 fF from the capacitance-only extraction) and 503 parasitic
 resistors, and its connectivity (resistors shorted, capacitors dropped)
-matches the schematic in netgen. The layout's substrate ring is 199.3 x 73.1 um.
+matches the schematic in netgen. The layout's substrate ring is 228.5 x 72.9 um
+(M9 is wider than on the bench-chosen design).
 
 The extracted netlist is one set of parasitics: its wire resistances and
 capacitances are written as plain R and C and do not follow the corners (the
@@ -151,37 +154,179 @@ capacitors_mod.lib) for its check of the MIM plates.
 The gates of M6, M7 and M8 (net ibias) were held only by the 10 uA diode M6.
 An output step pushes charge into that node through M8's gate-drain
 capacitance and the layout's coupling; M6 drains it with a time constant of
-about Cgg(M6+M7+M8)/gm(M6) = 1.85 pF / 33 uS = 56 ns (gate capacitance and gm
-read from the operating point of the schematic at tt). Measured with the
-settling bench on the design before this change: the bias node dipped by 4 mV
-and the output crept in with that time constant; 0.1 % settling 35.8 ns
+about Cgg(M6+M7+M8)/gm(M6). Measured on the bench-chosen design of an earlier
+stop (1.85 pF / 33 uS = 56 ns, read from the operating point of the
+schematic at tt), with the settling bench: the bias node dipped by 4 mV and
+the output crept in with that time constant; 0.1 % settling 35.8 ns
 (schematic) and 57 ns (extracted), and on the extracted view the final value
 moved by 0.12 bands between 200 and 400 ns, so the bench refused it.
 
 The cure is M9, an sg13_hv_pmos used as a capacitor (gate on ibias; source,
-drain and body on vdd; inverted, about 3.3 fF/um^2, so about 9.8 pF for
-300 x 10 um). It holds the node: the dip shrinks with the total capacitance,
-and the output error it causes with its square (the loop suppresses a slower
-error more). Runs of the settling bench on the schematic at tt for M9 widths
-of 120, 200, 300 and 400 um (L 10 um) gave a final-value move of 0.091, 0.060,
-0.038 and 0.026 bands; 300 um was taken. In the layout the ibias track now runs
-beside vdd in the routing channel, away from out (`quiet_nets` in
-`lib/topology.tcl`): on the extracted view that took the move from 0.088 to
-0.080 bands at 200 um. Two other cures were tried and not taken:
-- shorter M6, M7 and M8 (L 1 um, a quarter of the gate area): the node
-  recovered faster but dipped further; the output error 40 ns after the edge
-  was 513 uV against 266 uV, and Magic's router found no free drop for the
-  2 um wide M6;
-- a lower-impedance bias (an internal current multiplier): it needs tens of uA
-  more, and the supply current is 699 uA of the 750 uA the specification allows.
+drain and body on vdd; inverted, about 3.5 fF/um^2 at L 10 um by the gm/ID
+tables). It holds the node: the dip shrinks with the total capacitance, and
+the output error it causes with its square (the loop suppresses a slower
+error more). On the bench-chosen design, runs of the settling bench on the
+schematic at tt for M9 widths of 120, 200, 300 and 400 um (L 10 um) gave a
+final-value move of 0.091, 0.060, 0.038 and 0.026 bands. In the layout the
+ibias track runs beside vdd in the routing channel, away from out
+(`quiet_nets` in `lib/topology.tcl`): on the extracted view that took the
+move from 0.088 to 0.080 bands at 200 um. Two other cures were tried then and
+not taken: shorter M6, M7 and M8 (the node recovered faster but dipped
+further: 513 uV against 266 uV of output error 40 ns after the edge), and a
+lower-impedance bias (an internal current multiplier, tens of uA more).
 
-## How the sizes were chosen
+M9 is now sized by the sizing flow (step 7 below): its gate capacitance is
+`bypass_ratio` (5) times that of M6+M7+M8, and the refinement multiplies the
+ratio by 1.5 while the schematic's final value moves by more than 0.04 bands
+between one and two windows at any refinement corner (the extracted view
+moved about twice the schematic's). For sc_buffer_1p it took two such steps:
+0.079, 0.052 and 0.032 bands at ratios 5, 7.5 and 11.25 (390.6 x 10 um); the
+extracted view then moved at most 0.048 bands (pex/ff_m40, `make all`).
 
-Sizing as code (KOSTA requirements, "Release 1") is not built: the sizes are in
-`variants/sc_buffer_1p.tcl`. M1 to M8 come from open-loop runs of the first
-version (few tries over tail and output-stage lengths). Rz, Cc and M9 were
-chosen for this issue from runs of this project's benches at tt on both views
-(scratch copies of the repository, not committed):
+## How the sizes are made (sizing as code)
+
+`kosta size VARIANT` (`make size`; the first stage of `make all`) is the
+two-stage sizing flow of the Two-stage Miller op-amp design report, section 4
+("Selection of Initial Design Parameters") and section 5 ("Modifications to
+Meet Specs"), in Tcl (`lib/size.tcl`, namespace `kosta::size`), on data
+measured from this kit. None of the report's own figures (its 270 nm length,
+0.8 and 7 uA/um, 15 and 100 uS/um) enters it. It prints every step with its
+inputs and outputs and writes `sizes/VARIANT.tcl` (the sizes) and
+`sizes/VARIANT.txt` (the printed steps); both are committed.
+
+Where the sizes live: the variant file (`variants/sc_buffer_1p.tcl`) holds
+the generator's parameters only (load, Cc, current budget); the sizes are the
+flow's output in `sizes/`, which the netlist and layout stages read. They are
+committed, so that a reader sees the sizes and the steps that made them
+without running anything, and `tests/flow.test` holds the files the main
+job writes against the committed ones: the same inputs give the same sizes,
+and a change of the flow or its inputs shows as a change of `sizes/`.
+
+Data the flow reads (`make tables` regenerates both; `tests/tables.test` and
+`tests/passives.test` regenerate them and compare with the committed copies,
+within 0.5 % and 0.1 %):
+
+- `tables/sg13_hv_nmos.txt`, `tables/sg13_hv_pmos.txt`: DC sweeps of VGS
+  (`benches/gmid_sweep.spice`, W 10 um, one finger, mos_tt) at -40, 27 and
+  125 C, VDS 0.6, 1.0, 1.65 and 2.7 V, L over the models' validity range
+  (read from the kit's `sg13g2_moshv_parm.lib`: nmos 0.45-10 um, pmos
+  0.40-10 um); per row ID/W, gm/W, gm*ro, transit frequency, Cgg/W and VGS
+  at the inversion levels gm/ID = 2 to 20 S/A.
+- `tables/passives.txt`: rppd sheet and end resistance (W 1 and 2 um; at
+  res_typ 256.9 ohm/sq and 70 ohm for W 1 um) and cap_cmim capacitance per
+  area and perimeter (1.5 fF/um^2, 40 aF/um at cap_typ), fitted to ngspice
+  runs (`benches/passives.spice`) at the typical and the slow and fast
+  sections.
+
+The steps (choices with their reasons in `spec/sizing.tcl`; they are the
+designer's settings, not limits):
+
+1. Lengths: A0 aimed at = the DC gain row x 2; equation (1), A0 = (gm*ro/2)^2,
+   asks gm*ro >= 2*sqrt(A0) = 200 of every device. The pair (gm/ID 7, VDS
+   0.9 V) and the mirror (gm/ID 4, VDS 1.0 V) get the shortest table length
+   that reaches it; the current sources M6/M7/M8 the longer of that and the
+   length whose Early voltage keeps the mirror error from VDS8 - VDS6 under
+   1 %.
+2. First stage: equation (13), wu = gm1/Cc, for a crossover of 1.4 x the
+   unity-gain frequency row; ID1 = gm1/(gm/ID), W1 = W2 = gm1/(gm/W),
+   I7 = 2 ID1, W7 and W3 = W4 from ID/W.
+3. Pole pair: the model A0 wp1 wp2/((s+wp1)(s+wp2)) (`lib/model.tcl`) with
+   wp1 = gain-bandwidth/A0 and wp2 chosen for 75 degrees in the loop the
+   gain of -1 closes (beta 1/2, H/(2+H)); equation (9), wp2 = gm5/CL with the
+   load and the network's 0.5 pF, gives gm5.
+4. Second-stage length: the longest table length whose M5 (sized for gm5) has
+   a gate capacitance of at most 0.8 x Cc, so that equation (9)'s assumption
+   (a small first-stage output capacitance) holds; equations (10), (11), (12)
+   and (18) give W5, ID5, W8 and W6 (the 10 uA reference). The supply current
+   must lie within the variant's current budget.
+5. DC gain: A1 = gm2/(gds2+gds4) and A2 = gm5/(gds5+gds8) from the tables
+   (with equal devices each is the report's gm*ro/2); the pair is lengthened
+   until A1*A2 reaches the aim.
+6. Rz = 1/gm1 (equation (19)) drawn as rppd, Cc drawn as a square cap_cmim,
+   from the measured constants.
+7. The bias bypass M9 (above).
+
+Then the refinement (section 5 as code): every bench on the schematic at tt,
+ss_125 and ff_125 (the worst corners of every binding row on the bench-chosen design), each binding row's worst figure held against an aim tighter than
+its limit (DC gain x 1.05, unity-gain frequency x 1.25, phase margin + 6
+degrees, settling x 0.85, supply current x 0.97, CMRR + 6 dB; the
+differences measured between those schematic corners and the other views
+and corners), and the settling drift against 0.04 bands. One rule a round,
+in the order supply current (scale gm5), phase margin (Rz x 1.25), DC gain
+and CMRR (the pair one length step longer), unity-gain frequency (gm1 by the
+shortfall), drift and settling (bypass ratio x 1.5); at most 8 rounds, a
+count. A missed aim after the last round, or a row without a rule, is an
+error that names the row and the figure reached, and nothing is written; so
+is a specification the steps cannot reach (a DC gain beyond the tables'
+longest length, a current budget that does not hold the reference branch or
+the sized currents, a budget above the supply-current row):
+`tests/size.test` runs each on a copy and checks that `sizes/` is unchanged.
+
+For sc_buffer_1p (`make size`, `sizes/sc_buffer_1p.txt`): the pair went from
+0.6 to 1 um in step 5, and the refinement raised Rz from 2.9 to 5.7 kOhm in
+three rounds (phase margin at ff_125 59.5, 62.1, 64.8, 67.3 degrees; the
+larger Rz moves the Miller network's left-half-plane zero down, which adds
+phase and lifts the open-loop crossover from 89 to 136 MHz at the worst
+corner) and the bypass ratio twice; every aim was met after round 6. Sizes:
+M1/M2 46/1 um (4 fingers), M3/M4 11.4/3 (2), M5 67.6/1.2 (4), M6 4.4/1.5,
+M7 43.2/1.5 (3), M8 207.9/1.5 (11), M9 390.6/10 (14), Rz rppd 1 x 21.9 um,
+Cc 16.1 x 16.1 um. The input pair is PMOS, because the benches' 0.6 V
+common mode is below what an hv NMOS pair can take.
+
+Model against simulation, the score of the flow (`make size`, last round,
+schematic; not a gate):
+
+| figure | model | simulated, tt | simulated, worst of tt / ss_125 / ff_125 |
+|---|---|---|---|
+| DC gain | 11040 | 10070 | 5468 (ss_125) |
+| unity-gain frequency | 144.4 MHz | 193.5 MHz | 136.4 MHz (ff_125) |
+| phase margin, gain of -1 | 73.6 deg | 73.6 deg | 67.3 deg (ff_125) |
+| 0.1 % settling | 9.4 ns | 23.3 ns | 29.5 ns (ss_125) |
+| supply current | 583.3 uA | 573.4 uA | 576.2 uA (ss_125) |
+
+The model is 27 C and typical; it has no zero and no third pole, no slewing
+and no bias-node tail. The gain is 10 % high (the tables' VDS are estimates);
+the crossover is 25 % low because the refined Rz puts a left-half-plane zero
+below the crossover; the settling is 2.5 times short (the measured edge is
+set by the bias-node tail and the zero, which the two-pole model does not
+have). The equal phase margins at tt are a coincidence of the zero's lead and
+the third pole's lag.
+
+### The proof (KOSTA requirements, "Release 1")
+
+`make proof` runs the report's pole pair through the Tcl model: wp1 = 2 pi
+80 kHz, wp2 = 2 pi 1600 MHz, A0 5000 (the report's DC gain requirement in
+section 4; the report does not print the A0 of its MATLAB model).
+`tests/model_scipy.py` evaluates the same model with its own code
+(scipy.signal: freqresp with a brentq root, the unwrapped phase, step on a
+dense grid); `tests/model.test` holds the two within 0.1 % on this pair and
+seven others (the poles swapped in order, a second pole below the crossover,
+other A0 and beta), and fails a factor of 2 in either pole.
+
+| figure | report, section 4 | Tcl model | scipy |
+|---|---|---|---|
+| crossover, beta 1 | 388 MHz | 388.69 MHz | 388.69 MHz |
+| phase margin, beta 1 | 75 degrees | 76.36 degrees | 76.36 degrees |
+| crossover / phase margin, beta 1/2 (the gain of -1) | not printed | 198.48 MHz / 82.95 degrees | the same |
+| 0.1 % settling of H/(2+H) | not printed | 4.818 ns | 4.818 ns |
+| 2 % settling of H/(2+H) | 2.8 ns ("settling time", band not named) | 2.784 ns | 2.784 ns |
+
+Tcl and scipy agree within 1.4e-9. Against the report: the crossover is
+0.18 % above the printed 388 MHz. The phase margin is 76.36 degrees, not 75:
+with these two poles the phase margin follows from the crossover alone
+(180 - atan(fc/80 kHz) - atan(fc/1600 MHz)), and at the printed 388 MHz it is
+76.38 degrees, so no A0 gives both printed figures with this model; the
+report does not print its MATLAB model, and the 1.4-degree difference was not
+traced further. The report's 2.8 ns settling time is the 2 % settling of the
+closed loop (2.784 ns; 2 % is the default band of MATLAB's stepinfo); the
+0.1 % settling of the same model is 4.818 ns. Neither side was adjusted to
+match the report.
+
+### The bench-chosen design (record)
+
+Before the sizing flow, the sizes were chosen from runs of this project's
+benches (the previous stops; scratch copies, not committed): M1 to M8 from
+open-loop runs, then Rz, Cc and M9 at tt on both views:
 
 | Rz (rppd, w x l um) | Cc (um) | phase margin sch / pex | unity-gain frequency pex | settling pex |
 |---|---|---|---|---|
@@ -189,28 +334,33 @@ chosen for this issue from runs of this project's benches at tt on both views
 | 1 x 16 | 15 x 15 | 67.6 / 62.3 degrees | 137.3 MHz | 17.3 ns |
 | 1 x 20 | 16 x 16 | 74.8 / 69.4 degrees | 157.6 MHz | 21.8 ns |
 
-(with M9 200 x 10 um in the first two rows, 300 x 10 um in the last). The larger
-Rz puts the left-half-plane zero of the Miller network near the output pole,
-which adds phase and lifts the open-loop crossover; 1 x 20 um with 16 x 16 um
-was taken for phase margin (aimed at the fast corner, where an earlier review
-measured 59.5 degrees) at the cost of the 15 ns settling stretch row. The input
-pair is PMOS, because the benches' 0.6 V common mode is below what an hv NMOS
-pair can take.
+(M9 200 x 10 um in the first two rows, 300 x 10 um in the last.) That design
+(M1/M2 48/1, M3/M4 12/3, M5 84/1.2, M6 4/2, M7 40/2, M8 240/2, M9 300/10,
+Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
+`spec/sizing.tcl` refer to as "the bench-chosen design".
 
 ## How it is laid out
 
 | folder | what |
 |---|---|
-| `bin/kosta` | tclsh entry: `kosta netlist\|sim\|layout\|drc\|lvs\|pex\|check\|all\|unmet VARIANT` |
-| `lib/` | one Tcl file per stage: `topology` (the circuit as data), `netlist`, `sim`, `layout`, `drc`, `lvs`, `pex`, `spec` (the check), `unmet`, `flow` |
+| `bin/kosta` | tclsh entry: `kosta size\|netlist\|sim\|layout\|drc\|lvs\|pex\|check\|all\|unmet VARIANT`, `kosta mc VARIANT`, `kosta tables`, `kosta proof` |
+| `lib/` | one Tcl file per stage: `topology` (the circuit as data), `tables` (gm/ID tables), `passives` (rppd and cap_cmim constants), `model` (the two-pole model), `size` (the sizing flow), `netlist`, `sim`, `mc`, `layout`, `drc`, `lvs`, `pex`, `spec` (the check), `unmet`, `flow` |
 | `layout/two_stage.tcl` | the Magic Tcl script that draws the block |
-| `variants/` | one file per variant: loads, device sizes |
-| `spec/` | the specification table per variant, the figures without a row (`figures.txt`), bench conditions and corners (`conditions.tcl`), the record of met rows, the not-built list |
+| `variants/` | one file per variant: its use and the generator's parameters (load, Cc, current budget) |
+| `sizes/` | the sizing flow's output per variant: the sizes (`.tcl`) and the printed steps (`.txt`), committed |
+| `tables/` | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and the passive constants, written by `make tables`, committed |
+| `spec/` | the specification table per variant, the figures without a row (`figures.txt`), bench conditions and corners (`conditions.tcl`), the sizing flow's choices (`sizing.tcl`), the record of met rows, the not-built list |
 | `benches/` | ngspice decks; `kosta sim` copies each into a run folder with `setup.spice`, `dut.spice` and the kit's `.spiceinit`, where `ngspice -b <bench>.spice` reruns it by hand |
 | `tests/` | tcltest files, `run.tcl` (the runner), `faults/` (planted patches), `cases/` (test inputs written for this project: the ideal op-amp, the independent decks, the DRC case at the rule) |
 | `build/` | run folders (not in git): `build/<variant>/<stage>/` |
 
 ## What each gate runs, and what it does not run yet
+
+- **Sizing** (`kosta size`, the main job's first stage): the steps and the
+  refinement above. It fails when an aim is still missed after its count of
+  rounds, or when a step cannot reach the specification; it then writes
+  nothing, and the later stages of the main job run on `sizes/` as it was
+  (the job fails).
 
 - **Netlist**: writes the `.subckt` with pins `inp inn out vdd vss ibias`. The
   block holds kit devices only; the 10 uA reference, the supply and the load are
@@ -287,8 +437,9 @@ pair can take.
   In two passes, each net's capacitance sits on one node of the net rather
   than along its wires.
 
-  What the kit's Magic extraction deck does not model (measured on this
-  layout, capacitance-only extraction at tt): the n-well junction (the deck
+  What the kit's Magic extraction deck does not model (measured on the
+  layout of the bench-chosen design, capacitance-only extraction at tt; not
+  measured again on the generated design): the n-well junction (the deck
   marks it "TBD"; no capacitor joins vdd's n-wells to vss; diffusion junctions
   come from the models' as/ad/ps/pd); and gate poly over the channel is
   counted at the field-poly rate (`allpoly` includes the FET types): 335.5 fF
@@ -350,10 +501,32 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   finger's gate moved to another net (`tests/cases/pex_terminal_moved.spice`)
   passes the older netlist checks and fails the connectivity audit; missing,
   empty or garbled capacitance-only netlists fail.
-- **Planted faults** (`tests/faults/`, patches applied to a copy, run at the
-  typical corner): tail width tripled fails the supply-current row; Cc cut to a
-  fifth fails the phase-margin row (9.2 degrees on the schematic), each named
-  with its figure.
+- **Planted faults** (`tests/faults/`, patches to `sizes/sc_buffer_1p.tcl`
+  applied to a copy, run at the typical corner): tail width tripled fails the
+  supply-current row (764.9 uA on the schematic); Cc cut to a fifth fails the
+  phase-margin row (8.1 degrees on the schematic), each named with its figure.
+- **Sizing** (`tests/size.test`): each formula of the flow against a
+  computation written out in the test from stated inputs, with a changed
+  input that must move the output the right way; steps 1 to 5 against
+  lookups the test makes itself in the committed tables (its own reader and
+  interpolation); the refinement's worst figure and worst drift on unequal
+  inputs in both orders; the aims tighter than the limits; the unreachable
+  specifications above, each on a copy, with `sizes/` left unchanged.
+  `tests/flow.test` holds the `sizes/` files the main job writes against the
+  committed ones.
+- **Tables** (`tests/tables.test`, `tests/passives.test`): the tables
+  regenerated and compared with the committed copies; a missing row, an extra
+  row, a garbled line and a value moved by 1 % are caught by the comparison;
+  tables of the made-up kit `nokit` are refused naming the kit; lookups
+  against rows written out in the test, between grid points too; the length
+  grid's ends against the kit's stated validity range; rppd and cap_cmim
+  drawing helpers against written-out computations, and an RC transient of
+  rppd 1 x 20 um with cap_cmim 16 x 16 um (`tests/cases/passives_rc.spice`)
+  against the product of the two helpers within 1 %.
+- **Model** (`tests/model.test`): the Tcl model against scipy (above); each
+  formula against computations written out in the test; the pole-pair search; a scipy script
+  that prints garbage, a missing figure, NaN, a non-zero exit or a missing
+  python3 or scipy fail the comparison.
 - **Independent simulations** (`tests/independent.test`): see below.
 - **Requirements** (`tests/requirements.test`): every limit, sense and unit,
   the supply, the common mode, the load and the corner libraries are read from
@@ -386,32 +559,36 @@ catch them (head comment of `tests/independent.test` for each tolerance).
 | noise | linear grid, ngspice's integral | noise_log: 1000 points a decade, power-law integral over exactly 10 kHz to 500 MHz |
 | swing, both sides | DC sweep, derivative | swing_servo: out held at 62 levels, AC gain at 1 Hz, level of gain 1000 interpolated |
 
-Measured on sc_buffer_1p (`tclsh tests/run.tcl tests/independent.test`, tt
-and ff_125, both views): every pair within 0.1 degree, 0.04 dB or 1.3 %
-(the unity-gain frequency: driving inn instead of inp moves the crossing by
-about 1 %; its tolerance is 7 %). A figure of one corner reported as the
+Measured on the generated sc_buffer_1p (`tclsh tests/run.tcl
+tests/independent.test`, tt and ff_125, both views; the test prints each
+pair's largest disagreement): every pair within 0.10 degree, 0.04 dB or
+1.1 % (the unity-gain frequency, 1.08 % at pex/tt: driving inn instead of inp
+moves the crossing; its tolerance is 7 %). The tolerances were set at least
+five times the largest disagreement on the bench-chosen design; on the
+generated design the thinnest ratio is the settling pair's, 0.82 % at pex/tt
+against 2 % (2.4 times), then the DC gain's, 0.23 % against 1 % (4.4 times);
+no tolerance was changed. A figure of one corner reported as the
 other's is caught, in both orders, by every pair whose independent figures at
 the two corners differ by more than twice the tolerance (21 pairs on the
-schematic, 19 extracted). What it cannot tell apart: at tt the two settling
-edges differ by 0.3 % (schematic) and 1.7 % (extracted), under the 2 %
-tolerance, so a swap of the two edge times alone is caught there only by the
-signed output steps (at ff_125 it is caught); the two loop crossovers
-(capacitive, resistive) differ by 0.16 % on the schematic.
+schematic, 20 extracted). What it cannot tell apart: at sch/tt the two
+settling edges differ by 0.09 %, under the 2 % tolerance, so a swap of the
+two edge times alone is caught there only by the signed output steps (on the
+extracted view and at ff_125 the edges differ by 5 to 42 %).
 Two simpler methods were tried and are printed, gating nothing: the loop gain
 from the closed-loop response alone, T = -H/(1+H), which with the capacitive
 network is dominated above 100 MHz by the feed-forward through Cin and Cf (it
-gave 59.4 / 57.6 degrees against the bench's 74.8 / 69.4); and the closed-loop
+gave 59.4 / 57.6 degrees against the bench's 74.8 / 69.4 on the bench-chosen design); and the closed-loop
 supply rejection 1/(beta |vout/vdd|), which is not the bench's quantity (see
 the next paragraph).
 
-In the capacitive gain of -1, supply ripple reaches the output with only about
-31 dB of rejection at 50 kHz (30 dB extracted): the input pair's bodies are on
+In the capacitive gain of -1, supply ripple reached the output with only about
+31 dB of rejection at 50 kHz (30 dB extracted; bench-chosen design): the input pair's bodies are on
 vdd, and their gate-to-body capacitance (23 fF for M1 at the operating point)
 couples vdd into the high-impedance inn node. The PSRR+ bench follows the
 Two-stage Miller op-amp design report, section 6.8 (open loop, inn held by
 1 F) and reads 101 dB. Tying the pair's bodies to the tail was tried on both
-views: DC CMRR fell to 51.9 dB, below the specification's 60 dB, and DC gain to
-7280; it was not taken.
+views of the bench-chosen design: DC CMRR fell to 51.9 dB, below the
+specification's 60 dB, and DC gain to 7280; it was not taken.
 
 `tests/recompute_figures.py` recomputes every figure from the benches' own raw
 data (wrdata): it re-reads the same simulation, so it checks the benches'
@@ -429,10 +606,11 @@ It is empty only when all are done.
 ## Packages
 
 Nothing named in the requirements was missing for this work. The test
-scripts use Python's standard library and numpy, and `make mc` draws its
-histogram with matplotlib (`lib/mc_histogram.py`); `.ci/install` installs
-each with pip where python3 lacks it. Python/scipy, which the requirements name for
-Release 1's proof, is not used yet.
+scripts use Python's standard library and numpy, `make mc` draws its
+histogram with matplotlib (`lib/mc_histogram.py`), and the proof's
+independent evaluation (`tests/model_scipy.py`) uses scipy; `.ci/install`
+installs each with pip where python3 lacks it (scipy 1.17.1 from PyPI on
+this machine's python3 3.11).
 
 ## Tool facts measured in this work
 
