@@ -19,12 +19,8 @@ namespace eval kosta::size {
     variable role_model {
         pair sg13_hv_pmos mirror sg13_hv_nmos second sg13_hv_nmos source sg13_hv_pmos
     }
-    # The refinement's rules, the first missed row in this order is adjusted.
+    # The refinement's rules: of the missed rows, the first in this order is adjusted.
     variable rule_order {supply_current phase_margin dc_gain cmrr_dc ugf settle_drift settling_0p1}
-    # device -> role; M9 (the bias bypass) is sized by its own step.
-    variable device_role {
-        M1 pair M2 pair M3 mirror M4 mirror M5 second M6 source M7 source M8 source
-    }
 }
 
 # ---------------------------------------------------------------- data
@@ -484,8 +480,9 @@ proc kosta::size::initial {variant_name} {
 # each binding row's worst figure against its aim, adjust by the rules below,
 # and stop when every aim is met or after the count of rounds.
 
-# Runs every bench on the design's netlist at the refinement corners; returns
-# a dict row -> {worst corner} over those corners.
+# Runs every bench on the design's netlist at the refinement corners
+# (build/VARIANT/size/roundN/ holds the netlist, build/VARIANT/sim/size/roundN/
+# the run folders); returns a dict corner -> {figure value ...}.
 proc kosta::size::simulate {variant_name design round} {
     set variant [dict merge [kosta::load_params $variant_name] [dict create devices [devices $design]]]
     set dir [kosta::fresh_dir [kosta::build_dir $variant_name size round$round]]
@@ -505,6 +502,7 @@ proc kosta::size::worst_figures {rows figures} {
     foreach row $rows {
         if {[dict get $row kind] ne "binding"} continue
         set values {}
+        set corners {}
         dict for {corner values_of} $figures {
             set name [dict get $row figure]
             if {![dict exists $values_of $name]} { error "refinement: figure $name missing at $corner" }
@@ -513,7 +511,6 @@ proc kosta::size::worst_figures {rows figures} {
         }
         set worst [kosta::spec::worst $row $values]
         dict set result [dict get $row row] [list $worst [lindex $corners [lsearch -exact -real $values $worst]]]
-        unset corners
     }
     return $result
 }
