@@ -12,11 +12,43 @@ proc kosta::root {} {
     return $root
 }
 
-proc kosta::kit_dir {} {
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set: the IHP SG13G2 kit cannot be found" }
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-    if {![file isdirectory $kit]} { error "kit folder $kit is missing" }
-    return $kit
+# The kit's folder, $PDK_ROOT/<kit> (ihp-sg13g2 unless another is named, as
+# the tests do with the made-up name nokit); a kit that is not there is an
+# error naming it and $PDK_ROOT.
+proc kosta::kit_dir {{kit ihp-sg13g2}} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set: kit $kit cannot be found" }
+    set dir [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory $dir]} { error "kit $kit is not under \$PDK_ROOT ($::env(PDK_ROOT)): no folder $dir" }
+    return $dir
+}
+
+# An ngspice ASCII raw file: a dict vector name -> list of values (a complex
+# value stays one word, "re,im").
+proc kosta::read_raw {path} {
+    set text [read_file $path]
+    if {![regexp {No\. Variables:\s*(\d+)} $text -> count] || ![regexp {No\. Points:\s*(\d+)} $text -> points]} {
+        error "$path: not an ngspice ASCII raw file (no variable or point count)"
+    }
+    set at [string first "\nVariables:" $text]
+    set values_at [string first "\nValues:" $text]
+    if {$at < 0 || $values_at < 0} { error "$path: no Variables or Values section" }
+    set names {}
+    foreach line [split [string range $text [expr {$at + 11}] $values_at] \n] {
+        if {[llength $line] >= 2} { lappend names [lindex $line 1] }
+    }
+    if {[llength $names] != $count} { error "$path: [llength $names] variables listed, header says $count" }
+    set numbers [string range $text [expr {$values_at + 8}] end]
+    if {[llength $numbers] != $points * ($count + 1)} {
+        error "$path: [llength $numbers] numbers in Values, want $points points of $count variables and an index"
+    }
+    set vectors [dict create]
+    set stride [expr {$count + 1}]
+    for {set v 0} {$v < $count} {incr v} {
+        set values {}
+        for {set i [expr {$v + 1}]} {$i < [llength $numbers]} {incr i $stride} { lappend values [lindex $numbers $i] }
+        dict set vectors [lindex $names $v] $values
+    }
+    return $vectors
 }
 
 # The machine sets PDK to another kit; every tool started here must see ihp-sg13g2.
@@ -117,6 +149,7 @@ proc kosta::load_params {name} {
     variable variants
     set path [file join [root] variants $name.tcl]
     if {![file readable $path]} { error "variant $name has no file variants/$name.tcl" }
+    if {[dict exists $variants $name]} { dict unset variants $name }
     source $path
     if {![dict exists $variants $name]} { error "variants/$name.tcl does not define variant $name" }
     return [dict get $variants $name]
@@ -128,8 +161,10 @@ proc kosta::load_variant {name} {
     set params [load_params $name]
     set path [file join [root] sizes $name.tcl]
     if {![file readable $path]} { error "variant $name has no sizes: sizes/$name.tcl is missing (run kosta size $name)" }
+    # Sizes read before in this process do not stand in for the file's.
+    if {[dict exists $sizes $name]} { dict unset sizes $name }
     source $path
-    if {![info exists sizes] || ![dict exists $sizes $name]} { error "sizes/$name.tcl does not define the sizes of $name" }
+    if {![dict exists $sizes $name]} { error "sizes/$name.tcl does not define the sizes of $name" }
     return [dict merge $params [dict create devices [dict get $sizes $name]]]
 }
 

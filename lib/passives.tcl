@@ -59,14 +59,7 @@ proc kosta::passives::default_path {} {
 # naming it and $PDK_ROOT.
 proc kosta::passives::kit_dir {{kit {}}} {
     if {$kit eq ""} { set kit $kosta::passives::kit }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "kit $kit cannot be found: PDK_ROOT is not set"
-    }
-    set dir [file join $::env(PDK_ROOT) $kit]
-    if {![file isdirectory $dir]} {
-        error "kit $kit is not under \$PDK_ROOT ($::env(PDK_ROOT)): no folder $dir"
-    }
-    return $dir
+    return [kosta::kit_dir $kit]
 }
 
 # The section pairs measured: {label res_section cap_section ...}. Slow and
@@ -198,38 +191,13 @@ proc kosta::passives::devices_text {} {
     return "[join $lines \n]\n"
 }
 
-# The one point of an ASCII raw file of ngspice: dict vector -> value, a
-# complex value as {re im}.
+# The one point of an ASCII raw file of ngspice (kosta::read_raw): dict
+# vector -> value, a complex value as {re im}.
 proc kosta::passives::read_raw {path} {
-    set lines [split [kosta::read_file $path] \n]
-    set count ""
-    set names {}
-    set values {}
-    set state header
-    foreach line $lines {
-        switch $state {
-            header {
-                if {[regexp {^No\. Variables:\s*(\d+)} $line -> count]} continue
-                if {[regexp {^No\. Points:\s*(\d+)} $line -> points] && $points != 1} {
-                    error "$path holds $points points, not 1"
-                }
-                if {[string match Variables:* $line]} { set state variables }
-            }
-            variables {
-                if {[string match Values:* $line]} { set state values; continue }
-                lappend names [lindex $line 1]
-            }
-            values {
-                lappend values {*}$line
-            }
-        }
-    }
-    if {$count eq "" || [llength $names] != $count || [llength $values] != $count + 1 || [lindex $values 0] ne "0"} {
-        error "$path is not a one-point ASCII raw file of ngspice"
-    }
     set result {}
-    foreach name $names value [lrange $values 1 end] {
-        dict set result $name [split $value ,]
+    dict for {name values} [kosta::read_raw $path] {
+        if {[llength $values] != 1} { error "$path holds [llength $values] points, not 1" }
+        dict set result $name [split [lindex $values 0] ,]
     }
     return $result
 }

@@ -64,9 +64,10 @@ proc kosta::sim::corner_names {} {
     return $chosen
 }
 
-# The sections each corner library of the kit defines (".LIB name" lines).
-proc kosta::sim::kit_sections {library} {
-    set path [file join [kosta::kit_dir] libs.tech ngspice models $library]
+# The sections each corner library of the kit defines (".LIB name" lines);
+# the kit is ihp-sg13g2 unless another is named (tests name nokit).
+proc kosta::sim::kit_sections {library {kit ihp-sg13g2}} {
+    set path [file join [kosta::kit_dir $kit] libs.tech ngspice models $library]
     set sections {}
     foreach {- name} [regexp -all -inline -line -nocase {^\.lib\s+(\S+)\s*$} [kosta::read_file $path]] {
         lappend sections $name

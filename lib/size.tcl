@@ -58,7 +58,9 @@ proc kosta::size::aim_row {row} {
         add   { set limit [expr {$limit + $amount}] }
         default { error "aim of row $name: '$how' is neither scale nor add" }
     }
-    dict set row limit $limit
+    # Rounded to 12 significant digits, as kosta::spec::in_row_unit rounds
+    # the figures (750 x 0.97 is 727.4999999999999 in binary).
+    dict set row limit [expr {double([format %.12g $limit])}]
     return $row
 }
 
@@ -587,6 +589,36 @@ proc kosta::size::adjust {design missed} {
     return [list $design $changes]
 }
 
+# One round's verdict: each binding row's worst figure over the simulated
+# corners against its aim, and the worst settling drift against drift_aim.
+# Prints a line a row; returns {worst missed}: worst as worst_figures, missed
+# a flat list {row figure aim ...} of the aims missed.
+proc kosta::size::judge_round {rows figures model} {
+    set worst [worst_figures $rows $figures]
+    set missed {}
+    foreach row $rows {
+        set name [dict get $row row]
+        if {![dict exists $worst $name]} continue
+        lassign [dict get $worst $name] figure corner
+        set aim [aim_row $row]
+        set verdict [expr {[kosta::spec::meets $aim $figure] ? "aim met" : "aim missed"}]
+        set predicted [expr {[dict exists $model [dict get $row figure]] ? [fmt [kosta::spec::in_row_unit $row [dict get $model [dict get $row figure]]]] : "-"}]
+        say [format "  %-15s model %-9s simulated worst %-9s (%s)  aim %s %s %s: %s" $name $predicted [fmt $figure] $corner \
+            [dict get $aim sense] [fmt [dict get $aim limit]] [dict get $row unit] $verdict]
+        if {$verdict eq "aim missed"} { lappend missed $name $figure [dict get $aim limit] }
+    }
+    # The settling bench trusts its final value only while the output
+    # moves by less than trust_band bands between one and two windows;
+    # the extracted view moved about twice the schematic's on the
+    # bench-chosen design, so the schematic is held to drift_aim.
+    lassign [worst_drift $figures] drift drift_corner
+    set drift_ok [expr {$drift <= [choice drift_aim]}]
+    say [format "  %-15s simulated worst %-9s (%s)  aim at most %s bands: %s" settle_drift [fmt $drift] $drift_corner \
+        [choice drift_aim] [expr {$drift_ok ? "aim met" : "aim missed"}]]
+    if {!$drift_ok} { lappend missed settle_drift $drift [choice drift_aim] }
+    return [list $worst $missed]
+}
+
 proc kosta::size::refine {variant_name design} {
     set rows [dict get $design rows]
     for {set round 1} {$round <= [choice iterations]} {incr round} {
@@ -597,29 +629,7 @@ proc kosta::size::refine {variant_name design} {
         }
         say "refinement round $round: schematic at [join [choice refine_corners] {, }]"
         set figures [simulate $variant_name $design $round]
-        set worst [worst_figures $rows $figures]
-        set model [predict $design]
-        set missed {}
-        foreach row $rows {
-            set name [dict get $row row]
-            if {![dict exists $worst $name]} continue
-            lassign [dict get $worst $name] figure corner
-            set aim [aim_row $row]
-            set verdict [expr {[kosta::spec::meets $aim $figure] ? "aim met" : "aim missed"}]
-            set predicted [expr {[dict exists $model [dict get $row figure]] ? [fmt [kosta::spec::in_row_unit $row [dict get $model [dict get $row figure]]]] : "-"}]
-            say [format "  %-15s model %-9s simulated worst %-9s (%s)  aim %s %s %s: %s" $name $predicted [fmt $figure] $corner \
-                [dict get $aim sense] [fmt [dict get $aim limit]] [dict get $row unit] $verdict]
-            if {$verdict eq "aim missed"} { lappend missed $name $figure [dict get $aim limit] }
-        }
-        # The settling bench trusts its final value only while the output
-        # moves by less than trust_band bands between one and two windows;
-        # the extracted view moved about twice the schematic's on the
-        # bench-chosen design, so the schematic is held to drift_aim.
-        lassign [worst_drift $figures] drift drift_corner
-        set drift_ok [expr {$drift <= [choice drift_aim]}]
-        say [format "  %-15s simulated worst %-9s (%s)  aim at most %s bands: %s" settle_drift [fmt $drift] $drift_corner \
-            [choice drift_aim] [expr {$drift_ok ? "aim met" : "aim missed"}]]
-        if {!$drift_ok} { lappend missed settle_drift $drift [choice drift_aim] }
+        lassign [judge_round $rows $figures [predict $design]] worst missed
         dict set design simulated $worst
         if {![dict exists $figures tt]} { error "refinement: the corners of spec/sizing.tcl must include tt" }
         dict set design simulated_tt [dict get $figures tt]

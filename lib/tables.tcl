@@ -68,36 +68,17 @@ proc kosta::tables::corner_temperatures {} {
     return [lsort -real -unique $temps]
 }
 
-# The kit's folder: $PDK_ROOT/<kit>; a kit that is not there is an error
-# naming the kit and $PDK_ROOT.
+# The kit's folder (kosta::kit_dir), this file's default kit when none is named.
 proc kosta::tables::kit_dir {{kit ""}} {
     variable kit_default
     if {$kit eq ""} { set kit $kit_default }
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set: kit $kit cannot be found"
-    }
-    set dir [file join $::env(PDK_ROOT) $kit]
-    if {![file isdirectory $dir]} {
-        error "kit $kit is not under \$PDK_ROOT ($::env(PDK_ROOT)): no folder $dir"
-    }
-    return $dir
+    return [kosta::kit_dir $kit]
 }
 
 proc kosta::tables::kit_file {kit name} {
     set path [file join [kit_dir $kit] libs.tech ngspice models $name]
     if {![file readable $path]} { error "kit $kit has no $name (looked for $path)" }
     return $path
-}
-
-# The ".LIB name" sections of a kit's corner library. kosta::sim::kit_sections
-# reads them from kosta::kit_dir, which is always ihp-sg13g2; this one takes
-# the kit as a parameter.
-proc kosta::tables::kit_sections {kit library} {
-    set sections {}
-    foreach {- name} [regexp -all -inline -line -nocase {^\.lib\s+(\S+)\s*$} [kosta::read_file [kit_file $kit $library]]] {
-        lappend sections $name
-    }
-    return $sections
 }
 
 # The valid L range {min max} in um of a device's model, as the header of the
@@ -190,34 +171,6 @@ proc kosta::tables::prepare_run {device temp kit} {
     return $dir
 }
 
-# An ngspice ASCII raw file: a dict vector name -> list of values.
-proc kosta::tables::read_raw {path} {
-    set text [kosta::read_file $path]
-    if {![regexp {No\. Variables:\s*(\d+)} $text -> count] || ![regexp {No\. Points:\s*(\d+)} $text -> points]} {
-        error "$path: not an ngspice ASCII raw file (no variable or point count)"
-    }
-    set at [string first "\nVariables:" $text]
-    set values_at [string first "\nValues:" $text]
-    if {$at < 0 || $values_at < 0} { error "$path: no Variables or Values section" }
-    set names {}
-    foreach line [split [string range $text [expr {$at + 11}] $values_at] \n] {
-        if {[llength $line] >= 2} { lappend names [lindex $line 1] }
-    }
-    if {[llength $names] != $count} { error "$path: [llength $names] variables listed, header says $count" }
-    set numbers [string range $text [expr {$values_at + 8}] end]
-    if {[llength $numbers] != $points * ($count + 1)} {
-        error "$path: [llength $numbers] numbers in Values, want $points points of $count variables and an index"
-    }
-    set vectors [dict create]
-    set stride [expr {$count + 1}]
-    for {set v 0} {$v < $count} {incr v} {
-        set values {}
-        for {set i [expr {$v + 1}]} {$i < [llength $numbers]} {incr i $stride} { lappend values [lindex $numbers $i] }
-        dict set vectors [lindex $names $v] $values
-    }
-    return $vectors
-}
-
 # The vector of quantity q of instance name in a raw dict (ids is written as
 # i(@n...[ids])).
 proc kosta::tables::vector {vectors device name q} {
@@ -271,7 +224,7 @@ proc kosta::tables::run_rows {device temp dir kit} {
     set log [file join $dir gmid_sweep.log]
     set failure [kosta::sim::failure_line [kosta::read_file $log]]
     if {$failure ne ""} { error "$device at $temp C: $log reports: $failure" }
-    set vectors [read_raw [file join $dir gmid_raw.txt]]
+    set vectors [kosta::read_raw [file join $dir gmid_raw.txt]]
     if {![dict exists $vectors v(v-sweep)]} { error "$device at $temp C: no sweep vector in [file join $dir gmid_raw.txt]" }
     set vgs [dict get $vectors v(v-sweep)]
     set rows {}
@@ -320,8 +273,8 @@ proc kosta::tables::write {{out_dir ""} {kit ""}} {
     if {$kit eq ""} { set kit $kit_default }
     if {$out_dir eq ""} { set out_dir [file join [kosta::root] tables] }
     kit_dir $kit
-    if {$section ni [kit_sections $kit $library]} {
-        error "kit $kit: section $section is not in $library (it holds: [kit_sections $kit $library])"
+    if {$section ni [kosta::sim::kit_sections $library $kit]} {
+        error "kit $kit: section $section is not in $library (it holds: [kosta::sim::kit_sections $library $kit])"
     }
     kosta::require_tool ngspice
     set temps [corner_temperatures]

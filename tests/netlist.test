@@ -25,6 +25,30 @@ test sim-missing-netlist-1 {the sim stage without a schematic netlist fails} -bo
     list $code [string match {*netlist*missing*} $output]
 } -result {1 1}
 
+test sizes-missing-1 {the netlist stage of a variant whose sizes/ file is gone fails, naming the file and kosta size} -body {
+    set copy [kosta_test::copy_repo netlist-no-sizes]
+    file delete [file join $copy sizes sc_buffer_1p.tcl]
+    lassign [kosta_test::kosta $copy netlist sc_buffer_1p] code output
+    list $code [string match {*sizes/sc_buffer_1p.tcl is missing (run kosta size sc_buffer_1p)*} $output]
+} -result {1 1}
+
+test sizes-garbled-1 {a sizes/ file cut in the middle (unbalanced braces) fails the netlist stage} -body {
+    set copy [kosta_test::copy_repo netlist-garbled-sizes]
+    set path [file join $copy sizes sc_buffer_1p.tcl]
+    set text [kosta::read_file $path]
+    kosta::write_file $path [string range $text 0 [expr {[string length $text] / 2}]]
+    lassign [kosta_test::kosta $copy netlist sc_buffer_1p] code output
+    list $code [file exists [file join $copy build sc_buffer_1p netlist sc_buffer_1p.spice]]
+} -result {1 0}
+
+test sizes-other-variant-1 {a sizes/ file that defines another variant's sizes is refused} -body {
+    set copy [kosta_test::copy_repo netlist-other-sizes]
+    set path [file join $copy sizes sc_buffer_1p.tcl]
+    kosta::write_file $path [string map {"kosta::sizes sc_buffer_1p" "kosta::sizes nokit_buffer"} [kosta::read_file $path]]
+    lassign [kosta_test::kosta $copy netlist sc_buffer_1p] code output
+    list $code [string match {*sizes/sc_buffer_1p.tcl does not define the sizes of sc_buffer_1p*} $output]
+} -result {1 1}
+
 test variant-missing-1 {an unknown variant is refused} -body {
     kosta::load_variant nokit_buffer
 } -returnCodes error -match glob -result {*has no file*}

@@ -379,6 +379,6 @@ test requirements-kit-name-1 {a kit root without the kit (the made-up name nokit
     set saved $::env(PDK_ROOT)
     set ::env(PDK_ROOT) [file join [kosta_test::scratch kit-nokit] nokit]
     try { kosta::kit_dir } finally { set ::env(PDK_ROOT) $saved }
-} -returnCodes error -result "kit folder [file join [kosta::build_dir tests kit-nokit] nokit ihp-sg13g2] is missing"
+} -returnCodes error -result "kit ihp-sg13g2 is not under \$PDK_ROOT ([file join [kosta::build_dir tests kit-nokit] nokit]): no folder [file join [kosta::build_dir tests kit-nokit] nokit ihp-sg13g2]"
 
 cleanupTests

@@ -300,6 +300,54 @@ test size-worst-3 {a figure missing at a corner is an error, not a pass} -body {
     kosta::size::worst_figures $rows [dict create tt {dc_gain 6000}]
 } -returnCodes error -match glob -result {*figure phase_margin missing at tt*}
 
+# ---------------------------------------------------------------- a round's verdict
+
+namespace eval size_test {
+    # Figures (SI) that meet every aim at every corner.
+    variable passing {dc_gain 6000 ugf 150e6 phase_margin 70 settling_0p1 25e-9 supply_current 600e-6
+                      cmrr_dc 70 settle_drift_rise 0.02 settle_drift_fall 0.02}
+    # figure, the value at its aim, a value just past it (sense of the aim row).
+    variable edges {
+        dc_gain           5250      5249.9     dc_gain
+        ugf               125e6     124.99e6   ugf
+        phase_margin      66        65.99      phase_margin
+        settling_0p1      34e-9     34.01e-9   settling_0p1
+        supply_current    727.5e-6  727.51e-6  supply_current
+        cmrr_dc           66        65.99      cmrr_dc
+        settle_drift_rise 0.04      0.0401     settle_drift
+        settle_drift_fall 0.04      0.0401     settle_drift
+    }
+}
+
+# The missed rows of one round in which one corner carries value for figure
+# and the other two carry the passing figures.
+proc size_test::missed_with {figure value corner} {
+    variable passing
+    set figures [dict create]
+    foreach c {tt ss_125 ff_125} {
+        set f $passing
+        if {$c eq $corner} { dict set f $figure $value }
+        dict set figures $c $f
+    }
+    lassign [kosta::size::judge_round [dict get [design] rows] $figures {}] worst missed
+    return [lmap {row fig aim} $missed {set row}]
+}
+
+test size-round-pass-1 {a round whose figures meet every aim at every corner misses nothing} -body {
+    size_test::missed_with dc_gain 6000 tt
+} -output {*} -match glob -result {}
+
+foreach {figure at past row} $size_test::edges {
+    foreach corner {ff_125 tt} {
+        test size-round-$figure-at-$corner "$figure exactly at its aim at $corner (the other corners passing): the aim is met" -body {
+            size_test::missed_with $figure $at $corner
+        } -output {*} -match glob -result {}
+        test size-round-$figure-past-$corner "$figure just past its aim at $corner alone: $row is missed, nothing else" -body {
+            size_test::missed_with $figure $past $corner
+        } -output {*} -match glob -result $row
+    }
+}
+
 # ---------------------------------------------------------------- aims
 
 test size-aims-1 {every refinement aim is tighter than its row's limit (the limits are the specification's and never change)} -body {

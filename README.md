@@ -510,7 +510,11 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   input that must move the output the right way; steps 1 to 5 against
   lookups the test makes itself in the committed tables (its own reader and
   interpolation); the refinement's worst figure and worst drift on unequal
-  inputs in both orders; the aims tighter than the limits; the unreachable
+  inputs in both orders; each aim (six rows and the drift) with its figure
+  exactly at the aim at one corner (met) and just past it at one corner while
+  the other two pass (that row alone missed), at ff_125 and at tt; the aims
+  tighter than the limits; a missing, cut or mislabelled `sizes/` file fails
+  the netlist stage (`tests/netlist.test`); the unreachable
   specifications above, each on a copy, with `sizes/` left unchanged.
   `tests/flow.test` holds the `sizes/` files the main job writes against the
   committed ones.
