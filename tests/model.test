@@ -117,6 +117,19 @@ proc model_test::compare {pair {scipy_pair ""} args} {
     return [disagreements [tcl_figures $pair] [scipy_figures $scipy_pair {*}$args]]
 }
 
+test model-compare-tolerance-1 {the comparison flags a figure 0.11 % above or below scipy's, not one 0.09 % off, for each figure alone} -body {
+    set theirs {crossover 1e9 phase_margin 70.0 settling 5e-9}
+    set results {}
+    foreach name {crossover phase_margin settling} {
+        foreach factor {1.0011 1.0009 0.9989 0.9991} {
+            set ours $theirs
+            dict set ours $name [expr {[dict get $theirs $name] * $factor}]
+            lappend results [model_test::disagreements $ours $theirs]
+        }
+    }
+    set results
+} -result {crossover {} crossover {} phase_margin {} phase_margin {} settling {} settling {}}
+
 proc model_test::pair {name} {
     variable pairs
     return [dict get $pairs $name]

@@ -67,8 +67,9 @@ test passives-regen-1 {kosta::passives::command measures into a scratch folder a
     file exists [file join $regen_dir passives.txt]
 } -result 1 -match glob -output "kosta passives: wrote [file join $regen_dir passives.txt]\n  res_typ rppd_rsheet_w1 *  cap_bcs cmim_cperim *"
 
-test passives-regen-2 {the regenerated table holds the committed records, each value within 0.1 % (relative) and in the same unit} -body {
-    set regen [table_records [file join $regen_dir passives.txt]]
+# The differences between two tables' records: a record missing or extra, a
+# unit changed, a value off by more than 0.1 % of the committed one.
+proc record_differences {committed regen} {
     set problems {}
     if {[lsort [dict keys $regen]] ne [lsort [dict keys $committed]]} {
         lappend problems "records differ: [lsort [dict keys $regen]] against [lsort [dict keys $committed]]"
@@ -80,8 +81,27 @@ test passives-regen-2 {the regenerated table holds the committed records, each v
         if {$new_unit ne $unit} { lappend problems "$key: unit $new_unit, committed $unit" }
         if {![near $new_value $value 1e-3]} { lappend problems "$key: $new_value, committed $value" }
     }
-    set problems
+    return $problems
+}
+
+test passives-regen-2 {the regenerated table holds the committed records, each value within 0.1 % (relative) and in the same unit} -body {
+    record_differences $committed [table_records [file join $regen_dir passives.txt]]
 } -result {}
+
+test passives-regen-3 {one value 0.11 % above or below the committed one is caught, 0.09 % is within tolerance; a unit changed or a record dropped is caught} -body {
+    set key [lindex [dict keys $committed] 0]
+    lassign [dict get $committed $key] value unit
+    set results {}
+    foreach factor {1.0011 1.0009 0.9989 0.9991} {
+        set copy $committed
+        dict set copy $key [list [expr {$value * $factor}] $unit]
+        lappend results [llength [record_differences $committed $copy]]
+    }
+    set copy $committed
+    dict set copy $key [list $value other]
+    lappend results [llength [record_differences $committed $copy]]
+    lappend results [llength [record_differences $committed [dict remove $committed $key]]]
+} -result {1 0 1 0 1 1}
 
 test passives-sections-1 {the table holds res_typ and cap_typ and the sections spec/conditions.tcl pairs with mos_ss and mos_ff} -body {
     list [kosta::passives::section_pairs] \

@@ -190,6 +190,15 @@ test tables-compare-tolerance-1 {a value moved by 1 % is caught, one moved by 0.
     }
 } -result {{{row 27 1 1.65 10 gm_ro: committed 127.62, regenerated 128.90}} {}}
 
+# Just past and just inside the 0.5 % tolerance, on each side (127.62 x
+# 1.0051 / 1.0049 / 0.9949 / 0.9951), on the one value the copy changes.
+test tables-compare-tolerance-2 {a value 0.51 % above or below the committed one is caught, 0.49 % is within tolerance} -body {
+    lmap {name new} {up051 128.271 up049 128.245 down051 126.969 down049 126.995} {
+        llength [tables_test::differences sg13_hv_nmos $tables_test::committed \
+            [tables_test::changed_copy $name sg13_hv_nmos "27 1 1.65 10" 127.62 $new]]
+    }
+} -result {1 0 1 0}
+
 # --- 2. errors -----------------------------------------------------------------------
 
 test tables-nokit-1 {tables of a kit that is not under $PDK_ROOT: an error naming the kit and $PDK_ROOT} -body {

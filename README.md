@@ -520,14 +520,17 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   committed ones.
 - **Tables** (`tests/tables.test`, `tests/passives.test`): the tables
   regenerated and compared with the committed copies; a missing row, an extra
-  row, a garbled line and a value moved by 1 % are caught by the comparison;
+  row, a garbled line and one value 0.51 % above or below are caught by the
+  comparison, 0.49 % is not (for the passive constants: 0.11 % caught, 0.09 %
+  not, a changed unit and a dropped record caught);
   tables of the made-up kit `nokit` are refused naming the kit; lookups
   against rows written out in the test, between grid points too; the length
   grid's ends against the kit's stated validity range; rppd and cap_cmim
   drawing helpers against written-out computations, and an RC transient of
   rppd 1 x 20 um with cap_cmim 16 x 16 um (`tests/cases/passives_rc.spice`)
   against the product of the two helpers within 1 %.
-- **Model** (`tests/model.test`): the Tcl model against scipy (above); each
+- **Model** (`tests/model.test`): the Tcl model against scipy (above), the
+  comparison flagging each figure 0.11 % off on either side and not 0.09 %; each
   formula against computations written out in the test; the pole-pair search; a scipy script
   that prints garbage, a missing figure, NaN, a non-zero exit or a missing
   python3 or scipy fail the comparison.
