@@ -13,7 +13,7 @@ ifdef JOBS
 export KOSTA_JOBS := $(JOBS)
 endif
 
-.PHONY: all test unmet size netlist sim layout drc lvs pex check clean mc tables proof
+.PHONY: all test unmet size netlist sim layout drc lvs pex check clean mc tables proof family
 
 all:
 	$(KOSTA) all $(VARIANT)
@@ -41,6 +41,14 @@ tables:
 # lib/model.tcl (tests/model.test holds it against scipy).
 proof:
 	$(KOSTA) proof
+
+# The generator over the loads of spec/family.tcl, each point sized and
+# simulated at tt on the schematic, against the sc_buffer_1p rows as a
+# reference: the report into docs/family/ (family.md, family.png) and
+# build/family/. `make family POINTS="cl1p_rnone ..."` runs the named points
+# only and writes build/family/ only.
+family:
+	$(KOSTA) family $(POINTS)
 
 clean:
 	rm -rf build

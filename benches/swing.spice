@@ -5,11 +5,18 @@
 * over it gives dVout/dVin. The two output levels where |dVout/dVin| falls to
 * swing_gain are reported as distances from vss (swing_low) and from vdd
 * (swing_high). This deck sets reltol 1e-9: the derivative needs DC solutions
-* finer than the benches' 1e-5. Run folder: see op.spice.
+* finer than the benches' 1e-5, and rshunt (below). Run folder: see op.spice.
 
 .include setup.spice
 .include dut.spice
 .options reltol=1e-9
+* A 1e15 ohm shunt from every node to ground (1 fA at 1 V; gmin is 1e-12 S):
+* the fine sweep of line_drive_5p at sch/ss_m40 started with a singular
+* matrix at the Rz-Cc node (no DC path but the rppd) before gmin stepping
+* recovered it, and the benches refuse every such line. With the shunt no
+* such line appeared, and the levels of line_drive_5p stayed within 1 uV at
+* all 22 view-corners (runs of this deck with and without it).
+.options rshunt=1e15
 
 Vdd   vdd   0   {vsup}
 Vss   vss   0   0

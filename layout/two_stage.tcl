@@ -30,6 +30,8 @@ namespace eval two_stage {
     variable track_gap 0.5
     # Clearance between the drawn extents of two devices in a row.
     variable device_gap 2.0
+    # Metal2 space rule M2.b (a gate drop's pad against the gate contacts' ears).
+    variable m2_space 0.21
     # Clearance from the devices and tracks to the substrate ring centre line.
     variable ring_margin 1.5
     # Body stacks sit outside the device ring by this much, so that their
@@ -256,7 +258,45 @@ proc two_stage::mos_features {geometry nf} {
     }
     return [dict create kind mos columns $xs drains $drains sources $sources \
         col_lo $col_lo col_hi $col_hi top_bar $top_bar bottom_bar $bottom_bar ring $ring \
+        top_ears [gate_ears $geometry $top_bar] bottom_ears [gate_ears $geometry $bottom_bar] \
         extent [grow_xy [union [shift [dict get $geometry bbox] $dx $dy] $ring] 1.3 0.7]]
+}
+
+# The Metal2 "ears" the generator draws around each group of gate contacts
+# (one group a finger): the thin Metal2 tiles (under 0.1 um tall) of the
+# generated cell that lie along a gate bar (bar: the union of its Via1 rows,
+# top coordinates); {x1 x2} each. Their size varies with the device (seen:
+# 0.09 um beyond the contacts on a 1 um pmos, 0.19 um on a 3 um nmos), so they
+# are read from the cell, not computed. A drop pad on the bar must overlap an
+# ear or keep M2.b from it (ear_clear).
+proc two_stage::gate_ears {geometry bar} {
+    if {![llength $bar]} { return {} }
+    lassign [dict get $geometry offset] dx dy
+    lassign $bar bx1 by1 bx2 by2
+    set ears {}
+    foreach r [rects_of $geometry metal2] {
+        lassign [shift $r $dx $dy] x1 y1 x2 y2
+        if {$y2 - $y1 >= 0.1 || $y1 < $by1 - 0.1 || $y2 > $by2 + 0.1} continue
+        set ear [list $x1 $x2]
+        if {$ear ni $ears} { lappend ears $ear }
+    }
+    return $ears
+}
+
+# 1 when a pad centred at x keeps the Metal2 space (M2.b) from every ear it
+# does not overlap (overlapping shapes merge into one).
+proc two_stage::ear_clear {x ears} {
+    variable pad
+    variable m2_space
+    set lo [expr {$x - $pad / 2.0}]
+    set hi [expr {$x + $pad / 2.0}]
+    foreach ear $ears {
+        lassign $ear e1 e2
+        set overlaps [expr {$hi > $e1 + 1e-6 && $lo < $e2 - 1e-6}]
+        set near [expr {$hi > $e1 - $m2_space + 1e-6 && $lo < $e2 + $m2_space - 1e-6}]
+        if {$near && !$overlaps} { return 0 }
+    }
+    return 1
 }
 
 proc two_stage::rppd_features {geometry} {
@@ -373,7 +413,7 @@ proc two_stage::mos_terminals {name nets side} {
     # leaves no free drop beside the drain and source drops of a one-finger
     # device): the Metal2 bar is then extended to the via (kind m2bar).
     add_terminal $name g $g m2bar [expr {$bx1 + $pad / 2.0}] [expr {$bx2 - $pad / 2.0 + 1.0}] [expr {($by1 + $by2) / 2.0}] \
-        bar_x2 $bx2
+        bar_x2 $bx2 ears [dict get $f [expr {$side eq "down" ? "bottom_ears" : "top_ears"}]]
     ring_terminal $name $b [dict get $f ring] $side
 }
 
@@ -394,7 +434,11 @@ proc two_stage::rppd_terminals {name nets side} {
         set far [list r1 $n1 $r1x $r1y]
     }
     lassign $near term net x y
-    add_terminal $name $term $net m2 [expr {$x - 0.2}] [expr {$x + 0.2}] $y
+    # Where another device's drop takes the straight one (seen on the 29 um
+    # Rz of line_drive_5p), the near end runs on Metal3 out of the ring's
+    # left side instead, as the far end does on the right.
+    add_terminal $name $term $net m2 [expr {$x - 0.2}] [expr {$x + 0.2}] $y \
+        alternative [list kind m2jog xlo [snap [expr {$rx1 - 1.4}]] xhi [snap [expr {$rx1 - 0.6}]] from_x $x]
     lassign $far term net x y
     add_terminal $name $term $net m2jog [expr {$rx2 + 0.6}] [expr {$rx2 + 1.4}] $y from_x $x
     ring_terminal $name $nb [dict get $f ring] $side
@@ -431,13 +475,21 @@ proc two_stage::drop_is_free {x ylo yhi} {
     return 1
 }
 
-# First free x in the terminal's range (0.1 um steps); an error when none.
+# First free x in the terminal's range (0.1 um steps), else in the range of
+# its alternative where it has one; an error when none.
 proc two_stage::allocate_drop {terminal track_y} {
+    if {[dict exists $terminal alternative] && [catch {allocate_drop [dict remove $terminal alternative] $track_y} x] == 0} {
+        return $x
+    }
+    if {[dict exists $terminal alternative]} {
+        return [allocate_drop [dict merge [dict remove $terminal alternative] [dict get $terminal alternative]] $track_y]
+    }
     variable drops
     set y [dict get $terminal y]
     set ylo [expr {min($y, $track_y)}]
     set yhi [expr {max($y, $track_y)}]
     for {set x [dict get $terminal xlo]} {$x <= [dict get $terminal xhi] + 1e-6} {set x [snap [expr {$x + 0.1}]]} {
+        if {[dict exists $terminal ears] && ![ear_clear $x [dict get $terminal ears]]} continue
         if {[drop_is_free $x $ylo $yhi]} {
             lappend drops [list $x $ylo $yhi]
             return $x
@@ -455,6 +507,10 @@ proc two_stage::draw_terminal_stack {terminal x} {
     variable topvia_cut
     variable tm1_over_topvia
     set y [dict get $terminal y]
+    # A drop outside the terminal's own range was placed in its alternative's.
+    if {[dict exists $terminal alternative] && ($x < [dict get $terminal xlo] - 1e-6 || $x > [dict get $terminal xhi] + 1e-6)} {
+        set terminal [dict merge $terminal [dict get $terminal alternative]]
+    }
     switch -- [dict get $terminal kind] {
         m3 { via_stack $x $y 3 4 }
         m2 { via_stack $x $y 2 4 }
@@ -563,6 +619,11 @@ proc two_stage::shift_features {f dx dy} {
         set moved {}
         foreach r [dict get $f ends] { lappend moved [shift $r $dx $dy] }
         dict set f ends $moved
+    }
+    foreach key {top_ears bottom_ears} {
+        if {[dict exists $f $key]} {
+            dict set f $key [lmap ear [dict get $f $key] { lmap x $ear { expr {$x + $dx} } }]
+        }
     }
     foreach key {r1 r2} {
         if {[dict exists $f $key]} {

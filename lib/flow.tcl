@@ -23,7 +23,19 @@ proc kosta::flow::clear_stale {name variant_name} {
     }
 }
 
+# The variant's parameters (and, for the stages that read them, its sizes)
+# are checked before anything is cleared or written: a bad variant file
+# leaves build/ as it was.
+proc kosta::flow::check_inputs {name variant_name} {
+    if {$name in {size unmet}} {
+        kosta::load_params $variant_name
+    } else {
+        kosta::load_variant $variant_name
+    }
+}
+
 proc kosta::flow::stage {name variant_name} {
+    check_inputs $name $variant_name
     clear_stale $name $variant_name
     switch -- $name {
         size    { kosta::size::command $variant_name; return 0 }
@@ -44,6 +56,8 @@ proc kosta::flow::stage {name variant_name} {
 # shows all. A failed size stage writes no sizes: the later stages then run on
 # the sizes/ file as it was, and the job fails.
 proc kosta::flow::all {variant_name} {
+    # A bad variant file stops the job here, before any stage writes.
+    kosta::load_params $variant_name
     set failed 0
     foreach name {size netlist sim mc layout drc lvs pex check} {
         if {[catch {stage $name $variant_name} result]} {

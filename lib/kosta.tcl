@@ -5,6 +5,7 @@ namespace eval kosta {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable variants [dict create]
     variable sizes [dict create]
+    variable generated [dict create]
 }
 
 proc kosta::root {} {
@@ -131,9 +132,10 @@ proc kosta::run_logged {dir log args} {
     return [file join $dir $log]
 }
 
-# A variant file calls kosta::variant NAME DICT; the dict holds the generator
-# parameters (load, Cc, current budget). The device sizes are the sizing
-# flow's output: sizes/NAME.tcl calls kosta::sizes NAME DICT (lib/size.tcl).
+# A variant file calls kosta::variant NAME DICT; the dict holds the variant's
+# use and the generator's parameters (spec/parameters.tcl). The device sizes
+# are the sizing flow's output: sizes/NAME.tcl calls kosta::sizes NAME DICT
+# (lib/size.tcl).
 proc kosta::variant {name params} {
     variable variants
     dict set variants $name $params
@@ -144,30 +146,57 @@ proc kosta::sizes {name devices} {
     dict set sizes $name $devices
 }
 
-# The variant's parameters (variants/NAME.tcl).
+# Variants that have no file: the points of the family sweep (lib/family.tcl),
+# registered with their checked parameters.
+proc kosta::generated_variant {name params} {
+    variable generated
+    variable variants
+    dict set generated $name [kosta::params::check "family point $name" $params]
+    dict set variants $name $params
+}
+
+# Sources a file of the project (a variant or sizes file); an error in it
+# (unbalanced braces, a bad command) names the file.
+proc kosta::source_data {path label} {
+    if {[catch {uplevel #0 [list source $path]} message]} {
+        error "$label cannot be read as Tcl: $message"
+    }
+}
+
+# The variant's parameters (variants/NAME.tcl), checked, with every default
+# filled in (kosta::params::check).
 proc kosta::load_params {name} {
     variable variants
+    variable generated
+    if {[dict exists $generated $name]} { return [dict get $generated $name] }
     set path [file join [root] variants $name.tcl]
-    if {![file readable $path]} { error "variant $name has no file variants/$name.tcl" }
+    set label variants/$name.tcl
+    if {![file readable $path]} { error "variant $name has no file $label" }
     if {[dict exists $variants $name]} { dict unset variants $name }
-    source $path
-    if {![dict exists $variants $name]} { error "variants/$name.tcl does not define variant $name" }
-    return [dict get $variants $name]
+    source_data $path $label
+    if {![dict exists $variants $name]} { error "$label does not define variant $name" }
+    return [kosta::params::check $label [dict get $variants $name]]
+}
+
+# The sizes of a variant, read from sizes/NAME.tcl and checked against the kit.
+proc kosta::load_sizes {name} {
+    variable sizes
+    set path [file join [root] sizes $name.tcl]
+    set label sizes/$name.tcl
+    if {![file readable $path]} { error "variant $name has no sizes: $label is missing (run kosta size $name)" }
+    # Sizes read before in this process do not stand in for the file's.
+    if {[dict exists $sizes $name]} { dict unset sizes $name }
+    source_data $path $label
+    if {![dict exists $sizes $name]} { error "$label does not define the sizes of $name" }
+    return [kosta::params::check_sizes $label [dict get $sizes $name]]
 }
 
 # The parameters with the generated sizes under the key devices.
 proc kosta::load_variant {name} {
-    variable sizes
     set params [load_params $name]
-    set path [file join [root] sizes $name.tcl]
-    if {![file readable $path]} { error "variant $name has no sizes: sizes/$name.tcl is missing (run kosta size $name)" }
-    # Sizes read before in this process do not stand in for the file's.
-    if {[dict exists $sizes $name]} { dict unset sizes $name }
-    source $path
-    if {![dict exists $sizes $name]} { error "sizes/$name.tcl does not define the sizes of $name" }
-    return [dict merge $params [dict create devices [dict get $sizes $name]]]
+    return [dict merge $params [dict create devices [load_sizes $name]]]
 }
 
-foreach stage {pool topology tables passives model size netlist sim mc spec layout drc lvs pex unmet flow} {
+foreach stage {pool topology tables passives params model size netlist sim mc spec layout drc lvs pex unmet flow family} {
     source [file join $kosta::root lib $stage.tcl]
 }

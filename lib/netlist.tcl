@@ -19,12 +19,22 @@ proc kosta::netlist::device_line {name model terminals size} {
     return "X$name [join $terminals] $model $params"
 }
 
+# Where a netlist's sizes and parameters come from: a variant's files, or,
+# for a point of the family sweep (kosta::generated_variant), spec/family.tcl
+# and its own sizing run.
+proc kosta::netlist::written_by {variant_name} {
+    if {[dict exists $kosta::generated $variant_name]} {
+        return "* Written by: bin/kosta family (a point of spec/family.tcl: parameters from there, sizes from its own sizing run in build/family/; no variants/ or sizes/ file)."
+    }
+    return "* Written by: bin/kosta netlist $variant_name (from sizes/$variant_name.tcl, variants/$variant_name.tcl and lib/topology.tcl)."
+}
+
 proc kosta::netlist::subckt_text {variant_name variant} {
     set sizes [dict get $variant devices]
     set pins [kosta::topology::pins]
     set lines [list \
         "* $variant_name: two-stage Miller op-amp on IHP SG13G2, 3.3 V hv devices." \
-        "* Written by: bin/kosta netlist $variant_name (from sizes/$variant_name.tcl, variants/$variant_name.tcl and lib/topology.tcl)." \
+        [written_by $variant_name] \
         "* Pins: inp, inn inputs; out output; vdd, vss supply; ibias sinks the 10 uA reference" \
         "* (the PMOS diode M6 sources it; the bias block of a later release supplies it)." \
         ".subckt $variant_name [join $pins]"]

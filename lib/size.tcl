@@ -66,16 +66,22 @@ proc kosta::size::aim_row {row} {
 
 # Everything the flow starts from: the variant's parameters, the bench
 # conditions and the binding rows.
+# mode: "own" when the variant has a specification table of its own (its
+# aims must all be met, or the flow fails and writes nothing), "reference"
+# when it is sized against the reference table (spec/parameters.tcl): the
+# flow then does what it can within the current budget and writes the sizes
+# with the aims it did not reach printed.
 proc kosta::size::inputs {variant_name} {
     set params [kosta::load_params $variant_name]
-    set rows [kosta::spec::read_table [kosta::spec::table_path $variant_name]]
-    foreach key {load_c load_r current_budget cc} {
-        if {![dict exists $params $key]} { error "variants/$variant_name.tcl gives no $key" }
-    }
+    lassign [kosta::spec::judging_table $variant_name] table_path mode
+    set rows [kosta::spec::read_table $table_path]
     set cnet [bench_condition cnet]
+    set vcm $kosta::conditions::common_mode
+    set load_r [dict get $params load_r]
     return [dict create \
-        variant $variant_name rows $rows \
-        load_c [dict get $params load_c] load_r [dict get $params load_r] \
+        variant $variant_name rows $rows mode $mode table_path $table_path params $params \
+        load_c [dict get $params load_c] load_r $load_r \
+        i_load [load_current $load_r $vcm] l_min [dict get $params l_min] pins [dict get $params pins] \
         budget [dict get $params current_budget] cc [dict get $params cc] \
         vsup $kosta::conditions::supply vcm $kosta::conditions::common_mode \
         iref $kosta::conditions::ibias cnet $cnet \
@@ -96,6 +102,30 @@ proc kosta::size::table {role column l vds gm_id} {
     return [kosta::tables::value [dict get $role_model $role] $column [choice table_temp] $l $vds $gm_id]
 }
 
+# The DC current of the load resistor (from out to vss, as every loaded
+# bench places it) at the rest level of out, the common mode: the loop of
+# every loaded bench holds out there. M8 sources it on top of M5's current.
+proc kosta::size::load_current {load_r vcm} {
+    if {$load_r eq "none"} { return 0.0 }
+    return [expr {$vcm / double($load_r)}]
+}
+
+# The lengths of a role's table at or above the variant's L parameter (l_min).
+proc kosta::size::allowed_lengths {role l_min} {
+    set allowed {}
+    foreach l [kosta::tables::lengths [model_of $role]] {
+        if {$l >= $l_min - 1e-9} { lappend allowed $l }
+    }
+    if {![llength $allowed]} { error "no length of the [model_of $role] table is at or above l_min $l_min um" }
+    return $allowed
+}
+
+# The next longer allowed length of a role after l, or "" at the longest.
+proc kosta::size::next_length {role l l_min} {
+    set lengths [allowed_lengths $role $l_min]
+    return [lindex $lengths [lsearch -exact -real $lengths $l]+1]
+}
+
 # ---------------------------------------------------------------- formulas
 # Each is one line of the report's section 4 (or of this flow where the
 # report has none), tested against a computation written out in tests/size.test.
@@ -110,6 +140,14 @@ proc kosta::size::intrinsic_gain_needed {a0} {
 # report's gm*ro/2.
 proc kosta::size::stage_gain {gm_ro_in gm_id_in gm_ro_load gm_id_load} {
     return [expr {1.0 / (1.0 / $gm_ro_in + ($gm_id_load / double($gm_id_in)) / $gm_ro_load)}]
+}
+
+# Gain of the second stage with a load resistor: gm5/(gds5 + gds8 + 1/RL),
+# M8 carrying id8 = id5 + the load's DC current. In table terms:
+# 1/(1/gm_ro5 + (gm/ID8 / gm/ID5)(id8/id5)/gm_ro8 + 1/(gm5 RL)).
+proc kosta::size::loaded_stage_gain {gm_ro_in gm_id_in gm_ro_load gm_id_load id_in id_load gm_in load_r} {
+    return [expr {1.0 / (1.0 / $gm_ro_in + ($gm_id_load / double($gm_id_in)) * ($id_load / double($id_in)) / $gm_ro_load \
+        + 1.0 / ($gm_in * $load_r))}]
 }
 
 # Early voltage of a device from its table row: gm*ro / (gm/ID).
@@ -182,16 +220,17 @@ proc kosta::size::step_lengths {design} {
     say "step 1, lengths: A0 aimed at = DC gain row [dict get $design a0_row] x gain margin [choice gain_margin] = [fmt $a0_aim]"
     say "  equation (1), A0 = (gm*ro/2)^2: each device needs gm*ro >= 2*sqrt(A0) = [fmt $need]"
     set temp [choice table_temp]
+    set l_min [dict get $design l_min]
     foreach {role vds} [list pair [choice vds_pair] mirror [choice vds_mirror]] {
-        set l [length_for_gain $role $temp $vds [choice gm_id_$role] $need]
+        set l [length_for_gain $role $temp $vds [choice gm_id_$role] $need $l_min]
         dict set design l_$role $l
         say "  $role ([model_of $role], VDS $vds V, gm/ID [choice gm_id_$role]): shortest L with gm*ro >= [fmt $need]: L = $l um (gm*ro [fmt [table $role gm_ro $l $vds [choice gm_id_$role]]])"
     }
     # Sources: gain rule at M8's VDS, and the mirror accuracy at M6's VDS.
     set vds8 [expr {[dict get $design vsup] - [dict get $design vcm]}]
-    set l_gain [length_for_gain source $temp $vds8 [choice gm_id_source] $need]
+    set l_gain [length_for_gain source $temp $vds8 [choice gm_id_source] $need $l_min]
     set va_need [expr {($vds8 - [choice vds_diode]) / [choice mirror_accuracy]}]
-    set l_match [length_for_early_voltage source [choice vds_diode] [choice gm_id_source] $va_need]
+    set l_match [length_for_early_voltage source [choice vds_diode] [choice gm_id_source] $va_need $l_min]
     set l_source [expr {max($l_gain, $l_match)}]
     dict set design l_source $l_source
     say "  source (M6/M7/M8): gain rule at VDS [fmt $vds8] V gives L = $l_gain um; mirror accuracy [choice mirror_accuracy] over VDS8 - VDS6 = [fmt [expr {$vds8 - [choice vds_diode]}]] V needs an Early voltage of [fmt $va_need] V: L = $l_match um; L = $l_source um"
@@ -208,14 +247,18 @@ proc kosta::size::step_second_length {design} {
     set gm_id [choice gm_id_second]
     set c1_max [expr {[choice c1_fraction] * [dict get $design cc]}]
     set chosen ""
-    foreach l [kosta::tables::lengths [model_of second]] {
+    foreach l [allowed_lengths second [dict get $design l_min]] {
         set c1 [gate_capacitance_second $gm5 $l $vcm $gm_id]
         if {$c1 > $c1_max} break
         set chosen $l
         set chosen_c1 $c1
     }
     if {$chosen eq ""} {
-        error "phase_margin row: M5 sized for gm5 [fmt [expr {$gm5 * 1e3}]] mS has a gate capacitance of [fmt [expr {$c1 * 1e15}]] fF at the shortest length, over [choice c1_fraction] x Cc = [fmt [expr {$c1_max * 1e15}]] fF"
+        set why "phase_margin row: M5 sized for gm5 [fmt [expr {$gm5 * 1e3}]] mS has a gate capacitance of [fmt [expr {$c1 * 1e15}]] fF at the shortest allowed length, over [choice c1_fraction] x Cc = [fmt [expr {$c1_max * 1e15}]] fF"
+        if {[dict get $design mode] eq "own"} { error $why }
+        set chosen [lindex [allowed_lengths second [dict get $design l_min]] 0]
+        set chosen_c1 $c1
+        say "  $why; reference variant: M5 takes the shortest allowed length"
     }
     dict set design l_second $chosen
     say "step 4, second-stage length: M5's gate capacitance at most [choice c1_fraction] x Cc = [fmt [expr {$c1_max * 1e15}]] fF: longest L = $chosen um ([fmt [expr {$chosen_c1 * 1e15}]] fF)"
@@ -235,16 +278,29 @@ proc kosta::size::gate_capacitance_second {gm5 l vcm gm_id} {
 # tables; while A1*A2 is under the aim the pair (a small-current device, the
 # first stage carries the gain) is lengthened one step of the tables.
 proc kosta::size::step_gain {design} {
-    set vds8 [expr {[dict get $design vsup] - [dict get $design vcm]}]
-    set a2 [stage_gain [table second gm_ro [dict get $design l_second] [dict get $design vcm] [choice gm_id_second]] [choice gm_id_second] \
-                       [table source gm_ro [dict get $design l_source] $vds8 [choice gm_id_source]] [choice gm_id_source]]
+    set a2 [second_stage_gain $design]
     set a0_aim [dict get $design a0_aim]
-    say "step 5, DC gain: second stage gm5/(gds5+gds8) = [fmt $a2]; the first stage must give [fmt [expr {$a0_aim / $a2}]]"
-    set lengths [kosta::tables::lengths [model_of pair]]
+    if {[dict get $design load_r] eq "none"} {
+        say "step 5, DC gain: second stage gm5/(gds5+gds8) = [fmt $a2]; the first stage must give [fmt [expr {$a0_aim / $a2}]]"
+    } else {
+        say "step 5, DC gain: second stage gm5/(gds5+gds8+1/RL) = [fmt $a2] (RL [fmt [dict get $design load_r]] ohm); the first stage must give [fmt [expr {$a0_aim / $a2}]]"
+    }
     while 1 {
         set a1 [first_stage_gain $design]
         if {$a1 * $a2 >= $a0_aim} break
-        set next [lindex $lengths [lsearch -exact -real $lengths [dict get $design l_pair]]+1]
+        if {[dict get $design mode] eq "reference"} {
+            # A reference variant lengthens the pair or the mirror while a
+            # step buys enough gain for its gate capacitance.
+            lassign [longer_first_stage $design] longer text
+            if {$longer eq ""} {
+                say "  first stage gm2/(gds2+gds4) = [fmt $a1]: A0 [fmt [expr {$a1 * $a2}]] short of the aim [fmt $a0_aim]; $text: reference variant, the lengths stay"
+                break
+            }
+            say "  first stage gm2/(gds2+gds4) = [fmt $a1]: A0 [fmt [expr {$a1 * $a2}]] short; $text"
+            set design $longer
+            continue
+        }
+        set next [next_length pair [dict get $design l_pair] [dict get $design l_min]]
         if {$next eq ""} {
             error "dc_gain row: the aim [fmt $a0_aim] is not reached: at the longest length of the tables the pair gives a first-stage gain of [fmt $a1], A0 [fmt [expr {$a1 * $a2}]]"
         }
@@ -254,8 +310,78 @@ proc kosta::size::step_gain {design} {
     size_first_stage_from_gm1 design [dict get $design gm1]
     dict set design a0 [expr {$a1 * $a2}]
     say "  first stage gm2/(gds2+gds4) = [fmt $a1] (pair L [dict get $design l_pair] um); A0 predicted = [fmt $a1] x [fmt $a2] = [fmt [dict get $design a0]]"
-    say "  the pair at L [dict get $design l_pair] um: W1 = W2 = [fmt [dict get $design w1]] um, W7 = [fmt [dict get $design w7]] um, W3 = W4 = [fmt [dict get $design w3]] um"
+    if {[dict get $design mode] eq "reference"} {
+        say "  the pair at L [dict get $design l_pair] um, the mirror at L [dict get $design l_mirror] um: W1 = W2 = [fmt [dict get $design w1]] um, W7 = [fmt [dict get $design w7]] um, W3 = W4 = [fmt [dict get $design w3]] um"
+    } else {
+        say "  the pair at L [dict get $design l_pair] um: W1 = W2 = [fmt [dict get $design w1]] um, W7 = [fmt [dict get $design w7]] um, W3 = W4 = [fmt [dict get $design w3]] um"
+    }
     return $design
+}
+
+# A reference variant's step for DC gain: the pair or the mirror one length
+# step longer, whichever raises the first-stage gain more, when that step
+# raises it by at least gain_step_min (each step adds gate capacitance: at
+# the inputs for the pair, at the mirror node for the mirror). Returns
+# {design text}, or {"" why} when no step is worth it.
+proc kosta::size::longer_first_stage {design} {
+    set a1 [first_stage_gain $design]
+    set best ""
+    set held {}
+    foreach {role key name} {pair l_pair "the pair M1/M2" mirror l_mirror "the mirror M3/M4"} {
+        set next [next_length $role [dict get $design $key] [dict get $design l_min]]
+        if {$next eq ""} { lappend held "$name is at the longest length of the tables"; continue }
+        set longer [dict replace $design $key $next]
+        size_first_stage_from_gm1 longer [dict get $design gm1]
+        set why [length_guard $role $longer]
+        if {$why ne ""} { lappend held "$name at L $next um: $why"; continue }
+        set a1_next [first_stage_gain $longer]
+        if {$best eq "" || $a1_next > [lindex $best 0]} { set best [list $a1_next $key $next $name] }
+    }
+    if {$best eq ""} { return [list "" "no longer pair or mirror is allowed ([join $held {; }]; first-stage gain [fmt $a1])"] }
+    lassign $best a1_next key next name
+    if {$a1_next < $a1 * [choice gain_step_min]} {
+        return [list "" "one length step of the pair or the mirror would raise the first-stage gain at most from [fmt $a1] to [fmt $a1_next] ($name at L $next um), under [choice gain_step_min] x"]
+    }
+    dict set design $key $next
+    size_first_stage_from_gm1 design [dict get $design gm1]
+    return [list $design "$name one length step longer, L $next um (first-stage gain [fmt $a1] -> [fmt $a1_next])"]
+}
+
+# Why a reference variant may not take a longer pair or mirror, or "":
+#   pair: its gate capacitance divides the feedback factor of the gain of -1
+#         (beta = Cnet/(2 Cnet + Cgg)): at most pair_cgg_fraction x Cnet;
+#   mirror: its pole gm3/(Cgg3 + Cgg4) and the zero at twice it form a
+#         doublet whose slow tail the settling bench sees: the pole at least
+#         mirror_pole_factor x the crossover gm1/Cc.
+proc kosta::size::length_guard {role design} {
+    switch -- $role {
+        pair {
+            set cgg [expr {[dict get $design w1] * [table pair cgg_w_ff_um [dict get $design l_pair] [choice vds_pair] [choice gm_id_pair]] * 1e-15}]
+            set most [expr {[choice pair_cgg_fraction] * [dict get $design cnet]}]
+            if {$cgg > $most} { return "gate capacitance [fmt [expr {$cgg * 1e15}]] fF over [choice pair_cgg_fraction] x Cnet = [fmt [expr {$most * 1e15}]] fF" }
+        }
+        mirror {
+            set cgg [expr {[dict get $design w3] * [table mirror cgg_w_ff_um [dict get $design l_mirror] [choice vds_mirror] [choice gm_id_mirror]] * 1e-15}]
+            set gm3 [expr {[dict get $design id1] * [choice gm_id_mirror]}]
+            set pole [expr {$gm3 / (2.0 * $cgg)}]
+            set least [expr {[choice mirror_pole_factor] * [dict get $design gm1] / [dict get $design cc]}]
+            if {$pole < $least} { return "mirror pole [fmt [expr {$pole / 2 / acos(-1) / 1e6}]] MHz under [choice mirror_pole_factor] x the crossover gm1/Cc ([fmt [expr {$least / 2 / acos(-1) / 1e6}]] MHz)" }
+        }
+    }
+    return ""
+}
+
+# A2 from the tables: gm5/(gds5+gds8), and with a load resistor
+# gm5/(gds5+gds8+1/RL) with M8 carrying the resistor's current too.
+proc kosta::size::second_stage_gain {design} {
+    set vds8 [expr {[dict get $design vsup] - [dict get $design vcm]}]
+    set gm_ro5 [table second gm_ro [dict get $design l_second] [dict get $design vcm] [choice gm_id_second]]
+    set gm_ro8 [table source gm_ro [dict get $design l_source] $vds8 [choice gm_id_source]]
+    if {[dict get $design load_r] eq "none"} {
+        return [stage_gain $gm_ro5 [choice gm_id_second] $gm_ro8 [choice gm_id_source]]
+    }
+    return [loaded_stage_gain $gm_ro5 [choice gm_id_second] $gm_ro8 [choice gm_id_source] \
+        [dict get $design id5] [dict get $design id8] [dict get $design gm5] [dict get $design load_r]]
 }
 
 proc kosta::size::first_stage_gain {design} {
@@ -263,19 +389,26 @@ proc kosta::size::first_stage_gain {design} {
                        [table mirror gm_ro [dict get $design l_mirror] [choice vds_mirror] [choice gm_id_mirror]] [choice gm_id_mirror]]
 }
 
-# The shortest table length of a role whose gm*ro reaches need; when none
-# does, an error naming the DC gain row and the gm*ro reached.
-proc kosta::size::length_for_gain {role temp vds gm_id need} {
+# The shortest table length of a role, at or above l_min, whose gm*ro
+# reaches need; when none does, an error naming the DC gain row and the
+# gm*ro reached.
+proc kosta::size::length_for_gain {role temp vds gm_id need l_min} {
     if {[catch {kosta::tables::row_for_gm_ro [model_of $role] $temp $vds $gm_id $need} row]} {
         error "dc_gain row: the A0 aimed at needs gm*ro [fmt $need] of every device; $row"
     }
-    return [dict get $row l_um]
+    set l [dict get $row l_um]
+    if {$l < $l_min - 1e-9} {
+        set l [lindex [allowed_lengths $role $l_min] 0]
+        say "  $role: the gain rule gives L [dict get $row l_um] um, under l_min $l_min um: L $l um"
+    }
+    return $l
 }
 
-# The shortest table length of a role whose Early voltage reaches va_need.
-proc kosta::size::length_for_early_voltage {role vds gm_id va_need} {
+# The shortest table length of a role, at or above l_min, whose Early
+# voltage reaches va_need.
+proc kosta::size::length_for_early_voltage {role vds gm_id va_need l_min} {
     set best 0
-    foreach l [kosta::tables::lengths [model_of $role]] {
+    foreach l [allowed_lengths $role $l_min] {
         set va [early_voltage [table $role gm_ro $l $vds $gm_id] $gm_id]
         if {$va >= $va_need} { return $l }
         set best $va
@@ -349,19 +482,36 @@ proc kosta::size::size_second_stage_from_gm5 {design_var gm5} {
     set l8 [dict get $design l_source]
     set vds8 [expr {[dict get $design vsup] - [dict get $design vcm]}]
     set id5 [current_for_gm $gm5 [choice gm_id_second]]
+    # M8 also sources the load resistor's current at the rest level of out.
+    set id8 [expr {$id5 + [dict get $design i_load]}]
     dict set design gm5 $gm5
     dict set design id5 $id5
+    dict set design id8 $id8
     dict set design w5 [width_for_gm $gm5 [table second gm_w_us_um $l5 [dict get $design vcm] [choice gm_id_second]]]
-    dict set design w8 [width_for_current $id5 [table source id_w_ua_um $l8 $vds8 [choice gm_id_source]]]
+    dict set design w8 [width_for_current $id8 [table source id_w_ua_um $l8 $vds8 [choice gm_id_source]]]
     dict set design w6 [width_for_current [dict get $design iref] [table source id_w_ua_um $l8 [choice vds_diode] [choice gm_id_source]]]
-    dict set design supply [expr {[dict get $design iref] + [dict get $design i7] + $id5}]
+    dict set design supply [supply_of $design]
+}
+
+# The supply current the sizes ask for: the reference, the tail and M8
+# (which carries M5's current and the load resistor's).
+proc kosta::size::supply_of {design} {
+    return [expr {[dict get $design iref] + [dict get $design i7] + [dict get $design id8]}]
 }
 
 proc kosta::size::print_second_stage {design} {
     say "  ID5 = gm5/(gm/ID) = [fmt [expr {[dict get $design id5] * 1e6}]] uA; equation (10), W5 = gm5/(gm/W) = [fmt [dict get $design w5]] um (L [dict get $design l_second])"
-    say "  equation (12), ID8 = ID5: W8 = ID8/(ID/W) = [fmt [dict get $design w8]] um (L [dict get $design l_source])"
+    if {[dict get $design i_load] > 0} {
+        say "  equation (12) with the load resistor: ID8 = ID5 + vcm/RL = [fmt [expr {[dict get $design id5] * 1e6}]] + [fmt [expr {[dict get $design i_load] * 1e6}]] uA: W8 = ID8/(ID/W) = [fmt [dict get $design w8]] um (L [dict get $design l_source])"
+    } else {
+        say "  equation (12), ID8 = ID5: W8 = ID8/(ID/W) = [fmt [dict get $design w8]] um (L [dict get $design l_source])"
+    }
     say "  equation (18), the [fmt [expr {[dict get $design iref] * 1e6}]] uA reference: W6 = Iref/(ID/W) = [fmt [dict get $design w6]] um"
-    say "  supply current = Iref + I7 + I5 = [fmt [expr {[dict get $design supply] * 1e6}]] uA"
+    if {[dict get $design i_load] > 0} {
+        say "  supply current = Iref + I7 + I8 = [fmt [expr {[dict get $design supply] * 1e6}]] uA"
+    } else {
+        say "  supply current = Iref + I7 + I5 = [fmt [expr {[dict get $design supply] * 1e6}]] uA"
+    }
 }
 
 # The variant's current budget must lie within the supply-current row and
@@ -369,12 +519,55 @@ proc kosta::size::print_second_stage {design} {
 proc kosta::size::check_inputs {design} {
     set budget [dict get $design budget]
     set iref [dict get $design iref]
-    if {$budget > [dict get $design supply_row]} {
+    # A reference variant's budget is its own: the reference row gates nothing.
+    if {[dict get $design mode] eq "own" && $budget > [dict get $design supply_row]} {
         error "supply_current row: the variant's current budget [fmt [expr {$budget * 1e6}]] uA exceeds the row's [fmt [expr {[dict get $design supply_row] * 1e6}]] uA"
     }
     if {$budget <= $iref} {
         error "supply_current row: the variant's current budget [fmt [expr {$budget * 1e6}]] uA does not hold the [fmt [expr {$iref * 1e6}]] uA reference branch"
     }
+    set i_load [dict get $design i_load]
+    if {$budget <= $iref + $i_load} {
+        error "supply_current row: the variant's current budget [fmt [expr {$budget * 1e6}]] uA does not hold the [fmt [expr {$iref * 1e6}]] uA reference branch and the load resistor's [fmt [expr {$i_load * 1e6}]] uA at the [fmt [dict get $design vcm]] V rest level"
+    }
+}
+
+# The supply current the first stage and the pole pair ask for at a
+# crossover wu (rad/s): the reference, the load resistor's current, the tail
+# 2 ID1 (gm1 = wu Cc) and ID5 (gm5 = wp2 CL, wp2 from the pole pair).
+proc kosta::size::supply_at {design wu} {
+    set beta [network_beta [dict get $design cnet]]
+    set id1 [current_for_gm [gm_for_crossover $wu [dict get $design cc]] [choice gm_id_pair]]
+    lassign [kosta::model::pole_pair [dict get $design a0_aim] $wu $beta [choice pm_aim]] wp1 wp2
+    set id5 [current_for_gm [gm_for_pole $wp2 [dict get $design cl_loop]] [choice gm_id_second]]
+    return [expr {[dict get $design iref] + [dict get $design i_load] + 2 * $id1 + $id5}]
+}
+
+# Step 3b, a reference variant's budget: where the crossover aimed at asks
+# for more current than the budget holds, the crossover is scaled down
+# (both stages' currents scale with it) until the sizes fit, by a count of
+# rounds. A variant with a table of its own is not scaled: its crossover is
+# set by its unity-gain frequency row, and check_budget fails it instead.
+proc kosta::size::step_budget {design} {
+    if {[dict get $design mode] eq "own"} { return $design }
+    set budget [dict get $design budget]
+    set fixed [expr {[dict get $design iref] + [dict get $design i_load]}]
+    set wu [dict get $design wu]
+    set supply [supply_at $design $wu]
+    if {$supply <= $budget} { return $design }
+    set asked $supply
+    for {set round 1} {$round <= [choice budget_rounds] && $supply > $budget} {incr round} {
+        set wu [expr {$wu * ($budget - $fixed) / ($supply - $fixed) * [choice budget_fill]}]
+        set supply [supply_at $design $wu]
+    }
+    if {$supply > $budget} {
+        error "supply_current: after [choice budget_rounds] rounds the sizes still ask [fmt [expr {$supply * 1e6}]] uA, over the budget [fmt [expr {$budget * 1e6}]] uA"
+    }
+    say "step 3b, current budget: the crossover aimed at asks [fmt [expr {$asked * 1e6}]] uA, over the variant's budget [fmt [expr {$budget * 1e6}]] uA; reference variant: crossover scaled to [fmt [expr {$wu / 2 / acos(-1) / 1e6}]] MHz ([fmt [expr {$supply * 1e6}]] uA)"
+    dict set design wu $wu
+    size_first_stage_from_gm1 design [gm_for_crossover $wu [dict get $design cc]]
+    print_first_stage $design
+    return [step_pole_pair $design]
 }
 
 # The sized currents must lie within the variant's current budget.
@@ -442,15 +635,21 @@ proc kosta::size::devices {design} {
     dict set sizes M9 [dict create w $wt l [dict get $design l9] nf $nf]
     dict set sizes Rz [dict create w [choice rz_width] l [dict get $design rz_l]]
     dict set sizes Cc [dict create w [dict get $design cc_side] l [dict get $design cc_side]]
+    # A pinned device keeps the variant file's size.
+    dict for {name size} [dict get $design pins] { dict set sizes $name $size }
     return $sizes
 }
 
 # The model's figures for the rows: A0, the open-loop crossover (AC bench:
 # the load alone), the phase margin and 0.1 % settling in the gain of -1 (the
 # load and the network), the supply current.
+# A0 from the tables at the design's lengths and currents; the dominant
+# pole from the gain-bandwidth gm1/Cc (equation (13)) and that A0, so that
+# an A0 short of the one aimed at (a load resistor) lowers the crossover
+# the model predicts no more than it lowers the circuit's.
 proc kosta::size::predict {design} {
-    set a0 [dict get $design a0]
-    set wp1 [dict get $design wp1]
+    set a0 [expr {[first_stage_gain $design] * [second_stage_gain $design]}]
+    set wp1 [expr {[dict get $design gm1] / [dict get $design cc] / $a0}]
     set gm5 [dict get $design gm5]
     set wp2_open [expr {$gm5 / [dict get $design load_c]}]
     set wp2_loop [expr {$gm5 / [dict get $design cl_loop]}]
@@ -466,10 +665,12 @@ proc kosta::size::predict {design} {
 # The initial sizes: steps 1 to 7 (the report's section 4).
 proc kosta::size::initial {variant_name} {
     set design [inputs $variant_name]
+    print_inputs $variant_name $design
     check_inputs $design
     set design [step_lengths $design]
     set design [step_first_stage $design]
     set design [step_pole_pair $design]
+    set design [step_budget $design]
     set design [step_second_length $design]
     set design [step_gain $design]
     set design [step_passives $design]
@@ -485,6 +686,9 @@ proc kosta::size::initial {variant_name} {
 # Runs every bench on the design's netlist at the refinement corners
 # (build/VARIANT/size/roundN/ holds the netlist, build/VARIANT/sim/size/roundN/
 # the run folders); returns a dict corner -> {figure value ...}.
+# A variant with a table of its own fails when a bench fails; for a
+# reference variant the figures of the benches that passed are kept (a
+# figure left out counts as an aim missed, kosta::size::worst_figures).
 proc kosta::size::simulate {variant_name design round} {
     set variant [dict merge [kosta::load_params $variant_name] [dict create devices [devices $design]]]
     set dir [kosta::fresh_dir [kosta::build_dir $variant_name size round$round]]
@@ -492,14 +696,20 @@ proc kosta::size::simulate {variant_name design round} {
     set outcome [kosta::sim::run_views $variant_name size/round$round $netlist [choice refine_corners]]
     set figures [dict create]
     dict for {corner why} $outcome {
-        if {$why ne ""} { error "refinement round $round: the benches failed at $corner: $why" }
+        if {$why ne ""} {
+            if {[dict get $design mode] eq "own"} { error "refinement round $round: the benches failed at $corner: $why" }
+            say "  round $round: a bench failed at $corner (its figures are left out): [lindex [split $why \n] 0]"
+        }
         dict set figures $corner [lindex [kosta::sim::read_figures_file [kosta::sim::figures_path $variant_name size/round$round $corner]] 0]
     }
     return $figures
 }
 
 # row -> {worst corner} of the binding rows over the simulated corners.
-proc kosta::size::worst_figures {rows figures} {
+# missing: "error" (a figure missing at a corner is an error) or "keep" (the
+# row's worst is "" with the corner where it is missing: a reference
+# variant's aim missed).
+proc kosta::size::worst_figures {rows figures {missing error}} {
     set result [dict create]
     foreach row $rows {
         if {[dict get $row kind] ne "binding"} continue
@@ -507,10 +717,14 @@ proc kosta::size::worst_figures {rows figures} {
         set corners {}
         dict for {corner values_of} $figures {
             set name [dict get $row figure]
-            if {![dict exists $values_of $name]} { error "refinement: figure $name missing at $corner" }
+            if {![dict exists $values_of $name]} {
+                if {$missing eq "keep"} { dict set result [dict get $row row] [list "" $corner]; break }
+                error "refinement: figure $name missing at $corner"
+            }
             lappend values [kosta::spec::in_row_unit $row [dict get $values_of $name]]
             lappend corners $corner
         }
+        if {[dict exists $result [dict get $row row]]} continue
         set worst [kosta::spec::worst $row $values]
         dict set result [dict get $row row] [list $worst [lindex $corners [lsearch -exact -real $values $worst]]]
     }
@@ -519,12 +733,15 @@ proc kosta::size::worst_figures {rows figures} {
 
 # The greatest move of the final value between one and two settling windows
 # (both edges) over the simulated corners, in bands: {drift corner}.
-proc kosta::size::worst_drift {figures} {
+proc kosta::size::worst_drift {figures {missing error}} {
     set values {}
     set corners {}
     dict for {corner values_of} $figures {
         foreach name {settle_drift_rise settle_drift_fall} {
-            if {![dict exists $values_of $name]} { error "refinement: figure $name missing at $corner" }
+            if {![dict exists $values_of $name]} {
+                if {$missing eq "keep"} { return [list "" $corner] }
+                error "refinement: figure $name missing at $corner"
+            }
             lappend values [dict get $values_of $name]
             lappend corners $corner
         }
@@ -535,73 +752,117 @@ proc kosta::size::worst_drift {figures} {
 
 # Adjusts the design for the first missed aim in the order of the rules
 # (one change a round, since the rules act on each other: a larger Rz also
-# lifts the crossover); returns {design changes}. A missed row without a rule
-# is an error.
+# lifts the crossover); returns {design changes}. A missed row without a rule,
+# or whose rule cannot act, is an error.
 proc kosta::size::adjust {design missed} {
     variable rule_order
-    set changes {}
     set first ""
     foreach name $rule_order {
         set at [lsearch -exact $missed $name]
         if {$at >= 0 && $at % 3 == 0} { set first [lrange $missed $at [expr {$at + 2}]]; break }
     }
     if {$first eq ""} { set first [lrange $missed 0 2] }
-    foreach {row figure aim} $first {
-        switch -- $row {
-            dc_gain - cmrr_dc {
-                # The first stage carries the gain (M5 stays short for the
-                # second pole); a longer pair also lowers its output
-                # conductance, through which a common-mode step reaches the
-                # output.
-                set lengths [kosta::tables::lengths [model_of pair]]
-                set next [lindex $lengths [lsearch -exact -real $lengths [dict get $design l_pair]]+1]
-                if {$next eq ""} { error "$row row: the pair is at the longest length of the tables and the row reached [fmt $figure]" }
-                dict set design l_pair $next
-                size_first_stage_from_gm1 design [dict get $design gm1]
-                lappend changes "$row [fmt $figure] against the aim [fmt $aim]: the pair M1/M2 one length step longer, L $next um"
+    lassign $first row figure aim
+    lassign [apply_rule $design $row $figure $aim] changed change
+    if {$changed eq ""} { error $change }
+    return [list $changed [list $change]]
+}
+
+# One rule applied to one missed aim. Returns {design change}, or {"" why}
+# when the rule cannot act (the pair at its longest length, a reference
+# variant's budget spent, a figure not measured).
+proc kosta::size::apply_rule {design row figure aim} {
+    set reference [expr {[dict get $design mode] eq "reference"}]
+    switch -- $row {
+        dc_gain - cmrr_dc {
+            # The first stage carries the gain (M5 stays short for the
+            # second pole); a longer pair also lowers its output
+            # conductance, through which a common-mode step reaches the
+            # output.
+            if {$reference} {
+                lassign [longer_first_stage $design] longer text
+                if {$longer eq ""} { return [list "" "$row row: $text"] }
+                return [list $longer "$row [fmt $figure] against the aim [fmt $aim]: $text"]
             }
-            phase_margin {
-                dict set design rz [expr {[dict get $design rz] * [choice rz_step]}]
-                lappend changes "phase_margin [fmt $figure] under the aim [fmt $aim]: Rz x [choice rz_step] = [fmt [dict get $design rz]] ohm"
+            set next [next_length pair [dict get $design l_pair] [dict get $design l_min]]
+            if {$next eq ""} { return [list "" "$row row: the pair is at the longest length of the tables and the row reached [fmt $figure]"] }
+            dict set design l_pair $next
+            size_first_stage_from_gm1 design [dict get $design gm1]
+            return [list $design "$row [fmt $figure] against the aim [fmt $aim]: the pair M1/M2 one length step longer, L $next um"]
+        }
+        phase_margin {
+            if {$reference} {
+                # The zero of Rz and Cc, 1/(Cc (Rz - 1/gm5)), stays at or
+                # above the loop crossover (gm1/Cc times the feedback
+                # factor): below it, it forms a doublet with the second pole
+                # whose slow tail the settling bench sees.
+                set rz [expr {[dict get $design rz] * [choice rz_step]}]
+                set beta [network_beta [dict get $design cnet]]
+                set loop [expr {[dict get $design gm1] / [dict get $design cc] * $beta}]
+                set rz_most [expr {1.0 / ([dict get $design cc] * $loop) + 1.0 / [dict get $design gm5]}]
+                if {$rz > $rz_most} {
+                    return [list "" "phase_margin row: Rz x [choice rz_step] = [fmt $rz] ohm would put the zero of Rz and Cc under the loop crossover [fmt [expr {$loop / 2 / acos(-1) / 1e6}]] MHz (Rz at most [fmt $rz_most] ohm)"]
+                }
             }
-            ugf {
-                set gm1 [expr {[dict get $design gm1] * $aim / $figure}]
-                size_first_stage_from_gm1 design $gm1
-                dict set design supply [expr {[dict get $design iref] + [dict get $design i7] + [dict get $design id5]}]
-                lappend changes "ugf [fmt $figure] MHz under the aim [fmt $aim]: gm1 x [fmt [expr {$aim / $figure}]] = [fmt [expr {$gm1 * 1e6}]] uS"
+            dict set design rz [expr {[dict get $design rz] * [choice rz_step]}]
+            return [list $design "phase_margin [fmt $figure] under the aim [fmt $aim]: Rz x [choice rz_step] = [fmt [dict get $design rz]] ohm"]
+        }
+        ugf {
+            if {$figure eq ""} { return [list "" "ugf row: not measured at a refinement corner; gm1 has no figure to scale from"] }
+            set gm1 [expr {[dict get $design gm1] * $aim / $figure}]
+            set note ""
+            if {$reference} {
+                # The tail may take what the budget leaves.
+                set i7_max [expr {[dict get $design budget] - [dict get $design iref] - [dict get $design id8]}]
+                set gm1_max [expr {$i7_max / 2.0 * [choice gm_id_pair]}]
+                if {$gm1_max <= [dict get $design gm1] * [choice budget_step_min]} {
+                    return [trade_for_crossover $design $figure $aim]
+                }
+                if {$gm1 > $gm1_max} { set gm1 $gm1_max; set note " (capped by the current budget)" }
             }
-            settle_drift {
-                dict set design bypass_ratio [expr {[dict get $design bypass_ratio] * [choice bypass_step]}]
-                lappend changes "settle_drift [fmt $figure] bands over the aim [fmt $aim]: bypass ratio x [choice bypass_step]"
-            }
-            settling_0p1 {
-                dict set design bypass_ratio [expr {[dict get $design bypass_ratio] * [choice bypass_step]}]
-                lappend changes "settling_0p1 [fmt $figure] ns over the aim [fmt $aim]: bypass ratio x [choice bypass_step]"
-            }
-            supply_current {
-                set room [expr {$aim * 1e-6 - [dict get $design iref] - [dict get $design i7]}]
-                size_second_stage_from_gm5 design [expr {[dict get $design gm5] * $room / [dict get $design id5]}]
-                lappend changes "supply_current [fmt $figure] uA over the aim [fmt $aim]: gm5 and ID5 scaled to [fmt [expr {$room * 1e6}]] uA"
-            }
-            default { error "$row row: [fmt $figure] misses the aim [fmt $aim] and the flow has no rule for it" }
+            set scale [expr {$gm1 / [dict get $design gm1]}]
+            size_first_stage_from_gm1 design $gm1
+            dict set design supply [supply_of $design]
+            return [list $design "ugf [fmt $figure] MHz under the aim [fmt $aim]: gm1 x [fmt $scale] = [fmt [expr {$gm1 * 1e6}]] uS$note"]
+        }
+        settle_drift {
+            dict set design bypass_ratio [expr {[dict get $design bypass_ratio] * [choice bypass_step]}]
+            return [list $design "settle_drift [fmt $figure] bands over the aim [fmt $aim]: bypass ratio x [choice bypass_step]"]
+        }
+        settling_0p1 {
+            dict set design bypass_ratio [expr {[dict get $design bypass_ratio] * [choice bypass_step]}]
+            return [list $design "settling_0p1 [fmt $figure] ns over the aim [fmt $aim]: bypass ratio x [choice bypass_step]"]
+        }
+        supply_current {
+            set room [expr {$aim * 1e-6 - [dict get $design iref] - [dict get $design i7] - [dict get $design i_load]}]
+            if {$room <= 0} { return [list "" "supply_current row: the aim [fmt $aim] uA leaves the second stage no current"] }
+            size_second_stage_from_gm5 design [expr {[dict get $design gm5] * $room / [dict get $design id5]}]
+            return [list $design "supply_current [fmt $figure] uA over the aim [fmt $aim]: gm5 and ID5 scaled to [fmt [expr {$room * 1e6}]] uA"]
         }
     }
-    return [list $design $changes]
+    error "$row row: [fmt $figure] misses the aim [fmt $aim] and the flow has no rule for it"
 }
 
 # One round's verdict: each binding row's worst figure over the simulated
 # corners against its aim, and the worst settling drift against drift_aim.
 # Prints a line a row; returns {worst missed}: worst as worst_figures, missed
 # a flat list {row figure aim ...} of the aims missed.
-proc kosta::size::judge_round {rows figures model} {
-    set worst [worst_figures $rows $figures]
+# budget: "" for a variant with a table of its own; a reference variant
+# passes its current budget (A), which is then the supply-current aim, and
+# a figure missing at a corner counts as an aim missed.
+proc kosta::size::judge_round {rows figures model {budget ""}} {
+    set missing [expr {$budget eq "" ? "error" : "keep"}]
+    set worst [worst_figures $rows $figures $missing]
     set missed {}
     foreach row $rows {
         set name [dict get $row row]
         if {![dict exists $worst $name]} continue
         lassign [dict get $worst $name] figure corner
         set aim [aim_row $row]
-        set verdict [expr {[kosta::spec::meets $aim $figure] ? "aim met" : "aim missed"}]
+        if {$budget ne "" && $name eq "supply_current"} {
+            dict set aim limit [kosta::spec::in_row_unit $row $budget]
+        }
+        set verdict [expr {$figure ne "" && [kosta::spec::meets $aim $figure] ? "aim met" : "aim missed"}]
         set predicted [expr {[dict exists $model [dict get $row figure]] ? [fmt [kosta::spec::in_row_unit $row [dict get $model [dict get $row figure]]]] : "-"}]
         say [format "  %-15s model %-9s simulated worst %-9s (%s)  aim %s %s %s: %s" $name $predicted [fmt $figure] $corner \
             [dict get $aim sense] [fmt [dict get $aim limit]] [dict get $row unit] $verdict]
@@ -611,8 +872,8 @@ proc kosta::size::judge_round {rows figures model} {
     # moves by less than trust_band bands between one and two windows;
     # the extracted view moved about twice the schematic's on the
     # bench-chosen design, so the schematic is held to drift_aim.
-    lassign [worst_drift $figures] drift drift_corner
-    set drift_ok [expr {$drift <= [choice drift_aim]}]
+    lassign [worst_drift $figures $missing] drift drift_corner
+    set drift_ok [expr {$drift ne "" && $drift <= [choice drift_aim]}]
     say [format "  %-15s simulated worst %-9s (%s)  aim at most %s bands: %s" settle_drift [fmt $drift] $drift_corner \
         [choice drift_aim] [expr {$drift_ok ? "aim met" : "aim missed"}]]
     if {!$drift_ok} { lappend missed settle_drift $drift [choice drift_aim] }
@@ -620,6 +881,7 @@ proc kosta::size::judge_round {rows figures model} {
 }
 
 proc kosta::size::refine {variant_name design} {
+    if {[dict get $design mode] eq "reference"} { return [refine_reference $variant_name $design] }
     set rows [dict get $design rows]
     for {set round 1} {$round <= [choice iterations]} {incr round} {
         if {$round > 1} {
@@ -647,9 +909,164 @@ proc kosta::size::refine {variant_name design} {
     error "refinement: [choice iterations] rounds run and aims still missed: [join $text {; }]"
 }
 
+# A reference variant whose budget is spent: while the phase margin stands
+# above its aim by pm_trade_margin, current moves from the second stage to
+# the first (gm1 up by the shortfall, at most trade_step a round; gm5 down
+# to what the budget leaves). Returns {design text} or {"" why}.
+proc kosta::size::trade_for_crossover {design figure aim} {
+    set budget [dict get $design budget]
+    lassign [dict get $design simulated phase_margin] pm pm_corner
+    set pm_aim [dict get [aim_row [kosta::spec::row_of [dict get $design rows] phase_margin]] limit]
+    if {$pm eq "" || $pm < $pm_aim + [choice pm_trade_margin]} {
+        return [list "" "ugf row: [fmt $figure] MHz; the current budget [fmt [expr {$budget * 1e6}]] uA is spent and the phase margin ([fmt $pm] degrees) has less than [choice pm_trade_margin] degrees over its aim [fmt $pm_aim] to give the second stage's current to the first"]
+    }
+    set gm1 [expr {[dict get $design gm1] * min($aim / $figure, [choice trade_step])}]
+    set i7 [expr {2.0 * [current_for_gm $gm1 [choice gm_id_pair]]}]
+    set id5 [expr {$budget * [choice budget_fill] - [dict get $design iref] - $i7 - [dict get $design i_load]}]
+    if {$id5 <= 0} { return [list "" "ugf row: [fmt $figure] MHz; a larger gm1 leaves the second stage no current within the budget"] }
+    set gm5 [expr {[dict get $design gm5] * $id5 / [dict get $design id5]}]
+    size_first_stage_from_gm1 design $gm1
+    size_second_stage_from_gm5 design $gm5
+    return [list $design "ugf [fmt $figure] MHz under the aim [fmt $aim], budget spent, phase margin [fmt $pm] degrees over its aim [fmt $pm_aim]: gm1 up to [fmt [expr {$gm1 * 1e6}]] uS, gm5 down to [fmt [expr {$gm5 * 1e3}]] mS (ID5 [fmt [expr {$id5 * 1e6}]] uA)"]
+}
+
+# How far a figure is inside (positive) or outside (negative) its aim:
+# the row's margin, the drift aim less the drift; a figure not measured is
+# as far out as can be.
+proc kosta::size::aim_margin {rows name figure aim} {
+    if {$figure eq ""} { return -Inf }
+    if {$name eq "settle_drift"} { return [expr {$aim - $figure}] }
+    return [kosta::spec::margin [dict replace [kosta::spec::row_of $rows $name] limit $aim] $figure]
+}
+
+# What the refinement's rules set, as one list: two designs with the same
+# signature simulate the same (Rz, Cc and M9 follow from it).
+proc kosta::size::change_signature {design} {
+    set signature {}
+    foreach key {gm1 gm5 l_pair l_mirror rz bypass_ratio} {
+        lappend signature [format %.9g [dict get $design $key]]
+    }
+    return $signature
+}
+
+# Whether a reference variant's change made for row name is kept: "" when
+# it is, else why it is undone: it did not move the row's figure toward its
+# aim (before: the row's margin before the change), or it made an aim that
+# comes earlier in the rules' order (a higher priority) missed where it was
+# met. missed_before and missed_after: the flat {row figure aim ...} lists.
+proc kosta::size::judge_change {rows name before missed_before missed_after} {
+    variable rule_order
+    set missed_now [lmap {row figure aim} $missed_after {set row}]
+    set missed_then [lmap {row figure aim} $missed_before {set row}]
+    foreach earlier [lrange $rule_order 0 [lsearch -exact $rule_order $name]-1] {
+        if {$earlier ni $missed_now || $earlier in $missed_then} continue
+        set at [lsearch -exact $missed_now $earlier]
+        lassign [lrange $missed_after [expr {3 * $at}] [expr {3 * $at + 2}]] - figure aim
+        # A miss within change_slack of the aim is the runs' scatter, not a cost.
+        if {$figure ne "" && abs([aim_margin $rows $earlier $figure $aim]) <= [choice change_slack] * abs($aim)} continue
+        return "made $earlier miss its aim ([fmt $figure] against [fmt $aim])"
+    }
+    set at [lsearch -exact $missed_now $name]
+    if {$at < 0} { return "" }
+    lassign [lrange $missed_after [expr {3 * $at}] [expr {3 * $at + 2}]] - figure aim
+    set after [aim_margin $rows $name $figure $aim]
+    if {!($after > $before)} { return "did not move it toward its aim (margin [fmt $before] -> [fmt $after])" }
+    return ""
+}
+
+# The refinement of a reference variant (no table of its own): the same
+# rounds, aims and rules, but the supply-current aim is the variant's own
+# budget, and an aim the flow cannot reach is given up instead of failing:
+# when its rule cannot act (the pair at its longest, the budget spent), or
+# when the change made for it did not move its figure toward the aim (the
+# change is then undone, and the round's figures are those of the design
+# before it). The flow stops when every aim is met or given up, or after
+# the count of rounds, and writes the sizes with the aims it did not reach.
+proc kosta::size::refine_reference {variant_name design} {
+    variable rule_order
+    set rows [dict get $design rows]
+    set given_up [dict create]
+    set tried {}
+    # What each undone change set (change_signature), so that another row
+    # whose rule makes the same change (settle_drift and settling_0p1 share
+    # the bypass rule) gives up instead of simulating it again.
+    set undone {}
+    for {set round 1} {$round <= [choice iterations]} {incr round} {
+        if {$round > 1} {
+            set design [step_passives $design]
+            set design [step_bypass $design]
+        }
+        say "refinement round $round: schematic at [join [choice refine_corners] {, }] (reference variant: supply aim = the current budget)"
+        set figures [simulate $variant_name $design $round]
+        if {![dict exists $figures tt]} { error "refinement: the corners of spec/sizing.tcl must include tt" }
+        lassign [judge_round $rows $figures [predict $design] [dict get $design budget]] worst missed
+        set state [list $design $figures $worst $missed]
+        if {[llength $tried]} {
+            lassign $tried name before before_state
+            set why [judge_change $rows $name $before [lindex $before_state 3] $missed]
+            if {$why ne ""} {
+                say "  the change made for $name $why: undone, $name given up"
+                dict set given_up $name "the change made for it $why"
+                lappend undone [change_signature $design]
+                set state $before_state
+            }
+        }
+        lassign $state design figures worst missed
+        set tried {}
+        dict set design simulated $worst
+        dict set design simulated_tt [dict get $figures tt]
+        set pending {}
+        foreach {name figure aim} $missed {
+            if {![dict exists $given_up $name]} { lappend pending $name $figure $aim }
+        }
+        if {![llength $pending]} {
+            say "refinement: every aim met or given up after round $round"
+            break
+        }
+        if {$round == [choice iterations]} break
+        foreach name $rule_order {
+            set at [lsearch -exact $pending $name]
+            if {$at < 0 || $at % 3} continue
+            lassign [lrange $pending $at $at+2] - figure aim
+            lassign [apply_rule $design $name $figure $aim] changed change
+            if {$changed ne "" && [change_signature $changed] in $undone} {
+                set changed ""
+                set change "$name row: its rule ($change) would make a change already undone"
+            }
+            if {$changed eq ""} {
+                say "  $name given up: $change"
+                dict set given_up $name $change
+                continue
+            }
+            say "  adjust: $change"
+            set tried [list $name [aim_margin $rows $name $figure $aim] $state]
+            set design $changed
+            break
+        }
+        if {![llength $tried]} {
+            say "refinement: no rule can act on the aims still missed after round $round"
+            break
+        }
+    }
+    # The design kept is the one last simulated and judged (or the one
+    # before an undone change).
+    dict set design missed $missed
+    dict set design given_up $given_up
+    if {[llength $missed]} {
+        say "refinement: aims not reached (reference variant, gating nothing):"
+        foreach {name figure aim} $missed {
+            set why [expr {[dict exists $given_up $name] ? [dict get $given_up $name] : "still missed after the last round"}]
+            say "  $name: [fmt $figure] against the aim [fmt $aim] ($why)"
+        }
+    }
+    return $design
+}
+
 # ---------------------------------------------------------------- output
 
+# A figure as printed, "-" when it was not measured.
 proc kosta::size::fmt {value} {
+    if {$value eq ""} { return - }
     return [format %.4g $value]
 }
 
@@ -657,19 +1074,25 @@ proc kosta::size::sizes_path {variant_name ext} {
     return [file join [kosta::root] sizes $variant_name.$ext]
 }
 
-proc kosta::size::sizes_text {variant_name sizes} {
+proc kosta::size::sizes_text {variant_name sizes {table_path {}} {pins {}}} {
+    if {$table_path eq ""} { set table_path [kosta::spec::table_path $variant_name] }
+    set table [file join spec [file tail $table_path]]
     set lines [list \
         "# Sizes of $variant_name, written by `kosta size $variant_name` (lib/size.tcl) from" \
-        "# variants/$variant_name.tcl, spec/$variant_name.spec, spec/sizing.tcl, spec/conditions.tcl," \
+        "# variants/$variant_name.tcl, $table, spec/sizing.tcl, spec/conditions.tcl," \
         "# tables/ and the refinement runs; the steps are in sizes/$variant_name.txt. Do not edit:" \
         "# rerun kosta size. w: total SPICE width in um, l in um, nf gate fingers; Rz" \
-        "# and Cc: drawn w and l in um." \
-        "kosta::sizes $variant_name \{"]
+        "# and Cc: drawn w and l in um."]
+    if {[dict size $pins]} {
+        lappend lines "# Pinned in variants/$variant_name.tcl (kept whatever the flow computes): [join [dict keys $pins] {, }]."
+    }
+    lappend lines "kosta::sizes $variant_name \{"
     foreach {name model terminals} [kosta::topology::devices] {
         set size [dict get $sizes $name]
         set words {}
         dict for {key value} $size { lappend words $key [format %g $value] }
-        lappend lines "    $name \{[join $words]\}"
+        set pin [expr {[dict exists $pins $name] ? " ;# pinned" : ""}]
+        lappend lines "    $name \{[join $words]\}$pin"
     }
     lappend lines "\}"
     return "[join $lines \n]\n"
@@ -684,7 +1107,7 @@ proc kosta::size::comparison {design} {
     lappend lines [format "  %-15s %-10s %-10s %-10s %s" row model "sim tt" "sim worst" "(corner) unit"]
     foreach {row unit scale} {dc_gain V/V 1 ugf MHz 1e6 phase_margin degrees 1 settling_0p1 ns 1e-9 supply_current uA 1e-6} {
         lassign [dict get $design simulated $row] figure corner
-        set typical [expr {[dict get $design simulated_tt $row] / $scale}]
+        set typical [expr {[dict exists $design simulated_tt $row] ? [dict get $design simulated_tt $row] / $scale : ""}]
         set predicted [expr {[dict get $model $row] / $scale}]
         lappend lines [format "  %-15s %-10s %-10s %-10s (%s) %s" $row [fmt $predicted] [fmt $typical] [fmt $figure] $corner $unit]
     }
@@ -693,7 +1116,35 @@ proc kosta::size::comparison {design} {
 
 # kosta size VARIANT: every step printed, sizes/VARIANT.tcl and .txt written
 # only when the flow ends with every aim met.
-proc kosta::size::command {variant_name} {
+# The parameters as the flow reads them, each with its unit, and where a
+# default of spec/parameters.tcl stood in; the table the aims come from.
+proc kosta::size::print_inputs {variant_name design} {
+    # The keys the variant file gave (kosta::load_params keeps them as written).
+    set given [dict create]
+    if {[dict exists $kosta::variants $variant_name]} { set given [dict get $kosta::variants $variant_name] }
+    say "parameters (spec/parameters.tcl; * marks a default):"
+    foreach row [kosta::params::table] {
+        set name [dict get $row name]
+        set value [dict get $design params $name]
+        if {$name eq "pins"} continue
+        set mark [expr {[dict exists $given $name] ? " " : "*"}]
+        set unit [expr {[dict get $row unit] eq "-" ? "" : " [dict get $row unit]"}]
+        say [format "  %-15s %s%s%s" $name $mark $value $unit]
+    }
+    dict for {name size} [dict get $design pins] {
+        say "  pin            $name {$size}: kept whatever the flow computes"
+    }
+    set table [file join spec [file tail [dict get $design table_path]]]
+    if {[dict get $design mode] eq "own"} {
+        say "aims: the rows of $table (the variant's own specification; every aim must be met)"
+    } else {
+        say "aims: the rows of $table, a reference ($variant_name has no specification of its own; the aims it does not reach are printed and gate nothing)"
+    }
+}
+
+# Steps 1 to 7 and the refinement; prints every step and returns the design.
+# Writes nothing outside the run folders of the refinement.
+proc kosta::size::generate {variant_name} {
     variable log
     set log {}
     say "size: $variant_name (sizing flow of the Two-stage Miller op-amp design report, sections 4 and 5; choices in spec/sizing.tcl)"
@@ -702,9 +1153,18 @@ proc kosta::size::command {variant_name} {
     say "model of the initial sizes: A0 [fmt [dict get $model dc_gain]], crossover [fmt [expr {[dict get $model ugf] / 1e6}]] MHz, phase margin (gain of -1) [fmt [dict get $model phase_margin]] degrees, 0.1 % settling [fmt [expr {[dict get $model settling_0p1] * 1e9}]] ns, supply [fmt [expr {[dict get $model supply_current] * 1e6}]] uA"
     set design [refine $variant_name $design]
     foreach line [comparison $design] { say $line }
+    dict for {name size} [dict get $design pins] {
+        say "pin: $name {$size} (variants/$variant_name.tcl) written in place of the flow's size"
+    }
+    return $design
+}
+
+proc kosta::size::command {variant_name} {
+    variable log
+    set design [generate $variant_name]
     set sizes [devices $design]
     file mkdir [file join [kosta::root] sizes]
-    kosta::write_file [sizes_path $variant_name tcl] [sizes_text $variant_name $sizes]
+    kosta::write_file [sizes_path $variant_name tcl] [sizes_text $variant_name $sizes [dict get $design table_path] [dict get $design pins]]
     kosta::write_file [sizes_path $variant_name txt] $log
     say "size: wrote [sizes_path $variant_name tcl] and [sizes_path $variant_name txt]"
     return $sizes

@@ -38,6 +38,18 @@ proc kosta::spec::table_path {variant_name} {
     return [file join [kosta::root] spec $variant_name.spec]
 }
 
+# The table a variant is judged against: {path own} when it has one of its
+# own, else {path reference} with the reference table of
+# spec/parameters.tcl (its verdicts are printed, headed as a reference, and
+# gate nothing).
+proc kosta::spec::judging_table {variant_name} {
+    set own [table_path $variant_name]
+    if {[file exists $own]} { return [list $own own] }
+    set reference [table_path $kosta::parameters::reference_table]
+    if {![file exists $reference]} { error "$variant_name has no specification table and the reference table $reference is missing" }
+    return [list $reference reference]
+}
+
 # Returns a list of row dicts {row kind sense limit unit figure text}.
 proc kosta::spec::read_table {path} {
     set rows {}
@@ -145,7 +157,7 @@ proc kosta::spec::read_measured {variant_name} {
         }
     }
     if {[file exists [kosta::build_dir $variant_name mc]]} {
-        set rows [read_table [table_path $variant_name]]
+        set rows [read_table [lindex [judging_table $variant_name] 0]]
         if {[catch {mismatch_figures [kosta::mc::summary $variant_name] $rows} figures]} {
             lappend refused "sch/mismatch: $figures"
         } else {
@@ -233,17 +245,33 @@ proc kosta::spec::result_cell {row view corner} {
 
 # The table: per row the typical figure in each view, the worst figure over
 # every view and corner, where it was found, its margin and the verdict.
-proc kosta::spec::print_table {variant_name judged} {
-    puts "Specification for $variant_name (limits are the specification's; figures in the row's unit;\
+# mode "reference": the variant has no specification of its own; the rows
+# are the reference table's, the heading says so, and each verdict reads
+# "ref met" or "ref missed" (gating nothing).
+proc kosta::spec::print_table {variant_name judged {mode own}} {
+    if {$mode eq "reference"} {
+        set reference $kosta::parameters::reference_table
+        puts "Reference only, gating nothing: $variant_name against the rows of the specification for $reference\
+(spec/$reference.spec). The KOSTA requirements give $variant_name no limits of its own; figures in the row's unit;\
+worst over both views and every corner, and the mismatch runs where named"
+    } else {
+        puts "Specification for $variant_name (limits are the specification's; figures in the row's unit;\
 worst over both views and every corner, and the mismatch runs where named)"
+    }
     puts [format "%-15s %-8s %-20s %10s %10s %10s %-14s %10s  %s" row kind limit sch/tt pex/tt worst "worst at" margin verdict]
     foreach row $judged {
         set margin [expr {[dict get $row worst] eq "" ? "" : [margin $row [dict get $row worst]]}]
         set worst_at [expr {[dict get $row worst_at] eq "" ? "-" : [dict get $row worst_at]}]
-        puts [format "%-15s %-8s %-20s %10s %10s %10s %-14s %10s  %s" [dict get $row row] [dict get $row kind] \
+        set kind [dict get $row kind]
+        set verdict [dict get $row verdict]
+        if {$mode eq "reference"} {
+            set kind ref
+            set verdict [dict get {met {ref met} MISSED {ref missed} {not measured} {not measured}} $verdict]
+        }
+        puts [format "%-15s %-8s %-20s %10s %10s %10s %-14s %10s  %s" [dict get $row row] $kind \
             "[dict get $row sense] [dict get $row limit] [dict get $row unit]" \
             [result_cell $row sch tt] [result_cell $row pex tt] [format_value [dict get $row worst]] \
-            $worst_at [format_value $margin] [dict get $row verdict]]
+            $worst_at [format_value $margin] $verdict]
     }
 }
 
@@ -411,22 +439,30 @@ proc kosta::spec::recorded_misses {variant_name rows measured {met_file {}}} {
 # figures file was made from another netlist, or when a figure has no name
 # in the table or the figure list.
 proc kosta::spec::gate {variant_name {met_file {}}} {
-    set rows [read_table [table_path $variant_name]]
+    lassign [judging_table $variant_name] path mode
+    set rows [read_table $path]
     set figure_list [read_figure_list [figure_list_path]]
     lassign [read_measured $variant_name] measured refused
     set judged [judge_all $rows $measured]
-    print_table $variant_name $judged
+    print_table $variant_name $judged $mode
     foreach view $kosta::spec::views { print_corner_matrix $judged $view }
     print_datasheet $rows $figure_list $measured
     print_mismatch $variant_name
     print_conditions [kosta::load_variant $variant_name]
     set misses [recorded_misses $variant_name $rows $measured $met_file]
+    if {$mode eq "reference" && [llength [recorded_met $variant_name $met_file]]} {
+        lappend misses "spec/met_rows.txt records rows of $variant_name, which has no specification of its own: its reference rows gate nothing"
+    }
     foreach item $refused { lappend misses "figures refused, $item" }
     foreach name [unnamed_figures $rows $figure_list $measured] {
         lappend misses "figure $name is measured but neither a specification row nor spec/figures.txt names it"
     }
     foreach miss $misses { puts "check: FAIL: $miss" }
     if {[llength $misses]} { return 1 }
+    if {$mode eq "reference"} {
+        puts "check: $variant_name has no specification of its own: no row gates it; every figure was measured and named"
+        return 0
+    }
     puts "check: every row recorded as met in spec/met_rows.txt is met in this run"
     return 0
 }

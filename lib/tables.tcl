@@ -99,6 +99,21 @@ proc kosta::tables::valid_lengths {device {kit ""}} {
     return [lindex $ranges 0]
 }
 
+# The valid W range {min max} in um that the same header states for both hv
+# models ("W = (0.30 - 10)um", one line under the two L lines). Every
+# statement of it in the file must agree.
+proc kosta::tables::valid_widths {{kit ""}} {
+    variable range_library
+    set path [kit_file $kit $range_library]
+    set pattern {W\s*=\s*\(\s*([0-9.]+)\s*-\s*([0-9.]+)\s*\)\s*um}
+    set ranges [lsort -unique [lmap {- low high} [regexp -all -inline -line -- $pattern [kosta::read_file $path]] {
+        list [expr {double($low)}] [expr {double($high)}]
+    }]]
+    if {[llength $ranges] == 0} { error "$path states no valid W range" }
+    if {[llength $ranges] > 1} { error "$path states different valid W ranges: $ranges" }
+    return [lindex $ranges 0]
+}
+
 # The L grid of a device (um), held against the model's valid range.
 proc kosta::tables::length_grid {device {kit ""}} {
     variable lengths

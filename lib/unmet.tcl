@@ -39,8 +39,12 @@ proc kosta::unmet::row_shortfall {row} {
     return [join $parts "; "]
 }
 
+# A variant without a specification of its own has no rows here: its
+# reference rows gate nothing (kosta::spec::judging_table).
 proc kosta::unmet::rows {variant_name} {
-    set rows [kosta::spec::read_table [kosta::spec::table_path $variant_name]]
+    lassign [kosta::spec::judging_table $variant_name] path mode
+    if {$mode ne "own"} { return {} }
+    set rows [kosta::spec::read_table $path]
     set lines {}
     foreach row [kosta::spec::judge_all $rows [kosta::spec::measured $variant_name]] {
         set why [row_shortfall $row]

@@ -35,6 +35,15 @@ namespace eval kosta::size {
         rz_step         1.25   1    "refinement: Rz is multiplied by this when the phase margin is short (a larger Rz moves the left-half-plane zero down and adds phase; README, 'How the sizes were chosen')"
         drift_aim       0.04   bands "refinement: the settling bench's final value may move at most this between one and two windows in the schematic (the bench refuses 0.1 bands; the extracted view moved about twice the schematic's on the bench-chosen design: 0.08 against 0.038)"
         bypass_step     1.5    1    "refinement: the bypass ratio is multiplied by this when settling is long"
+        gain_step_min   1.1    1    "reference variants (no table of their own): the pair is lengthened for DC gain only while one length step raises the first-stage gain by at least this factor (the tables' first-stage gain: the mirror's output conductance bounds it, and each step adds gate capacitance at the inputs); a variant with its own table is lengthened until the aim or the longest length"
+        budget_rounds   20     1    "reference variants: most rounds of scaling the crossover aimed at until the sized currents fit the current budget (a count)"
+        budget_fill     0.99   1    "reference variants: each scaling round aims at this fraction of the budget, so that the rounds end inside it"
+        pair_cgg_fraction  0.2 1    "reference variants: the pair is lengthened for DC gain only while its gate capacitance stays at most this times the network capacitor Cnet (it divides the feedback factor of the gain of -1; the pair of sc_buffer_1p has about 0.14 x)"
+        mirror_pole_factor 2   1    "reference variants: the mirror is lengthened for DC gain only while its pole gm3/(Cgg3+Cgg4) stays at least this times the crossover gm1/Cc (the pole and the zero at twice it form a doublet whose slow tail the settling bench sees)"
+        change_slack    0.01   1    "reference variants: a change is undone for making an earlier row of the rules' order miss its aim only when that row falls short by more than this fraction of its aim (a phase margin 0.06 degrees under 66, seen on a family point, is the scatter of a bypass change, not its cost)"
+        pm_trade_margin 4      degrees "reference variants: with the budget spent, current moves from the second stage to the first for the unity-gain frequency only while the worst phase margin stands this far above its aim"
+        trade_step      1.25   1    "reference variants: gm1 grows by at most this factor a round when current moves from the second stage"
+        budget_step_min 1.01   1    "reference variants: the unity-gain-frequency rule acts only when the budget lets gm1 grow by at least this factor"
     }
     # Refinement aims per binding row: {scale F} multiplies the row's limit,
     # {add D} adds to it. Each is tighter than the row's limit by the

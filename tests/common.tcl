@@ -16,6 +16,17 @@ namespace eval kosta_test {
     variable root $::kosta_test_root
 }
 
+# The designs every planted fault and LVS damage runs on (the same fixed list
+# of faults on every design): one per variants/*.tcl, sorted, so that a new
+# variant joins by its file alone and the list never depends on the commit.
+proc kosta_test::designs {} {
+    variable root
+    set names [lmap path [glob -directory [file join $root variants] *.tcl] {
+        file rootname [file tail $path]
+    }]
+    return [lsort $names]
+}
+
 # A scratch folder for one test, under the build folder's tests/ (fresh each time).
 # KOSTA_BUILD moves it, so that runs side by side keep apart.
 proc kosta_test::scratch {name} {

@@ -3,7 +3,9 @@
 # violation in one rule while every other rule is clean fails (the limit is 0);
 # a planted metal spacing cut fails. Each failure is held to the gate's own
 # message. The test case tests/cases/drc_metal_spacing_at_rule.patch, a Metal5
-# space exactly at the kit's rule M5.b, passes with 0 violations.
+# space exactly at the kit's rule M5.b, passes with 0 violations. The planted
+# cut and the case at the rule run on every design (kosta_test::designs); the
+# real run and the damaged reports made from it, on sc_buffer_1p.
 # Damaged reports are made here from the real run's report, in a scratch folder.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -182,36 +184,40 @@ test drc-gds-missing-1 {the gate cannot run without a GDS: an error, not a pass}
     list $code $message
 } -result [list 1 "layout [file join [drc_test::scratch_path nogds $variant] layout $variant.gds] is missing or empty: run kosta layout first"]
 
-test drc-fault-spacing-1 {planted patch drc_metal_spacing.patch: layout and DRC on the copy fail on a metal spacing rule} -body {
-    set copy [kosta_test::copy_repo drc_fault_spacing]
-    kosta_test::apply_fault $copy drc_metal_spacing.patch
-    lassign [kosta_test::kosta $copy layout $variant] layout_code layout_output
-    lassign [kosta_test::kosta $copy drc $variant] drc_code drc_output
-    set result [kosta_test::with_build [file join $copy build] {
-        kosta::drc::judge [kosta::drc::report_path $variant]
-    }]
-    set spacing {}
-    foreach rule [dict keys [dict get $result counts]] {
-        if {[regexp {^T?M[1-5]\.[befi]$} $rule]} { lappend spacing $rule }
-    }
-    list $layout_code $drc_code [dict get $result verdict] [expr {[llength $spacing] > 0}] [dict exists $result counts M5.b]
-} -result {0 1 FAIL 1 1}
+# The planted spacing cut and the case at the rule, on every design
+# (kosta_test::designs): the same fixed list of faults on every design.
+foreach design [kosta_test::designs] {
+    test drc-fault-spacing-1-$design "$design: planted patch drc_metal_spacing.patch: layout and DRC on the copy fail on a metal spacing rule" -body {
+        set copy [kosta_test::copy_repo drc_fault_spacing_$design]
+        kosta_test::apply_fault $copy drc_metal_spacing.patch
+        lassign [kosta_test::kosta $copy layout $design] layout_code layout_output
+        lassign [kosta_test::kosta $copy drc $design] drc_code drc_output
+        set result [kosta_test::with_build [file join $copy build] {
+            kosta::drc::judge [kosta::drc::report_path $design]
+        }]
+        set spacing {}
+        foreach rule [dict keys [dict get $result counts]] {
+            if {[regexp {^T?M[1-5]\.[befi]$} $rule]} { lappend spacing $rule }
+        }
+        list $layout_code $drc_code [dict get $result verdict] [expr {[llength $spacing] > 0}] [dict exists $result counts M5.b]
+    } -result {0 1 FAIL 1 1}
 
-test drc-case-spacing-at-rule-1 {test case drc_metal_spacing_at_rule.patch: a Metal5 space exactly at M5.b (0.21 um) passes with 0 violations} -body {
-    set copy [kosta_test::copy_repo drc_case_spacing_at_rule]
-    drc_test::apply_case $copy drc_metal_spacing_at_rule.patch
-    lassign [kosta_test::kosta $copy layout $variant] layout_code layout_output
-    lassign [kosta_test::kosta $copy drc $variant] drc_code drc_output
-    lassign [kosta_test::with_build [file join $copy build] {
-        list [kosta::drc::judge [kosta::drc::report_path $variant]] \
-             [kosta::drc::parse_report [kosta::drc::report_path $variant]] \
-             [kosta::drc::gds_path $variant]
-    }] result parsed gds
-    # The case is at the rule only if the drawn gap is 0.21 um: the Metal5
-    # spaces under 0.215 um (the next grid step) must be there, and all 0.21 um.
-    set spaces [lsort -unique [drc_test::metal5_spaces_under $gds $variant 0.215]]
-    list $layout_code $drc_code [dict get $result verdict] [dict get $result total] \
-        [expr {"M5.b" in [dict get $parsed categories]}] $spaces
-} -result {0 0 PASS 0 1 0.2100}
+    test drc-case-spacing-at-rule-1-$design "$design: test case drc_metal_spacing_at_rule.patch: a Metal5 space exactly at M5.b (0.21 um) passes with 0 violations" -body {
+        set copy [kosta_test::copy_repo drc_case_spacing_at_rule_$design]
+        drc_test::apply_case $copy drc_metal_spacing_at_rule.patch
+        lassign [kosta_test::kosta $copy layout $design] layout_code layout_output
+        lassign [kosta_test::kosta $copy drc $design] drc_code drc_output
+        lassign [kosta_test::with_build [file join $copy build] {
+            list [kosta::drc::judge [kosta::drc::report_path $design]] \
+                 [kosta::drc::parse_report [kosta::drc::report_path $design]] \
+                 [kosta::drc::gds_path $design]
+        }] result parsed gds
+        # The case is at the rule only if the drawn gap is 0.21 um: the Metal5
+        # spaces under 0.215 um (the next grid step) must be there, and all 0.21 um.
+        set spaces [lsort -unique [drc_test::metal5_spaces_under $gds $design 0.215]]
+        list $layout_code $drc_code [dict get $result verdict] [dict get $result total] \
+            [expr {"M5.b" in [dict get $parsed categories]}] $spaces
+    } -result {0 0 PASS 0 1 0.2100}
+}
 
 cleanupTests

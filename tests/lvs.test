@@ -1,41 +1,51 @@
-# LVS gate: the real layout of sc_buffer_1p passes; a metal short and an open
-# planted in the layout script, a W or L just past netgen's tolerance (each side), two
-# ports swapped in the subcircuit line, a missing layout netlist and an empty,
+# LVS gate: the real layout passes; a metal short and an open planted in the
+# layout script, a W or L just past netgen's tolerance (each side), two ports
+# swapped in the subcircuit line, a missing layout netlist and an empty,
 # truncated or garbled netgen report each fail. Each failing case checks that
-# its own term of the verdict is the one that failed.
+# its own term of the verdict is the one that failed. The real layout and its
+# damages run on every design (kosta_test::designs); the report-parsing cases
+# and the missing inputs, which test how the gate reads netgen's report and
+# its inputs rather than a design, run on sc_buffer_1p only.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval lvs_test {
-    variable real {}
+    variable real [dict create]
     # The kit's netgen setup compares MOS w and l with this relative tolerance
     # (lvs-setup-1 checks that the setup still says so); netgen fails a pair
     # when 2|a-b|/(a+b) exceeds it.
     variable tolerance 0.01
 }
 
-# Netlist, layout and LVS of an unmodified copy of the repository, once per
-# file; returns {copy exit_code output}.
-proc lvs_test::real_run {} {
-    variable real
-    if {[llength $real]} { return $real }
-    set copy [kosta_test::copy_repo lvs_real]
+# Netlist and layout of design on a repository copy (patched with fault
+# unless it is ""), then LVS; returns {copy exit_code output}.
+proc lvs_test::run_copy {name design fault} {
+    set copy [kosta_test::copy_repo $name]
+    if {$fault ne ""} { kosta_test::apply_fault $copy $fault }
     foreach stage {netlist layout} {
-        lassign [kosta_test::kosta $copy $stage sc_buffer_1p] code output
-        if {$code} { error "kosta $stage on the copy failed: $output" }
+        lassign [kosta_test::kosta $copy $stage $design] code output
+        if {$code} { error "kosta $stage $design on the copy failed: $output" }
     }
-    lassign [kosta_test::kosta $copy lvs sc_buffer_1p] code output
-    set real [list $copy $code $output]
-    return $real
+    lassign [kosta_test::kosta $copy lvs $design] code output
+    return [list $copy $code $output]
 }
 
-proc lvs_test::real_layout_netlist {} {
-    set copy [lindex [real_run] 0]
-    return [file join $copy build sc_buffer_1p lvs lay.spice]
+# The run of an unmodified copy, once per design and file.
+proc lvs_test::real_run {design} {
+    variable real
+    if {![dict exists $real $design]} {
+        dict set real $design [run_copy lvs_real_$design $design ""]
+    }
+    return [dict get $real $design]
 }
 
-proc lvs_test::real_report {} {
-    set copy [lindex [real_run] 0]
-    return [file join $copy build sc_buffer_1p lvs report.txt]
+proc lvs_test::real_layout_netlist {design} {
+    set copy [lindex [real_run $design] 0]
+    return [file join $copy build $design lvs lay.spice]
+}
+
+proc lvs_test::real_report {design} {
+    set copy [lindex [real_run $design] 0]
+    return [file join $copy build $design lvs report.txt]
 }
 
 proc lvs_test::delta {a b} {
@@ -61,18 +71,29 @@ proc lvs_test::edges {nominal step} {
     return $values
 }
 
-# A schematic copy with one size changed, compared with the real layout;
-# returns the verdict dict.
-proc lvs_test::compare_with_size {name device key value} {
-    set variant [kosta::load_variant sc_buffer_1p]
+# A schematic copy of design with one size changed, compared with its real
+# layout; returns the verdict dict.
+proc lvs_test::compare_with_size {name design device key value} {
+    set variant [kosta::load_variant $design]
     dict set variant devices $device $key $value
     set dir [kosta_test::scratch $name]
-    set schematic [kosta::write_file [file join $dir sch.spice] [kosta::netlist::subckt_text sc_buffer_1p $variant]]
-    return [kosta::lvs::compare [real_layout_netlist] $schematic sc_buffer_1p $dir]
+    set schematic [kosta::write_file [file join $dir sch.spice] [kosta::netlist::subckt_text $design $variant]]
+    return [kosta::lvs::compare [real_layout_netlist $design] $schematic $design $dir]
 }
 
-proc lvs_test::size_of {device key} {
-    return [dict get [kosta::load_variant sc_buffer_1p] devices $device $key]
+proc lvs_test::size_of {design device key} {
+    return [dict get [kosta::load_variant $design] devices $device $key]
+}
+
+# A schematic copy of design with one device line edited, compared with its
+# real layout; returns the verdict dict.
+proc lvs_test::compare_with_line {name design from to} {
+    set text [kosta::netlist::subckt_text $design [kosta::load_variant $design]]
+    set edited [regsub -line $from $text $to]
+    if {$edited eq $text} { error "no line matched $from" }
+    set dir [kosta_test::scratch $name]
+    set schematic [kosta::write_file [file join $dir sch.spice] $edited]
+    return [kosta::lvs::compare [real_layout_netlist $design] $schematic $design $dir]
 }
 
 test lvs-setup-1 {the kit's netgen setup still compares MOS w and l at 1 %} -body {
@@ -80,85 +101,60 @@ test lvs-setup-1 {the kit's netgen setup still compares MOS w and l at 1 %} -bod
     string first {tolerance {w 0.01} {l 0.01}} $text
 } -match regexp -result {^[0-9]+$}
 
-test lvs-real-1 {the real layout of sc_buffer_1p passes LVS} -body {
-    lassign [lvs_test::real_run] copy code output
-    list $code [regexp {netgen final result: Circuits match uniquely\.} $output] \
-        [regexp {property errors: none} $output] [regexp {lvs: sc_buffer_1p: PASS} $output]
-} -result {0 1 1 1}
+foreach design [kosta_test::designs] {
+    test lvs-real-1-$design "the real layout of $design passes LVS" -body {
+        lassign [lvs_test::real_run $design] copy code output
+        list $code [regexp {netgen final result: Circuits match uniquely\.} $output] \
+            [regexp {property errors: none} $output] [regexp "lvs: $design: PASS" $output]
+    } -result {0 1 1 1}
 
-test lvs-real-2 {the layout netlist's subcircuit line has the schematic's pin order} -body {
-    kosta::lvs::subckt_pins [lvs_test::real_layout_netlist] sc_buffer_1p
-} -result {inp inn out vdd vss ibias}
+    test lvs-real-2-$design "the layout netlist of $design has the schematic's pin order in its subcircuit line" -body {
+        kosta::lvs::subckt_pins [lvs_test::real_layout_netlist $design] $design
+    } -result {inp inn out vdd vss ibias}
 
-test lvs-mirror-short-1 {the mirror output shorted in the layout script fails LVS} -body {
-    set copy [kosta_test::copy_repo lvs_mirror_short]
-    kosta_test::apply_fault $copy layout_mirror_short.patch
-    foreach stage {netlist layout} {
-        lassign [kosta_test::kosta $copy $stage sc_buffer_1p] code output
-        if {$code} { error "kosta $stage on the patched copy failed: $output" }
+    test lvs-mirror-short-1-$design "$design: the mirror output shorted in the layout script fails LVS" -body {
+        lassign [lvs_test::run_copy lvs_mirror_short_$design $design layout_mirror_short.patch] copy code output
+        list $code [regexp "lvs: $design: FAIL: netgen:" $output] [regexp {Circuits match uniquely} $output]
+    } -result {1 1 0}
+
+    test lvs-net-open-1-$design "$design: the second stage's gate left off net stage1 in the layout script (an open) fails LVS" -body {
+        lassign [lvs_test::run_copy lvs_net_open_$design $design layout_net_open.patch] copy code output
+        list $code [regexp "lvs: $design: FAIL: netgen:" $output] [regexp {Circuits match uniquely} $output]
+    } -result {1 1 0}
+
+    foreach {device key step} {M1 w 0.001 M5 l 0.0001} {
+        foreach side {up down} {
+            test lvs-$key-$side-inside-1-$design "$design: $device $key just inside netgen's tolerance ($side) passes" -body {
+                set value [dict get [lvs_test::edges [lvs_test::size_of $design $device $key] $step] ${side}_inside]
+                set verdict [lvs_test::compare_with_size lvs_${key}_${side}_inside_$design $design $device $key $value]
+                list [dict get $verdict pass] [dict get $verdict reasons]
+            } -result {1 {}}
+
+            test lvs-$key-$side-past-1-$design "$design: $device $key just past netgen's tolerance ($side) fails on property errors only" -body {
+                set value [dict get [lvs_test::edges [lvs_test::size_of $design $device $key] $step] ${side}_past]
+                set verdict [lvs_test::compare_with_size lvs_${key}_${side}_past_$design $design $device $key $value]
+                list [dict get $verdict pass] [dict get $verdict final] [dict get $verdict reasons]
+            } -result {0 {Circuits match uniquely.} {{netgen: property errors}}}
+        }
     }
-    lassign [kosta_test::kosta $copy lvs sc_buffer_1p] code output
-    list $code [regexp {lvs: sc_buffer_1p: FAIL: netgen:} $output] [regexp {Circuits match uniquely} $output]
-} -result {1 1 0}
 
-test lvs-net-open-1 {the second stage's gate left off net stage1 in the layout script (an open) fails LVS} -body {
-    set copy [kosta_test::copy_repo lvs_net_open]
-    kosta_test::apply_fault $copy layout_net_open.patch
-    foreach stage {netlist layout} {
-        lassign [kosta_test::kosta $copy $stage sc_buffer_1p] code output
-        if {$code} { error "kosta $stage on the patched copy failed: $output" }
-    }
-    lassign [kosta_test::kosta $copy lvs sc_buffer_1p] code output
-    list $code [regexp {lvs: sc_buffer_1p: FAIL: netgen:} $output] [regexp {Circuits match uniquely} $output]
-} -result {1 1 0}
+    test lvs-pin-swap-1-$design "$design: inp and inn swapped in the schematic's .subckt line alone fail on pin order" -body {
+        set verdict [lvs_test::compare_with_line lvs_pin_swap_$design $design "^(\\.subckt $design) inp inn " {\1 inn inp }]
+        # netgen alone matches pins by name and passes; the pin order check fails.
+        list [dict get $verdict pass] [dict get $verdict final] [dict get $verdict reasons] \
+            [dict get $verdict schematic_pins]
+    } -result {0 {Circuits match uniquely.} {{pin order differs}} {inn inp out vdd vss ibias}}
 
-foreach {device key step} {M1 w 0.001 M5 l 0.0001} {
-    foreach side {up down} {
-        test lvs-$key-$side-inside-1 "$device $key just inside netgen's tolerance ($side) passes" -body {
-            set value [dict get [lvs_test::edges [lvs_test::size_of $device $key] $step] ${side}_inside]
-            set verdict [lvs_test::compare_with_size lvs_${key}_${side}_inside $device $key $value]
-            list [dict get $verdict pass] [dict get $verdict reasons]
-        } -result {1 {}}
+    test lvs-rppd-body-1-$design "$design: Rz's third (body) terminal is compared: on vdd in the schematic it fails" -body {
+        set verdict [lvs_test::compare_with_line lvs_rppd_body_$design $design {^(XRz \S+ \S+) vss } {\1 vdd }]
+        list [dict get $verdict pass] [dict get $verdict match]
+    } -result {0 0}
 
-        test lvs-$key-$side-past-1 "$device $key just past netgen's tolerance ($side) fails on property errors only" -body {
-            set value [dict get [lvs_test::edges [lvs_test::size_of $device $key] $step] ${side}_past]
-            set verdict [lvs_test::compare_with_size lvs_${key}_${side}_past $device $key $value]
-            list [dict get $verdict pass] [dict get $verdict final] [dict get $verdict reasons]
-        } -result {0 {Circuits match uniquely.} {{netgen: property errors}}}
-    }
+    test lvs-cap-plates-1-$design "$design: Cc's plates are compared in order: swapped in the schematic it fails" -body {
+        set verdict [lvs_test::compare_with_line lvs_cap_plates_$design $design {^XCc (\S+) (\S+) } {XCc \2 \1 }]
+        list [dict get $verdict pass] [dict get $verdict match]
+    } -result {0 0}
 }
-
-test lvs-pin-swap-1 {inp and inn swapped in the schematic's .subckt line alone fail on pin order} -body {
-    set text [kosta::netlist::subckt_text sc_buffer_1p [kosta::load_variant sc_buffer_1p]]
-    set swapped [regsub -line {^(\.subckt sc_buffer_1p) inp inn } $text {\1 inn inp }]
-    if {$swapped eq $text} { error "the .subckt line was not changed" }
-    set dir [kosta_test::scratch lvs_pin_swap]
-    set schematic [kosta::write_file [file join $dir sch.spice] $swapped]
-    set verdict [kosta::lvs::compare [lvs_test::real_layout_netlist] $schematic sc_buffer_1p $dir]
-    # netgen alone matches pins by name and passes; the pin order check fails.
-    list [dict get $verdict pass] [dict get $verdict final] [dict get $verdict reasons] \
-        [dict get $verdict schematic_pins]
-} -result {0 {Circuits match uniquely.} {{pin order differs}} {inn inp out vdd vss ibias}}
-
-# A schematic copy with one device line edited; returns the verdict dict.
-proc lvs_test::compare_with_line {name from to} {
-    set text [kosta::netlist::subckt_text sc_buffer_1p [kosta::load_variant sc_buffer_1p]]
-    set edited [regsub -line $from $text $to]
-    if {$edited eq $text} { error "no line matched $from" }
-    set dir [kosta_test::scratch $name]
-    set schematic [kosta::write_file [file join $dir sch.spice] $edited]
-    return [kosta::lvs::compare [lvs_test::real_layout_netlist] $schematic sc_buffer_1p $dir]
-}
-
-test lvs-rppd-body-1 {Rz's third (body) terminal is compared: on vdd in the schematic it fails} -body {
-    set verdict [lvs_test::compare_with_line lvs_rppd_body {^(XRz \S+ \S+) vss } {\1 vdd }]
-    list [dict get $verdict pass] [dict get $verdict match]
-} -result {0 0}
-
-test lvs-cap-plates-1 {Cc's plates are compared in order: swapped in the schematic it fails} -body {
-    set verdict [lvs_test::compare_with_line lvs_cap_plates {^XCc (\S+) (\S+) } {XCc \2 \1 }]
-    list [dict get $verdict pass] [dict get $verdict match]
-} -result {0 0}
 
 test lvs-missing-layout-netlist-1 {a missing layout netlist is an error, not a pass} -body {
     set dir [kosta_test::scratch lvs_missing_layout]
@@ -186,7 +182,7 @@ test lvs-report-missing-1 {a missing netgen report is an error} -body {
 } -returnCodes error -match glob -result {*is missing*}
 
 test lvs-report-truncated-1 {the real report cut before its final result is an error} -body {
-    set text [kosta::read_file [lvs_test::real_report]]
+    set text [kosta::read_file [lvs_test::real_report sc_buffer_1p]]
     set cut [string first "Final result:" $text]
     if {$cut < 0} { error "the real report has no final result" }
     set dir [kosta_test::scratch lvs_report_truncated]
@@ -195,13 +191,13 @@ test lvs-report-truncated-1 {the real report cut before its final result is an e
 
 test lvs-report-garbled-1 {the real report with every line garbled is an error} -body {
     set garbled {}
-    foreach line [split [kosta::read_file [lvs_test::real_report]] \n] { lappend garbled [string reverse $line] }
+    foreach line [split [kosta::read_file [lvs_test::real_report sc_buffer_1p]] \n] { lappend garbled [string reverse $line] }
     set dir [kosta_test::scratch lvs_report_garbled]
     kosta::lvs::read_report [kosta::write_file [file join $dir report.txt] [join $garbled \n]] sc_buffer_1p
 } -returnCodes error -match glob -result {*no comparison of top cell*}
 
 test lvs-report-real-1 {the real report reads as a unique match without property errors} -body {
-    set verdict [kosta::lvs::read_report [lvs_test::real_report] sc_buffer_1p]
+    set verdict [kosta::lvs::read_report [lvs_test::real_report sc_buffer_1p] sc_buffer_1p]
     list [dict get $verdict match] [dict get $verdict property_errors] [dict get $verdict final]
 } -result {1 0 {Circuits match uniquely.}}
 

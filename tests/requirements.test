@@ -210,8 +210,8 @@ proc req::common_mode_diffs {text} {
 # The load of the variant: "sc_buffer_1p (1 pF)" or "(N pF in parallel with
 # N kOhm)" (KOSTA requirements, section "Release 2"), against load_c and
 # load_r of the variant.
-proc req::load_diffs {text} {
-    variable variant
+proc req::load_diffs {text {variant ""}} {
+    if {$variant eq ""} { set variant $req::variant }
     if {![regexp "$variant \\((\[^)\]*)\\)" $text -> load]} {
         return [list "$variant load: the requirements give none"]
     }
@@ -220,7 +220,7 @@ proc req::load_diffs {text} {
     }
     set want_c [expr {$pf * 1e-12}]
     set want_r [expr {$kohm eq "" ? "none" : $kohm * 1e3}]
-    set params [kosta::load_variant $variant]
+    set params [kosta::load_params $variant]
     set have_c [dict get $params load_c]
     set have_r [dict get $params load_r]
     set diffs {}
@@ -290,6 +290,16 @@ test requirements-load-1 {sc_buffer_1p carries the requirements' load capacitor 
     req::load_diffs [req::real_text]
 } -result {}
 
+test requirements-load-2 {line_drive_5p carries the requirements' load: 5 pF in parallel with 5 kOhm} -body {
+    req::load_diffs [req::real_text] line_drive_5p
+} -result {}
+
+test requirements-variants-1 {the project's variants with a file are the two the requirements name (section "Release 2")} -body {
+    set named [lsort [regexp -all -inline {\m[a-z]+_[a-z]+_[0-9]+p\M} [req::real_text]]]
+    set files [lsort [lmap path [glob -directory [file join $kosta_test_root variants] *.tcl] { file rootname [file tail $path] }]]
+    list [lsort -unique $named] $files
+} -result {{line_drive_5p sc_buffer_1p} {line_drive_5p sc_buffer_1p}}
+
 test requirements-corner-libraries-1 {the benches load the corner libraries the requirements name, and no other} -body {
     req::corner_library_diffs [req::real_text]
 } -result {}
@@ -339,6 +349,14 @@ test requirements-load-edit-1 {"(1 pF)" changed to "(2 pF)" in a copy is reporte
 test requirements-load-edit-2 {a load resistor added to sc_buffer_1p in a copy is reported} -body {
     req::load_diffs [req::edit [req::real_text] "sc_buffer_1p (1 pF)" "sc_buffer_1p (1 pF in parallel with 5 kOhm)"]
 } -result {{sc_buffer_1p load_r: project none, requirements 5000}}
+
+test requirements-load-edit-3 {"5 kOhm" of line_drive_5p changed to "6 kOhm" in a copy is reported} -body {
+    req::load_diffs [req::edit [req::real_text] "(5 pF in parallel with 5 kOhm)" "(5 pF in parallel with 6 kOhm)"] line_drive_5p
+} -result {{line_drive_5p load_r: project 5e3, requirements 6000}}
+
+test requirements-load-edit-4 {line_drive_5p's "5 pF" changed to "4 pF" in a copy is reported} -body {
+    req::load_diffs [req::edit [req::real_text] "(5 pF in parallel with 5 kOhm)" "(4 pF in parallel with 5 kOhm)"] line_drive_5p
+} -result {{line_drive_5p load_c: project 5e-12 F, requirements 4e-12 F}}
 
 test requirements-corner-libraries-edit-1 {cornerRES dropped from a copy's list of corner libraries is reported} -body {
     req::corner_library_diffs [req::edit [req::real_text] "cornerMOShv, cornerRES and cornerCAP.lib" "cornerMOShv and cornerCAP.lib"]

@@ -401,9 +401,9 @@ proc size_test::run_on_copy {name edit_file from to} {
     return [list $code $output [expr {$before eq $after}]]
 }
 
-test size-unreachable-4 {kosta size with a current budget of 5 uA: exit 1, the row named, sizes/ unchanged} -body {
+test size-unreachable-4 {kosta size with a current budget of 5 uA: exit 1, the parameter's range named, sizes/ unchanged} -body {
     lassign [size_test::run_on_copy size-budget variants/sc_buffer_1p.tcl "current_budget 700e-6" "current_budget 5e-6"] code output same
-    list $code [string match "*supply_current row: the variant's current budget 5 uA does not hold the 10 uA reference branch*" $output] $same
+    list $code [string match "*variants/sc_buffer_1p.tcl: parameter current_budget = 5e-6 A is outside the allowed range (allowed: [kosta::params::range_text current_budget])*" $output] $same
 } -result {1 1 1}
 
 test size-unreachable-5 {kosta size with a current budget of 400 uA: the sizing needs more, exit 1, sizes/ unchanged} -body {
@@ -421,4 +421,233 @@ test size-unreachable-7 {the refinement stopped by its count with an aim missed:
     list $code [regexp {refinement: 1 rounds run and aims still missed: phase_margin reached [0-9.]+ against the aim 66} $output] $same
 } -result {1 1 1}
 
+# ---------------------------------------------------------------- load resistor, L, budget, reference variants
+
+test size-formula-loaded-1 {second stage with a load resistor: 1/(1/gmro5 + (gmid8/gmid5)(id8/id5)/gmro8 + 1/(gm5 RL)), written out; a huge RL gives the unloaded gain, a smaller RL less} -body {
+    set expected [expr {1.0 / (1.0 / 50 + (4.0 / 5) * (620e-6 / 500e-6) / 80 + 1.0 / (2.5e-3 * 5e3))}]
+    list [size_test::near [kosta::size::loaded_stage_gain 50 5 80 4 500e-6 620e-6 2.5e-3 5e3] $expected 1e-12] \
+         [size_test::near [kosta::size::loaded_stage_gain 50 5 80 4 500e-6 500e-6 2.5e-3 1e30] [kosta::size::stage_gain 50 5 80 4] 1e-9] \
+         [expr {[kosta::size::loaded_stage_gain 50 5 80 4 500e-6 620e-6 2.5e-3 2e3] < $expected}]
+} -result {1 1 1}
+
+test size-load-current-1 {the load resistor's DC current at the rest level of out: 0.6 V / 5 kOhm = 120 uA; none draws nothing} -body {
+    list [size_test::near [kosta::size::load_current 5e3 0.6] 120e-6] [kosta::size::load_current none 0.6]
+} -result {1 0.0}
+
+test size-reference-inputs-1 {line_drive_5p (no table of its own) is sized against spec/sc_buffer_1p.spec as a reference; sc_buffer_1p against its own} -body {
+    set ref [kosta::size::inputs line_drive_5p]
+    set own [kosta::size::inputs sc_buffer_1p]
+    list [dict get $ref mode] [file tail [dict get $ref table_path]] [size_test::near [dict get $ref i_load] 120e-6] \
+         [dict get $own mode] [file tail [dict get $own table_path]] [dict get $own i_load]
+} -result {reference sc_buffer_1p.spec 1 own sc_buffer_1p.spec 0.0}
+
+# Steps 1 to 4 of line_drive_5p, with the reference variant's budget step.
+proc size_test::reference_to_second {} {
+    set design [kosta::size::step_lengths [kosta::size::inputs line_drive_5p]]
+    set design [kosta::size::step_first_stage $design]
+    set design [kosta::size::step_pole_pair $design]
+    set design [kosta::size::step_budget $design]
+    return [kosta::size::step_second_length $design]
+}
+
+test size-second-load-1 {with 5 kOhm to vss, M8 carries ID5 + 120 uA: W8 from that current (this file's lookup), and the supply counts it} -body {
+    set design [size_test::reference_to_second]
+    set id8 [expr {[dict get $design id5] + 120e-6}]
+    set w8 [expr {$id8 / ([size_test::lookup sg13_hv_pmos id_w 27 [dict get $design l_source] 2.7 4] * 1e-6)}]
+    list [size_test::near [dict get $design id8] $id8 1e-9] [size_test::near [dict get $design w8] $w8 1e-6] \
+         [size_test::near [dict get $design supply] [expr {10e-6 + [dict get $design i7] + $id8}] 1e-9]
+} -output {*} -match glob -result {1 1 1}
+
+test size-budget-1 {a reference variant whose crossover asks more than its budget: the crossover is scaled down until the currents fit, filling the budget within 2 %} -body {
+    set design [kosta::size::step_lengths [kosta::size::inputs line_drive_5p]]
+    set design [kosta::size::step_first_stage $design]
+    set design [kosta::size::step_pole_pair $design]
+    set asked [kosta::size::supply_at $design [dict get $design wu]]
+    set scaled [kosta::size::step_budget $design]
+    set supply [kosta::size::supply_at $scaled [dict get $scaled wu]]
+    list [expr {$asked > 700e-6}] [expr {$supply <= 700e-6}] [expr {$supply >= 0.98 * 700e-6}] \
+         [expr {[dict get $scaled wu] < [dict get $design wu]}] [expr {[dict get $scaled gm5] < [dict get $design gm5]}]
+} -output {*} -match glob -result {1 1 1 1 1}
+
+test size-budget-2 {a variant with a table of its own is never scaled by step_budget (its unity-gain frequency row sets the crossover; check_budget fails it instead)} -body {
+    set design [size_test::to_step pole_pair]
+    dict set design budget 100e-6
+    set after [kosta::size::step_budget $design]
+    list [expr {[dict get $after wu] == [dict get $design wu]}] [expr {[dict get $after gm5] == [dict get $design gm5]}]
+} -output {*} -match glob -result {1 1}
+
+test size-budget-3 {the budget step leaves a reference design alone when the currents fit} -body {
+    set design [kosta::size::step_lengths [kosta::size::inputs line_drive_5p]]
+    set design [kosta::size::step_first_stage $design]
+    set design [kosta::size::step_pole_pair $design]
+    dict set design budget 1.5e-3
+    set design [dict replace $design wu [expr {[dict get $design wu] / 10.0}]]
+    set after [kosta::size::step_budget $design]
+    expr {[dict get $after wu] == [dict get $design wu]}
+} -output {*} -match glob -result 1
+
+test size-lmin-1 {the L parameter: with l_min 1.2 um every length of steps 1 and 4 is at least 1.2 um, with l_min at its default none is raised} -body {
+    set design [size_test::design]
+    dict set design l_min 1.2
+    set design [kosta::size::step_lengths $design]
+    set design [kosta::size::step_first_stage $design]
+    set design [kosta::size::step_pole_pair $design]
+    set design [kosta::size::step_second_length $design]
+    set short {}
+    foreach key {l_pair l_mirror l_source l_second} { if {[dict get $design $key] < 1.2} { lappend short $key } }
+    set base [size_test::to_step second_length]
+    list $short [dict get $design l_pair] [dict get $base l_pair]
+} -output {*} -match glob -result {{} 1.2 0.6}
+
+test size-lmin-2 {l_min above every length whose M5 keeps its gate capacitance under 0.8 x Cc: an error naming the phase-margin row for a variant with its own table, the shortest allowed length for a reference variant} -body {
+    set design [size_test::design]
+    dict set design l_min 2
+    set design [kosta::size::step_lengths $design]
+    set design [kosta::size::step_first_stage $design]
+    set design [kosta::size::step_pole_pair $design]
+    set own [catch {kosta::size::step_second_length $design} message]
+    dict set design mode reference
+    set ref [kosta::size::step_second_length $design]
+    list $own [string match "phase_margin row: M5 *" $message] [dict get $ref l_second]
+} -output {*} -match glob -result {1 1 2}
+
+test size-allowed-lengths-1 {the lengths at or above l_min, from the table's grid; none at all is an error} -body {
+    list [kosta::size::allowed_lengths pair 1.1] [kosta::size::next_length pair 1.2 0.45] [kosta::size::next_length pair 10 0.45] \
+         [catch {kosta::size::allowed_lengths pair 11}]
+} -result {{1.2 1.5 2 3 5 10} 1.5 {} 1}
+
+# A reference design with the pair's (or the mirror's) gate capacitance set
+# just past or just inside the guard by its width.
+test size-guard-pair-1 {a reference variant's pair is lengthened only while its gate capacitance stays at most 0.2 x Cnet: just inside passes, just past is refused with the figure} -body {
+    set design [size_test::reference_to_second]
+    set cgg_w [kosta::tables::value sg13_hv_pmos cgg_w_ff_um 27 [dict get $design l_pair] 0.9 7]
+    set most [expr {[kosta::size::choice pair_cgg_fraction] * 1e-12 * 1e15}]
+    set inside [kosta::size::length_guard pair [dict replace $design w1 [expr {$most * 0.999 / $cgg_w}]]]
+    set past [kosta::size::length_guard pair [dict replace $design w1 [expr {$most * 1.001 / $cgg_w}]]]
+    list $inside [string match "gate capacitance * fF over 0.2 x Cnet = 200 fF" $past]
+} -output {*} -match glob -result {{} 1}
+
+test size-guard-mirror-1 {a reference variant's mirror is lengthened only while its pole stays at least 2 x gm1/Cc: just inside passes, just past is refused} -body {
+    set design [size_test::reference_to_second]
+    set cgg_w [kosta::tables::value sg13_hv_nmos cgg_w_ff_um 27 [dict get $design l_mirror] 1.0 4]
+    set gm3 [expr {[dict get $design id1] * 4}]
+    set least [expr {2.0 * [dict get $design gm1] / [dict get $design cc]}]
+    # pole = gm3 / (2 w3 cgg_w): the width that puts it at the least pole.
+    set w3 [expr {$gm3 / (2.0 * $least * $cgg_w * 1e-15)}]
+    list [kosta::size::length_guard mirror [dict replace $design w3 [expr {$w3 * 0.999}]]] \
+         [string match "mirror pole * MHz under 2 x the crossover*" [kosta::size::length_guard mirror [dict replace $design w3 [expr {$w3 * 1.001}]]]]
+} -output {*} -match glob -result {{} 1}
+
+test size-rz-guard-1 {a reference variant's Rz grows only while the zero of Rz and Cc stays at or above the loop crossover; a variant with its own table is not held to it} -body {
+    set design [size_test::reference_to_second]
+    set design [kosta::size::step_gain $design]
+    set design [kosta::size::step_passives $design]
+    set loop [expr {[dict get $design gm1] / [dict get $design cc] * 0.5}]
+    set rz_most [expr {1.0 / ([dict get $design cc] * $loop) + 1.0 / [dict get $design gm5]}]
+    lassign [kosta::size::apply_rule [dict replace $design rz [expr {$rz_most / 1.25 * 0.999}]] phase_margin 60 66] inside
+    lassign [kosta::size::apply_rule [dict replace $design rz [expr {$rz_most / 1.25 * 1.001}]] phase_margin 60 66] past why
+    lassign [kosta::size::apply_rule [dict replace $design rz [expr {$rz_most / 1.25 * 1.001}] mode own] phase_margin 60 66] own
+    list [expr {$inside ne ""}] $past [string match "phase_margin row: Rz x 1.25 = * ohm would put the zero*" $why] [expr {$own ne ""}]
+} -output {*} -match glob -result {1 {} 1 1}
+
+test size-change-1 {a reference variant's change is kept when it moved its row toward the aim and cost no earlier row; undone when it did not move it, or when it made an earlier row miss by more than 1 % of its aim; a later row missed, or an earlier one within 1 %, does not undo it} -body {
+    set rows [dict get [size_test::design] rows]
+    set before_missed {ugf 60 125}
+    list \
+        [kosta::size::judge_change $rows ugf -65 $before_missed {ugf 70 125}] \
+        [kosta::size::judge_change $rows ugf -65 $before_missed {ugf 60 125}] \
+        [kosta::size::judge_change $rows ugf -65 $before_missed {phase_margin 64 66 ugf 70 125}] \
+        [kosta::size::judge_change $rows ugf -65 $before_missed {phase_margin 65.35 66 ugf 70 125}] \
+        [kosta::size::judge_change $rows ugf -65 $before_missed {phase_margin 65.33 66 ugf 70 125}] \
+        [kosta::size::judge_change $rows ugf -65 $before_missed {phase_margin {} 66 ugf 70 125}] \
+        [kosta::size::judge_change $rows ugf -65 $before_missed {ugf 70 125 settling_0p1 40 34}] \
+        [kosta::size::judge_change $rows ugf -65 $before_missed {}]
+} -result {{} {did not move it toward its aim (margin -65 -> -65)} {made phase_margin miss its aim (64 against 66)} {} {made phase_margin miss its aim (65.33 against 66)} {made phase_margin miss its aim (- against 66)} {} {}}
+
+test size-judge-budget-1 {a reference round: the supply aim is the variant's budget (at it met, just past missed); a figure missing at a corner is an aim missed, not an error} -body {
+    set rows [dict get [size_test::design] rows]
+    set f $size_test::passing
+    set at [dict create tt [dict replace $f supply_current 700e-6] ss_125 $f ff_125 $f]
+    set past [dict create tt [dict replace $f supply_current 700.01e-6] ss_125 $f ff_125 $f]
+    set gone [dict create tt [dict remove $f phase_margin] ss_125 $f ff_125 $f]
+    lassign [kosta::size::judge_round $rows $at {} 700e-6] - m1
+    lassign [kosta::size::judge_round $rows $past {} 700e-6] - m2
+    lassign [kosta::size::judge_round $rows $gone {} 700e-6] - m3
+    list [lmap {r f a} $m1 {set r}] [lmap {r f a} $m2 {set r}] $m3
+} -output {*} -match glob -result {{} supply_current {phase_margin {} 66.0}}
+
+test size-worst-keep-1 {worst_figures and worst_drift in keep mode: a figure missing at a corner gives "" with that corner, in both orders} -body {
+    set rows [dict get [size_test::design] rows]
+    set a $size_test::passing
+    set b [dict remove $size_test::passing dc_gain settle_drift_fall]
+    list [dict get [kosta::size::worst_figures $rows [dict create tt $a ss_125 $b] keep] dc_gain] \
+         [dict get [kosta::size::worst_figures $rows [dict create ss_125 $b tt $a] keep] dc_gain] \
+         [kosta::size::worst_drift [dict create tt $a ss_125 $b] keep]
+} -result {{{} ss_125} {{} ss_125} {{} ss_125}}
+
+# The reference refinement on canned figures: kosta::size::simulate is
+# replaced in this interpreter by a proc that returns the figures listed
+# for each round, so that the rules' bookkeeping is tested without ngspice.
+proc size_test::canned_refine {rounds design} {
+    set ::size_test::canned $rounds
+    rename ::kosta::size::simulate ::size_test::real_simulate
+    proc ::kosta::size::simulate {variant_name design round} {
+        set figures [lindex $::size_test::canned [expr {$round - 1}]]
+        if {$figures eq ""} { error "no canned figures for round $round" }
+        return $figures
+    }
+    set code [catch {kosta::size::refine_reference line_drive_5p $design} result options]
+    rename ::kosta::size::simulate {}
+    rename ::size_test::real_simulate ::kosta::size::simulate
+    return -options $options $result
+}
+
+proc size_test::three {figures} {
+    return [dict create tt $figures ss_125 $figures ff_125 $figures]
+}
+
+test size-refine-reference-1 {a reference refinement: a change that did not move its row is undone and the row given up; the flow then stops with every other aim met} -body {
+    set design [kosta::size::initial sc_buffer_1p]
+    dict set design mode reference
+    set rz [dict get $design rz]
+    set low [size_test::three [dict replace $size_test::passing phase_margin 62]]
+    set result [size_test::canned_refine [list $low $low] $design]
+    list [expr {[dict get $result rz] == $rz}] [dict keys [dict get $result given_up]] [lmap {r f a} [dict get $result missed] {set r}]
+} -output {*} -match glob -result {1 phase_margin phase_margin}
+
+test size-refine-reference-2 {a reference refinement: a change for the unity-gain frequency that costs the phase margin its aim is undone; the flow keeps the earlier design} -body {
+    set design [kosta::size::initial sc_buffer_1p]
+    dict set design mode reference
+    set gm1 [dict get $design gm1]
+    set slow [size_test::three [dict replace $size_test::passing ugf 110e6]]
+    set faster_unstable [size_test::three [dict replace $size_test::passing ugf 120e6 phase_margin 64]]
+    set result [size_test::canned_refine [list $slow $faster_unstable] $design]
+    list [expr {[dict get $result gm1] == $gm1}] [dict keys [dict get $result given_up]]
+} -output {*} -match glob -result {1 ugf}
+
+test size-refine-reference-4 {a reference refinement: after the bypass change for the settling drift is undone, the settling row, whose rule would make the same change, is given up without simulating it again} -body {
+    set design [kosta::size::initial sc_buffer_1p]
+    dict set design mode reference
+    set slow [size_test::three [dict replace $size_test::passing settling_0p1 36e-9 settle_drift_rise 0.05]]
+    set result [size_test::canned_refine [list $slow $slow] $design]
+    list [lsort [dict keys [dict get $result given_up]]] [string match "*would make a change already undone" [dict get $result given_up settling_0p1]] \
+         [expr {[dict get $result bypass_ratio] == [dict get $design bypass_ratio]}]
+} -output {*} -match glob -result {{settle_drift settling_0p1} 1 1}
+
+test size-refine-reference-3 {a reference refinement in which every aim is met in the first round changes nothing} -body {
+    set design [kosta::size::initial sc_buffer_1p]
+    dict set design mode reference
+    set result [size_test::canned_refine [list [size_test::three $size_test::passing]] $design]
+    list [dict get $result missed] [dict get $result given_up] [expr {[dict get $result rz] == [dict get $design rz]}]
+} -output {*} -match glob -result {{} {} 1}
+
+test size-pins-1 {a pinned device keeps the variant file's size in the sizes written, marked as a pin; the others are the flow's} -body {
+    set design [kosta::size::initial sc_buffer_1p]
+    set free [kosta::size::devices $design]
+    dict set design pins {M9 {w 300 l 10 nf 10}}
+    set pinned [kosta::size::devices $design]
+    set text [kosta::size::sizes_text sc_buffer_1p $pinned {} [dict get $design pins]]
+    list [dict get $pinned M9] [expr {[dict get $pinned M5] eq [dict get $free M5]}] \
+         [regexp -line {^    M9 \{w 300 l 10 nf 10\} ;# pinned$} $text] [regexp {# Pinned in variants/sc_buffer_1p.tcl.*: M9\.} $text]
+} -output {*} -match glob -result {{w 300 l 10 nf 10} 1 1 1}
 cleanupTests

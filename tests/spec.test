@@ -397,4 +397,74 @@ test spec-bench-short-sweep-1 {a real open-loop run whose sweep stops before the
     list $code [string match {*FAIL*ugf*} $output]
 } -result {1 1}
 
+# --- a variant without a specification of its own (line_drive_5p) ----------
+
+# Figures of line_drive_5p at tt in both views, in a scratch build folder,
+# with stand-in netlists as write_figures makes them.
+proc write_reference_figures {build figures} {
+    foreach view {sch pex} {
+        set netlist [kosta_test::with_build $build { kosta::sim::view_netlist line_drive_5p $view }]
+        file mkdir [file dirname $netlist]
+        kosta::write_file $netlist "* stand-in netlist\n"
+        set dir [file join $build line_drive_5p sim $view tt]
+        file mkdir $dir
+        set text "# netlist [file normalize $netlist] crc [kosta::sim::file_crc $netlist]\n"
+        dict for {name value} $figures { append text "$name $value\n" }
+        kosta::write_file [file join $dir figures.tcl] $text
+    }
+}
+
+# The printed reference line of one row (the gate's table).
+proc reference_line {output row} {
+    return [lindex [regexp -inline -line "^$row\\s+ref\\s.*\$" $output] 0]
+}
+
+test spec-reference-table-1 {sc_buffer_1p is judged against its own table, line_drive_5p against sc_buffer_1p's as a reference; a missing reference table is an error} -body {
+    set saved $kosta::parameters::reference_table
+    set kosta::parameters::reference_table nokit_table
+    set code [catch {kosta::spec::judging_table line_drive_5p} message]
+    set kosta::parameters::reference_table $saved
+    list [lindex [kosta::spec::judging_table sc_buffer_1p] 1] \
+         [file tail [lindex [kosta::spec::judging_table line_drive_5p] 0]] [lindex [kosta::spec::judging_table line_drive_5p] 1] \
+         $code [string match "*has no specification table and the reference table *nokit_table.spec is missing" $message]
+} -result {own sc_buffer_1p.spec reference 1 1}
+
+# One figure of each sense just past its limit, another just inside, in both
+# orders of the two views: the printed verdicts are "ref missed" and "ref
+# met", the heading says the table is a reference, and the gate passes.
+foreach {name past inside} {
+    dc_gain        4999.99    5000.01
+    supply_current 750.001e-6 749.999e-6
+} {
+    foreach bad_view {sch pex} {
+        test spec-reference-verdict-$name-$bad_view "line_drive_5p: $name just past its reference limit in $bad_view alone reads 'ref missed' under the reference heading; the gate passes" -body {
+            set build [kosta_test::scratch spec-reference-$name-$bad_view]
+            write_reference_figures $build $good
+            set path [file join $build line_drive_5p sim $bad_view tt figures.tcl]
+            kosta::write_file $path [string map [list "$name [dict get $good $name]" "$name $past"] [kosta::read_file $path]]
+            set met [kosta::write_file [file join $build met_rows.txt] "# none\n"]
+            kosta_test::with_build $build { kosta::spec::gate line_drive_5p $met }
+        } -result 0 -match regexp -output "(?n)Reference only, gating nothing: line_drive_5p against the rows of the specification for sc_buffer_1p.*\n(.*\n)*$name +ref .* ref missed\n(.*\n)*check: line_drive_5p has no specification of its own"
+    }
+    test spec-reference-verdict-$name-inside "line_drive_5p: $name just inside its reference limit in both views reads 'ref met'" -body {
+        set build [kosta_test::scratch spec-reference-$name-inside]
+        write_reference_figures $build [dict replace $good $name $inside]
+        set met [kosta::write_file [file join $build met_rows.txt] "# none\n"]
+        kosta_test::with_build $build { kosta::spec::gate line_drive_5p $met }
+    } -result 0 -match regexp -output "(?n)^$name +ref .* ref met$"
+}
+
+test spec-reference-recorded-1 {a row of line_drive_5p recorded in the met-row record fails the gate: its reference rows gate nothing} -body {
+    set build [kosta_test::scratch spec-reference-recorded]
+    write_reference_figures $build $good
+    set met [kosta::write_file [file join $build met_rows.txt] "line_drive_5p dc_gain sch tt\n"]
+    kosta_test::with_build $build { kosta::spec::gate line_drive_5p $met }
+} -result 1 -output "*check: FAIL: spec/met_rows.txt records rows of line_drive_5p, which has no specification of its own*" -match glob
+
+test spec-reference-unmet-1 {the unmet list holds no rows of line_drive_5p (no specification of its own), whatever its figures} -body {
+    set build [kosta_test::scratch spec-reference-unmet]
+    write_reference_figures $build [dict replace $good dc_gain 10]
+    kosta_test::with_build $build { kosta::unmet::rows line_drive_5p }
+} -result {}
+
 cleanupTests

@@ -45,11 +45,12 @@ test unmet-row-missed-1 {a missed view is named with its figure} -body {
     kosta::unmet::row_shortfall [judged supply_current {{sch tt 700} {pex tt 800}}]
 } -match glob -result {MISSED at pex/tt 800; met at sch/tt;*}
 
-test unmet-not-built-1 {every not-built item parses; the list names line_drive_5p and no bench that is built} -body {
+test unmet-not-built-1 {every not-built item parses; line_drive_5p and the generator's parameters are built and off the list, and no bench that is built is on it} -body {
     set items [kosta::unmet::not_built]
-    list [expr {[llength $items] > 0}] [expr {[lsearch -glob $items {*line_drive_5p*}] >= 0}] \
+    list [expr {[llength $items] > 0}] [lsearch -all -inline -glob $items {*line_drive_5p*}] \
+        [lsearch -all -inline -index 1 $items generator] [lsearch -all -inline -index 1 $items variant] \
         [lsearch -all -inline -index 1 $items bench]
-} -result {1 1 {{{Next release} bench {bias block start-up and line benches}}}}
+} -result {1 {} {} {} {{{Next release} bench {bias block start-up and line benches}}}}
 
 test unmet-garbled-1 {a garbled line in spec/not_built.txt fails the list} -body {
     set copy [kosta_test::copy_repo unmet-garbled]

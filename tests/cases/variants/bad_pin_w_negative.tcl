@@ -1,0 +1,10 @@
+# A test input written for this project's parameter checks (not a
+# variant to build): a pin whose width is negative (M5 w -3 um).
+
+kosta::variant bad_pin_w_negative {
+    use            "test input: a buffer whose parameters are checked"
+    load_c         1e-12
+    cc             0.39e-12
+    current_budget 700e-6
+    pins           {M5 {w -3 l 1.2 nf 4}}
+}

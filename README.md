@@ -2,8 +2,9 @@
 
 A Tcl generator and sign-off flow for one analog block: a fast two-stage Miller
 op-amp at 3.3 V on IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim for Cc, rppd
-for Rz). From a variant's parameters (load, Cc, current budget) it sizes the
-amplifier on gm/ID tables measured from the kit (the sizing flow of the
+for Rz). From a variant's parameters (load C, load R, Cc, L and current
+budget: the generator's parameters of the KOSTA requirements' "Release 2")
+it sizes the amplifier on gm/ID tables measured from the kit (the sizing flow of the
 KOSTA requirements' "Release 1"), writes a hand-readable ngspice netlist,
 simulates it on every bench of the KOSTA requirements' "Release 2", draws its
 layout in Magic through Tcl and signs it off: the kit's KLayout DRC, LVS
@@ -18,9 +19,12 @@ The machine kind this was built on provides Magic, Netgen, KLayout, ngspice 45
 and the kit at `$PDK_ROOT/ihp-sg13g2`. `.ci/install` installs the Debian and
 PyPI packages KOSTA uses and fails if one of those tools is missing.
 
-- Main job: size, generate, simulate and sign off the default variant, then print its table:
+- Main job: size, generate, simulate and sign off the default variant
+  (sc_buffer_1p), then print its table:
 
       bash .ci/install && make all
+
+  The other variant: `make all VARIANT=line_drive_5p`.
 
 - Tests:
 
@@ -28,7 +32,11 @@ PyPI packages KOSTA uses and fails if one of those tools is missing.
 
 `.ci/run` (CI) runs the install, `make test`, prints the unmet list, and ends
 with `N passed, N failed`. `make test` includes `tests/flow.test`, which runs the
-main job.
+main job of both variants.
+
+The variants (`variants/`): sc_buffer_1p (1 pF, the specification of the KOSTA
+requirements) and line_drive_5p (5 pF in parallel with 5 kOhm; the
+requirements give it no limits: see "line_drive_5p" below).
 
 ## Figures
 
@@ -149,6 +157,157 @@ rppd, cap_cmim) do follow the corner's sections. The extraction stage reads
 the cap_cmim constants of every CAP section from the kit (cornerCAP.lib,
 capacitors_mod.lib) for its check of the MIM plates.
 
+## line_drive_5p
+
+The KOSTA requirements ("Release 2") name a second variant, line_drive_5p,
+5 pF in parallel with 5 kOhm, and give it no table of limits. Its table is
+printed against the rows of the specification for sc_buffer_1p as a
+reference, headed "Reference only, gating nothing", with verdicts "ref met" /
+"ref missed"; no row of it is recorded in `spec/met_rows.txt`, none is on the
+unmet list, and its check passes unless its figures are stale or unnamed.
+Every other gate (sizing, every bench at every corner in both views, the
+mismatch runs, layout, DRC, LVS, extraction) is the same as for sc_buffer_1p
+and gates CI (`tests/flow.test`).
+
+Where the load resistor goes: from out to vss, as every loaded bench places
+the variant's load (`lib/sim.tcl`, `setup_text`). The benches have no
+mid-supply node (their one reference is the 0.6 V common mode), and to vss
+the resistor draws DC current at every output level (120 uA at the 0.6 V rest
+level), which M8, the class-A stage's current-source pull-up, must supply:
+the harder case for this output stage. The sizing flow adds that current to
+M8 and to the supply current, and puts RL in the second stage's gain
+(gm5/(gds5+gds8+1/RL)).
+
+Parameters (`variants/line_drive_5p.tcl`): load_c 5 pF, load_r 5 kOhm, Cc
+0.5 pF, current budget 700 uA (the same as sc_buffer_1p, under the reference
+supply row), l_min its default. Of Cc 0.5 and 1 pF tried at 700 uA (`kosta
+size` on scratch copies of an earlier state of the flow), 0.5 pF gave the
+higher unity-gain frequency at the worst refinement corner (60 against 38 MHz)
+at about the same DC gain.
+
+Run: `make all VARIANT=line_drive_5p` (on this machine, in the working tree of
+this change), every corner in both views, 30 mismatch runs:
+
+| row (sc_buffer_1p's, as a reference) | reference limit | sch/tt | pex/tt | worst (view/corner) | verdict |
+|---|---|---|---|---|---|
+| DC gain | at least 5000 V/V | 1803 | 1802 | 1210 (pex/ff_125) | ref missed |
+| phase margin | at least 60 degrees | 72.4 | 69.0 | 62.9 (pex/ff_m40) | ref met |
+| unity-gain frequency | at least 100 MHz | 76.5 | 68.7 | 51.3 (pex/ff_125) | ref missed |
+| 0.1% settling | at most 40 ns | 37.6 | 38.9 | 51.3 (sch/ss_125) | ref missed |
+| supply current at 3.3 V | at most 750 uA | 679.6 | 679.5 | 682.9 (sch/ss_125) | ref met |
+| DC CMRR | at least 60 dB | 75.6 | 75.6 | 70.1 (pex/ss_125); mismatch runs: least 71.0 (seed 9) | ref met |
+| PSRR+ at DC / 50 kHz | above 60 / 40 dB | 102.3 / 102.0 | 102.3 / 101.6 | 89.6 / 89.8 | ref met |
+| noise | under 400 uV rms | 245.4 | 239.4 | 269.1 (sch/ff_125) | ref met |
+| settling (stretch) | under 15 ns | 37.6 | 38.9 | 51.3 | ref missed |
+| swing low / high (stretch) | within 0.3 V | 0.314 / 0.285 | 0.314 / 0.285 | 0.405 / 0.356 (ss_125) | ref missed |
+
+Mismatch runs (30, seeds 1 to 30, as for sc_buffer_1p): offset mean
+0.473 mV, sigma 1.581 mV, least -2.065 mV (seed 15), greatest 4.040 mV
+(seed 9). Loop crossover in the gain of -1: 24.1 to 45.2 MHz; gain margin
+15.1 to 19.2 dB; the resistive-network phase margin 57.2 to 76.0 degrees
+(labelled, gates nothing). DRC 0 violations, LVS "Circuits match uniquely"
+with no property errors, 46 parasitic capacitors (881.8 fF against 882 fF
+from the capacitance-only extraction) and 503 parasitic resistors; substrate
+ring 247.5 x 81.2 um.
+
+What the generator reaches into this load, and at what current: at 700 uA
+(supply 676 to 683 uA, 120 uA of it the resistor's), a DC gain of 1210 to
+2221 and a unity-gain frequency of 51 to 94 MHz, with the phase margin at
+least 62.9 degrees; neither the 5000 of DC gain nor the 100 MHz of the
+reference rows. The sizing's own account (`sizes/line_drive_5p.txt`): the
+second stage's gain is capped near gm5 RL (10.4 predicted), and the first
+stage's by the mirror (218 at the pair's 1 um; the next length step of the
+pair would exceed 0.2 x Cnet of gate capacitance, the mirror's would bring
+its pole under twice the crossover); the crossover aimed at (140 MHz) asked
+2 mA, so the flow scaled it to 42 MHz to fit the budget, then moved current
+from the second stage to the first while the phase margin allowed. At 1 mA (`kosta size` on a
+scratch copy of this project with line_drive_5p's parameters and
+current_budget 1e-3; the refinement's schematic runs at tt, ss_125 and
+ff_125, no layout): supply 982 uA, DC gain 2491 at tt and 1610 at its worst
+corner, unity-gain frequency 92.9 and 68.6 MHz, phase margin 73.3 and 66.0
+degrees, 0.1 % settling 27.6 and 37.6 ns. A study measured earlier in this project found that a
+two-stage Miller at about 1 mA reaches a DC gain of 5000 or a unity-gain
+frequency of 100 MHz into this load, not both; this generator, with its
+choices (`spec/sizing.tcl`), reaches neither at 700 uA. The nested-Miller
+option of a later release is aimed at this load.
+
+## The family sweep
+
+`make family` (`tclsh bin/kosta family`, `lib/family.tcl`) runs the
+generator over a grid of loads (`spec/family.tcl`): CL 0.5, 1, 2, 5 and
+10 pF, each without and with 5 kOhm to vss, Cc and the current budget held
+at sc_buffer_1p's values (0.39 pF, 700 uA) so that only the load changes.
+Each point is sized by the sizing flow (reference mode: the point has no
+specification of its own) and every bench is run at the typical corner on
+its schematic; its figures are held against every row of the
+specification for sc_buffer_1p as a reference. The report,
+`docs/family/family.md` with one PNG (unity-gain frequency, phase margin, DC
+gain and supply current against CL), names the run that made it, says which
+points meet the sc_buffer_1p rows at tt and which do not, and why (the
+aims the sizing gave up, with its reason, or a bench that failed). Not run
+for the family: layout, DRC, LVS, extraction, the other corners and the
+mismatch runs; a point meeting every row at tt is not signed off.
+`make family POINTS="cl1p_rnone"` runs the named points only and writes
+into `build/family/`, never over the committed report; `tests/family.test`
+runs that point in CI and holds its sizes equal to `sizes/sc_buffer_1p.tcl`
+(the same inputs), and holds the committed report to the grid.
+
+In the committed report (its header names the command and the commit), the
+points without a resistor meet every binding row at tt up to 2 pF; at 5
+and 10 pF the unity-gain frequency and the settling fall short within the
+700 uA budget. With 5 kOhm no point reaches the DC gain of 5000 (the second
+stage's gain is capped near gm5 RL), and from 2 pF the unity-gain frequency
+falls under 100 MHz.
+
+## The generator's parameters
+
+A variant file (`variants/NAME.tcl`) holds the variant's use and the
+generator's parameters, nothing the generator can compute. Each parameter has
+a kind, a default, a unit and an allowed range, as data in one place
+(`spec/parameters.tcl`); `lib/params.tcl` fills in the defaults and checks
+every value before any stage clears or writes anything (the shape of the
+kit's Magic device generators: defaults, check, draw). These are the
+generator's inputs, not limits: the limits are the specification's.
+
+| parameter | default | unit | allowed | what |
+|---|---|---|---|---|
+| use | none (required) | - | one non-empty line | what the variant is for |
+| load_c | none (required) | F | 0.5 to 10 pF | load capacitance from out to vss (the family sweep's span) |
+| load_r | none (no resistor) | Ohm | 1 kOhm to 1 GOhm, or none | load resistance from out to vss |
+| cc | none (required) | F | 6.32 fF to 1.355 pF | Miller capacitor, one square cap_cmim: the capacitance of the kit generator's smallest and largest squares (2 and 30 um), at the constants of `tables/passives.txt` |
+| l_min (L) | 0.45 um | um | 0.45 to 10 um | the shortest gate length the flow may give any transistor: the lengths valid for both hv models, read from the kit's `sg13g2_moshv_parm.lib` |
+| current_budget | 700 uA | A | 100 uA to 1.5 mA | supply current the sizing may spend, reference and load-resistor current included |
+| pins | none | - | `{DEVICE {w W l L nf NF} ...}` | device sizes pinned by hand |
+
+A value of the wrong kind (not a plain decimal number, a word where a number
+goes), out of its range, missing where there is no default, or a key the
+generator does not know is an error that names the variant file, the
+parameter, the value and the allowed range, for example
+`variants/x.tcl: parameter load_c = 20e-12 F is outside the allowed range
+(allowed: 5e-13 to 1e-11 F)`; a file that is not valid Tcl (unbalanced
+braces) is named with Tcl's reason. `build/` and `sizes/` are left as they
+were (`tests/params.test` snapshots both around `kosta size` and `kosta all`
+for each of the 23 cases in `tests/cases/variants/`).
+
+Sizes are checked against the kit wherever they are read (a pin of a
+variant file, a `sizes/` file): MOS l within the model's valid L range (nmos
+0.45 to 10 um, pmos 0.40 to 10 um, read from the kit's model file), each
+finger w/nf at least the model header's smallest W (0.30 um), nf a whole
+number of at least 1; rppd and cap_cmim within the kit generator's limits. A
+negative width, nf 0 or L = 0.01 um is refused naming the file, the device and
+the key before ngspice or Magic runs. Not checked: the header's largest W,
+10 um. It is read (`kosta::tables::valid_widths`) but the sizing flow draws
+fingers up to 20 um (30 um for M9; `finger_max` and `bypass_finger` in
+`spec/sizing.tcl`), and sc_buffer_1p has fingers of 11.5 to 27.9 um (M1, M5,
+M7, M8, M9), so such fingers lie outside the range the kit states for its
+models; holding them to it changes the finger counts and the layout of both
+variants, and is left to the layout work that draws unit fingers.
+
+A pin: `pins {M9 {w 300 l 10 nf 10}}` in the variant file keeps that size
+whatever the flow computes; `kosta size` prints it among the parameters and
+after the refinement (which simulates with it in place), and the sizes file
+marks the line `;# pinned`.
+
 ## The bias-node bypass
 
 The gates of M6, M7 and M8 (net ibias) were held only by the 10 uA diode M6.
@@ -195,7 +354,7 @@ inputs and outputs and writes `sizes/VARIANT.tcl` (the sizes) and
 `sizes/VARIANT.txt` (the printed steps); both are committed.
 
 Where the sizes live: the variant file (`variants/sc_buffer_1p.tcl`) holds
-the generator's parameters only (load, Cc, current budget); the sizes are the
+the generator's parameters only ("The generator's parameters" above); the sizes are the
 flow's output in `sizes/`, which the netlist and layout stages read. They are
 committed, so that a reader sees the sizes and the steps that made them
 without running anything, and `tests/flow.test` holds the files the main
@@ -279,18 +438,68 @@ schematic; not a gate):
 | figure | model | simulated, tt | simulated, worst of tt / ss_125 / ff_125 |
 |---|---|---|---|
 | DC gain | 11040 | 10070 | 5468 (ss_125) |
-| unity-gain frequency | 144.4 MHz | 193.5 MHz | 136.4 MHz (ff_125) |
-| phase margin, gain of -1 | 73.6 deg | 73.6 deg | 67.3 deg (ff_125) |
-| 0.1 % settling | 9.4 ns | 23.3 ns | 29.5 ns (ss_125) |
+| unity-gain frequency | 132.2 MHz | 193.5 MHz | 136.4 MHz (ff_125) |
+| phase margin, gain of -1 | 75.0 deg | 73.6 deg | 67.3 deg (ff_125) |
+| 0.1 % settling | 9.1 ns | 23.3 ns | 29.5 ns (ss_125) |
 | supply current | 583.3 uA | 573.4 uA | 576.2 uA (ss_125) |
 
-The model is 27 C and typical; it has no zero and no third pole, no slewing
-and no bias-node tail. The gain is 10 % high (the tables' VDS are estimates);
-the crossover is 25 % low because the refined Rz puts a left-half-plane zero
-below the crossover; the settling is 2.5 times short (the measured edge is
-set by the bias-node tail and the zero, which the two-pole model does not
-have). The equal phase margins at tt are a coincidence of the zero's lead and
-the third pole's lag.
+The model's figures are those of the sizes it is given: A0 from the tables
+at the design's lengths and currents, the dominant pole from the
+gain-bandwidth gm1/Cc (equation (13)) and that A0, the second pole gm5/CL.
+(Before the variant family, the model took its dominant pole from the A0
+aimed at rather than the A0 reached; with a load resistor, whose A0 falls
+far short of the aim, that put the predicted crossover four times under the
+simulated one. For sc_buffer_1p it read 144.4 MHz and 73.6 degrees; the
+sizes were not changed by it: the model informs no step.) The model is 27 C
+and typical; it has no zero and no third pole, no slewing and no bias-node
+tail. The gain is 10 % high (the tables' VDS are estimates); the crossover is
+32 % low because the refined Rz puts a left-half-plane zero below the
+crossover; the settling is 2.5 times short (the measured edge is set by the
+bias-node tail and the zero, which the two-pole model does not have).
+
+### A load resistor, the L parameter, and variants without a table of their own
+
+- Load resistor (load_r): the resistor's DC current at the 0.6 V rest level
+  of out (vcm/RL, 120 uA at 5 kOhm) is added to M8's current (equation (12)
+  becomes ID8 = ID5 + vcm/RL) and to the supply current, and the second
+  stage's gain is gm5/(gds5+gds8+1/RL) in step 5 and in the model.
+- L (l_min): every length rule picks from the tables' lengths at or above
+  it (steps 1, 4, 5 and the refinement); the default is the models' shortest
+  common length, so sc_buffer_1p's sizes did not change with it.
+- A variant with a specification table of its own (`spec/VARIANT.spec`:
+  sc_buffer_1p) is sized as above: every aim must be met, or the flow fails
+  and writes nothing. A variant without one (line_drive_5p, the family
+  points) is sized against the reference rows (`reference_table` in
+  `spec/parameters.tcl`, sc_buffer_1p's) with the same steps, aims and rules,
+  and these differences, each a choice in `spec/sizing.tcl` with its reason:
+  - step 3b: where the crossover aimed at asks more current than the budget,
+    the crossover is scaled down until the sized currents fit (a count of
+    rounds); the supply aim of the refinement is the variant's own budget;
+  - step 5 and the DC-gain rule lengthen the pair or the mirror, whichever
+    raises the first-stage gain more, only while one length step raises it
+    by at least 1.1 x, the pair's gate capacitance stays at most 0.2 x Cnet
+    (it divides the feedback factor of the gain of -1) and the mirror's
+    pole stays at least twice the crossover gm1/Cc (its doublet would give
+    the settling a slow tail);
+  - the phase-margin rule raises Rz only while the zero of Rz and Cc stays
+    at or above the loop crossover;
+  - with the budget spent, the unity-gain-frequency rule moves current from
+    the second stage to the first while the worst phase margin stands 4
+    degrees over its aim;
+  - an aim whose rule cannot act is given up; a change that did not move
+    its row toward the aim, or that made an earlier row of the rules' order
+    (a higher priority: supply, phase margin, DC gain, CMRR, unity-gain
+    frequency, drift, settling) miss its aim, is undone and its row given
+    up; the flow stops when every aim is met or given up, or after its count
+    of rounds, and writes the sizes with the aims not reached, each with its
+    best figure and the reason (`sizes/line_drive_5p.txt`).
+
+  `tests/size.test` runs this bookkeeping on canned figures (the
+  simulation replaced in the test's interpreter): a change that did not help
+  is undone, a change that cost the phase margin is undone, a round that
+  meets every aim changes nothing; and each guard just inside and just past
+  its value. The same flow on sc_buffer_1p's parameters gives sc_buffer_1p's
+  sizes (`tests/family.test`, the family point cl1p_rnone).
 
 ### The proof (KOSTA requirements, "Release 1")
 
@@ -343,13 +552,14 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
 
 | folder | what |
 |---|---|
-| `bin/kosta` | tclsh entry: `kosta size\|netlist\|sim\|layout\|drc\|lvs\|pex\|check\|all\|unmet VARIANT`, `kosta mc VARIANT`, `kosta tables`, `kosta proof` |
-| `lib/` | one Tcl file per stage: `topology` (the circuit as data), `tables` (gm/ID tables), `passives` (rppd and cap_cmim constants), `model` (the two-pole model), `size` (the sizing flow), `netlist`, `sim`, `mc`, `layout`, `drc`, `lvs`, `pex`, `spec` (the check), `unmet`, `flow` |
+| `bin/kosta` | tclsh entry: `kosta size\|netlist\|sim\|layout\|drc\|lvs\|pex\|check\|all\|unmet VARIANT`, `kosta mc VARIANT`, `kosta tables`, `kosta proof`, `kosta family ?POINT ...?` |
+| `lib/` | one Tcl file per stage: `topology` (the circuit as data), `tables` (gm/ID tables), `passives` (rppd and cap_cmim constants), `model` (the two-pole model), `params` (the generator's parameters: defaults and check), `size` (the sizing flow), `netlist`, `sim`, `mc`, `layout`, `drc`, `lvs`, `pex`, `spec` (the check), `unmet`, `family` (the family sweep), `flow` |
 | `layout/two_stage.tcl` | the Magic Tcl script that draws the block |
-| `variants/` | one file per variant: its use and the generator's parameters (load, Cc, current budget) |
+| `variants/` | one file per variant: its use and the generator's parameters (`spec/parameters.tcl`) |
 | `sizes/` | the sizing flow's output per variant: the sizes (`.tcl`) and the printed steps (`.txt`), committed |
 | `tables/` | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and the passive constants, written by `make tables`, committed |
-| `spec/` | the specification table per variant, the figures without a row (`figures.txt`), bench conditions and corners (`conditions.tcl`), the sizing flow's choices (`sizing.tcl`), the record of met rows, the not-built list |
+| `spec/` | the specification table per variant that has one, the generator's parameters and the reference table (`parameters.tcl`), the figures without a row (`figures.txt`), bench conditions and corners (`conditions.tcl`), the sizing flow's choices (`sizing.tcl`), the family sweep's grid (`family.tcl`), the record of met rows, the not-built list |
+| `docs/family/` | the family sweep's report (`family.md`, `family.png`), written by `make family` |
 | `benches/` | ngspice decks; `kosta sim` copies each into a run folder with `setup.spice`, `dut.spice` and the kit's `.spiceinit`, where `ngspice -b <bench>.spice` reruns it by hand |
 | `tests/` | tcltest files, `run.tcl` (the runner), `faults/` (planted patches), `cases/` (test inputs written for this project: the ideal op-amp, the independent decks, the DRC case at the rule) |
 | `build/` | run folders (not in git): `build/<variant>/<stage>/` |
@@ -392,7 +602,11 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
   offset and DC CMRR. A seed that is missing, twice there, not a number, whose
   log shows a failure or whose runs were made from another netlist fails the
   summary; the count never shrinks.
-- **Specification check** (`kosta check`): every row of `spec/sc_buffer_1p.spec`
+- **Specification check** (`kosta check`): for a variant without a table of
+  its own (line_drive_5p), the same table against the reference rows, headed
+  "Reference only, gating nothing", with "ref met" / "ref missed"; a row of
+  such a variant recorded in `spec/met_rows.txt` fails the gate. For
+  sc_buffer_1p: every row of `spec/sc_buffer_1p.spec`
   (six binding, six stretch terms) against every measured figure at every
   view and corner (and the CMRR row against the least CMRR of the mismatch
   runs): per row the typical figures, the worst figure with the view and
@@ -410,7 +624,15 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
   placement (PMOS row including M9, NMOS/Rz/Cc row), every net routed in metal
   with ibias beside vdd, a p-tap substrate ring tied to vss, six pin labels in
   the netlist's order. Not drawn yet: common-centroid pair, dummies, guard
-  rings, and the guard-ring check.
+  rings, and the guard-ring check. Two placement rules came with
+  line_drive_5p: a gate drop's Metal2 pad on a gate bar either overlaps the
+  generator's Metal2 "ears" around each finger's gate contacts or keeps M2.b
+  (0.21 um) from them (the ears are read from the generated cell; a pad
+  0.12 um from one broke M2.b on M1 of line_drive_5p), and where another
+  drop takes the straight drop of Rz's near end, that end runs on Metal3 out
+  of the resistor's ring on the left, as the far end does on the right. The
+  layout of sc_buffer_1p is unchanged by both (its GDS compared layer by
+  layer with the one before: no difference).
 - **DRC** (`kosta drc`): the kit's `run_drc.py` with the main deck, the extra
   rules and the antenna rules, `--mp=1`. Density is not run: it belongs to a
   finished tile, and the gate prints that. It passes only on a complete report
@@ -492,19 +714,30 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   and CMRR within 0.1 dB.
 - **DRC**: a metal spacing one grid step under M5.b fails and a case exactly at
   the rule passes (`tests/cases/drc_metal_spacing_at_rule.patch`, not a bug);
-  empty, truncated and damaged reports fail. **LVS**: the mirror output
-  shorted, a net opened, W and L just past netgen's tolerance, two ports
-  swapped, and a missing netlist. **Extraction** (`tests/pex.test`): a missing
+  empty, truncated and damaged reports fail; the spacing fault and the
+  at-rule case run on every design (sc_buffer_1p and line_drive_5p). **LVS**:
+  the mirror output shorted, a net opened, W and L just past netgen's
+  tolerance (and just inside, passing), two ports swapped, Rz's body
+  terminal and Cc's plates swapped, each on every design; a missing netlist
+  and damaged reports on sc_buffer_1p. **Extraction** (`tests/pex.test`): a missing
   netlist, one with no capacitance, wrong pins, a singular-matrix log; a
   capacitor counted twice (`tests/cases/pex_cap_twice.spice`) and totals just
   past 1 % on each side fail the capacitance audit, just inside pass; one
   finger's gate moved to another net (`tests/cases/pex_terminal_moved.spice`)
   passes the older netlist checks and fails the connectivity audit; missing,
   empty or garbled capacitance-only netlists fail.
-- **Planted faults** (`tests/faults/`, patches to `sizes/sc_buffer_1p.tcl`
-  applied to a copy, run at the typical corner): tail width tripled fails the
-  supply-current row (764.9 uA on the schematic); Cc cut to a fifth fails the
-  phase-margin row (8.1 degrees on the schematic), each named with its figure.
+- **Planted faults** (`tests/faults/`, patches applied to a copy, the same
+  fixed list on every design, `kosta_test::designs` in `tests/common.tcl`:
+  one per `variants/*.tcl`): the two specification faults patch the netlist
+  writer (`lib/netlist.tcl`), so every design's schematic netlist carries
+  them; run at the typical corner. Tail width tripled: sc_buffer_1p fails its
+  supply-current row (764.9 uA on the schematic); line_drive_5p's reference
+  row reads "ref missed" (829.4 uA; 679.6 uA "ref met" unpatched). Cc cut
+  to a fifth: sc_buffer_1p fails its phase-margin row (8.1 degrees);
+  line_drive_5p's reads "ref missed" (16.3 degrees; 72.4 "ref met"
+  unpatched). The layout faults (mirror short, net open, metal spacing) are
+  patches of the layout script and run on every design in `tests/lvs.test`
+  and `tests/drc.test`.
 - **Sizing** (`tests/size.test`): each formula of the flow against a
   computation written out in the test from stated inputs, with a changed
   input that must move the output the right way; steps 1 to 5 against
@@ -515,9 +748,33 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   the other two pass (that row alone missed), at ff_125 and at tt; the aims
   tighter than the limits; a missing, cut or mislabelled `sizes/` file fails
   the netlist stage (`tests/netlist.test`); the unreachable
-  specifications above, each on a copy, with `sizes/` left unchanged.
-  `tests/flow.test` holds the `sizes/` files the main job writes against the
-  committed ones.
+  specifications above, each on a copy, with `sizes/` left unchanged. With
+  the variant family: the second stage's gain with a load resistor, the
+  resistor's current in M8 and the supply, step 3b's budget scaling (and
+  none for a variant with its own table), l_min raising every length and, at
+  2 um, failing step 4 for a variant with its own table, the pair, mirror and
+  Rz guards each just inside and just past, the refinement's keep-or-undo
+  verdict on unequal inputs, the reference refinement on canned figures, and
+  a pinned size (above). `tests/flow.test` holds the `sizes/` files the main
+  job writes against the committed ones, for both variants.
+- **Parameters** (`tests/params.test`): the 23 variant files of
+  `tests/cases/variants/` (each a parameter of the wrong kind, out of range
+  just past each end, missing, unknown, a file cut mid-way, a pin with a
+  negative width, nf 0, L 0.01 um, a finger under 0.30 um, a device not in
+  the topology, a missing key, an rppd or cap_cmim beyond the kit's limits):
+  each fails `kosta size` and `kosta all` with the file, the parameter, the
+  value and the range named, and `build/` and `sizes/` unchanged; a damaged
+  `sizes/` file (negative width, nf 0, L 0.01 um, a device dropped) fails
+  `kosta netlist` and `kosta layout` before ngspice or Magic; every range's
+  ends pass and just past fails, the kit-read ranges against the kit's files
+  (the made-up kit `nokit` refused); the parameter list against the KOSTA
+  requirements' "Release 2".
+- **Reference tables** (`tests/spec.test`): line_drive_5p is judged against
+  sc_buffer_1p's table as a reference; a figure of an at-least and of an
+  at-most row just past its limit in one view reads "ref missed" under the
+  reference heading and the gate passes, just inside reads "ref met"; a row
+  of line_drive_5p recorded as met fails the gate; the unmet list holds no
+  row of it.
 - **Tables** (`tests/tables.test`, `tests/passives.test`): the tables
   regenerated and compared with the committed copies; a missing row, an extra
   row, a garbled line and one value 0.51 % above or below are caught by the
@@ -536,23 +793,33 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   python3 or scipy fail the comparison.
 - **Independent simulations** (`tests/independent.test`): see below.
 - **Requirements** (`tests/requirements.test`): every limit, sense and unit,
-  the supply, the common mode, the load and the corner libraries are read from
-  the KOSTA requirements' text and compared with the project's; edited copies
-  of the text must each show their difference.
+  the supply, the common mode, the load of each variant (sc_buffer_1p 1 pF;
+  line_drive_5p 5 pF in parallel with 5 kOhm), the variants themselves and
+  the corner libraries are read from the KOSTA requirements' text and
+  compared with the project's; edited copies of the text must each show
+  their difference.
 
 ### Independent simulations
 
 Each figure is held to a second simulation that reaches it by another method
 and shares no measurement code: the decks in `tests/cases/independent/`, run
 in a run folder of their own, and `tests/independent_figures.py`, which
-computes each figure from the raw data they write. Both views, at the typical
-corner and at ff_125 (mos_ff, res_bcs, cap_bcs, 125 C); the other nine corners
-are not held to a second simulation.
+computes each figure from the raw data they write. Both designs
+(sc_buffer_1p and line_drive_5p), both views, at the typical corner and at
+ff_125 (mos_ff, res_bcs, cap_bcs, 125 C); the other nine corners are not held
+to a second simulation, and most worst-corner figures in the tables come from
+those nine (the review issue that follows this work takes that up).
 What every pair shares: the view's netlist, `setup.spice` (corner, supply,
-bench conditions, load), the kit's models and ngspice itself. Tolerances are at
-least five times the largest disagreement measured, and tests feed doubled,
-swapped, wrong-sense and min-for-max figures to the comparison, which must
-catch them (head comment of `tests/independent.test` for each tolerance).
+bench conditions, load), the kit's models and ngspice itself. The tolerances
+were set at least five times the largest disagreement measured on the
+bench-chosen design; they were not changed since, and the ratios are now
+thinner for some pairs (below). Tests feed doubled, swapped, wrong-sense and
+min-for-max figures to the comparison, on each design, which must catch them
+(head comment of `tests/independent.test` for each tolerance). With
+line_drive_5p's 5 kOhm load, the decks that hold out with a servo (dc_servo,
+ugf_inn_drive) hold it at the common mode where the bench's out sits about
+0.5 mV lower; the resistor's current then differs by about 0.1 uA of its
+120 uA (the DC gain still agreed within 0.023 %).
 
 | figure | bench | independent deck: method |
 |---|---|---|
@@ -566,15 +833,19 @@ catch them (head comment of `tests/independent.test` for each tolerance).
 | noise | linear grid, ngspice's integral | noise_log: 1000 points a decade, power-law integral over exactly 10 kHz to 500 MHz |
 | swing, both sides | DC sweep, derivative | swing_servo: out held at 62 levels, AC gain at 1 Hz, level of gain 1000 interpolated |
 
-Measured on the generated sc_buffer_1p (`tclsh tests/run.tcl
-tests/independent.test`, tt and ff_125, both views; the test prints each
-pair's largest disagreement): every pair within 0.10 degree, 0.04 dB or
-1.1 % (the unity-gain frequency, 1.08 % at pex/tt: driving inn instead of inp
-moves the crossing; its tolerance is 7 %). The tolerances were set at least
-five times the largest disagreement on the bench-chosen design; on the
-generated design the thinnest ratio is the settling pair's, 0.82 % at pex/tt
-against 2 % (2.4 times), then the DC gain's, 0.23 % against 1 % (4.4 times);
-no tolerance was changed. A figure of one corner reported as the
+Measured (`tclsh tests/run.tcl tests/independent.test`, tt and ff_125, both
+views, both designs; the test prints each pair's largest disagreement and its
+ratio to the tolerance): on sc_buffer_1p every pair within 0.10 degree,
+0.04 dB or 1.1 % (the unity-gain frequency, 1.08 % at pex/tt: driving inn
+instead of inp moves the crossing; its tolerance is 7 %); the thinnest
+ratios are settling_fall and settling_0p1 (0.82 % against 2 %: 0.41 of the
+tolerance), settling_rise (0.28), DC gain (0.23) and the resistive-network
+phase margin (0.21). On line_drive_5p: settling_fall 1.04 % against 2 %
+(0.52 of the tolerance; nearly all of it is where the final value is read,
+one window or two after the edge, not the integration method), DC CMRR
+0.0099 dB against 0.03 (0.33), PSRR+ at DC (0.23) and at 50 kHz (0.22); the
+others under 0.18. These are under the tolerances but not five times under
+them; no tolerance was changed. A figure of one corner reported as the
 other's is caught, in both orders, by every pair whose independent figures at
 the two corners differ by more than twice the tolerance (21 pairs on the
 schematic, 20 extracted). What it cannot tell apart: at sch/tt the two
@@ -649,3 +920,11 @@ SG13G2 on this machine":
   has both ends on its grid.
 - The kit's rppd model prints "V(i2,c) voltage is greater than specified by
   vmax" during some operating-point iterations that converge; the logs are kept.
+- The swing bench's second DC sweep (the fine one) does not start with gmin
+  stepping as `.options noopiter` makes the first: on line_drive_5p at
+  sch/ss_m40 it printed "singular matrix" at the Rz-Cc node (whose only DC
+  path is the rppd) before gmin stepping recovered the same levels. `option
+  klu` for that sweep removed the line there but gave singular-matrix lines on
+  the extracted netlist at 9 corners; `.options rshunt=1e15` (1 fA at 1 V to
+  ground from every node) removed it with the levels unchanged within 1 uV at
+  all 22 view-corners, and is what the bench sets.
