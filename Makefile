@@ -48,7 +48,7 @@ proof:
 # build/family/. `make family POINTS="cl1p_rnone ..."` runs the named points
 # only and writes build/family/ only.
 family:
-	$(KOSTA) family $(POINTS)
+	KOSTA_FAMILY_MAKE=1 $(KOSTA) family $(POINTS)
 
 clean:
 	rm -rf build

@@ -285,11 +285,12 @@ proc kosta::family::commit_text {} {
     return "commit $commit"
 }
 
-# The command that made the run: make family when make started it (make
-# exports MAKELEVEL), with the bin/kosta command it ran.
+# The command that made the run: the make target when the Makefile's family
+# target started it (it sets KOSTA_FAMILY_MAKE; MAKELEVEL alone would also be
+# set under `make test`), with the bin/kosta command it ran.
 proc kosta::family::command_text {names} {
     set kosta [string trim "tclsh bin/kosta family [join $names]"]
-    if {![info exists ::env(MAKELEVEL)]} { return "`$kosta`" }
+    if {![info exists ::env(KOSTA_FAMILY_MAKE)]} { return "`$kosta`" }
     set make "make family"
     if {[llength $names]} { append make " POINTS=\"[join $names]\"" }
     return "`$make` (which ran `$kosta`)"

@@ -297,4 +297,17 @@ test family-committed-run {docs/family/family.md names the run of the whole grid
         [family_test::is_png [file join [file dirname $family_test::committed] family.png]]
 } -result {1 1 1 1}
 
+test family-command-text-1 {the report names `make family` only when the Makefile's target ran it (KOSTA_FAMILY_MAKE), not whenever make is an ancestor (MAKELEVEL, as under make test)} -body {
+    set saved [array get ::env]
+    set ::env(MAKELEVEL) 1
+    catch {unset ::env(KOSTA_FAMILY_MAKE)}
+    set under_make_test [kosta::family::command_text cl1p_rnone]
+    set ::env(KOSTA_FAMILY_MAKE) 1
+    set from_target [kosta::family::command_text cl1p_rnone]
+    set all_points [kosta::family::command_text {}]
+    array unset ::env
+    array set ::env $saved
+    list $under_make_test $from_target $all_points
+} -result {{`tclsh bin/kosta family cl1p_rnone`} {`make family POINTS="cl1p_rnone"` (which ran `tclsh bin/kosta family cl1p_rnone`)} {`make family` (which ran `tclsh bin/kosta family`)}}
+
 cleanupTests

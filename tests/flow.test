@@ -95,7 +95,7 @@ test flow-size-1 {the main job's sizing flow met every aim for sc_buffer_1p and 
 test flow-size-reference-1 {line_drive_5p is sized against the reference rows and its sizes are written with the aims it did not reach printed} -body {
     set output [flow_test::output line_drive_5p]
     list [string match "*aims: the rows of spec/sc_buffer_1p.spec, a reference (line_drive_5p has no specification of its own*" $output] \
-         [regexp {refinement: (every aim met or given up after round [0-9]+|no rule can act)} $output] \
+         [regexp {refinement: (every aim met or given up after round [0-9]+|no rule can act on the aims still missed|aims not reached \(reference variant, gating nothing\):)} $output] \
          [string match "*size: wrote *sizes/line_drive_5p.tcl and *sizes/line_drive_5p.txt*" $output]
 } -result {1 1 1}
 

@@ -185,8 +185,9 @@ size` on scratch copies of an earlier state of the flow), 0.5 pF gave the
 higher unity-gain frequency at the worst refinement corner (60 against 38 MHz)
 at about the same DC gain.
 
-Run: `make all VARIANT=line_drive_5p` (on this machine, in the working tree of
-this change), every corner in both views, 30 mismatch runs:
+Run: `make all VARIANT=line_drive_5p`, every corner in both views, 30
+mismatch runs (the same figures came out of `tests/flow.test` in `.ci/run` on
+a fresh clone of the commit that added line_drive_5p):
 
 | row (sc_buffer_1p's, as a reference) | reference limit | sch/tt | pex/tt | worst (view/corner) | verdict |
 |---|---|---|---|---|---|
