@@ -478,11 +478,10 @@ proc two_stage::drop_is_free {x ylo yhi} {
 # First free x in the terminal's range (0.1 um steps), else in the range of
 # its alternative where it has one; an error when none.
 proc two_stage::allocate_drop {terminal track_y} {
-    if {[dict exists $terminal alternative] && [catch {allocate_drop [dict remove $terminal alternative] $track_y} x] == 0} {
-        return $x
-    }
     if {[dict exists $terminal alternative]} {
-        return [allocate_drop [dict merge [dict remove $terminal alternative] [dict get $terminal alternative]] $track_y]
+        set own [dict remove $terminal alternative]
+        if {![catch {allocate_drop $own $track_y} x]} { return $x }
+        return [allocate_drop [dict merge $own [dict get $terminal alternative]] $track_y]
     }
     variable drops
     set y [dict get $terminal y]

@@ -121,18 +121,10 @@ proc kosta::family::rounds_run {log} {
     return [regexp -all -line {^refinement round \d+:} $log]
 }
 
-# The sizes file of a point: kosta::size::sizes_text's sizes under a header
-# of this stage (a point has no variants/ file and no sizes/ file).
+# The sizes file of a point (kosta::size::sizes_text writes a family
+# point's own header: it has no variants/ or sizes/ file).
 proc kosta::family::sizes_file_text {point sizes design} {
-    set text [kosta::size::sizes_text [variant_name $point] $sizes [dict get $design table_path] [dict get $design pins]]
-    set at [string first "kosta::sizes " $text]
-    if {$at < 0} { error "kosta::size::sizes_text wrote no kosta::sizes line" }
-    set header [list \
-        "# Sizes of [variant_name $point], family point $point, written by `kosta family` (lib/family.tcl)" \
-        "# from the sizing flow (lib/size.tcl, reference mode against spec/[file tail [dict get $design table_path]])" \
-        "# with the parameters of spec/family.tcl; the steps are in size.txt beside this file." \
-        "# w: total SPICE width in um, l in um, nf gate fingers; Rz and Cc: drawn w and l in um."]
-    return "[join $header \n]\n[string range $text $at end]"
+    return [kosta::size::sizes_text [variant_name $point] $sizes [dict get $design table_path] [dict get $design pins]]
 }
 
 # Sizes one point: writes build/family/<point>/size.txt (the printed steps,
@@ -185,17 +177,14 @@ proc kosta::family::simulate_point {point sizes} {
 # Each row against a point's figures (SI): a dict row -> {verdict value},
 # verdict met, missed or "not measured" (no figure), value in the row's unit
 # ("" when not measured).
+# The check's own judge (kosta::spec::judge_all) on the one view and corner.
 proc kosta::family::judge {rows figures} {
+    variable view
+    variable corner
     set verdicts [dict create]
-    foreach row $rows {
-        set figure [dict get $row figure]
-        if {![dict exists $figures $figure]} {
-            dict set verdicts [dict get $row row] [list "not measured" ""]
-            continue
-        }
-        set value [kosta::spec::in_row_unit $row [dict get $figures $figure]]
-        set verdict [expr {[kosta::spec::meets $row $value] ? "met" : "missed"}]
-        dict set verdicts [dict get $row row] [list $verdict $value]
+    foreach judged [kosta::spec::judge_all $rows [dict create $view [dict create $corner $figures]]] {
+        set verdict [dict get {met met MISSED missed {not measured} {not measured}} [dict get $judged verdict]]
+        dict set verdicts [dict get $judged row] [list $verdict [dict get $judged worst]]
     }
     return $verdicts
 }

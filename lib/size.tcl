@@ -335,16 +335,14 @@ proc kosta::size::longer_first_stage {design} {
         set why [length_guard $role $longer]
         if {$why ne ""} { lappend held "$name at L $next um: $why"; continue }
         set a1_next [first_stage_gain $longer]
-        if {$best eq "" || $a1_next > [lindex $best 0]} { set best [list $a1_next $key $next $name] }
+        if {$best eq "" || $a1_next > [lindex $best 0]} { set best [list $a1_next $longer $next $name] }
     }
     if {$best eq ""} { return [list "" "no longer pair or mirror is allowed ([join $held {; }]; first-stage gain [fmt $a1])"] }
-    lassign $best a1_next key next name
+    lassign $best a1_next longer next name
     if {$a1_next < $a1 * [choice gain_step_min]} {
         return [list "" "one length step of the pair or the mirror would raise the first-stage gain at most from [fmt $a1] to [fmt $a1_next] ($name at L $next um), under [choice gain_step_min] x"]
     }
-    dict set design $key $next
-    size_first_stage_from_gm1 design [dict get $design gm1]
-    return [list $design "$name one length step longer, L $next um (first-stage gain [fmt $a1] -> [fmt $a1_next])"]
+    return [list $longer "$name one length step longer, L $next um (first-stage gain [fmt $a1] -> [fmt $a1_next])"]
 }
 
 # Why a reference variant may not take a longer pair or mirror, or "":
@@ -715,16 +713,21 @@ proc kosta::size::worst_figures {rows figures {missing error}} {
         if {[dict get $row kind] ne "binding"} continue
         set values {}
         set corners {}
+        set missing_at ""
         dict for {corner values_of} $figures {
             set name [dict get $row figure]
             if {![dict exists $values_of $name]} {
-                if {$missing eq "keep"} { dict set result [dict get $row row] [list "" $corner]; break }
-                error "refinement: figure $name missing at $corner"
+                if {$missing ne "keep"} { error "refinement: figure $name missing at $corner" }
+                set missing_at $corner
+                break
             }
             lappend values [kosta::spec::in_row_unit $row [dict get $values_of $name]]
             lappend corners $corner
         }
-        if {[dict exists $result [dict get $row row]]} continue
+        if {$missing_at ne ""} {
+            dict set result [dict get $row row] [list "" $missing_at]
+            continue
+        }
         set worst [kosta::spec::worst $row $values]
         dict set result [dict get $row row] [list $worst [lindex $corners [lsearch -exact -real $values $worst]]]
     }
@@ -1077,12 +1080,21 @@ proc kosta::size::sizes_path {variant_name ext} {
 proc kosta::size::sizes_text {variant_name sizes {table_path {}} {pins {}}} {
     if {$table_path eq ""} { set table_path [kosta::spec::table_path $variant_name] }
     set table [file join spec [file tail $table_path]]
-    set lines [list \
-        "# Sizes of $variant_name, written by `kosta size $variant_name` (lib/size.tcl) from" \
-        "# variants/$variant_name.tcl, $table, spec/sizing.tcl, spec/conditions.tcl," \
-        "# tables/ and the refinement runs; the steps are in sizes/$variant_name.txt. Do not edit:" \
-        "# rerun kosta size. w: total SPICE width in um, l in um, nf gate fingers; Rz" \
-        "# and Cc: drawn w and l in um."]
+    if {[dict exists $kosta::generated $variant_name]} {
+        # A point of the family sweep: no variants/ or sizes/ file.
+        set lines [list \
+            "# Sizes of $variant_name, a point of spec/family.tcl, written by `kosta family`" \
+            "# (lib/family.tcl) from the sizing flow (lib/size.tcl) against $table as a reference;" \
+            "# the steps are in size.txt beside this file. w: total SPICE width in um, l in um," \
+            "# nf gate fingers; Rz and Cc: drawn w and l in um."]
+    } else {
+        set lines [list \
+            "# Sizes of $variant_name, written by `kosta size $variant_name` (lib/size.tcl) from" \
+            "# variants/$variant_name.tcl, $table, spec/sizing.tcl, spec/conditions.tcl," \
+            "# tables/ and the refinement runs; the steps are in sizes/$variant_name.txt. Do not edit:" \
+            "# rerun kosta size. w: total SPICE width in um, l in um, nf gate fingers; Rz" \
+            "# and Cc: drawn w and l in um."]
+    }
     if {[dict size $pins]} {
         lappend lines "# Pinned in variants/$variant_name.tcl (kept whatever the flow computes): [join [dict keys $pins] {, }]."
     }

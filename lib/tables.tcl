@@ -86,16 +86,23 @@ proc kosta::tables::kit_file {kit name} {
 # 10)um nmos" and the pmos line under it). Every statement of it in the file
 # must agree.
 proc kosta::tables::valid_lengths {device {kit ""}} {
-    variable range_library
     check_device $device
     set kind [lindex [split $device _] end]
+    return [stated_range $kit L "\\s+$kind\\M" "L range for $kind"]
+}
+
+# A range "<quantity> = (low - high)um<after>" that the header of the kit's
+# sg13g2_moshv_parm.lib states: {low high}, the same wherever it is stated;
+# what names it in the errors.
+proc kosta::tables::stated_range {kit quantity after what} {
+    variable range_library
     set path [kit_file $kit $range_library]
-    set pattern "L\\s*=\\s*\\(\\s*(\[0-9.\]+)\\s*-\\s*(\[0-9.\]+)\\s*\\)\\s*um\\s+$kind\\M"
+    set pattern "$quantity\\s*=\\s*\\(\\s*(\[0-9.\]+)\\s*-\\s*(\[0-9.\]+)\\s*\\)\\s*um$after"
     set ranges [lsort -unique [lmap {- low high} [regexp -all -inline -line -- $pattern [kosta::read_file $path]] {
         list [expr {double($low)}] [expr {double($high)}]
     }]]
-    if {[llength $ranges] == 0} { error "$path states no valid L range for $kind" }
-    if {[llength $ranges] > 1} { error "$path states different valid L ranges for $kind: $ranges" }
+    if {[llength $ranges] == 0} { error "$path states no valid $what" }
+    if {[llength $ranges] > 1} { error "$path states different valid ${what}s: $ranges" }
     return [lindex $ranges 0]
 }
 
@@ -103,15 +110,7 @@ proc kosta::tables::valid_lengths {device {kit ""}} {
 # models ("W = (0.30 - 10)um", one line under the two L lines). Every
 # statement of it in the file must agree.
 proc kosta::tables::valid_widths {{kit ""}} {
-    variable range_library
-    set path [kit_file $kit $range_library]
-    set pattern {W\s*=\s*\(\s*([0-9.]+)\s*-\s*([0-9.]+)\s*\)\s*um}
-    set ranges [lsort -unique [lmap {- low high} [regexp -all -inline -line -- $pattern [kosta::read_file $path]] {
-        list [expr {double($low)}] [expr {double($high)}]
-    }]]
-    if {[llength $ranges] == 0} { error "$path states no valid W range" }
-    if {[llength $ranges] > 1} { error "$path states different valid W ranges: $ranges" }
-    return [lindex $ranges 0]
+    return [stated_range $kit W "" "W range"]
 }
 
 # The L grid of a device (um), held against the model's valid range.
