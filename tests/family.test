@@ -194,6 +194,35 @@ test family-report-misses {the table says why each binding row is missed: the si
         [kosta::family::summary_lines $rows $results]
 } -result {6 1 1 1 1 {{Points that meet every binding row of sc_buffer_1p at tt: cl0p5p_rnone.} {Points that miss at least one: cl1p_rnone (4 of 6), cl2p_rnone (5 of 6), cl5p_rnone (0 of 6); the last column of the table says which rows and why.}}}
 
+# The printed verdict table, read from its text: an at-least row (DC gain)
+# and an at-most row (supply current) each just past its limit at one point
+# and just inside at the other, with the points in both orders.
+proc family_test::printed_verdicts {rows results point} {
+    set names [lmap row $rows {dict get $row row}]
+    foreach line [kosta::family::verdict_table $rows $results] {
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[lindex $cells 0] eq $point} {
+            return [list [lindex $cells [expr {[lsearch $names dc_gain] + 1}]] [lindex $cells [expr {[lsearch $names supply_current] + 1}]]]
+        }
+    }
+    return {}
+}
+
+test family-report-verdicts {the printed verdict table: DC gain just past its limit reads missed and supply current just inside met at one point, the other way round at the other, in both orders of the points} -body {
+    set rows [family_test::rows]
+    set gain [kosta::spec::row_of $rows dc_gain]
+    set supply [kosta::spec::row_of $rows supply_current]
+    set good [family_test::meeting_figures]
+    set a [dict replace $good dc_gain [family_test::si $gain [expr {[dict get $gain limit] * (1 - 1e-6)}]] \
+                              supply_current [family_test::si $supply [expr {[dict get $supply limit] * (1 - 1e-6)}]]]
+    set b [dict replace $good dc_gain [family_test::si $gain [expr {[dict get $gain limit] * (1 + 1e-6)}]] \
+                              supply_current [family_test::si $supply [expr {[dict get $supply limit] * (1 + 1e-6)}]]]
+    set one [list [family_test::result cl0p5p_rnone $a] [family_test::result cl1p_rnone $b]]
+    set two [lreverse $one]
+    list [family_test::printed_verdicts $rows $one cl0p5p_rnone] [family_test::printed_verdicts $rows $one cl1p_rnone] \
+         [family_test::printed_verdicts $rows $two cl0p5p_rnone] [family_test::printed_verdicts $rows $two cl1p_rnone]
+} -result {{missed met} {met missed} {missed met} {met missed}}
+
 test family-report-aims {the sizing's aims not reached are listed per sized point with the reason; a point not sized or with none missed has no line} -body {
     set good [family_test::meeting_figures]
     set results [list \
