@@ -8,6 +8,8 @@
 # with beta = 1/2, as T(s) = H/(2 + H), which settling below steps.
 # Frequencies are in rad/s in and out, except where a name says Hz.
 
+source [file join [kosta::root] spec proof.tcl]
+
 namespace eval kosta::model {
     # Fixed iteration counts of the searches below (no time limits).
     variable bisections 200
@@ -201,6 +203,136 @@ proc kosta::model::report_proof {} {
     return $proof
 }
 
+# The A0 that gives one figure of the report's pole pair at beta 1 exactly:
+# figure crossover_hz_beta_1 (Hz; the crossover rises with A0) or
+# phase_margin_beta_1 (degrees; it falls as A0 and the crossover rise).
+# Bisection on log A0 over 1.000001 .. 1e9, a fixed count of steps; a target
+# outside what that range gives is an error.
+proc kosta::model::a0_for {figure target} {
+    variable bisections
+    switch -- $figure {
+        crossover_hz_beta_1 { set rising 1 }
+        phase_margin_beta_1 { set rising 0 }
+        default { error "model: no A0 search for the figure '$figure'" }
+    }
+    set lo 1.000001
+    set hi 1e9
+    set at_lo [dict get [proof_figures $lo] $figure]
+    set at_hi [dict get [proof_figures $hi] $figure]
+    if {$target < min($at_lo, $at_hi) || $target > max($at_lo, $at_hi)} {
+        error [format "model: %s %g is not reached by any A0 from %g to %g (%g .. %g)" $figure $target $lo $hi $at_lo $at_hi]
+    }
+    for {set i 0} {$i < $bisections} {incr i} {
+        set a0 [expr {sqrt($lo * $hi)}]
+        set below [expr {[dict get [proof_figures $a0] $figure] < $target}]
+        if {$below == $rising} { set lo $a0 } else { set hi $a0 }
+    }
+    return [expr {sqrt($lo * $hi)}]
+}
+
+# The figures of the report's pole pair at beta 1 for one A0: a dict a0,
+# crossover_hz_beta_1 (Hz), phase_margin_beta_1 (degrees).
+proc kosta::model::proof_figures {a0} {
+    set pi [expr {acos(-1)}]
+    set wp1 [expr {2 * $pi * $kosta::proof::fp1}]
+    set wp2 [expr {2 * $pi * $kosta::proof::fp2}]
+    return [dict create a0 $a0 \
+        crossover_hz_beta_1 [expr {[crossover $a0 $wp1 $wp2 1.0] / (2 * $pi)}] \
+        phase_margin_beta_1 [phase_margin $a0 $wp1 $wp2 1.0]]
+}
+
+# The recorded attempts of spec/proof.tcl, each with its A0 and figures: a
+# list of dicts {name text a0 crossover_hz_beta_1 phase_margin_beta_1}.
+proc kosta::model::proof_attempts {} {
+    set attempts {}
+    foreach {name rule text} $kosta::proof::attempts {
+        lassign $rule key value
+        set a0 [expr {$key eq "a0" ? double($value) : [a0_for $key $value]}]
+        lappend attempts [dict merge [dict create name $name text $text] [proof_figures $a0]]
+    }
+    return $attempts
+}
+
+# One figure held to the report's printed value within its printed
+# precision: {met|missed distance}, distance = |value - printed| - half a
+# unit of the last printed digit (negative inside, positive outside).
+proc kosta::model::proof_judge {value printed precision} {
+    set distance [expr {abs($value - $printed) - $precision}]
+    return [list [expr {$distance <= 0 ? "met" : "missed"}] $distance]
+}
+
+# Each report figure of spec/proof.tcl at the proof's A0: a list of dicts
+# {figure text printed unit precision value verdict distance}.
+proc kosta::model::proof_verdicts {} {
+    set figures [proof_figures [expr {double($kosta::proof::a0)}]]
+    set verdicts {}
+    foreach {figure printed unit precision text} $kosta::proof::report_figures {
+        set value [dict get $figures $figure]
+        lassign [proof_judge $value $printed $precision] verdict distance
+        lappend verdicts [dict create figure $figure text $text printed $printed unit $unit \
+            precision $precision value $value verdict $verdict distance $distance]
+    }
+    return $verdicts
+}
+
+# A value of a proof figure in its printed unit.
+proc kosta::model::proof_in_unit {unit value} {
+    return [expr {$unit eq "MHz" ? $value / 1e6 : $value}]
+}
+
+# The analysis of the report's pair: with these two poles the phase margin
+# at beta 1 follows from the crossover alone, 180 - atan(fc/fp1) -
+# atan(fc/fp2); returns it (degrees) at the printed crossover.
+proc kosta::model::phase_margin_at_printed_crossover {} {
+    set pi [expr {acos(-1)}]
+    set fc [lindex $kosta::proof::report_figures 1]
+    return [expr {180.0 - (atan($fc / $kosta::proof::fp1) + atan($fc / $kosta::proof::fp2)) * 180.0 / $pi}]
+}
+
+# The proof's verdict lines (kosta proof) and, for each missed figure, the
+# unmet-list line: the figure at the proof's A0, every attempt and the
+# analysis.
+proc kosta::model::proof_text {} {
+    set lines {}
+    foreach v [proof_verdicts] {
+        dict with v {
+            lappend lines [format "  %s: model %.2f %s at A0 %g, report %g %s printed to +/- %g: %s (%s by %.2f %s)" \
+                $figure [proof_in_unit $unit $value] $unit $kosta::proof::a0 [proof_in_unit $unit $printed] $unit \
+                [proof_in_unit $unit $precision] $verdict [expr {$distance <= 0 ? "inside" : "outside"}] \
+                [proof_in_unit $unit [expr {abs($distance)}]] $unit]
+        }
+    }
+    return $lines
+}
+
+proc kosta::model::proof_attempt_text {} {
+    set parts {}
+    foreach a [proof_attempts] {
+        lappend parts [format "A0 %.6g (%s): %.2f MHz, %.2f degrees" [dict get $a a0] [dict get $a text] \
+            [expr {[dict get $a crossover_hz_beta_1] / 1e6}] [dict get $a phase_margin_beta_1]]
+    }
+    return $parts
+}
+
+proc kosta::model::proof_analysis_text {} {
+    return [format "with the report's two poles the phase margin follows from the crossover alone (180 - atan(fc/80 kHz) - atan(fc/1600 MHz)); at the printed 388 MHz it is %.2f degrees, so no A0 gives both 388 MHz and 75 degrees (to their printed precision) with this model" \
+        [phase_margin_at_printed_crossover]]
+}
+
+# Unmet-list lines: each report figure missed at the proof's A0.
+proc kosta::model::proof_unmet_lines {} {
+    set lines {}
+    foreach v [proof_verdicts] {
+        if {[dict get $v verdict] eq "met"} continue
+        dict with v {
+            lappend lines [format "Release 1 proof, %s: report %g %s (printed to +/- %g); the model gives %.2f %s at the proof's A0 %g; attempts: %s; analysis: %s" \
+                $text [proof_in_unit $unit $printed] $unit [proof_in_unit $unit $precision] \
+                [proof_in_unit $unit $value] $unit $kosta::proof::a0 [join [proof_attempt_text] {; }] [proof_analysis_text]]
+        }
+    }
+    return $lines
+}
+
 # report_proof as lines: "name value".
 proc kosta::model::report_proof_lines {} {
     set lines {}
@@ -229,4 +361,9 @@ proc kosta::model::print_report_proof {} {
     puts [format "  phase margin, beta 1/2:            %.2f degrees  report: not printed" [dict get $p phase_margin_beta_half]]
     puts [format "  0.1 %% settling of H/(2+H):         %.3f ns     report: not printed" [expr {[dict get $p settling_0p1] * 1e9}]]
     puts [format "  2 %% settling of H/(2+H):           %.3f ns     report: 2.8 ns (\"settling time\", band not named)" [expr {[dict get $p settling_2] * 1e9}]]
+    puts "proof: the report's figures held to their printed precision (spec/proof.tcl):"
+    foreach line [proof_text] { puts $line }
+    puts "proof: recorded attempts:"
+    foreach line [proof_attempt_text] { puts "  $line" }
+    puts "proof: analysis: [proof_analysis_text]"
 }

@@ -140,7 +140,10 @@ proc kosta::spec::recorded_met {variant_name {path {}}} {
 # -> figure -> value; refused lists "view/corner: why" for figures files made
 # from another netlist than the view's current one and for mismatch runs that
 # are incomplete (left out of measured). A figures file that exists but does
-# not parse is an error.
+# not parse is an error. The mismatch runs fill three entries of the
+# schematic view: "mismatch" (the figure each row is judged on, the worse end
+# for its sense) and "mismatch_least" / "mismatch_greatest" (both ends, for
+# the datasheet's MIN and MAX).
 proc kosta::spec::read_measured {variant_name} {
     variable views
     set measured [dict create]
@@ -158,32 +161,55 @@ proc kosta::spec::read_measured {variant_name} {
     }
     if {[file exists [kosta::build_dir $variant_name mc]]} {
         set rows [read_table [lindex [judging_table $variant_name] 0]]
-        if {[catch {mismatch_figures [kosta::mc::summary $variant_name] $rows} figures]} {
-            lappend refused "sch/mismatch: $figures"
+        if {[catch {mismatch_range [kosta::mc::summary $variant_name] $rows} range]} {
+            lappend refused "sch/mismatch: $range"
         } else {
-            dict set measured sch mismatch $figures
+            set measured [with_mismatch $measured $range $rows]
         }
     }
     return [list $measured $refused]
 }
 
-# The figures the mismatch runs give the rows they judge: for each, the
-# least or the greatest of the runs, whichever is worse for the row's sense.
-proc kosta::spec::mismatch_figures {summary rows} {
+# measured with the mismatch entries of the schematic view added from a
+# range (mismatch_range): "mismatch" holds the worse end for each row's
+# sense, "mismatch_least" and "mismatch_greatest" the two ends.
+proc kosta::spec::with_mismatch {measured range rows} {
+    dict for {figure ends} $range {
+        lassign $ends least greatest
+        set row ""
+        foreach candidate $rows {
+            if {[dict get $candidate figure] eq $figure} { set row $candidate; break }
+        }
+        dict set measured sch mismatch $figure [worst $row $ends]
+        dict set measured sch mismatch_least $figure $least
+        dict set measured sch mismatch_greatest $figure $greatest
+    }
+    return $measured
+}
+
+# The least and the greatest of the mismatch runs for each figure of the
+# rows they judge: a dict figure -> {least greatest} (SI). The two summary
+# keys are read as a pair and ordered here, so a summary whose keys hold
+# them the other way round gives the same range.
+proc kosta::spec::mismatch_range {summary rows} {
     variable mismatch_rows
-    set figures [dict create]
+    set range [dict create]
     dict for {name keys} $mismatch_rows {
         set row [row_of $rows $name]
         if {$row eq ""} { error "mismatch row $name is not in the specification table" }
-        lassign $keys least_key greatest_key
         foreach key $keys {
             if {![dict exists $summary $key]} { error "the mismatch summary has no $key" }
         }
-        set values [list [dict get $summary $least_key] [dict get $summary $greatest_key]]
-        # SI values: the unit scales are positive, so the order is the row unit's.
-        dict set figures [dict get $row figure] [worst $row $values]
+        set values [lmap key $keys {dict get $summary $key}]
+        dict set range [dict get $row figure] [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
     }
-    return $figures
+    return $range
+}
+
+# The figures the mismatch runs give the rows they judge: for each, the
+# least or the greatest of the runs, whichever is worse for the row's sense.
+proc kosta::spec::mismatch_figures {summary rows} {
+    return [dict get [with_mismatch {} [mismatch_range $summary $rows] $rows] sch mismatch]
 }
 
 proc kosta::spec::measured {variant_name} {
@@ -337,8 +363,9 @@ proc kosta::spec::figure_value {item measured view corner} {
 }
 
 # {least least_at greatest greatest_at} of a figure over every view and corner
-# of the corner set and the mismatch runs (empty strings when it was measured
-# nowhere).
+# of the corner set and both ends of the mismatch runs (empty strings when it
+# was measured nowhere). Both ends of the mismatch runs are found at
+# "sch/mismatch".
 proc kosta::spec::figure_range {item measured} {
     variable views
     set least ""
@@ -346,18 +373,20 @@ proc kosta::spec::figure_range {item measured} {
     set greatest ""
     set greatest_at ""
     foreach view $views {
-        foreach corner [concat [corner_set] mismatch] {
+        foreach corner [concat [corner_set] mismatch_least mismatch_greatest] {
             set value [figure_value $item $measured $view $corner]
             if {$value eq ""} continue
-            if {$least eq "" || $value < $least} { set least $value; set least_at $view/$corner }
-            if {$greatest eq "" || $value > $greatest} { set greatest $value; set greatest_at $view/$corner }
+            set at $view/[expr {[string match mismatch_* $corner] ? "mismatch" : $corner}]
+            if {$least eq "" || $value < $least} { set least $value; set least_at $at }
+            if {$greatest eq "" || $value > $greatest} { set greatest $value; set greatest_at $at }
         }
     }
     return [list $least $least_at $greatest $greatest_at]
 }
 
-# One datasheet line: MIN and MAX over both views, every corner and the
-# mismatch runs where they judge the figure, each with where it was found;
+# One datasheet line: MIN and MAX over both views, every corner and both
+# ends of the mismatch runs where they judge the figure, each with where it
+# was found;
 # TYP is the extracted view at the typical corner (the schematic's when the
 # extracted view was not run).
 proc kosta::spec::datasheet_line {item measured text} {
@@ -374,7 +403,7 @@ proc kosta::spec::datasheet_line {item measured text} {
 proc kosta::spec::print_datasheet {rows figure_list measured} {
     set corners [corner_set]
     puts "Datasheet figures: MIN and MAX over the schematic and extracted views at the [llength $corners] corners\
-([join $corners {, }]) and, for the rows named in kosta::spec::mismatch_rows, the mismatch runs;\
+([join $corners {, }]) and, for the rows named in kosta::spec::mismatch_rows, the least and the greatest of the mismatch runs;\
 TYP: extracted view at tt. No row of these gates anything here; the table above judges."
     puts [format "%-19s %-8s %10s %-14s %10s %10s %-14s  %s" figure unit MIN at TYP MAX at what]
     set done {}
@@ -388,6 +417,16 @@ TYP: extracted view at tt. No row of these gates anything here; the table above 
     }
 }
 
+# The datasheet line of the input offset from a mismatch summary: MIN the
+# least offset of the runs, MAX the greatest, each with its seed.
+proc kosta::spec::offset_line {summary} {
+    return [format "  datasheet input offset: MIN %.4f mV (seed %s), TYP %.4f mV (mean), MAX %.4f mV (seed %s), sigma %s" \
+        [expr {[dict get $summary offset_min] * 1e3}] [dict get $summary offset_min_seed] \
+        [expr {[dict get $summary offset_mean] * 1e3}] \
+        [expr {[dict get $summary offset_max] * 1e3}] [dict get $summary offset_max_seed] \
+        [kosta::mc::sigma_text [dict get $summary offset_sigma]]]
+}
+
 # The figures of the mismatch runs (kosta::mc), with their seeds; the basis
 # of the MIN and MAX of the offset. Nothing is printed when they were not
 # run; a refused summary is printed by the gate's failure lines.
@@ -398,11 +437,7 @@ proc kosta::spec::print_mismatch {variant_name} {
     }
     if {[catch {kosta::mc::summary $variant_name} summary]} return
     puts -nonewline [kosta::mc::figures_text $variant_name $summary]
-    puts [format "  datasheet input offset: MIN %.4f mV (seed %s), TYP %.4f mV (mean), MAX %.4f mV (seed %s), sigma %s" \
-        [expr {[dict get $summary offset_min] * 1e3}] [dict get $summary offset_min_seed] \
-        [expr {[dict get $summary offset_mean] * 1e3}] \
-        [expr {[dict get $summary offset_max] * 1e3}] [dict get $summary offset_max_seed] \
-        [kosta::mc::sigma_text [dict get $summary offset_sigma]]]
+    puts [offset_line $summary]
 }
 
 proc kosta::spec::print_conditions {variant} {
@@ -417,13 +452,20 @@ $kosta::conditions::common_mode V, reference $kosta::conditions::ibias A into ib
     }
 }
 
-# Recorded binding rows that are missed or not measured. Returns a list of messages.
+# Recorded binding rows that are missed or not measured, and recorded rows
+# that are not binding. Returns a list of messages.
 proc kosta::spec::recorded_misses {variant_name rows measured {met_file {}}} {
     set misses {}
     foreach entry [recorded_met $variant_name $met_file] {
         lassign $entry row_name view corner
         set found [row_of $rows $row_name]
         if {$found eq ""} { lappend misses "$row_name: recorded as met but not in the specification table"; continue }
+        # Stretch rows are measured and printed and gate nothing: the record
+        # holds binding rows only.
+        if {[dict get $found kind] ne "binding"} {
+            lappend misses "$row_name at $view/$corner: a [dict get $found kind] row is recorded in spec/met_rows.txt, which holds binding rows only (stretch rows gate nothing)"
+            continue
+        }
         set value [figure_at $measured $found $view $corner]
         if {$value eq ""} {
             lappend misses "$row_name at $view/$corner: recorded as met, not measured in this run"

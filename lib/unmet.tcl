@@ -1,6 +1,8 @@
 # The unmet list: every specification row not met in full (every view at every
-# corner of the corner set, and the mismatch runs where they judge the row) and
-# every item of spec/not_built.txt.
+# corner of the corner set, and the mismatch runs where they judge the row),
+# every figure of the Release 1 proof that misses the report's printed value
+# (spec/proof.tcl, kosta::model::proof_unmet_lines) and every item of
+# spec/not_built.txt.
 # It is empty only when all are done.
 
 namespace eval kosta::unmet {}
@@ -57,7 +59,7 @@ proc kosta::unmet::rows {variant_name} {
 }
 
 proc kosta::unmet::print {variant_name} {
-    set lines [rows $variant_name]
+    set lines [concat [rows $variant_name] [kosta::model::proof_unmet_lines]]
     foreach item [not_built] {
         lassign $item section kind what
         lappend lines "not built ($section, $kind): $what"

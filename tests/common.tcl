@@ -78,3 +78,26 @@ proc kosta_test::kosta {copy args} {
     }
     return [list 0 $output]
 }
+
+# What script writes to stdout, taken off the channel (nothing reaches the
+# terminal): so a test can read what a proc prints, not only what it returns.
+namespace eval kosta_test::stdout_collector {
+    namespace export initialize finalize write
+    namespace ensemble create
+    proc initialize {handle mode} { return {initialize finalize write} }
+    proc finalize {handle} {}
+    proc write {handle data} {
+        append ::kosta_test::captured $data
+        return ""
+    }
+}
+proc kosta_test::capture_stdout {script} {
+    set ::kosta_test::captured ""
+    chan push stdout kosta_test::stdout_collector
+    try {
+        uplevel 1 $script
+    } finally {
+        chan pop stdout
+    }
+    return [encoding convertfrom utf-8 $::kosta_test::captured]
+}

@@ -424,4 +424,88 @@ test model-proof-1 {report_proof's figures are those of the report's pair at bet
          [expr {[dict get $proof settling_2] == [kosta::model::settling {*}[lrange $pair 0 2] 0.02]}]
 } -result {1 1 1 1 1 1}
 
+# --- the proof's verdicts (spec/proof.tcl) ---------------------------------------
+
+# The report's printed figures and poles, read from its text (Two-stage Miller
+# op-amp design report, section 4), against spec/proof.tcl.
+test model-proof-report-text-1 {spec/proof.tcl holds the report's poles (80 kHz, 1600 MHz), crossover (388 MHz) and phase margin (75 degrees), read from the report's text} -body {
+    set text [kosta::read_file [file join [file dirname $kosta_test_root] shared references two-stage-miller-opamp-design-report.txt]]
+    set found {}
+    regexp {ωp1 = ([0-9.]+)kHz×2π} $text -> fp1
+    regexp {ωp2 = ([0-9.]+)MHz × 2π} $text -> fp2
+    regexp {ωu = ([0-9.]+)MHz × 2π} $text -> fc
+    regexp {Phase\s+margin of ([0-9.]+)o} $text -> pm
+    set report [dict create fp1 [expr {$fp1 * 1e3}] fp2 [expr {$fp2 * 1e6}] fc [expr {$fc * 1e6}] pm $pm]
+    set project [dict create fp1 $kosta::proof::fp1 fp2 $kosta::proof::fp2 \
+        fc [lindex $kosta::proof::report_figures 1] pm [lindex $kosta::proof::report_figures 6]]
+    set diffs {}
+    dict for {name value} $report {
+        if {$value != [dict get $project $name]} { lappend diffs "$name: report $value, spec/proof.tcl [dict get $project $name]" }
+    }
+    set diffs
+} -result {}
+
+# Held to the printed value within half a unit of its last digit: just
+# inside and just past on each side.
+test model-proof-judge-1 {a figure within half a unit of the printed value's last digit is met, just past it is missed, on both sides} -body {
+    lmap value {388.5e6 388.50001e6 387.5e6 387.49999e6 388e6} {
+        lindex [kosta::model::proof_judge $value 388e6 0.5e6] 0
+    }
+} -result {met missed met missed met}
+
+test model-proof-verdicts-1 {at the proof's A0 5000 the crossover (388.69 MHz) is 0.19 MHz outside 388 +/- 0.5 MHz and the phase margin (76.36 degrees) 0.86 degrees outside 75 +/- 0.5: both missed} -body {
+    lmap v [kosta::model::proof_verdicts] {
+        list [dict get $v figure] [dict get $v verdict] [format %.2f [kosta::model::proof_in_unit [dict get $v unit] [dict get $v distance]]]
+    }
+} -result {{crossover_hz_beta_1 missed 0.19} {phase_margin_beta_1 missed 0.86}}
+
+test model-proof-attempts-1 {the three recorded attempts: A0 5000; the A0 that gives 388 MHz exactly (76.38 degrees there); the A0 that gives 75 degrees exactly (429.04 MHz there)} -body {
+    lmap a [kosta::model::proof_attempts] {
+        list [dict get $a name] [format %.6g [dict get $a a0]] [format %.2f [expr {[dict get $a crossover_hz_beta_1] / 1e6}]] \
+            [format %.2f [dict get $a phase_margin_beta_1]]
+    }
+} -result {{a0_requirement 5000 388.69 76.36} {a0_crossover 4990.57 388.00 76.38} {a0_phase 5552.44 429.04 75.00}}
+
+test model-proof-attempts-scipy-1 {each attempt's crossover and phase margin agree with scipy on the same pair within the model tolerance} -body {
+    set problems {}
+    foreach a [kosta::model::proof_attempts] {
+        set pair [list [dict get $a a0] [expr {$model_test::two_pi * $kosta::proof::fp1}] [expr {$model_test::two_pi * $kosta::proof::fp2}] 1]
+        set theirs [model_test::scipy_figures $pair]
+        if {abs([dict get $a crossover_hz_beta_1] * $model_test::two_pi - [dict get $theirs crossover]) > $model_test::tolerance * [dict get $theirs crossover]} {
+            lappend problems "[dict get $a name] crossover"
+        }
+        if {abs([dict get $a phase_margin_beta_1] - [dict get $theirs phase_margin]) > $model_test::tolerance * [dict get $theirs phase_margin]} {
+            lappend problems "[dict get $a name] phase margin"
+        }
+    }
+    set problems
+} -result {}
+
+test model-proof-analysis-1 {the analysis: the phase margin at the printed crossover (from the poles alone) is the one of the attempt that gives 388 MHz, and is outside 75 +/- 0.5} -body {
+    set at_printed [kosta::model::phase_margin_at_printed_crossover]
+    set attempt [lindex [kosta::model::proof_attempts] 1]
+    list [format %.2f $at_printed] [expr {abs($at_printed - [dict get $attempt phase_margin_beta_1]) < 1e-6}] \
+         [lindex [kosta::model::proof_judge $at_printed 75 0.5] 0]
+} -result {76.38 1 missed}
+
+test model-proof-a0-unreachable-1 {an A0 search for a figure no A0 gives is an error, not a value} -body {
+    kosta::model::a0_for phase_margin_beta_1 190
+} -returnCodes error -match glob -result {model: phase_margin_beta_1 190 is not reached by any A0*}
+
+test model-proof-printed-1 {kosta proof prints each report figure's verdict, the three attempts and the analysis} -body {
+    set output [exec tclsh [file join $kosta_test_root bin kosta] proof]
+    list [string match "*crossover_hz_beta_1: model 388.69 MHz at A0 5000, report 388 MHz printed to +/- 0.5: missed (outside by 0.19 MHz)*" $output] \
+         [string match "*phase_margin_beta_1: model 76.36 degrees at A0 5000, report 75 degrees printed to +/- 0.5: missed (outside by 0.86 degrees)*" $output] \
+         [regexp -all {A0 [0-9.]+ \([^)]*\): [0-9.]+ MHz, [0-9.]+ degrees} $output] \
+         [string match "*analysis: *at the printed 388 MHz it is 76.38 degrees*" $output]
+} -result {1 1 3 1}
+
+test model-proof-unmet-1 {the unmet list carries each missed proof figure with the figure at the proof's A0, the three attempts and the analysis} -body {
+    set output [kosta_test::capture_stdout { kosta::unmet::print sc_buffer_1p }]
+    set lines [lsearch -all -inline [split $output \n] "  - Release 1 proof, *"]
+    list [llength $lines] \
+         [llength [lsearch -all -inline $lines "*the model gives 388.69 MHz at the proof's A0 5000; attempts: A0 5000 *A0 4990.57 *A0 5552.44 *; analysis: *"]] \
+         [llength [lsearch -all -inline $lines "*phase margin*the model gives 76.36 degrees*"]]
+} -result {2 1 1}
+
 cleanupTests

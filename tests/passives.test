@@ -352,6 +352,26 @@ set rc_dir [kosta_test::scratch passives-rc]
 file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $rc_dir .spiceinit]
 file copy -force [file join $kosta_test_root tests cases passives_rc.spice] [file join $rc_dir passives_rc.spice]
 
+# The worst fit residual (absolute and relative) that the table's header
+# prints: on residuals that differ, in both orders, and with the largest
+# absolute and the largest relative residual at different points; a min
+# taken for the max fails each.
+foreach {order measured fitted} {
+    1 {100.0 1.0 50.0} {101.0 1.5 50.2}
+    2 {50.0 1.0 100.0} {50.2 1.5 101.0}
+    3 {1.0 100.0 50.0} {1.5 101.0 50.2}
+} {
+    test passives-worst-residual-$order "the worst residual is the largest absolute (1 at y 100) and the largest relative (0.5 at y 1) residual, order $order" -body {
+        lmap value [kosta::passives::worst $measured $fitted] { format %.6g $value }
+    } -result {1 0.5}
+}
+
+test passives-worst-residual-fit-1 {fit_line returns the largest residual of a line fit, in both orders of the points} -body {
+    set a [kosta::passives::fit_line {1 2 3 4} {1.0 2.0 3.3 4.0}]
+    set b [kosta::passives::fit_line {4 3 2 1} {4.0 3.3 2.0 1.0}]
+    list [format %.6g [lindex $a 2]] [format %.6g [lindex $b 2]] [expr {[lindex $a 2] > 0.1}]
+} -result {0.21 0.21 1}
+
 test passives-rc-1 {a transient of rppd 1 x 20 um charging cap_cmim 16 x 16 um gives tau within 1 % of rppd_resistance 1 20 * cmim_capacitance 16 16} -body {
     kosta::run_logged $rc_dir passives_rc.log ngspice -b passives_rc.spice
     set tau [dict get [kosta::sim::parse_figures [file join $rc_dir passives_rc.log] {tau}] tau]

@@ -1,15 +1,19 @@
-# The project's limits, supply, common mode, load and corner libraries against
-# the KOSTA requirements, read from ../shared/references/ (CI keeps shared/
-# beside the clone).
+# The project's limits, supply, common mode, load, corner libraries and the
+# bench conditions the requirements state (the 500 to 700 mV step, the noise
+# band, the 0.1 % settling band, the gain of 1000 of the swing levels, the
+# 50 kHz of PSRR+) against the KOSTA requirements, read from
+# ../shared/references/ (CI keeps shared/ beside the clone).
 #
 # Each comparison is a proc in req:: that takes the requirements TEXT and
 # returns the list of differences with the project's values: the rows of
-# spec/sc_buffer_1p.spec (kosta::spec::read_table), the supply and common mode
-# of spec/conditions.tcl, the load of variants/sc_buffer_1p.tcl
+# spec/sc_buffer_1p.spec (kosta::spec::read_table), the supply, common mode
+# and bench conditions of spec/conditions.tcl, the load of variants/sc_buffer_1p.tcl
 # (kosta::load_variant) and the libraries the benches load
 # (kosta::sim::setup_text). Each proc is run on the real text, where it must
 # find no difference, and on edited copies of the text, where it must name
-# the edited item; so a check that ignores what it read fails here.
+# the edited item; so a check that ignores what it read fails here. The
+# bench conditions are also changed on the project's side (the value in
+# kosta::conditions::bench), where the real text must name them.
 # The corner sections are checked against the kit's model files, and the
 # typical corner against the project's own choice (the requirements name no
 # temperature).
@@ -207,6 +211,63 @@ proc req::common_mode_diffs {text} {
     return $diffs
 }
 
+# A bench condition of spec/conditions.tcl by name, or "" when there is none.
+proc req::bench_value {name} {
+    foreach {n value unit meaning} $kosta::conditions::bench {
+        if {$n eq $name} { return $value }
+    }
+    return ""
+}
+
+# A frequency of the requirements ("10 kHz", "500 MHz") in Hz.
+proc req::hertz {number unit} {
+    return [expr {$number * [dict get {Hz 1 kHz 1e3 MHz 1e6 GHz 1e9} $unit]}]
+}
+
+# The bench conditions the KOSTA requirements state, read from their text,
+# each against the value in spec/conditions.tcl (the benches and their
+# independent decks both read it through setup.spice, so only this
+# comparison ties it to the requirements): the noise band (".noise
+# integrated from 10 kHz to 500 MHz", section "Release 2"), the settling band
+# ("a 0.1% settling transient"), the gain that defines the swing levels ("at
+# the gain-of-1000 points") and the frequency of the second PSRR+ term
+# ("above 40 dB at 50 kHz", section "Specification for sc_buffer_1p").
+# Returns a list of differences; a phrase not found is one.
+proc req::bench_condition_diffs {text} {
+    set freq {([0-9.]+) (Hz|kHz|MHz|GHz)}
+    set wanted {}
+    if {[regexp "\\.noise integrated from $freq to $freq" $text -> f1 u1 f2 u2]} {
+        lappend wanted noise_fstart [hertz $f1 $u1] "noise band start ($f1 $u1)" \
+            noise_fstop [hertz $f2 $u2] "noise band end ($f2 $u2)"
+    } else {
+        lappend wanted noise_fstart "" "the requirements give no '.noise integrated from F to F'" \
+            noise_fstop "" "the requirements give no '.noise integrated from F to F'"
+    }
+    if {[regexp {a ([0-9.]+)% settling transient} $text -> percent]} {
+        lappend wanted settle_band [expr {$percent / 100.0}] "settling band ($percent%)"
+    } else {
+        lappend wanted settle_band "" "the requirements give no 'a N% settling transient'"
+    }
+    if {[regexp {output swing at the gain-of-([0-9]+) points} $text -> gain]} {
+        lappend wanted swing_gain $gain "swing gain ($gain)"
+    } else {
+        lappend wanted swing_gain "" "the requirements give no 'output swing at the gain-of-N points'"
+    }
+    if {[regexp "PSRR\\+ above \[0-9.\]+ dB at DC and above \[0-9.\]+ dB at $freq" [stretch_sentence $text] -> f u]} {
+        lappend wanted psrr_freq [hertz $f $u] "second PSRR+ frequency ($f $u)"
+    } else {
+        lappend wanted psrr_freq "" "the requirements give no 'PSRR+ above N dB at DC and above N dB at F'"
+    }
+    set diffs {}
+    foreach {name want what} $wanted {
+        if {$want eq ""} { lappend diffs "$name: $what"; continue }
+        set have [bench_value $name]
+        if {$have eq ""} { lappend diffs "$name: not among the project's bench conditions"; continue }
+        if {![same $have $want]} { lappend diffs "$name: project $have, requirements [format %g $want] ($what)" }
+    }
+    return $diffs
+}
+
 # The load of the variant: "sc_buffer_1p (1 pF)" or "(N pF in parallel with
 # N kOhm)" (KOSTA requirements, section "Release 2"), against load_c and
 # load_r of the variant.
@@ -286,6 +347,10 @@ test requirements-common-mode-1 {the settling step's levels and its middle (the 
     req::common_mode_diffs [req::real_text]
 } -result {}
 
+test requirements-bench-conditions-1 {the noise band, settling band, swing gain and PSRR+ frequency of the benches are the requirements'} -body {
+    req::bench_condition_diffs [req::real_text]
+} -result {}
+
 test requirements-load-1 {sc_buffer_1p carries the requirements' load capacitor and load resistor (none)} -body {
     req::load_diffs [req::real_text]
 } -result {}
@@ -341,6 +406,57 @@ test requirements-common-mode-edit-1 {"500 to 700 mV" changed to "400 to 700 mV"
 test requirements-common-mode-edit-2 {"500 to 700 mV" changed to "500 to 900 mV" in a copy: the common mode and the high level are reported} -body {
     req::common_mode_diffs [req::edit [req::real_text] "500 to 700 mV" "500 to 900 mV"]
 } -result {{common mode: project 0.6 V, requirements 0.7 V (middle of the 500 to 900 mV step)} {step_high: project 0.7 V, requirements 0.9 V}}
+
+test requirements-bench-conditions-edit-1 {the noise band's end changed to 50 MHz in a copy is reported} -body {
+    req::bench_condition_diffs [req::edit [req::real_text] "from 10 kHz to 500 MHz" "from 10 kHz to 50 MHz"]
+} -result {{noise_fstop: project 500e6, requirements 5e+07 (noise band end (50 MHz))}}
+
+test requirements-bench-conditions-edit-2 {the noise band's start changed to 1 kHz in a copy is reported} -body {
+    req::bench_condition_diffs [req::edit [req::real_text] "from 10 kHz to 500 MHz" "from 1 kHz to 500 MHz"]
+} -result {{noise_fstart: project 10e3, requirements 1000 (noise band start (1 kHz))}}
+
+test requirements-bench-conditions-edit-3 {the settling band changed to 0.2% in a copy is reported} -body {
+    req::bench_condition_diffs [req::edit [req::real_text] "a 0.1% settling transient" "a 0.2% settling transient"]
+} -result {{settle_band: project 1e-3, requirements 0.002 (settling band (0.2%))}}
+
+test requirements-bench-conditions-edit-4 {the swing's gain changed to 100 in a copy is reported} -body {
+    req::bench_condition_diffs [req::edit [req::real_text] "gain-of-1000 points" "gain-of-100 points"]
+} -result {{swing_gain: project 1000, requirements 100 (swing gain (100))}}
+
+test requirements-bench-conditions-edit-5 {the second PSRR+ frequency changed to 100 kHz in a copy is reported} -body {
+    req::bench_condition_diffs [req::edit [req::real_text] "above 40 dB at 50 kHz" "above 40 dB at 100 kHz"]
+} -result {{psrr_freq: project 50e3, requirements 100000 (second PSRR+ frequency (100 kHz))}}
+
+test requirements-bench-conditions-edit-6 {the noise sentence removed from a copy is reported, not passed} -body {
+    req::bench_condition_diffs [req::edit [req::real_text] ".noise integrated from" "noise from"]
+} -result {{noise_fstart: the requirements give no '.noise integrated from F to F'} {noise_fstop: the requirements give no '.noise integrated from F to F'}}
+
+# The project's side: a condition of spec/conditions.tcl changed (the damage
+# the review applied) is reported against the real text.
+proc req::with_bench_value {name value script} {
+    set saved $kosta::conditions::bench
+    set at [lsearch -exact $kosta::conditions::bench $name]
+    if {$at < 0 || $at % 4} { error "no bench condition $name" }
+    lset kosta::conditions::bench [expr {$at + 1}] $value
+    try { uplevel 1 $script } finally { set kosta::conditions::bench $saved }
+}
+
+test requirements-bench-conditions-project-1 {noise_fstop set to 50 MHz in the project's conditions is reported} -body {
+    req::with_bench_value noise_fstop 50e6 { req::bench_condition_diffs [req::real_text] }
+} -result {{noise_fstop: project 50e6, requirements 5e+08 (noise band end (500 MHz))}}
+
+test requirements-bench-conditions-project-2 {settle_band set to 2e-3 in the project's conditions is reported} -body {
+    req::with_bench_value settle_band 2e-3 { req::bench_condition_diffs [req::real_text] }
+} -result {{settle_band: project 2e-3, requirements 0.001 (settling band (0.1%))}}
+
+test requirements-bench-conditions-project-3 {swing_gain set to 999 and psrr_freq to 40e3 in the project's conditions are each reported} -body {
+    list [req::with_bench_value swing_gain 999 { req::bench_condition_diffs [req::real_text] }] \
+         [req::with_bench_value psrr_freq 40e3 { req::bench_condition_diffs [req::real_text] }]
+} -result {{{swing_gain: project 999, requirements 1000 (swing gain (1000))}} {{psrr_freq: project 40e3, requirements 50000 (second PSRR+ frequency (50 kHz))}}}
+
+test requirements-bench-conditions-project-4 {step_low set to 0.45 V in the project's conditions is reported (the 500 to 700 mV step)} -body {
+    req::with_bench_value step_low 0.45 { req::common_mode_diffs [req::real_text] }
+} -result {{step_low: project 0.45 V, requirements 0.5 V}}
 
 test requirements-load-edit-1 {"(1 pF)" changed to "(2 pF)" in a copy is reported} -body {
     req::load_diffs [req::edit [req::real_text] "sc_buffer_1p (1 pF)" "sc_buffer_1p (2 pF)"]

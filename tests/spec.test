@@ -1,5 +1,8 @@
 # Specification gate: limits at and just past, one item failing while the rest
-# pass (each view, each side), garbled or missing inputs, worst-value order.
+# pass (each view, each side), garbled or missing inputs, worst-value order;
+# the printed extremes (datasheet MIN and MAX, the offset line, the CMRR range
+# with both ends of the mismatch runs) and the printed stretch verdicts, read
+# from the text in both orders; the met-row record refusing stretch rows.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set table [kosta::spec::read_table [kosta::spec::table_path sc_buffer_1p]]
@@ -218,6 +221,107 @@ foreach {order first second} {1 3.0 5.0 2 5.0 3.0} {
     } -result [expr {$order == 1 ? {3.0 pex/tt 5.0 pex/ff_125} : {3.0 pex/ff_125 5.0 pex/tt}}]
 }
 
+# The printed datasheet line: its MIN and MAX columns and where each was
+# found, read from the text, with the two unequal figures at two corners in
+# both orders (a swap of MIN and MAX in datasheet_line fails one order).
+proc datasheet_columns {first second} {
+    set item [dict create figure zout_1k unit Ohm text x]
+    set measured [dict create pex [dict create tt [list zout_1k $first] ff_125 [list zout_1k $second]]]
+    set line [kosta::spec::datasheet_line $item $measured "what"]
+    lassign [regexp -all -inline {\S+} $line] figure unit min min_at typ max max_at
+    list $min $min_at $typ $max $max_at
+}
+test spec-datasheet-printed-1 {the printed datasheet line: MIN is the lesser figure and MAX the greater, each with its corner (lesser at tt)} -body {
+    datasheet_columns 3.0 5.0
+} -result {3 pex/tt 3 5 pex/ff_125}
+test spec-datasheet-printed-2 {the printed datasheet line: MIN is the lesser figure and MAX the greater, each with its corner (lesser at ff_125)} -body {
+    datasheet_columns 5.0 3.0
+} -result {3 pex/ff_125 5 5 pex/tt}
+
+# The datasheet's CMRR range includes both ends of the mismatch runs: with
+# the corners' figures between them, MIN is the runs' least and MAX the
+# runs' greatest, whichever summary key holds which (both orders).
+proc cmrr_columns {cmrr_min cmrr_max} {
+    set row [row_named cmrr_dc]
+    set measured [dict create sch [dict create tt {cmrr_dc 75.0} ss_125 {cmrr_dc 70.0}] pex [dict create ff_m40 {cmrr_dc 78.3}]]
+    set range [kosta::spec::mismatch_range [dict create cmrr_min $cmrr_min cmrr_max $cmrr_max] $::table]
+    set measured [kosta::spec::with_mismatch $measured $range $::table]
+    set line [kosta::spec::datasheet_line $row $measured "DC CMRR"]
+    lassign [regexp -all -inline {\S+} $line] figure unit min min_at typ max max_at
+    list $min $min_at $max $max_at [dict get $measured sch mismatch cmrr_dc]
+}
+test spec-datasheet-cmrr-mismatch-1 {the datasheet's CMRR MAX is the greatest of the mismatch runs when it exceeds every corner (least and greatest in their keys)} -body {
+    cmrr_columns 65.0 78.94
+} -result {65 sch/mismatch 78.94 sch/mismatch 65.0}
+test spec-datasheet-cmrr-mismatch-2 {the same with the two ends in the other keys: the range and the judged figure do not change} -body {
+    cmrr_columns 78.94 65.0
+} -result {65 sch/mismatch 78.94 sch/mismatch 65.0}
+test spec-datasheet-cmrr-mismatch-3 {with the runs inside the corners' range, MIN and MAX stay at the corners} -body {
+    cmrr_columns 71.0 74.0
+} -result {70 sch/ss_125 78.3 pex/ff_m40 71.0}
+
+# The printed offset line of the mismatch runs: MIN the least offset with
+# its seed, MAX the greatest, from runs given in both orders (the summary's
+# extremes come from kosta::mc::extremes, as kosta::mc::summary makes them).
+proc offset_columns {pairs} {
+    lassign [kosta::mc::extremes $pairs] least least_seed greatest greatest_seed
+    set summary [dict create offset_min $least offset_min_seed $least_seed offset_max $greatest \
+        offset_max_seed $greatest_seed offset_mean 0.0 offset_sigma 1e-3]
+    set line [kosta::spec::offset_line $summary]
+    if {![regexp {MIN (\S+) mV \(seed (\d+)\), TYP \S+ mV \(mean\), MAX (\S+) mV \(seed (\d+)\)} $line -> min min_seed max max_seed]} {
+        error "unparsed offset line '$line'"
+    }
+    list $min $min_seed $max $max_seed
+}
+test spec-offset-printed-1 {the printed offset MIN is the least offset and MAX the greatest, each with its seed (negative first)} -body {
+    offset_columns {4 -1.7719e-3 9 3.8497e-3}
+} -result {-1.7719 4 3.8497 9}
+test spec-offset-printed-2 {the printed offset MIN is the least offset and MAX the greatest, each with its seed (positive first)} -body {
+    offset_columns {9 3.8497e-3 4 -1.7719e-3}
+} -result {-1.7719 4 3.8497 9}
+
+# The printed verdict and margin of a stretch row, just inside, at and just
+# past its limit, for each stretch sense: above (psrr_dc), under (noise_rms,
+# settling_fast) and within (swing_low), read from print_table's text.
+proc stretch_printed {name value_in_row_unit} {
+    set row [row_named $name]
+    set si [expr {$value_in_row_unit * [kosta::spec::scale_of [dict get $row unit]]}]
+    set judged [kosta::spec::judge_all [list $row] [dict create sch [dict create tt [list [dict get $row figure] $si]]]]
+    set text [kosta_test::capture_stdout { kosta::spec::print_table sc_buffer_1p $judged }]
+    set line [lsearch -inline -regexp [split $text \n] "^$name\\s"]
+    if {![regexp {\s(\S+)\s+(met|MISSED)$} $line -> margin verdict]} { error "unparsed table line '$line'" }
+    list [expr {$margin > 0 ? "+" : $margin < 0 ? "-" : "0"}] $verdict
+}
+foreach name {psrr_dc noise_rms settling_fast swing_low} {
+    set row [row_named $name]
+    set at_verdict [expr {[dict get $row sense] eq "within" ? "met" : "MISSED"}]
+    test spec-stretch-printed-$name-inside "$name ([dict get $row sense] [dict get $row limit]): just inside the limit, the table prints met with a positive margin" -body {
+        stretch_printed $name [just_inside $row]
+    } -result {+ met}
+    test spec-stretch-printed-$name-past "$name: just past the limit, the table prints MISSED with a negative margin" -body {
+        stretch_printed $name [just_past $row]
+    } -result {- MISSED}
+    test spec-stretch-printed-$name-at "$name: at the limit, the table prints $at_verdict (above and under exclude the limit, within includes it)" -body {
+        lindex [stretch_printed $name [dict get $row limit]] 1
+    } -result $at_verdict
+}
+
+# The unmet list prints a stretch row just past its limit as a stretch row
+# that gates nothing; just inside, it is not on the list.
+test spec-stretch-unmet-printed-1 {a stretch row just past its limit at one corner is listed as gating nothing, with its worst figure; just inside everywhere it is not listed} -body {
+    set row [row_named noise_rms]
+    set results {}
+    foreach view {sch pex} {
+        foreach corner [kosta::spec::corner_set] {
+            lappend results [list $view $corner [just_inside $row] 1]
+        }
+    }
+    set inside [dict merge $row [dict create results $results worst [just_inside $row] worst_at sch/tt verdict met]]
+    lset results 0 [list sch tt [just_past $row] 0]
+    set past [dict merge $row [dict create results $results worst [just_past $row] worst_at sch/tt verdict MISSED]]
+    list [kosta::unmet::row_shortfall $inside] [string match "MISSED at sch/tt 400*" [kosta::unmet::row_shortfall $past]]
+} -result {{} 1}
+
 # The mismatch runs judge the CMRR row on the worse of their least and
 # greatest: the least for an at-least row, whichever key holds it.
 foreach {order least greatest} {1 61.0 75.0 2 75.0 61.0} {
@@ -263,6 +367,37 @@ test spec-mismatch-gate-at-1 {the least CMRR of the mismatch runs exactly at the
 test spec-mismatch-gate-refused-1 {mismatch runs whose summary is refused fail the gate with the reason} -body {
     gate_mismatch refused refused
 } -result 1 -output {*check: FAIL: figures refused, sch/mismatch: seed 7 is missing*} -match glob
+
+test spec-mismatch-datasheet-printed-1 {through the gate: the printed datasheet line of DC CMRR has MAX at the mismatch runs' greatest (80 dB, above every corner's 77)} -body {
+    set output [kosta_test::capture_stdout { gate_mismatch datasheet 61.0 }]
+    set line [lsearch -inline -regexp [split $output \n] {^cmrr_dc\s+dB\s}]
+    lassign [regexp -all -inline {\S+} $line] figure unit min min_at typ max max_at
+    list $min $min_at $max $max_at
+} -result {61 sch/mismatch 80 sch/mismatch}
+
+# A stretch row in the met-row record is refused: the gate fails naming it,
+# whether its figure meets the stretch limit or not.
+foreach {case value} {meeting 70 missing 50} {
+    test spec-met-stretch-refused-$case "a stretch row (psrr_dc, figure $value dB) recorded in the met-row record fails the gate: the record holds binding rows only" -body {
+        set build [kosta_test::scratch spec-met-stretch-$case]
+        set figures [dict replace $good psrr_dc $value]
+        write_figures $build sch $figures
+        write_figures $build pex $figures
+        set met [write_met $build {dc_gain psrr_dc} {sch}]
+        kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p $met }
+    } -result 1 -output {*check: FAIL: psrr_dc at sch/tt: a stretch row is recorded in spec/met_rows.txt, which holds binding rows only*} -match glob
+}
+
+test spec-met-stretch-real-1 {the project's met-row record holds binding rows only} -body {
+    set found {}
+    foreach variant [kosta_test::designs] {
+        foreach entry [kosta::spec::recorded_met $variant] {
+            set row [row_named [lindex $entry 0]]
+            if {$row ne "" && [dict get $row kind] ne "binding"} { lappend found "$variant $entry" }
+        }
+    }
+    set found
+} -result {}
 
 test spec-mismatch-missing-key-1 {a mismatch summary without the CMRR extremes is an error} -body {
     kosta::spec::mismatch_figures [dict create cmrr_min 61.0] $table

@@ -18,9 +18,11 @@
 #    midway between two VDS points, and both.
 # 4. The L grid's ends against the models' valid range as the kit states it
 #    (sg13g2_moshv_parm.lib: nmos 0.45 - 10 um, pmos 0.40 - 10 um, the
-#    values of kit-notes).
+#    values the Kit and tool notes for IHP SG13G2 on this machine give in
+#    their section "ngspice with the kit").
 # 5. Physics of the committed tables: at 27 C the pmos's gm_ro exceeds the
-#    nmos's at every shared L, VDS and gm/ID (kit-notes: 3-5x; the tables
+#    nmos's at every shared L, VDS and gm/ID (the kit notes, section
+#    "ngspice with the kit": 3-5x; the tables
 #    give 1.19x at gm/ID 2, VDS 0.6 V, L 0.6 um, and 2.2x to 14x from gm/ID
 #    4 up; checked: above 1x everywhere, at least 2x from gm/ID 4 up); gm_ro
 #    rises with L; ft falls with L; gm_w = gm_id * id_w within 0.1 % (5-digit
@@ -282,7 +284,7 @@ test tables-grids-1 {lengths, temperatures, vds_grid and gm_id_grid give the com
 
 # --- 4. the L grid against the models' valid range -------------------------------
 
-test tables-valid-range-1 {the kit's sg13g2_moshv_parm.lib states the valid L ranges of kit-notes} -body {
+test tables-valid-range-1 {the kit's sg13g2_moshv_parm.lib states the valid L ranges that the kit notes give (section "ngspice with the kit")} -body {
     list [kosta::tables::valid_lengths sg13_hv_nmos] [kosta::tables::valid_lengths sg13_hv_pmos]
 } -result {{0.45 10.0} {0.4 10.0}}
 

@@ -112,7 +112,7 @@ runs of seeds 1 to 30; TYP: pex/tt, the offset's TYP is the mean of the runs):
 | unity-gain frequency | 117.9 MHz (pex/ff_125) | 165.5 MHz | 231.2 MHz (sch/ss_m40) |
 | 0.1 % settling | 17.4 ns (sch/ff) | 21.4 ns | 29.5 ns (pex/ss_m40) |
 | supply current | 570.6 uA (pex/ff_m40) | 573.3 uA | 576.2 uA (sch/ss_125) |
-| DC CMRR | 70.1 dB (sch/ss_125) | 75.7 dB | 78.3 dB (pex/ff_m40) |
+| DC CMRR | 70.1 dB (sch/ss_125) | 75.7 dB | 78.9 dB (mismatch runs, seed 3; at the corners 78.3 dB, pex/ff_m40) |
 | input offset | -1.772 mV (seed 15) | 0.483 mV | 3.850 mV (seed 9) |
 | PSRR+ at DC / 50 kHz | 90.1 / 90.2 dB | 101.1 / 100.8 dB | 111.2 / 110.7 dB (sf) |
 | noise | 315.2 uV (pex/ff_m40) | 344.0 uV | 385.7 uV (sch/ss_125) |
@@ -204,7 +204,7 @@ a fresh clone of the commit that added line_drive_5p):
 
 Mismatch runs (30, seeds 1 to 30, as for sc_buffer_1p): offset mean
 0.473 mV, sigma 1.581 mV, least -2.065 mV (seed 15), greatest 4.040 mV
-(seed 9). Loop crossover in the gain of -1: 24.1 to 45.2 MHz; gain margin
+(seed 9); DC CMRR least 71.0 dB (seed 9), greatest 79.55 dB (seed 3), so the datasheet's DC CMRR runs from 70.1 dB (pex/ss_125) to 79.55 dB (the mismatch runs). Loop crossover in the gain of -1: 24.1 to 45.2 MHz; gain margin
 15.1 to 19.2 dB; the resistive-network phase margin 57.2 to 76.0 degrees
 (labelled, gates nothing). DRC 0 violations, LVS "Circuits match uniquely"
 with no property errors, 46 parasitic capacitors (881.8 fF against 882 fF
@@ -521,8 +521,17 @@ other A0 and beta), and fails a factor of 2 in either pole.
 | 0.1 % settling of H/(2+H) | not printed | 4.818 ns | 4.818 ns |
 | 2 % settling of H/(2+H) | 2.8 ns ("settling time", band not named) | 2.784 ns | 2.784 ns |
 
-Tcl and scipy agree within 1.4e-9. Against the report: the crossover is
-0.18 % above the printed 388 MHz. The phase margin is 76.36 degrees, not 75:
+Tcl and scipy agree within 1.4e-9. Against the report, each figure held to
+the precision it is printed to (half a unit of its last digit: 388 +/- 0.5
+MHz, 75 +/- 0.5 degrees; `spec/proof.tcl`, printed by `make proof`): the
+crossover, 388.69 MHz, is 0.19 MHz outside and misses; the phase margin,
+76.36 degrees, is 0.86 degrees outside and misses. Both stand on the unmet
+list with three recorded attempts (`kosta proof`, each held against scipy in
+`tests/model.test`): A0 5000 (the report's DC gain requirement) gives 388.69
+MHz and 76.36 degrees; A0 4990.57, chosen for the printed crossover, gives
+388.00 MHz and 76.38 degrees; A0 5552.44, chosen for the printed phase
+margin, gives 429.04 MHz and 75.00 degrees. The crossover is 0.18 % above the
+printed 388 MHz at A0 5000. The phase margin is 76.36 degrees, not 75:
 with these two poles the phase margin follows from the crossover alone
 (180 - atan(fc/80 kHz) - atan(fc/1600 MHz)), and at the printed 388 MHz it is
 76.38 degrees, so no A0 gives both printed figures with this model; the
@@ -878,9 +887,13 @@ figures; `tests/independent.test` holds each figure to it within 1 %.
 
 `make unmet` (and CI at the end of every run) prints it: every specification
 row not met in every view (schematic, extracted) at every corner of the set
-(and, for the CMRR row, over the mismatch runs), and every item of
-`spec/not_built.txt`, which walks the KOSTA requirements section by section.
-It is empty only when all are done.
+(and, for the CMRR row, over the mismatch runs), every figure of the Release 1
+proof that misses the report's printed value (with the figure at the proof's
+A0, the three recorded attempts and the analysis; "The proof" above), and
+every item of `spec/not_built.txt`, which walks the KOSTA requirements
+section by section. It is empty only when all are done. Stretch rows stand on
+it marked "gates nothing"; `spec/met_rows.txt` holds binding rows only (a
+stretch row written there fails the check, `tests/spec.test`).
 
 ## Packages
 
