@@ -1,9 +1,27 @@
 # The benches themselves, run on an ideal op-amp whose figures are known in
-# closed form (tests/cases/ideal_opamp.spice): each bench in benches/ is run
-# unchanged (kosta::sim::run_bench) in a run folder whose dut.spice wraps that
-# ideal op-amp instead of the block. The closed-form figures are computed here
-# in Tcl from the op-amp's parameters, with no ngspice. This checks each
-# deck's circuit, its formula, its sense and its sweep, not the block.
+# closed form (tests/cases/ideal_opamp.spice): a deck of benches/ is run
+# unchanged (kosta::sim::run_bench; mismatch.spice as kosta::mc runs it, with
+# -D mc_seed=N) in a run folder whose dut.spice wraps that ideal op-amp
+# instead of the block. The closed-form figures are computed here in Tcl from
+# the op-amp's parameters, with no ngspice. This checks each deck's circuit,
+# its formula, its sense and its sweep, not the block.
+#
+# Decks run here: every deck that measures a figure. op (supply_current),
+# ac_open_loop (dc_gain, ugf), loop_gain (phase_margin, loop_crossover,
+# gain_margin, phase_margin_res), ac_cmrr (cmrr_dc), ac_psrr (psrr_dc,
+# psrr_50k), zout (zout_1k, zout_1meg, zout_10meg), noise (noise_rms) and
+# swing (swing_low, swing_high) are each held to a closed form; mismatch
+# (offset and CMRR of one run) too; of settling, the output steps (within
+# 1 % of the gain of -1's) and which edge settling_0p1 takes. Figures of these
+# decks held to no closed form here: loop_crossover_res, gain_margin_res,
+# settling_rise, settling_fall (only which is longer) and settle_drift_rise /
+# _fall.
+# Decks not run here: op_devices.spice (it reads the schematic's device
+# currents by their names, which the ideal op-amp has not, and measures no
+# figure; tests/recompute_figures.py reads its currents), and gmid_sweep.spice
+# and passives.spice (single kit devices, no op-amp: lib/tables.tcl and
+# lib/passives.tcl run them).
+#
 # Also: the settling figure is the worse edge in both orders, an untrusted
 # final value fails the bench, and halving the settling bench's maximum step
 # on the real schematic moves its figure by under 1 %.
@@ -45,13 +63,15 @@ proc bench_test::run {dir bench} {
 }
 
 # |A(f)| and its phase (rad) of the ideal op-amp (three poles, doublet off).
+# double(): a frequency and a pole both written as integers (1 and 10) would
+# divide as integers.
 proc bench_test::gain_at {params f} {
     variable defaults
     set params [dict merge $defaults $params]
     set mag [dict get $params a0]
     set phase 0.0
     foreach p {p1 p2 p3} {
-        set x [expr {$f / [dict get $params $p]}]
+        set x [expr {double($f) / [dict get $params $p]}]
         set mag [expr {$mag / sqrt(1 + $x * $x)}]
         set phase [expr {$phase - atan($x)}]
     }
@@ -150,6 +170,158 @@ test bench-psrr-1 {ac_psrr.spice on the ideal op-amp: |A(f)|/avdd at DC and at 5
          [expr {abs([dict get $figures psrr_50k] - 20 * log10($a_50k / 0.1)) <= 0.05}] \
          [expr {[dict get $figures psrr_dc] > [dict get $figures psrr_50k] + 10}]
 } -result {1 1 1}
+
+# --- open loop, output impedance, mismatch run ------------------------------------
+# Agreement in a run of this file (sc_buffer_1p's load, in the change that
+# added these tests): dc_gain within 3e-6 of the closed form (the bench prints
+# 6 digits), ugf within 1.1e-4, each zout within 1.7e-6, the mismatch run's
+# offset within 3e-9 and its CMRR within 1e-4 dB. Each tolerance below is
+# far under a factor of 2 and under the gap to the figure at another of the
+# bench's frequencies.
+
+# |A(f)| - 1: positive below the unity-gain frequency.
+proc bench_test::unity_excess {params f} {
+    lassign [gain_at $params $f] mag
+    return [expr {$mag - 1}]
+}
+
+# Closed form of ac_open_loop.spice: v(out) is A(f) (acm 0: a common-mode gain
+# would add acm/2 to the gain from inp alone). The 1 GH / 1 F loop returns
+# 1 / (w^2 L C - 1) of v(out) to inn, 2.5e-11 at 1 Hz, which moves the gain
+# by a0 x 2.5e-11 of itself (2.5e-7 at a0 1e4): left out. dc_gain is
+# |A(low_freq)|, ugf the frequency where |A| falls to 1.
+proc bench_test::open_loop_expected {params} {
+    set low [dict get $kosta::conditions::bench low_freq]
+    lassign [gain_at $params $low] dc_gain
+    return [dict create dc_gain $dc_gain ugf [solve $low 1e10 [list bench_test::unity_excess $params]]]
+}
+
+# p1 at 10 Hz puts low_freq on the first pole's shoulder (|A(1 Hz)| =
+# a0 / sqrt(1.01)), so a gain read at another frequency than low_freq is off:
+# at twice low_freq by 1.5 %, 15 times the tolerance.
+set open_loop_params {a0 1e4 p1 10 p2 1e6 p3 10e9 acm 0}
+set open_loop_figures [bench_test::run [bench_test::ideal_run open-loop $open_loop_params] ac_open_loop]
+set open_loop_expected [bench_test::open_loop_expected $open_loop_params]
+
+test bench-open-loop-1 {ac_open_loop.spice on the ideal op-amp: dc_gain within 0.1 % of |A(low_freq)| (and |A| at twice low_freq 1.5 % away), ugf within 1 % of the closed form} -body {
+    lassign [bench_test::gain_at $open_loop_params [expr {2 * [dict get $kosta::conditions::bench low_freq]}]] gain_2x
+    list [bench_test::close [dict get $open_loop_figures dc_gain] [dict get $open_loop_expected dc_gain] 0.001] \
+         [expr {!([bench_test::close $gain_2x [dict get $open_loop_expected dc_gain] 0.01])}] \
+         [bench_test::close [dict get $open_loop_figures ugf] [dict get $open_loop_expected ugf] 0.01]
+} -result {1 1 1}
+
+test bench-open-loop-sense-1 {a0 doubled: dc_gain and ugf rise by about 2, each to its closed form} -body {
+    set params [dict replace $open_loop_params a0 2e4]
+    set figures [bench_test::run [bench_test::ideal_run open-loop-a0x2 $params] ac_open_loop]
+    set want [bench_test::open_loop_expected $params]
+    list [expr {[dict get $figures dc_gain] > 1.9 * [dict get $open_loop_figures dc_gain]}] \
+         [expr {[dict get $figures ugf] > 1.9 * [dict get $open_loop_figures ugf]}] \
+         [bench_test::close [dict get $figures dc_gain] [dict get $want dc_gain] 0.001] \
+         [bench_test::close [dict get $figures ugf] [dict get $want ugf] 0.01]
+} -result {1 1 1 1}
+
+# Closed form of zout.spice on the ideal op-amp: 1 A into out meets the
+# op-amp's output, -A(f) v(inn) behind rout + 1e-6 ohm with v(inn) = v(out)/2
+# (equal network halves to inp's AC ground), the variant's load, and the
+# network, two halves of rnet || cnet in series:
+# Zout = 1 / ((1 + A/2) / Ro + 1/RL + j w CL + 1/(2 rnet) + j w cnet/2) (acm 0).
+proc bench_test::zout_expected {params f} {
+    variable defaults
+    variable pi
+    set params [dict merge $defaults $params]
+    set variant [kosta::load_variant sc_buffer_1p]
+    set w [expr {2 * $pi * $f}]
+    set ro [expr {[dict get $params rout] + 1e-6}]
+    set rnet [dict get $kosta::conditions::bench rnet]
+    set cnet [dict get $kosta::conditions::bench cnet]
+    lassign [gain_at $params $f] mag phase
+    set re [expr {(1 + $mag * cos($phase) / 2) / $ro + 1 / (2 * $rnet)}]
+    set im [expr {($mag * sin($phase) / 2) / $ro + $w * [dict get $variant load_c] + $w * $cnet / 2}]
+    if {[dict get $variant load_r] ne "none"} { set re [expr {$re + 1.0 / [dict get $variant load_r]}] }
+    return [expr {1 / sqrt($re * $re + $im * $im)}]
+}
+
+# The three figures and their frequencies (spec/conditions.tcl).
+set zout_at {zout_1k zout_f1 zout_1meg zout_f2 zout_10meg zout_f3}
+# With rout 100 ohm and p1 10 kHz the three closed-form values are about
+# 0.02, 2 and 20 ohm: at least 5 times apart, so any two swapped are off by
+# far more than the 1 % tolerance.
+set zout_params {a0 1e4 p1 10e3 p2 1e9 p3 10e9 acm 0 rout 100}
+set zout_figures [bench_test::run [bench_test::ideal_run zout $zout_params] zout]
+
+test bench-zout-1 {zout.spice on the ideal op-amp: zout_1k, zout_1meg and zout_10meg each within 1 % of the closed form at its own frequency; the closed forms at least 5 times apart} -body {
+    set out {}
+    set wanted {}
+    foreach {name condition} $zout_at {
+        set want [bench_test::zout_expected $zout_params [dict get $kosta::conditions::bench $condition]]
+        lappend out [bench_test::close [dict get $zout_figures $name] $want 0.01]
+        lappend wanted $want
+    }
+    lassign $wanted z1 z2 z3
+    lappend out [expr {$z2 > 5 * $z1 && $z3 > 5 * $z2}]
+} -result {1 1 1 1}
+
+test bench-zout-sense-1 {rout doubled raises each of the three, each to its closed form} -body {
+    set params [dict replace $zout_params rout 200]
+    set figures [bench_test::run [bench_test::ideal_run zout-routx2 $params] zout]
+    set out {}
+    foreach {name condition} $zout_at {
+        set want [bench_test::zout_expected $params [dict get $kosta::conditions::bench $condition]]
+        lappend out [expr {[dict get $figures $name] > 1.5 * [dict get $zout_figures $name]}] \
+            [bench_test::close [dict get $figures $name] $want 0.01]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+# mismatch.spice on the ideal op-amp (no mismatch draw there: setseed and
+# reset change nothing). Its output is vmid + a0 (vd + (acm/a0)(vc - vmid)),
+# vd = v(inp) - v(inn), vc their mean. The bench holds inn at vcm and its
+# servo (gain 1000) sets vd = -1000 (v(out) - vcm), so the offset is
+# vd = (vcm - vmid)(1 - acm) / (a0 + acm/2 + 1/1000), of the sign of
+# vcm - vmid; the CMRR is (a0 + acm/2) / acm (the servo moves it by about
+# 0.002 dB at 1 Hz, as the deck's head says).
+proc bench_test::mismatch_expected {params} {
+    variable defaults
+    set params [dict merge $defaults $params]
+    dict with params {
+        set vcm $kosta::conditions::common_mode
+        set offset [expr {($vcm - $vmid) * (1 - $acm) / ($a0 + $acm / 2.0 + 1e-3)}]
+        set cmrr [expr {20 * log10(($a0 + $acm / 2.0) / $acm)}]
+    }
+    return [list $offset $cmrr]
+}
+
+# Runs mismatch.spice (seed 1) in a run folder; returns {offset cmrr} as printed.
+proc bench_test::run_mismatch {dir} {
+    file copy -force [file join $::kosta_test_root benches mismatch.spice] [file join $dir mismatch.spice]
+    set log [kosta::run_logged $dir mismatch.log ngspice -b -D mc_seed=1 mismatch.spice]
+    set text [kosta::read_file $log]
+    set failure [kosta::sim::failure_line $text]
+    if {$failure ne ""} { error "mismatch.spice on the ideal op-amp: $failure" }
+    set figures {}
+    foreach name {mc_offset mc_cmrr} {
+        if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value]} { error "mismatch.spice on the ideal op-amp: no $name" }
+        lappend figures $value
+    }
+    return $figures
+}
+
+test bench-mismatch-1 {mismatch.spice on the ideal op-amp: the offset within 0.1 % of the closed form for the output's zero-input level 100 mV under and over vcm (so of either sign), the CMRR within 0.05 dB, a larger acm lowers it} -body {
+    set out {}
+    set mismatch_got [dict create]
+    foreach {name params} {
+        under {a0 1e3 vmid 0.5 acm 0.5}
+        over  {a0 1e3 vmid 0.7 acm 0.5}
+        acm5  {a0 1e3 vmid 0.5 acm 5}
+    } {
+        lassign [bench_test::run_mismatch [bench_test::ideal_run mismatch-$name $params]] offset cmrr
+        lassign [bench_test::mismatch_expected $params] want_offset want_cmrr
+        lappend out [bench_test::close $offset $want_offset 0.001] [expr {abs($cmrr - $want_cmrr) <= 0.05}]
+        dict set mismatch_got $name [list $offset $cmrr]
+    }
+    lappend out [expr {[lindex [dict get $mismatch_got under] 0] > 0 && [lindex [dict get $mismatch_got over] 0] < 0}] \
+        [expr {[lindex [dict get $mismatch_got acm5] 1] < [lindex [dict get $mismatch_got under] 1] - 10}]
+} -result {1 1 1 1 1 1 1 1}
 
 # --- noise ---------------------------------------------------------------------
 
