@@ -687,14 +687,23 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
 exit code; a skipped test counts as failed, and so does a file that crashes
 (`tests/runner.test` runs the runner on small files to show each).
 
-- **Benches** (`tests/benches.test`): each bench deck, unchanged, run on an
-  ideal op-amp (`tests/cases/ideal_opamp.spice`) whose figures are known in
-  closed form, computed in Tcl: phase margin within 0.3 degrees, crossover
-  within 1 %, gain margin within 0.3 dB, supply current, CMRR, PSRR+ at DC and
-  at 50 kHz (not swapped), noise within 1 %, swing on unequal rails within 2 mV
-  (not swapped). The settling figure is the longer edge with either edge the
-  slow one, an untrusted final value fails the bench, and halving the maximum
-  step on the real schematic moves the figure by under 1 %.
+- **Benches** (`tests/benches.test`): every bench deck that measures a
+  figure, unchanged, run on an ideal op-amp (`tests/cases/ideal_opamp.spice`)
+  whose figures are known in closed form, computed in Tcl: phase margin within
+  0.3 degrees, crossover within 1 %, gain margin within 0.3 dB; supply
+  current; DC gain within 0.1 % and unity-gain frequency within 1 % (a0
+  doubled moves both); output impedance at 1 kHz, 1 MHz and 10 MHz, each
+  within 1 % at its own frequency (the three at least 5 times apart, so not
+  swapped; rout doubled raises each); CMRR; PSRR+ at DC and at 50 kHz (not
+  swapped); noise within 1 %; swing on unequal rails within 2 mV (not
+  swapped); one mismatch run's offset (within 0.1 %, of either sign) and
+  CMRR (within 0.05 dB). Held to no closed form: loop_crossover_res,
+  gain_margin_res, each edge's settling time (only which edge is longer) and
+  the settle drifts. Not run on the ideal op-amp: `op_devices.spice` (it reads
+  the schematic's devices by name), `gmid_sweep.spice` and `passives.spice`
+  (single kit devices). The settling figure is the longer edge with either
+  edge the slow one, an untrusted final value fails the bench, and halving
+  the maximum step on the real schematic moves the figure by under 1 %.
 - **Specification** (`tests/spec.test`): a figure just past each binding row's
   limit in one view while every other figure passes fails, naming row and
   view; the same at the limit passes; the same at one corner (ff_125 in the
@@ -704,8 +713,12 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   provenance line) and an unnamed figure fail; bench logs with each failure
   line fail. The worst over corners and where it was found, the datasheet's
   least and greatest, and the mismatch figure of the CMRR row are each tested
-  on unequal inputs in both orders; the stretch senses (above, under, within)
-  with their margins on each side of the limit.
+  on unequal inputs in both orders; the printed datasheet line's MIN and MAX,
+  the printed offset MIN and MAX, and the DC CMRR range with both ends of the
+  mismatch runs are read from the printed text in both orders; the stretch
+  senses (above, under, within) with their margins on each side of the limit,
+  and their printed verdicts just inside, at and just past it; a stretch row
+  in `spec/met_rows.txt` fails the check.
 - **Corners** (`tests/corners.test`): each corner is really loaded: the
   threshold of M5 and M7 read from the operating point orders ss > tt > ff,
   sf and fs skew the two devices apart, and -40 / 125 C move it the right way
@@ -719,9 +732,21 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   seeds in two build folders with 1 and 2 workers give identical figures; a
   missing, duplicated, garbled or failed run fails the summary, naming its
   seed; the least and greatest (with their seeds) on unequal inputs in both
-  orders; `make mc N=3 SEED=40` writes the PNG; a closed-loop follower deck
-  (`tests/cases/mc_closed_loop.spice`) gives each seed's offset within 2 uV
-  and CMRR within 0.1 dB.
+  orders, both as returned and as printed (copies of `lib/mc.tcl` with least
+  and greatest swapped in `figures_text`, `summary` or `extremes` fail);
+  `make mc N=3 SEED=40` writes the PNG. An independent deck
+  (`tests/cases/mc_closed_loop.spice`) takes, per seed, the offset of a
+  follower and the DC CMRR from DC operating points with the loop opened
+  (Adm and Acm by central differences, computed in Tcl; no AC analysis), on
+  sc_buffer_1p's listed run of the test and on line_drive_5p's runs of the
+  main job: offset within 2 uV (largest 0.68 / 1.10 uV, ratio 0.34 / 0.55 on
+  sc_buffer_1p / line_drive_5p), CMRR within 0.05 dB (largest 0.0069 /
+  0.0218 dB, ratio 0.14 / 0.44). A factor of 2, a negated figure, and the
+  least and greatest seeds swapped are each caught on both designs. The pair
+  shares `setup.spice`, the netlist, the kit's models and mismatch draw,
+  ngspice's operating-point solver and the definitions of both figures, so it
+  cannot catch a wrong corner or condition, netlist or model, or a
+  definition both take wrongly.
 - **DRC**: a metal spacing one grid step under M5.b fails and a case exactly at
   the rule passes (`tests/cases/drc_metal_spacing_at_rule.patch`, not a bug);
   empty, truncated and damaged reports fail; the spacing fault and the
@@ -800,14 +825,21 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   comparison flagging each figure 0.11 % off on either side and not 0.09 %; each
   formula against computations written out in the test; the pole-pair search; a scipy script
   that prints garbage, a missing figure, NaN, a non-zero exit or a missing
-  python3 or scipy fail the comparison.
+  python3 or scipy fail the comparison. The proof's report figures and poles
+  are read from the report's text; the proof's judgement (half a unit of the
+  printed digit) just inside and just past on each side; the three attempts
+  against scipy; `kosta proof` and the unmet list print the verdicts.
 - **Independent simulations** (`tests/independent.test`): see below.
 - **Requirements** (`tests/requirements.test`): every limit, sense and unit,
   the supply, the common mode, the load of each variant (sc_buffer_1p 1 pF;
   line_drive_5p 5 pF in parallel with 5 kOhm), the variants themselves and
-  the corner libraries are read from the KOSTA requirements' text and
-  compared with the project's; edited copies of the text must each show
-  their difference.
+  the corner libraries, and the bench conditions the requirements state (the
+  500 to 700 mV step, the noise band 10 kHz to 500 MHz, the 0.1 % settling
+  band, the gain of 1000 of the swing levels, the 50 kHz of PSRR+) are read
+  from the KOSTA requirements' text and compared with the project's; edited
+  copies of the text, and the project's conditions changed in the test (for
+  example noise_fstop 50 MHz, settle_band 2e-3), must each show their
+  difference.
 
 ### Independent simulations
 
