@@ -5,14 +5,22 @@ run in a run folder beside setup.spice and dut.spice) and computed here from
 the raw data those decks write with wrdata. No ngspice meas is used; every
 interpolation, integral and difference is this script's own.
 
-  supply_current       supply_tran.spice: mean of -i(vdd) over a 1 us transient
-                       at rest (trapezoidal integral in time / duration)
+  supply_current       supply_powerup.spice: a transient from power-up (vdd,
+                       the reference current and the input ramped from 0 with
+                       uic, no operating point); the mean of -i(vdd) over the
+                       run's last third (trapezoidal integral in time /
+                       duration). The mean over the middle third must agree
+                       with it within 1e-5 relative, or the run did not reach
+                       rest and the script fails.
   dc_gain, cmrr_dc, psrr_dc
-                       dc_servo.spice: central differences of DC operating
-                       points with out held by an ideal servo: dVout/dVd,
-                       |dVcm/dVd|, |dVdd/dVd| (Vd = v(inp) - v(inn)); CMRR and
-                       PSRR in dB. Also printed: the same at twice the step
-                       (*_wide) and at the looser tolerance setting (*_loose).
+                       dc_servo.spice: DC operating points with out held by
+                       an ideal servo, nine per sweep; dVout/dVd, |dVcm/dVd|,
+                       |dVdd/dVd| (Vd = v(inp) - v(inn)) from the central
+                       differences over +-h and +-2h extrapolated to a step of
+                       zero (Richardson: (4 D(h) - D(2h)) / 3, which removes
+                       the h^2 term); CMRR and PSRR in dB. Also printed: the
+                       same from +-2h and +-4h (*_wide) and at the looser
+                       tolerance setting (*_loose).
   ugf                  ugf_inn_drive.spice: |v(out)/v(inn)| falls through 1
                        (log |H| linear in log f between grid points)
   phase_margin, loop_crossover, gain_margin (and *_res, resistive network)
@@ -27,11 +35,16 @@ interpolation, integral and difference is this script's own.
                        *_simple, the same from T = -H/(1+H) of the input run
                        alone, where its crossings exist
   settling_rise, settling_fall, settling_0p1, output_step_rise, output_step_fall
-                       settling_gear.spice: per edge, the final value at the end
-                       of the hold (2 settle_window after the edge starts), the
-                       band settle_band |step|, the last exit from the band
-                       (linear interpolation in time); settling_0p1 is the
-                       larger edge; output steps are signed (final - start)
+                       settling_gear.spice: per edge, the bench's definitions
+                       on the Gear run's waveform: the final value one
+                       settle_window after the edge starts, the band
+                       settle_band |step|, the last exit from the band before
+                       that time (linear interpolation in time); settling_0p1
+                       is the larger edge; output steps are signed (final -
+                       start); settle_drift_rise, settle_drift_fall: |v(out)
+                       at 2 settle_window - the final value| in bands; a drift
+                       of trust_band or more fails, as the bench refuses such
+                       an edge
   psrr_50k             psrr_closed.spice: closed loop, A = -v(out)/v(inn) from
                        the input run, Avdd = v(out) + A v(inn) from the vdd run,
                        PSRR+ = 20 log10 |A/Avdd| at psrr_freq (dB linear in
@@ -56,8 +69,13 @@ interpolation, integral and difference is this script's own.
 Bench conditions (step_start, settle_window, ...) are read from the run
 folder's setup.spice (.param lines).
 
-Usage: independent_figures.py RUN_FOLDER   (prints "name value" lines; exits
-non-zero with a message naming the file on a missing or garbled raw file)
+Figure groups, one deck each (GROUPS below): supply, dc, ugf, loop,
+settling, psrr, zout, noise, swing.
+
+Usage: independent_figures.py RUN_FOLDER [GROUP ...]   (the named groups, or
+every group when none is named; prints "name value" lines; exits non-zero with
+a message naming the file on a missing or garbled raw file of a group it
+computes, and exits 2 on a group it does not know)
 """
 import math
 import re
@@ -183,38 +201,60 @@ def cross_log(f, mag, i, level):
 
 # --- figures --------------------------------------------------------------------
 
+def trapezoid_mean(time, values):
+    """The mean of values over time (trapezoidal integral / duration)."""
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time))) / (time[-1] - time[0])
+
+
 def supply_current(run):
-    path, t = read_raw(run, "indep_supply.txt", "supply_tran.spice")
+    path, t = read_raw(run, "indep_supply.txt", "supply_powerup.spice")
     time = vector(path, t, "time")
     idd = vector(path, t, "idd")
     increasing(path, time)
-    area = float(np.sum(0.5 * (idd[1:] + idd[:-1]) * np.diff(time)))
-    return {"supply_current": area / (time[-1] - time[0])}
+    end = time[-1]
+    late = time >= 2 * end / 3
+    middle = (time >= end / 3) & (time <= 2 * end / 3)
+    if np.count_nonzero(late) < 10 or np.count_nonzero(middle) < 10:
+        raise Failure(f"raw file {path}: fewer than 10 points in a third of the run")
+    current = trapezoid_mean(time[late], idd[late])
+    earlier = trapezoid_mean(time[middle], idd[middle])
+    # The power-up must have reached rest: the two thirds' means agree.
+    if abs(earlier - current) > 1e-5 * abs(current):
+        raise Failure(f"raw file {path}: not at rest: mean -i(vdd) {earlier:.9g} A over the middle third, "
+                      f"{current:.9g} A over the last")
+    return {"supply_current": current}
 
 
 def dc_figures(run):
+    """Each sweep holds 9 operating points, the nominal one in the middle and
+    steps of h to either side. D(k) is the central difference over +-k steps;
+    a figure is (4 D(1) - D(2)) / 3, its _wide twin (4 D(2) - D(4)) / 3."""
     out = {}
     for setting, suffix in (("2", ""), ("1", "_loose")):
-        diffs = {}
+        slopes = {}
         for sweep in ("target", "cm", "vdd"):
             path, t = read_raw(run, f"indep_dc_{sweep}_{setting}.txt", "dc_servo.spice")
-            vout = vector(path, t, "v(out)", 5)
-            vinp = vector(path, t, "v(inp)", 5)
-            vinn = vector(path, t, "v(inn)", 5)
-            vdd = vector(path, t, "v(vdd)", 5)
+            vout = vector(path, t, "v(out)", 9)
+            vinp = vector(path, t, "v(inp)", 9)
+            vinn = vector(path, t, "v(inn)", 9)
+            vdd = vector(path, t, "v(vdd)", 9)
             vd = vinp - vinn
             moved = {"target": vout, "cm": vinp, "vdd": vdd}[sweep]
-            for span, (a, b) in (("", (1, 3)), ("_wide", (0, 4))):
-                dvd = vd[b] - vd[a]
+            centre = 4
+            diff = {}
+            for k in (1, 2, 4):
+                dvd = vd[centre + k] - vd[centre - k]
                 if dvd == 0:
                     raise Failure(f"raw file {path}: Vd does not move over the sweep")
-                diffs[sweep + span] = (moved[b] - moved[a]) / dvd
+                diff[k] = (moved[centre + k] - moved[centre - k]) / dvd
+            slopes[sweep] = (4 * diff[1] - diff[2]) / 3
+            slopes[sweep + "_wide"] = (4 * diff[2] - diff[4]) / 3
         for span in ("", "_wide"):
             if span and suffix:
                 continue
-            out["dc_gain" + span + suffix] = diffs["target" + span]
-            out["cmrr_dc" + span + suffix] = 20 * math.log10(abs(diffs["cm" + span]))
-            out["psrr_dc" + span + suffix] = 20 * math.log10(abs(diffs["vdd" + span]))
+            out["dc_gain" + span + suffix] = slopes["target" + span]
+            out["cmrr_dc" + span + suffix] = 20 * math.log10(abs(slopes["cm" + span]))
+            out["psrr_dc" + span + suffix] = 20 * math.log10(abs(slopes["vdd" + span]))
     return out
 
 
@@ -306,6 +346,10 @@ def loop_figures(run, params, network, suffix):
 
 
 def settling(run, params):
+    """Per edge, the bench's definitions (benches/settling.spice) on the Gear
+    run's waveform: the final value one settle_window after the edge starts,
+    the band settle_band |step| around it, the last exit from the band before
+    that time; the drift from one window to two, in bands."""
     path, t = read_raw(run, "indep_settling.txt", "settling_gear.spice")
     time = vector(path, t, "time")
     vout = vector(path, t, "vout")
@@ -313,27 +357,34 @@ def settling(run, params):
     start = param(params, "step_start")
     window = param(params, "settle_window")
     band_fraction = param(params, "settle_band")
+    trust = param(params, "trust_band")
     out = {}
     for edge, t_edge in (("rise", start), ("fall", start + 2 * window)):
-        t_end = t_edge + 2 * window
-        if time[-1] < t_end:
-            raise Failure(f"raw file {path}: ends at {time[-1]:g} s, before the {edge} hold ends ({t_end:g} s)")
+        t_final = t_edge + window
+        t_hold = t_edge + 2 * window
+        if time[-1] < t_hold:
+            raise Failure(f"raw file {path}: ends at {time[-1]:g} s, before the {edge} hold ends ({t_hold:g} s)")
         v_start = float(np.interp(t_edge, time, vout))
-        v_final = float(np.interp(t_end, time, vout))
+        v_final = float(np.interp(t_final, time, vout))
         step = v_final - v_start
         band = band_fraction * abs(step)
-        inside = (time > t_edge) & (time < t_end)
-        tt = np.concatenate(([t_edge], time[inside], [t_end]))
+        inside = (time > t_edge) & (time < t_final)
+        tt = np.concatenate(([t_edge], time[inside], [t_final]))
         dev = np.abs(np.concatenate(([v_start], vout[inside], [v_final])) - v_final) - band
         outside = np.nonzero(dev > 0)[0]
         if len(outside) == 0:
             raise Failure(f"raw file {path}: {edge} edge: v(out) never leaves the band")
         k = outside[-1]
         if k == len(tt) - 1:
-            raise Failure(f"raw file {path}: {edge} edge: v(out) is outside the band at the end of the hold")
+            raise Failure(f"raw file {path}: {edge} edge: v(out) is outside the band at the final value's time")
         t_cross = tt[k] + (tt[k + 1] - tt[k]) * dev[k] / (dev[k] - dev[k + 1])
+        drift = abs(float(np.interp(t_hold, time, vout)) - v_final) / band
+        if drift >= trust:
+            raise Failure(f"raw file {path}: {edge} edge: v(out) moved by {drift:g} bands between one and two "
+                          f"windows (trust_band {trust:g})")
         out["settling_" + edge] = t_cross - t_edge
         out["output_step_" + edge] = step
+        out["settle_drift_" + edge] = drift
     out["settling_0p1"] = max(out["settling_rise"], out["settling_fall"])
     return out
 
@@ -419,24 +470,38 @@ def swing(run, params):
     return out
 
 
+# Group -> the function that computes its figures from a run folder and the
+# parameters of its setup.spice.
+GROUPS = {
+    "supply": lambda run, params: supply_current(run),
+    "dc": lambda run, params: dc_figures(run),
+    "ugf": lambda run, params: ugf(run),
+    "loop": lambda run, params: {**loop_figures(run, params, "cap", ""),
+                                 **loop_figures(run, params, "res", "_res")},
+    "settling": settling,
+    "psrr": psrr_50k,
+    "zout": zout,
+    "noise": noise_rms,
+    "swing": swing,
+}
+
+
 def main():
-    if len(sys.argv) != 2:
+    if len(sys.argv) < 2:
         sys.stderr.write(__doc__)
         return 2
     run = Path(sys.argv[1])
+    groups = sys.argv[2:] or list(GROUPS)
+    unknown = [g for g in groups if g not in GROUPS]
+    if unknown:
+        sys.stderr.write(f"independent_figures: unknown group(s) {', '.join(unknown)} "
+                         f"(known: {', '.join(GROUPS)})\n")
+        return 2
     try:
         params = read_params(run)
         figures = {}
-        figures.update(supply_current(run))
-        figures.update(dc_figures(run))
-        figures.update(ugf(run))
-        figures.update(loop_figures(run, params, "cap", ""))
-        figures.update(loop_figures(run, params, "res", "_res"))
-        figures.update(settling(run, params))
-        figures.update(psrr_50k(run, params))
-        figures.update(zout(run, params))
-        figures.update(noise_rms(run, params))
-        figures.update(swing(run, params))
+        for group in groups:
+            figures.update(GROUPS[group](run, params))
     except Failure as failure:
         sys.stderr.write(f"independent_figures: {failure}\n")
         return 1

@@ -4,20 +4,31 @@
 * servo closes the loop at DC: Eservo sets inn = inp + 100 (v(out) - v(target)),
 * so out sits at the target (vcm) to within v(inp)-v(inn) / 100, and the
 * script uses the operating points' own v(out), v(inp), v(inn), v(vdd).
-* Three DC sweeps of five points each, central differences at two step sizes
-* (the script prints both):
-*   Vtarget: vcm +- 1 mV, +- 2 mV       dc_gain = dVout / dVd
-*   Vcm (inp, and so inn): +- 10 mV, +- 20 mV    cmrr_dc = |dVcm / dVd|
-*   Vdd: vsup +- 10 mV, +- 20 mV        psrr_dc = |dVdd / dVd|
+* Three DC sweeps of nine points each, the nominal value in the middle:
+*   Vtarget: vcm +- 1, 2, 3, 4 mV       dc_gain = dVout / dVd
+*   Vcm (inp, and so inn): +- 10 ... 40 mV    cmrr_dc = |dVcm / dVd|
+*   Vdd: vsup +- 10 ... 40 mV           psrr_dc = |dVdd / dVd|
 * with Vd = v(inp) - v(inn) (out is held, so Vd moves to cancel the
-* disturbance). Vd moves by tens of nV over a supply step, so each sweep runs
-* at two tolerance settings, 1: reltol 1e-8, vntol 1e-11, abstol 1e-14 and
+* disturbance). The script takes central differences over +-1, 2 and 4
+* steps and extrapolates the first two to a step of zero (Richardson); the
+* second and third give the same at twice the step, printed as *_wide. (With
+* the plain central difference over +-10 mV, psrr_dc at line_drive_5p pex/sf,
+* 116.4 dB, moved by 0.016 dB between +-10 and +-20 mV: a sweep of 5 mV
+* steps to +-40 mV there gave D(h) = D(0) + 5.5e-5 dB/mV^2 h^2 at both
+* settings, the curvature of the supply dependence, not solver noise.)
+* Vd moves by tens of nV over a supply step, so each sweep runs at two
+* tolerance settings, 1: reltol 1e-8, vntol 1e-11, abstol 1e-14 and
 * 2: reltol 1e-10, vntol 1e-13, abstol 1e-16, written to separate files; the
-* script prints the figures of both. (Tighter settings were tried once on
-* sc_buffer_1p: reltol 1e-11, vntol 1e-14, abstol 1e-17 converged on the
-* schematic and gave setting 2's figures to 7 digits, and did not converge on
-* the extracted netlist; 100 times tighter than 2 did not converge on the
-* schematic.) Load: the variant's.
+* script prints the figures of both. The iteration limits (itl1, itl2 1000)
+* are raised at both: with ngspice's defaults the operating point at a
+* sweep's first point did not converge at setting 2 (gmin and source
+* stepping and the transient op failed) on sc_buffer_1p pex/tt_125 with the
+* earlier five-point sweeps, and at 8 of the 44 design/view/corners with
+* these nine-point sweeps; with the raised limits all 44 converged. (Tighter settings were
+* tried once on sc_buffer_1p: reltol 1e-11, vntol 1e-14, abstol 1e-17
+* converged on the schematic and gave setting 2's figures to 7 digits, and
+* did not converge on the extracted netlist; 100 times tighter than 2 did not
+* converge on the schematic.) Load: the variant's.
 * Run folder: setup.spice and dut.spice as written by kosta::sim::prepare_run.
 
 .include setup.spice
@@ -40,24 +51,24 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 set numdgt=15
-* Each sweep starts two steps below the nominal value and stops half a step
-* past two steps above it, so that rounding cannot drop its last point.
+* Each sweep starts four steps below the nominal value and stops half a step
+* past four steps above it, so that rounding cannot drop its last point.
 foreach setting 1 2
   if $setting = 1
-    option reltol=1e-8 vntol=1e-11 abstol=1e-14
+    option reltol=1e-8 vntol=1e-11 abstol=1e-14 itl1=1000 itl2=1000
   else
-    option reltol=1e-10 vntol=1e-13 abstol=1e-16
+    option reltol=1e-10 vntol=1e-13 abstol=1e-16 itl1=1000 itl2=1000
   end
-  let lo = vcm - 2e-3
-  let hi = vcm + 2.05e-3
+  let lo = vcm - 4e-3
+  let hi = vcm + 4.05e-3
   dc vtarget $&lo $&hi 1e-3
   wrdata indep_dc_target_{$setting}.txt v(out) v(inp) v(inn) v(vdd)
-  let lo = vcm - 20e-3
-  let hi = vcm + 20.5e-3
+  let lo = vcm - 40e-3
+  let hi = vcm + 40.5e-3
   dc vcm $&lo $&hi 10e-3
   wrdata indep_dc_cm_{$setting}.txt v(out) v(inp) v(inn) v(vdd)
-  let lo = vsup - 20e-3
-  let hi = vsup + 20.5e-3
+  let lo = vsup - 40e-3
+  let hi = vsup + 40.5e-3
   dc vdd $&lo $&hi 10e-3
   wrdata indep_dc_vdd_{$setting}.txt v(out) v(inp) v(inn) v(vdd)
 end

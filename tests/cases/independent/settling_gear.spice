@@ -4,9 +4,14 @@
 * steps and the same load), integrated differently: Gear's method
 * (.options method=gear) and a maximum step of 40 ps (the bench: trapezoidal,
 * tran_maxstep 20 ps). The deck measures nothing: it writes time and v(out),
-* and tests/independent_figures.py takes each edge's final value at the end of
-* its hold (twice settle_window after the edge starts), the value at the edge
-* start, the band and the last exit from it with its own interpolation.
+* and tests/independent_figures.py takes, with its own interpolation and the
+* bench's definitions, each edge's final value one settle_window after the
+* edge starts, the value at the edge start, the band and the last exit from
+* it, and the drift of v(out) from one window to two (the end of the hold).
+* (Reading the final value at the end of the hold instead moved the last exit
+* by a whole ringing lobe at some corners: 28.82 against 24.21 ns on the
+* rising edge of sc_buffer_1p pex/ss_m40, both read from one run of this deck
+* in the run of tests/independent.test that added the extreme view/corners.)
 * Run folder: setup.spice and dut.spice as written by kosta::sim::prepare_run.
 
 .include setup.spice

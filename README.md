@@ -846,60 +846,74 @@ exit code; a skipped test counts as failed, and so does a file that crashes
 Each figure is held to a second simulation that reaches it by another method
 and shares no measurement code: the decks in `tests/cases/independent/`, run
 in a run folder of their own, and `tests/independent_figures.py`, which
-computes each figure from the raw data they write. Both designs
-(sc_buffer_1p and line_drive_5p), both views, at the typical corner and at
-ff_125 (mos_ff, res_bcs, cap_bcs, 125 C); the other nine corners are not held
-to a second simulation, and most worst-corner figures in the tables come from
-those nine (the review issue that follows this work takes that up).
-What every pair shares: the view's netlist, `setup.spice` (corner, supply,
-bench conditions, load), the kit's models and ngspice itself. The tolerances
-were set at least five times the largest disagreement measured on the
-bench-chosen design; they were not changed since, and the ratios are now
-thinner for some pairs (below). Tests feed doubled, swapped, wrong-sense and
-min-for-max figures to the comparison, on each design, which must catch them
-(head comment of `tests/independent.test` for each tolerance). With
-line_drive_5p's 5 kOhm load, the decks that hold out with a servo (dc_servo,
-ugf_inn_drive) hold it at the common mode where the bench's out sits about
-0.5 mV lower; the resistor's current then differs by about 0.1 uA of its
-120 uA (the DC gain still agreed within 0.023 %).
+computes each figure from the raw data they write. `tests/independent.test`
+reads the project's figures from the build the main job wrote
+(`tests/flow.test` runs `bin/kosta all` for both designs before it: every
+corner, both views); a design whose build is missing, stale (figures not
+made from the view's current netlist) or garbled fails tests that name it.
+Every deck runs at tt and ff_125 in both views. At every other view and
+corner where a reported extreme of a figure lies (the specification table's
+worst and the datasheet's MIN and MAX, read from that build, so they follow
+the design), the decks of those figures run too: in the run of this file at
+commit d953c02 (with its changes) that added 11 view/corners for
+sc_buffer_1p and 12 for line_drive_5p (125 deck runs; the list is in the
+test's head). Extremes that lie on the mismatch runs are held by
+`tests/mc.test`'s own deck (both designs). Every figure of the specification
+rows and of `spec/figures.txt` has a pair, the settling drift included. Each
+run folder's `setup.spice`, and the bench's, is compared with
+`spec/conditions.tcl` and the variant's load.
+
+What every pair shares: the view's netlist, `setup.spice`, the kit's models
+and ngspice itself; each figure's definition is shared on purpose (the
+settling pair reads the final value one window after the edge, as the
+bench). Two pairs share more. The noise pair is ngspice's `.noise` analysis
+with the models' noise sources, on another grid and with another integral:
+it catches grid, band, integral, unit and circuit errors, not an error in
+that analysis or in the device noise models; a second method (transient
+noise, or each device's noise carried to out by an AC run of its own) was
+neither built nor tried, and the unmet list names it. The supply pair
+reaches rest from power-up by time integration, with no operating point: it
+catches an operating point on another solution or a wrong current read, not
+an error in the models' DC currents.
 
 | figure | bench | independent deck: method |
 |---|---|---|
-| supply current | op: -i(vdd) at the operating point | supply_tran: mean of -i(vdd) over a 1 us transient at rest |
-| DC gain, DC CMRR, DC PSRR+ | AC ratios at 1 Hz, open loop | dc_servo: out held at vcm by an ideal DC servo; central differences of operating points |
+| supply current | op: -i(vdd) at the DC operating point | supply_powerup: every node from 0 V (no operating point), supplies and input ramped up; mean of -i(vdd) over 20 to 30 us |
+| DC gain, DC CMRR, DC PSRR+ | AC ratios at 1 Hz, open loop | dc_servo: out held at vcm by an ideal DC servo; central differences of operating points extrapolated to a zero step |
 | unity-gain frequency | AC on inp | ugf_inn_drive: AC on inn, inp from a DC-only servo, crossing found in Python |
 | phase margin, crossover, gain margin (and the resistive network's) | Tian's double injection | loop_closed: two closed-loop runs (input driven, current forced into out), the amplifier's 2-port admittances, Bode's return ratio with the network and load |
-| 0.1 % settling per edge, the worse edge, output step per edge | trapezoidal, 20 ps, ngspice meas | settling_gear: Gear, 40 ps, final value at twice the window, band crossing in Python |
+| 0.1 % settling per edge, the worse edge, output step per edge, settling drift | trapezoidal, 20 ps, ngspice meas | settling_gear: Gear, 40 ps; the bench's definitions (final value one window after the edge), band crossing and drift in Python |
 | PSRR+ at 50 kHz | open loop, Adm/Avdd | psrr_closed: loop closed; A and Avdd from an input run and a vdd run |
 | output impedance | 1 A into out | zout_force: AC voltage forced onto out through 1 F, Z = V/I |
 | noise | linear grid, ngspice's integral | noise_log: 1000 points a decade, power-law integral over exactly 10 kHz to 500 MHz |
 | swing, both sides | DC sweep, derivative | swing_servo: out held at 62 levels, AC gain at 1 Hz, level of gain 1000 interpolated |
+| mismatch runs: offset, DC CMRR per seed | mismatch: open loop, ideal servo on inp, AC ratio at 1 Hz | mc_closed_loop (`tests/mc.test`): follower offset; CMRR with the loop opened and inputs set by sources, central differences of DC operating points in Tcl |
 
-Measured (`tclsh tests/run.tcl tests/independent.test`, tt and ff_125, both
-views, both designs; the test prints each pair's largest disagreement and its
-ratio to the tolerance): on sc_buffer_1p every pair within 0.10 degree,
-0.04 dB or 1.1 % (the unity-gain frequency, 1.08 % at pex/tt: driving inn
-instead of inp moves the crossing; its tolerance is 7 %); the thinnest
-ratios are settling_fall and settling_0p1 (0.82 % against 2 %: 0.41 of the
-tolerance), settling_rise (0.28), DC gain (0.23) and the resistive-network
-phase margin (0.21). On line_drive_5p: settling_fall 1.04 % against 2 %
-(0.52 of the tolerance; nearly all of it is where the final value is read,
-one window or two after the edge, not the integration method), DC CMRR
-0.0099 dB against 0.03 (0.33), PSRR+ at DC (0.23) and at 50 kHz (0.22); the
-others under 0.18. These are under the tolerances but not five times under
-them; no tolerance was changed. A figure of one corner reported as the
-other's is caught, in both orders, by every pair whose independent figures at
-the two corners differ by more than twice the tolerance (21 pairs on the
-schematic, 20 extracted). What it cannot tell apart: at sch/tt the two
-settling edges differ by 0.09 %, under the 2 % tolerance, so a swap of the
-two edge times alone is caught there only by the signed output steps (on the
-extracted view and at ff_125 the edges differ by 5 to 42 %).
+Tolerances were set at least five times the largest disagreement measured
+on sc_buffer_1p at tt and ff_125 when each was set. None was loosened when
+the extreme corners were added, and not every pair keeps that margin. In
+the run named above (the test prints each pair's largest disagreement, its
+ratio to the tolerance and where), the ratio was above 0.2 for
+line_drive_5p's psrr_dc (0.66, pex/sf: 0.020 dB of 0.03 at a PSRR+ of 116.4
+dB), psrr_50k (0.62, sch/sf) and cmrr_dc (0.28), and for sc_buffer_1p's
+dc_gain (0.24) and resistive-network phase margin (0.21); every other pair
+was at most 0.2 (settling 0.16, settling drift 0.18). Every tolerance
+catches a figure doubled or halved at every view and corner run, and
+swapped pairs, senses, edges, min for max, and one corner's figures
+reported as the other's at tt and ff_125. What it cannot tell apart: at
+sc_buffer_1p sch/tt the two settling edges differ by 0.09 %, so a swap of
+the two edge times alone is caught there only by the signed output steps.
+The settling figure is the last exit from a 0.2 mV band, so where a ringing
+lobe touches the band the time at which the final value is read decides it:
+at sc_buffer_1p pex/ss_m40 the rising edge takes 28.80 ns with the final
+value read one window after the edge (the bench's definition) and 24.21 ns
+with it read two windows after (the Gear run of `settling_gear.spice`).
 Two simpler methods were tried and are printed, gating nothing: the loop gain
 from the closed-loop response alone, T = -H/(1+H), which with the capacitive
 network is dominated above 100 MHz by the feed-forward through Cin and Cf (it
-gave 59.4 / 57.6 degrees against the bench's 74.8 / 69.4 on the bench-chosen design); and the closed-loop
-supply rejection 1/(beta |vout/vdd|), which is not the bench's quantity (see
-the next paragraph).
+gave 59.4 / 57.6 degrees against the bench's 74.8 / 69.4 on the bench-chosen
+design); and the closed-loop supply rejection 1/(beta |vout/vdd|), which is
+not the bench's quantity (see the next paragraph).
 
 In the capacitive gain of -1, supply ripple reached the output with only about
 31 dB of rejection at 50 kHz (30 dB extracted; bench-chosen design): the input pair's bodies are on
