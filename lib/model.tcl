@@ -178,20 +178,33 @@ proc kosta::model::figures {a0 wp1 wp2 beta} {
         phase_margin [phase_margin $a0 $wp1 $wp2 $beta] settling [settling $a0 $wp1 $wp2]]
 }
 
+# The report's pole pair of spec/proof.tcl in rad/s: {wp1 wp2}.
+proc kosta::model::report_poles {} {
+    set pi [expr {acos(-1)}]
+    return [list [expr {2 * $pi * $kosta::proof::fp1}] [expr {2 * $pi * $kosta::proof::fp2}]]
+}
+
+# One report figure of spec/proof.tcl: a dict {printed unit precision text}.
+proc kosta::model::report_printed {figure} {
+    foreach {name printed unit precision text} $kosta::proof::report_figures {
+        if {$name eq $figure} { return [dict create printed $printed unit $unit precision $precision text $text] }
+    }
+    error "model: spec/proof.tcl gives no report figure $figure"
+}
+
 # The proof of the KOSTA requirements ("Release 1"): the pole pair of the
-# Two-stage Miller op-amp design report, section 4 (wp1 = 2 pi 80 kHz,
-# wp2 = 2 pi 1600 MHz) with a0 = 5000, the report's DC gain requirement there
-# (the report does not print the A0 of its MATLAB model). Crossover in Hz and
-# phase margin at beta = 1 (the report's "phase margin of the open loop
-# transfer function"; it prints 388 MHz and 75 degrees) and at beta = 1/2 (the
-# loop the inverting amplifier closes), the 0.1 % settling of T = H/(2 + H)
-# and its 2 % settling (the report prints a 2.8 ns settling time without its
-# band). Returns a dict.
+# Two-stage Miller op-amp design report, section 4 (spec/proof.tcl: wp1 =
+# 2 pi 80 kHz, wp2 = 2 pi 1600 MHz) with the proof's A0 (5000, the report's
+# DC gain requirement there; the report does not print the A0 of its MATLAB
+# model). Crossover in Hz and phase margin at beta = 1 (the report's "phase
+# margin of the open loop transfer function") and at beta = 1/2 (the loop the
+# inverting amplifier closes), the 0.1 % settling of T = H/(2 + H) and its
+# 2 % settling (the report prints a 2.8 ns settling time without its band).
+# Returns a dict.
 proc kosta::model::report_proof {} {
     set pi [expr {acos(-1)}]
-    set a0 5000.0
-    set wp1 [expr {2 * $pi * 80e3}]
-    set wp2 [expr {2 * $pi * 1600e6}]
+    set a0 [expr {double($kosta::proof::a0)}]
+    lassign [report_poles] wp1 wp2
     set proof [dict create a0 $a0 wp1 $wp1 wp2 $wp2]
     foreach {key beta} {beta_1 1.0 beta_half 0.5} {
         dict set proof crossover_hz_$key [expr {[crossover $a0 $wp1 $wp2 $beta] / (2 * $pi)}]
@@ -199,7 +212,6 @@ proc kosta::model::report_proof {} {
     }
     dict set proof settling_0p1 [settling $a0 $wp1 $wp2 1e-3]
     dict set proof settling_2 [settling $a0 $wp1 $wp2 0.02]
-    dict set proof report {crossover_hz 388e6 phase_margin 75 settling 2.8e-9}
     return $proof
 }
 
@@ -234,8 +246,7 @@ proc kosta::model::a0_for {figure target} {
 # crossover_hz_beta_1 (Hz), phase_margin_beta_1 (degrees).
 proc kosta::model::proof_figures {a0} {
     set pi [expr {acos(-1)}]
-    set wp1 [expr {2 * $pi * $kosta::proof::fp1}]
-    set wp2 [expr {2 * $pi * $kosta::proof::fp2}]
+    lassign [report_poles] wp1 wp2
     return [dict create a0 $a0 \
         crossover_hz_beta_1 [expr {[crossover $a0 $wp1 $wp2 1.0] / (2 * $pi)}] \
         phase_margin_beta_1 [phase_margin $a0 $wp1 $wp2 1.0]]
@@ -285,7 +296,7 @@ proc kosta::model::proof_in_unit {unit value} {
 # atan(fc/fp2); returns it (degrees) at the printed crossover.
 proc kosta::model::phase_margin_at_printed_crossover {} {
     set pi [expr {acos(-1)}]
-    set fc [lindex $kosta::proof::report_figures 1]
+    set fc [dict get [report_printed crossover_hz_beta_1] printed]
     return [expr {180.0 - (atan($fc / $kosta::proof::fp1) + atan($fc / $kosta::proof::fp2)) * 180.0 / $pi}]
 }
 
@@ -315,8 +326,11 @@ proc kosta::model::proof_attempt_text {} {
 }
 
 proc kosta::model::proof_analysis_text {} {
-    return [format "with the report's two poles the phase margin follows from the crossover alone (180 - atan(fc/80 kHz) - atan(fc/1600 MHz)); at the printed 388 MHz it is %.2f degrees, so no A0 gives both 388 MHz and 75 degrees (to their printed precision) with this model" \
-        [phase_margin_at_printed_crossover]]
+    set fc [dict get [report_printed crossover_hz_beta_1] printed]
+    set pm [dict get [report_printed phase_margin_beta_1] printed]
+    return [format "with the report's two poles the phase margin follows from the crossover alone (180 - atan(fc/%g kHz) - atan(fc/%g MHz)); at the printed %g MHz it is %.2f degrees, so no A0 gives both %g MHz and %g degrees (to their printed precision) with this model" \
+        [expr {$kosta::proof::fp1 / 1e3}] [expr {$kosta::proof::fp2 / 1e6}] [expr {$fc / 1e6}] \
+        [phase_margin_at_printed_crossover] [expr {$fc / 1e6}] $pm]
 }
 
 # Unmet-list lines: each report figure missed at the proof's A0.
@@ -333,19 +347,6 @@ proc kosta::model::proof_unmet_lines {} {
     return $lines
 }
 
-# report_proof as lines: "name value".
-proc kosta::model::report_proof_lines {} {
-    set lines {}
-    dict for {name value} [report_proof] {
-        if {$name eq "report"} {
-            dict for {figure printed} $value { lappend lines "report_$figure $printed" }
-        } else {
-            lappend lines "$name $value"
-        }
-    }
-    return [join $lines \n]
-}
-
 # `kosta proof`: the report's pole pair through this model, beside the
 # figures the report prints. tests/model.test holds the same figures against
 # tests/model_scipy.py (scipy.signal).
@@ -355,8 +356,10 @@ proc kosta::model::print_report_proof {} {
     puts "proof: the pole pair of the Two-stage Miller op-amp design report, section 4:"
     puts [format "  wp1 = 2 pi %g kHz, wp2 = 2 pi %g MHz, A0 %g (the report's DC gain requirement; its MATLAB model's A0 is not printed)" \
         [expr {[dict get $p wp1] / 2 / $pi / 1e3}] [expr {[dict get $p wp2] / 2 / $pi / 1e6}] [dict get $p a0]]
-    puts [format "  crossover, beta 1 (open loop):     %.2f MHz    report: 388 MHz" [expr {[dict get $p crossover_hz_beta_1] / 1e6}]]
-    puts [format "  phase margin, beta 1:              %.2f degrees  report: 75 degrees" [dict get $p phase_margin_beta_1]]
+    puts [format "  crossover, beta 1 (open loop):     %.2f MHz    report: %g MHz" [expr {[dict get $p crossover_hz_beta_1] / 1e6}] \
+        [expr {[dict get [report_printed crossover_hz_beta_1] printed] / 1e6}]]
+    puts [format "  phase margin, beta 1:              %.2f degrees  report: %g degrees" [dict get $p phase_margin_beta_1] \
+        [dict get [report_printed phase_margin_beta_1] printed]]
     puts [format "  crossover, beta 1/2 (gain of -1):  %.2f MHz    report: not printed" [expr {[dict get $p crossover_hz_beta_half] / 1e6}]]
     puts [format "  phase margin, beta 1/2:            %.2f degrees  report: not printed" [dict get $p phase_margin_beta_half]]
     puts [format "  0.1 %% settling of H/(2+H):         %.3f ns     report: not printed" [expr {[dict get $p settling_0p1] * 1e9}]]

@@ -437,7 +437,8 @@ test model-proof-report-text-1 {spec/proof.tcl holds the report's poles (80 kHz,
     regexp {Phase\s+margin of ([0-9.]+)o} $text -> pm
     set report [dict create fp1 [expr {$fp1 * 1e3}] fp2 [expr {$fp2 * 1e6}] fc [expr {$fc * 1e6}] pm $pm]
     set project [dict create fp1 $kosta::proof::fp1 fp2 $kosta::proof::fp2 \
-        fc [lindex $kosta::proof::report_figures 1] pm [lindex $kosta::proof::report_figures 6]]
+        fc [dict get [kosta::model::report_printed crossover_hz_beta_1] printed] \
+        pm [dict get [kosta::model::report_printed phase_margin_beta_1] printed]]
     set diffs {}
     dict for {name value} $report {
         if {$value != [dict get $project $name]} { lappend diffs "$name: report $value, spec/proof.tcl [dict get $project $name]" }

@@ -201,10 +201,7 @@ proc req::common_mode_diffs {text} {
         lappend diffs "common mode: project $kosta::conditions::common_mode V, requirements [format %g $middle] V (middle of the $low_mv to $high_mv mV step)"
     }
     foreach {name want} [list step_low $low step_high $high] {
-        set have ""
-        foreach {n value unit meaning} $kosta::conditions::bench {
-            if {$n eq $name} { set have $value }
-        }
+        set have [bench_value $name]
         if {$have eq ""} { lappend diffs "$name: not among the project's bench conditions"; continue }
         if {![same $have $want]} { lappend diffs "$name: project $have V, requirements [format %g $want] V" }
     }

@@ -224,11 +224,14 @@ foreach {order first second} {1 3.0 5.0 2 5.0 3.0} {
 # The printed datasheet line: its MIN and MAX columns and where each was
 # found, read from the text, with the two unequal figures at two corners in
 # both orders (a swap of MIN and MAX in datasheet_line fails one order).
+# The printed columns of a datasheet line: {figure unit MIN at TYP MAX at}.
+proc datasheet_fields {line} {
+    return [lrange [regexp -all -inline {\S+} $line] 0 6]
+}
 proc datasheet_columns {first second} {
     set item [dict create figure zout_1k unit Ohm text x]
     set measured [dict create pex [dict create tt [list zout_1k $first] ff_125 [list zout_1k $second]]]
-    set line [kosta::spec::datasheet_line $item $measured "what"]
-    lassign [regexp -all -inline {\S+} $line] figure unit min min_at typ max max_at
+    lassign [datasheet_fields [kosta::spec::datasheet_line $item $measured "what"]] figure unit min min_at typ max max_at
     list $min $min_at $typ $max $max_at
 }
 test spec-datasheet-printed-1 {the printed datasheet line: MIN is the lesser figure and MAX the greater, each with its corner (lesser at tt)} -body {
@@ -246,8 +249,7 @@ proc cmrr_columns {cmrr_min cmrr_max} {
     set measured [dict create sch [dict create tt {cmrr_dc 75.0} ss_125 {cmrr_dc 70.0}] pex [dict create ff_m40 {cmrr_dc 78.3}]]
     set range [kosta::spec::mismatch_range [dict create cmrr_min $cmrr_min cmrr_max $cmrr_max] $::table]
     set measured [kosta::spec::with_mismatch $measured $range $::table]
-    set line [kosta::spec::datasheet_line $row $measured "DC CMRR"]
-    lassign [regexp -all -inline {\S+} $line] figure unit min min_at typ max max_at
+    lassign [datasheet_fields [kosta::spec::datasheet_line $row $measured "DC CMRR"]] figure unit min min_at typ max max_at
     list $min $min_at $max $max_at [dict get $measured sch mismatch cmrr_dc]
 }
 test spec-datasheet-cmrr-mismatch-1 {the datasheet's CMRR MAX is the greatest of the mismatch runs when it exceeds every corner (least and greatest in their keys)} -body {
@@ -371,7 +373,7 @@ test spec-mismatch-gate-refused-1 {mismatch runs whose summary is refused fail t
 test spec-mismatch-datasheet-printed-1 {through the gate: the printed datasheet line of DC CMRR has MAX at the mismatch runs' greatest (80 dB, above every corner's 77)} -body {
     set output [kosta_test::capture_stdout { gate_mismatch datasheet 61.0 }]
     set line [lsearch -inline -regexp [split $output \n] {^cmrr_dc\s+dB\s}]
-    lassign [regexp -all -inline {\S+} $line] figure unit min min_at typ max max_at
+    lassign [datasheet_fields $line] figure unit min min_at typ max max_at
     list $min $min_at $max $max_at
 } -result {61 sch/mismatch 80 sch/mismatch}
 

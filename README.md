@@ -202,14 +202,15 @@ a fresh clone of the commit that added line_drive_5p):
 | settling (stretch) | under 15 ns | 37.6 | 38.9 | 51.3 | ref missed |
 | swing low / high (stretch) | within 0.3 V | 0.314 / 0.285 | 0.314 / 0.285 | 0.405 / 0.356 (ss_125) | ref missed |
 
-Mismatch runs (30, seeds 1 to 30, as for sc_buffer_1p): offset mean
-0.473 mV, sigma 1.581 mV, least -2.065 mV (seed 15), greatest 4.040 mV
-(seed 9); DC CMRR least 71.0 dB (seed 9), greatest 79.55 dB (seed 3), so the datasheet's DC CMRR runs from 70.1 dB (pex/ss_125) to 79.55 dB (the mismatch runs). Loop crossover in the gain of -1: 24.1 to 45.2 MHz; gain margin
-15.1 to 19.2 dB; the resistive-network phase margin 57.2 to 76.0 degrees
-(labelled, gates nothing). DRC 0 violations, LVS "Circuits match uniquely"
-with no property errors, 46 parasitic capacitors (881.8 fF against 882 fF
-from the capacitance-only extraction) and 503 parasitic resistors; substrate
-ring 247.5 x 81.2 um.
+Mismatch runs (30, seeds 1 to 30, as for sc_buffer_1p): offset mean 0.473 mV,
+sigma 1.581 mV, least -2.065 mV (seed 15), greatest 4.040 mV (seed 9); DC CMRR
+least 71.0 dB (seed 9), greatest 79.55 dB (seed 3), so the datasheet's DC CMRR
+runs from 70.1 dB (pex/ss_125) to 79.55 dB (the mismatch runs). Loop crossover
+in the gain of -1: 24.1 to 45.2 MHz; gain margin 15.1 to 19.2 dB; the
+resistive-network phase margin 57.2 to 76.0 degrees (labelled, gates nothing).
+DRC 0 violations, LVS "Circuits match uniquely" with no property errors, 46
+parasitic capacitors (881.8 fF against 882 fF from the capacitance-only
+extraction) and 503 parasitic resistors; substrate ring 247.5 x 81.2 um.
 
 What the generator reaches into this load, and at what current: at 700 uA
 (supply 676 to 683 uA, 120 uA of it the resistor's), a DC gain of 1210 to
