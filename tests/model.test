@@ -509,4 +509,38 @@ test model-proof-unmet-1 {the unmet list carries each missed proof figure with t
          [llength [lsearch -all -inline $lines "*phase margin*the model gives 76.36 degrees*"]]
 } -result {2 1 1}
 
+# One figure met while the other misses: with the proof's A0 set in the test
+# to the attempt chosen for the printed crossover (4990.57), the crossover is
+# met and only the phase margin stands on the unmet list.
+test model-proof-one-missed-1 {with A0 4990.57 the crossover (388.00 MHz) is met and only the phase margin (76.38 degrees) is missed and listed} -body {
+    set saved $kosta::proof::a0
+    set kosta::proof::a0 [dict get [lindex [kosta::model::proof_attempts] 1] a0]
+    try {
+        list [lmap v [kosta::model::proof_verdicts] {dict get $v verdict}] \
+             [llength [kosta::model::proof_unmet_lines]] \
+             [string match "*phase margin of the open loop*76.38 degrees*" [lindex [kosta::model::proof_unmet_lines] 0]]
+    } finally {
+        set kosta::proof::a0 $saved
+    }
+} -result {{met missed} 1 1}
+
+test model-proof-unknown-figure-1 {a report figure that spec/proof.tcl does not give is an error} -body {
+    kosta::model::report_printed settling_beta_1
+} -returnCodes error -result {model: spec/proof.tcl gives no report figure settling_beta_1}
+
+test model-proof-garbled-1 {a garbled spec/proof.tcl fails kosta proof and the unmet list, not a pass} -body {
+    set copy [kosta_test::copy_repo model-proof-garbled]
+    set path [file join $copy spec proof.tcl]
+    kosta::write_file $path "[kosta::read_file $path]\nnamespace eval kosta::proof \{ variable a0 \n"
+    lassign [kosta_test::kosta $copy proof] code output
+    list $code [string match "*missing close-brace*spec/proof.tcl*" $output] [lindex [kosta_test::kosta $copy unmet sc_buffer_1p] 0]
+} -result {1 1 1}
+
+test model-proof-missing-1 {a missing spec/proof.tcl fails kosta proof} -body {
+    set copy [kosta_test::copy_repo model-proof-missing]
+    file delete [file join $copy spec proof.tcl]
+    lassign [kosta_test::kosta $copy proof] code output
+    list $code [string match "*couldn't read file*spec/proof.tcl*" $output]
+} -result {1 1}
+
 cleanupTests
