@@ -13,7 +13,7 @@ ifdef JOBS
 export KOSTA_JOBS := $(JOBS)
 endif
 
-.PHONY: all test unmet size netlist sim layout drc lvs pex check clean mc tables proof family
+.PHONY: all test unmet size netlist sim layout drc match lvs pex check clean mc tables proof family
 
 all:
 	$(KOSTA) all $(VARIANT)
@@ -24,7 +24,7 @@ test:
 unmet:
 	$(KOSTA) unmet $(VARIANT)
 
-size netlist sim layout drc lvs pex check:
+size netlist sim layout drc match lvs pex check:
 	$(KOSTA) $@ $(VARIANT)
 
 # Mismatch runs: `make mc` runs the listed seeds of spec/mismatch.tcl;

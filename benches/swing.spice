@@ -4,12 +4,22 @@
 * which out runs from 3 % to 97 % of the supply; a fine sweep of 4000 steps
 * over it gives dVout/dVin. The two output levels where |dVout/dVin| falls to
 * swing_gain are reported as distances from vss (swing_low) and from vdd
-* (swing_high). This deck sets reltol 1e-9: the derivative needs DC solutions
+* (swing_high). This deck sets reltol 1e-8: the derivative needs DC solutions
 * finer than the benches' 1e-5, and rshunt (below). Run folder: see op.spice.
 
 .include setup.spice
 .include dut.spice
-.options reltol=1e-9
+* reltol 1e-8, not 1e-9: at 1e-9 the fine sweep of the extracted netlists
+* (the matched layout's, about 900 parasitic resistors) met points where
+* Newton could not meet the tolerance; ngspice then fell back to gmin and
+* source stepping ("stepping failed" in the log) and one point came out on
+* a wrong solution (sc_buffer_1p pex/ss: out 27 mV off its neighbours, read
+* as swing_high 0.170 V against 0.282 V). At 1e-8 no such line appeared at
+* the seven view-corners tried (both variants, pex at tt, ss, ff, sf, ss_m40,
+* ss_125; sch at tt), and the levels moved by at most 12 uV elsewhere;
+* a derivative over a 0.5 uV input step at gain 1000 errs by about 3e-8 V /
+* 5e-7 V = 0.06 V/V. The benches now fail on a "stepping failed" line.
+.options reltol=1e-8
 * A 1e15 ohm shunt from every node to ground (1 fA at 1 V; gmin is 1e-12 S):
 * the fine sweep of line_drive_5p at sch/ss_m40 started with a singular
 * matrix at the Rz-Cc node (no DC path but the rppd) before gmin stepping

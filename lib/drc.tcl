@@ -26,8 +26,8 @@ namespace eval kosta::drc {
             log     {run {Completed running Antenna checks.}}
         }
         extra {
-            title   "extra rules (sg13g2_maximal.drc)"
-            markers {NW.a M1.c LBE.f}
+            title   "extra rules (sg13g2_maximal.drc, with the latch-up rules LU.a and LU.b)"
+            markers {NW.a M1.c LBE.f LU.a LU.b}
             log     {sg13g2_maximal {KLayout DRC run for maximum ruleSet completed}}
         }
     }

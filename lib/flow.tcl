@@ -10,7 +10,7 @@ namespace eval kosta::flow {
     variable stale_outputs {
         size    {size sim/size}
         netlist {netlist sim/sch mc}
-        layout  {layout drc lvs pex sim/pex}
+        layout  {layout drc match lvs pex sim/pex}
         pex     {pex sim/pex}
     }
 }
@@ -44,6 +44,7 @@ proc kosta::flow::stage {name variant_name} {
         mc      { kosta::mc::run $variant_name; return 0 }
         layout  { kosta::layout::run $variant_name; return 0 }
         drc     { return [kosta::drc::gate $variant_name] }
+        match   { return [kosta::match::gate $variant_name] }
         lvs     { return [kosta::lvs::gate $variant_name] }
         pex     { return [kosta::pex::gate $variant_name] }
         check   { return [kosta::spec::gate $variant_name] }
@@ -59,7 +60,7 @@ proc kosta::flow::all {variant_name} {
     # A bad variant file stops the job here, before any stage writes.
     kosta::load_params $variant_name
     set failed 0
-    foreach name {size netlist sim mc layout drc lvs pex check} {
+    foreach name {size netlist sim mc layout drc match lvs pex check} {
         if {[catch {stage $name $variant_name} result]} {
             puts "$name: FAIL: $result"
             set failed 1

@@ -1,5 +1,5 @@
 # KOSTA common procs: where things are, variants, run folders and tool calls.
-# Every stage file (netlist, sim, layout, drc, lvs, pex, spec, unmet) is sourced from here.
+# Every stage file (netlist, sim, layout, drc, match, lvs, pex, layout_figures, spec, unmet) is sourced from here.
 
 namespace eval kosta {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -197,6 +197,6 @@ proc kosta::load_variant {name} {
     return [dict merge $params [dict create devices [load_sizes $name]]]
 }
 
-foreach stage {pool topology tables passives params model size netlist sim mc spec layout drc lvs pex unmet flow family} {
+foreach stage {pool topology tables passives params model size netlist sim mc spec layout drc match lvs pex layout_figures unmet flow family} {
     source [file join $kosta::root lib $stage.tcl]
 }

@@ -1,4 +1,5 @@
-# Layout stage: Magic draws the block with layout/two_stage.tcl from the
+# Layout stage: Magic draws the block with layout/two_stage.tcl (placement)
+# and layout/primitives.tcl (the drawing) from the
 # variant's sizes and lib/topology.tcl. This file writes the sizes into the
 # run folder (params.tcl), runs Magic there and checks that the .mag and the
 # GDS came out.
@@ -10,7 +11,7 @@ proc kosta::layout::magicrc {} {
 }
 
 # params.tcl: the variant name, the pins in subcircuit order, the quiet nets
-# (kept beside vdd in the routing channel) and one entry per device
+# (kept beside vdd in the routing channel), the matching groups and one entry per device
 # {name model nets size}; no machine paths.
 proc kosta::layout::params_text {variant_name variant} {
     set sizes [dict get $variant devices]
@@ -26,6 +27,7 @@ proc kosta::layout::params_text {variant_name variant} {
         "    variant [list $variant_name]" \
         "    pins [list [kosta::topology::pins]]" \
         "    quiet_nets [list [kosta::topology::quiet_nets]]" \
+        "    groups [list [kosta::topology::groups]]" \
         "    devices \{" \
         "$devices    \}" \
         "\}" ""] \n]
@@ -60,5 +62,23 @@ proc kosta::layout::run {variant_name} {
         puts "layout: $variant_name drawn, substrate ring $size"
     }
     puts "layout: [file join $dir $variant_name.gds]"
+    # The layout's PNG in the variant's report folder (kosta::layout_figures::report_dir).
+    puts "layout: image [kosta::layout_figures::render $variant_name]"
     return [file join $dir $variant_name.gds]
+}
+
+# The primitives' test cells (layout/primitive_cells.tcl) drawn by Magic in
+# dir; returns the GDS path (top cell primitives). A non-zero exit, a
+# missing report line or a missing GDS is an error.
+proc kosta::layout::primitive_cells {dir} {
+    kosta::require_tool magic
+    file mkdir $dir
+    set script [file join [kosta::root] layout primitive_cells.tcl]
+    kosta::run_logged $dir magic.log magic -dnull -noconsole -rcfile [magicrc] $script
+    set log [kosta::read_file [file join $dir magic.log]]
+    set gds [file join $dir primitives.gds]
+    if {![string match "*KOSTA primitives written*" $log] || ![file exists $gds] || [file size $gds] == 0} {
+        error "Magic did not write the primitives' test cells (see [file join $dir magic.log])"
+    }
+    return $gds
 }

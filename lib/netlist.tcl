@@ -42,6 +42,10 @@ proc kosta::netlist::subckt_text {variant_name variant} {
         if {![dict exists $sizes $name]} { error "variant $variant_name has no size for device $name" }
         lappend lines [device_line $name $model $terminals [dict get $sizes $name]]
     }
+    # The layout's dummy fingers: every terminal on the well's supply, no current.
+    foreach {name model terminals size} [kosta::topology::dummies $sizes] {
+        lappend lines [device_line $name $model $terminals $size]
+    }
     lappend lines ".ends $variant_name"
     return "[join $lines \n]\n"
 }

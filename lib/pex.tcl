@@ -89,8 +89,10 @@ proc kosta::pex::flatten_lines {variant_name} {
 # Cost of the two passes: each net's capacitance sits at one node, not along
 # its wires (rescaling would spread only the substrate 14 % of it).
 proc kosta::pex::magic_script {variant_name raw_name} {
+    variable keep_net_names_tcl
     return [join [concat \
         [list "# Written by kosta::pex::extract: RC extraction of $variant_name, two passes."] \
+        [split [string trim $keep_net_names_tcl] \n] \
         [flatten_lines $variant_name] \
         [list \
         "extract no coupling" \
@@ -99,6 +101,7 @@ proc kosta::pex::magic_script {variant_name raw_name} {
         "ext2sim labels on" \
         "ext2sim" \
         "extresist all" \
+        "kosta_keep_net_names $variant_name.res.ext" \
         "extract do coupling" \
         "extract no resistance" \
         "extract all" \
@@ -129,6 +132,58 @@ proc kosta::pex::conly_script {variant_name conly_name} {
 
 # Runs a Magic script in the run folder on copies of the layout's .mag files;
 # returns {exit_code netlist_path}.
+# A net that extresist splits into sub-nodes is killed in the .res.ext
+# (killnode) and its capacitance in the .ext stays on the net's own name; where
+# one sub-node keeps that name, ext2spice joins the two. Where none does (seen
+# on net tail of sc_buffer_1p once it carried a label: its sub-nodes tail.t0
+# and tail.t1 only), the net's capacitance was dropped: 56 fF, caught by the
+# capacitance audit (803.2 fF against 859.3 fF capacitance-only). This Tcl,
+# run inside the Magic script after extresist, gives such a net's first
+# sub-node the net's name and removes its killnode line; it prints one line
+# per net it renamed ("KOSTA pex kept net name ...", in extract.log).
+namespace eval kosta::pex {
+variable keep_net_names_tcl {
+proc kosta_keep_net_names {path} {
+    set fh [open $path r]
+    set lines [split [read $fh] \n]
+    close $fh
+    set killed {}
+    set rnodes {}
+    foreach line $lines {
+        if {[regexp {^killnode "([^"]+)"} $line -> name]} { lappend killed $name }
+        if {[regexp {^rnode "([^"]+)"} $line -> name]} { lappend rnodes $name }
+    }
+    set renames {}
+    foreach name $killed {
+        if {$name in $rnodes} continue
+        foreach rnode $rnodes {
+            if {[string first "$name." $rnode] == 0} {
+                lappend renames $name $rnode
+                break
+            }
+        }
+    }
+    if {![llength $renames]} return
+    set out {}
+    foreach line $lines {
+        set skip 0
+        foreach {name rnode} $renames {
+            if {$line eq "killnode \"$name\""} { set skip 1 }
+        }
+        if {$skip} continue
+        foreach {name rnode} $renames {
+            set line [string map [list "\"$rnode\"" "\"$name\""] $line]
+        }
+        lappend out $line
+    }
+    set fh [open $path w]
+    puts -nonewline $fh [join $out \n]
+    close $fh
+    foreach {name rnode} $renames { puts "KOSTA pex kept net name $name on sub-node $rnode" }
+}
+}
+}
+
 proc kosta::pex::run_magic {variant_name dir script out_name} {
     kosta::require_tool magic
     set mag [mag_path $variant_name]

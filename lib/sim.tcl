@@ -20,11 +20,14 @@ namespace eval kosta::sim {
         zout         {zout_1k zout_1meg zout_10meg}
         noise        {noise_rms}
         swing        {swing_low swing_high}
+        offset_sys   {offset_sys}
         op_devices   {}
     }
     # Lines of a bench log that show ngspice failed (it exits 0 after a failed
     # measurement, an unloadable model or a singular matrix): case-insensitive
-    # regular expressions, one check for every bench and view.
+    # regular expressions, one check for every bench and view. "stepping
+    # failed": gmin or source stepping gave up and a fallback produced the
+    # point, which once came out on a wrong solution (benches/swing.spice).
     variable failure_patterns {
         {^\s*error}
         {failed!\s*$}
@@ -33,6 +36,7 @@ namespace eval kosta::sim {
         {aborted}
         {fatal}
         {no convergence}
+        {stepping failed}
     }
     # Benches that address schematic device names, so run on the sch view only.
     variable sch_only {op_devices}

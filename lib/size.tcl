@@ -612,7 +612,111 @@ proc kosta::size::step_bypass {design} {
     return $design
 }
 
-# Device sizes with fingers, in the variant's device form.
+# A ratio of the bias mirror as a whole count of unit devices: the nearest
+# whole number (halves away from zero), at least 1.
+proc kosta::size::unit_count {ratio} {
+    return [expr {max(1, int(round(double($ratio))))}]
+}
+
+# The bias mirror M6/M7/M8 built from one unit device, M6's finger: M6 as
+# kosta::size::fingers draws it from W6 (or as pinned in the variant file),
+# unit = its finger (w/nf, and its l). M7 and M8 each get a whole count of
+# that finger, n = unit_count(W/W6 x nf6) with W and W6 the flow's widths
+# (before the grid): the width ratio the flow sized, counted in M6's
+# fingers, so that the mirror's current ratio n/nf6 is the one sized for
+# although the drawn unit is M6's finger rounded up to the grid (and also
+# when M6 is pinned). A pinned M7 or M8 keeps its size when its fingers are
+# the unit (w/nf and l equal to the unit's); else it is an error naming the
+# device, its width in units and the nearest sizes it could be pinned at.
+# Returns a dict: unit {w l} (the finger), nf6, w6 (the flow's W6), and for
+# M6, M7, M8 a dict {size {w l nf} ratio R pinned 0/1}, ratio the unrounded
+# W/(W6/nf6) (M6: nf6).
+proc kosta::size::bias_mirror {design} {
+    set grid [choice width_grid]
+    set pins [dict get $design pins]
+    set w6 [dict get $design w6]
+    if {[dict exists $pins M6]} {
+        set m6 [dict get $pins M6]
+    } else {
+        lassign [fingers $w6 [choice finger_max] $grid 0] wt nf
+        set m6 [dict create w $wt l [dict get $design l_source] nf $nf]
+    }
+    set nf6 [dict get $m6 nf]
+    set unit_w [expr {double([format %.4f [expr {[dict get $m6 w] / double($nf6)}]])}]
+    set unit_l [dict get $m6 l]
+    set result [dict create unit [dict create w $unit_w l $unit_l] nf6 $nf6 w6 $w6 \
+        M6 [dict create size $m6 ratio $nf6 pinned [dict exists $pins M6]]]
+    foreach name {M7 M8} key {w7 w8} {
+        set ratio [expr {[dict get $design $key] / double($w6) * $nf6}]
+        if {[dict exists $pins $name]} {
+            set size [dict get $pins $name]
+            set finger [expr {[dict get $size w] / double([dict get $size nf])}]
+            if {abs($finger - $unit_w) > 1e-6 || abs([dict get $size l] - $unit_l) > 1e-9} {
+                set in_units [expr {[dict get $size w] / $unit_w}]
+                set whole [expr {int(round($in_units))}]
+                if {abs($in_units - $whole) < 1e-6} {
+                    set counts [list [expr {max(1, $whole)}]]
+                } else {
+                    set lower [expr {int(floor($in_units))}]
+                    set counts [lsort -unique -integer [list [expr {max(1, $lower)}] [expr {$lower + 1}]]]
+                }
+                set nearest [lmap n $counts {
+                    format "{w %g l %g nf %d}" [expr {double([format %.4f [expr {$n * $unit_w}]])}] $unit_l $n
+                }]
+                set index [string index $name 1]
+                error "bias mirror: $name pinned in variants/[dict get $design variant].tcl as {$size} is not built from the mirror's unit device (M6's finger, w [format %g $unit_w] um l [format %g $unit_l] um): its fingers are w [format %.4g $finger] um l [format %g [dict get $size l]] um (W$index/unit = [format %.4g $in_units]); pin $name as a whole count of units, e.g. [join $nearest { or }]"
+            }
+            dict set result $name [dict create size $size ratio [expr {[dict get $size nf] * 1.0}] pinned 1]
+            continue
+        }
+        set n [unit_count $ratio]
+        set size [dict create w [expr {double([format %.4f [expr {$n * $unit_w}]])}] l $unit_l nf $n]
+        dict set result $name [dict create size $size ratio $ratio pinned 0]
+    }
+    return $result
+}
+
+# The text of the bias mirror step (one line): the unit device, each
+# device's count of units with the unrounded ratio, the ratios to M6.
+proc kosta::size::bias_mirror_text {mirror} {
+    set unit [dict get $mirror unit]
+    set nf6 [dict get $mirror nf6]
+    set m6 [dict get $mirror M6]
+    set text "bias mirror from one unit device (M6's finger, w [format %g [dict get $unit w]] um l [format %g [dict get $unit l]] um"
+    if {[dict get $m6 pinned]} {
+        append text "; M6 pinned: $nf6 [expr {$nf6 == 1 ? "unit" : "units"}])"
+    } else {
+        append text "; M6 = $nf6 [expr {$nf6 == 1 ? "unit" : "units"}], W6 [fmt [dict get $mirror w6]] um before the grid)"
+    }
+    set counts {}
+    set ratios {}
+    foreach name {M7 M8} {
+        set device [dict get $mirror $name]
+        set n [dict get $device size nf]
+        if {[dict get $device pinned]} {
+            lappend counts "$name = $n units (pinned)"
+        } else {
+            set index [string index $name 1]
+            set per [expr {$nf6 == 1 ? "W$index/W6" : "W$index/W6 x $nf6"}]
+            lappend counts "$name = $n units ($per = [format %.2f [dict get $device ratio]])"
+        }
+        lappend ratios "$name/M6 = [format %g [expr {$n / double($nf6)}]]"
+    }
+    return "$text: [join $counts {, }]; ratios [join $ratios {, }]"
+}
+
+# Step 8, the bias mirror: M7 and M8 as whole counts of M6's finger
+# (kosta::size::bias_mirror), printed; the sizes written and simulated are
+# these (kosta::size::devices). A pinned M7 or M8 not built from the unit is
+# an error here, before any simulation.
+proc kosta::size::step_bias_mirror {design} {
+    say "step 8, [bias_mirror_text [bias_mirror $design]]"
+    return $design
+}
+
+# Device sizes with fingers, in the variant's device form: M1 to M5 by
+# kosta::size::fingers (the pair and the mirror M3/M4 with an even count,
+# drawn in ABBA rows), M6 to M8 from one unit device (bias_mirror).
 proc kosta::size::devices {design} {
     set max [choice finger_max]
     set grid [choice width_grid]
@@ -622,13 +726,13 @@ proc kosta::size::devices {design} {
         M2 [dict get $design w1] [dict get $design l_pair] 1 \
         M3 [dict get $design w3] [dict get $design l_mirror] 1 \
         M4 [dict get $design w3] [dict get $design l_mirror] 1 \
-        M5 [dict get $design w5] [dict get $design l_second] 0 \
-        M6 [dict get $design w6] [dict get $design l_source] 0 \
-        M7 [dict get $design w7] [dict get $design l_source] 0 \
-        M8 [dict get $design w8] [dict get $design l_source] 0] {
+        M5 [dict get $design w5] [dict get $design l_second] 0] {
         lassign [fingers $w $max $grid $even] wt nf
         dict set sizes $name [dict create w $wt l $l nf $nf]
     }
+    # M6, M7, M8: whole counts of one unit device (M6's finger).
+    set mirror [bias_mirror $design]
+    foreach name {M6 M7 M8} { dict set sizes $name [dict get $mirror $name size] }
     lassign [fingers [dict get $design w9] [choice bypass_finger] $grid 0] wt nf
     dict set sizes M9 [dict create w $wt l [dict get $design l9] nf $nf]
     dict set sizes Rz [dict create w [choice rz_width] l [dict get $design rz_l]]
@@ -660,7 +764,8 @@ proc kosta::size::predict {design} {
         supply_current [dict get $design supply]]
 }
 
-# The initial sizes: steps 1 to 7 (the report's section 4).
+# The initial sizes: steps 1 to 8 (the report's section 4; step 8, the bias
+# mirror in unit devices, is this flow's own).
 proc kosta::size::initial {variant_name} {
     set design [inputs $variant_name]
     print_inputs $variant_name $design
@@ -673,6 +778,7 @@ proc kosta::size::initial {variant_name} {
     set design [step_gain $design]
     set design [step_passives $design]
     set design [step_bypass $design]
+    set design [step_bias_mirror $design]
     return $design
 }
 
@@ -891,6 +997,7 @@ proc kosta::size::refine {variant_name design} {
             # Rz, Cc and M9 again from the adjusted design.
             set design [step_passives $design]
             set design [step_bypass $design]
+            set design [step_bias_mirror $design]
         }
         say "refinement round $round: schematic at [join [choice refine_corners] {, }]"
         set figures [simulate $variant_name $design $round]
@@ -998,6 +1105,7 @@ proc kosta::size::refine_reference {variant_name design} {
         if {$round > 1} {
             set design [step_passives $design]
             set design [step_bypass $design]
+            set design [step_bias_mirror $design]
         }
         say "refinement round $round: schematic at [join [choice refine_corners] {, }] (reference variant: supply aim = the current budget)"
         set figures [simulate $variant_name $design $round]
@@ -1154,7 +1262,7 @@ proc kosta::size::print_inputs {variant_name design} {
     }
 }
 
-# Steps 1 to 7 and the refinement; prints every step and returns the design.
+# Steps 1 to 8 and the refinement; prints every step and returns the design.
 # Writes nothing outside the run folders of the refinement.
 proc kosta::size::generate {variant_name} {
     variable log

@@ -492,6 +492,7 @@ proc kosta::spec::gate {variant_name {met_file {}}} {
     print_mismatch $variant_name
     print_conditions [kosta::load_variant $variant_name]
     set misses [recorded_misses $variant_name $rows $measured $met_file]
+    lappend misses {*}[kosta::layout_figures::print_section $variant_name]
     if {$mode eq "reference" && [llength [recorded_met $variant_name $met_file]]} {
         lappend misses "spec/met_rows.txt records rows of $variant_name, which has no specification of its own: its reference rows gate nothing"
     }

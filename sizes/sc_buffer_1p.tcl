@@ -10,8 +10,8 @@ kosta::sizes sc_buffer_1p {
     M4 {w 11.4 l 3 nf 2}
     M5 {w 67.6 l 1.2 nf 4}
     M6 {w 4.4 l 1.5 nf 1}
-    M7 {w 43.2 l 1.5 nf 3}
-    M8 {w 207.9 l 1.5 nf 11}
+    M7 {w 44 l 1.5 nf 10}
+    M8 {w 206.8 l 1.5 nf 47}
     M9 {w 390.6 l 10 nf 14}
     Rz {w 1 l 21.9}
     Cc {w 16.1 l 16.1}

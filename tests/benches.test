@@ -9,9 +9,9 @@
 # Decks run here: every deck that measures a figure. op (supply_current),
 # ac_open_loop (dc_gain, ugf), loop_gain (phase_margin, loop_crossover,
 # gain_margin, phase_margin_res), ac_cmrr (cmrr_dc), ac_psrr (psrr_dc,
-# psrr_50k), zout (zout_1k, zout_1meg, zout_10meg), noise (noise_rms) and
-# swing (swing_low, swing_high) are each held to a closed form; mismatch
-# (offset and CMRR of one run) too; of settling, the output steps (within
+# psrr_50k), zout (zout_1k, zout_1meg, zout_10meg), noise (noise_rms),
+# swing (swing_low, swing_high) and offset_sys (offset_sys) are each held to
+# a closed form; mismatch (offset and CMRR of one run) too; of settling, the output steps (within
 # 1 % of the gain of -1's) and which edge settling_0p1 takes. Figures of these
 # decks held to no closed form here: loop_crossover_res, gain_margin_res,
 # settling_rise, settling_fall (only which is longer) and settle_drift_rise /
@@ -322,6 +322,81 @@ test bench-mismatch-1 {mismatch.spice on the ideal op-amp: the offset within 0.1
     lappend out [expr {[lindex [dict get $mismatch_got under] 0] > 0 && [lindex [dict get $mismatch_got over] 0] < 0}] \
         [expr {[lindex [dict get $mismatch_got acm5] 1] < [lindex [dict get $mismatch_got under] 1] - 10}]
 } -result {1 1 1 1 1 1 1 1}
+
+# --- systematic offset ------------------------------------------------------------
+
+# offset_sys.spice on the ideal op-amp: as mismatch.spice without the AC part
+# and with its servo of gain 100 on out itself: inp = vcm - 100 (v(out) -
+# vcm), inn at vcm, out = vmid + a0 vd + acm (vc - vmid), so the offset is
+# vd = (vcm - vmid)(1 - acm) / (a0 + acm/2 + 1/100), of the sign of vcm - vmid.
+proc bench_test::offset_sys_expected {params} {
+    variable defaults
+    set params [dict merge $defaults $params]
+    dict with params {
+        set vcm $kosta::conditions::common_mode
+        return [expr {($vcm - $vmid) * (1 - $acm) / ($a0 + $acm / 2.0 + 1e-2)}]
+    }
+}
+
+# The output's zero-input level 100 mV under and over vcm: about +-50 uV at
+# a0 1e3 (acm 0.5), the size of the block's systematic offset's tenth. a0
+# doubled halves it. The bench prints 6 digits; agreement in a run of this
+# file (the change that added it): within 2e-7 of the closed form (the
+# servo's 1/100 term is 1e-5 of the figure there).
+set offset_sys_cases {
+    under   {a0 1e3 vmid 0.5 acm 0.5}
+    over    {a0 1e3 vmid 0.7 acm 0.5}
+    a0x2    {a0 2e3 vmid 0.5 acm 0.5}
+}
+set offset_sys_got [dict create]
+foreach {name params} $offset_sys_cases {
+    dict set offset_sys_got $name [dict get [bench_test::run [bench_test::ideal_run offset-sys-$name $params] offset_sys] offset_sys]
+}
+
+test bench-offset-sys-1 {offset_sys.spice on the ideal op-amp: the offset within 0.1 % of the closed form, with the output's zero-input level under and over vcm (so of either sign), and a0 doubled halves it} -body {
+    set out {}
+    foreach {name params} $offset_sys_cases {
+        lappend out [bench_test::close [dict get $offset_sys_got $name] [bench_test::offset_sys_expected $params] 0.001]
+    }
+    set under [dict get $offset_sys_got under]
+    lappend out [expr {$under > 0 && [dict get $offset_sys_got over] < 0}] \
+        [bench_test::close [dict get $offset_sys_got a0x2] [expr {$under / 2}] 0.01]
+} -result {1 1 1 1 1}
+
+test bench-offset-sys-registered-1 {offset_sys is the figure the sim stage owes from offset_sys.spice, in both views (not schematic-only), and spec/figures.txt names it in mV} -body {
+    set item [lsearch -inline -index 1 [kosta::spec::read_figure_list [kosta::spec::figure_list_path]] offset_sys]
+    list [dict get [kosta::sim::benches] offset_sys] [expr {"offset_sys" in $kosta::sim::sch_only}] [dict get $item unit]
+} -result {offset_sys 0 mV}
+
+# An offset the servo cannot reach within its 1 mV window on out (a0 1, the
+# output's zero-input level 300 mV under vcm: the servo leaves out 3 mV from
+# vcm) fails the bench: its deck prints an ERROR line.
+test bench-offset-sys-far-1 {offset_sys.spice fails when out is left more than 1 mV from vcm} -body {
+    bench_test::run [bench_test::ideal_run offset-sys-far {a0 1 vmid 0.3 acm 0}] offset_sys
+} -returnCodes error -match glob -result {*reports: ERROR: out sits * V from vcm: the servo did not bring it there*}
+
+# The bench's own log, then with its figure line damaged: each damage fails
+# with the figure the sim stage owes named (kosta::sim::parse_figures, as
+# kosta::sim::run_bench reads it).
+set offset_sys_log [kosta::read_file [file join [kosta::build_dir tests bench-offset-sys-under] offset_sys.log]]
+foreach {case line expected} {
+    missing  {KOSTA offset 4.9e-05}    {*figure offset_sys is missing*}
+    garbled  {KOSTA offset_sys 4.9e-05x} {*figure offset_sys is not a number: '4.9e-05x'*}
+    empty    {KOSTA offset_sys}        {*figure offset_sys is not a number: ''*}
+} {
+    test bench-offset-sys-log-$case "a log of offset_sys.spice with its figure line $case fails" -body {
+        set count [regsub -line {^KOSTA offset_sys .*$} $offset_sys_log $line text]
+        if {$count != 1} { error "the log holds $count figure lines, not 1" }
+        set dir [kosta_test::scratch bench-offset-sys-log-$case]
+        kosta::sim::parse_figures [kosta::write_file [file join $dir offset_sys.log] $text] [dict get [kosta::sim::benches] offset_sys]
+    } -returnCodes error -match glob -result $expected
+}
+
+test bench-offset-sys-log-intact-1 {the same log undamaged gives the figure} -body {
+    set dir [kosta_test::scratch bench-offset-sys-log-intact]
+    set figures [kosta::sim::parse_figures [kosta::write_file [file join $dir offset_sys.log] $offset_sys_log] [dict get [kosta::sim::benches] offset_sys]]
+    expr {[dict get $figures offset_sys] == [dict get $offset_sys_got under]}
+} -result 1
 
 # --- noise ---------------------------------------------------------------------
 

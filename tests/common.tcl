@@ -101,3 +101,16 @@ proc kosta_test::capture_stdout {script} {
     }
     return [encoding convertfrom utf-8 $::kosta_test::captured]
 }
+
+# The inputs of the check's layout figures (kosta::layout_figures), written
+# into a scratch build folder: the layout stage's magic.log and the
+# capacitance-only extraction, copies of tests/cases/layout_figures/ (taken
+# from a main job's build of the design). Without them the check fails, as on
+# any missing input.
+proc kosta_test::write_layout_inputs {build variant} {
+    variable root
+    set cases [file join $root tests cases layout_figures]
+    file mkdir [file join $build $variant layout] [file join $build $variant pex conly]
+    file copy -force [file join $cases $variant.magic.log] [file join $build $variant layout magic.log]
+    file copy -force [file join $cases $variant.conly.spice] [file join $build $variant pex conly $variant.conly.spice]
+}

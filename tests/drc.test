@@ -65,7 +65,7 @@ proc drc_test::scratch_path {name file} {
 set drc_test::not_shown [dict create \
     main    "the report does not show the main deck (ihp-sg13g2.drc, all tables): rules NW.b, M1.b, forbidden.colwind are not listed" \
     antenna "the report does not show the antenna rules (antenna.drc): rules Ant.a, Ant.g, Ant.i are not listed" \
-    extra   "the report does not show the extra rules (sg13g2_maximal.drc): rules NW.a, M1.c, LBE.f are not listed"]
+    extra   "the report does not show the extra rules (sg13g2_maximal.drc, with the latch-up rules LU.a and LU.b): rules NW.a, M1.c, LBE.f, LU.a, LU.b are not listed"]
 # A report that cannot be parsed shows no part.
 set drc_test::no_part [dict values $drc_test::not_shown]
 
@@ -156,6 +156,27 @@ test drc-part-2 {a report without the extra rules fails} -body {
     }
     drc_test::judged [drc_test::write $copy $text]
 } -result [drc_test::failed [dict get $drc_test::not_shown extra]]
+
+test drc-part-latchup-1 {a report without the latch-up rules LU.a and LU.b (the rest of the extra rules listed) fails} -body {
+    set copy [drc_test::copy_report part_lu]
+    set text [drc_test::text $copy]
+    foreach rule {LU.a LU.b} {
+        set text [drc_test::drop_categories $text [string map {. \\.} $rule]]
+    }
+    drc_test::judged [drc_test::write $copy $text]
+} -result [drc_test::failed "the report does not show the extra rules (sg13g2_maximal.drc, with the latch-up rules LU.a and LU.b): rules LU.a, LU.b are not listed"]
+
+test drc-latchup-1 {one LU.a violation (every other rule clean) fails, and one LU.b violation fails} -body {
+    set copy [drc_test::copy_report lu1]
+    set clean [drc_test::text $copy]
+    set result {}
+    foreach rule {LU.a LU.b} {
+        set item "<items>\n  <item>\n   <tags />\n   <category>'$rule'</category>\n   <cell>$variant</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <comment />\n   <image />\n   <values>\n    <value>polygon: (0,0;0,1;1,1;1,0)</value>\n   </values>\n  </item>"
+        set judged [kosta::drc::judge [drc_test::write $copy [string map [list <items> $item] $clean]]]
+        lappend result [dict get $judged verdict] [dict get $judged counts]
+    }
+    set result
+} -result {FAIL {LU.a 1} FAIL {LU.b 1}}
 
 test drc-one-1 {one violation in one rule, every other rule clean, fails} -body {
     set copy [drc_test::copy_report one1]

@@ -49,6 +49,7 @@ foreach variant {sc_buffer_1p line_drive_5p} {
 
     foreach {name pattern} {
         drc   {*drc: VARIANT: PASS*}
+        match {*match: VARIANT: PASS*}
         lvs   {*lvs: VARIANT: PASS*}
         pex   {*pex: VARIANT: PASS*}
     } {

@@ -66,11 +66,20 @@ interpolation, integral and difference is this script's own.
                        crosses swing_gain, log |gain| linear in the level;
                        swing_low from vss, swing_high from vsup
 
+  offset_sys           offset_follower.spice: the block as a unity-gain
+                       follower (out tied to inn), five operating points with
+                       inp at vcm and vcm +- 1, 2 mV; at inp = vcm the error
+                       v(inp) - v(out) divided by the follower's gain g =
+                       dVout/dVin ((4 D(1) - D(2)) / 3 of the central
+                       differences D(k) over +-k steps, as for the dc group).
+                       Also printed: offset_follower_gain (g) and
+                       offset_sys_uncorrected (the error alone)
+
 Bench conditions (step_start, settle_window, ...) are read from the run
 folder's setup.spice (.param lines).
 
 Figure groups, one deck each (GROUPS below): supply, dc, ugf, loop,
-settling, psrr, zout, noise, swing.
+settling, psrr, zout, noise, swing, offset.
 
 Usage: independent_figures.py RUN_FOLDER [GROUP ...]   (the named groups, or
 every group when none is named; prints "name value" lines; exits non-zero with
@@ -470,6 +479,32 @@ def swing(run, params):
     return out
 
 
+def offset_sys(run, params):
+    """The follower's five operating points: inp at vcm in the middle, steps
+    of h to either side. offset_sys = (v(inp) - v(out)) / g at the middle,
+    g = (4 D(1) - D(2)) / 3 with D(k) the central difference of v(out) over
+    v(inp) across +-k steps."""
+    path, t = read_raw(run, "indep_offset.txt", "offset_follower.spice")
+    vinp = vector(path, t, "v(inp)", 5)
+    vout = vector(path, t, "v(out)", 5)
+    increasing(path, vinp)
+    vcm = param(params, "vcm")
+    centre = 2
+    if abs(vinp[centre] - vcm) > 1e-9:
+        raise Failure(f"raw file {path}: the middle point has v(inp) {vinp[centre]:.12g} V, not vcm {vcm:g} V")
+    steps = np.diff(vinp)
+    if np.any(np.abs(steps - steps[0]) > 1e-9 * abs(steps[0])):
+        raise Failure(f"raw file {path}: the sweep's steps are not equal")
+    diff = {k: (vout[centre + k] - vout[centre - k]) / (vinp[centre + k] - vinp[centre - k]) for k in (1, 2)}
+    gain = (4 * diff[1] - diff[2]) / 3
+    # A follower's gain is 1 within 1/A and Acm/A: anything far from it is no
+    # follower (a broken loop, a rail).
+    if not 0.9 < gain < 1.1:
+        raise Failure(f"raw file {path}: follower gain {gain:.6g}, not near 1: the loop is not a follower")
+    error = vinp[centre] - vout[centre]
+    return {"offset_sys": error / gain, "offset_follower_gain": gain, "offset_sys_uncorrected": error}
+
+
 # Group -> the function that computes its figures from a run folder and the
 # parameters of its setup.spice.
 GROUPS = {
@@ -483,6 +518,7 @@ GROUPS = {
     "zout": zout,
     "noise": noise_rms,
     "swing": swing,
+    "offset": offset_sys,
 }
 
 

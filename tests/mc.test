@@ -579,6 +579,40 @@ foreach design [kosta_test::designs] {
     } -result {}
 }
 
+# The same garbling of the offsets, judged at the seeds where it can be seen:
+# a change of an offset smaller than twice offset_tolerance is below what
+# the comparison resolves (line_drive_5p seed 16: 0.52 uV, whose doubling
+# moves it by 0.52 uV against the 2 uV tolerance). The test above keeps
+# asking for every seed and stands as a listed miss (tests/known_misses.txt).
+foreach design [kosta_test::designs] {
+    test mc-independent-catches-visible-$design "$design: every offset doubled, halved or negated is flagged at every seed where the change exceeds twice the tolerance; the seeds below it are printed" -body {
+        if {![dict exists $mc_test::closed_figures $design]} { error "the closed-loop deck of $design did not run" }
+        lassign [dict get $mc_test::closed_figures $design] build closed
+        set runs [mc_test::runs_lines $build $design]
+        set problems {}
+        foreach {label script} {
+            "doubled" {expr {2 * $v}}
+            "halved" {expr {$v / 2}}
+            "negated" {expr {-$v}}
+        } {
+            set visible {}
+            set hidden {}
+            dict for {seed figures} $runs {
+                set v [lindex $figures 0]
+                set change [expr {abs([eval $script] - $v)}]
+                if {$change > 2 * $mc_test::offset_tolerance} { lappend visible $seed } else { lappend hidden $seed }
+            }
+            puts "$design offset $label: [llength $visible] seeds where the change exceeds 2 x [expr {$mc_test::offset_tolerance * 1e6}] uV; below it: [expr {[llength $hidden] ? $hidden : {none}}]"
+            set flagged [mc_test::flagged $closed [mc_test::garble_all $runs 0 $script] offset]
+            foreach seed $visible {
+                if {$seed ni $flagged} { lappend problems "offset $label: seed $seed not flagged" }
+            }
+            if {![llength $visible]} { lappend problems "offset $label: no seed where the change can be seen" }
+        }
+        set problems
+    } -result {} -output {*} -match glob
+}
+
 test mc-summary-copy {an untouched copy of the listed run gives the same summary (the control for the refusals below)} -body {
     set copy [mc_test::copy_listed mc-summary-copy]
     expr {[mc_test::summary_of $copy] eq [list 0 $mc_test::listed_summary]}

@@ -445,16 +445,22 @@ test pex-conn-real-1 {the real netlist, resistors shorted, matches the schematic
     list [dict get $result verdict] [dict get $result final] [dict get $result reasons]
 } -result {PASS {Circuits match uniquely.} {}}
 
-test pex-conn-real-2 {netgen merged the fingers: the shorted copy holds one line per finger, the report one device per schematic device} -body {
+test pex-conn-real-2 {netgen merged the fingers: the shorted copy holds one line per finger (dummies too), the report one device per schematic device} -body {
     set dir [kosta_test::scratch pex_conn_real_fingers]
     kosta::pex::connectivity_audit $variant $real_netlist $schematic_netlist $dir
     set report [kosta::read_file [file join $dir report.txt]]
     # Fingers and devices per model, from the generated sizes.
     set fingers [dict create sg13_hv_nmos 0 sg13_hv_pmos 0]
     set count [dict create sg13_hv_nmos 0 sg13_hv_pmos 0]
-    dict for {name size} [dict get [kosta::load_variant sc_buffer_1p] devices] {
+    set sizes [dict get [kosta::load_variant sc_buffer_1p] devices]
+    dict for {name size} $sizes {
         set model [kosta::topology::model_of $name]
         if {![dict exists $fingers $model]} continue
+        dict incr fingers $model [dict get $size nf]
+        dict incr count $model
+    }
+    # The dummy fingers of the matched rows, one schematic device per row.
+    foreach {name model terminals size} [kosta::topology::dummies $sizes] {
         dict incr fingers $model [dict get $size nf]
         dict incr count $model
     }
@@ -545,5 +551,45 @@ test pex-singular-1 {a pex bench log with a singular matrix fails, by the same c
     kosta::write_file [file join $dir op.log] "Warning: singular matrix:  check node xdut.x1.a_1_2#\nKOSTA supply_current 7e-4\n"
     kosta::sim::parse_figures [file join $dir op.log] {supply_current}
 } -returnCodes error -match glob -result {*op.log reports: Warning: singular matrix:  check node xdut.x1.a_1_2#}
+
+# The net-name repair run inside the Magic script after extresist
+# (kosta::pex::keep_net_names_tcl): a net killed with no sub-node of its own
+# name gets its first sub-node renamed to it; a net that kept its name is
+# left alone.
+proc pex_test::keep_names {text} {
+    set dir [kosta_test::scratch pex_keep_names]
+    set path [kosta::write_file [file join $dir case.res.ext] $text]
+    namespace eval ::pex_keep_names [set kosta::pex::keep_net_names_tcl]
+    set printed [kosta_test::capture_stdout { ::pex_keep_names::kosta_keep_net_names $path }]
+    return [list [kosta::read_file $path] [string trim $printed]]
+}
+
+test pex-keep-names-1 {a killed net without a sub-node of its name: its first sub-node takes the name, the killnode line goes} -body {
+    pex_test::keep_names [join {
+        {killnode "tail"}
+        {rnode "tail.t0" 0 0 3656 4074 0}
+        {rnode "tail.t1" 0 0 10978 2992 0}
+        {resist "tail.t1" "tail.t0" 78.6903}
+        {device msubckt sg13_hv_pmos 1 2 3 4  "vdd" "inn" 400 0 "mirror" 2300 1,1 "tail.t0" 2300 1,1}
+    } \n]
+} -result [list [join {
+        {rnode "tail" 0 0 3656 4074 0}
+        {rnode "tail.t1" 0 0 10978 2992 0}
+        {resist "tail.t1" "tail" 78.6903}
+        {device msubckt sg13_hv_pmos 1 2 3 4  "vdd" "inn" 400 0 "mirror" 2300 1,1 "tail" 2300 1,1}
+    } \n] {KOSTA pex kept net name tail on sub-node tail.t0}]
+
+test pex-keep-names-2 {a killed net with a sub-node of its own name, and a name that only starts alike, are left as they are} -body {
+    set text [join {
+        {killnode "tail"}
+        {rnode "tail" 0 0 832 1020 0}
+        {rnode "tail.t1" 0 0 6458 2992 0}
+        {killnode "out"}
+        {rnode "out2.t0" 0 0 1 1 0}
+        {rnode "out" 0 0 2 2 0}
+    } \n]
+    lassign [pex_test::keep_names $text] after printed
+    list [expr {$after eq $text}] $printed
+} -result {1 {}}
 
 cleanupTests

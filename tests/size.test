@@ -650,4 +650,147 @@ test size-pins-1 {a pinned device keeps the variant file's size in the sizes wri
     list [dict get $pinned M9] [expr {[dict get $pinned M5] eq [dict get $free M5]}] \
          [regexp -line {^    M9 \{w 300 l 10 nf 10\} ;# pinned$} $text] [regexp {# Pinned in variants/sc_buffer_1p.tcl.*: M9\.} $text]
 } -output {*} -match glob -result {{w 300 l 10 nf 10} 1 1 1}
+
+# ---------------------------------------------------------------- the bias mirror in unit devices
+
+# A design with only what kosta::size::bias_mirror reads: the flow's widths
+# of M6, M7, M8 (um), the sources' length and the pins.
+proc size_test::mirror_design {w6 r7 r8 {pins {}}} {
+    return [dict create variant sc_buffer_1p pins $pins l_source 1.5 \
+        w6 $w6 w7 [expr {$w6 * $r7}] w8 [expr {$w6 * $r8}]]
+}
+
+test size-units-1 {a mirror ratio as a whole count of units: the nearest whole number, halves up, at least 1} -body {
+    lmap ratio {47.49 47.51 0.3 9.82 47.25 0.5 1.5 2.5 1 0.0} { kosta::size::unit_count $ratio }
+} -result {47 48 1 10 47 1 2 3 1 1}
+
+test size-units-2 {M7 and M8 as whole counts of M6's finger, just under and just over a half; a tiny M7 is one unit; every finger the unit's width and length} -body {
+    set mirror [kosta::size::bias_mirror [size_test::mirror_design 4.393 47.49 47.51]]
+    set tiny [kosta::size::bias_mirror [size_test::mirror_design 4.393 0.3 9.82]]
+    list [dict get $mirror unit] [dict get $mirror nf6] \
+         [dict get $mirror M6 size] [dict get $mirror M7 size] [dict get $mirror M8 size] \
+         [dict get $tiny M7 size] [dict get $tiny M8 size] \
+         [size_test::near [dict get $mirror M7 ratio] 47.49 1e-12] [size_test::near [dict get $mirror M8 ratio] 47.51 1e-12]
+} -result {{w 4.4 l 1.5} 1 {w 4.4 l 1.5 nf 1} {w 206.8 l 1.5 nf 47} {w 211.2 l 1.5 nf 48} {w 4.4 l 1.5 nf 1} {w 44.0 l 1.5 nf 10} 1 1}
+
+test size-units-3 {an M6 of two fingers (W6 30 um over the 20 um finger): the unit is its 15 um finger and the counts are in its fingers (W7/W6 2.3 is 4.6 fingers: 5 units, M7/M6 = 2.5)} -body {
+    set mirror [kosta::size::bias_mirror [size_test::mirror_design 30 2.3 10.26]]
+    list [dict get $mirror unit] [dict get $mirror M6 size] [dict get $mirror M7 size] [dict get $mirror M8 size]
+} -result {{w 15.0 l 1.5} {w 30.0 l 1.5 nf 2} {w 75.0 l 1.5 nf 5} {w 315.0 l 1.5 nf 21}}
+
+test size-units-text-1 {the printed step: the unit device, each count with its unrounded ratio, the ratios to M6; with a two-finger M6 the ratios are counts over 2} -body {
+    list [kosta::size::bias_mirror_text [kosta::size::bias_mirror [size_test::mirror_design 4.393 9.82 47.25]]] \
+         [kosta::size::bias_mirror_text [kosta::size::bias_mirror [size_test::mirror_design 30 2.3 10.26]]]
+} -result {{bias mirror from one unit device (M6's finger, w 4.4 um l 1.5 um; M6 = 1 unit, W6 4.393 um before the grid): M7 = 10 units (W7/W6 = 9.82), M8 = 47 units (W8/W6 = 47.25); ratios M7/M6 = 10, M8/M6 = 47} {bias mirror from one unit device (M6's finger, w 15 um l 1.5 um; M6 = 2 units, W6 30 um before the grid): M7 = 5 units (W7/W6 x 2 = 4.60), M8 = 21 units (W8/W6 x 2 = 20.52); ratios M7/M6 = 2.5, M8/M6 = 10.5}}
+
+test size-units-text-2 {step 8 prints the bias mirror line and it goes into the sizing report (kosta::size::log); the initial sizes of sc_buffer_1p print it once, after step 7} -body {
+    set kosta::size::log {}
+    set out [kosta_test::capture_stdout { kosta::size::step_bias_mirror [size_test::mirror_design 4.393 9.82 47.25] }]
+    set line "step 8, bias mirror from one unit device (M6's finger, w 4.4 um l 1.5 um; M6 = 1 unit, W6 4.393 um before the grid): M7 = 10 units (W7/W6 = 9.82), M8 = 47 units (W8/W6 = 47.25); ratios M7/M6 = 10, M8/M6 = 47"
+    set first [expr {$out eq "$line\n" && $kosta::size::log eq "$line\n"}]
+    set kosta::size::log {}
+    set out [kosta_test::capture_stdout { set design [kosta::size::initial sc_buffer_1p] }]
+    set lines [split [string trimright $out \n] \n]
+    set at [lsearch -all -glob $lines "step 8, bias mirror from one unit device (M6's finger, w * um l * um*): M7 = * units (W7/W6 = *), M8 = * units (W8/W6 = *); ratios M7/M6 = *, M8/M6 = *"]
+    set before [lindex $lines [expr {[lindex $at 0] - 1}]]
+    list $first [llength $at] [string match "step 7, bias bypass M9:*" $before] [expr {[lindex $at 0] == [llength $lines] - 1}]
+} -result {1 1 1 1}
+
+# What is wrong with a bias mirror of sizes (a list of texts, empty when
+# none): M7 and M8 must be whole multiples of M6 (w/w6 a whole number), with
+# M6's finger width and its l.
+proc size_test::mirror_check {sizes} {
+    set wrong {}
+    set m6 [dict get $sizes M6]
+    set finger6 [expr {[dict get $m6 w] / double([dict get $m6 nf])}]
+    foreach name {M7 M8} {
+        set size [dict get $sizes $name]
+        set ratio [expr {[dict get $size w] / double([dict get $m6 w])}]
+        if {abs($ratio - round($ratio)) > 1e-9} { lappend wrong "$name/M6 = $ratio is not a whole number" }
+        set finger [expr {[dict get $size w] / double([dict get $size nf])}]
+        if {abs($finger - $finger6) > 1e-9} { lappend wrong "$name's finger $finger um is not M6's $finger6 um" }
+        if {[dict get $size l] != [dict get $m6 l]} { lappend wrong "$name's l [dict get $size l] is not M6's [dict get $m6 l]" }
+    }
+    return $wrong
+}
+
+# The pair and the mirror M3/M4: an even finger count (ABBA rows), equal devices.
+proc size_test::even_check {sizes} {
+    set wrong {}
+    foreach name {M1 M2 M3 M4} {
+        set nf [dict get $sizes $name nf]
+        if {$nf % 2} { lappend wrong "$name has $nf fingers" }
+    }
+    if {[dict get $sizes M1] ne [dict get $sizes M2]} { lappend wrong "M1 and M2 differ" }
+    if {[dict get $sizes M3] ne [dict get $sizes M4]} { lappend wrong "M3 and M4 differ" }
+    return $wrong
+}
+
+test size-units-devices-1 {the sizes the flow writes: M6 to M8 from the bias mirror (equal fingers and l, M7 and M8 whole multiples of M6), M1 to M4 with an even finger count even where W/20 um is odd} -body {
+    set design [kosta::size::initial sc_buffer_1p]
+    set mirror [kosta::size::bias_mirror $design]
+    set sizes [kosta::size::devices $design]
+    set same [expr {[dict get $sizes M6] eq [dict get $mirror M6 size] && [dict get $sizes M7] eq [dict get $mirror M7 size] \
+        && [dict get $sizes M8] eq [dict get $mirror M8 size]}]
+    # W1 45 um and W3 41 um: three 20 um fingers each, made four.
+    dict set design w1 45.0
+    dict set design w3 41.0
+    set odd [kosta::size::devices $design]
+    list $same [size_test::mirror_check $sizes] [size_test::even_check $sizes] \
+         [dict get $odd M1 nf] [dict get $odd M3 nf] [size_test::even_check $odd]
+} -output {*} -match glob -result {1 {} {} 4 4 {}}
+
+test size-units-shipped-1 {every shipped variant's sizes (sizes/*.tcl): M7/M6 and M8/M6 whole numbers with M6's finger width and l; M1 to M4 with an even finger count} -body {
+    set result {}
+    foreach variant [kosta_test::designs] {
+        set sizes [kosta::load_sizes $variant]
+        lappend result $variant [size_test::mirror_check $sizes] [size_test::even_check $sizes]
+    }
+    set result
+} -result [concat {*}[lmap variant [kosta_test::designs] { list $variant {} {} }]]
+
+test size-units-pins-1 {a pinned M6 sets the unit (its finger and l; M7 counted in its fingers); a pinned M8 of whole units is kept; a pinned M8 of other fingers is an error naming the device, its ratio and the sizes it could be pinned at} -body {
+    set m6 [kosta::size::bias_mirror [size_test::mirror_design 4.393 9.82 47.2 {M6 {w 8.8 l 2 nf 2}}]]
+    set kept [kosta::size::bias_mirror [size_test::mirror_design 4.393 9.82 47.25 {M8 {w 211.2 l 1.5 nf 48}}]]
+    set code [catch {kosta::size::bias_mirror [size_test::mirror_design 4.393 9.82 47.25 {M8 {w 207.9 l 1.5 nf 11}}]} message]
+    set code2 [catch {kosta::size::bias_mirror [size_test::mirror_design 4.393 9.82 47.25 {M7 {w 44 l 1.5 nf 2}}]} message2]
+    list [dict get $m6 unit] [dict get $m6 M7 size] [dict get $m6 M8 size] \
+         [dict get $kept M8 size] [dict get $kept M8 pinned] [dict get $kept M7 size] \
+         $code $message $code2 $message2 \
+         [kosta::size::bias_mirror_text $kept]
+} -result {{w 4.4 l 2} {w 88.0 l 2 nf 20} {w 413.6 l 2 nf 94} {w 211.2 l 1.5 nf 48} 1 {w 44.0 l 1.5 nf 10} 1 {bias mirror: M8 pinned in variants/sc_buffer_1p.tcl as {w 207.9 l 1.5 nf 11} is not built from the mirror's unit device (M6's finger, w 4.4 um l 1.5 um): its fingers are w 18.9 um l 1.5 um (W8/unit = 47.25); pin M8 as a whole count of units, e.g. {w 206.8 l 1.5 nf 47} or {w 211.2 l 1.5 nf 48}} 1 {bias mirror: M7 pinned in variants/sc_buffer_1p.tcl as {w 44 l 1.5 nf 2} is not built from the mirror's unit device (M6's finger, w 4.4 um l 1.5 um): its fingers are w 22 um l 1.5 um (W7/unit = 10); pin M7 as a whole count of units, e.g. {w 44 l 1.5 nf 10}} {bias mirror from one unit device (M6's finger, w 4.4 um l 1.5 um; M6 = 1 unit, W6 4.393 um before the grid): M7 = 10 units (W7/W6 = 9.82), M8 = 48 units (pinned); ratios M7/M6 = 10, M8/M6 = 48}}
+
+test size-units-pins-2 {kosta size with M8 pinned off the unit (the old 207.9 um in 11 fingers): exit 1 before any simulation, the device and its ratio named, sizes/ unchanged} -body {
+    lassign [size_test::run_on_copy size-pin-m8 variants/sc_buffer_1p.tcl "current_budget 700e-6" "current_budget 700e-6\n    pins           {M8 {w 207.9 l 1.5 nf 11}}"] code output same
+    list $code [string match "*bias mirror: M8 pinned in variants/sc_buffer_1p.tcl as {w 207.9 l 1.5 nf 11} is not built from the mirror's unit device*(W8/unit = 47.25)*" $output] \
+         [string match "*refinement round*" $output] $same
+} -result {1 1 0 1}
+
+# kosta::size::simulate with the benches replaced by a stub: the netlist it
+# writes for the refinement round holds the sizes of kosta::size::devices
+# (M7, M8 in whole units), not the flow's widths fingered on their own.
+test size-units-simulate-1 {the refinement simulates the quantized sizes: the round's netlist has M6 to M8 as the bias mirror gives them} -body {
+    set design [kosta::size::initial sc_buffer_1p]
+    set sizes [kosta::size::devices $design]
+    set dir [kosta_test::scratch size-units-simulate]
+    rename ::kosta::sim::run_views ::size_test::real_run_views
+    proc ::kosta::sim::run_views {args} { return {} }
+    try {
+        kosta_test::with_build $dir { kosta::size::simulate sc_buffer_1p $design 1 }
+    } finally {
+        rename ::kosta::sim::run_views {}
+        rename ::size_test::real_run_views ::kosta::sim::run_views
+    }
+    set netlist [kosta::read_file [file join $dir sc_buffer_1p size round1 sc_buffer_1p.spice]]
+    set result {}
+    foreach {name model terminals} [kosta::topology::devices] {
+        if {$name ni {M6 M7 M8}} continue
+        set line [kosta::netlist::device_line $name $model $terminals [dict get $sizes $name]]
+        lappend result [expr {[string first $line\n $netlist] >= 0}]
+    }
+    # The flow's W8 fingered on its own would not be a whole count of M6's finger.
+    lassign [kosta::size::fingers [dict get $design w8] 20 0.1 0] w8_alone nf8_alone
+    lappend result [expr {$w8_alone != [dict get $sizes M8 w]}] [dict get $sizes M8 nf]
+} -output {*} -match glob -result {1 1 1 1 47}
+
 cleanupTests

@@ -86,6 +86,7 @@ proc write_figures {build view figures {netlist_text "* stand-in netlist\n"} {co
     set text "# netlist [file normalize $netlist] crc [kosta::sim::file_crc $netlist]\n"
     dict for {name value} $figures { append text "$name $value\n" }
     kosta::write_file [file join $dir figures.tcl] $text
+    kosta_test::write_layout_inputs $build sc_buffer_1p
 }
 
 proc write_met {build rows views {corners tt}} {
@@ -240,6 +241,21 @@ test spec-datasheet-printed-1 {the printed datasheet line: MIN is the lesser fig
 test spec-datasheet-printed-2 {the printed datasheet line: MIN is the lesser figure and MAX the greater, each with its corner (lesser at ff_125)} -body {
     datasheet_columns 5.0 3.0
 } -result {3 pex/ff_125 5 5 pex/tt}
+
+# The printed line of offset_sys (spec/figures.txt: mV, signed) from figures
+# in V at four view/corners, one of them negative: MIN is the negative one
+# (its sign kept, not its magnitude), MAX the greatest, TYP pex/tt, each
+# converted to mV; the line carries the list's text.
+test spec-datasheet-offset-sys-1 {the printed datasheet line of offset_sys: in mV, signed, MIN the negative figure with its place, TYP pex/tt, MAX with its place} -body {
+    set list [kosta::spec::read_figure_list [kosta::spec::figure_list_path]]
+    set item [lsearch -inline -index 1 $list offset_sys]
+    set measured [dict create \
+        sch [dict create tt {offset_sys 4.78392e-4} ss_125 {offset_sys 6.55072e-4}] \
+        pex [dict create tt {offset_sys 4.5e-4} ff_125 {offset_sys -1.2e-5}]]
+    set printed [kosta_test::capture_stdout { kosta::spec::print_datasheet {} $list $measured }]
+    set line [lindex [regexp -inline -line {^offset_sys .*$} $printed] 0]
+    list {*}[datasheet_fields $line] [string match "*input-referred systematic offset*signed*" $line]
+} -result {offset_sys mV -0.012 pex/ff_125 0.45 0.6551 sch/ss_125 1}
 
 # The datasheet's CMRR range includes both ends of the mismatch runs: with
 # the corners' figures between them, MIN is the runs' least and MAX the
@@ -549,6 +565,7 @@ proc write_reference_figures {build figures} {
         dict for {name value} $figures { append text "$name $value\n" }
         kosta::write_file [file join $dir figures.tcl] $text
     }
+    kosta_test::write_layout_inputs $build line_drive_5p
 }
 
 # The printed reference line of one row (the gate's table).

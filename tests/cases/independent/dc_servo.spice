@@ -42,6 +42,14 @@ Vtarget target vss {vcm}
 Eservo  inn    inp out target 100
 XLOAD   out    vss load
 XDUT    inp inn out vdd vss ibias dut
+* A 1e15 ohm shunt from every node to ground (1 fA at 1 V), as
+* benches/swing.spice has: with the unit-device sizes of sc_buffer_1p the
+* first operating point at sch/ss_125 met a singular matrix at the Rz-Cc node
+* before gmin stepping recovered it, and the test refuses every such line.
+* With the shunt none appeared; at sch/tt, ss_125 and ff_m40 the figures moved
+* by at most 0.01 % (dc_gain) and 2e-5 dB (cmrr_dc, psrr_dc), the spread the
+* two tolerance settings show between themselves.
+.options rshunt=1e15
 * Starting point near the solution (a first version of this deck, servo gain
 * 1e4 and no .nodeset, converged to a false solution with inn near 26 kV).
 .nodeset v(out)={vcm} v(inn)={vcm}

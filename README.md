@@ -63,40 +63,44 @@ files for that order).
 
 | row | kind | limit | sch/tt | pex/tt | worst (view/corner) | margin | verdict |
 |---|---|---|---|---|---|---|---|
-| DC gain | binding | at least 5000 V/V | 10070 | 10050 | 5452 (pex/ss_125) | 452 | met |
-| phase margin | binding | at least 60 degrees | 73.6 | 70.0 | 63.7 (pex/ff_m40) | 3.7 | met |
-| unity-gain frequency | binding | at least 100 MHz | 193.5 | 165.5 | 117.9 (pex/ff_125) | 17.9 | met |
-| 0.1% settling | binding | at most 40 ns | 23.3 | 21.4 | 29.5 (pex/ss_m40) | 10.5 | met |
-| supply current at 3.3 V | binding | at most 750 uA | 573.4 | 573.3 | 576.2 (sch/ss_125) | 173.8 | met |
-| DC CMRR | binding | at least 60 dB | 75.7 | 75.7 | 70.1 (sch/ss_125); mismatch runs: least 71.1 (seed 18) | 10.1 | met |
-| PSRR+ at DC | stretch | above 60 dB | 101.1 | 101.1 | 90.1 (pex/ss_125) | 30.1 | met |
-| PSRR+ at 50 kHz | stretch | above 40 dB | 100.9 | 100.8 | 90.2 (sch/ss_125) | 50.2 | met |
-| noise, 10 kHz to 500 MHz | stretch | under 400 uV rms | 363.2 | 344.0 | 385.7 (sch/ss_125) | 14.3 | met |
-| settling | stretch | under 15 ns | 23.3 | 21.4 | 29.5 (pex/ss_m40) | -14.5 | missed |
-| swing, low side (from vss) | stretch | within 0.3 V | 0.286 | 0.287 | 0.367 (pex/ss_125) | -0.067 | missed at 125 C |
+| DC gain | binding | at least 5000 V/V | 9901 | 9889 | 5342 (pex/ss_125) | 342 | met |
+| phase margin | binding | at least 60 degrees | 72.9 | 68.4 | 62.0 (pex/ff_m40) | 2.0 | met |
+| unity-gain frequency | binding | at least 100 MHz | 197.1 | 164.1 | 117.2 (pex/ff_125) | 17.2 | met |
+| 0.1% settling | binding | at most 40 ns | 23.1 | 22.4 | 29.9 (pex/ss_m40) | 10.1 | met |
+| supply current at 3.3 V | binding | at most 750 uA | 583.3 | 583.2 | 583.7 (sch/ff_125) | 166.3 | met |
+| DC CMRR | binding | at least 60 dB | 74.8 | 74.8 | 69.2 (sch/ss_125); mismatch runs: least 70.6 (seed 18) | 9.2 | met |
+| PSRR+ at DC | stretch | above 60 dB | 102.1 | 102.0 | 88.5 (sch/ss_125) | 28.5 | met |
+| PSRR+ at 50 kHz | stretch | above 40 dB | 101.9 | 101.6 | 88.6 (sch/ss_125) | 48.6 | met |
+| noise, 10 kHz to 500 MHz | stretch | under 400 uV rms | 367.4 | 345.2 | 389.4 (sch/ss_125) | 10.6 | met |
+| settling | stretch | under 15 ns | 23.1 | 22.4 | 29.9 (pex/ss_m40) | -14.9 | missed |
+| swing, low side (from vss) | stretch | within 0.3 V | 0.288 | 0.289 | 0.370 (pex/ss_125) | -0.070 | missed at 125 C |
 | swing, high side (from vdd) | stretch | within 0.3 V | 0.279 | 0.279 | 0.349 (sch/ss_125) | -0.049 | missed at 125 C |
 
 Limits are the specification's (KOSTA requirements, "Specification for
 sc_buffer_1p"); they never change. Stretch rows gate nothing. The six binding
 rows are met at all 11 corners in both views, and the CMRR row also over the
 30 mismatch runs; each of those 133 results is recorded in
-`spec/met_rows.txt`, and from now on a miss there fails CI. `kosta check`
-also prints every row at every corner of each view.
+`spec/met_rows.txt`, and a miss there fails CI. `kosta check` also prints
+every row at every corner of each view. This run is the matched layout of
+issue 14 (common-centroid pair and load rows with dummies, guard rings) on
+the sizes with the bias mirror in unit devices; every binding row that was
+met before it is still met at every corner in both views.
 
-The thinnest margins are the phase margin at pex/ff_m40 (63.7 degrees) and the
-DC gain at 125 C (5452 at pex/ss_125: the output resistances fall as the
+The thinnest margins are the phase margin at pex/ff_m40 (62.0 degrees; 63.7
+on the layout before the matched one, 64.6 on the bench-chosen design) and
+the DC gain at 125 C (5342 at pex/ss_125: the output resistances fall as the
 temperature rises). Every size is the sizing flow's output
-(`sizes/sc_buffer_1p.tcl`, "How the sizes are made" below). The bench-chosen
-design of the previous stop (supply 699 uA) gave 5402, 64.6 degrees
-(pex/ff_125), 117.3 MHz and 28.1 ns at its worst corners; the generated one
-draws 576 uA.
+(`sizes/sc_buffer_1p.tcl`, "How the sizes are made" below).
 
 Mismatch (same run): 30 runs at mos_tt_mismatch, res_typ_mismatch,
 cap_typ_mismatch, 27 C, schematic, seeds 1 to 30 (`spec/mismatch.tcl`), each
 run `setseed N` then `reset`. Input offset (the differential input that brings
-out to the common mode, inn at 0.6 V, open loop): mean 0.483 mV, sigma
-1.435 mV, least -1.772 mV (seed 15), greatest 3.850 mV (seed 9). DC CMRR: least
-71.08 dB (seed 18), greatest 78.94 dB (seed 3). `make mc N=COUNT SEED=FIRST`
+out to the common mode, inn at 0.6 V, open loop): mean 0.522 mV, sigma
+1.442 mV, least -1.752 mV (seed 15), greatest 3.912 mV (seed 9). DC CMRR: least
+70.58 dB (seed 18), greatest 77.91 dB (seed 3). Without mismatch (the
+corner's own sections, `offset_sys`) the offset is 0.478 mV at sch/tt and at
+pex/tt (0.5 uV lower: the layout): the mismatch runs' mean is almost all this
+systematic part. `make mc N=COUNT SEED=FIRST`
 runs any count (one run has no sigma, and says so) and draws the offset histogram
 (`build/sc_buffer_1p/mc/offset_histogram.png`); it replaces the main job's
 runs in that folder, so run `make mc` without N before `make check`.
@@ -107,19 +111,20 @@ runs of seeds 1 to 30; TYP: pex/tt, the offset's TYP is the mean of the runs):
 
 | figure | MIN | TYP | MAX |
 |---|---|---|---|
-| DC gain | 5452 (pex/ss_125) | 10050 | 13370 (sch/tt_m40) |
-| phase margin | 63.7 deg (pex/ff_m40) | 70.0 deg | 79.2 deg (sch/ss_125) |
-| unity-gain frequency | 117.9 MHz (pex/ff_125) | 165.5 MHz | 231.2 MHz (sch/ss_m40) |
-| 0.1 % settling | 17.4 ns (sch/ff) | 21.4 ns | 29.5 ns (pex/ss_m40) |
-| supply current | 570.6 uA (pex/ff_m40) | 573.3 uA | 576.2 uA (sch/ss_125) |
-| DC CMRR | 70.1 dB (sch/ss_125) | 75.7 dB | 78.9 dB (mismatch runs, seed 3; at the corners 78.3 dB, pex/ff_m40) |
-| input offset | -1.772 mV (seed 15) | 0.483 mV | 3.850 mV (seed 9) |
-| PSRR+ at DC / 50 kHz | 90.1 / 90.2 dB | 101.1 / 100.8 dB | 111.2 / 110.7 dB (sf) |
-| noise | 315.2 uV (pex/ff_m40) | 344.0 uV | 385.7 uV (sch/ss_125) |
-| loop crossover, capacitive network | 48.2 MHz (pex/ss_125) | 66.9 MHz | 104.1 MHz (sch/ss_m40) |
-| gain margin, capacitive network | 9.9 dB (sch/ss_m40) | 12.5 dB | 14.9 dB (pex/ff_125) |
-| phase margin, resistive 2 x 10 kOhm (labelled, gates nothing) | 55.8 deg (pex/ff_m40) | 64.5 deg | 77.3 deg (sch/ss_125) |
-| closed-loop output impedance 1 kHz / 1 MHz / 10 MHz | 3.8 / 9.6 / 87 ohm | 4.7 / 14.5 / 134 ohm | 6.7 / 22.6 / 210 ohm |
+| DC gain | 5342 (pex/ss_125) | 9889 | 13180 (sch/tt_m40) |
+| phase margin | 62.0 deg (pex/ff_m40) | 68.4 deg | 78.9 deg (sch/ss_125) |
+| unity-gain frequency | 117.2 MHz (pex/ff_125) | 164.1 MHz | 235.1 MHz (sch/ss_m40) |
+| 0.1 % settling | 19.4 ns (sch/ff) | 22.4 ns | 29.9 ns (pex/ss_m40) |
+| supply current | 582.9 uA (pex/ss) | 583.2 uA | 583.7 uA (sch/ff_125) |
+| DC CMRR | 69.2 dB (sch/ss_125) | 74.8 dB | 77.9 dB (mismatch runs, seed 3) |
+| input offset | -1.752 mV (seed 15) | 0.522 mV | 3.912 mV (seed 9) |
+| systematic input offset (no mismatch, signed inp - inn) | 0.407 mV (pex/ff_m40) | 0.478 mV | 0.655 mV (sch/ss_125) |
+| PSRR+ at DC / 50 kHz | 88.5 / 88.6 dB (sch/ss_125) | 102.0 / 101.6 dB | 121.4 / 119.5 dB (sch/sf) |
+| noise | 316.8 uV (pex/ff_m40) | 345.2 uV | 389.4 uV (sch/ss_125) |
+| loop crossover, capacitive network | 48.9 MHz (pex/ss_125) | 68.1 MHz | 108.5 MHz (sch/ss_m40) |
+| gain margin, capacitive network | 9.7 dB (sch/ss_m40) | 12.2 dB | 14.5 dB (pex/ff_125) |
+| phase margin, resistive 2 x 10 kOhm (labelled, gates nothing) | 53.9 deg (pex/ff_m40) | 62.8 deg | 76.9 deg (sch/ss_125) |
+| closed-loop output impedance 1 kHz / 1 MHz / 10 MHz | 3.8 / 9.4 / 84 ohm | 4.6 / 14.4 / 134 ohm | 6.7 / 22.7 / 211 ohm |
 
 Bench conditions (data in `spec/conditions.tcl`, printed by `kosta check`):
 
@@ -140,15 +145,43 @@ Bench conditions (data in `spec/conditions.tcl`, printed by `kosta check`):
 - Noise integrated over exactly 10 kHz to 500 MHz (a linear sweep of 5001
   points that has both ends on its grid), referred to the output (section 6.4).
 - Swing: the unloaded op-amp, DC sweep of the differential input, the output
-  levels where |dVout/dVin| falls to 1000 (section 6.6).
+  levels where |dVout/dVin| falls to 1000 (section 6.6); reltol 1e-8.
+- Systematic offset: open loop, inn at 0.6 V, an ideal servo of gain 100 on
+  inp brings out to the common mode (within offset/100); one DC operating
+  point at the corner's own sections, no mismatch; signed, inp - inn; the
+  bench fails if out stays more than 1 mV from the common mode.
 
-From the same run: DRC 0 violations (893 rules listed: main deck, extra rules,
-antenna; density not run), LVS "Circuits match uniquely" with no property
-errors; the extracted netlist holds 46 parasitic capacitors (772.9 fF in all,
-against 773.1 fF from the capacitance-only extraction) and 503 parasitic
-resistors, and its connectivity (resistors shorted, capacitors dropped)
-matches the schematic in netgen. The layout's substrate ring is 228.5 x 72.9 um
-(M9 is wider than on the bench-chosen design).
+From the same run: DRC 0 violations (893 rules listed: main deck, extra rules
+with the latch-up rules LU.a and LU.b, antenna; density not run); the
+matching check passes on both groups (pair: D M1 M2 M2 M1 M1 M2 M2 M1 D,
+centroids of M1 and M2 both at x 11.165 um, y 20.370 um; load: D M3 M4 M4 M3
+D); LVS "Circuits match uniquely" with no property errors (the two dummy rows'
+devices included); the extracted netlist holds 46 parasitic capacitors
+(859.2 fF in all, against 859.3 fF from the capacitance-only extraction) and
+925 parasitic resistors, and its connectivity (resistors shorted, capacitors
+dropped) matches the schematic in netgen.
+
+Layout figures (printed by `kosta check`, gating nothing): the block (outer
+substrate ring) is 222.76 x 64.14 um = 14287.8 um^2; before the matched
+layout (`spec/layout_before.tcl`, commit bf3c5a9, make all) it was 228.52 x
+72.92 um = 16663.7 um^2: 5.76 um narrower, 8.78 um lower, -2375.9 um^2
+(-14.3 %). Capacitance from the capacitance-only extraction (every capacitor
+on a net counted in full; to vss in brackets): stage1 57.96 (23.35) fF,
+mirror 45.44 (19.15), tail 56.03 (1.26), inp 15.67 (0.99), inn 14.55 (0.90).
+inp against inn: +1.13 fF (ratio 1.078) in all, +0.09 fF (1.103) to vss;
+inside the pair's row inp's route is 25.63 um (Metal2 12.00, Metal3 13.63)
+against inn's 22.03 um (Metal2 8.40, Metal3 13.63): its bus lies one bus
+pitch further out. Each input couples mostly to its own device's drain (inp
+to stage1 2.54 fF, inn to mirror 2.42 fF).
+
+![Layout of sc_buffer_1p](docs/sc_buffer_1p/layout.png)
+
+The layout of sc_buffer_1p (`docs/sc_buffer_1p/layout.png`), written by the
+layout stage of this run (`make all`, caption in the image: the command and
+the commit the tree was at): KLayout's rendering of the GDS with the kit's
+layer properties, every layer named in the legend, a 20 um scale bar. Upper
+row: the pair's row in its n+ ring (left), M6, M7, M8; lower row: the load's
+row in its p+ ring, M5, Rz, Cc, M9; the routing channel between them.
 
 The extracted netlist is one set of parasitics: its wire resistances and
 capacitances are written as plain R and C and do not follow the corners (the
@@ -186,36 +219,50 @@ higher unity-gain frequency at the worst refinement corner (60 against 38 MHz)
 at about the same DC gain.
 
 Run: `make all VARIANT=line_drive_5p`, every corner in both views, 30
-mismatch runs (the same figures came out of `tests/flow.test` in `.ci/run` on
-a fresh clone of the commit that added line_drive_5p):
+mismatch runs, on the same tree as the sc_buffer_1p run above (the matched
+layout and the unit-device sizes of issue 14):
 
 | row (sc_buffer_1p's, as a reference) | reference limit | sch/tt | pex/tt | worst (view/corner) | verdict |
 |---|---|---|---|---|---|
-| DC gain | at least 5000 V/V | 1803 | 1802 | 1210 (pex/ff_125) | ref missed |
-| phase margin | at least 60 degrees | 72.4 | 69.0 | 62.9 (pex/ff_m40) | ref met |
-| unity-gain frequency | at least 100 MHz | 76.5 | 68.7 | 51.3 (pex/ff_125) | ref missed |
-| 0.1% settling | at most 40 ns | 37.6 | 38.9 | 51.3 (sch/ss_125) | ref missed |
-| supply current at 3.3 V | at most 750 uA | 679.6 | 679.5 | 682.9 (sch/ss_125) | ref met |
-| DC CMRR | at least 60 dB | 75.6 | 75.6 | 70.1 (pex/ss_125); mismatch runs: least 71.0 (seed 9) | ref met |
-| PSRR+ at DC / 50 kHz | above 60 / 40 dB | 102.3 / 102.0 | 102.3 / 101.6 | 89.6 / 89.8 | ref met |
-| noise | under 400 uV rms | 245.4 | 239.4 | 269.1 (sch/ff_125) | ref met |
-| settling (stretch) | under 15 ns | 37.6 | 38.9 | 51.3 | ref missed |
-| swing low / high (stretch) | within 0.3 V | 0.314 / 0.285 | 0.314 / 0.285 | 0.405 / 0.356 (ss_125) | ref missed |
+| DC gain | at least 5000 V/V | 1836 | 1835 | 1233 (pex/ss_125) | ref missed |
+| phase margin | at least 60 degrees | 70.2 | 66.5 | 60.3 (pex/ff_m40) | ref met |
+| unity-gain frequency | at least 100 MHz | 80.7 | 71.5 | 53.5 (pex/ff_125) | ref missed |
+| 0.1% settling | at most 40 ns | 35.9 | 38.2 | 48.8 (sch/ss_125) | ref missed |
+| supply current at 3.3 V | at most 750 uA | 694.1 | 694.1 | 694.6 (sch/ff_125) | ref met |
+| DC CMRR | at least 60 dB | 77.0 | 77.0 | 71.6 (sch/ss_125); mismatch runs: least 71.8 (seed 9) | ref met |
+| PSRR+ at DC / 50 kHz | above 60 / 40 dB | 103.0 / 102.7 | 102.9 / 100.5 | 91.7 / 91.8 | ref met |
+| noise | under 400 uV rms | 249.2 | 241.6 | 272.0 (sch/ff_125) | ref met |
+| settling (stretch) | under 15 ns | 35.9 | 38.2 | 48.8 | ref missed |
+| swing low / high (stretch) | within 0.3 V | 0.315 / 0.284 | 0.316 / 0.284 | 0.406 / 0.354 (ss_125) | ref missed |
 
-Mismatch runs (30, seeds 1 to 30, as for sc_buffer_1p): offset mean 0.473 mV,
-sigma 1.581 mV, least -2.065 mV (seed 15), greatest 4.040 mV (seed 9); DC CMRR
-least 71.0 dB (seed 9), greatest 79.55 dB (seed 3), so the datasheet's DC CMRR
-runs from 70.1 dB (pex/ss_125) to 79.55 dB (the mismatch runs). Loop crossover
-in the gain of -1: 24.1 to 45.2 MHz; gain margin 15.1 to 19.2 dB; the
-resistive-network phase margin 57.2 to 76.0 degrees (labelled, gates nothing).
-DRC 0 violations, LVS "Circuits match uniquely" with no property errors, 46
-parasitic capacitors (881.8 fF against 882 fF from the capacitance-only
-extraction) and 503 parasitic resistors; substrate ring 247.5 x 81.2 um.
+The sizing took another path with the unit-device mirror (`sizes/line_drive_5p.txt`):
+in round 5 the phase margin came out just under its aim (65.92 against 66
+degrees at ff_125), and the flow gave that aim up (a larger Rz would put the
+Miller zero under the loop crossover) and went on raising gm1 for the
+unity-gain frequency until the budget and the phase margin stopped it: M1/M2
+39.2 um (was 36), M3/M4 9.8 um (was 9), M7 8 units (35.2 um), M8 60 units
+(264 um), M9 468.8 um. Its worst phase
+margin over the corner set is now 60.3 degrees (pex/ff_m40; 62.9 before).
+
+Mismatch runs (30, seeds 1 to 30, as for sc_buffer_1p): offset mean 0.415 mV,
+sigma 1.524 mV, least -2.019 mV (seed 15), greatest 3.891 mV (seed 9); DC CMRR
+least 71.79 dB (seed 9), greatest 81.55 dB (seed 3), so the datasheet's DC CMRR
+runs from 71.6 dB (sch/ss_125) to 81.55 dB (the mismatch runs). Systematic
+offset 0.386 mV at pex/tt (0.331 to 0.521 mV over the set). Loop crossover
+in the gain of -1: 25.8 to 49.7 MHz; gain margin 14.5 to 18.6 dB; the
+resistive-network phase margin 53.2 to 73.6 degrees (labelled, gates nothing).
+DRC 0 violations, the matching check passes (pair D M1 M2 M2 M1 D, load D M3
+M4 M4 M3 D), LVS "Circuits match uniquely" with no property errors, 46
+parasitic capacitors (980.1 fF against 980.2 fF from the capacitance-only
+extraction) and 1057 parasitic resistors; block 245.72 x 73.64 um =
+18094.8 um^2 (before the matched layout 247.52 x 81.22 um; -2008.8 um^2,
+-10.0 %); inp 11.82 fF against inn 11.36 fF (+0.47 fF, 1.041); the pair's
+routes 12.07 against 10.27 um (`docs/line_drive_5p/layout.png`).
 
 What the generator reaches into this load, and at what current: at 700 uA
-(supply 676 to 683 uA, 120 uA of it the resistor's), a DC gain of 1210 to
-2221 and a unity-gain frequency of 51 to 94 MHz, with the phase margin at
-least 62.9 degrees; neither the 5000 of DC gain nor the 100 MHz of the
+(supply 694 to 695 uA, 120 uA of it the resistor's), a DC gain of 1233 to
+2266 and a unity-gain frequency of 53 to 98 MHz, with the phase margin at
+least 60.3 degrees; neither the 5000 of DC gain nor the 100 MHz of the
 reference rows. The sizing's own account (`sizes/line_drive_5p.txt`): the
 second stage's gain is capped near gm5 RL (10.4 predicted), and the first
 stage's by the mirror (218 at the pair's 1 um; the next length step of the
@@ -406,6 +453,15 @@ designer's settings, not limits):
 6. Rz = 1/gm1 (equation (19)) drawn as rppd, Cc drawn as a square cap_cmim,
    from the measured constants.
 7. The bias bypass M9 (above).
+8. Bias mirror in unit devices: M6, M7 and M8 are built from one unit device,
+   M6's finger (W6 fingered as the other devices are). M7 and M8 each get a
+   whole count of it, n = round(W/W6 x nf6), at least 1, so every mirror
+   ratio is a count of identical units (sc_buffer_1p: 10 and 47 units of 4.4 x
+   1.5 um, from W7/W6 = 9.80 and W8/W6 = 47.22). The step prints the counts
+   with the unrounded ratios, and the refinement simulates these sizes (its
+   netlist is made from them). A pinned M7 or M8 whose fingers are not the
+   unit is an error naming the device and the nearest whole-unit sizes. The
+   layout draws each of M6, M7, M8 with unit fingers.
 
 Then the refinement (section 5 as code): every bench on the schematic at tt,
 ss_125 and ff_125 (the worst corners of every binding row on the bench-chosen design), each binding row's worst figure held against an aim tighter than
@@ -425,13 +481,13 @@ the sized currents, a budget above the supply-current row):
 
 For sc_buffer_1p (`make size`, `sizes/sc_buffer_1p.txt`): the pair went from
 0.6 to 1 um in step 5, and the refinement raised Rz from 2.9 to 5.7 kOhm in
-three rounds (phase margin at ff_125 59.5, 62.1, 64.8, 67.3 degrees; the
+three rounds (phase margin at ff_125 59.4, 62.0, 64.7, 67.1 degrees; the
 larger Rz moves the Miller network's left-half-plane zero down, which adds
-phase and lifts the open-loop crossover from 89 to 136 MHz at the worst
-corner) and the bypass ratio twice; every aim was met after round 6. Sizes:
-M1/M2 46/1 um (4 fingers), M3/M4 11.4/3 (2), M5 67.6/1.2 (4), M6 4.4/1.5,
-M7 43.2/1.5 (3), M8 207.9/1.5 (11), M9 390.6/10 (14), Rz rppd 1 x 21.9 um,
-Cc 16.1 x 16.1 um. The input pair is PMOS, because the benches' 0.6 V
+phase and lifts the open-loop crossover to 139 MHz at the worst corner) and
+the bypass ratio twice; every aim was met after round 6. Sizes: M1/M2 46/1
+um (4 fingers), M3/M4 11.4/3 (2), M5 67.6/1.2 (4), M6 4.4/1.5 (the unit), M7
+44/1.5 (10 units), M8 206.8/1.5 (47 units), M9 390.6/10 (14), Rz rppd 1 x
+21.9 um, Cc 16.1 x 16.1 um. The input pair is PMOS, because the benches' 0.6 V
 common mode is below what an hv NMOS pair can take.
 
 Model against simulation, the score of the flow (`make size`, last round,
@@ -439,11 +495,11 @@ schematic; not a gate):
 
 | figure | model | simulated, tt | simulated, worst of tt / ss_125 / ff_125 |
 |---|---|---|---|
-| DC gain | 11040 | 10070 | 5468 (ss_125) |
-| unity-gain frequency | 132.2 MHz | 193.5 MHz | 136.4 MHz (ff_125) |
-| phase margin, gain of -1 | 75.0 deg | 73.6 deg | 67.3 deg (ff_125) |
-| 0.1 % settling | 9.1 ns | 23.3 ns | 29.5 ns (ss_125) |
-| supply current | 583.3 uA | 573.4 uA | 576.2 uA (ss_125) |
+| DC gain | 11040 | 9901 | 5355 (ss_125) |
+| unity-gain frequency | 132.2 MHz | 197.1 MHz | 139.4 MHz (ff_125) |
+| phase margin, gain of -1 | 75.0 deg | 72.9 deg | 67.1 deg (ff_125) |
+| 0.1 % settling | 9.1 ns | 23.1 ns | 29.2 ns (ss_125) |
+| supply current | 583.3 uA | 583.3 uA | 583.7 uA (ff_125) |
 
 The model's figures are those of the sizes it is given: A0 from the tables
 at the design's lengths and currents, the dominant pole from the
@@ -454,8 +510,8 @@ far short of the aim, that put the predicted crossover four times under the
 simulated one. For sc_buffer_1p it read 144.4 MHz and 73.6 degrees; the
 sizes were not changed by it: the model informs no step.) The model is 27 C
 and typical; it has no zero and no third pole, no slewing and no bias-node
-tail. The gain is 10 % high (the tables' VDS are estimates); the crossover is
-32 % low because the refined Rz puts a left-half-plane zero below the
+tail. The gain is 11.5 % high (the tables' VDS are estimates); the crossover is
+33 % low because the refined Rz puts a left-half-plane zero below the
 crossover; the settling is 2.5 times short (the measured edge is set by the
 bias-node tail and the zero, which the two-pole model does not have).
 
@@ -563,14 +619,15 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
 
 | folder | what |
 |---|---|
-| `bin/kosta` | tclsh entry: `kosta size\|netlist\|sim\|layout\|drc\|lvs\|pex\|check\|all\|unmet VARIANT`, `kosta mc VARIANT`, `kosta tables`, `kosta proof`, `kosta family ?POINT ...?` |
-| `lib/` | one Tcl file per stage: `topology` (the circuit as data), `tables` (gm/ID tables), `passives` (rppd and cap_cmim constants), `model` (the two-pole model), `params` (the generator's parameters: defaults and check), `size` (the sizing flow), `netlist`, `sim`, `mc`, `layout`, `drc`, `lvs`, `pex`, `spec` (the check), `unmet`, `family` (the family sweep), `flow` |
-| `layout/two_stage.tcl` | the Magic Tcl script that draws the block |
+| `bin/kosta` | tclsh entry: `kosta size\|netlist\|sim\|layout\|drc\|match\|lvs\|pex\|check\|all\|unmet VARIANT`, `kosta mc VARIANT`, `kosta tables`, `kosta proof`, `kosta family ?POINT ...?` |
+| `lib/` | one Tcl file per stage: `topology` (the circuit as data), `tables` (gm/ID tables), `passives` (rppd and cap_cmim constants), `model` (the two-pole model), `params` (the generator's parameters: defaults and check), `size` (the sizing flow), `netlist`, `sim`, `mc`, `layout`, `drc`, `match` (the matching check), `lvs`, `pex`, `layout_figures` (the check's layout figures and the layout's PNG), `spec` (the check), `unmet`, `family` (the family sweep), `flow` |
+| `layout/` | Magic Tcl: `primitives.tcl` (the drawing: via stack, track and drops, kit devices, the unit finger row with its dummies, the guard ring, pins), `two_stage.tcl` (the op-amp's placement: which group goes where), `primitive_cells.tcl` (one test cell per primitive); KLayout Python: `check_matching.py` (the matching check on the GDS), `render_layout.py` (the GDS drawn to a PNG with the kit's layer names) |
 | `variants/` | one file per variant: its use and the generator's parameters (`spec/parameters.tcl`) |
 | `sizes/` | the sizing flow's output per variant: the sizes (`.tcl`) and the printed steps (`.txt`), committed |
 | `tables/` | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and the passive constants, written by `make tables`, committed |
-| `spec/` | the specification table per variant that has one, the generator's parameters and the reference table (`parameters.tcl`), the figures without a row (`figures.txt`), bench conditions and corners (`conditions.tcl`), the sizing flow's choices (`sizing.tcl`), the family sweep's grid (`family.tcl`), the record of met rows, the not-built list |
+| `spec/` | the specification table per variant that has one, the generator's parameters and the reference table (`parameters.tcl`), the figures without a row (`figures.txt`), bench conditions and corners (`conditions.tcl`), the sizing flow's choices (`sizing.tcl`), the family sweep's grid (`family.tcl`), the block's size before the matched layout (`layout_before.tcl`), the record of met rows, the not-built list |
 | `docs/family/` | the family sweep's report (`family.md`, `family.png`), written by `make family` |
+| `docs/<variant>/` | the variant's report folder: `layout.png`, written by the layout stage of `make all` |
 | `benches/` | ngspice decks; `kosta sim` copies each into a run folder with `setup.spice`, `dut.spice` and the kit's `.spiceinit`, where `ngspice -b <bench>.spice` reruns it by hand |
 | `tests/` | tcltest files, `run.tcl` (the runner), `faults/` (planted patches), `cases/` (test inputs written for this project: the ideal op-amp, the independent decks, the DRC case at the rule) |
 | `build/` | run folders (not in git): `build/<variant>/<stage>/` |
@@ -595,11 +652,12 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
   branch included), `ac_open_loop` (DC gain, unity-gain frequency),
   `loop_gain` (phase margin, crossover and gain margin by Tian's double
   injection in the gain of -1; the same with the resistive network, labelled),
-  `settling`, `ac_cmrr`, `ac_psrr`, `zout`, `noise`, `swing`. A bench fails when
+  `settling`, `ac_cmrr`, `ac_psrr`, `zout`, `noise`, `swing`, `offset_sys`
+  (input-referred systematic offset: no mismatch, signed inp - inn). A bench fails when
   a figure it owes is missing or not a number, or when its log holds a line
   that shows ngspice failed (error, failed, singular matrix, timestep too
-  small, aborted, fatal, no convergence; the same check on every bench and
-  view). A failing bench leaves its figures out and the others still run. The
+  small, aborted, fatal, no convergence, gmin or source stepping failed; the
+  same check on every bench and view). A failing bench leaves its figures out and the others still run. The
   operating point starts with gmin stepping (`.options noopiter`): for some
   sizes ngspice's first direct attempt met a singular matrix at the Rz-Cc node
   before gmin stepping recovered the same operating point, and such a line now
@@ -630,24 +688,71 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
   table names. A figure is converted to the row's unit and rounded to 12
   significant digits, so 40e-9 s is judged at 40 ns. Each stage deletes, when
   it starts, the outputs that it makes stale (`lib/flow.tcl`), so figures of an
-  earlier run are never judged after a stage failed.
-- **Layout** (`kosta layout`): the kit's Magic device generators, a plain row
-  placement (PMOS row including M9, NMOS/Rz/Cc row), every net routed in metal
-  with ibias beside vdd, a p-tap substrate ring tied to vss, six pin labels in
-  the netlist's order. Not drawn yet: common-centroid pair, dummies, guard
-  rings, and the guard-ring check. Two placement rules came with
-  line_drive_5p: a gate drop's Metal2 pad on a gate bar either overlaps the
-  generator's Metal2 "ears" around each finger's gate contacts or keeps M2.b
-  (0.21 um) from them (the ears are read from the generated cell; a pad
-  0.12 um from one broke M2.b on M1 of line_drive_5p), and where another
+  earlier run are never judged after a stage failed. Then the layout
+  figures, headed as gating nothing (`lib/layout_figures.tcl`): the block's
+  area (the outer substrate ring, from the layout log) and its change against
+  `spec/layout_before.tcl`, the capacitance of stage1, mirror, inp, inn and
+  tail from the capacitance-only extraction (every capacitor on a net counted
+  in full, split into to vss, to vdd and to other nets), inp against inn, and
+  the pair's route lengths; an input that is missing or does not parse fails
+  the check.
+- **Layout** (`kosta layout`): `layout/two_stage.tcl` places the matching
+  groups of `lib/topology.tcl` (data: pair {M1 M2}, load {M3 M4}, bias {M6 M7
+  M8} with the bypass M9, second {M5}, miller {Rz Cc}) and
+  `layout/primitives.tcl` draws them. Upper row, above the routing channel:
+  the input pair as one row of unit fingers (one kit-generated single-finger
+  hv PMOS cell, every finger an instance of it) in the pattern D ABBA ... ABBA
+  D (A = M1, B = M2; D a dummy: gate, source and drain on vdd), every finger
+  with its drain on the left, the drains and the shared tail on three Metal3
+  straps across the row (M1's drain, tail, M2's drain: the two drains
+  symmetric about the tail, each strap over the whole row), one Metal3 bus per
+  gate net below the row with a Metal2 stub from each finger's gate contact,
+  inside one n+ guard ring in the n-well (vdd, contacted along its whole
+  length); then M6, M7 and M8, each a kit device with its own n+ ring, every
+  finger of each the unit device (M6's finger: the sizing flow counts units).
+  Lower row: the load mirror as D ABBA D of unit hv NMOS fingers (A = M3, B =
+  M4, dummies on vss, one gate bus: both gates are on mirror) inside one p+
+  substrate ring (vss); M5 with its own p+ ring; Rz and Cc side by side (the
+  Miller strip from stage1 to out, beside the second stage); the bypass M9
+  at the far end. Every terminal is brought to its net's Metal3 track in the
+  channel by a Metal4 drop, ibias beside vdd (away from out); the internal
+  nets carry labels (tail, mirror, stage1, rzcc), the six pins are ports in the
+  netlist's order, and a p-tap substrate ring tied to vss surrounds the block.
+  The dummies are in the netlist too (lines `XDpair` and
+  `XDload`: every terminal on the well's supply, no current), so that LVS
+  compares what is drawn. The route of the pair inside its row: inp and inn
+  each one Metal3 bus over the whole row (equal lengths), with Metal2 stubs of
+  different length (the inp bus lies one bus pitch further out: 12.0 um of
+  stubs against 8.4 um on sc_buffer_1p); the drains' straps are equal. The
+  layout log prints each row's pattern, each finger's place and these route
+  lengths. Two placement rules came with line_drive_5p: a gate drop's Metal2
+  pad on a gate bar either overlaps the generator's Metal2 "ears" around each
+  finger's gate contacts or keeps M2.b (0.21 um) from them, and where another
   drop takes the straight drop of Rz's near end, that end runs on Metal3 out
-  of the resistor's ring on the left, as the far end does on the right. The
-  layout of sc_buffer_1p is unchanged by both (its GDS compared layer by
-  layer with the one before: no difference).
+  of the resistor's ring on the left, as the far end does on the right.
+  Each primitive has a test cell (`layout/primitive_cells.tcl`) that the kit's
+  KLayout DRC passes with 0 violations and that `tests/layout.test` reads
+  back from the GDS.
+- **Matching check** (`kosta match`, in the main job after DRC): 
+  `layout/check_matching.py` (KLayout Python on the GDS, run by
+  `lib/match.tcl`) finds every finger of the common-centroid groups (pair and
+  load) by its gate and source/drain nets, named from the top cell's labels,
+  and groups the fingers into rows. For each group it judges five terms:
+  fingers (every device has fingers of one size, as many as the sizes state),
+  centroid_x and centroid_y (the devices' mean channel centres differ by less
+  than one 0.005 um grid step), orientation (every finger has its source on
+  the same side) and dummies (every row starts and ends with a dummy finger
+  on the group's supply). A missing, empty or unreadable GDS, a missing top
+  cell or an unlabelled net fails the check, as does any line of its output
+  that the flow does not understand. The guard rings are not checked by a
+  script yet (on the unmet list).
 - **DRC** (`kosta drc`): the kit's `run_drc.py` with the main deck, the extra
   rules and the antenna rules, `--mp=1`. Density is not run: it belongs to a
   finished tile, and the gate prints that. It passes only on a complete report
-  that shows all three parts, with 0 violations, after `run_drc.py` exited 0.
+  that shows all three parts, with 0 violations, after `run_drc.py` exited 0;
+  the extra rules' part must list the latch-up rules LU.a and LU.b (a report
+  without them fails), so the guard rings' ties are checked by the kit's own
+  rules.
 - **LVS** (`kosta lvs`): Magic `extract all; ext2spice lvs` and netgen with the
   kit's setup. It passes only on "Circuits match uniquely." with no property
   errors, read from netgen's text, and on equal ordered pin lists of the two
@@ -656,7 +761,13 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
 - **Extraction** (`kosta pex`): Magic RC extraction of the flattened layout in
   two passes: the wire resistances from a pass without coupling capacitance
   (`extract do resistance`, `extresist`), every capacitance from a pass without
-  resistance (`cthresh 0`). One pass counted each coupling capacitor twice
+  resistance (`cthresh 0`). Between the passes a few lines of Tcl in the Magic
+  script give a net that `extresist` split into sub-nodes, none of which kept
+  the net's name, that name back on its first sub-node (and drop its
+  `killnode` line): otherwise the net's capacitance, which the second pass
+  writes on the net's name, was dropped (net tail of sc_buffer_1p once it
+  carried a label: 803.2 fF against 859.3 fF capacitance-only, caught by the
+  capacitance audit; `extract.log` names each net so repaired). One pass counted each coupling capacitor twice
   (Magic's `extresist` adds it again as capacitance to ground: 1877 fF against
   692 fF on this layout). Then checks of the netlist (pins, parasitic
   capacitance present, nets, devices, MIM plates at each CAP section); a
@@ -743,7 +854,12 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   main job: offset within 2 uV (largest 0.68 / 1.10 uV, ratio 0.34 / 0.55 on
   sc_buffer_1p / line_drive_5p), CMRR within 0.05 dB (largest 0.0069 /
   0.0218 dB, ratio 0.14 / 0.44). A factor of 2, a negated figure, and the
-  least and greatest seeds swapped are each caught on both designs. The pair
+  least and greatest seeds swapped are each caught on both designs, with one
+  exception that stands as a listed miss (`tests/known_misses.txt`):
+  line_drive_5p's seed 16 has an offset of 0.52 uV with the unit-device
+  sizes, so its doubling or halving moves it by less than the 2 uV tolerance
+  and is not flagged; a second test holds every seed where the change exceeds
+  twice the tolerance (every other seed, on both designs). The pair
   shares `setup.spice`, the netlist, the kit's models and mismatch draw,
   ngspice's operating-point solver and the definitions of both figures, so it
   cannot catch a wrong corner or condition, netlist or model, or a
@@ -771,9 +887,48 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   row reads "ref missed" (829.4 uA; 679.6 uA "ref met" unpatched). Cc cut
   to a fifth: sc_buffer_1p fails its phase-margin row (8.1 degrees);
   line_drive_5p's reads "ref missed" (16.3 degrees; 72.4 "ref met"
-  unpatched). The layout faults (mirror short, net open, metal spacing) are
-  patches of the layout script and run on every design in `tests/lvs.test`
-  and `tests/drc.test`.
+  unpatched). The layout faults (mirror short: a second drop from the load
+  row's stage1 strap to the mirror track; net open: M5's gate left without
+  its drop; metal spacing) are patches of `layout/primitives.tcl` and run on
+  every design in `tests/lvs.test` and `tests/drc.test`.
+- **Systematic offset** (`tests/benches.test`, `tests/spec.test`): the bench
+  on the ideal op-amp within 2e-7 of the closed form, of either sign (A0
+  doubled halves it); its log with the figure line missing, garbled or empty
+  fails, and so does an offset the servo cannot reach; its datasheet line
+  printed in mV with its sign.
+- **Layout figures** (`tests/layout_figures.test`): the readers of the layout
+  log, `spec/layout_before.tcl` and the capacitance-only netlist on real text
+  (`tests/cases/layout_figures/`) and on damaged or missing copies, each
+  failing with its reason; the area change on unequal blocks both ways; each
+  net's capacitance against the test's own sums; inp against inn and the
+  pair's routes printed with both orders of unequal inputs; the printed
+  section; the check failing on a missing input; the PNG of a small GDS and of
+  a real layout of each design (identical bytes twice, under 300 kB, not
+  written into `docs/` by tests).
+- **Layout** (`tests/layout.test`, `tests/match.test`): each primitive's test
+  cell (`layout/primitive_cells.tcl`: via stack, track and drops, the n-well
+  and substrate rings, a PMOS and an NMOS finger row D A B B A D, a pin) drawn
+  by Magic, 0 violations in the kit's KLayout DRC, and read back from the GDS
+  (`tests/cases/read_primitives.py`: vias and metals of the stack, the row's 6
+  channels in one row at one pitch, each ring one Activ loop with one hole,
+  contacted, the pin's port label); a finger too short for its straps and a
+  pair of unequal devices are refused with the reason. The matching check on
+  the real layout of every design (both groups pass) and with the three
+  planted patches of the layout code (`tests/faults/match_aabb.patch`: the
+  rows drawn A A B B; `match_dummy_removed.patch`: each row's left dummy left
+  out; `match_finger_flipped.patch`: the first B finger's drain and source
+  swapped, which LVS cannot see): each fails, naming both groups and the
+  term (centroid_x, dummies, orientation). On synthetic GDS files written at
+  test time (`tests/cases/matching_rows.py`): the true rows pass; AABB, a
+  dummy missing, a flipped finger, a centroid one grid step off in x or in y,
+  a finger count that differs from the sizes each fail on their term; a
+  centroid under one step passes; garbled, truncated, missing, zero-byte and
+  empty GDS, a wrong top cell and an unlabelled net fail; the parser fails on
+  an unparsed line, a missing term, group or verdict, a verdict that
+  contradicts its terms, and a non-zero exit. **DRC** also: a report without
+  LU.a and LU.b fails, and one LU.a or one LU.b violation fails. **Extraction**
+  also: the net-name repair on a `.res.ext` with a net killed without a
+  sub-node of its name, and one with such a sub-node (left alone).
 - **Sizing** (`tests/size.test`): each formula of the flow against a
   computation written out in the test from stated inputs, with a changed
   input that must move the output the right way; steps 1 to 5 against
@@ -888,6 +1043,7 @@ an error in the models' DC currents.
 | output impedance | 1 A into out | zout_force: AC voltage forced onto out through 1 F, Z = V/I |
 | noise | linear grid, ngspice's integral | noise_log: 1000 points a decade, power-law integral over exactly 10 kHz to 500 MHz |
 | swing, both sides | DC sweep, derivative | swing_servo: out held at 62 levels, AC gain at 1 Hz, level of gain 1000 interpolated |
+| systematic input offset | offset_sys: open loop, inn at vcm, an ideal servo (gain 100) on inp brings out to vcm; v(inp) - v(inn) | offset_follower: unity-gain follower, inp at vcm +- 1, 2 mV; (v(inp) - v(out)) / g at vcm, g the follower's gain from central differences |
 | mismatch runs: offset, DC CMRR per seed | mismatch: open loop, ideal servo on inp, AC ratio at 1 Hz | mc_closed_loop (`tests/mc.test`): follower offset; CMRR with the loop opened and inputs set by sources, central differences of DC operating points in Tcl |
 
 Tolerances were set at least five times the largest disagreement measured
@@ -909,6 +1065,14 @@ lobe touches the band the time at which the final value is read decides it:
 at sc_buffer_1p pex/ss_m40 the rising edge takes 28.80 ns with the final
 value read one window after the edge (the bench's definition) and 24.21 ns
 with it read two windows after (the Gear run of `settling_gear.spice`).
+The systematic offset pair is held to 1e-4 of the figure plus 10 nV (a
+relative-and-absolute tolerance that also checks the sign): it agreed
+within 8.6e-6 of the figure (4.4 nV) at all 44 design/view/corners, the
+servo's 1/(100 A0) share and the printed digits; the 10 nV floor is for a
+design whose offset sits near zero. It catches a factor of 2, the sign, and
+the schematic's figure reported as the extracted view's (0.5 uV apart at
+sc_buffer_1p tt). Without the division by the follower's gain the raw
+follower error differed by up to 5.7e-4 of the figure on line_drive_5p.
 Two simpler methods were tried and are printed, gating nothing: the loop gain
 from the closed-loop response alone, T = -H/(1+H), which with the capacitive
 network is dominated above 100 MHz by the feed-forward through Cin and Cf (it
@@ -970,6 +1134,25 @@ SG13G2 on this machine":
   and after `ext2spice lvs` it wrote 0.
 - netgen fails a MOS pair when 2|a-b|/(a+b) > 0.01: for W = 48 um, 48.482 passes
   and 48.483 fails.
+- netgen with the kit's setup keeps dummy fingers (gate, source, drain and body
+  on one supply): the two dummies of a row merge into one extra device and the
+  match fails ("Number of devices: 13 ... 11"); with one such device per row
+  in the schematic it matches uniquely.
+- A single-finger hv MOS from the generator with `guard 0` (and `topc`/`botc`
+  for the gate contact's side) writes no FIXED_BBOX; its two Via1 strips are
+  stored as three abutting tiles each. `getcell CELL child 0 0 parent X Y`
+  puts the cell's origin at X Y (without the reference points, the lower-left
+  of its bounding box goes to the box).
+- `sg13g2::guard_ring` draws a ring centred on the box's lower-left point (a
+  zero-size box at the centre); an hv ring alone (nothing inside) breaks TGO.f,
+  the same ring around an hv finger does not.
+- `extresist` sometimes writes `killnode` for a net without keeping a
+  sub-node of the net's name (net tail of sc_buffer_1p once it carried a
+  label: sub-nodes tail.t0 and tail.t1 only); ext2spice then drops the net's
+  capacitance (56 fF there). The pex stage repairs it (above).
+- At reltol 1e-9 the swing bench's DC sweep on the extracted netlists met
+  points that needed gmin or source stepping ("stepping failed" lines) and one
+  came out on a wrong solution; at 1e-8 none did.
 - One run of the kit's `run_drc.py` exited with code 11 after its extra-rules
   deck had finished; the rerun was clean. The DRC gate fails on any non-zero
   exit, so such a crash fails CI.
