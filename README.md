@@ -32,7 +32,12 @@ PyPI packages KOSTA uses and fails if one of those tools is missing.
 
 `.ci/run` (CI) runs the install, `make test`, prints the unmet list, and ends
 with `N passed, N failed`. `make test` includes `tests/flow.test`, which runs the
-main job of both variants.
+main job of both variants. Measured: `HOME=$(mktemp -d) CI=true taskset -c 0,1
+bash .ci/run` on a fresh clone of commit 8af6825 took 2003 s (33.4 minutes;
+1704 passed, 0 failed, one listed miss), while other runs used the machine's
+other cores; the extracted views' benches take about twice as long as on the
+layout before it (406 s against 223 s for sc_buffer_1p's 11 corners: 925
+parasitic resistors against 503).
 
 The variants (`variants/`): sc_buffer_1p (1 pF, the specification of the KOSTA
 requirements) and line_drive_5p (5 pF in parallel with 5 kOhm; the
@@ -41,7 +46,9 @@ requirements give it no limits: see "line_drive_5p" below).
 ## Figures
 
 Run: `make all` (= `tclsh bin/kosta all sc_buffer_1p`: the sizing flow, then
-every later stage on the generated sizes), variant sc_buffer_1p, 3.3 V, 10 uA reference into ibias, input common mode 0.6 V, load 1 pF (no load
+every later stage on the generated sizes) at commit 8af6825 (the matched
+layout of issue 14; the same figures came out of the run on its tree before
+it was committed), variant sc_buffer_1p, 3.3 V, 10 uA reference into ibias, input common mode 0.6 V, load 1 pF (no load
 resistor), at every corner of the set below, in both views: schematic (sch)
 and the RC-extracted layout (pex); then 30 mismatch runs. `kosta check`
 prints the table with the bench conditions beside it.
@@ -177,8 +184,10 @@ to stage1 2.54 fF, inn to mirror 2.42 fF).
 ![Layout of sc_buffer_1p](docs/sc_buffer_1p/layout.png)
 
 The layout of sc_buffer_1p (`docs/sc_buffer_1p/layout.png`), written by the
-layout stage of this run (`make all`, caption in the image: the command and
-the commit the tree was at): KLayout's rendering of the GDS with the kit's
+layout stage of `make all` at commit 8af6825 (its caption names the command
+and the commit; line_drive_5p's, made by the run beside it, reads "+
+uncommitted changes": the only file changed at that moment was
+sc_buffer_1p's PNG): KLayout's rendering of the GDS with the kit's
 layer properties, every layer named in the legend, a 20 um scale bar. Upper
 row: the pair's row in its n+ ring (left), M6, M7, M8; lower row: the load's
 row in its p+ ring, M5, Rz, Cc, M9; the routing channel between them.
@@ -218,9 +227,9 @@ size` on scratch copies of an earlier state of the flow), 0.5 pF gave the
 higher unity-gain frequency at the worst refinement corner (60 against 38 MHz)
 at about the same DC gain.
 
-Run: `make all VARIANT=line_drive_5p`, every corner in both views, 30
-mismatch runs, on the same tree as the sc_buffer_1p run above (the matched
-layout and the unit-device sizes of issue 14):
+Run: `make all VARIANT=line_drive_5p` at commit 8af6825, every corner in
+both views, 30 mismatch runs (the matched layout and the unit-device sizes of
+issue 14):
 
 | row (sc_buffer_1p's, as a reference) | reference limit | sch/tt | pex/tt | worst (view/corner) | verdict |
 |---|---|---|---|---|---|
@@ -306,7 +315,12 @@ points without a resistor meet every binding row at tt up to 2 pF; at 5
 and 10 pF the unity-gain frequency and the settling fall short within the
 700 uA budget. With 5 kOhm no point reaches the DC gain of 5000 (the second
 stage's gain is capped near gm5 RL), and from 2 pF the unity-gain frequency
-falls under 100 MHz.
+falls under 100 MHz. The report was made again at commit 8af6825 (its
+caption reads "+ uncommitted changes": the layout PNGs of the same moment),
+after the bias mirror went to unit devices: one point, cl2p_r5k, now draws
+704.2 uA at tt, over its 700 uA current budget (the sizing gave that aim up:
+its last change did not move it; the budget is a generator parameter, the
+supply row's 750 uA is met).
 
 ## The generator's parameters
 

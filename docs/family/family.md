@@ -1,6 +1,6 @@
 # Family sweep: the generator over loads, sc_buffer_1p rows as a reference
 
-Run: `make family` (which ran `tclsh bin/kosta family`), commit 49575cd, 2026-12-17 19:34 UTC; 10 point(s) one after another in 780 s, at most 8 ngspice worker(s) at once.
+Run: `make family` (which ran `tclsh bin/kosta family`), commit 8af6825 + uncommitted changes, 2026-12-18 00:42 UTC; 10 point(s) one after another in 489 s, at most 6 ngspice worker(s) at once.
 
 - Corner tt only (mos_tt, res_typ, cap_typ, 27 C, 3.3 V), schematic view only.
 - Each point: the sizing flow (lib/size.tcl, reference mode: refinement on the schematic at tt, ss_125, ff_125), then every bench at tt on the schematic netlist; its sizes and sizing steps are in `build/family/POINT/` (not committed).
@@ -15,16 +15,16 @@ Points that miss at least one: cl5p_rnone (4 of 6), cl10p_rnone (4 of 6), cl0p5p
 
 | point | CL pF | RL | supply current at 3.3 V uA | DC gain V/V | unity-gain frequency MHz | phase margin degrees | 0.1% settling ns | DC CMRR dB | binding rows met | misses and why |
 |---|---|---|---|---|---|---|---|---|---|---|
-| cl0p5p_rnone | 0.5 | none | 417.7 | 12366 | 210 | 70.46 | 24.03 | 74.99 | 6 of 6 | none |
-| cl1p_rnone | 1 | none | 573.4 | 10073 | 193.5 | 73.55 | 23.29 | 75.66 | 6 of 6 | none |
-| cl2p_rnone | 2 | none | 681.4 | 9964 | 124.6 | 74.62 | 24.99 | 75.6 | 6 of 6 | none |
-| cl5p_rnone | 5 | none | 682.4 | 8156 | 84.81 | 73.33 | 41.42 | 76.32 | 4 of 6 | **ugf** 84.81 MHz (limit at least 100 MHz): the sizing gave its aim up: the change made for it made phase_margin miss its aim (64.2 against 66); **settling_0p1** 41.42 ns (limit at most 40 ns): the sizing gave its aim up: the change made for it did not move it toward its aim (margin -20.1 -> -20.16) |
-| cl10p_rnone | 10 | none | 682.5 | 7812 | 47.11 | 74.06 | 61.46 | 76.62 | 4 of 6 | **ugf** 47.11 MHz (limit at least 100 MHz): the sizing gave its aim up: the change made for it made phase_margin miss its aim (62.99 against 66); **settling_0p1** 61.46 ns (limit at most 40 ns): the sizing gave its aim up: the change made for it did not move it toward its aim (margin -48.62 -> -48.66) |
-| cl0p5p_r5k | 0.5 | 5 kOhm | 535.4 | 1291 | 111.6 | 73.48 | 17.19 | 74.87 | 5 of 6 | **dc_gain** 1291 V/V (limit at least 5000 V/V): the sizing gave its aim up: dc_gain row: no longer pair or mirror is allowed (the pair M1/M2 at L 1.2 um: gate capacitance 203.8 fF over 0.2 x Cnet = 200 fF; the mirror M3/M4 at L 5 um: mirror pole 53.23 MHz under 2 x the crossover gm1/Cc (280 MHz); first-stage gain 218.1) |
-| cl1p_r5k | 1 | 5 kOhm | 688.4 | 1766 | 127.1 | 73.94 | 17.09 | 75.97 | 5 of 6 | **dc_gain** 1766 V/V (limit at least 5000 V/V): the sizing gave its aim up: dc_gain row: no longer pair or mirror is allowed (the pair M1/M2 at L 1.2 um: gate capacitance 200.6 fF over 0.2 x Cnet = 200 fF; the mirror M3/M4 at L 5 um: mirror pole 53.23 MHz under 2 x the crossover gm1/Cc (275.6 MHz); first-stage gain 218.1) |
-| cl2p_r5k | 2 | 5 kOhm | 686.3 | 1841 | 81.34 | 76.04 | 26.15 | 75.72 | 4 of 6 | **dc_gain** 1841 V/V (limit at least 5000 V/V): the sizing gave its aim up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x; **ugf** 81.34 MHz (limit at least 100 MHz): the sizing gave its aim up: ugf row: 58.41 MHz; the current budget 700 uA is spent and the phase margin (69.67 degrees) has less than 4 degrees over its aim 66 to give the second stage's current to the first |
-| cl5p_r5k | 5 | 5 kOhm | 689.5 | 1854 | 65.21 | 73.6 | 41.49 | 75.99 | 3 of 6 | **dc_gain** 1854 V/V (limit at least 5000 V/V): the sizing gave its aim up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x; **ugf** 65.21 MHz (limit at least 100 MHz): the sizing gave its aim up: ugf row: 48.09 MHz; the current budget 700 uA is spent and the phase margin (67.42 degrees) has less than 4 degrees over its aim 66 to give the second stage's current to the first; **settling_0p1** 41.49 ns (limit at most 40 ns): the sizing gave its aim up: the change made for it did not move it toward its aim (margin -23.23 -> -23.27) |
-| cl10p_r5k | 10 | 5 kOhm | 680.1 | 3146 | 32.71 | 72.07 | 78.31 | 79.83 | 3 of 6 | **dc_gain** 3146 V/V (limit at least 5000 V/V): the sizing gave its aim up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 344.6 to 377.6 (the pair M1/M2 at L 2 um), under 1.1 x; **ugf** 32.71 MHz (limit at least 100 MHz): the sizing gave its aim up: the change made for it made phase_margin miss its aim (60.41 against 66); **settling_0p1** 78.31 ns (limit at most 40 ns): the sizing gave its aim up: the change made for it did not move it toward its aim (margin -73.33 -> -73.39) |
+| cl0p5p_rnone | 0.5 | none | 422.2 | 12231 | 213.7 | 69.72 | 23.93 | 74.02 | 6 of 6 | none |
+| cl1p_rnone | 1 | none | 583.3 | 9901 | 197.1 | 72.92 | 23.09 | 74.8 | 6 of 6 | none |
+| cl2p_rnone | 2 | none | 694.1 | 9708 | 129.5 | 73.67 | 23.9 | 73.49 | 6 of 6 | none |
+| cl5p_rnone | 5 | none | 684.2 | 8221 | 82.65 | 74.67 | 42.09 | 78.81 | 4 of 6 | **ugf** 82.65 MHz (limit at least 100 MHz): the sizing gave its aim up: the change made for it made phase_margin miss its aim (62.72 against 66); **settling_0p1** 42.09 ns (limit at most 40 ns): the sizing gave its aim up: the change made for it did not move it toward its aim (margin -21.31 -> -21.44) |
+| cl10p_rnone | 10 | none | 694.4 | 7838 | 45.76 | 75.56 | 63.93 | 80.48 | 4 of 6 | **ugf** 45.76 MHz (limit at least 100 MHz): the sizing gave its aim up: the change made for it made phase_margin miss its aim (63.11 against 66); **settling_0p1** 63.93 ns (limit at most 40 ns): the sizing gave its aim up: the change made for it did not move it toward its aim (margin -52.12 -> -52.16) |
+| cl0p5p_r5k | 0.5 | 5 kOhm | 543 | 1289 | 115 | 73.41 | 16.98 | 74.06 | 5 of 6 | **dc_gain** 1289 V/V (limit at least 5000 V/V): the sizing gave its aim up: dc_gain row: no longer pair or mirror is allowed (the pair M1/M2 at L 1.2 um: gate capacitance 203.8 fF over 0.2 x Cnet = 200 fF; the mirror M3/M4 at L 5 um: mirror pole 53.23 MHz under 2 x the crossover gm1/Cc (280 MHz); first-stage gain 218.1) |
+| cl1p_r5k | 1 | 5 kOhm | 694 | 1777 | 126.7 | 74.08 | 17.15 | 76.4 | 5 of 6 | **dc_gain** 1777 V/V (limit at least 5000 V/V): the sizing gave its aim up: dc_gain row: no longer pair or mirror is allowed (the pair M1/M2 at L 1.2 um: gate capacitance 200.6 fF over 0.2 x Cnet = 200 fF; the mirror M3/M4 at L 5 um: mirror pole 53.23 MHz under 2 x the crossover gm1/Cc (275.6 MHz); first-stage gain 218.1) |
+| cl2p_r5k | 2 | 5 kOhm | 704.2 | 1841 | 84.55 | 76.07 | 25.71 | 74.67 | 4 of 6 | **dc_gain** 1841 V/V (limit at least 5000 V/V): the sizing gave its aim up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x; **ugf** 84.55 MHz (limit at least 100 MHz): the sizing gave its aim up: ugf row: 60.33 MHz; the current budget 700 uA is spent and the phase margin (69.58 degrees) has less than 4 degrees over its aim 66 to give the second stage's current to the first |
+| cl5p_r5k | 5 | 5 kOhm | 694.3 | 1870 | 64.75 | 73.93 | 41.85 | 76.9 | 3 of 6 | **dc_gain** 1870 V/V (limit at least 5000 V/V): the sizing gave its aim up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x; **ugf** 64.75 MHz (limit at least 100 MHz): the sizing gave its aim up: ugf row: 47.59 MHz; the current budget 700 uA is spent and the phase margin (67.69 degrees) has less than 4 degrees over its aim 66 to give the second stage's current to the first; **settling_0p1** 41.85 ns (limit at most 40 ns): the sizing gave its aim up: the change made for it did not move it toward its aim (margin -23.88 -> -23.92) |
+| cl10p_r5k | 10 | 5 kOhm | 694.5 | 3217 | 26.43 | 78.03 | 96.35 | 82.78 | 3 of 6 | **dc_gain** 3217 V/V (limit at least 5000 V/V): the sizing gave its aim up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 344.6 to 377.6 (the pair M1/M2 at L 2 um), under 1.1 x; **ugf** 26.43 MHz (limit at least 100 MHz): the sizing gave its aim up: the change made for it made phase_margin miss its aim (65.26 against 66); **settling_0p1** 96.35 ns (limit at most 40 ns): the sizing gave its aim up: the change made for it did not move it toward its aim (margin -101.2 -> -101.2) |
 
 ## Every row at tt, schematic (sc_buffer_1p's binding and stretch rows)
 
@@ -45,15 +45,15 @@ Points that miss at least one: cl5p_rnone (4 of 6), cl10p_rnone (4 of 6), cl0p5p
 
 The sizing flow judges the worst of the schematic at tt, ss_125, ff_125 against aims tighter than the limits (spec/sizing.tcl; settle_drift is the settling bench's own check). These gate nothing; they show where a point met at tt may miss at another corner.
 
-- cl0p5p_rnone: phase_margin 63.64 against the aim 66 (given up: phase_margin row: Rz x 1.25 = 7117 ohm would put the zero of Rz and Cc under the loop crossover 70 MHz (Rz at most 6461 ohm))
-- cl2p_rnone: ugf 89.32 against the aim 125 (given up: the change made for it made phase_margin miss its aim (64.7 against 66)); settling_0p1 35.89 against the aim 34 (given up: the change made for it did not move it toward its aim (margin -1.887 -> -1.941))
-- cl5p_rnone: dc_gain 4400 against the aim 5250 (given up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x); ugf 62.26 against the aim 125 (given up: the change made for it made phase_margin miss its aim (64.2 against 66)); settling_0p1 54.1 against the aim 34 (given up: the change made for it did not move it toward its aim (margin -20.1 -> -20.16))
-- cl10p_rnone: dc_gain 4235 against the aim 5250 (given up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x); ugf 34.85 against the aim 125 (given up: the change made for it made phase_margin miss its aim (62.99 against 66)); settling_0p1 82.62 against the aim 34 (given up: the change made for it did not move it toward its aim (margin -48.62 -> -48.66))
-- cl0p5p_r5k: dc_gain 882.6 against the aim 5250 (given up: dc_gain row: no longer pair or mirror is allowed (the pair M1/M2 at L 1.2 um: gate capacitance 203.8 fF over 0.2 x Cnet = 200 fF; the mirror M3/M4 at L 5 um: mirror pole 53.23 MHz under 2 x the crossover gm1/Cc (280 MHz); first-stage gain 218.1)); ugf 78.29 against the aim 125 (given up: the change made for it made phase_margin miss its aim (56.35 against 66))
-- cl1p_r5k: dc_gain 1188 against the aim 5250 (given up: dc_gain row: no longer pair or mirror is allowed (the pair M1/M2 at L 1.2 um: gate capacitance 200.6 fF over 0.2 x Cnet = 200 fF; the mirror M3/M4 at L 5 um: mirror pole 53.23 MHz under 2 x the crossover gm1/Cc (275.6 MHz); first-stage gain 218.1)); ugf 89.83 against the aim 125 (given up: ugf row: 89.59 MHz; the current budget 700 uA is spent and the phase margin (66.98 degrees) has less than 4 degrees over its aim 66 to give the second stage's current to the first)
-- cl2p_r5k: dc_gain 1237 against the aim 5250 (given up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x); ugf 58.56 against the aim 125 (given up: ugf row: 58.41 MHz; the current budget 700 uA is spent and the phase margin (69.67 degrees) has less than 4 degrees over its aim 66 to give the second stage's current to the first); settling_0p1 37.43 against the aim 34 (given up: the change made for it did not move it toward its aim (margin -3.432 -> -3.466))
-- cl5p_r5k: dc_gain 1244 against the aim 5250 (given up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x); ugf 48.16 against the aim 125 (given up: ugf row: 48.09 MHz; the current budget 700 uA is spent and the phase margin (67.42 degrees) has less than 4 degrees over its aim 66 to give the second stage's current to the first); settling_0p1 57.23 against the aim 34 (given up: the change made for it did not move it toward its aim (margin -23.23 -> -23.27))
-- cl10p_r5k: dc_gain 2097 against the aim 5250 (given up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 344.6 to 377.6 (the pair M1/M2 at L 2 um), under 1.1 x); phase_margin 65.92 against the aim 66 (given up: phase_margin row: Rz x 1.25 = 2.211e+04 ohm would put the zero of Rz and Cc under the loop crossover 19.51 MHz (Rz at most 2.129e+04 ohm)); ugf 24.26 against the aim 125 (given up: the change made for it made phase_margin miss its aim (60.41 against 66)); settling_0p1 107.3 against the aim 34 (given up: the change made for it did not move it toward its aim (margin -73.33 -> -73.39))
+- cl0p5p_rnone: phase_margin 63.29 against the aim 66 (given up: phase_margin row: Rz x 1.25 = 7117 ohm would put the zero of Rz and Cc under the loop crossover 70 MHz (Rz at most 6461 ohm))
+- cl2p_rnone: dc_gain 5227 against the aim 5250 (given up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x); ugf 93.1 against the aim 125 (given up: the change made for it made phase_margin miss its aim (64.92 against 66)); settling_0p1 35.03 against the aim 34 (given up: the change made for it did not move it toward its aim (margin -1.03 -> -1.09))
+- cl5p_rnone: dc_gain 4489 against the aim 5250 (given up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x); ugf 60.26 against the aim 125 (given up: the change made for it made phase_margin miss its aim (62.72 against 66)); settling_0p1 55.31 against the aim 34 (given up: the change made for it did not move it toward its aim (margin -21.31 -> -21.44))
+- cl10p_rnone: dc_gain 4282 against the aim 5250 (given up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x); ugf 33.64 against the aim 125 (given up: the change made for it made phase_margin miss its aim (63.11 against 66)); settling_0p1 86.12 against the aim 34 (given up: the change made for it did not move it toward its aim (margin -52.12 -> -52.16))
+- cl0p5p_r5k: dc_gain 874.3 against the aim 5250 (given up: dc_gain row: no longer pair or mirror is allowed (the pair M1/M2 at L 1.2 um: gate capacitance 203.8 fF over 0.2 x Cnet = 200 fF; the mirror M3/M4 at L 5 um: mirror pole 53.23 MHz under 2 x the crossover gm1/Cc (280 MHz); first-stage gain 218.1)); ugf 80.09 against the aim 125 (given up: the change made for it made phase_margin miss its aim (57.05 against 66))
+- cl1p_r5k: dc_gain 1194 against the aim 5250 (given up: dc_gain row: no longer pair or mirror is allowed (the pair M1/M2 at L 1.2 um: gate capacitance 200.6 fF over 0.2 x Cnet = 200 fF; the mirror M3/M4 at L 5 um: mirror pole 53.23 MHz under 2 x the crossover gm1/Cc (275.6 MHz); first-stage gain 218.1)); ugf 89.12 against the aim 125 (given up: ugf row: 88.88 MHz; the current budget 700 uA is spent and the phase margin (67.09 degrees) has less than 4 degrees over its aim 66 to give the second stage's current to the first)
+- cl2p_r5k: dc_gain 1223 against the aim 5250 (given up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x); ugf 60.5 against the aim 125 (given up: ugf row: 60.33 MHz; the current budget 700 uA is spent and the phase margin (69.58 degrees) has less than 4 degrees over its aim 66 to give the second stage's current to the first); settling_0p1 36.76 against the aim 34 (given up: the change made for it did not move it toward its aim (margin -2.763 -> -2.8)); supply_current 704.7 against the aim 700 (given up: the change made for it did not move it toward its aim (margin -4.705 -> -4.705))
+- cl5p_r5k: dc_gain 1257 against the aim 5250 (given up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 218.1 to 236.9 (the pair M1/M2 at L 1.2 um), under 1.1 x); ugf 47.66 against the aim 125 (given up: ugf row: 47.59 MHz; the current budget 700 uA is spent and the phase margin (67.69 degrees) has less than 4 degrees over its aim 66 to give the second stage's current to the first); settling_0p1 57.88 against the aim 34 (given up: the change made for it did not move it toward its aim (margin -23.88 -> -23.92))
+- cl10p_r5k: dc_gain 2164 against the aim 5250 (given up: dc_gain row: one length step of the pair or the mirror would raise the first-stage gain at most from 344.6 to 377.6 (the pair M1/M2 at L 2 um), under 1.1 x); ugf 19.36 against the aim 125 (given up: the change made for it made phase_margin miss its aim (65.26 against 66)); settling_0p1 135.2 against the aim 34 (given up: the change made for it did not move it toward its aim (margin -101.2 -> -101.2))
 
 ## Against CL
 
