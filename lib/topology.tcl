@@ -38,7 +38,7 @@ namespace eval kosta::topology {
     # (the first device's finger), so each ratio is a count of units; bypass
     # names a device placed with the group that is not one of its ratios.
     # style single: one device with its own ring. style strip: Rz and Cc side
-    # by side, Rz's far end on Cc's plate.
+    # by side, joined by the short rzcc track.
     variable groups {
         pair   {style common_centroid devices {M1 M2} dummy vdd ring nwell}
         load   {style common_centroid devices {M3 M4} dummy vss ring psub}

@@ -729,7 +729,10 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
   substrate ring (vss); M5 with its own p+ ring; Rz and Cc side by side (the
   Miller strip from stage1 to out, beside the second stage); the bypass M9
   at the far end. Every terminal is brought to its net's Metal3 track in the
-  channel by a Metal4 drop, ibias beside vdd (away from out); the internal
+  channel by a Metal4 drop, ibias beside vdd (away from out; the capacitance
+  between ibias and out in the RC extraction of sc_buffer_1p is 16.1 fF,
+  against 15.1 fF on the layout before: M9, whose gate is ibias, now sits at
+  the lower row's far end beside Cc); the internal
   nets carry labels (tail, mirror, stage1, rzcc), the six pins are ports in the
   netlist's order, and a p-tap substrate ring tied to vss surrounds the block.
   The dummies are in the netlist too (lines `XDpair` and
