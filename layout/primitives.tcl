@@ -675,17 +675,23 @@ proc prim::row_extent {names} {
 
 # ---------------------------------------------------------------- the block
 
+# The finger width of a MOS size {w l nf} as the generator takes it (um,
+# two decimals); an error when w/nf is off the 0.01 um grid it centres.
+proc prim::finger_width {name size} {
+    set finger_w [expr {[dict get $size w] / double([dict get $size nf])}]
+    if {abs($finger_w * 100 - round($finger_w * 100)) > 1e-6} {
+        error "$name: w/nf = $finger_w um is not on the 0.01 um grid the generator centres"
+    }
+    return [format %.2f $finger_w]
+}
+
 proc prim::generate_device {name model size} {
     variable devices
     variable sd_via_coverage
     switch -- $model {
         sg13_hv_nmos - sg13_hv_pmos {
             set nf [dict get $size nf]
-            set finger_w [expr {[dict get $size w] / double($nf)}]
-            if {abs($finger_w * 100 - round($finger_w * 100)) > 1e-6} {
-                error "$name: w/nf = $finger_w um is not on the 0.01 um grid the generator centres"
-            }
-            lassign [generate $name $model w [format %.2f $finger_w] l [dict get $size l] nf $nf \
+            lassign [generate $name $model w [finger_width $name $size] l [dict get $size l] nf $nf \
                 guard 1 conn_gates 1 viasrc $sd_via_coverage viadrn $sd_via_coverage] cell geometry
             set f [mos_features $geometry $nf]
         }
@@ -951,141 +957,220 @@ proc prim::gate_nets {letters} {
 # stacks), ring_local, ring_kind, terminals, fingers, lengths, extent and
 # offset (local coordinates + offset = top coordinates; place_row sets it).
 proc prim::finger_row {name unit pattern letters dummy_net ring_kind facing} {
-    variable pad
-    variable track_width
-    variable ring_gap
-    variable ring_width
-    variable ring_well_surround
-    variable bus_offset
-    variable bus_pitch
-    variable stub_width
-    variable tie_width
-    variable body_offset
     if {[lindex $pattern 0] ne "D" || [lindex $pattern end] ne "D"} {
         error "row $name: pattern $pattern must begin and end with a dummy D"
     }
-    set pitch [finger_pitch $unit]
-    set toward [expr {$facing eq "down" ? -1 : 1}]
+    set row [dict create kind row name $name pattern $pattern unit $unit letters $letters \
+        pitch [finger_pitch $unit] toward [expr {$facing eq "down" ? -1 : 1}] \
+        ring_kind $ring_kind dummy_net $dummy_net offset {0 0} \
+        instances {} shapes {} stacks {} fingers {} lengths {} terminals {}]
+    set row [row_fingers $row]
+    set row [row_ring $row]
+    set row [row_straps $row]
+    set row [row_gates $row]
+    set row [row_dummy_ties $row]
+    set row [row_router_terminals $row]
+    return [finger_row_extent $row]
+}
+
+# A row's route lengths per "net layer" (um), summed.
+proc prim::add_length {row key length} {
+    set sofar [expr {[dict exists $row lengths $key] ? [dict get $row lengths $key] : 0.0}]
+    dict set row lengths $key [expr {$sofar + $length}]
+    return $row
+}
+
+# The local x of finger i of a row.
+proc prim::row_x {row i} {
+    return [expr {$i * [dict get $row pitch]}]
+}
+
+# One instance of the unit cell per letter; the fingers' list {letter device
+# x}; active: the indices of the non-dummy fingers, first_x and last_x theirs.
+proc prim::row_fingers {row} {
+    set pattern [dict get $row pattern]
+    set letters [dict get $row letters]
+    set last [expr {[llength $pattern] - 1}]
+    set active {}
+    for {set i 0} {$i <= $last} {incr i} {
+        set x [row_x $row $i]
+        set letter [lindex $pattern $i]
+        dict lappend row instances [list [dict get $row unit cell] [dict get $row name]_f$i $x 0]
+        if {$letter eq "D"} {
+            if {$i != 0 && $i != $last} { error "row [dict get $row name]: a dummy inside the row" }
+            dict lappend row fingers [list D dummy $x]
+            continue
+        }
+        if {![dict exists $letters $letter]} { error "row [dict get $row name]: letter $letter has no device" }
+        dict lappend row fingers [list $letter [dict get $letters $letter device] $x]
+        lappend active $i
+    }
+    return [dict merge $row [dict create active $active last $last \
+        first_x [row_x $row [lindex $active 0]] last_x [row_x $row [lindex $active end]]]]
+}
+
+# Guard ring centre line: its Activ ring_gap from the fingers' Activ at the
+# sides, from the gate contacts and from the far poly ends; gate_y: the
+# ring's side toward the channel.
+proc prim::row_ring {row} {
+    variable ring_gap
+    variable ring_width
+    set unit [dict get $row unit]
+    set toward [dict get $row toward]
     lassign [dict get $unit active] ax1 ay1 ax2 ay2
-    lassign [dict get $unit head] head_x head_y
+    set reach [expr {$ring_gap + $ring_width / 2.0}]
+    set gate_y [expr {[dict get $unit head_edge] + $toward * $reach}]
+    set far_y [expr {[dict get $unit far_edge] - $toward * $reach}]
+    set ring [list [snap [expr {$ax1 - $reach}]] [snap [expr {min($gate_y, $far_y)}]] \
+        [snap [expr {[row_x $row [dict get $row last]] + $ax2 + $reach}]] [snap [expr {max($gate_y, $far_y)}]]]
+    dict set row ring_local $ring
+    dict set row ring_gate_y [lindex $ring [expr {$toward < 0 ? 1 : 3}]]
+    return $row
+}
+
+# The y of each strap between col_lo and col_hi (the source/drain columns'
+# Via1 span), the first net farthest from the channel; an error when the
+# straps with their via pads do not fit (a track and M3.b, 0.21 um, each).
+proc prim::strap_ys {name nets col_lo col_hi toward} {
+    variable track_width
+    set count [llength $nets]
+    set span [expr {$col_hi - $col_lo}]
+    if {$span / $count < $track_width + 0.21 - 1e-9} {
+        error "row $name: $count straps do not fit on fingers whose contacts span [format %.3f $span] um (at least [format %.2f [expr {$count * ($track_width + 0.21)}]] um needed)"
+    }
+    set ys [dict create]
+    set j 0
+    foreach net $nets {
+        set frac [expr {($j + 0.5) / $count}]
+        dict set ys $net [snap [expr {$toward < 0 ? $col_hi - $frac * $span : $col_lo + $frac * $span}]]
+        incr j
+    }
+    return $ys
+}
+
+# Straps: one Metal3 line per drain and source net across the active
+# fingers, a Via2 stack where a column meets its net's strap.
+proc prim::row_straps {row} {
+    variable pad
+    variable track_width
+    set unit [dict get $row unit]
+    set letters [dict get $row letters]
     set drain_x [dict get $unit drain_x]
     set source_x [dict get $unit source_x]
-    set n [llength $pattern]
-    set last [expr {$n - 1}]
-    set instances {}
-    set shapes {}
-    set stacks {}
-    set fingers {}
-    set active_idx {}
-    for {set i 0} {$i < $n} {incr i} {
-        set x [expr {$i * $pitch}]
-        set letter [lindex $pattern $i]
-        lappend instances [list [dict get $unit cell] ${name}_f$i $x 0]
-        if {$letter eq "D"} {
-            lappend fingers [list D dummy $x]
-        } else {
-            if {![dict exists $letters $letter]} { error "row $name: letter $letter has no device" }
-            lappend fingers [list $letter [dict get $letters $letter device] $x]
-            lappend active_idx $i
-        }
-        if {$letter eq "D" && $i != 0 && $i != $last} { error "row $name: a dummy inside the row" }
-    }
-    # Guard ring centre line: its Activ ring_gap from the fingers' Activ at
-    # the sides, from the gate contacts and from the far poly ends.
-    set half_ring [expr {$ring_width / 2.0}]
-    set head_edge [dict get $unit head_edge]
-    set far_edge [dict get $unit far_edge]
-    set gate_y [expr {$head_edge + $toward * ($ring_gap + $half_ring)}]
-    set far_y [expr {$far_edge - $toward * ($ring_gap + $half_ring)}]
-    set ring [list [snap [expr {$ax1 - $ring_gap - $half_ring}]] [snap [expr {min($gate_y, $far_y)}]] \
-        [snap [expr {$last * $pitch + $ax2 + $ring_gap + $half_ring}]] [snap [expr {max($gate_y, $far_y)}]]]
-    lassign $ring rx1 ry1 rx2 ry2
-    set ring_gate_y [expr {$toward < 0 ? $ry1 : $ry2}]
-    # Straps: one per drain and source net across the active fingers.
-    set first_x [expr {[lindex $active_idx 0] * $pitch}]
-    set last_x [expr {[lindex $active_idx end] * $pitch}]
-    set strap_x1 [expr {$first_x + $drain_x - $pad / 2.0}]
-    set strap_x2 [expr {$last_x + $source_x + $pad / 2.0}]
+    set x1 [expr {[dict get $row first_x] + $drain_x - $pad / 2.0}]
+    set x2 [expr {[dict get $row last_x] + $source_x + $pad / 2.0}]
     set nets [strap_nets $letters]
-    set col_lo [dict get $unit col_lo]
-    set col_hi [dict get $unit col_hi]
-    set count [llength $nets]
-    # Each strap with its via pads needs a track and M3.b (0.21 um).
-    set strap_pitch [expr {($col_hi - $col_lo) / $count}]
-    if {$strap_pitch < $track_width + 0.21 + 1e-9} {
-        error "row $name: $count straps do not fit on fingers whose contacts span [format %.3f [expr {$col_hi - $col_lo}]] um (at least [format %.2f [expr {$count * ($track_width + 0.21)}]] um needed)"
+    set strap_y [strap_ys [dict get $row name] $nets [dict get $unit col_lo] [dict get $unit col_hi] [dict get $row toward]]
+    dict for {net y} $strap_y {
+        dict lappend row shapes [list m3 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]]
+        set row [add_length $row "$net metal3" [expr {$x2 - $x1}]]
     }
-    set strap_y [dict create]
-    set j 0
-    foreach net $nets {
-        # Far side first: index 0 is the strap farthest from the channel.
-        set frac [expr {($j + 0.5) / $count}]
-        set y [expr {$toward < 0 ? $col_hi - $frac * ($col_hi - $col_lo) : $col_lo + $frac * ($col_hi - $col_lo)}]
-        dict set strap_y $net [snap $y]
-        lappend shapes [list m3 $strap_x1 [expr {[snap $y] - $track_width / 2.0}] $strap_x2 [expr {[snap $y] + $track_width / 2.0}]]
-        incr j
+    foreach i [dict get $row active] {
+        set x [row_x $row $i]
+        set device [dict get $letters [lindex [dict get $row pattern] $i]]
+        dict lappend row stacks [list [expr {$x + $drain_x}] [dict get $strap_y [dict get $device d]] 2 3]
+        dict lappend row stacks [list [expr {$x + $source_x}] [dict get $strap_y [dict get $device s]] 2 3]
     }
-    set buses [gate_nets $letters]
+    dict set row strap_nets $nets
+    dict set row strap_y $strap_y
+    return $row
+}
+
+# Gates: one Metal3 bus per gate net outside the ring, a Metal2 stub from
+# each active finger's gate contact to its bus with a Via2 stack there.
+proc prim::row_gates {row} {
+    variable pad
+    variable track_width
+    variable bus_offset
+    variable bus_pitch
+    variable stub_width
+    set letters [dict get $row letters]
+    lassign [dict get $row unit head] head_x head_y
+    set first_x [dict get $row first_x]
+    set last_x [dict get $row last_x]
     set bus_y [dict create]
     set j 0
-    foreach net $buses {
-        set y [snap [expr {$ring_gate_y + $toward * ($bus_offset + $j * $bus_pitch)}]]
+    foreach net [gate_nets $letters] {
+        set y [snap [expr {[dict get $row ring_gate_y] + [dict get $row toward] * ($bus_offset + $j * $bus_pitch)}]]
         dict set bus_y $net $y
-        lappend shapes [list m3 [expr {$first_x - $pad / 2.0}] [expr {$y - $track_width / 2.0}] \
+        dict lappend row shapes [list m3 [expr {$first_x - $pad / 2.0}] [expr {$y - $track_width / 2.0}] \
             [expr {$last_x + $pad / 2.0}] [expr {$y + $track_width / 2.0}]]
+        set row [add_length $row "$net metal3" [expr {$last_x - $first_x + $pad}]]
         incr j
     }
-    set lengths [dict create]
-    foreach i $active_idx {
-        set x [expr {$i * $pitch}]
-        set device [dict get $letters [lindex $pattern $i]]
-        lappend stacks [list [expr {$x + $drain_x}] [dict get $strap_y [dict get $device d]] 2 3]
-        lappend stacks [list [expr {$x + $source_x}] [dict get $strap_y [dict get $device s]] 2 3]
-        set g [dict get $device g]
+    foreach i [dict get $row active] {
+        set x [expr {[row_x $row $i] + $head_x}]
+        set g [dict get $letters [lindex [dict get $row pattern] $i] g]
         set by [dict get $bus_y $g]
-        set hy [expr {$head_y}]
-        lappend shapes [list m2 [expr {$x + $head_x - $stub_width / 2.0}] [expr {min($hy, $by)}] \
-            [expr {$x + $head_x + $stub_width / 2.0}] [expr {max($hy, $by)}]]
-        lappend stacks [list [expr {$x + $head_x}] $by 2 3]
-        set key "$g metal2"
-        set sofar [expr {[dict exists $lengths $key] ? [dict get $lengths $key] : 0.0}]
-        dict set lengths $key [expr {$sofar + abs($by - $hy)}]
+        dict lappend row shapes [list m2 [expr {$x - $stub_width / 2.0}] [expr {min($head_y, $by)}] \
+            [expr {$x + $stub_width / 2.0}] [expr {max($head_y, $by)}]]
+        dict lappend row stacks [list $x $by 2 3]
+        set row [add_length $row "$g metal2" [expr {abs($by - $head_y)}]]
     }
-    foreach net $buses { dict set lengths "$net metal3" [expr {$last_x - $first_x + $pad}] }
-    foreach net $nets { dict set lengths "$net metal3" [expr {$strap_x2 - $strap_x1}] }
-    # Dummies: gate tied down to the ring's Metal1, source and drain by a
-    # Metal1 bar to the ring's side.
-    set mid_y [expr {($col_lo + $col_hi) / 2.0}]
-    foreach i [list 0 $last] {
-        set x [expr {$i * $pitch}]
-        lappend shapes [list m1 [expr {$x + $head_x - $stub_width / 2.0}] [expr {min($head_y, $ring_gate_y)}] \
+    dict set row bus_y $bus_y
+    return $row
+}
+
+# Dummies (the first and the last finger): the gate tied down to the ring's
+# Metal1, source and drain by a Metal1 bar to the ring's side.
+proc prim::row_dummy_ties {row} {
+    variable stub_width
+    variable tie_width
+    set unit [dict get $row unit]
+    lassign [dict get $unit head] head_x head_y
+    lassign [dict get $row ring_local] rx1 ry1 rx2 ry2
+    set ring_gate_y [dict get $row ring_gate_y]
+    set mid_y [expr {([dict get $unit col_lo] + [dict get $unit col_hi]) / 2.0}]
+    set bar_y1 [expr {$mid_y - $tie_width / 2.0}]
+    set bar_y2 [expr {$mid_y + $tie_width / 2.0}]
+    foreach i [list 0 [dict get $row last]] {
+        set x [row_x $row $i]
+        dict lappend row shapes [list m1 [expr {$x + $head_x - $stub_width / 2.0}] [expr {min($head_y, $ring_gate_y)}] \
             [expr {$x + $head_x + $stub_width / 2.0}] [expr {max($head_y, $ring_gate_y)}]]
         if {$i == 0} {
-            lappend shapes [list m1 $rx1 [expr {$mid_y - $tie_width / 2.0}] [expr {$x + $source_x + 0.15}] [expr {$mid_y + $tie_width / 2.0}]]
+            dict lappend row shapes [list m1 $rx1 $bar_y1 [expr {$x + [dict get $unit source_x] + 0.15}] $bar_y2]
         } else {
-            lappend shapes [list m1 [expr {$x + $drain_x - 0.15}] [expr {$mid_y - $tie_width / 2.0}] $rx2 [expr {$mid_y + $tie_width / 2.0}]]
+            dict lappend row shapes [list m1 [expr {$x + [dict get $unit drain_x] - 0.15}] $bar_y1 $rx2 $bar_y2]
         }
     }
-    # Terminals for the channel router, local coordinates.
-    set terms {}
-    foreach net $nets {
-        lappend terms [list $net m3 [expr {$first_x + $drain_x}] [expr {$last_x + $source_x}] [dict get $strap_y $net]]
+    return $row
+}
+
+# Terminals for the channel router, local coordinates: each strap and bus
+# over the active fingers, the ring's body stack beyond the last dummy (no
+# gate stub there).
+proc prim::row_router_terminals {row} {
+    variable body_offset
+    set unit [dict get $row unit]
+    set first_x [dict get $row first_x]
+    set last_x [dict get $row last_x]
+    foreach net [dict get $row strap_nets] {
+        dict lappend row terminals [list $net m3 [expr {$first_x + [dict get $unit drain_x]}] \
+            [expr {$last_x + [dict get $unit source_x]}] [dict get $row strap_y $net]]
     }
-    foreach net $buses {
-        lappend terms [list $net m3 $first_x $last_x [dict get $bus_y $net]]
+    dict for {net y} [dict get $row bus_y] {
+        dict lappend row terminals [list $net m3 $first_x $last_x $y]
     }
-    # The ring's body stack beyond the last dummy (no gate stub there).
-    set ring_term_y [expr {$ring_gate_y + $toward * $body_offset}]
-    lappend terms [list $dummy_net ring [expr {$last * $pitch + $head_x + 0.6}] [expr {$rx2 + 1.0}] $ring_term_y \
+    lassign [dict get $row ring_local] rx1 ry1 rx2 ry2
+    set ring_gate_y [dict get $row ring_gate_y]
+    dict lappend row terminals [list [dict get $row dummy_net] ring \
+        [expr {[row_x $row [dict get $row last]] + [lindex [dict get $unit head] 0] + 0.6}] [expr {$rx2 + 1.0}] \
+        [expr {$ring_gate_y + [dict get $row toward] * $body_offset}] \
         ring_y $ring_gate_y ring_x1 $rx1 ring_x2 $rx2]
-    # Extent: the ring with its well surround, the buses, the body stack.
-    set outer [expr {$half_ring + ($ring_kind eq "nwell" ? $ring_well_surround : 0.0) + 0.3}]
+    return $row
+}
+
+# Extent: the ring with its well surround, the buses, the body stack.
+proc prim::finger_row_extent {row} {
+    variable ring_width
+    variable ring_well_surround
+    set ring [dict get $row ring_local]
+    set outer [expr {$ring_width / 2.0 + ([dict get $row ring_kind] eq "nwell" ? $ring_well_surround : 0.0) + 0.3}]
     set extent [grow $ring $outer]
-    set far_bus [dict get $bus_y [lindex $buses end]]
-    set extent [union $extent [list [lindex $extent 0] [expr {$far_bus - 0.7}] [expr {$rx2 + 1.4}] [expr {$far_bus + 0.7}]]]
-    return [dict create kind row name $name pattern $pattern pitch $pitch instances $instances \
-        shapes $shapes stacks $stacks ring_local $ring ring_kind $ring_kind terminals $terms \
-        fingers $fingers lengths $lengths extent $extent offset {0 0} dummy_net $dummy_net]
+    set far_bus [lindex [dict values [dict get $row bus_y]] end]
+    dict set row extent [union $extent [list [lindex $extent 0] [expr {$far_bus - 0.7}] \
+        [expr {[lindex $ring 2] + 1.4}] [expr {$far_bus + 0.7}]]]
+    return $row
 }
 
 # Paints a row recipe at its offset.

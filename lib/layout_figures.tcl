@@ -291,23 +291,29 @@ proc kosta::layout_figures::route_total {layers} {
 # Returns {lines reasons}: the section's lines and why an input could not be
 # read (each reason fails the check).
 proc kosta::layout_figures::section {variant_name} {
-    variable nets
-    variable pair
-    variable ground_nodes
-    variable supply_net
-    lassign $pair first second
-    set log [log_path $variant_name]
-    set conly [kosta::pex::conly_path $variant_name]
     set lines [list "Layout figures of $variant_name (gate nothing; printed for the record). Block: the outer substrate ring,\
-from the layout stage's $log; before: spec/layout_before.tcl; capacitance: the capacitance-only extraction\
-of kosta pex's capacitance audit, $conly; routes: the lengths magic.log gives inside the rows:"]
+from the layout stage's [log_path $variant_name]; before: spec/layout_before.tcl; capacitance: the capacitance-only extraction\
+of kosta pex's capacitance audit, [kosta::pex::conly_path $variant_name]; routes: the lengths magic.log gives inside the rows:"]
     set reasons {}
-
     if {[catch {read_log $variant_name} parsed]} {
         lappend reasons "layout figures: $parsed"
         lappend lines "  block: not read ($parsed)"
         set parsed ""
-    } else {
+    }
+    foreach part [list [block_lines $variant_name $parsed] [capacitance_lines $variant_name] [route_lines $parsed]] {
+        lassign $part more why
+        lappend lines {*}$more
+        lappend reasons {*}$why
+    }
+    return [list $lines $reasons]
+}
+
+# The block now, before and the change: {lines reasons}; parsed is the read
+# log, or "" when it could not be read (then only "before" is printed).
+proc kosta::layout_figures::block_lines {variant_name parsed} {
+    set lines {}
+    set reasons {}
+    if {$parsed ne ""} {
         lassign [dict get $parsed ring] width height
         lappend lines [format "  block (outer substrate ring): %.2f x %.2f um = %.1f um^2" $width $height [expr {$width * $height}]]
     }
@@ -326,48 +332,62 @@ of kosta pex's capacitance audit, $conly; routes: the lengths magic.log gives in
                 [dict get $change d_width] [dict get $change d_height] [dict get $change d_area] [dict get $change percent]]
         }
     }
-
-    if {[catch {net_capacitance [read_conly $variant_name] $nets $conly} caps]} {
-        lappend reasons "layout figures: $caps"
-        lappend lines "  capacitance: not read ($caps)"
-    } else {
-        lappend lines "  capacitance per net, fF: every capacitor with a plate on the net in full (one between two of these nets\
-counts in both); to [lindex $ground_nodes 0]: the substrate node, which the extraction names [lindex $ground_nodes 0];\
-to $supply_net; to other nets: the coupling to every other net; total = the three"
-        lappend lines [format "    %-8s %10s %10s %10s %14s" net total "to [lindex $ground_nodes 0]" "to $supply_net" "to other nets"]
-        foreach net $nets {
-            set c [dict get $caps $net]
-            lappend lines [format "    %-8s %10.3f %10.3f %10.3f %14.3f" $net [expr {[dict get $c total] * 1e15}] \
-                [expr {[dict get $c ground] * 1e15}] [expr {[dict get $c supply] * 1e15}] [expr {[dict get $c other] * 1e15}]]
-        }
-        foreach {label key} [list total total "to [lindex $ground_nodes 0]" ground] {
-            lappend lines "  [pair_text "$first against $second, $label:" $first [expr {[dict get $caps $first $key] * 1e15}] \
-                $second [expr {[dict get $caps $second $key] * 1e15}] fF %.3f]"
-        }
-    }
-
-    if {$parsed ne ""} {
-        if {[catch {pair_routes $parsed} routes]} {
-            lappend reasons "layout figures: $routes"
-            lappend lines "  pair routes: not read ($routes)"
-        } else {
-            foreach item $routes {
-                lassign $item row here
-                set parts {}
-                set totals [dict create $first 0.0 $second 0.0]
-                foreach net $pair {
-                    if {![dict exists $here $net]} { lappend parts "$net none"; continue }
-                    set layers [dict get $here $net]
-                    dict set totals $net [route_total $layers]
-                    set text [lmap {layer length} $layers {format "%s %.2f" $layer $length}]
-                    lappend parts "$net [join $text {, }] (all [format %.2f [dict get $totals $net]])"
-                }
-                lappend lines "  routes inside row $row, um: [join $parts {; }]"
-                lappend lines "  [pair_text "routes inside row $row:" $first [dict get $totals $first] $second [dict get $totals $second] um %.2f]"
-            }
-        }
-    }
     return [list $lines $reasons]
+}
+
+# Each listed net's capacitance and inp against inn: {lines reasons}.
+proc kosta::layout_figures::capacitance_lines {variant_name} {
+    variable nets
+    variable pair
+    variable ground_nodes
+    variable supply_net
+    lassign $pair first second
+    set conly [kosta::pex::conly_path $variant_name]
+    if {[catch {net_capacitance [read_conly $variant_name] $nets $conly} caps]} {
+        return [list [list "  capacitance: not read ($caps)"] [list "layout figures: $caps"]]
+    }
+    set ground [lindex $ground_nodes 0]
+    set lines [list "  capacitance per net, fF: every capacitor with a plate on the net in full (one between two of these nets\
+counts in both); to $ground: the substrate node, which the extraction names $ground;\
+to $supply_net; to other nets: the coupling to every other net; total = the three"]
+    lappend lines [format "    %-8s %10s %10s %10s %14s" net total "to $ground" "to $supply_net" "to other nets"]
+    foreach net $nets {
+        set c [dict get $caps $net]
+        lappend lines [format "    %-8s %10.3f %10.3f %10.3f %14.3f" $net [expr {[dict get $c total] * 1e15}] \
+            [expr {[dict get $c ground] * 1e15}] [expr {[dict get $c supply] * 1e15}] [expr {[dict get $c other] * 1e15}]]
+    }
+    foreach {label key} [list total total "to $ground" ground] {
+        lappend lines "  [pair_text "$first against $second, $label:" $first [expr {[dict get $caps $first $key] * 1e15}] \
+            $second [expr {[dict get $caps $second $key] * 1e15}] fF %.3f]"
+    }
+    return [list $lines {}]
+}
+
+# The pair's routes inside the rows from the read log: {lines reasons};
+# nothing when the log could not be read (its reason is already given).
+proc kosta::layout_figures::route_lines {parsed} {
+    variable pair
+    lassign $pair first second
+    if {$parsed eq ""} { return {{} {}} }
+    if {[catch {pair_routes $parsed} routes]} {
+        return [list [list "  pair routes: not read ($routes)"] [list "layout figures: $routes"]]
+    }
+    set lines {}
+    foreach item $routes {
+        lassign $item row here
+        set parts {}
+        set totals [dict create $first 0.0 $second 0.0]
+        foreach net $pair {
+            if {![dict exists $here $net]} { lappend parts "$net none"; continue }
+            set layers [dict get $here $net]
+            dict set totals $net [route_total $layers]
+            set text [lmap {layer length} $layers {format "%s %.2f" $layer $length}]
+            lappend parts "$net [join $text {, }] (all [format %.2f [dict get $totals $net]])"
+        }
+        lappend lines "  routes inside row $row, um: [join $parts {; }]"
+        lappend lines "  [pair_text "routes inside row $row:" $first [dict get $totals $first] $second [dict get $totals $second] um %.2f]"
+    }
+    return [list $lines {}]
 }
 
 # Prints the section; returns the reasons it could not read an input (the

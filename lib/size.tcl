@@ -652,19 +652,7 @@ proc kosta::size::bias_mirror {design} {
             set size [dict get $pins $name]
             set finger [expr {[dict get $size w] / double([dict get $size nf])}]
             if {abs($finger - $unit_w) > 1e-6 || abs([dict get $size l] - $unit_l) > 1e-9} {
-                set in_units [expr {[dict get $size w] / $unit_w}]
-                set whole [expr {int(round($in_units))}]
-                if {abs($in_units - $whole) < 1e-6} {
-                    set counts [list [expr {max(1, $whole)}]]
-                } else {
-                    set lower [expr {int(floor($in_units))}]
-                    set counts [lsort -unique -integer [list [expr {max(1, $lower)}] [expr {$lower + 1}]]]
-                }
-                set nearest [lmap n $counts {
-                    format "{w %g l %g nf %d}" [expr {double([format %.4f [expr {$n * $unit_w}]])}] $unit_l $n
-                }]
-                set index [string index $name 1]
-                error "bias mirror: $name pinned in variants/[dict get $design variant].tcl as {$size} is not built from the mirror's unit device (M6's finger, w [format %g $unit_w] um l [format %g $unit_l] um): its fingers are w [format %.4g $finger] um l [format %g [dict get $size l]] um (W$index/unit = [format %.4g $in_units]); pin $name as a whole count of units, e.g. [join $nearest { or }]"
+                error [pinned_off_unit $name $size [dict get $design variant] $unit_w $unit_l]
             }
             dict set result $name [dict create size $size ratio [expr {[dict get $size nf] * 1.0}] pinned 1]
             continue
@@ -674,6 +662,25 @@ proc kosta::size::bias_mirror {design} {
         dict set result $name [dict create size $size ratio $ratio pinned 0]
     }
     return $result
+}
+
+# Why a pinned M7 or M8 (size {w l nf}) cannot stay: its fingers are not the
+# unit device (unit_w x unit_l); names the nearest sizes of whole units.
+proc kosta::size::pinned_off_unit {name size variant_name unit_w unit_l} {
+    set finger [expr {[dict get $size w] / double([dict get $size nf])}]
+    set in_units [expr {[dict get $size w] / $unit_w}]
+    set whole [expr {int(round($in_units))}]
+    if {abs($in_units - $whole) < 1e-6} {
+        set counts [list [expr {max(1, $whole)}]]
+    } else {
+        set lower [expr {int(floor($in_units))}]
+        set counts [lsort -unique -integer [list [expr {max(1, $lower)}] [expr {$lower + 1}]]]
+    }
+    set nearest [lmap n $counts {
+        format "{w %g l %g nf %d}" [expr {double([format %.4f [expr {$n * $unit_w}]])}] $unit_l $n
+    }]
+    set index [string index $name 1]
+    return "bias mirror: $name pinned in variants/$variant_name.tcl as {$size} is not built from the mirror's unit device (M6's finger, w [format %g $unit_w] um l [format %g $unit_l] um): its fingers are w [format %.4g $finger] um l [format %g [dict get $size l]] um (W$index/unit = [format %.4g $in_units]); pin $name as a whole count of units, e.g. [join $nearest { or }]"
 }
 
 # The text of the bias mirror step (one line): the unit device, each

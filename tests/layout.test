@@ -149,6 +149,19 @@ test layout-row-straps-1 {a finger too short for its straps is refused with the 
     list $code [regexp {row load: 3 straps do not fit on fingers} $output]
 } -result {1 1}
 
+# The strap rule of a finger row (prim::strap_ys, pure Tcl): each strap needs
+# a 0.4 um track and M3.b (0.21 um), 0.61 um of the columns' span. At
+# exactly that span the straps are placed; 0.005 um (one grid step) less is
+# refused with the reason. Both orders of facing give the far net first.
+if {[info procs ::prim::strap_ys] eq ""} { source [file join $kosta_test_root layout primitives.tcl] }
+test layout-strap-limit-1 {three straps on a column span of exactly 3 x 0.61 um are placed, first net farthest from the channel, for either facing} -body {
+    lmap toward {-1 1} { dict map {net y} [prim::strap_ys row {a b c} 0.0 1.83 $toward] { format %.3f $y } }
+} -result {{a 1.525 b 0.915 c 0.305} {a 0.305 b 0.915 c 1.525}}
+
+test layout-strap-limit-2 {three straps on a span one grid step (0.005 um) short of 3 x 0.61 um are refused, naming the row and the span} -body {
+    prim::strap_ys load {a b c} 0.0 1.825 -1
+} -returnCodes error -result {row load: 3 straps do not fit on fingers whose contacts span 1.825 um (at least 1.83 um needed)}
+
 test layout-pair-unequal-1 {a pair whose two devices differ is refused, naming both} -body {
     set copy [kosta_test::copy_repo layout_pair_unequal]
     set text [kosta::read_file [file join $copy sizes sc_buffer_1p.tcl]]

@@ -552,6 +552,25 @@ test pex-singular-1 {a pex bench log with a singular matrix fails, by the same c
     kosta::sim::parse_figures [file join $dir op.log] {supply_current}
 } -returnCodes error -match glob -result {*op.log reports: Warning: singular matrix:  check node xdut.x1.a_1_2#}
 
+# A fallback that gave up (gmin or source stepping failed) fails a bench even
+# where ngspice went on and printed figures (benches/swing.spice once read a
+# point on a wrong solution after one); stepping that completed does not.
+test pex-stepping-1 {a bench log with "gmin stepping failed" or "source stepping failed" fails; one with stepping that completed gives its figures} -body {
+    set dir [kosta_test::scratch pex_stepping]
+    set result {}
+    foreach line {
+        {Warning: Dynamic gmin stepping failed}
+        {Warning: True gmin stepping failed}
+        {Warning: source stepping failed}
+    } {
+        kosta::write_file [file join $dir swing.log] "Note: Starting dynamic gmin stepping\n$line\nKOSTA swing_low 0.29\nKOSTA swing_high 0.28\n"
+        lappend result [catch {kosta::sim::parse_figures [file join $dir swing.log] {swing_low swing_high}} message] \
+            [string match "*swing.log reports: $line" $message]
+    }
+    kosta::write_file [file join $dir swing.log] "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nKOSTA swing_low 0.29\nKOSTA swing_high 0.28\n"
+    lappend result [catch {kosta::sim::parse_figures [file join $dir swing.log] {swing_low swing_high}} figures] $figures
+} -result {1 1 1 1 1 1 0 {swing_low 0.29 swing_high 0.28}}
+
 # The net-name repair run inside the Magic script after extresist
 # (kosta::pex::keep_net_names_tcl): a net killed with no sub-node of its own
 # name gets its first sub-node renamed to it; a net that kept its name is

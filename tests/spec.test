@@ -257,6 +257,16 @@ test spec-datasheet-offset-sys-1 {the printed datasheet line of offset_sys: in m
     list {*}[datasheet_fields $line] [string match "*input-referred systematic offset*signed*" $line]
 } -result {offset_sys mV -0.012 pex/ff_125 0.45 0.6551 sch/ss_125 1}
 
+test spec-datasheet-offset-sys-2 {the same four figures with the negative and the greatest in the other view and order: MIN and MAX follow the figures, not their place} -body {
+    set list [kosta::spec::read_figure_list [kosta::spec::figure_list_path]]
+    set measured [dict create \
+        pex [dict create ff_125 {offset_sys 6.55072e-4} tt {offset_sys 4.5e-4}] \
+        sch [dict create ss_125 {offset_sys -1.2e-5} tt {offset_sys 4.78392e-4}]]
+    set printed [kosta_test::capture_stdout { kosta::spec::print_datasheet {} $list $measured }]
+    set line [lindex [regexp -inline -line {^offset_sys .*$} $printed] 0]
+    datasheet_fields $line
+} -result {offset_sys mV -0.012 sch/ss_125 0.45 0.6551 pex/ff_125}
+
 # The datasheet's CMRR range includes both ends of the mismatch runs: with
 # the corners' figures between them, MIN is the runs' least and MAX the
 # runs' greatest, whichever summary key holds which (both orders).

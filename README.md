@@ -929,7 +929,9 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   (`tests/cases/read_primitives.py`: vias and metals of the stack, the row's 6
   channels in one row at one pitch, each ring one Activ loop with one hole,
   contacted, the pin's port label); a finger too short for its straps and a
-  pair of unequal devices are refused with the reason. The matching check on
+  pair of unequal devices are refused with the reason; the strap rule itself
+  at its limit (three straps on exactly 3 x 0.61 um placed, one grid step
+  less refused). The matching check on
   the real layout of every design (both groups pass) and with the three
   planted patches of the layout code (`tests/faults/match_aabb.patch`: the
   rows drawn A A B B; `match_dummy_removed.patch`: each row's left dummy left
@@ -945,7 +947,9 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   contradicts its terms, and a non-zero exit. **DRC** also: a report without
   LU.a and LU.b fails, and one LU.a or one LU.b violation fails. **Extraction**
   also: the net-name repair on a `.res.ext` with a net killed without a
-  sub-node of its name, and one with such a sub-node (left alone).
+  sub-node of its name, and one with such a sub-node (left alone); a bench
+  log with a gmin or source stepping that failed fails, one whose stepping
+  completed gives its figures.
 - **Sizing** (`tests/size.test`): each formula of the flow against a
   computation written out in the test from stated inputs, with a changed
   input that must move the output the right way; steps 1 to 5 against
@@ -1083,7 +1087,8 @@ at sc_buffer_1p pex/ss_m40 the rising edge takes 28.80 ns with the final
 value read one window after the edge (the bench's definition) and 24.21 ns
 with it read two windows after (the Gear run of `settling_gear.spice`).
 The systematic offset pair is held to 1e-4 of the figure plus 10 nV (a
-relative-and-absolute tolerance that also checks the sign): it agreed
+relative-and-absolute tolerance that also checks the sign): in a run of
+the pair on scratch builds of the tree that became commit 8af6825 it agreed
 within 8.6e-6 of the figure (4.4 nV) at all 44 design/view/corners, the
 servo's 1/(100 A0) share and the printed digits; the 10 nV floor is for a
 design whose offset sits near zero. It catches a factor of 2, the sign, and
