@@ -13,7 +13,7 @@ ifdef JOBS
 export KOSTA_JOBS := $(JOBS)
 endif
 
-.PHONY: all test unmet size netlist sim layout drc match lvs pex check clean mc tables proof family
+.PHONY: all test unmet size netlist sim layout drc match lvs pex check clean mc tables proof family profile study
 
 all:
 	$(KOSTA) all $(VARIANT)
@@ -49,6 +49,17 @@ proof:
 # only and writes build/family/ only.
 family:
 	KOSTA_FAMILY_MAKE=1 $(KOSTA) family $(POINTS)
+
+# Where the last `make all` of the variant spent its CPU time (per stage,
+# view and bench): printed and written to docs/$(VARIANT)/profile.md.
+profile:
+	$(KOSTA) profile $(VARIANT)
+
+# The convergence study of the benches' numerics (spec/conditions.tcl): every
+# bench at its fine numerics beside the figures of the last `make all`, at
+# every corner in both views: docs/$(VARIANT)/numerics.md. Run `make all` first.
+study:
+	$(KOSTA) study $(VARIANT)
 
 clean:
 	rm -rf build

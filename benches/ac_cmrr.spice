@@ -3,7 +3,8 @@
 * to inn through 1 GH; inn held at AC by 1 F). Run 1 drives inp alone (the
 * differential gain); run 2 drives the common mode: the same AC on cm (so on
 * inp) and on the far end of the 1 F (so on inn), and nothing else.
-* Load: the variant's (XLOAD). Run folder: see op.spice.
+* Sweep: cmrr_points a decade (spec/conditions.tcl, numerics); low_freq is
+* its first point. Load: the variant's (XLOAD). Run folder: see op.spice.
 
 .include setup.spice
 .include dut.spice
@@ -21,13 +22,13 @@ XDUT  inp inn out vdd vss ibias dut
 
 .control
 set num_threads=1
-ac dec 10 1 1k
+ac dec $&cmrr_points 1 1k
 let adm = mag(v(out))
 set dm_run = $curplot
 alter @vin[acmag] = 0
 alter @vcm[acmag] = 1
 alter @vcmac[acmag] = 1
-ac dec 10 1 1k
+ac dec $&cmrr_points 1 1k
 let acm = mag(v(out))
 let ratio = {$dm_run}.adm/acm
 meas ac ratio_low find ratio at=$&low_freq

@@ -2,7 +2,8 @@
 * The output is fed back to inn through a 1 GH inductor, which holds the DC
 * operating point (out at the common mode), and inn is held at AC ground by
 * 1 F; the AC source drives inp. So v(out) is the open-loop gain from about
-* 1 mHz up. DC gain is read at low_freq (spec/conditions.tcl).
+* 1 mHz up. DC gain is read at low_freq (spec/conditions.tcl); the sweep has
+* ac_points a decade (spec/conditions.tcl, numerics).
 * Load: the variant's (XLOAD). Run folder: see op.spice.
 
 .include setup.spice
@@ -20,7 +21,7 @@ XDUT  inp inn out vdd vss ibias dut
 
 .control
 set num_threads=1
-ac dec 100 1 10G
+ac dec $&ac_points 1 10G
 let gain = mag(v(out))
 meas ac dc_gain find gain at=$&low_freq
 meas ac ugf when gain=1 fall=1

@@ -2,7 +2,8 @@
 * low_freq (DC) and at psrr_freq (50 kHz). The operating point is held as in
 * ac_open_loop.spice. Run 1 drives inp alone (the differential gain); run 2
 * drives vdd alone.
-* Load: the variant's (XLOAD). Run folder: see op.spice.
+* Sweep: psrr_points a decade (spec/conditions.tcl, numerics); low_freq is
+* its first point. Load: the variant's (XLOAD). Run folder: see op.spice.
 
 .include setup.spice
 .include dut.spice
@@ -19,12 +20,12 @@ XDUT  inp inn out vdd vss ibias dut
 
 .control
 set num_threads=1
-ac dec 20 1 1Meg
+ac dec $&psrr_points 1 1Meg
 let adm = mag(v(out))
 set dm_run = $curplot
 alter @vin[acmag] = 0
 alter @vdd[acmag] = 1
-ac dec 20 1 1Meg
+ac dec $&psrr_points 1 1Meg
 let avdd = mag(v(out))
 let ratio = {$dm_run}.adm/avdd
 meas ac ratio_low find ratio at=$&low_freq

@@ -9,6 +9,7 @@
 * Load: the variant's (XLOAD). Values: spec/conditions.tcl via setup.spice.
 * A second pair of runs repeats it with the resistive network (Cin and Cf
 * removed, Rin = Rf = rres): figures *_res, labelled, gating nothing.
+* Each AC run has loop_points a decade (spec/conditions.tcl, numerics).
 * Run folder: see op.spice.
 
 .include setup.spice
@@ -40,14 +41,14 @@ foreach network 0 1
   * Run 1: voltage injection in series with the loop.
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
-  ac dec 50 1k 100G
+  ac dec $&loop_points 1k 100G
   let vx = v(fb)
   let iv = i(vprobe)
   set voltage_run = $curplot
   * Run 2: current injection into fb.
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
-  ac dec 50 1k 100G
+  ac dec $&loop_points 1k 100G
   * Tian: T = -1 / (1 - 1 / (2 (iv1 vx2 - vx1 iv2) + vx1 + iv2)), positive at DC
   * for negative feedback (1 = voltage run, 2 = current run).
   let t = -1/(1 - 1/(2*({$voltage_run}.iv*v(fb) - {$voltage_run}.vx*i(vprobe)) + {$voltage_run}.vx + i(vprobe)))

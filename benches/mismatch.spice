@@ -12,7 +12,8 @@
 * moves the gains by about 0.03 % (0.002 dB).
 * CMRR: as ac_cmrr.spice, the differential gain (AC on inp alone) over the
 * common-mode gain (the same AC on inp and inn) at low_freq, at that held
-* operating point. The corner (setup.spice) is typical with mismatch.
+* operating point, cmrr_points a decade. The corner (setup.spice) is typical
+* with mismatch.
 * Run folder: setup.spice and dut.spice as for the other benches.
 
 .include setup.spice
@@ -49,13 +50,13 @@ let mc_out_error = v(out) - vcm
 echo KOSTA_MC seed $mc_seed
 * Printed here: a vector of the op plot is out of reach once ac has run.
 print mc_offset mc_out_error
-ac dec 10 1 1k
+ac dec $&cmrr_points 1 1k
 let adm = mag(v(out))
 set dm_run = $curplot
 alter @vin[acmag] = 0
 alter @vcm[acmag] = 1
 alter @vinn[acmag] = 1
-ac dec 10 1 1k
+ac dec $&cmrr_points 1 1k
 let acm = mag(v(out))
 let ratio = {$dm_run}.adm/acm
 meas ac ratio_low find ratio at=$&low_freq

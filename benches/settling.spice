@@ -8,8 +8,11 @@
 * band, counted from the start of the input edge. vf is trusted only if v(out)
 * at twice the window lies within trust_band times the band of it; otherwise
 * the deck prints an Error line and no figure for that edge.
-* Integration: ngspice's default (trapezoidal), reltol 1e-5 (setup.spice),
-* maximum step tran_maxstep. Values: spec/conditions.tcl via setup.spice.
+* Integration: ngspice's default (trapezoidal), the benches' reltol
+* (setup.spice), maximum step tran_maxstep; the solver is KLU where
+* settling_klu is 1, else ngspice's default. These numerics were chosen by
+* the convergence study (spec/conditions.tcl, numerics; docs/VARIANT/
+* numerics.md). Values: spec/conditions.tcl via setup.spice.
 * Run folder: see op.spice.
 
 .include setup.spice
@@ -32,16 +35,29 @@ XDUT  cm inn out vdd vss ibias dut
 
 .control
 set num_threads=1
+if settling_klu = 1
+  option klu
+end
 let t_rise = step_start
 let t_fall = step_start + 2*settle_window
 let t_end = step_start + 4*settle_window
 tran 1p $&t_end 0 $&tran_maxstep
+* A meas result keeps 7 significant digits (0.1 uV at 0.5 V): enough for the
+* band (0.2 mV) and the times, not for the drift of the final value between
+* one and two windows (a few uV, a quantum of 0.0005 bands). So each final
+* value is read in two parts: v(out) at the window (7 digits), then the rest
+* of v(out) from that value at one and at two windows, whose 7 digits are of
+* the small difference itself.
 * Rising input edge (the output falls).
 let t_vf = t_rise + settle_window
 let t_vf2 = t_rise + 2*settle_window
 meas tran before_rise find v(out) at=$&t_rise
-meas tran vf_rise find v(out) at=$&t_vf
-meas tran vf2_rise find v(out) at=$&t_vf2
+meas tran near_rise find v(out) at=$&t_vf
+let rest_rise = v(out) - near_rise
+meas tran vf_rest_rise find rest_rise at=$&t_vf
+meas tran vf2_rest_rise find rest_rise at=$&t_vf2
+let vf_rise = near_rise + vf_rest_rise
+let vf2_rise = near_rise + vf2_rest_rise
 let band_rise = settle_band*abs(vf_rise - before_rise)
 let dev_rise = abs(v(out) - vf_rise)
 meas tran last_rise when dev_rise=band_rise cross=last from=$&t_rise to=$&t_vf
@@ -49,8 +65,12 @@ meas tran last_rise when dev_rise=band_rise cross=last from=$&t_rise to=$&t_vf
 let t_vf = t_fall + settle_window
 let t_vf2 = t_fall + 2*settle_window
 meas tran before_fall find v(out) at=$&t_fall
-meas tran vf_fall find v(out) at=$&t_vf
-meas tran vf2_fall find v(out) at=$&t_vf2
+meas tran near_fall find v(out) at=$&t_vf
+let rest_fall = v(out) - near_fall
+meas tran vf_rest_fall find rest_fall at=$&t_vf
+meas tran vf2_rest_fall find rest_fall at=$&t_vf2
+let vf_fall = near_fall + vf_rest_fall
+let vf2_fall = near_fall + vf2_rest_fall
 let band_fall = settle_band*abs(vf_fall - before_fall)
 let dev_fall = abs(v(out) - vf_fall)
 meas tran last_fall when dev_fall=band_fall cross=last from=$&t_fall to=$&t_vf

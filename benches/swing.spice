@@ -1,31 +1,39 @@
 * KOSTA bench: output swing at the gain-of-1000 points (Two-stage Miller
 * op-amp design report, section 6.6). The unloaded op-amp (no XLOAD), inn at
-* vcm, inp = vcm + vd: a DC sweep of vd. A coarse sweep finds the vd range over
-* which out runs from 3 % to 97 % of the supply; a fine sweep of 4000 steps
-* over it gives dVout/dVin. The two output levels where |dVout/dVin| falls to
+* vcm, inp = vcm + vd. The two output levels where |dVout/dVin| falls to
 * swing_gain are reported as distances from vss (swing_low) and from vdd
-* (swing_high). This deck sets reltol 1e-8: the derivative needs DC solutions
-* finer than the benches' 1e-5, and rshunt (below). Run folder: see op.spice.
+* (swing_high). A bounded search of three DC sweeps of vd (numerics in
+* spec/conditions.tcl, chosen by the convergence study):
+* 1. coarse: swing_coarse_points over -swing_range .. +swing_range; where out
+*    passes 3 % and 97 % of the supply (linear interpolation: each within
+*    one coarse step of the true crossing);
+* 2. medium: swing_mid_points from one coarse step below the 3 % point to one
+*    above the 97 % point (both gain-of-1000 levels lie between them);
+*    |dVout/dVin| on that grid, and where it first rises through swing_gain
+*    and last falls through it;
+* 3. fine: around each of those two points, swing_fine_points over
+*    swing_fine_span medium steps on either side; the level of out where the
+*    gain passes swing_gain on that grid is the figure.
+* A crossing that a sweep does not hold leaves its meas failed and the
+* figure missing: the bench fails, it never reports a level off its grid.
+* The deck's own reltol, swing_reltol (spec/conditions.tcl): the derivative
+* needs DC solutions finer than the benches' reltol. At 1e-9 the sweeps of
+* the extracted netlists met points where Newton could not meet the
+* tolerance; ngspice then fell back to gmin and source stepping ("stepping
+* failed" in the log) and one point came out on a wrong solution
+* (sc_buffer_1p pex/ss: out 27 mV off its neighbours); at 2.5e-9 the same
+* at 5 of 11 corners. The benches fail on such a line. 1e-8 is the finest
+* that held on every view-corner tried; the convergence study runs it as
+* the fine setting.
+* rshunt: a 1e15 ohm shunt from every node to ground (1 fA at 1 V; gmin is
+* 1e-12 S): a sweep of line_drive_5p at sch/ss_m40 started with a singular
+* matrix at the Rz-Cc node (no DC path but the rppd) before gmin stepping
+* recovered it, and the benches refuse every such line; with the shunt the
+* levels stayed within 1 uV at all 22 view-corners of that design.
+* Run folder: see op.spice.
 
 .include setup.spice
 .include dut.spice
-* reltol 1e-8, not 1e-9: at 1e-9 the fine sweep of the extracted netlists
-* (the matched layout's, about 900 parasitic resistors) met points where
-* Newton could not meet the tolerance; ngspice then fell back to gmin and
-* source stepping ("stepping failed" in the log) and one point came out on
-* a wrong solution (sc_buffer_1p pex/ss: out 27 mV off its neighbours, read
-* as swing_high 0.170 V against 0.282 V). At 1e-8 no such line appeared at
-* the seven view-corners tried (both variants, pex at tt, ss, ff, sf, ss_m40,
-* ss_125; sch at tt), and the levels moved by at most 12 uV elsewhere;
-* a derivative over a 0.5 uV input step at gain 1000 errs by about 3e-8 V /
-* 5e-7 V = 0.06 V/V. The benches now fail on a "stepping failed" line.
-.options reltol=1e-8
-* A 1e15 ohm shunt from every node to ground (1 fA at 1 V; gmin is 1e-12 S):
-* the fine sweep of line_drive_5p at sch/ss_m40 started with a singular
-* matrix at the Rz-Cc node (no DC path but the rppd) before gmin stepping
-* recovered it, and the benches refuse every such line. With the shunt no
-* such line appeared, and the levels of line_drive_5p stayed within 1 uV at
-* all 22 view-corners (runs of this deck with and without it).
 .options rshunt=1e15
 
 Vdd   vdd   0   {vsup}
@@ -37,21 +45,49 @@ XDUT  inp cm out vdd vss ibias dut
 
 .control
 set num_threads=1
+option reltol=$&swing_reltol
 let out_lo = 0.03*vsup
 let out_hi = 0.97*vsup
-dc vd -50m 50m 10u
+* 1. Coarse sweep. (A vector made before an analysis is empty after it:
+* each value a later sweep needs is kept with set.)
+* Each sweep ends half a step past its last point: ngspice accumulates the
+* step, and a sweep ending exactly on its last point may drop it.
+let step1 = 2*swing_range/(swing_coarse_points - 1)
+let start1 = -swing_range
+let stop1 = start1 + (swing_coarse_points - 0.5)*step1
+dc vd $&start1 $&stop1 $&step1
 meas dc vd_lo when v(out)=$&out_lo rise=1
 meas dc vd_hi when v(out)=$&out_hi rise=1
-let vd_step = (vd_hi - vd_lo)/4000
-dc vd $&vd_lo $&vd_hi $&vd_step
+* 2. Medium sweep.
+let start2 = vd_lo - step1
+let step2 = (vd_hi + step1 - start2)/(swing_mid_points - 1)
+let stop2 = start2 + (swing_mid_points - 0.5)*step2
+set half = "$&swing_fine_span*$&step2"
+dc vd $&start2 $&stop2 $&step2
+let gain = abs(deriv(v(out)))
+meas dc vd_low when gain=$&swing_gain rise=1
+meas dc vd_high when gain=$&swing_gain fall=last
+set low_start = "$&vd_low - $half" high_start = "$&vd_high - $half"
+* 3. Fine sweeps around each point.
+let step3 = 2*($half)/(swing_fine_points - 1)
+set step3 = $&step3
+let start3 = $low_start
+let stop3 = start3 + (swing_fine_points - 0.5)*$step3
+dc vd $&start3 $&stop3 $step3
 let gain = abs(deriv(v(out)))
 meas dc out_low find v(out) when gain=$&swing_gain rise=1
+set out_low = $&out_low
+* Raw data for the post-processing check: vd and v(out) of each fine sweep.
+wrdata swing_low_raw.txt v(out)
+let start3 = $high_start
+let stop3 = start3 + (swing_fine_points - 0.5)*$step3
+dc vd $&start3 $&stop3 $step3
+let gain = abs(deriv(v(out)))
 meas dc out_high find v(out) when gain=$&swing_gain fall=last
-let swing_low = out_low
+wrdata swing_high_raw.txt v(out)
+let swing_low = $out_low
 let swing_high = vsup - out_high
 echo KOSTA swing_low $&swing_low
 echo KOSTA swing_high $&swing_high
-* Raw data for the post-processing check: vd and v(out) of the fine sweep.
-wrdata swing_raw.txt v(out)
 .endc
 .end

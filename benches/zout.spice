@@ -2,7 +2,8 @@
 * circuit of settling.spice, input held at vcm), with the variant's load: a
 * 1 A AC current into out, so |v(out)| is |Zout| in ohms, read at zout_f1,
 * zout_f2 and zout_f3 (1 kHz, 1 MHz, 10 MHz). No specification row: a
-* datasheet figure. Run folder: see op.spice.
+* datasheet figure. Sweep: zout_points a decade (spec/conditions.tcl,
+* numerics). Run folder: see op.spice.
 
 .include setup.spice
 .include dut.spice
@@ -21,7 +22,7 @@ XDUT  cm inn out vdd vss ibias dut
 
 .control
 set num_threads=1
-ac dec 20 100 1G
+ac dec $&zout_points 100 1G
 let zmag = mag(v(out))
 meas ac zout_f1 find zmag at=$&zout_f1
 meas ac zout_f2 find zmag at=$&zout_f2

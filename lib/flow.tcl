@@ -59,14 +59,50 @@ proc kosta::flow::stage {name variant_name} {
 proc kosta::flow::all {variant_name} {
     # A bad variant file stops the job here, before any stage writes.
     kosta::load_params $variant_name
+    set profile [start_profile $variant_name]
     set failed 0
     foreach name {size netlist sim mc layout drc match lvs pex check} {
+        set cpu_before [cpu_total]
+        set started [clock milliseconds]
         if {[catch {stage $name $variant_name} result]} {
             puts "$name: FAIL: $result"
             set failed 1
         } elseif {$result} {
             set failed 1
         }
+        record_stage $profile $name [expr {[cpu_total] - $cpu_before}] [expr {([clock milliseconds] - $started) / 1000.0}]
     }
+    kosta::write_file [file join $profile end.txt] "end [clock seconds] failed $failed\n"
     return $failed
+}
+
+# CPU seconds of this process and of every child it has waited for.
+proc kosta::flow::cpu_total {} {
+    return [tcl::mathop::+ {*}[kosta::cpu_seconds]]
+}
+
+# The record of one main job for kosta profile (lib/profile.tcl):
+# build/VARIANT/profile/run.txt names the run (command, commit, start time,
+# workers), stages.txt gets a line per stage as it ends, end.txt its end.
+proc kosta::flow::start_profile {variant_name} {
+    set dir [kosta::fresh_dir [kosta::build_dir $variant_name profile]]
+    set root [kosta::root]
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} { set commit "unknown (git: $commit)" }
+    if {![catch {exec git -C $root status --porcelain -- . ':!build' 2>@1} status] && [string trim $status] ne ""} {
+        append commit " + uncommitted changes"
+    }
+    kosta::write_file [file join $dir run.txt] [join [list \
+        [list command "bin/kosta all $variant_name"] \
+        [list commit $commit] \
+        [list start [clock seconds]] \
+        [list workers [kosta::pool::width]] \
+        [list cores [exec nproc]] ""] \n]
+    kosta::write_file [file join $dir stages.txt] ""
+    return $dir
+}
+
+proc kosta::flow::record_stage {dir name cpu wall} {
+    set fh [open [file join $dir stages.txt] a]
+    puts $fh [format "stage %s cpu %.2f wall %.2f" $name $cpu $wall]
+    close $fh
 }

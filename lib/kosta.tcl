@@ -111,13 +111,41 @@ proc kosta::require_tool {name} {
     if {[auto_execok $name] eq ""} { error "tool $name is not on PATH" }
 }
 
+# CPU seconds of this process, {self children}: its own user and system time
+# and that of every child it has waited for (with their own waited-for
+# children), from /proc/self/stat (Linux: utime, stime, cutime, cstime in
+# clock ticks). Tcl waits for each child that exec or a closed pipe started,
+# so the difference around one such call is that command's CPU time.
+proc kosta::cpu_seconds {} {
+    variable clock_ticks
+    if {![info exists clock_ticks]} { set clock_ticks [exec getconf CLK_TCK] }
+    set text [read_file /proc/self/stat]
+    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
+    lassign [lrange $fields 11 14] utime stime cutime cstime
+    return [list [expr {($utime + $stime) / double($clock_ticks)}] [expr {($cutime + $cstime) / double($clock_ticks)}]]
+}
+
+# Appends one line to the run folder's times.txt (read by kosta profile):
+# "KIND LOG cpu SECONDS wall SECONDS", KIND run (one command of run_status)
+# or job (one worker of kosta::pool, its commands included).
+proc kosta::record_time {dir kind log cpu wall} {
+    set fh [open [file join $dir times.txt] a]
+    puts $fh [format "%s %s cpu %.2f wall %.2f" $kind $log $cpu $wall]
+    close $fh
+}
+
 # Runs a command in a folder, its output to a log there, stdin from /dev/null
 # (Magic that meets an error waits at its prompt otherwise); returns its exit
-# code. A command that cannot be started is an error.
+# code. A command that cannot be started is an error. Its CPU and wall time
+# go to the folder's times.txt (kosta::record_time).
 proc kosta::run_status {dir log args} {
     set here [pwd]
     cd $dir
+    set cpu_before [lindex [cpu_seconds] 1]
+    set started [clock milliseconds]
     set status [catch {exec {*}$args < /dev/null > $log 2>@1} message options]
+    record_time $dir run $log [expr {[lindex [cpu_seconds] 1] - $cpu_before}] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]
     cd $here
     if {!$status} { return 0 }
     set code [dict get $options -errorcode]
@@ -197,6 +225,6 @@ proc kosta::load_variant {name} {
     return [dict merge $params [dict create devices [load_sizes $name]]]
 }
 
-foreach stage {pool topology tables passives params model size netlist sim mc spec layout drc match lvs pex layout_figures unmet flow family} {
+foreach stage {pool topology tables passives params model size netlist sim mc spec layout drc match lvs pex layout_figures unmet flow family profile study} {
     source [file join $kosta::root lib $stage.tcl]
 }

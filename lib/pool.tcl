@@ -21,7 +21,10 @@ proc kosta::pool::width {} {
 
 # Called when a job's pipe is readable: reads what it wrote; at its end,
 # records its exit code (a command that could not run counts as 255).
-proc kosta::pool::on_output {name log fh} {
+# The job's CPU time (closing the pipe waits for it: the difference in
+# children's CPU around the close is the job's) and its wall time go to its
+# folder's times.txt.
+proc kosta::pool::on_output {name log fh started} {
     variable running
     variable results
     set out [open $log a]
@@ -30,10 +33,13 @@ proc kosta::pool::on_output {name log fh} {
     if {![eof $fh]} return
     fconfigure $fh -blocking 1
     set code 0
+    set cpu_before [lindex [kosta::cpu_seconds] 1]
     if {[catch {close $fh} message options]} {
         set status [dict get $options -errorcode]
         set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : 255}]
     }
+    kosta::record_time [file dirname $log] job [file tail $log] \
+        [expr {[lindex [kosta::cpu_seconds] 1] - $cpu_before}] [expr {([clock milliseconds] - $started) / 1000.0}]
     dict set results $name $code
     incr running -1
 }
@@ -54,7 +60,7 @@ proc kosta::pool::run {jobs} {
         close [open $log w]
         set fh [open |[list env -C $dir {*}$command 2>@1] r]
         fconfigure $fh -blocking 0
-        fileevent $fh readable [list kosta::pool::on_output $name $log $fh]
+        fileevent $fh readable [list kosta::pool::on_output $name $log $fh [clock milliseconds]]
         incr running
     }
     while {$running > 0} { vwait kosta::pool::running }

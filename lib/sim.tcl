@@ -40,6 +40,36 @@ namespace eval kosta::sim {
     }
     # Benches that address schematic device names, so run on the sch view only.
     variable sch_only {op_devices}
+    # Which numerics of spec/conditions.tcl the run folders prepared by this
+    # process get: chosen (every run of the flow), or the convergence study's
+    # fine and default_solver (lib/study.tcl sets it around its own runs).
+    variable numerics_setting chosen
+}
+
+# The numerics of spec/conditions.tcl, a dict per numeric with the keys of
+# its columns (name bench chosen fine refine unit meaning).
+proc kosta::sim::numerics_table {} {
+    set records {}
+    foreach {name bench chosen fine refine unit meaning} $kosta::conditions::numerics {
+        lappend records [dict create name $name bench $bench chosen $chosen fine $fine refine $refine unit $unit meaning $meaning]
+    }
+    return $records
+}
+
+# The numerics of spec/conditions.tcl at a setting, as a dict name -> value:
+# chosen, fine, or default_solver (chosen, with every *_klu at 0).
+proc kosta::sim::numerics_values {setting} {
+    set values [dict create]
+    foreach record [numerics_table] {
+        dict with record {}
+        switch -- $setting {
+            chosen         { dict set values $name $chosen }
+            fine           { dict set values $name $fine }
+            default_solver { dict set values $name [if {[string match *_klu $name]} { string cat 0 } else { set chosen }] }
+            default        { error "numerics setting '$setting' is none of chosen, fine, default_solver" }
+        }
+    }
+    return $values
 }
 
 proc kosta::sim::benches {} {
@@ -98,6 +128,8 @@ proc kosta::sim::check_corner {name sections} {
 # setup.spice of a run: the corner's sections (a dict mos res cap temp) under
 # the name label, supply, reference, options, bench conditions and the load.
 proc kosta::sim::setup_text {variant_name variant label corner} {
+    variable numerics_setting
+    set numerics [numerics_values $numerics_setting]
     set lines [list \
         "* Conditions of this run, written by bin/kosta for $variant_name: corner $label." \
         ".lib cornerMOShv.lib [dict get $corner mos]" \
@@ -107,7 +139,8 @@ proc kosta::sim::setup_text {variant_name variant label corner} {
         ".param vsup=$kosta::conditions::supply vcm=$kosta::conditions::common_mode" \
         ".param ibias=$kosta::conditions::ibias" \
         ".csparam vsup=$kosta::conditions::supply vcm=$kosta::conditions::common_mode" \
-        ".options reltol=1e-5" \
+        "* Numerics (spec/conditions.tcl), setting $numerics_setting." \
+        ".options reltol=[dict get $numerics reltol]" \
         "* The operating point starts with gmin stepping: for some sizes the direct" \
         "* Newton attempt from zero meets a singular matrix at the Rz-Cc node before" \
         "* gmin stepping recovers. Any singular matrix reported now fails the bench." \
@@ -115,6 +148,10 @@ proc kosta::sim::setup_text {variant_name variant label corner} {
         "* Bench conditions (spec/conditions.tcl)."]
     foreach {name value unit meaning} $kosta::conditions::bench {
         lappend lines ".param $name=$value" ".csparam $name=$value"
+    }
+    lappend lines "* Bench numerics (spec/conditions.tcl), setting $numerics_setting."
+    dict for {name value} $numerics {
+        if {$name ne "reltol"} { lappend lines ".param $name=$value" ".csparam $name=$value" }
     }
     lappend lines \
         "* The variant's load, placed by every loaded bench as XLOAD out vss load." \

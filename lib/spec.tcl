@@ -450,6 +450,11 @@ $kosta::conditions::common_mode V, reference $kosta::conditions::ibias A into ib
     dict for {corner set} $kosta::conditions::corners {
         puts "  corner $corner: [dict get $set mos], [dict get $set res], [dict get $set cap], [dict get $set temp] C"
     }
+    puts "Bench numerics (spec/conditions.tcl, chosen by the convergence study: kosta study VARIANT, docs/VARIANT/numerics.md):"
+    foreach record [kosta::sim::numerics_table] {
+        puts [format "  %-19s %-12s %-8s %-8s %s" [dict get $record name] [dict get $record bench] \
+            [dict get $record chosen] [dict get $record unit] [dict get $record meaning]]
+    }
 }
 
 # Recorded binding rows that are missed or not measured, and recorded rows

@@ -45,7 +45,6 @@ namespace eval kosta::conditions {
         settle_window 200e-9 s     "settling: the final value is read this long after the edge starts; each level is held twice as long"
         settle_band   1e-3   1     "settling: band around the final value, as a fraction of the output step (KOSTA requirements, Release 2: 0.1% settling)"
         trust_band    0.1    1     "settling: the final value read at twice the window must lie within this fraction of the band of it"
-        tran_maxstep  20e-12 s     "settling: maximum time step (reltol 1e-5 is set for every bench)"
         low_freq      1      Hz    "frequency of DC gain, DC CMRR and DC PSRR+"
         psrr_freq     50e3   Hz    "PSRR+ at 50 kHz (KOSTA requirements, Specification for sc_buffer_1p, stretch rows)"
         zout_f1       1e3    Hz    "closed-loop output impedance, first frequency"
@@ -53,7 +52,44 @@ namespace eval kosta::conditions {
         zout_f3       10e6   Hz    "closed-loop output impedance, third frequency"
         noise_fstart  10e3   Hz    "noise integrated from (KOSTA requirements, Release 2: 10 kHz to 500 MHz)"
         noise_fstop   500e6  Hz    "noise integrated to"
-        noise_points  5001   1     "noise: points of the linear sweep from noise_fstart to noise_fstop"
         swing_gain    1000   V/V   "output swing: the levels where the unloaded gain |dVout/dVin| falls to this (KOSTA requirements, Release 2: the gain-of-1000 points)"
     }
+    # Numerics of the benches: name, bench, chosen, fine, refine, unit,
+    # meaning. Every bench runs at "chosen" (written into each run folder's
+    # setup.spice as .param and .csparam; reltol as .options). "fine" is a
+    # setting at least 4 times finer that the convergence study (`kosta study
+    # VARIANT`, lib/study.tcl) runs beside the main job's figures at every
+    # corner of the set in both views; its report, docs/VARIANT/numerics.md,
+    # holds each figure within numerics_tolerance (below) with every verdict
+    # unchanged, and tests/numerics.test holds these values to the committed
+    # reports. refine says what "finer" is: smaller (a step or tolerance at
+    # most a quarter), more (points a decade, or a linear sweep's intervals, at
+    # least 4 times), solver (the fine run on ngspice's default solver) or none
+    # (a search range or window, not a resolution: the same in both). A *_klu
+    # numeric of 1 selects KLU for that bench alone; the study also runs such a
+    # bench at its chosen numerics on the default solver. The independent decks
+    # of tests/cases/independent read none of these and run on the default
+    # solver.
+    variable numerics {
+        reltol              all          1e-5     2.5e-6   smaller 1        "relative tolerance of every bench (.options in setup.spice); the swing bench sets its own"
+        ac_points           ac_open_loop 100      400      more    1/decade "open-loop AC sweep, 1 Hz to 10 GHz: points a decade"
+        loop_points         loop_gain    50       200      more    1/decade "loop-gain AC sweeps (four), 1 kHz to 100 GHz: points a decade"
+        tran_maxstep        settling     50e-12   12.5e-12 smaller s        "settling: maximum time step of the transient"
+        settling_klu        settling     1        0        solver  1        "settling: 1 = KLU, 0 = ngspice's default solver (Sparse 1.3)"
+        cmrr_points         ac_cmrr      10       40       more    1/decade "CMRR AC sweeps, 1 Hz to 1 kHz (the mismatch runs' too): points a decade"
+        psrr_points         ac_psrr      20       80       more    1/decade "PSRR+ AC sweeps, 1 Hz to 1 MHz: points a decade"
+        zout_points         zout         20       80       more    1/decade "output impedance AC sweep, 100 Hz to 1 GHz: points a decade"
+        noise_points        noise        5001     20001    more    1        "noise: points of the linear sweep from noise_fstart to noise_fstop"
+        swing_reltol        swing        4e-8     1e-8     smaller 1        "swing: the deck's relative tolerance (the derivative needs finer DC solutions; at 2.5e-9 the extracted views' sweeps failed gmin stepping at 5 of 11 corners of sc_buffer_1p)"
+        swing_range         swing        50e-3    50e-3    none    V        "swing: the coarse sweep spans vd = -swing_range .. +swing_range (a search range)"
+        swing_coarse_points swing        201      801      more    1        "swing: points of the coarse sweep (where out passes 3 % and 97 % of the supply)"
+        swing_mid_points    swing        201      801      more    1        "swing: points of the medium sweep between those (where the gain passes swing_gain)"
+        swing_fine_points   swing        101      401      more    1        "swing: points of each fine sweep around a gain point"
+        swing_fine_span     swing        3        3        none    1        "swing: each fine sweep spans this many medium steps on either side of its point (a window)"
+    }
+    # What the convergence study holds each figure to: its value at the chosen
+    # numerics within this of its value at the fine ones; by the figure's unit
+    # (the specification table's or spec/figures.txt's): degrees and dB
+    # absolute, every other unit relative.
+    variable numerics_tolerance {relative 1e-3 degrees 0.05 dB 0.05}
 }

@@ -24,7 +24,10 @@
 #
 # Also: the settling figure is the worse edge in both orders, an untrusted
 # final value fails the bench, and halving the settling bench's maximum step
-# on the real schematic moves its figure by under 1 %.
+# on the real schematic moves its figure by under 1 %; each deck reads its
+# numerics (spec/conditions.tcl): a numeric changed in setup.spice changes the
+# sweep's points, the transient's largest step, the solver, or the swing
+# bench's search.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval bench_test {
@@ -489,6 +492,120 @@ test bench-settle-untrusted-1 {a slow tail (a doublet at 1 MHz) makes the final 
     bench_test::run $dir settling
 } -returnCodes error -match glob -result {*reports: Error: rising edge: v(out) moved by * bands between one and two windows: final value not trusted*}
 
+# --- each deck reads its numerics (spec/conditions.tcl, numerics) ----------------------
+#
+# A numeric changed in setup.spice must change what the deck does: the
+# points of an AC or noise sweep (rows of its raw data), the largest time
+# step of the settling transient, the solver the settling log names, and the
+# span of the swing bench's fine sweeps (which follows its coarse and medium
+# sweeps and its window). Not checked here: reltol and swing_reltol, which
+# change no count (the study runs the benches at a quarter of each).
+
+# Sets a numeric in a run folder's setup.spice (its .param and .csparam lines).
+proc bench_test::set_numeric {dir name value} {
+    set path [file join $dir setup.spice]
+    set text [kosta::read_file $path]
+    set changed [regsub -all -line "^(\\.(?:cs)?param $name)=.*\$" $text "\\1=$value" text]
+    if {$changed != 2} { error "$name is not on two lines of $path" }
+    kosta::write_file $path $text
+}
+
+# Rows of a raw data file a deck wrote.
+proc bench_test::rows {dir file} {
+    llength [lsearch -all -inline -not [split [string trim [kosta::read_file [file join $dir $file]]] \n] {}]
+}
+
+# The ideal op-amp's parameters for each deck: supply rejection for ac_psrr
+# (its ratio divides by it), the output clamp for swing (its gain falls to
+# swing_gain only at the clamp).
+set bench_test::numerics_params {
+    ac_open_loop {} loop_gain {} ac_cmrr {} zout {} noise {}
+    ac_psrr {avdd 1e-3}
+    swing {a0 1e4 clamp 1 vmin 0.02 vmax 3.22 acm 0}
+}
+foreach {tag bench numeric value raw rows} {
+    ac-points    ac_open_loop ac_points    37   ac_raw.txt        371
+    loop-points  loop_gain    loop_points  23   loop_gain_raw.txt 185
+    cmrr-points  ac_cmrr      cmrr_points  7    cmrr_raw.txt      22
+    psrr-points  ac_psrr      psrr_points  9    psrr_raw.txt      55
+    zout-points  zout         zout_points  11   zout_raw.txt      78
+    noise-points noise        noise_points 1234 noise_raw.txt     1234
+    swing-fine   swing        swing_fine_points 57 swing_low_raw.txt 57
+} {
+    test bench-numerics-$tag "$bench.spice reads $numeric: at $value its raw data holds $rows rows" -body {
+        set dir [bench_test::ideal_run numerics-$tag [dict get $bench_test::numerics_params $bench]]
+        bench_test::set_numeric $dir $numeric $value
+        bench_test::run $dir $bench
+        bench_test::rows $dir $raw
+    } -result $rows
+}
+
+test bench-numerics-chosen-1 {at the chosen numerics the open-loop, noise and fine swing sweeps hold the chosen counts} -body {
+    set dir [bench_test::ideal_run numerics-chosen [dict get $bench_test::numerics_params swing]]
+    foreach bench {ac_open_loop noise swing} { bench_test::run $dir $bench }
+    set chosen [kosta::sim::numerics_values chosen]
+    list [expr {[bench_test::rows $dir ac_raw.txt] == 10 * [dict get $chosen ac_points] + 1}] \
+         [expr {[bench_test::rows $dir noise_raw.txt] == [dict get $chosen noise_points]}] \
+         [expr {[bench_test::rows $dir swing_high_raw.txt] == [dict get $chosen swing_fine_points]}]
+} -result {1 1 1}
+
+# The largest step of the settling transient, from its raw data (time column).
+proc bench_test::largest_step {dir} {
+    set largest 0.0
+    set previous ""
+    foreach line [split [string trim [kosta::read_file [file join $dir settling_raw.txt]]] \n] {
+        set t [lindex $line 0]
+        if {$previous ne ""} { set largest [expr {max($largest, $t - $previous)}] }
+        set previous $t
+    }
+    return $largest
+}
+
+foreach {tag step} {chosen {} coarse 200e-12} {
+    test bench-numerics-maxstep-$tag "settling.spice reads tran_maxstep: its largest step is at most the numeric and more than 3/4 of it ($tag)" -body {
+        set dir [bench_test::ideal_run numerics-maxstep-$tag {p1 10e3 p2 10e9}]
+        if {$step eq ""} { set step [dict get [kosta::sim::numerics_values chosen] tran_maxstep] } else { bench_test::set_numeric $dir tran_maxstep $step }
+        bench_test::run $dir settling
+        set largest [bench_test::largest_step $dir]
+        # The raw data's times have 9 digits: a step read from them errs by 1e-5 of 100 ns.
+        list [expr {$largest <= $step * 1.0001}] [expr {$largest > 0.75 * $step}]
+    } -result {1 1}
+}
+
+foreach {tag klu solver} {klu 1 KLU default 0 {SPARSE 1.3}} {
+    test bench-numerics-solver-$tag "settling.spice reads settling_klu: at $klu its log names $solver as the solver" -body {
+        set dir [bench_test::ideal_run numerics-solver-$tag {p1 10e3 p2 10e9}]
+        bench_test::set_numeric $dir settling_klu $klu
+        bench_test::run $dir settling
+        regexp -line "^Using $solver as Direct Linear Solver" [kosta::read_file [file join $dir settling.log]]
+    } -result 1
+}
+
+# The vd span of the swing bench's low fine sweep.
+proc bench_test::fine_span {dir} {
+    set lines [split [string trim [kosta::read_file [file join $dir swing_low_raw.txt]]] \n]
+    return [expr {[lindex [lindex $lines end] 0] - [lindex [lindex $lines 0] 0]}]
+}
+
+set swing_params [dict get $bench_test::numerics_params swing]
+set swing_base_dir [bench_test::ideal_run numerics-swing-base $swing_params]
+bench_test::run $swing_base_dir swing
+set swing_base_span [bench_test::fine_span $swing_base_dir]
+foreach {numeric value ratio} {
+    swing_fine_span     6     2.0
+    swing_mid_points    51    4.0
+    swing_coarse_points 51    -
+    swing_range         0.1   -
+} {
+    test bench-numerics-$numeric "swing.spice reads $numeric: at $value its fine sweeps span [expr {$ratio eq "-" ? "another range" : "$ratio times the range"}]" -body {
+        set dir [bench_test::ideal_run numerics-$numeric $swing_params]
+        bench_test::set_numeric $dir $numeric $value
+        bench_test::run $dir swing
+        set got [expr {[bench_test::fine_span $dir] / $swing_base_span}]
+        if {$ratio eq "-"} { expr {abs($got - 1) > 0.01} } else { expr {abs($got / $ratio - 1) < 0.01} }
+    } -result 1
+}
+
 # --- the real schematic: maximum step halved ----------------------------------------------
 
 test bench-settle-maxstep-1 {halving tran_maxstep moves the schematic's settling figure by under 1 %} -body {
@@ -500,7 +617,7 @@ test bench-settle-maxstep-1 {halving tran_maxstep moves the schematic's settling
     foreach {name factor} {full 1.0 half 0.5} {
         set dir [kosta_test::scratch bench-maxstep-$name]
         kosta::sim::prepare_run $dir sc_buffer_1p [kosta::load_variant sc_buffer_1p] tt $netlist
-        set step [expr {$factor * [dict get $kosta::conditions::bench tran_maxstep]}]
+        set step [expr {$factor * [dict get [kosta::sim::numerics_values chosen] tran_maxstep]}]
         set setup [file join $dir setup.spice]
         set text [kosta::read_file $setup]
         set changed [regsub -all -line {^(\.(?:cs)?param tran_maxstep)=.*$} $text "\\1=$step" text]

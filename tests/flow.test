@@ -78,6 +78,22 @@ foreach variant {sc_buffer_1p line_drive_5p} {
         set missing
     } -result {}
 
+    # The main job's profile (lib/profile.tcl) reads its records: every stage
+    # and both views of the benches are there. Written to a scratch file, not
+    # into docs/. No time is judged.
+    test flow-profile-$variant "the profile of the main job of $variant reads every stage and both views of the benches" -body {
+        set path [file join [kosta_test::scratch flow-profile-$variant] profile.md]
+        set text [kosta_test::capture_stdout { kosta::profile::command $variant $path }]
+        set missing {}
+        foreach stage $kosta::profile::stages {
+            if {![regexp -line "^\\| $stage \\| \[0-9.\]+ \\| \[0-9.\]+ % \\|" $text]} { lappend missing $stage }
+        }
+        foreach view {sch pex refinement mismatch} {
+            if {![regexp -line "^\\| $view \\| \[0-9.\]+ \\| \[0-9.\]+ % \\|\$" $text]} { lappend missing "view $view" }
+        }
+        list [string match "*Run: `bin/kosta all $variant` at commit *" $text] $missing [file exists $path]
+    } -result {1 {} 1}
+
     test flow-mismatch-$variant "the main job of $variant runs the 30 listed mismatch seeds and prints the offset and CMRR with the seeds of the extremes" -body {
         set output [flow_test::output $variant]
         list [regexp "mc: $variant: 30 mismatch runs, seeds 1 \\.\\. 30" $output] \

@@ -22,7 +22,8 @@ not the figures; tests/independent_figures.py does that with other decks.
                   interpolation (cmrr_raw.txt, psrr_raw.txt)
   zout_1k, zout_1meg, zout_10meg: |v(out)| at zout_f1..3 (zout_raw.txt)
   noise_rms       trapezoid integral of the density squared (noise_raw.txt)
-  swing_low, swing_high: central differences of v(out) over vd (swing_raw.txt)
+  swing_low, swing_high: central differences of v(out) over vd on the bench's
+    two fine sweeps (swing_low_raw.txt, swing_high_raw.txt)
 
 Usage: recompute_figures.py RUN_FOLDER   (prints "name value" lines). Every
 raw file is required; op_devices_raw.txt only where the folder holds the
@@ -199,24 +200,32 @@ def noise_figure(path):
     return math.sqrt(total)
 
 
-def swing_figures(path, vsup, gain_limit):
+def swing_level(path, gain_limit, side):
+    """The level of out where |dVout/dVin| first rises through gain_limit
+    (side "low") or last falls through it (side "high") on one fine sweep."""
     rows = columns(path, 2)
     vd = [r[0] for r in rows]
     out = [r[1] for r in rows]
     gain = [abs((out[i + 1] - out[i - 1]) / (vd[i + 1] - vd[i - 1])) for i in range(1, len(vd) - 1)]
     level = out[1:-1]
-    low = high = None
+    found = None
     for i in range(1, len(gain)):
         x = None if gain[i] == gain[i - 1] else (gain_limit - gain[i - 1]) / (gain[i] - gain[i - 1])
         if x is None or not 0 <= x <= 1:
             continue
         crossing = level[i - 1] + x * (level[i] - level[i - 1])
-        if low is None and gain[i - 1] < gain_limit <= gain[i]:
-            low = crossing
-        if gain[i - 1] >= gain_limit > gain[i]:
-            high = crossing
-    if low is None or high is None:
-        raise SystemExit(f"{path}: |dVout/dVin| does not cross {gain_limit} on both sides")
+        if side == "low" and found is None and gain[i - 1] < gain_limit <= gain[i]:
+            found = crossing
+        if side == "high" and gain[i - 1] >= gain_limit > gain[i]:
+            found = crossing
+    if found is None:
+        raise SystemExit(f"{path}: |dVout/dVin| does not cross {gain_limit} on the {side} side")
+    return found
+
+
+def swing_figures(run, vsup, gain_limit):
+    low = swing_level(run / "swing_low_raw.txt", gain_limit, "low")
+    high = swing_level(run / "swing_high_raw.txt", gain_limit, "high")
     return low, vsup - high
 
 
@@ -240,7 +249,7 @@ def bench_figures(run):
     for name, key in (("zout_1k", "zout_f1"), ("zout_1meg", "zout_f2"), ("zout_10meg", "zout_f3")):
         print(f"{name} {log_interp(freq, mag, cond[key]):.9g}")
     print(f"noise_rms {noise_figure(run / 'noise_raw.txt'):.9g}")
-    low, high = swing_figures(run / "swing_raw.txt", cond["vsup"], cond["swing_gain"])
+    low, high = swing_figures(run, cond["vsup"], cond["swing_gain"])
     print(f"swing_low {low:.9g}")
     print(f"swing_high {high:.9g}")
 

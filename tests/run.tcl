@@ -2,7 +2,8 @@
 # Runs every tests/*.test file (or those named) in its own tclsh, reads tcltest's
 # per-test lines and summaries, and prints "N passed, N failed". tcltest alone
 # exits 0 when a test fails, so this runner sets the exit code: 1 when anything
-# counts as failed, else 0.
+# counts as failed, else 0. Before the summary it prints each file's wall and
+# CPU time (a record for the README's CI budget; no file fails on a time).
 #
 # Counted as failed, and named in the "Failed:" line:
 # - a test that tcltest reports FAILED, unless it is a listed miss (below);
@@ -45,6 +46,20 @@ proc known_misses {path required} {
     return $names
 }
 
+# CPU seconds of the children this process has waited for (Linux
+# /proc/self/stat, cutime + cstime). The runner reads it itself, not through
+# lib/kosta.tcl (kosta::cpu_seconds), so that a broken lib/ cannot stop it.
+proc children_cpu {} {
+    if {[catch {
+        set fh [open /proc/self/stat]
+        set text [read $fh]
+        close $fh
+        set ticks [exec getconf CLK_TCK]
+    }]} { return -1 }
+    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
+}
+
 proc run_file {path} {
     set code [catch {exec tclsh $path 2>@1} output options]
     if {$code} {
@@ -69,9 +84,14 @@ set passed 0
 set failed 0
 set failed_names {}
 set listed_misses {}
+set times {}
+set run_started [clock milliseconds]
 foreach path $files {
     set file [file tail $path]
+    set cpu_before [children_cpu]
+    set started [clock milliseconds]
     lassign [run_file $path] code output
+    lappend times $file [expr {([clock milliseconds] - $started) / 1000.0}] [expr {[children_cpu] - $cpu_before}]
     puts $output
     set summaries [regexp -all -inline -line {Total\s+\d+\s+Passed\s+\d+\s+Skipped\s+(\d+)\s+Failed\s+\d+} $output]
     if {![llength $summaries]} {
@@ -106,6 +126,14 @@ foreach path $files {
         }
     }
 }
+# Time per file: a record of the run (the README's CI budget cites it), not
+# a gate: no file fails on a time.
+if {[catch {exec nproc} cores]} { set cores ? }
+puts "Time per test file (wall and CPU seconds, $cores core(s)):"
+foreach {file wall cpu} $times {
+    puts [format "  %-24s %8.1f %8.1f" $file $wall $cpu]
+}
+puts [format "  %-24s %8.1f" "all files" [expr {([clock milliseconds] - $run_started) / 1000.0}]]
 if {[llength $listed_misses]} {
     puts "Listed misses (failing, kept in, in [file tail $misses_path]): [join $listed_misses {, }]"
 }

@@ -552,7 +552,10 @@ test spec-bench-log-none-1 {a missing bench log fails} -body {
 test spec-bench-short-sweep-1 {a real open-loop run whose sweep stops before the crossover fails the sim stage} -body {
     set copy [kosta_test::copy_repo spec-short-sweep]
     set bench [file join $copy benches ac_open_loop.spice]
-    kosta::write_file $bench [string map {"ac dec 100 1 10G" "ac dec 100 1 1Meg"} [kosta::read_file $bench]]
+    set text [kosta::read_file $bench]
+    set damaged [string map {"ac dec $&ac_points 1 10G" "ac dec $&ac_points 1 1Meg"} $text]
+    if {$damaged eq $text} { error "the sweep line of benches/ac_open_loop.spice was not found: the damage did not apply" }
+    kosta::write_file $bench $damaged
     kosta_test::kosta $copy netlist sc_buffer_1p
     set ::env(KOSTA_CORNERS) tt
     lassign [kosta_test::kosta $copy sim sc_buffer_1p] code output

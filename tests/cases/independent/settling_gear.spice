@@ -2,8 +2,9 @@
 * step of each, from a second transient of the step circuit of
 * benches/settling.spice (inverting gain of -1, cnet and rnet, the same input
 * steps and the same load), integrated differently: Gear's method
-* (.options method=gear) and a maximum step of 40 ps (the bench: trapezoidal,
-* tran_maxstep 20 ps). The deck measures nothing: it writes time and v(out),
+* (.options method=gear), a maximum step of 40 ps and ngspice's default
+* solver (the bench: trapezoidal, tran_maxstep and KLU as spec/conditions.tcl
+* sets them). The deck measures nothing: it writes time and v(out),
 * and tests/independent_figures.py takes, with its own interpolation and the
 * bench's definitions, each edge's final value one settle_window after the
 * edge starts, the value at the edge start, the band and the last exit from

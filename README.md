@@ -145,14 +145,19 @@ Bench conditions (data in `spec/conditions.tcl`, printed by `kosta check`):
   figure, timed from the start of the input edge; band 0.1 % of the output step
   around the final value read 200 ns after the edge; that value is trusted only
   if the value at 400 ns lies within a tenth of the band of it (else the bench
-  fails); trapezoidal integration, reltol 1e-5, maximum step 20 ps
-  (`tests/benches.test` shows that 10 ps moves the figure by under 1 %).
+  fails); trapezoidal integration, reltol 1e-5, maximum step 50 ps, KLU
+  (the numerics below, chosen by the convergence study).
 - DC gain, DC CMRR, DC PSRR+ at 1 Hz; PSRR+ also at 50 kHz; the operating point
   of the open-loop bench (out fed back to inn through 1 GH, inn held by 1 F).
 - Noise integrated over exactly 10 kHz to 500 MHz (a linear sweep of 5001
-  points that has both ends on its grid), referred to the output (section 6.4).
-- Swing: the unloaded op-amp, DC sweep of the differential input, the output
-  levels where |dVout/dVin| falls to 1000 (section 6.6); reltol 1e-8.
+  points that has both ends on its grid), referred to the output (Two-stage
+  Miller op-amp design report, section 6.4).
+- Swing: the unloaded op-amp, the output levels where |dVout/dVin| falls to
+  1000 (Two-stage Miller op-amp design report, section 6.6), found by a
+  bounded search of three DC sweeps of the differential input (201 coarse
+  points over +-50 mV for where out passes 3 % and 97 % of the supply, 201
+  points between those for where the gain passes 1000, then 101 points over
+  three medium steps on either side of each such point); reltol 4e-8.
 - Systematic offset: open loop, inn at 0.6 V, an ideal servo of gain 100 on
   inp brings out to the common mode (within offset/100); one DC operating
   point at the corner's own sections, no mismatch; signed, inp - inn; the
@@ -633,15 +638,15 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
 
 | folder | what |
 |---|---|
-| `bin/kosta` | tclsh entry: `kosta size\|netlist\|sim\|layout\|drc\|match\|lvs\|pex\|check\|all\|unmet VARIANT`, `kosta mc VARIANT`, `kosta tables`, `kosta proof`, `kosta family ?POINT ...?` |
-| `lib/` | one Tcl file per stage: `topology` (the circuit as data), `tables` (gm/ID tables), `passives` (rppd and cap_cmim constants), `model` (the two-pole model), `params` (the generator's parameters: defaults and check), `size` (the sizing flow), `netlist`, `sim`, `mc`, `layout`, `drc`, `match` (the matching check), `lvs`, `pex`, `layout_figures` (the check's layout figures and the layout's PNG), `spec` (the check), `unmet`, `family` (the family sweep), `flow` |
+| `bin/kosta` | tclsh entry: `kosta size\|netlist\|sim\|layout\|drc\|match\|lvs\|pex\|check\|all\|unmet VARIANT`, `kosta mc VARIANT`, `kosta tables`, `kosta proof`, `kosta family ?POINT ...?`, `kosta profile VARIANT`, `kosta study VARIANT` |
+| `lib/` | one Tcl file per stage: `topology` (the circuit as data), `tables` (gm/ID tables), `passives` (rppd and cap_cmim constants), `model` (the two-pole model), `params` (the generator's parameters: defaults and check), `size` (the sizing flow), `netlist`, `sim`, `mc`, `layout`, `drc`, `match` (the matching check), `lvs`, `pex`, `layout_figures` (the check's layout figures and the layout's PNG), `spec` (the check), `unmet`, `family` (the family sweep), `flow`, `profile` (the main job's CPU time), `study` (the convergence study of the benches' numerics) |
 | `layout/` | Magic Tcl: `primitives.tcl` (the drawing: via stack, track and drops, kit devices, the unit finger row with its dummies, the guard ring, pins), `two_stage.tcl` (the op-amp's placement: which group goes where), `primitive_cells.tcl` (one test cell per primitive); KLayout Python: `check_matching.py` (the matching check on the GDS), `render_layout.py` (the GDS drawn to a PNG with the kit's layer names) |
 | `variants/` | one file per variant: its use and the generator's parameters (`spec/parameters.tcl`) |
 | `sizes/` | the sizing flow's output per variant: the sizes (`.tcl`) and the printed steps (`.txt`), committed |
 | `tables/` | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and the passive constants, written by `make tables`, committed |
 | `spec/` | the specification table per variant that has one, the generator's parameters and the reference table (`parameters.tcl`), the figures without a row (`figures.txt`), bench conditions and corners (`conditions.tcl`), the sizing flow's choices (`sizing.tcl`), the family sweep's grid (`family.tcl`), the block's size before the matched layout (`layout_before.tcl`), the record of met rows, the not-built list |
 | `docs/family/` | the family sweep's report (`family.md`, `family.png`), written by `make family` |
-| `docs/<variant>/` | the variant's report folder: `layout.png`, written by the layout stage of `make all` |
+| `docs/<variant>/` | the variant's report folder: `layout.png`, written by the layout stage of `make all`; `profile.md` (`make profile`); `numerics.md` (`make study`) |
 | `benches/` | ngspice decks; `kosta sim` copies each into a run folder with `setup.spice`, `dut.spice` and the kit's `.spiceinit`, where `ngspice -b <bench>.spice` reruns it by hand |
 | `tests/` | tcltest files, `run.tcl` (the runner), `faults/` (planted patches), `cases/` (test inputs written for this project: the ideal op-amp, the independent decks, the DRC case at the rule) |
 | `build/` | run folders (not in git): `build/<variant>/<stage>/` |
@@ -660,7 +665,10 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
 - **Simulation** (`kosta sim`): every bench at every corner of the set, one
   worker process per corner in its own run folder (`build/<variant>/sim/<view>/<corner>`),
   as many at once as the machine has cores (`JOBS=N` caps them), one thread
-  per ngspice run. `CORNERS="tt ff_125"` runs a subset (the tests that are not
+  per ngspice run, each bench at the numerics of `spec/conditions.tcl`
+  ("Bench numerics and cost" below; the settling bench on KLU, every other
+  on ngspice's default solver). Each command's CPU time goes to its run
+  folder's `times.txt`, which `kosta profile` reads. `CORNERS="tt ff_125"` runs a subset (the tests that are not
   about corners do that, to share CI time); the check then fails every
   recorded row at a corner left out, as not measured. The benches: `op` (supply current: all current from vdd, the reference
   branch included), `ac_open_loop` (DC gain, unity-gain frequency),
@@ -832,7 +840,32 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   the schematic's devices by name), `gmid_sweep.spice` and `passives.spice`
   (single kit devices). The settling figure is the longer edge with either
   edge the slow one, an untrusted final value fails the bench, and halving
-  the maximum step on the real schematic moves the figure by under 1 %.
+  the maximum step on the real schematic moves the figure by under 1 %. Each
+  deck reads its numerics: a numeric changed in `setup.spice` changes the
+  rows of the sweep's raw data (every AC sweep, the noise sweep, the swing
+  bench's fine sweeps), the settling transient's largest step, the solver
+  its log names, and the span of the swing bench's fine sweeps (its coarse
+  and medium counts, its range and window); reltol and swing_reltol change no
+  count and are not checked there.
+- **Numerics** (`tests/numerics.test`): each design's committed study
+  (`docs/<variant>/numerics.md`) holds every numeric at the values of
+  `spec/conditions.tcl`, names its run and reads "Study verdict: held"; a
+  copy with a numeric changed, dropped or added fails, as do a report
+  without its Run line, verdict or settings, a garbled row and a cut report;
+  every fine value is at least 4 times finer than its chosen one (each kind
+  at exactly 4 times and one step short); the study's comparison on canned
+  figures (relative, degree and dB tolerances just inside and just past on
+  either side, one place past while the other holds, the larger share found
+  in both orders, a figure missing on one side) and its verdict comparison
+  (a row met at one setting and missed at the other, an edge's trust
+  changed); a setup.spice with a numeric missing or given twice is refused.
+- **Profile** (`tests/profile.test`, and `tests/flow.test` on the main
+  job's records): on records written in the test, each stage's CPU and
+  share, each view's and each bench's sums over the run folders, the
+  per-bench lines largest first with either bench the larger; a missing or
+  garbled run, end, stage or times record, a missing stage or view and a run
+  folder written after the job's end each fail naming the file; run_status
+  and the worker pool record a command's CPU time. No test judges a time.
 - **Specification** (`tests/spec.test`): a figure just past each binding row's
   limit in one view while every other figure passes fails, naming row and
   view; the same at the limit passes; the same at one corner (ff_125 in the
@@ -1043,7 +1076,10 @@ run folder's `setup.spice`, and the bench's, is compared with
 What every pair shares: the view's netlist, `setup.spice`, the kit's models
 and ngspice itself; each figure's definition is shared on purpose (the
 settling pair reads the final value one window after the edge, as the
-bench). Two pairs share more. The noise pair is ngspice's `.noise` analysis
+bench). The independent decks read none of the benches' numerics
+(`spec/conditions.tcl`) and run on ngspice's default solver (Sparse 1.3),
+so where a bench runs on KLU (settling) the solver is a second difference of
+method. Two pairs share more. The noise pair is ngspice's `.noise` analysis
 with the models' noise sources, on another grid and with another integral:
 it catches grid, band, integral, unit and circuit errors, not an error in
 that analysis or in the device noise models; a second method (transient
@@ -1059,7 +1095,7 @@ an error in the models' DC currents.
 | DC gain, DC CMRR, DC PSRR+ | AC ratios at 1 Hz, open loop | dc_servo: out held at vcm by an ideal DC servo; central differences of operating points extrapolated to a zero step |
 | unity-gain frequency | AC on inp | ugf_inn_drive: AC on inn, inp from a DC-only servo, crossing found in Python |
 | phase margin, crossover, gain margin (and the resistive network's) | Tian's double injection | loop_closed: two closed-loop runs (input driven, current forced into out), the amplifier's 2-port admittances, Bode's return ratio with the network and load |
-| 0.1 % settling per edge, the worse edge, output step per edge, settling drift | trapezoidal, 20 ps, ngspice meas | settling_gear: Gear, 40 ps; the bench's definitions (final value one window after the edge), band crossing and drift in Python |
+| 0.1 % settling per edge, the worse edge, output step per edge, settling drift | trapezoidal, 50 ps, KLU, ngspice meas | settling_gear: Gear, 40 ps; the bench's definitions (final value one window after the edge), band crossing and drift in Python |
 | PSRR+ at 50 kHz | open loop, Adm/Avdd | psrr_closed: loop closed; A and Avdd from an input run and a vdd run |
 | output impedance | 1 A into out | zout_force: AC voltage forced onto out through 1 F, Z = V/I |
 | noise | linear grid, ngspice's integral | noise_log: 1000 points a decade, power-law integral over exactly 10 kHz to 500 MHz |
@@ -1194,3 +1230,24 @@ SG13G2 on this machine":
   the extracted netlist at 9 corners; `.options rshunt=1e15` (1 fA at 1 V to
   ground from every node) removed it with the levels unchanged within 1 uV at
   all 22 view-corners, and is what the bench sets.
+- ngspice's control-language `meas` keeps 7 significant digits in the vector
+  it makes (`vf_rise = 4.990514e-01`): the difference of two such results near
+  0.5 V comes in steps of 0.1 uV, 0.0005 bands of the settling bench's
+  0.2 mV band, and the settling drift read that way moved by a whole step
+  between maximum steps of 20 and 50 ps. `set numdgt`, `set measdgt`,
+  `.options measdgt` and the environment variable NGSPICE_MEAS_PRECISION did
+  not change it. The settling bench now reads each final value in two parts
+  (`benches/settling.spice`).
+- `option klu` and `option reltol=...` in a control block, before the
+  analysis, take effect: the log names "KLU" as the direct linear solver, and
+  the operating point moves with the tolerance.
+- A DC sweep whose stop is computed as start + (N - 1) x step gave N - 1
+  points on some runs (the swing bench's fine sweep: 4000 rows for 4001
+  points); ngspice accumulates the step. The swing bench ends each sweep half
+  a step past its last point.
+- One transient of the settling bench on the extracted sc_buffer_1p at tt
+  (92 MOS devices, 925 resistors), one core of this machine: 45 s at 20 ps on
+  the default solver, 37 s with KLU, 15 s with KLU at 50 ps, 7.7 s at 100 ps
+  (settling_fall 22.3973, 22.3971, 22.4015, 22.4166 ns). The same deck took
+  196 s and 120 s at 20 ps on the machine of an earlier session (Kit and tool
+  notes for IHP SG13G2 on this machine, section ngspice with the kit).
