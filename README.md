@@ -46,9 +46,10 @@ requirements give it no limits: see "line_drive_5p" below).
 ## Figures
 
 Run: `make all` (= `tclsh bin/kosta all sc_buffer_1p`: the sizing flow, then
-every later stage on the generated sizes) at commit 8af6825 (the matched
-layout of issue 14; the same figures came out of the run on its tree before
-it was committed), variant sc_buffer_1p, 3.3 V, 10 uA reference into ibias, input common mode 0.6 V, load 1 pF (no load
+every later stage on the generated sizes) at commit 0d0a757 (the benches at
+the numerics of "Bench numerics and cost" below; `taskset -c 0,1 make all`),
+whose figures are, to the digits shown here, those of the run at commit
+8af6825 (the matched layout of issue 14), variant sc_buffer_1p, 3.3 V, 10 uA reference into ibias, input common mode 0.6 V, load 1 pF (no load
 resistor), at every corner of the set below, in both views: schematic (sch)
 and the RC-extracted layout (pex); then 30 mismatch runs. `kosta check`
 prints the table with the bench conditions beside it.
@@ -204,6 +205,87 @@ rppd, cap_cmim) do follow the corner's sections. The extraction stage reads
 the cap_cmim constants of every CAP section from the kit (cornerCAP.lib,
 capacitors_mod.lib) for its check of the MIM plates.
 
+## Bench numerics and cost
+
+Every bench's numerics (its solver, maximum time step, tolerances, the
+points of each sweep and the swing bench's search) are data in
+`spec/conditions.tcl` (`numerics`), written into every run folder's
+`setup.spice` and printed by `kosta check` beside the bench conditions. Each
+has a chosen value, which every run uses, and a fine value at least 4 times
+finer (a quarter of the step or tolerance, 4 times the points a decade or
+the intervals of a linear sweep, ngspice's default solver); a search range
+or window is the same in both. `tests/numerics.test` holds the values to the
+committed study and checks that each fine value is at least 4 times finer;
+`tests/benches.test` checks that each deck reads its numerics.
+
+The convergence study (`make study VARIANT=...`, `kosta study`,
+`lib/study.tcl`) takes the figures of the last `make all` of the variant
+(which must be current and made at the chosen numerics), runs every bench at
+its fine numerics at every corner of the set in both views and the mismatch
+bench on the 30 listed seeds, and runs the benches that chose KLU once more at
+their chosen numerics on the default solver. It holds every figure within
+0.1 % of its fine value (0.05 degree for a figure in degrees, 0.05 dB for a
+figure in dB; `numerics_tolerance`) and every verdict unchanged (each row of
+the judging table at every view and corner and on every mismatch seed for
+the CMRR row, each edge's trust in its final value). Its reports,
+`docs/sc_buffer_1p/numerics.md` and `docs/line_drive_5p/numerics.md`, name
+their run and the main job they read; for each figure they print where its
+difference took the largest share of the tolerance, both values there and
+the share, and end "Study verdict: held". What the study chose:
+
+- settling: maximum step 50 ps on KLU (before: 20 ps on the default solver).
+  On one extracted transient (sc_buffer_1p pex/tt, one core) 20 ps took 45 s
+  on the default solver and 37 s on KLU, 50 ps on KLU 15 s, 100 ps 7.7 s with
+  settling_fall 0.09 % above the 5 ps figure; the study holds 50 ps on KLU
+  against 12.5 ps on the default solver at reltol 2.5e-6, and KLU against
+  the default solver at 50 ps (they printed the same six digits at every
+  view-corner of both designs).
+- swing: a bounded search of 604 DC points (201 coarse, 201 medium, 101 in
+  each of two fine sweeps) at reltol 4e-8, where the bench swept 10,001 and
+  then 4,001 points at 1e-8. The fine setting is 4 times each count at 1e-8;
+  a finer reltol was tried: at 2.5e-9 the extracted views' sweeps failed gmin
+  stepping at 5 of the 11 corners of sc_buffer_1p (the benches fail on that
+  line), so 1e-8 is the finest held and 4e-8 the chosen.
+- reltol 1e-5 for every other bench and the AC and noise points as they were
+  (100 a decade open loop, 50 for the loop gain, 10 for CMRR, 20 for PSRR+
+  and output impedance, 5001 noise points): the study holds each against 4
+  times the points at reltol 2.5e-6.
+
+The study found one fault of the bench itself: ngspice's `meas` rounds its
+result to 7 significant digits ("Tool facts" below), so the settling drift,
+a difference of two final values a few uV apart, came in steps of 0.0005
+bands, and moved by one step between maximum steps of 20 and 50 ps (0.08002
+and 0.07952 bands at sc_buffer_1p's first refinement round). The settling
+bench now reads each final value in two parts (the value at the window, then
+the rest from it), and the drift has its full precision.
+
+What moved: the sizes in `sizes/*.tcl` did not (byte for byte, both
+variants), nor did either layout (the GDS of both variants against those of
+commit 3a2a2d4, layer by layer: 28 layers, none differs). `sizes/*.txt`, the
+sizing flow's printed steps, changed in the refinement rounds' printed
+figures only: the settling drift (now to its full precision; for example
+sc_buffer_1p's last round 0.03273 against 0.0325 bands) and one settling
+figure (29.14 against 29.13 ns); every rule the refinement applied, in every
+round, is the same. The figures of the tables above and of line_drive_5p's
+below come out the same to the digits printed there, except where named.
+
+`make profile VARIANT=...` (`kosta profile`, `lib/profile.tcl`) reads the
+records the last `make all` left (each command's and each worker's CPU time
+in the `times.txt` of its run folder, each stage's in
+`build/<variant>/profile/`) and prints the CPU seconds per stage, per view of
+the benches and per bench with their shares, into
+`docs/<variant>/profile.md`; a record that is missing or does not parse, or
+a run folder written after the job's end, fails it. The committed profiles
+are those of `taskset -c 0,1 make all VARIANT=...` at commit 0d0a757 (each
+variant alone on two idle cores of this machine): sc_buffer_1p 205 s wall,
+348 CPU-seconds; line_drive_5p 228 s wall, 388 CPU-seconds. In both the
+extracted view's benches take about 70 % of the CPU and the settling bench
+two thirds of all bench CPU (the profiles print each share). Before, at
+commit 3a2a2d4, `taskset -c 0,1 make all` (sc_buffer_1p) took 539 s wall and
+943 CPU-seconds on the same machine, and tests/flow.test's two main jobs
+1168 s wall in that commit's `.ci/run`. The goals of 10 minutes (sc_buffer_1p)
+and 12 minutes (line_drive_5p) on 2 cores are met with 3.4 and 3.8 minutes.
+
 ## line_drive_5p
 
 The KOSTA requirements ("Release 2") name a second variant, line_drive_5p,
@@ -232,9 +314,10 @@ size` on scratch copies of an earlier state of the flow), 0.5 pF gave the
 higher unity-gain frequency at the worst refinement corner (60 against 38 MHz)
 at about the same DC gain.
 
-Run: `make all VARIANT=line_drive_5p` at commit 8af6825, every corner in
-both views, 30 mismatch runs (the matched layout and the unit-device sizes of
-issue 14):
+Run: `make all VARIANT=line_drive_5p` at commit 0d0a757 (`taskset -c 4,5`),
+every corner in both views, 30 mismatch runs; to the digits shown, the
+figures of the run at commit 8af6825 (the matched layout and the unit-device
+sizes of issue 14):
 
 | row (sc_buffer_1p's, as a reference) | reference limit | sch/tt | pex/tt | worst (view/corner) | verdict |
 |---|---|---|---|---|---|
