@@ -1,12 +1,16 @@
 * KOSTA bench: output swing at the gain-of-1000 points (Two-stage Miller
-* op-amp design report, section 6.6). The unloaded op-amp (no XLOAD), inn at
-* vcm, inp = vcm + vd. The two output levels where |dVout/dVin| falls to
+* op-amp design report, section 6.6). The op-amp open loop with the
+* variant's load (XLOAD: a load resistor takes its DC current at every
+* level, which a class-A output stage must source), inn at vcm,
+* inp = vcm + vd. The two output levels where |dVout/dVin| falls to
 * swing_gain are reported as distances from vss (swing_low) and from vdd
 * (swing_high). A bounded search of three DC sweeps of vd (numerics in
 * spec/conditions.tcl, chosen by the convergence study):
 * 1. coarse: swing_coarse_points over -swing_range .. +swing_range; where out
-*    passes 3 % and 97 % of the supply (linear interpolation: each within
-*    one coarse step of the true crossing);
+*    passes 3 % and 97 % of the way from its least to its greatest level on
+*    that sweep (linear interpolation: each within one coarse step of the
+*    true crossing; with a load resistor the greatest level lies well under
+*    vdd);
 * 2. medium: swing_mid_points from one coarse step below the 3 % point to one
 *    above the 97 % point (both gain-of-1000 levels lie between them);
 *    |dVout/dVin| on that grid, and where it first rises through swing_gain
@@ -22,9 +26,10 @@
 * tolerance; ngspice then fell back to gmin and source stepping ("stepping
 * failed" in the log) and one point came out on a wrong solution
 * (sc_buffer_1p pex/ss: out 27 mV off its neighbours); at 2.5e-9 the same
-* at 5 of 11 corners. The benches fail on such a line. 1e-8 is the finest
-* that held on every view-corner tried; the convergence study runs it as
-* the fine setting.
+* at 5 of 11 corners, and with line_drive_5p's load returned to mid-supply
+* the same at 4e-8 and 1e-8 (pex/ss_m40: the medium sweep's first operating
+* point, near the low rail). The benches fail on such a line. The chosen
+* and fine values and the study that held them: spec/conditions.tcl.
 * rshunt: a 1e15 ohm shunt from every node to ground (1 fA at 1 V; gmin is
 * 1e-12 S): a sweep of line_drive_5p at sch/ss_m40 started with a singular
 * matrix at the Rz-Cc node (no DC path but the rppd) before gmin stepping
@@ -41,13 +46,12 @@ Vss   vss   0   0
 Ibias ibias vss {ibias}
 Vcm   cm    vss {vcm}
 Vd    inp   cm  0
+XLOAD out   vss load
 XDUT  inp cm out vdd vss ibias dut
 
 .control
 set num_threads=1
 option reltol=$&swing_reltol
-let out_lo = 0.03*vsup
-let out_hi = 0.97*vsup
 * 1. Coarse sweep. (A vector made before an analysis is empty after it:
 * each value a later sweep needs is kept with set.)
 * Each sweep ends half a step past its last point: ngspice accumulates the
@@ -56,6 +60,8 @@ let step1 = 2*swing_range/(swing_coarse_points - 1)
 let start1 = -swing_range
 let stop1 = start1 + (swing_coarse_points - 0.5)*step1
 dc vd $&start1 $&stop1 $&step1
+let out_lo = vecmin(v(out)) + 0.03*(vecmax(v(out)) - vecmin(v(out)))
+let out_hi = vecmin(v(out)) + 0.97*(vecmax(v(out)) - vecmin(v(out)))
 meas dc vd_lo when v(out)=$&out_lo rise=1
 meas dc vd_hi when v(out)=$&out_hi rise=1
 * 2. Medium sweep.

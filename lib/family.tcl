@@ -86,7 +86,7 @@ proc kosta::family::params {point} {
 
 proc kosta::family::resistor_text {load_r} {
     if {$load_r eq "none"} { return "no load resistor" }
-    return "[format %g [expr {$load_r / 1e3}]] kOhm to vss"
+    return "[format %g [expr {$load_r / 1e3}]] kOhm to mid-supply"
 }
 
 # Registers the point's variant (checked against spec/parameters.tcl).

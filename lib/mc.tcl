@@ -146,7 +146,7 @@ proc kosta::mc::merge {variant_name seeds netlist} {
     set corner $kosta::mismatch::corner
     set lines [list \
         "# KOSTA mismatch runs of $variant_name: [dict get $corner mos] [dict get $corner res] [dict get $corner cap], [dict get $corner temp] C, $kosta::conditions::supply V, schematic netlist" \
-        "# netlist [file normalize $netlist] crc [kosta::sim::file_crc $netlist]" \
+        {*}[split [string trimright [kosta::sim::provenance_text $netlist mismatch] \n] \n] \
         "# seed offset_V cmrr_dB (offset: v(inp)-v(inn) that brings out to vcm, inn at vcm, open loop; cmrr at low_freq)"]
     set problems {}
     foreach seed $seeds {
@@ -167,11 +167,14 @@ proc kosta::mc::read_runs {path} {
     set runs [dict create]
     set crc ""
     set number 0
+    set source [dict create]
     foreach line [split [kosta::read_file $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq ""} continue
         if {[regexp {^# netlist \S+ crc ([0-9a-f]{8})$} $line -> crc]} continue
+        if {[regexp {^# conditions spec/conditions\.tcl crc ([0-9a-f]{8})$} $line -> conditions]} { dict set source conditions $conditions; continue }
+        if {[regexp {^# deck mismatch crc ([0-9a-f]{8})$} $line -> deck]} { dict set source deck $deck; continue }
         if {[string index $line 0] eq "#"} continue
         set fields [regexp -all -inline {\S+} $line]
         set seed [lindex $fields 0]
@@ -186,7 +189,10 @@ proc kosta::mc::read_runs {path} {
         dict set runs $seed [list $offset $cmrr]
     }
     if {$crc eq ""} { error "$path: no provenance line (# netlist PATH crc CRC)" }
-    return [list $crc $runs]
+    foreach {key what} {conditions "# conditions spec/conditions.tcl crc CRC" deck "# deck mismatch crc CRC"} {
+        if {![dict exists $source $key]} { error "$path: no provenance line of the $key ($what)" }
+    }
+    return [list $crc $runs $source]
 }
 
 # The least and greatest of a list {seed value seed value ...}: returns
@@ -236,11 +242,17 @@ proc kosta::mc::mean_sigma {values} {
 proc kosta::mc::summary {variant_name {seeds ""}} {
     if {$seeds eq ""} { set seeds [listed_seeds] } else { check_seeds $seeds "summary of $variant_name" }
     set path [file join [dir $variant_name] runs.txt]
-    lassign [read_runs $path] crc runs
+    lassign [read_runs $path] crc runs source
     set netlist [kosta::sim::view_netlist $variant_name sch]
     if {![file readable $netlist]} { error "$path: the schematic netlist $netlist is gone" }
     if {[kosta::sim::file_crc $netlist] ne $crc} {
         error "$path: made from a netlist of crc $crc, not the current $netlist (crc [kosta::sim::file_crc $netlist]): rerun kosta mc"
+    }
+    if {[kosta::sim::file_crc [kosta::sim::conditions_path]] ne [dict get $source conditions]} {
+        error "$path: made under spec/conditions.tcl of crc [dict get $source conditions], not the current one: rerun kosta mc"
+    }
+    if {[kosta::sim::file_crc [kosta::sim::deck_path mismatch]] ne [dict get $source deck]} {
+        error "$path: made by benches/mismatch.spice of crc [dict get $source deck], not the current one: rerun kosta mc"
     }
     foreach seed [dict keys $runs] {
         if {$seed ni $seeds} { error "$path: seed $seed is not one of the run's seeds ($seeds)" }

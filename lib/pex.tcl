@@ -755,7 +755,9 @@ proc kosta::pex::connectivity_audit {variant_name netlist_path schematic_path ru
     dict set result shorted $shorted
     set schematic [file join $rundir sch.spice]
     file copy -force $schematic_path $schematic
-    if {[catch {kosta::lvs::compare $shorted $schematic $variant_name $rundir} verdict]} {
+    # The unit counts are the LVS gate's (of Magic's layout netlist); this
+    # audit asks netgen's match and the pin order alone.
+    if {[catch {kosta::lvs::compare $shorted $schematic $variant_name $rundir 0} verdict]} {
         dict set result reasons [list "connectivity audit: netgen could not judge it: $verdict"]
         return $result
     }

@@ -154,12 +154,14 @@ proc kosta::sim::setup_text {variant_name variant label corner} {
         if {$name ne "reltol"} { lappend lines ".param $name=$value" ".csparam $name=$value" }
     }
     lappend lines \
-        "* The variant's load, placed by every loaded bench as XLOAD out vss load." \
+        "* The variant's load, placed by every loaded bench as XLOAD out vss load:" \
+        "* CL to vss, and a load resistor (where the variant has one) to the level" \
+        "* load_return (mid-supply), held by an ideal source of the bench." \
         ".subckt load out vss" \
         "CL out vss [dict get $variant load_c]"
     set load_r [dict get $variant load_r]
     if {$load_r ne "none"} {
-        lappend lines "RL out vss $load_r"
+        lappend lines "RL out ret $load_r" "VRET ret vss {load_return}"
     }
     lappend lines ".ends load"
     return "[join $lines \n]\n"
@@ -237,6 +239,35 @@ proc kosta::sim::file_crc {path} {
     return [format %08x [zlib crc32 [kosta::read_file $path]]]
 }
 
+# The benches a view runs (sch_only benches on the schematic only).
+proc kosta::sim::view_benches {view} {
+    variable sch_only
+    set names {}
+    foreach bench [dict keys [benches]] {
+        if {$view ne "sch" && $bench in $sch_only} continue
+        lappend names $bench
+    }
+    return $names
+}
+
+proc kosta::sim::deck_path {bench} {
+    return [file join [kosta::root] benches $bench.spice]
+}
+
+proc kosta::sim::conditions_path {} {
+    return [file join [kosta::root] spec conditions.tcl]
+}
+
+# The provenance lines of a figures file: the netlist, spec/conditions.tcl
+# and each bench deck, each with its CRC-32 (kosta::sim::read_figures
+# refuses figures when any of them has changed since).
+proc kosta::sim::provenance_text {netlist benches} {
+    set text "# netlist [file normalize $netlist] crc [file_crc $netlist]\n"
+    append text "# conditions spec/conditions.tcl crc [file_crc [conditions_path]]\n"
+    foreach bench $benches { append text "# deck $bench crc [file_crc [deck_path $bench]]\n" }
+    return $text
+}
+
 proc kosta::sim::run_dir {variant_name view corner_name} {
     return [kosta::build_dir $variant_name sim $view $corner_name]
 }
@@ -259,16 +290,14 @@ proc kosta::sim::run_prepared {variant_name view netlist corner_name} {
     set dir [run_dir $variant_name $view $corner_name]
     set figures [dict create]
     set failures {}
-    variable sch_only
-    foreach {bench wanted} [benches] {
-        if {$view ne "sch" && $bench in $sch_only} continue
-        if {[catch {run_bench $dir $bench $wanted} result]} {
+    foreach bench [view_benches $view] {
+        if {[catch {run_bench $dir $bench [dict get [benches] $bench]} result]} {
             lappend failures $result
         } else {
             set figures [dict merge $figures $result]
         }
     }
-    set text "# netlist [file normalize $netlist] crc [file_crc $netlist]\n"
+    set text [provenance_text $netlist [view_benches $view]]
     dict for {name value} $figures { append text "$name $value\n" }
     kosta::write_file [figures_path $variant_name $view $corner_name] $text
     if {[llength $failures]} { error [join $failures "\n"] }
@@ -323,15 +352,25 @@ proc kosta::sim::view_netlist {variant_name view} {
 }
 
 # Returns {figures source}: the figures of a figures.tcl file and its
-# provenance {netlist crc}. A line that does not parse, or a missing
-# provenance line, is an error.
+# provenance, a dict with netlist and crc (the netlist's), conditions (the
+# CRC of spec/conditions.tcl) and decks (bench -> CRC). A line that does not
+# parse, or a missing netlist or conditions line, is an error.
 proc kosta::sim::read_figures_file {path} {
     set figures [dict create]
-    set source ""
+    set source [dict create decks {}]
     foreach line [split [kosta::read_file $path] \n] {
         if {[string trim $line] eq ""} continue
         if {[regexp {^# netlist (\S+) crc ([0-9a-f]{8})$} $line -> netlist crc]} {
-            set source [list $netlist $crc]
+            dict set source netlist $netlist
+            dict set source crc $crc
+            continue
+        }
+        if {[regexp {^# conditions spec/conditions\.tcl crc ([0-9a-f]{8})$} $line -> crc]} {
+            dict set source conditions $crc
+            continue
+        }
+        if {[regexp {^# deck (\w+) crc ([0-9a-f]{8})$} $line -> bench crc]} {
+            dict set source decks $bench $crc
             continue
         }
         if {[catch {llength $line} count] || $count != 2 || ![string is double -strict [lindex $line 1]]} {
@@ -339,27 +378,45 @@ proc kosta::sim::read_figures_file {path} {
         }
         dict set figures {*}$line
     }
-    if {$source eq ""} { error "$path: no provenance line (# netlist PATH crc CRC)" }
+    if {![dict exists $source netlist]} { error "$path: no provenance line (# netlist PATH crc CRC)" }
+    if {![dict exists $source conditions]} { error "$path: no provenance line of the conditions (# conditions spec/conditions.tcl crc CRC)" }
     return [list $figures $source]
 }
 
-# Returns {figures problem}: the figures of one view and corner, and "" or
-# why they are refused (made from another netlist than the view's current
-# one, or from a netlist that is gone). A file that does not parse is an error.
-proc kosta::sim::read_figures {variant_name view corner_name} {
-    lassign [read_figures_file [figures_path $variant_name $view $corner_name]] figures source
-    lassign $source netlist crc
-    set current [file normalize [view_netlist $variant_name $view]]
+# Why figures of that provenance are stale, or "": made from another netlist
+# than the view's current one (or one that is gone), under other conditions
+# (spec/conditions.tcl changed), or by a bench deck that changed or that the
+# file does not name.
+proc kosta::sim::stale_reason {source current view} {
+    set netlist [dict get $source netlist]
     if {$netlist ne $current} {
-        return [list $figures "made from $netlist, not from the view's netlist $current"]
+        return "made from $netlist, not from the view's netlist $current"
     }
     if {![file readable $current]} {
-        return [list $figures "its netlist $current is gone (an earlier stage failed or was rerun)"]
+        return "its netlist $current is gone (an earlier stage failed or was rerun)"
     }
-    if {[file_crc $current] ne $crc} {
-        return [list $figures "its netlist $current changed after the run (crc [file_crc $current], figures made from crc $crc)"]
+    if {[file_crc $current] ne [dict get $source crc]} {
+        return "its netlist $current changed after the run (crc [file_crc $current], figures made from crc [dict get $source crc])"
     }
-    return [list $figures ""]
+    if {[file_crc [conditions_path]] ne [dict get $source conditions]} {
+        return "spec/conditions.tcl changed after the run (crc [file_crc [conditions_path]], figures made under crc [dict get $source conditions])"
+    }
+    foreach bench [view_benches $view] {
+        if {![dict exists $source decks $bench]} { return "the figures name no deck of bench $bench" }
+        if {[file_crc [deck_path $bench]] ne [dict get $source decks $bench]} {
+            return "benches/$bench.spice changed after the run (crc [file_crc [deck_path $bench]], figures made by crc [dict get $source decks $bench])"
+        }
+    }
+    return ""
+}
+
+# Returns {figures problem}: the figures of one view and corner, and "" or
+# why they are refused (kosta::sim::stale_reason). A file that does not
+# parse is an error.
+proc kosta::sim::read_figures {variant_name view corner_name} {
+    lassign [read_figures_file [figures_path $variant_name $view $corner_name]] figures source
+    set current [file normalize [view_netlist $variant_name $view]]
+    return [list $figures [stale_reason $source $current $view]]
 }
 
 proc kosta::sim::run {variant_name} {

@@ -81,7 +81,7 @@ proc kosta::size::inputs {variant_name} {
     return [dict create \
         variant $variant_name rows $rows mode $mode table_path $table_path params $params \
         load_c [dict get $params load_c] load_r $load_r \
-        i_load [load_current $load_r $vcm] l_min [dict get $params l_min] pins [dict get $params pins] \
+        i_load [load_current $load_r $vcm [bench_condition load_return]] l_min [dict get $params l_min] pins [dict get $params pins] \
         budget [dict get $params current_budget] cc [dict get $params cc] \
         vsup $kosta::conditions::supply vcm $kosta::conditions::common_mode \
         iref $kosta::conditions::ibias cnet $cnet \
@@ -102,12 +102,14 @@ proc kosta::size::table {role column l vds gm_id} {
     return [kosta::tables::value [dict get $role_model $role] $column [choice table_temp] $l $vds $gm_id]
 }
 
-# The DC current of the load resistor (from out to vss, as every loaded
-# bench places it) at the rest level of out, the common mode: the loop of
-# every loaded bench holds out there. M8 sources it on top of M5's current.
-proc kosta::size::load_current {load_r vcm} {
+# The DC current from out into the load resistor (to the level load_return,
+# as every loaded bench places it) at the rest level of out, the common mode:
+# the loop of every loaded bench holds out there. Positive: M8 sources it on
+# top of M5's current; negative (a return above the rest level): it flows
+# into out, and M5 sinks it beside M8's current.
+proc kosta::size::load_current {load_r vcm vret} {
     if {$load_r eq "none"} { return 0.0 }
-    return [expr {$vcm / double($load_r)}]
+    return [expr {($vcm - $vret) / double($load_r)}]
 }
 
 # The lengths of a role's table at or above the variant's L parameter (l_min).
@@ -480,8 +482,12 @@ proc kosta::size::size_second_stage_from_gm5 {design_var gm5} {
     set l8 [dict get $design l_source]
     set vds8 [expr {[dict get $design vsup] - [dict get $design vcm]}]
     set id5 [current_for_gm $gm5 [choice gm_id_second]]
-    # M8 also sources the load resistor's current at the rest level of out.
+    # M8 also carries the load resistor's current at the rest level of out
+    # (less M8 where the resistor feeds out: M5 sinks that beside M8's).
     set id8 [expr {$id5 + [dict get $design i_load]}]
+    if {$id8 <= 0} {
+        error "second stage: the load resistor's current into out at the rest level, [fmt [expr {-[dict get $design i_load] * 1e6}]] uA, is at least M5's [fmt [expr {$id5 * 1e6}]] uA: M8 would carry no current"
+    }
     dict set design gm5 $gm5
     dict set design id5 $id5
     dict set design id8 $id8
@@ -499,13 +505,13 @@ proc kosta::size::supply_of {design} {
 
 proc kosta::size::print_second_stage {design} {
     say "  ID5 = gm5/(gm/ID) = [fmt [expr {[dict get $design id5] * 1e6}]] uA; equation (10), W5 = gm5/(gm/W) = [fmt [dict get $design w5]] um (L [dict get $design l_second])"
-    if {[dict get $design i_load] > 0} {
-        say "  equation (12) with the load resistor: ID8 = ID5 + vcm/RL = [fmt [expr {[dict get $design id5] * 1e6}]] + [fmt [expr {[dict get $design i_load] * 1e6}]] uA: W8 = ID8/(ID/W) = [fmt [dict get $design w8]] um (L [dict get $design l_source])"
+    if {[dict get $design i_load] != 0} {
+        say "  equation (12) with the load resistor: ID8 = ID5 + (vcm - vret)/RL = [fmt [expr {[dict get $design id5] * 1e6}]] + ([fmt [expr {[dict get $design i_load] * 1e6}]]) uA: W8 = ID8/(ID/W) = [fmt [dict get $design w8]] um (L [dict get $design l_source])"
     } else {
         say "  equation (12), ID8 = ID5: W8 = ID8/(ID/W) = [fmt [dict get $design w8]] um (L [dict get $design l_source])"
     }
     say "  equation (18), the [fmt [expr {[dict get $design iref] * 1e6}]] uA reference: W6 = Iref/(ID/W) = [fmt [dict get $design w6]] um"
-    if {[dict get $design i_load] > 0} {
+    if {[dict get $design i_load] != 0} {
         say "  supply current = Iref + I7 + I8 = [fmt [expr {[dict get $design supply] * 1e6}]] uA"
     } else {
         say "  supply current = Iref + I7 + I5 = [fmt [expr {[dict get $design supply] * 1e6}]] uA"

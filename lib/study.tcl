@@ -120,7 +120,9 @@ proc kosta::study::run_mismatch {variant_name setting} {
 
 # The main job's mismatch runs, which must be of the current schematic netlist.
 proc kosta::study::main_job_mismatch {variant_name} {
-    lassign [kosta::mc::read_runs [file join [kosta::mc::dir $variant_name] runs.txt]] crc runs
+    # The summary refuses runs of another netlist, conditions or deck.
+    kosta::mc::summary $variant_name
+    lassign [kosta::mc::read_runs [file join [kosta::mc::dir $variant_name] runs.txt]] crc runs source
     set netlist [kosta::sim::view_netlist $variant_name sch]
     if {$crc ne [kosta::sim::file_crc $netlist]} { error "$variant_name: the mismatch runs were made from another netlist (crc $crc): run the main job again" }
     return $runs
@@ -298,8 +300,7 @@ proc kosta::study::report_text {variant_name main_run compared_fine compared_sol
         "Run: `kosta study $variant_name` (`make study VARIANT=$variant_name`) at commit [run_name],\
 [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1], against the figures of the main job $main_run.\
 Every bench at its fine numerics at every corner of the set ([join $corners {, }]) in both views (sch, pex),\
-and the mismatch bench on the [llength [kosta::mc::listed_seeds]] listed seeds; the benches that chose KLU\
-([join [klu_benches] {, }]) also at their chosen numerics on ngspice's default solver.\
+and the mismatch bench on the [llength [kosta::mc::listed_seeds]] listed seeds[expr {[llength [klu_benches]] ? "; the benches that chose KLU ([join [klu_benches] {, }]) also at their chosen numerics on ngspice's default solver" : ""}].\
 Tolerances (spec/conditions.tcl, numerics_tolerance): [dict get $kosta::conditions::numerics_tolerance relative]\
 relative, [dict get $kosta::conditions::numerics_tolerance degrees] degree for a figure in degrees,\
 [dict get $kosta::conditions::numerics_tolerance dB] dB for a figure in dB." "" \
@@ -309,7 +310,11 @@ relative, [dict get $kosta::conditions::numerics_tolerance degrees] degree for a
         "For each figure: where the difference between the two takes the largest share of its tolerance, both values there." ""
     lappend lines {*}[comparison_lines $compared_fine]
     lappend lines "" "## Chosen against the default solver (benches with KLU), every view and corner" ""
-    lappend lines {*}[comparison_lines $compared_solver]
+    if {[llength [klu_benches]]} {
+        lappend lines {*}[comparison_lines $compared_solver]
+    } else {
+        lappend lines "No bench chose KLU (every *_klu numeric is 0): this comparison was not run."
+    }
     lappend lines "" "## Mismatch runs: chosen against fine, every listed seed" ""
     lappend lines {*}[comparison_lines $compared_mismatch]
     lappend lines "" "## Verdicts" "" \
@@ -338,7 +343,8 @@ proc kosta::study::command {variant_name {path ""}} {
     file delete -force [kosta::build_dir $variant_name sim study]
     set units [figure_units $variant_name]
     set fine [run_setting $variant_name fine]
-    set solver [run_setting $variant_name default_solver]
+    # The default-solver runs only where a bench chose KLU.
+    set solver [expr {[llength [klu_benches]] ? [run_setting $variant_name default_solver] : [dict create]}]
     set fine_mismatch [mismatch_sets [run_mismatch $variant_name fine]]
     set compared_fine [compare $units $chosen $fine]
     set klu_figures [bench_figures [klu_benches]]

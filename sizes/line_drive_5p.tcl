@@ -4,15 +4,15 @@
 # rerun kosta size. w: total SPICE width in um, l in um, nf gate fingers; Rz
 # and Cc: drawn w and l in um.
 kosta::sizes line_drive_5p {
-    M1 {w 39.2 l 1 nf 2}
-    M2 {w 39.2 l 1 nf 2}
-    M3 {w 9.8 l 3 nf 2}
-    M4 {w 9.8 l 3 nf 2}
-    M5 {w 69.2 l 1.2 nf 4}
+    M1 {w 43.6 l 1 nf 4}
+    M2 {w 43.6 l 1 nf 4}
+    M3 {w 11 l 3 nf 2}
+    M4 {w 11 l 3 nf 2}
+    M5 {w 94 l 1 nf 5}
     M6 {w 4.4 l 1.5 nf 1}
-    M7 {w 35.2 l 1.5 nf 8}
-    M8 {w 264 l 1.5 nf 60}
+    M7 {w 39.6 l 1.5 nf 9}
+    M8 {w 259.6 l 1.5 nf 59}
     M9 {w 468.8 l 10 nf 16}
-    Rz {w 1 l 29.1}
+    Rz {w 1 l 18.3}
     Cc {w 18.3 l 18.3}
 }

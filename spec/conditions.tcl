@@ -8,10 +8,12 @@
 #
 # The corner set: the KOSTA requirements ("Release 2") ask for typical and the
 # slow and fast hv sections; a circuit designer signs off over temperature too,
-# so each of the three runs at -40, 27 and 125 C, and the skewed sections
-# mos_sf and mos_fs run at 27 C. Each MOS section goes with its paired RES and
-# CAP sections (slow with worst case, fast with best case). This set never
-# narrows. The supply is 3.3 V at every corner.
+# so each of them, and the skewed sections mos_sf and mos_fs, runs at -40, 27
+# and 125 C (sf and fs at -40 and 125 C joined the set after an independent
+# harness found the DC gain, DC CMRR and PSRR+ lowest at sf, 125 C, outside
+# the set then). Each MOS section goes with its paired RES and CAP sections
+# (slow with worst case, fast with best case, typical and skewed with
+# typical). This set never narrows. The supply is 3.3 V at every corner.
 
 namespace eval kosta::conditions {
     variable supply 3.3
@@ -29,7 +31,11 @@ namespace eval kosta::conditions {
         ff_m40  {mos mos_ff res res_bcs cap cap_bcs temp -40}
         ff_125  {mos mos_ff res res_bcs cap cap_bcs temp 125}
         sf      {mos mos_sf res res_typ cap cap_typ temp 27}
+        sf_m40  {mos mos_sf res res_typ cap cap_typ temp -40}
+        sf_125  {mos mos_sf res res_typ cap cap_typ temp 125}
         fs      {mos mos_fs res res_typ cap cap_typ temp 27}
+        fs_m40  {mos mos_fs res res_typ cap cap_typ temp -40}
+        fs_125  {mos mos_fs res res_typ cap cap_typ temp 125}
     }
     # Bench conditions: name value unit meaning. Each is written into every
     # run folder's setup.spice as .param and .csparam (ngspice control blocks
@@ -52,7 +58,8 @@ namespace eval kosta::conditions {
         zout_f3       10e6   Hz    "closed-loop output impedance, third frequency"
         noise_fstart  10e3   Hz    "noise integrated from (KOSTA requirements, Release 2: 10 kHz to 500 MHz)"
         noise_fstop   500e6  Hz    "noise integrated to"
-        swing_gain    1000   V/V   "output swing: the levels where the unloaded gain |dVout/dVin| falls to this (KOSTA requirements, Release 2: the gain-of-1000 points)"
+        load_return   1.65   V     "a load resistor returns to this level, mid-supply (the Nested-Miller op-amp design report returns its 5 kOhm to half its supply, section on DC levels with the load connected)"
+        swing_gain    1000   V/V   "output swing: the levels where the gain |dVout/dVin|, with the variant's load, falls to this (KOSTA requirements, Release 2: the gain-of-1000 points)"
     }
     # Numerics of the benches: name, bench, chosen, fine, refine, unit,
     # meaning. Every bench runs at "chosen" (written into each run folder's
@@ -75,12 +82,12 @@ namespace eval kosta::conditions {
         ac_points           ac_open_loop 100      400      more    1/decade "open-loop AC sweep, 1 Hz to 10 GHz: points a decade"
         loop_points         loop_gain    50       200      more    1/decade "loop-gain AC sweeps (four), 1 kHz to 100 GHz: points a decade"
         tran_maxstep        settling     50e-12   12.5e-12 smaller s        "settling: maximum time step of the transient"
-        settling_klu        settling     1        0        solver  1        "settling: 1 = KLU, 0 = ngspice's default solver (Sparse 1.3)"
+        settling_klu        settling     0        0        solver  1        "settling: 1 = KLU, 0 = ngspice's default solver (Sparse 1.3); KLU agreed with the default solver at every view-corner of the study at commit 6e960d5, then failed its first time step ('timestep too small') on line_drive_5p's resized schematic at fs, where the default solver ran: not chosen"
         cmrr_points         ac_cmrr      10       40       more    1/decade "CMRR AC sweeps, 1 Hz to 1 kHz (the mismatch runs' too): points a decade"
         psrr_points         ac_psrr      20       80       more    1/decade "PSRR+ AC sweeps, 1 Hz to 1 MHz: points a decade"
         zout_points         zout         20       80       more    1/decade "output impedance AC sweep, 100 Hz to 1 GHz: points a decade"
         noise_points        noise        5001     20001    more    1        "noise: points of the linear sweep from noise_fstart to noise_fstop"
-        swing_reltol        swing        4e-8     1e-8     smaller 1        "swing: the deck's relative tolerance (the derivative needs finer DC solutions; at 2.5e-9 the extracted views' sweeps failed gmin stepping at 5 of 11 corners of sc_buffer_1p)"
+        swing_reltol        swing        4e-7     1e-7     smaller 1        "swing: the deck's relative tolerance (the derivative needs finer DC solutions than reltol; at 2.5e-9 the unloaded sweeps of the extracted views failed gmin stepping at 5 of 11 corners of sc_buffer_1p, and with line_drive_5p's load to mid-supply 4e-8 and 1e-8 failed it at pex/ss_m40, where 1e-7 and 4e-7 did not)"
         swing_range         swing        50e-3    50e-3    none    V        "swing: the coarse sweep spans vd = -swing_range .. +swing_range (a search range)"
         swing_coarse_points swing        201      801      more    1        "swing: points of the coarse sweep (where out passes 3 % and 97 % of the supply)"
         swing_mid_points    swing        201      801      more    1        "swing: points of the medium sweep between those (where the gain passes swing_gain)"

@@ -32,10 +32,10 @@ namespace eval kosta::parameters {
     variable table {
         use            text           required  -    -            "what the variant is for, in one line"
         load_c         number         required  F    {0.5e-12 10e-12} "load capacitance from out to vss, placed by every loaded bench; the range is the span the family sweep (make family) runs the generator over"
-        load_r         number_or_none none      Ohm  {1e3 1e9}    "load resistance from out to vss (none: no resistor); at 1 kOhm the 0.6 V rest level of out already draws 600 uA"
+        load_r         number_or_none none      Ohm  {1e3 1e9}    "load resistance from out to the load return, mid-supply (load_return of spec/conditions.tcl; none: no resistor); at 1 kOhm and the 0.6 V rest level of out, 1.05 mA flows from it into out"
         cc             number         required  F    cmim_range   "Miller capacitor, drawn as one square cap_cmim"
         l_min          number         kit       um   model_length "L: the shortest gate length the sizing flow may give any transistor; every length rule picks from the gm/ID tables' lengths at or above it"
-        current_budget number         700e-6    A    {100e-6 1.5e-3} "supply current the sizing may spend, the 10 uA reference and the load resistor's current at the 0.6 V rest level included; the default leaves 50 uA under the specification's 750 uA supply row"
+        current_budget number         700e-6    A    {100e-6 1.5e-3} "supply current the sizing may spend, the 10 uA reference included (a load resistor's current is the return source's, not vdd's); the default leaves 50 uA under the specification's 750 uA supply row"
         pins           pins           {}        -    -            "device sizes pinned by hand, kept whatever the flow computes"
     }
     # A variant without a specification table of its own (no

@@ -27,7 +27,17 @@
 # on the real schematic moves its figure by under 1 %; each deck reads its
 # numerics (spec/conditions.tcl): a numeric changed in setup.spice changes the
 # sweep's points, the transient's largest step, the solver, or the swing
-# bench's search.
+# bench's search; and each deck is held to its conditions: a condition
+# changed in setup.spice moves the figure to the closed form at the changed
+# value (loop_gain: cnet, rres; zout: rnet, cnet, zout_f1..3; noise:
+# noise_fstart, noise_fstop; ac_open_loop: low_freq; ac_psrr: psrr_freq;
+# swing: swing_gain; settling: settle_band, step_low, step_high, step_start,
+# settle_window, step_edge, trust_band). Not held that way: the settling and
+# noise decks' cnet and rnet (on the ideal op-amp without output resistance
+# their figures do not depend on them; the decks read the same two
+# parameters as loop_gain and zout), and low_freq in ac_cmrr, ac_psrr and
+# mismatch (the first point of their sweeps, where the ideal op-amp's ratios
+# are flat).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval bench_test {
@@ -58,6 +68,13 @@ proc bench_test::ideal_run {name params} {
     set netlist [kosta::write_file [file join $dir ideal_opamp.spice] [join $lines \n]]
     kosta::sim::prepare_run $dir sc_buffer_1p [kosta::load_variant sc_buffer_1p] tt $netlist
     return $dir
+}
+
+# The conditions with the given ones replaced (a dict name -> value).
+proc bench_test::conditions_with {changes} {
+    set values [dict create]
+    foreach {name value unit meaning} $kosta::conditions::bench { dict set values $name $value }
+    return [dict merge $values $changes]
 }
 
 # Runs one bench of benches/ in the folder; returns its figures.
@@ -228,17 +245,18 @@ test bench-open-loop-sense-1 {a0 doubled: dc_gain and ugf rise by about 2, each 
 # (equal network halves to inp's AC ground), the variant's load, and the
 # network, two halves of rnet || cnet in series:
 # Zout = 1 / ((1 + A/2) / Ro + 1/RL + j w CL + 1/(2 rnet) + j w cnet/2) (acm 0).
-proc bench_test::zout_expected {params f} {
+proc bench_test::zout_expected {params f {conditions ""}} {
     variable defaults
     variable pi
+    if {$conditions eq ""} { set conditions [conditions_with {}] }
     set params [dict merge $defaults $params]
     set variant [kosta::load_variant sc_buffer_1p]
     set w [expr {2 * $pi * $f}]
     set ro [expr {[dict get $params rout] + 1e-6}]
-    set rnet [dict get $kosta::conditions::bench rnet]
-    set cnet [dict get $kosta::conditions::bench cnet]
+    set rnet [dict get $conditions rnet]
+    set cnet [dict get $conditions cnet]
     lassign [gain_at $params $f] mag phase
-    set re [expr {(1 + $mag * cos($phase) / 2) / $ro + 1 / (2 * $rnet)}]
+    set re [expr {(1 + $mag * cos($phase) / 2) / $ro + 1.0 / (2 * $rnet)}]
     set im [expr {($mag * sin($phase) / 2) / $ro + $w * [dict get $variant load_c] + $w * $cnet / 2}]
     if {[dict get $variant load_r] ne "none"} { set re [expr {$re + 1.0 / [dict get $variant load_r]}] }
     return [expr {1 / sqrt($re * $re + $im * $im)}]
@@ -406,12 +424,13 @@ test bench-offset-sys-log-intact-1 {the same log undamaged gives the figure} -bo
 # Closed form: rn's density 4 k T rn at the op-amp input, times the noise gain
 # of the gain of -1, |A/(1 + A/2)|, integrated over the bench's band
 # (trapezoid on 20000 log-spaced points).
-proc bench_test::noise_expected {params} {
+proc bench_test::noise_expected {params {conditions ""}} {
+    if {$conditions eq ""} { set conditions [conditions_with {}] }
     set k 1.380649e-23
     set t 300.15
     set density [expr {4 * $k * $t * [dict get $params rn]}]
-    set f1 [dict get $kosta::conditions::bench noise_fstart]
-    set f2 [dict get $kosta::conditions::bench noise_fstop]
+    set f1 [dict get $conditions noise_fstart]
+    set f2 [dict get $conditions noise_fstop]
     set n 20000
     set sum 0.0
     set prev_f $f1
@@ -443,11 +462,12 @@ test bench-noise-1 {noise.spice on the ideal op-amp: rn's noise through the gain
 
 # Closed form for the tanh clamp: |dout/dvd| = a0 sech^2(z) = swing_gain at
 # z = +-acosh(sqrt(a0 / swing_gain)).
-proc bench_test::swing_expected {params} {
+proc bench_test::swing_expected {params {gain ""}} {
+    if {$gain eq ""} { set gain [dict get $kosta::conditions::bench swing_gain] }
     set a0 [dict get $params a0]
     set mid [expr {([dict get $params vmin] + [dict get $params vmax]) / 2.0}]
     set half [expr {([dict get $params vmax] - [dict get $params vmin]) / 2.0}]
-    set x [expr {sqrt($a0 / double([dict get $kosta::conditions::bench swing_gain]))}]
+    set x [expr {sqrt($a0 / double($gain))}]
     set z [expr {log($x + sqrt($x * $x - 1))}]
     set low [expr {$mid - $half * tanh($z)}]
     set high [expr {$mid + $half * tanh($z)}]
@@ -605,6 +625,187 @@ foreach {numeric value ratio} {
         if {$ratio eq "-"} { expr {abs($got - 1) > 0.01} } else { expr {abs($got / $ratio - 1) < 0.01} }
     } -result 1
 }
+
+# --- each deck held to its conditions (spec/conditions.tcl, bench) ------------------
+#
+# A condition changed in a run folder's setup.spice (its .param and .csparam
+# lines) must move the deck's figure to the closed form at the changed value,
+# so a deck that typed a condition instead of reading it fails here: the
+# noise band's ends (white noise over the band), the settling band (a
+# single-pole loop settles in tau ln(1/band); two bands differ by tau ln of
+# their ratio), the step levels (the output step), the timing of the steps
+# (start, window: the figures do not move; edge: a slower edge settles
+# later), the trust band (0: every final value is refused), low_freq (the
+# gain on the first pole's shoulder), the PSRR+ frequency, the output
+# impedance's three frequencies, the swing gain, and the networks: cnet
+# (capacitive) and rres (resistive) load an output with resistance rout, so
+# the loop gain's crossover and phase margin follow them, and rnet and cnet
+# enter the closed-loop output impedance.
+
+# Runs bench on the ideal op-amp with condition set to value in setup.spice.
+proc bench_test::run_with {name params bench condition value} {
+    set dir [ideal_run $name $params]
+    set_numeric $dir $condition $value
+    return [run $dir $bench]
+}
+
+# Complex arithmetic on {re im} pairs, for the loaded loop gain below.
+proc bench_test::c_mul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}] }
+proc bench_test::c_div {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
+proc bench_test::c_add {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar+$br}] [expr {$ai+$bi}] }
+proc bench_test::c_inv {a} { c_div {1.0 0.0} $a }
+
+# The loop gain of the gain of -1 on the ideal op-amp with output
+# resistance rout: T = (A/2) Zl / (Zl + rout), Zl the load CL in parallel
+# with the network's two halves in series (each half: rnet || cnet, or rres
+# for the resistive network). Returns {|T| phase_degrees} at f.
+proc bench_test::loaded_loop {params f network conditions} {
+    variable defaults
+    variable pi
+    set params [dict merge $defaults $params]
+    set w [expr {2 * $pi * $f}]
+    set cl [dict get [kosta::load_variant sc_buffer_1p] load_c]
+    if {$network eq "cap"} {
+        set y_half [list [expr {1.0 / [dict get $conditions rnet]}] [expr {$w * [dict get $conditions cnet]}]]
+    } else {
+        set y_half [list [expr {1.0 / [dict get $conditions rres]}] 0.0]
+    }
+    set z_net [c_mul {2.0 0.0} [c_inv $y_half]]
+    set zl [c_inv [c_add [list 0.0 [expr {$w * $cl}]] [c_inv $z_net]]]
+    set divider [c_div $zl [c_add $zl [list [expr {[dict get $params rout] + 1e-6}] 0.0]]]
+    lassign [gain_at $params $f] mag phase
+    lassign $divider dr di
+    set t_mag [expr {$mag / 2.0 * hypot($dr, $di)}]
+    set t_phase [expr {($phase + atan2($di, $dr)) * 180 / $pi}]
+    return [list $t_mag $t_phase]
+}
+
+# {phase_margin crossover} of the loaded loop (|T| falls through 1 once).
+proc bench_test::loaded_margin {params network conditions} {
+    set lo 1e3
+    set hi 1e11
+    for {set i 0} {$i < 200} {incr i} {
+        set mid [expr {sqrt($lo * $hi)}]
+        if {[lindex [loaded_loop $params $mid $network $conditions] 0] > 1} { set lo $mid } else { set hi $mid }
+    }
+    set fc [expr {sqrt($lo * $hi)}]
+    return [list [expr {180 + [lindex [loaded_loop $params $fc $network $conditions] 1]}] $fc]
+}
+
+set loaded_params {a0 1e4 p1 10e3 p2 10e9 p3 20e9 rout 1e3}
+foreach {tag condition value network figure_pm figure_fc} {
+    cnet  cnet 4e-12 cap phase_margin     loop_crossover
+    rres  rres 1e3   res phase_margin_res loop_crossover_res
+} {
+    test bench-condition-$tag-1 "loop_gain.spice reads $condition: at $value the phase margin and crossover of the loaded loop follow the closed form (and differ from those at the condition's own value)" -body {
+        set figures [bench_test::run_with condition-$tag $loaded_params loop_gain $condition $value]
+        lassign [bench_test::loaded_margin $loaded_params $network [bench_test::conditions_with [list $condition $value]]] pm fc
+        lassign [bench_test::loaded_margin $loaded_params $network [bench_test::conditions_with {}]] pm0 fc0
+        list [expr {abs([dict get $figures $figure_pm] - $pm) <= 0.3}] [bench_test::close [dict get $figures $figure_fc] $fc 0.01] \
+             [expr {abs($pm - $pm0) > 3}]
+    } -result {1 1 1}
+}
+
+# The closed-loop output impedance with rnet and cnet changed (rout 100 ohm,
+# at zout_f3, 10 MHz: the network's admittance is a few % of the output's).
+foreach {tag condition value} {rnet rnet 50.0 cnet-zout cnet 1e-9} {
+    test bench-condition-$tag-1 "zout.spice reads $condition: at $value zout_10meg follows the closed form (and differs from that at the condition's own value)" -body {
+        set params {a0 1e4 p1 10e3 p2 1e9 p3 10e9 acm 0 rout 100}
+        set figures [bench_test::run_with condition-$tag $params zout $condition $value]
+        set f [dict get $kosta::conditions::bench zout_f3]
+        set want [bench_test::zout_expected $params $f [bench_test::conditions_with [list $condition $value]]]
+        set base [bench_test::zout_expected $params $f [bench_test::conditions_with {}]]
+        list [bench_test::close [dict get $figures zout_10meg] $want 0.01] [expr {abs($want / $base - 1) > 0.03}]
+    } -result {1 1}
+}
+
+# Each of the three frequencies moved (to 3 kHz, 3 MHz, 30 MHz): each figure
+# follows to the closed form at its new frequency.
+foreach {name condition value} {zout_1k zout_f1 3e3 zout_1meg zout_f2 3e6 zout_10meg zout_f3 30e6} {
+    test bench-condition-$condition-1 "zout.spice reads $condition: at $value $name follows the closed form there" -body {
+        set params {a0 1e4 p1 10e3 p2 1e9 p3 10e9 acm 0 rout 100}
+        set figures [bench_test::run_with condition-$condition $params zout $condition $value]
+        bench_test::close [dict get $figures $name] [bench_test::zout_expected $params $value] 0.01
+    } -result 1
+}
+
+foreach {condition value} {noise_fstart 100e6 noise_fstop 50e6} {
+    test bench-condition-$condition-1 "noise.spice reads $condition: at $value the figure is rn's noise over the changed band, within 1 %" -body {
+        set params {a0 1e4 p1 10e3 p2 1e9 p3 10e9 rn 1e6}
+        set figures [bench_test::run_with condition-$condition $params noise $condition $value]
+        set want [bench_test::noise_expected $params [bench_test::conditions_with [list $condition $value]]]
+        set base [bench_test::noise_expected $params [bench_test::conditions_with {}]]
+        list [bench_test::close [dict get $figures noise_rms] $want 0.01] [expr {abs($want / $base - 1) > 0.1}]
+    } -result {1 1}
+}
+
+test bench-condition-low-freq-1 {ac_open_loop.spice reads low_freq: at 10 Hz, on the first pole (10 Hz), dc_gain is a0/sqrt(2) within 0.1 %} -body {
+    set params {a0 1e4 p1 10 p2 1e6 p3 10e9 acm 0}
+    set figures [bench_test::run_with condition-low-freq $params ac_open_loop low_freq 10]
+    lassign [bench_test::gain_at $params 10] want
+    bench_test::close [dict get $figures dc_gain] $want 0.001
+} -result 1
+
+test bench-condition-psrr-freq-1 {ac_psrr.spice reads psrr_freq: at 500 kHz psrr_50k is |A(500 kHz)|/avdd within 0.05 dB} -body {
+    set params {a0 1e4 p1 10e3 avdd 0.1}
+    set figures [bench_test::run_with condition-psrr-freq $params ac_psrr psrr_freq 500e3]
+    lassign [bench_test::gain_at $params 500e3] a
+    expr {abs([dict get $figures psrr_50k] - 20 * log10($a / 0.1)) <= 0.05}
+} -result 1
+
+test bench-condition-swing-gain-1 {swing.spice reads swing_gain: at 100 each level is the tanh clamp's at gain 100, within 2 mV} -body {
+    set params [dict get $bench_test::numerics_params swing]
+    set figures [bench_test::run_with condition-swing-gain $params swing swing_gain 100]
+    lassign [bench_test::swing_expected $params 100] low high
+    list [expr {abs([dict get $figures swing_low] - $low) <= 2e-3}] [expr {abs([dict get $figures swing_high] - $high) <= 2e-3}]
+} -result {1 1}
+
+# Settling on a single-pole loop (p2, p3 far): the tail is exp(-t/tau), so two
+# bands give settling times tau ln(band1/band2) apart, tau = 1/(2 pi f_c),
+# f_c the loop's crossover (a0 p1 / 2 for the gain of -1).
+set settle_params {a0 1e4 p1 10e3 p2 100e9 p3 200e9}
+set settle_base [bench_test::run [bench_test::ideal_run settle-base $settle_params] settling]
+test bench-condition-settle-band-1 {settling.spice reads settle_band: at 1e-2 each edge settles tau ln(10) sooner than at 1e-3, within 3 %} -body {
+    set figures [bench_test::run_with condition-settle-band $settle_params settling settle_band 1e-2]
+    set tau [expr {1.0 / (2 * $bench_test::pi * 1e4 * 10e3 / 2)}]
+    set want [expr {$tau * log(10)}]
+    list [bench_test::close [expr {[dict get $settle_base settling_rise] - [dict get $figures settling_rise]}] $want 0.03] \
+         [bench_test::close [expr {[dict get $settle_base settling_fall] - [dict get $figures settling_fall]}] $want 0.03]
+} -result {1 1}
+
+test bench-condition-step-high-1 {settling.spice reads step_high: at 0.8 V each output step is -(0.8 - step_low) on the rising edge and its opposite on the falling, within 1 %} -body {
+    set figures [bench_test::run_with condition-step-high $settle_params settling step_high 0.8]
+    set step [expr {0.8 - [dict get $kosta::conditions::bench step_low]}]
+    list [bench_test::close [dict get $figures output_step_rise] [expr {-$step}] 0.01] [bench_test::close [dict get $figures output_step_fall] $step 0.01]
+} -result {1 1}
+
+test bench-condition-step-low-1 {settling.spice reads step_low: at 0.3 V each output step is (step_high - 0.3), signed, within 1 %} -body {
+    set figures [bench_test::run_with condition-step-low $settle_params settling step_low 0.3]
+    set step [expr {[dict get $kosta::conditions::bench step_high] - 0.3}]
+    list [bench_test::close [dict get $figures output_step_rise] [expr {-$step}] 0.01] [bench_test::close [dict get $figures output_step_fall] $step 0.01]
+} -result {1 1}
+
+foreach {condition value} {step_start 60e-9 settle_window 120e-9} {
+    test bench-condition-$condition-1 "settling.spice reads $condition: at $value both edges settle as at the condition's own value, within 1 % (every time in the deck follows it)" -body {
+        set figures [bench_test::run_with condition-$condition $settle_params settling $condition $value]
+        list [bench_test::close [dict get $figures settling_rise] [dict get $settle_base settling_rise] 0.01] \
+             [bench_test::close [dict get $figures settling_fall] [dict get $settle_base settling_fall] 0.01]
+    } -result {1 1}
+}
+
+test bench-condition-step-edge-1 {settling.spice reads step_edge: a 5 ns edge settles at least 2 ns later than a 0.1 ns one, on both edges} -body {
+    set figures [bench_test::run_with condition-step-edge $settle_params settling step_edge 5e-9]
+    list [expr {[dict get $figures settling_rise] > [dict get $settle_base settling_rise] + 2e-9}] \
+         [expr {[dict get $figures settling_fall] > [dict get $settle_base settling_fall] + 2e-9}]
+} -result {1 1}
+
+test bench-condition-trust-band-1 {settling.spice reads trust_band: at 0 no final value is trusted and the bench fails} -body {
+    bench_test::run_with condition-trust-band $settle_params settling trust_band 0
+} -returnCodes error -match glob -result {*final value not trusted*}
 
 # --- the real schematic: maximum step halved ----------------------------------------------
 

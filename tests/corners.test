@@ -358,13 +358,17 @@ proc corner::set_diffs {text corners supply} {
             }
         }
     }
-    foreach mos $sections {
+    # Every section of the set, the required ones and the skewed ones, at
+    # every temperature of the project's set: the set never narrows.
+    set in_set {}
+    dict for {name c} $corners { lappend in_set [dict get $c mos] }
+    foreach mos [lsort -unique [concat $sections $in_set]] {
         set temps {}
         dict for {name c} $corners {
             if {[dict get $c mos] eq $mos} { lappend temps [dict get $c temp] }
         }
         set temps [lsort -real -unique $temps]
-        if {$nominal_temp ni $temps} {
+        if {$mos in $sections && $nominal_temp ni $temps} {
             lappend diffs "the requirements' section $mos: no corner at $nominal_temp C"
         }
         if {$temps ne [lsort -real $temperatures]} {
@@ -378,7 +382,7 @@ test corners-requirements-read-1 {the requirements ask for the typical, slow and
     corner::required_sections [corner::real_text]
 } -result {hv {mos_tt mos_ss mos_ff}}
 
-test corners-requirements-1 {the corner set of spec/conditions.tcl answers the requirements: mos_tt, mos_ss, mos_ff at 27 C and 3.3 V, each paired with RES and CAP of its kind, each at -40, 27 and 125 C} -body {
+test corners-requirements-1 {the corner set of spec/conditions.tcl answers the requirements: mos_tt, mos_ss, mos_ff at 27 C and 3.3 V, each section of the set (mos_sf and mos_fs too) paired with RES and CAP of its kind, each at -40, 27 and 125 C} -body {
     corner::set_diffs [corner::real_text] $kosta::conditions::corners $kosta::conditions::supply
 } -result {}
 
@@ -415,6 +419,14 @@ test corners-requirements-edit-pairing-3 {sf paired with the worst-case sections
     dict set c sf cap cap_wcs
     corner::set_diffs [corner::real_text] $c 3.3
 } -result {{corner sf: mos_sf goes with res_typ, not res_wcs} {corner sf: mos_sf goes with cap_typ, not cap_wcs}}
+
+foreach {name mos} {sf_125 mos_sf fs_m40 mos_fs} {
+    test corners-requirements-edit-skewed-$name "the skewed corner $name removed (one temperature of $mos missing) is reported" -body {
+        set c $kosta::conditions::corners
+        dict unset c $name
+        llength [lsearch -all -glob [corner::set_diffs [corner::real_text] $c 3.3] "$mos: temperatures *"]
+    } -result 1
+}
 
 test corners-requirements-edit-temp-1 {ff_m40 removed (one temperature missing) is reported} -body {
     set c $kosta::conditions::corners

@@ -455,12 +455,13 @@ def noise_rms(run, params):
 def swing(run, params):
     path, t = read_raw(run, "indep_swing.txt", "swing_servo.spice")
     level = vector(path, t, "out_dc")
+    side_of = vector(path, t, "side_of")
     gain = np.hypot(vector(path, t, "gain_re"), vector(path, t, "gain_im"))
     vsup = param(params, "vsup")
     target = param(params, "swing_gain")
     out = {}
-    for side in ("low", "high"):
-        pick = level < vsup / 2 if side == "low" else level > vsup / 2
+    for side, tag in (("low", 0), ("high", 1)):
+        pick = side_of == tag
         x, g = level[pick], gain[pick]
         order = np.argsort(x)
         x, g = x[order], g[order]

@@ -332,7 +332,7 @@ proc lf_test::gate {name variant edit {before {}} {delete {}}} {
         kosta::write_file $netlist "* stand-in netlist\n"
         set dir [file join $build $variant sim $view tt]
         file mkdir $dir
-        set text "# netlist [file normalize $netlist] crc [kosta::sim::file_crc $netlist]\n"
+        set text [kosta::sim::provenance_text $netlist [kosta::sim::view_benches $view]]
         dict for {figure value} $::good { append text "$figure $value\n" }
         kosta::write_file [file join $dir figures.tcl] $text
     }

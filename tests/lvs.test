@@ -1,6 +1,7 @@
 # LVS gate: the real layout passes; a metal short and an open planted in the
 # layout script, a W or L just past netgen's tolerance (each side), two ports
-# swapped in the subcircuit line, a missing layout netlist and an empty,
+# swapped in the subcircuit line, a unit count one fewer or one more than
+# drawn on a bias mirror device (M8), the pair (M1) and the load (M3), a missing layout netlist and an empty,
 # truncated or garbled netgen report each fail. Each failing case checks that
 # its own term of the verdict is the one that failed. The real layout and its
 # damages run on every design (kosta_test::designs); the report-parsing cases
@@ -96,10 +97,10 @@ proc lvs_test::compare_with_line {name design from to} {
     return [kosta::lvs::compare [real_layout_netlist $design] $schematic $design $dir]
 }
 
-test lvs-setup-1 {the kit's netgen setup still compares MOS w and l at 1 %} -body {
+test lvs-setup-1 {the kit's netgen setup still compares MOS w and l at 1 %, the unit-count check's tolerance} -body {
     set text [kosta::read_file [kosta::lvs::netgen_setup]]
-    string first {tolerance {w 0.01} {l 0.01}} $text
-} -match regexp -result {^[0-9]+$}
+    list [regexp {^[0-9]+$} [string first {tolerance {w 0.01} {l 0.01}} $text]] [expr {$kosta::lvs::size_tolerance == $lvs_test::tolerance}]
+} -result {1 1}
 
 foreach design [kosta_test::designs] {
     test lvs-real-1-$design "the real layout of $design passes LVS" -body {
@@ -130,13 +131,54 @@ foreach design [kosta_test::designs] {
                 list [dict get $verdict pass] [dict get $verdict reasons]
             } -result {1 {}}
 
-            test lvs-$key-$side-past-1-$design "$design: $device $key just past netgen's tolerance ($side) fails on property errors only" -body {
+            # netgen's property errors, and the unit-size term of the unit
+            # count, which holds each finger to the same tolerance.
+            test lvs-$key-$side-past-1-$design "$design: $device $key just past netgen's tolerance ($side) fails on property errors and its fingers' unit size, nothing else" -body {
                 set value [dict get [lvs_test::edges [lvs_test::size_of $design $device $key] $step] ${side}_past]
                 set verdict [lvs_test::compare_with_size lvs_${key}_${side}_past_$design $design $device $key $value]
-                list [dict get $verdict pass] [dict get $verdict final] [dict get $verdict reasons]
-            } -result {0 {Circuits match uniquely.} {{netgen: property errors}}}
+                set reasons [dict get $verdict reasons]
+                list [dict get $verdict pass] [dict get $verdict final] \
+                    [lsearch -all -inline -not -glob $reasons "unit count: *not of the unit size*"] \
+                    [llength [lsearch -all -glob $reasons "unit count: $device: *not of the unit size*"]]
+            } -result {0 {Circuits match uniquely.} {{netgen: property errors}} 1}
         }
     }
+
+    # netgen sums the fingers' W and does not compare ng: the bias mirror's
+    # M8 with one unit fewer or more in the netlist (the same total W)
+    # passes netgen, and the unit-count check fails it alone, naming it. For
+    # the pair (M1) and the load (M3) the netlist's dummies take the unit
+    # size, so netgen sees their W change too; the unit count names the
+    # device there as well.
+    foreach device {M8 M1 M3} {
+        set drawn [lvs_test::size_of $design $device nf]
+        foreach {side ng} [list fewer [expr {$drawn - 1}] more [expr {$drawn + 1}]] {
+            set want "unit count: $device: $drawn finger(s) drawn, netlist ng=$ng"
+            if {$device eq "M8"} {
+                test lvs-units-$device-$side-1-$design "$design: $device with ng=$ng in the netlist against $drawn drawn units fails on the unit count only" -body {
+                    set verdict [lvs_test::compare_with_size lvs_units_${device}_${side}_$design $design $device nf $ng]
+                    list [dict get $verdict pass] [dict get $verdict final] [dict get $verdict reasons]
+                } -result [list 0 {Circuits match uniquely.} [list $want]]
+            } else {
+                test lvs-units-$device-$side-1-$design "$design: $device with ng=$ng in the netlist against $drawn drawn units fails, the unit count naming $device" -body {
+                    set verdict [lvs_test::compare_with_size lvs_units_${device}_${side}_$design $design $device nf $ng]
+                    list [dict get $verdict pass] [expr {$want in [dict get $verdict reasons]}]
+                } -result {0 1}
+            }
+        }
+    }
+
+    test lvs-units-real-1-$design "$design: every device's drawn fingers equal its ng, each of its unit size, printed per device" -body {
+        lassign [lvs_test::real_run $design] copy code output
+        set missing {}
+        dict for {device size} [dict get [kosta::load_variant $design] devices] {
+            if {![string match sg13_hv_* [kosta::topology::model_of $device]]} continue
+            if {![regexp "lvs: $design: units: $device: drawn [dict get $size nf] finger\\(s\\), netlist ng=[dict get $size nf], unit" $output]} {
+                lappend missing $device
+            }
+        }
+        set missing
+    } -result {}
 
     test lvs-pin-swap-1-$design "$design: inp and inn swapped in the schematic's .subckt line alone fail on pin order" -body {
         set verdict [lvs_test::compare_with_line lvs_pin_swap_$design $design "^(\\.subckt $design) inp inn " {\1 inn inp }]
@@ -155,6 +197,59 @@ foreach design [kosta_test::designs] {
         list [dict get $verdict pass] [dict get $verdict match]
     } -result {0 0}
 }
+
+# The unit-count readers on small netlists written here.
+proc lvs_test::small_layout {dir lines} {
+    return [kosta::write_file [file join $dir lay.spice] [join [concat {
+        {* small layout netlist of tests/lvs.test}
+        {.subckt unit_cell D S G B}
+        {X0 D G S B sg13_hv_pmos w=4.4u l=1.5u}
+        {.ends}
+        {.subckt wide_cell D S G B}
+        {X0 D G S B sg13_hv_pmos w=8.8u l=1.5u}
+        {.ends}
+        {.subckt top out vdd ibias}
+    } $lines {{.ends}}] \n]\n]
+}
+
+proc lvs_test::small_schematic {dir ng w} {
+    return [kosta::write_file [file join $dir sch.spice] ".subckt top out vdd ibias\nXM8 out ibias vdd vdd sg13_hv_pmos w=${w}u l=1.5u ng=$ng\n.ends\n"]
+}
+
+proc lvs_test::small_counts {name lines ng w} {
+    set dir [kosta_test::scratch $name]
+    return [lindex [kosta::lvs::unit_counts [kosta::lvs::drawn_fingers [small_layout $dir $lines] top] \
+        [kosta::lvs::schematic_devices [small_schematic $dir $ng $w] top]] 1]
+}
+
+foreach {tag lines ng w want} {
+    three-units   {{X1 out vdd ibias vdd unit_cell} {X2 vdd out ibias vdd unit_cell} {X3 out vdd ibias vdd unit_cell}} 3 13.2 {}
+    one-wide      {{X1 out vdd ibias vdd unit_cell} {X2 out vdd ibias vdd wide_cell}} 3 13.2 {{M8: 2 finger(s) drawn, netlist ng=3}}
+    wide-same-count {{X1 out vdd ibias vdd unit_cell} {X2 out vdd ibias vdd wide_cell} {X3 out vdd ibias vdd unit_cell}} 3 13.2 {{M8: 1 of its 3 finger(s) not of the unit size 4.4 x 1.5 um}}
+    unit-inside   {{X1 out vdd ibias vdd unit_cell} {X2 out vdd ibias vdd unit_cell}} 2 8.887 {}
+    unit-past     {{X1 out vdd ibias vdd unit_cell} {X2 out vdd ibias vdd unit_cell}} 2 8.889 {{M8: 2 of its 2 finger(s) not of the unit size 4.444 x 1.5 um}}
+    stray-finger  {{X1 out vdd ibias vdd unit_cell} {X2 out vdd vdd vdd unit_cell}} 1 4.4 {{a drawn sg13_hv_pmos finger (d out, g vdd, s vdd, b vdd) belongs to no netlist device}}
+} {
+    test lvs-units-small-$tag "the unit-count check on a small layout: $tag" -body {
+        lvs_test::small_counts lvs-units-$tag $lines $ng $w
+    } -result $want
+}
+
+foreach {tag text pattern} {
+    ng-zero   ".subckt top out vdd ibias\nXM8 out ibias vdd vdd sg13_hv_pmos w=4.4u l=1.5u ng=0\n.ends\n"  {*ng=0, not a whole number of units*}
+    no-mos    ".subckt top out vdd ibias\nR1 out vdd 1k\n.ends\n"                                         {*no MOS device in .subckt top*}
+} {
+    test lvs-units-schematic-$tag "a schematic netlist with $tag is an error for the unit-count check" -body {
+        set path [kosta::write_file [file join [kosta_test::scratch lvs-units-$tag] sch.spice] $text]
+        list [catch {kosta::lvs::schematic_devices $path top} message] [string match $pattern $message]
+    } -result {1 1}
+}
+
+test lvs-units-layout-garbled-1 {a layout netlist MOS line without its width is an error for the unit-count check} -body {
+    set dir [kosta_test::scratch lvs-units-garbled]
+    set path [kosta::write_file [file join $dir lay.spice] ".subckt top out vdd ibias\nX0 out ibias vdd vdd sg13_hv_pmos l=1.5u\n.ends\n"]
+    list [catch {kosta::lvs::drawn_fingers $path top} message] [string match {*is not 'X d g s b model w=.. l=..'*} $message]
+} -result {1 1}
 
 test lvs-missing-layout-netlist-1 {a missing layout netlist is an error, not a pass} -body {
     set dir [kosta_test::scratch lvs_missing_layout]

@@ -1,5 +1,5 @@
-# Matching check (issue 14; lib/match.tcl, layout/check_matching.py) on
-# synthetic layouts that tests/cases/matching_rows.py draws here, in a scratch
+# Matching check (lib/match.tcl, layout/check_matching.py) on synthetic
+# layouts that tests/cases/matching_rows.py draws here, in a scratch
 # folder (no GDS is committed): rows of single-finger transistors of the pair
 # (M1/M2, dummies on vdd) and the load (M3/M4, dummies on vss).
 #
@@ -16,9 +16,15 @@
 # that contradicts its terms, a group not asked for and an exit code that
 # disagrees with the lines. The gate reads build/<v>/layout/<v>.gds with the
 # finger counts of sizes/<v>.tcl and logs into build/<v>/match/.
+#
+# On the real layout of every design (Magic on a repository copy): the true
+# layout passes, and four planted patches of the layout code each fail on
+# their term in both groups: rows drawn A A B B (centroid_x), each row's left
+# dummy left out (dummies), the first B finger's source and drain swapped
+# (orientation), and the dummies' source and drain left untied with their
+# gate tied (dummies: a check that looked at a dummy's gate alone would pass
+# that layout).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-# lib/kosta.tcl does not source the new stage yet.
-if {[info procs ::kosta::match::check] eq ""} { source [file join $kosta_test_root lib match.tcl] }
 
 namespace eval match_test {
     variable dir [kosta_test::scratch match]
@@ -377,6 +383,7 @@ set match_test::layout_faults {
     match_aabb.patch           centroid_x
     match_dummy_removed.patch  dummies
     match_finger_flipped.patch orientation
+    match_dummy_untied.patch   dummies
 }
 
 # Layout and matching check of design on a copy with patch ("": none);

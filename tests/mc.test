@@ -309,7 +309,7 @@ proc mc_test::written_runs {name rows} {
     kosta::write_file $netlist "* stand-in netlist of tests/mc.test: only its CRC is read\n"
     set mc [file join $dir $variant mc]
     file mkdir [file join $mc worker1]
-    set lines [list "# written by tests/mc.test" "# netlist $netlist crc [kosta::sim::file_crc $netlist]"]
+    set lines [list "# written by tests/mc.test" {*}[split [string trimright [kosta::sim::provenance_text $netlist mismatch] \n] \n]]
     foreach {seed offset cmrr} $rows {
         lappend lines "$seed $offset $cmrr"
         kosta::write_file [file join $mc worker1 seed_$seed.log] \
@@ -637,6 +637,20 @@ test mc-summary-garbled {a garbled offset of seed 9 and a nan CMRR of seed 10 ea
     mc_test::edit_runs $two {^10 (\S+) \S+$} {10 \1 nan}
     list [mc_test::summary_of $one] [mc_test::summary_of $two]
 } -match regexp -result {^\{1 \{.*runs.txt line \d+: seed 9: offset is not a number: '[^']+O-03'\}\} \{1 \{.*runs.txt line \d+: seed 10: cmrr is not a number: 'nan'\}\}$}
+
+foreach {tag pattern replacement message} {
+    conditions      {^# conditions (\S+) crc \S+$} {# conditions \1 crc 00000000} {*made under spec/conditions.tcl of crc 00000000, not the current one*}
+    deck            {^# deck mismatch crc \S+$}    {# deck mismatch crc 00000000}  {*made by benches/mismatch.spice of crc 00000000, not the current one*}
+    conditions-line {^# conditions .*\n}           {}                              {*no provenance line of the conditions*}
+    deck-line       {^# deck mismatch .*\n}        {}                              {*no provenance line of the deck*}
+} {
+    test mc-summary-stale-$tag "runs.txt whose provenance shows $tag changed (or missing) since the runs fails the summary" -body {
+        set copy [mc_test::copy_listed mc-summary-stale-$tag]
+        mc_test::edit_runs $copy $pattern $replacement
+        lassign [mc_test::summary_of $copy] code message
+        list $code [string match $message_pattern $message]
+    } -result {1 1} -setup [list set message_pattern $message]
+}
 
 test mc-summary-changed {seed 20's offset changed to another number in runs.txt fails the summary: it is not its log's} -body {
     set copy [mc_test::copy_listed mc-summary-changed]

@@ -259,6 +259,6 @@ test numerics-setup-values-1 {setup.spice carries the chosen numerics, and the s
     }
     set kosta::sim::numerics_setting chosen
     set result
-} -result {1 1 50e-12 1 0 12.5e-12 1 0 50e-12}
+} -result {1 0 50e-12 1 0 12.5e-12 1 0 50e-12}
 
 cleanupTests

@@ -7,6 +7,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set table [kosta::spec::read_table [kosta::spec::table_path sc_buffer_1p]]
 
+namespace eval spec_test {}
 proc row_named {name} { kosta::spec::row_of $::table $name }
 
 # A value just past a row's limit on its failing side, and the limit itself.
@@ -83,7 +84,7 @@ proc write_figures {build view figures {netlist_text "* stand-in netlist\n"} {co
     kosta::write_file $netlist $netlist_text
     set dir [file join $build sc_buffer_1p sim $view $corner]
     file mkdir $dir
-    set text "# netlist [file normalize $netlist] crc [kosta::sim::file_crc $netlist]\n"
+    set text [kosta::sim::provenance_text $netlist [kosta::sim::view_benches $view]]
     dict for {name value} $figures { append text "$name $value\n" }
     kosta::write_file [file join $dir figures.tcl] $text
     kosta_test::write_layout_inputs $build sc_buffer_1p
@@ -221,6 +222,80 @@ foreach {order first second} {1 3.0 5.0 2 5.0 3.0} {
         kosta::spec::figure_range $item $measured
     } -result [expr {$order == 1 ? {3.0 pex/tt 5.0 pex/ff_125} : {3.0 pex/ff_125 5.0 pex/tt}}]
 }
+
+# Stretch rows are judged over both views and every corner as binding rows
+# are: a stretch figure whose worst lies in the extracted view only, at a
+# corner other than tt, is the row's worst, with its place, in both orders of
+# the two views' figures; read from judge_all and from the printed table.
+proc spec_test::stretch_two_views {name sch_value pex_value} {
+    set row [row_named $name]
+    set figure [dict get $row figure]
+    set scale [kosta::spec::scale_of [dict get $row unit]]
+    set measured [dict create]
+    foreach corner [kosta::spec::corner_set] {
+        dict set measured sch $corner $figure [expr {$sch_value * $scale}]
+        dict set measured pex $corner $figure [expr {$sch_value * $scale}]
+    }
+    dict set measured pex ss_125 $figure [expr {$pex_value * $scale}]
+    set judged [kosta::spec::judge_all [list $row] $measured]
+    set text [kosta_test::capture_stdout { kosta::spec::print_table sc_buffer_1p $judged }]
+    set line [lsearch -inline -regexp [split $text \n] "^$name\\s"]
+    if {![regexp {\s(\S+)\s+(\S+)\s+(\S+)\s+(met|MISSED)$} $line -> worst at margin verdict]} { error "unparsed table line '$line'" }
+    set judged [lindex $judged 0]
+    list [dict get $judged worst_at] [dict get $judged verdict] $at $verdict [expr {abs($worst - $pex_value) <= 1e-3 * abs($pex_value)}]
+}
+foreach {name better worse} {
+    psrr_dc       70    50
+    noise_rms     350   420
+    settling_fast 12    18
+    swing_low     0.25  0.35
+    swing_high    0.25  0.35
+} {
+    test spec-stretch-pex-only-$name-1 "$name: the worst only in the extracted view at ss_125 (worse than the schematic) is the row's worst and verdict, printed" -body {
+        spec_test::stretch_two_views $name $better $worse
+    } -result {pex/ss_125 MISSED pex/ss_125 MISSED 1}
+    test spec-stretch-pex-only-$name-2 "$name: the other order (the extracted view at ss_125 better than the schematic everywhere): the schematic's figure is the worst" -body {
+        lrange [spec_test::stretch_two_views $name $worse $better] 0 3
+    } -result {sch/tt MISSED sch/tt MISSED}
+}
+
+# figure_range (the datasheet's MIN and MAX) over the whole corner set in
+# both views: the least and the greatest planted at each view and corner in
+# turn, every other place between them, are found there.
+test spec-figure-range-every-place-1 {each view and corner of the set in turn holding the least, then the greatest, of a figure: figure_range finds it there} -body {
+    set item [dict create figure zout_1k unit Ohm text x]
+    set missed {}
+    foreach view {sch pex} {
+        foreach corner [kosta::spec::corner_set] {
+            foreach {end value} {least 1.0 greatest 9.0} {
+                set measured [dict create]
+                foreach v {sch pex} { foreach c [kosta::spec::corner_set] { dict set measured $v $c zout_1k 5.0 } }
+                dict set measured $view $corner zout_1k $value
+                lassign [kosta::spec::figure_range $item $measured] least least_at greatest greatest_at
+                set found [expr {$end eq "least" ? "$least $least_at" : "$greatest $greatest_at"}]
+                if {$found ne "$value $view/$corner"} { lappend missed "$end at $view/$corner: found $found" }
+            }
+        }
+    }
+    list [llength [kosta::spec::corner_set]] $missed
+} -result [list [dict size $kosta::conditions::corners] {}]
+
+test spec-judge-every-place-1 {each view and corner of the set in turn holding a binding row's worst: judge_all finds it there, past the limit} -body {
+    set row [row_named dc_gain]
+    set missed {}
+    foreach view {sch pex} {
+        foreach corner [kosta::spec::corner_set] {
+            set measured [dict create]
+            foreach v {sch pex} { foreach c [kosta::spec::corner_set] { dict set measured $v $c dc_gain 8000 } }
+            dict set measured $view $corner dc_gain 4999
+            set judged [lindex [kosta::spec::judge_all [list $row] $measured] 0]
+            if {[list [dict get $judged worst] [dict get $judged worst_at] [dict get $judged verdict]] ne [list 4999.0 $view/$corner MISSED]} {
+                lappend missed "$view/$corner: [dict get $judged worst] [dict get $judged worst_at] [dict get $judged verdict]"
+            }
+        }
+    }
+    set missed
+} -result {}
 
 # The printed datasheet line: its MIN and MAX columns and where each was
 # found, read from the text, with the two unequal figures at two corners in
@@ -447,6 +522,40 @@ test spec-gate-stale-gone-1 {figures whose netlist is gone (an earlier stage fai
     kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p [write_met $build $measured_rows {sch pex}] }
 } -result 1 -output {*check: FAIL: figures refused, pex/tt: its netlist * is gone*} -match glob
 
+# A figures file's provenance names the netlist, spec/conditions.tcl and each
+# bench deck with its CRC: a deck or the conditions edited after the run
+# (here: the CRC the file records differs from the file's now) refuse the
+# figures, and the gate fails naming what changed.
+proc spec_test::edit_provenance {build view pattern replacement} {
+    set path [file join $build sc_buffer_1p sim $view tt figures.tcl]
+    set text [kosta::read_file $path]
+    if {![regsub -line $pattern $text $replacement text]} { error "no line '$pattern' in $path" }
+    kosta::write_file $path $text
+}
+
+foreach {tag view pattern replacement message} {
+    deck-noise      sch {^# deck noise crc \S+$}       {# deck noise crc 00000000}       {*sch/tt: benches/noise.spice changed after the run*}
+    deck-settling   pex {^# deck settling crc \S+$}    {# deck settling crc 00000000}    {*pex/tt: benches/settling.spice changed after the run*}
+    deck-missing    sch {^# deck swing crc \S+\n}       {}                                {*sch/tt: the figures name no deck of bench swing*}
+    conditions      pex {^# conditions (\S+) crc \S+$} {# conditions \1 crc 00000000}   {*pex/tt: spec/conditions.tcl changed after the run*}
+} {
+    test spec-gate-stale-$tag "figures whose provenance shows $tag changed (or missing) since the run are refused and fail the gate" -body {
+        set build [kosta_test::scratch spec-stale-$tag]
+        write_figures $build sch $good
+        write_figures $build pex $good
+        spec_test::edit_provenance $build $view $pattern $replacement
+        kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p [write_met $build $measured_rows {sch pex}] }
+    } -result 1 -output $message -match glob
+}
+
+test spec-gate-stale-conditions-line-1 {a figures file without the conditions' provenance line is an error} -body {
+    set build [kosta_test::scratch spec-stale-conditions-line]
+    write_figures $build sch $good
+    write_figures $build pex $good
+    spec_test::edit_provenance $build sch {^# conditions .*\n} {}
+    kosta_test::with_build $build { kosta::spec::gate sc_buffer_1p [write_met $build $measured_rows {sch pex}] }
+} -returnCodes error -match glob -result {*no provenance line of the conditions*}
+
 test spec-gate-no-provenance-1 {a figures file without its provenance line is an error, not a pass} -body {
     set build [kosta_test::scratch spec-no-provenance]
     set dir [file join $build sc_buffer_1p sim sch tt]
@@ -574,7 +683,7 @@ proc write_reference_figures {build figures} {
         kosta::write_file $netlist "* stand-in netlist\n"
         set dir [file join $build line_drive_5p sim $view tt]
         file mkdir $dir
-        set text "# netlist [file normalize $netlist] crc [kosta::sim::file_crc $netlist]\n"
+        set text [kosta::sim::provenance_text $netlist [kosta::sim::view_benches $view]]
         dict for {name value} $figures { append text "$name $value\n" }
         kosta::write_file [file join $dir figures.tcl] $text
     }

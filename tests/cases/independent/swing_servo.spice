@@ -1,16 +1,19 @@
 * KOSTA independent check: output swing from the small-signal gain at output
-* levels held by a servo, beside benches/swing.spice (a DC sweep of the input
-* and the derivative of v(out)). The circuit is the bench's unloaded op-amp
-* (no XLOAD), inn at vcm. A DC-only servo holds out at the level of source
-* Vlevel: Eservo drives inp through a 1 GH inductor with vcm + 100 (v(level) -
-* v(out)), and a 1 F capacitor ties inp to the AC source Vac. At 1 Hz the
-* inductor is 6.3 GOhm and the capacitor 0.16 Ohm, so inp follows Vac and the
-* open-loop gain is v(out)/v(inp). One operating point and one AC point at
-* 1 Hz per level: 31 levels from 0.15 V to 0.45 V above vss and 31 from
-* 0.15 V to 0.45 V below vdd, 10 mV apart. The script interpolates the level
-* where |gain| = swing_gain on each side, from the operating point's own
-* v(out) (not the level asked for).
-* This deck sets reltol 1e-9 as the bench does.
+* levels held by a servo, beside benches/swing.spice (a bounded DC sweep of
+* the input and the derivative of v(out)). The circuit is the bench's
+* op-amp with the variant's load (XLOAD), inn at vcm. A DC-only servo holds
+* out at the level of source Vlevel: Eservo drives inp through a 1 GH
+* inductor with vcm + 100 (v(level) - v(out)), and a 1 F capacitor ties inp
+* to the AC source Vac. At 1 Hz the inductor is 6.3 GOhm and the capacitor
+* 0.16 Ohm, so inp follows Vac and the open-loop gain is v(out)/v(inp). One
+* operating point and one AC point at 1 Hz per level. Each side is walked
+* from 0.1 V inside its rail inward, 50 mV a level, until |gain| reaches
+* swing_gain (at most 3.0 V from the rail), then the last 50 mV before that
+* level again 10 mV a level. The script interpolates the level where
+* |gain| = swing_gain on each side from every level run, at the operating
+* point's own v(out) (not the level asked for: with a load resistor the
+* output cannot reach every level).
+* This deck sets reltol 1e-9 (its operating points alone, no sweep).
 * Run folder: setup.spice and dut.spice as written by kosta::sim::prepare_run.
 
 .include setup.spice
@@ -26,6 +29,7 @@ Eservo drive cm  level out 100
 Lhold  drive inp 1G
 Chold  inp   acin 1
 Vac    acin  vss dc 0 ac 1
+XLOAD  out   vss load
 XDUT   inp cm out vdd vss ibias dut
 
 .control
@@ -33,35 +37,74 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 set numdgt=15
-* A plot of its own for the results; its first vector, level_index, is the scale.
+* A plot of its own for the results and the walk's counters; its first
+* vector, level_index, is the scale. At most 2 x (59 coarse + 4 fine)
+* levels; count holds how many ran. Each analysis makes a plot of its own:
+* the walk returns to this one (setplot) before it reads a counter.
 setplot new
-let nlev = 31
-let level_index = vector(2*nlev)
-setscale level_index
-let lo = vector(nlev)*0.01 + 0.15
-let hi = vsup - 0.45 + vector(nlev)*0.01
-let levels = vector(2*nlev)
-let k = 0
-while k < nlev
-  let levels[k] = lo[k]
-  let levels[k + nlev] = hi[k]
-  let k = k + 1
-end
-let out_dc = vector(2*nlev)
-let gain_re = vector(2*nlev)
-let gain_im = vector(2*nlev)
 set base = $curplot
-let k = 0
-while k < 2*nlev
-  alter vlevel dc = {$base}.levels[{$base}.k]
-  op
-  let {$base}.out_dc[{$base}.k] = v(out)
-  ac lin 1 1 1
-  let {$base}.gain_re[{$base}.k] = real(v(out)/v(inp))
-  let {$base}.gain_im[{$base}.k] = imag(v(out)/v(inp))
+let most = 126
+let level_index = vector(most)
+setscale level_index
+let out_dc = vector(most)
+let side_of = vector(most)
+let gain_re = vector(most)
+let gain_im = vector(most)
+let count = 0
+* side 0: from vss upward; side 1: from vdd downward.
+foreach side 0 1
   setplot $base
-  let k = k + 1
+  let from = 0.1
+  let sense = 1
+  if $side = 1
+    let from = vsup - 0.1
+    let sense = -1
+  end
+  let k = 0
+  let reached = 0
+  let f = 0
+  * Coarse: 50 mV a level until |gain| reaches swing_gain; then fine: the
+  * four levels 10 mV apart between the last two coarse ones.
+  while f < 5
+    if reached = 0
+      let at = from + sense*0.05*k
+    else
+      let at = from + sense*(0.05*(k - 1) + 0.01*f)
+    end
+    alter vlevel dc = $&at
+    op
+    let {$base}.out_dc[{$base}.count] = v(out)
+    let {$base}.side_of[{$base}.count] = $side
+    ac lin 1 1 1
+    let {$base}.gain_re[{$base}.count] = real(v(out)/v(inp))
+    let {$base}.gain_im[{$base}.count] = imag(v(out)/v(inp))
+    setplot $base
+    let count = count + 1
+    if reached = 1
+      let f = f + 1
+    else
+      if sqrt(gain_re[count - 1]^2 + gain_im[count - 1]^2) >= swing_gain
+        let reached = 1
+        let f = 1
+      else
+        let k = k + 1
+        if k > 58
+          echo Error: side $side: |gain| did not reach swing_gain within 3 V of the rail
+          let f = 5
+        end
+      end
+    end
+  end
 end
-wrdata indep_swing.txt out_dc gain_re gain_im
+* Only the levels run: the first count entries.
+setplot $base
+let last = count - 1
+let out_dc = out_dc[0,$&last]
+let side_of = side_of[0,$&last]
+let gain_re = gain_re[0,$&last]
+let gain_im = gain_im[0,$&last]
+let level_index = level_index[0,$&last]
+setscale level_index
+wrdata indep_swing.txt out_dc side_of gain_re gain_im
 .endc
 .end

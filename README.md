@@ -88,11 +88,14 @@ Corner set (data in `spec/conditions.tcl`; one loop runs them):
 | tt, tt_m40, tt_125 | mos_tt | res_typ | cap_typ | 27, -40, 125 C |
 | ss, ss_m40, ss_125 | mos_ss | res_wcs | cap_wcs | 27, -40, 125 C |
 | ff, ff_m40, ff_125 | mos_ff | res_bcs | cap_bcs | 27, -40, 125 C |
-| sf, fs | mos_sf, mos_fs | res_typ | cap_typ | 27 C |
+| sf, sf_m40, sf_125 | mos_sf | res_typ | cap_typ | 27, -40, 125 C |
+| fs, fs_m40, fs_125 | mos_fs | res_typ | cap_typ | 27, -40, 125 C |
 
 The KOSTA requirements ("Release 2") ask for typical and the slow and fast hv
 sections; temperature and the skewed sections are added here, and the set
-never narrows. Slow MOS goes with the worst-case (higher) resistance and
+never narrows. The skewed sections ran at 27 C only until an independent
+harness found sc_buffer_1p's DC gain, DC CMRR and PSRR+ lowest at sf and
+125 C, outside the set then; they now run at all three temperatures. Slow MOS goes with the worst-case (higher) resistance and
 capacitance, fast with the best case (`tests/corners.test` reads the kit's
 files for that order).
 
@@ -180,10 +183,11 @@ Bench conditions (data in `spec/conditions.tcl`, printed by `kosta check`):
 - Noise integrated over exactly 10 kHz to 500 MHz (a linear sweep of 5001
   points that has both ends on its grid), referred to the output (Two-stage
   Miller op-amp design report, section 6.4).
-- Swing: the unloaded op-amp, the output levels where |dVout/dVin| falls to
-  1000 (Two-stage Miller op-amp design report, section 6.6), found by a
-  bounded search of three DC sweeps of the differential input (201 coarse
-  points over +-50 mV for where out passes 3 % and 97 % of the supply, 201
+- Swing: the op-amp open loop with the variant's load, the output levels
+  where |dVout/dVin| falls to 1000 (Two-stage Miller op-amp design report,
+  section 6.6), found by a bounded search of three DC sweeps of the
+  differential input (201 coarse points over +-50 mV for where out passes 3 %
+  and 97 % of the way between its least and greatest level there, 201
   points between those for where the gain passes 1000, then 101 points over
   three medium steps on either side of each such point); reltol 4e-8.
 - Systematic offset: open loop, inn at 0.6 V, an ideal servo of gain 100 on
@@ -886,12 +890,22 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
   finished tile, and the gate prints that. It passes only on a complete report
   that shows all three parts, with 0 violations, after `run_drc.py` exited 0;
   the extra rules' part must list the latch-up rules LU.a and LU.b (a report
-  without them fails), so the guard rings' ties are checked by the kit's own
-  rules.
+  without them fails). The latch-up rules see a ring whose contacts are partly
+  missing, not a ring with no contact at all: a p+ ring drawn with none
+  passed DRC, LVS and the layout and matching tests (Kit and tool notes for
+  IHP SG13G2 on this machine, section Magic); the guard-ring check that
+  looks at each ring's contacts, net and closure is the next issue's, and
+  until it lands no check holds a ring's ties.
 - **LVS** (`kosta lvs`): Magic `extract all; ext2spice lvs` and netgen with the
   kit's setup. It passes only on "Circuits match uniquely." with no property
-  errors, read from netgen's text, and on equal ordered pin lists of the two
-  `.subckt` lines. The kit's KLayout LVS deck is not run. The requirements let
+  errors, read from netgen's text, on equal ordered pin lists of the two
+  `.subckt` lines, and on every MOS device's unit count: the kit's setup
+  merges parallel fingers and sums their W without comparing ng (a netlist
+  M8 of 46 units matched 47 drawn ones), so the gate flattens Magic's layout
+  netlist, counts the fingers of each device (its model, gate, bulk and
+  drain/source nets) and holds each schematic device's ng to that count and
+  each finger to the unit size W/ng x L within the setup's 1 %; it prints a
+  line per device. The kit's KLayout LVS deck is not run. The requirements let
   LVS run in netgen where the setup allows.
 - **Extraction** (`kosta pex`): Magic RC extraction of the flattened layout in
   two passes: the wire resistances from a pass without coupling capacitance
@@ -1030,8 +1044,13 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   at-rule case run on every design (sc_buffer_1p and line_drive_5p). **LVS**:
   the mirror output shorted, a net opened, W and L just past netgen's
   tolerance (and just inside, passing), two ports swapped, Rz's body
-  terminal and Cc's plates swapped, each on every design; a missing netlist
-  and damaged reports on sc_buffer_1p. **Extraction** (`tests/pex.test`): a missing
+  terminal and Cc's plates swapped, a netlist ng one unit fewer and one more
+  than drawn on M8 (netgen passes it; the unit count alone fails it), the
+  pair's M1 and the load's M3, each on every design; the unit count on small
+  netlists written in the test (a double-width finger, a finger of no
+  device, the unit size just inside and just past 1 %) and on a garbled
+  layout or schematic netlist; a missing netlist and damaged reports on
+  sc_buffer_1p. **Extraction** (`tests/pex.test`): a missing
   netlist, one with no capacitance, wrong pins, a singular-matrix log; a
   capacitor counted twice (`tests/cases/pex_cap_twice.spice`) and totals just
   past 1 % on each side fail the capacitance audit, just inside pass; one
@@ -1075,12 +1094,14 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   pair of unequal devices are refused with the reason; the strap rule itself
   at its limit (three straps on exactly 3 x 0.61 um placed, one grid step
   less refused). The matching check on
-  the real layout of every design (both groups pass) and with the three
+  the real layout of every design (both groups pass) and with the four
   planted patches of the layout code (`tests/faults/match_aabb.patch`: the
   rows drawn A A B B; `match_dummy_removed.patch`: each row's left dummy left
   out; `match_finger_flipped.patch`: the first B finger's drain and source
-  swapped, which LVS cannot see): each fails, naming both groups and the
-  term (centroid_x, dummies, orientation). On synthetic GDS files written at
+  swapped, which LVS cannot see; `match_dummy_untied.patch`: the dummies'
+  source and drain left untied, their gate tied, which a check of the
+  dummy's gate alone would pass): each fails, naming both groups and the
+  term (centroid_x, dummies, orientation, dummies). On synthetic GDS files written at
   test time (`tests/cases/matching_rows.py`): the true rows pass; AABB, a
   dummy missing, a flipped finger, a centroid one grid step off in x or in y,
   a finger count that differs from the sizes each fail on their term; a
@@ -1174,10 +1195,11 @@ made from the view's current netlist) or garbled fails tests that name it.
 Every deck runs at tt and ff_125 in both views. At every other view and
 corner where a reported extreme of a figure lies (the specification table's
 worst and the datasheet's MIN and MAX, read from that build, so they follow
-the design), the decks of those figures run too: in the run of this file at
-commit d953c02 (with its changes) that added 11 view/corners for
-sc_buffer_1p and 12 for line_drive_5p (125 deck runs; the list is in the
-test's head). Extremes that lie on the mismatch runs are held by
+the design), the decks of those figures run too; the test prints the
+extremes it found and the decks it runs at each view/corner
+("independent: DESIGN VIEW/CORNER: decks of ..." lines of CI's output), and
+holds the extremes to a plain scan of the build's figures files that shares
+no code with `kosta check`. Extremes that lie on the mismatch runs are held by
 `tests/mc.test`'s own deck (both designs). Every figure of the specification
 rows and of `spec/figures.txt` has a pair, the settling drift included. Each
 run folder's `setup.spice`, and the bench's, is compared with
@@ -1209,19 +1231,16 @@ an error in the models' DC currents.
 | PSRR+ at 50 kHz | open loop, Adm/Avdd | psrr_closed: loop closed; A and Avdd from an input run and a vdd run |
 | output impedance | 1 A into out | zout_force: AC voltage forced onto out through 1 F, Z = V/I |
 | noise | linear grid, ngspice's integral | noise_log: 1000 points a decade, power-law integral over exactly 10 kHz to 500 MHz |
-| swing, both sides | DC sweep, derivative | swing_servo: out held at 62 levels, AC gain at 1 Hz, level of gain 1000 interpolated |
+| swing, both sides, the variant's load in place | bounded DC sweeps, derivative | swing_servo: out held at levels walked in from each rail (50 mV, then 10 mV around the crossing), AC gain at 1 Hz, level of gain 1000 interpolated |
 | systematic input offset | offset_sys: open loop, inn at vcm, an ideal servo (gain 100) on inp brings out to vcm; v(inp) - v(inn) | offset_follower: unity-gain follower, inp at vcm +- 1, 2 mV; (v(inp) - v(out)) / g at vcm, g the follower's gain from central differences |
 | mismatch runs: offset, DC CMRR per seed | mismatch: open loop, ideal servo on inp, AC ratio at 1 Hz | mc_closed_loop (`tests/mc.test`): follower offset; CMRR with the loop opened and inputs set by sources, central differences of DC operating points in Tcl |
 
 Tolerances were set at least five times the largest disagreement measured
 on sc_buffer_1p at tt and ff_125 when each was set. None was loosened when
-the extreme corners were added, and not every pair keeps that margin. In
-the run named above (the test prints each pair's largest disagreement, its
-ratio to the tolerance and where), the ratio was above 0.2 for
-line_drive_5p's psrr_dc (0.66, pex/sf: 0.020 dB of 0.03 at a PSRR+ of 116.4
-dB), psrr_50k (0.62, sch/sf) and cmrr_dc (0.28), and for sc_buffer_1p's
-dc_gain (0.24) and resistive-network phase margin (0.21); every other pair
-was at most 0.2 (settling 0.16, settling drift 0.18). Every tolerance
+the extreme corners were added, and not every pair keeps that margin: each
+run of the test prints every pair's largest disagreement, its ratio to the
+tolerance and where ("independent: DESIGN largest disagreement ..." lines of
+CI's output); this README keeps no copy of them. Every tolerance
 catches a figure doubled or halved at every view and corner run, and
 swapped pairs, senses, edges, min for max, and one corner's figures
 reported as the other's at tt and ff_125. What it cannot tell apart: at
