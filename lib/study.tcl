@@ -347,10 +347,13 @@ proc kosta::study::command {variant_name {path ""}} {
     set solver [expr {[llength [klu_benches]] ? [run_setting $variant_name default_solver] : [dict create]}]
     set fine_mismatch [mismatch_sets [run_mismatch $variant_name fine]]
     set compared_fine [compare $units $chosen $fine]
-    set klu_figures [bench_figures [klu_benches]]
-    set chosen_klu [dict map {place figures} $chosen { dict filter $figures script {name value} { expr {$name in $klu_figures} } }]
-    set solver_klu [dict map {place figures} $solver { dict filter $figures script {name value} { expr {$name in $klu_figures} } }]
-    set compared_solver [compare $units $chosen_klu $solver_klu]
+    set compared_solver [dict create]
+    if {[llength [klu_benches]]} {
+        set klu_figures [bench_figures [klu_benches]]
+        set chosen_klu [dict map {place figures} $chosen { dict filter $figures script {name value} { expr {$name in $klu_figures} } }]
+        set solver_klu [dict map {place figures} $solver { dict filter $figures script {name value} { expr {$name in $klu_figures} } }]
+        set compared_solver [compare $units $chosen_klu $solver_klu]
+    }
     set compared_mismatch [compare $units $chosen_mismatch $fine_mismatch]
     lassign [verdicts $variant_name $chosen $fine] changed count
     lassign [mismatch_verdicts $variant_name $chosen_mismatch $fine_mismatch] changed_mc count_mc
