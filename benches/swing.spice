@@ -16,20 +16,21 @@
 *    |dVout/dVin| on that grid, and where it first rises through swing_gain
 *    and last falls through it;
 * 3. fine: around each of those two points, swing_fine_points over
-*    swing_fine_span medium steps on either side; the level of out where the
-*    gain passes swing_gain on that grid is the figure.
+*    swing_fine_span medium steps on either side, at reltol swing_reltol; the
+*    level of out where the gain passes swing_gain on that grid is the figure.
 * A crossing that a sweep does not hold leaves its meas failed and the
 * figure missing: the bench fails, it never reports a level off its grid.
-* The deck's own reltol, swing_reltol (spec/conditions.tcl): the derivative
-* needs DC solutions finer than the benches' reltol. At 1e-9 the sweeps of
-* the extracted netlists met points where Newton could not meet the
-* tolerance; ngspice then fell back to gmin and source stepping ("stepping
-* failed" in the log) and one point came out on a wrong solution
-* (sc_buffer_1p pex/ss: out 27 mV off its neighbours); at 2.5e-9 the same
-* at 5 of 11 corners, and with line_drive_5p's load returned to mid-supply
-* the same at 4e-8 and 1e-8 (pex/ss_m40: the medium sweep's first operating
-* point, near the low rail). The benches fail on such a line. The chosen
-* and fine values and the study that held them: spec/conditions.tcl.
+* The fine sweeps' own reltol, swing_reltol (spec/conditions.tcl): the
+* derivative there needs DC solutions finer than the benches' reltol. The
+* coarse and medium sweeps, which only find where to look, run at the
+* benches' reltol: at the swing's tighter tolerances they cross the
+* high-gain middle of the transfer, where Newton could not always meet the
+* tolerance on the extracted netlists (sc_buffer_1p at 1e-9, and at 2.5e-9
+* at 5 of 11 corners; line_drive_5p with its load to mid-supply at 4e-8 to
+* 1e-7 at pex/ss_m40, pex/tt, pex/sf and pex/sf_m40); ngspice then fell back
+* to gmin and source stepping ("stepping failed" in the log, and once a point
+* on a wrong solution: sc_buffer_1p pex/ss, out 27 mV off its neighbours).
+* The benches fail on such a line.
 * rshunt: a 1e15 ohm shunt from every node to ground (1 fA at 1 V; gmin is
 * 1e-12 S): a sweep of line_drive_5p at sch/ss_m40 started with a singular
 * matrix at the Rz-Cc node (no DC path but the rppd) before gmin stepping
@@ -51,7 +52,6 @@ XDUT  inp cm out vdd vss ibias dut
 
 .control
 set num_threads=1
-option reltol=$&swing_reltol
 * 1. Coarse sweep. (A vector made before an analysis is empty after it:
 * each value a later sweep needs is kept with set.)
 * Each sweep ends half a step past its last point: ngspice accumulates the
@@ -74,7 +74,8 @@ let gain = abs(deriv(v(out)))
 meas dc vd_low when gain=$&swing_gain rise=1
 meas dc vd_high when gain=$&swing_gain fall=last
 set low_start = "$&vd_low - $half" high_start = "$&vd_high - $half"
-* 3. Fine sweeps around each point.
+* 3. Fine sweeps around each point, at the deck's own reltol.
+option reltol=$&swing_reltol
 let step3 = 2*($half)/(swing_fine_points - 1)
 set step3 = $&step3
 let start3 = $low_start

@@ -87,7 +87,7 @@ namespace eval kosta::conditions {
         psrr_points         ac_psrr      20       80       more    1/decade "PSRR+ AC sweeps, 1 Hz to 1 MHz: points a decade"
         zout_points         zout         20       80       more    1/decade "output impedance AC sweep, 100 Hz to 1 GHz: points a decade"
         noise_points        noise        5001     20001    more    1        "noise: points of the linear sweep from noise_fstart to noise_fstop"
-        swing_reltol        swing        4e-7     1e-7     smaller 1        "swing: the deck's relative tolerance (the derivative needs finer DC solutions than reltol; at 2.5e-9 the unloaded sweeps of the extracted views failed gmin stepping at 5 of 11 corners of sc_buffer_1p, and with line_drive_5p's load to mid-supply 4e-8 and 1e-8 failed it at pex/ss_m40, where 1e-7 and 4e-7 did not)"
+        swing_reltol        swing        1e-7     2.5e-8   smaller 1        "swing: the fine sweeps' relative tolerance (the derivative there needs finer DC solutions; the coarse and medium sweeps run at reltol: at tighter tolerances they failed gmin stepping in the transfer's high-gain middle on extracted views, benches/swing.spice)"
         swing_range         swing        50e-3    50e-3    none    V        "swing: the coarse sweep spans vd = -swing_range .. +swing_range (a search range)"
         swing_coarse_points swing        201      801      more    1        "swing: points of the coarse sweep (where out passes 3 % and 97 % of the supply)"
         swing_mid_points    swing        201      801      more    1        "swing: points of the medium sweep between those (where the gain passes swing_gain)"
