@@ -261,13 +261,14 @@ proc kosta::family::cell {text} {
 }
 
 # The commit of the checkout, with "+ uncommitted changes" when git status
-# shows any; a checkout git cannot read says so.
+# shows any outside build/ and docs/ (the outputs runs write, this report
+# among them); a checkout git cannot read says so.
 proc kosta::family::commit_text {} {
     set root [kosta::root]
     if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
         return "no commit known (git rev-parse: [lindex [split $commit \n] 0])"
     }
-    if {[catch {exec git -C $root status --porcelain 2>@1} status]} {
+    if {[catch {exec git -C $root status --porcelain -- . ":!build" ":!docs" 2>@1} status]} {
         return "commit $commit (git status failed: [lindex [split $status \n] 0])"
     }
     if {[string trim $status] ne ""} { return "commit $commit + uncommitted changes" }
