@@ -32,12 +32,13 @@
 # value (loop_gain: cnet, rres; zout: rnet, cnet, zout_f1..3; noise:
 # noise_fstart, noise_fstop; ac_open_loop: low_freq; ac_psrr: psrr_freq;
 # swing: swing_gain; settling: settle_band, step_low, step_high, step_start,
-# settle_window, step_edge, trust_band). Not held that way: the settling and
-# noise decks' cnet and rnet (on the ideal op-amp without output resistance
-# their figures do not depend on them; the decks read the same two
-# parameters as loop_gain and zout), and low_freq in ac_cmrr, ac_psrr and
-# mismatch (the first point of their sweeps, where the ideal op-amp's ratios
-# are flat).
+# settle_window, step_edge, trust_band; ac_psrr: low_freq too). Not held
+# that way: the settling and noise decks' cnet and rnet (on the ideal op-amp
+# without output resistance their figures do not depend on them; the decks
+# read the same two parameters as loop_gain and zout), and low_freq in
+# ac_cmrr and mismatch (the ideal op-amp's common-mode gain passes the same
+# poles as its differential gain, so their ratio is flat in frequency);
+# the unmet list names these.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval bench_test {
@@ -748,6 +749,13 @@ test bench-condition-low-freq-1 {ac_open_loop.spice reads low_freq: at 10 Hz, on
     set figures [bench_test::run_with condition-low-freq $params ac_open_loop low_freq 10]
     lassign [bench_test::gain_at $params 10] want
     bench_test::close [dict get $figures dc_gain] $want 0.001
+} -result 1
+
+test bench-condition-low-freq-psrr-1 {ac_psrr.spice reads low_freq: at 10 kHz, on the first pole (10 kHz), psrr_dc is |A(10 kHz)|/avdd within 0.05 dB (3 dB under the DC value)} -body {
+    set params {a0 1e4 p1 10e3 avdd 0.1}
+    set figures [bench_test::run_with condition-low-freq-psrr $params ac_psrr low_freq 10e3]
+    lassign [bench_test::gain_at $params 10e3] a
+    expr {abs([dict get $figures psrr_dc] - 20 * log10($a / 0.1)) <= 0.05}
 } -result 1
 
 test bench-condition-psrr-freq-1 {ac_psrr.spice reads psrr_freq: at 500 kHz psrr_50k is |A(500 kHz)|/avdd within 0.05 dB} -body {

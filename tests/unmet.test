@@ -25,7 +25,11 @@ test unmet-row-all-met-1 {a row met in every view at every corner of the set is 
 
 test unmet-row-typical-only-1 {a row met at typical only stays on the list, naming the corners not measured} -body {
     kosta::unmet::row_shortfall [judged dc_gain {{sch tt 6000} {pex tt 6000}}]
-} -match glob -result {met at sch/tt, pex/tt; not measured at sch/tt_m40, sch/tt_125, sch/ss, *, pex/sf, pex/fs}
+} -result [apply {{} {
+    set missing {}
+    foreach view {sch pex} { foreach corner [kosta::spec::corner_set] { if {$corner ne "tt"} { lappend missing $view/$corner } } }
+    return "met at sch/tt, pex/tt; not measured at [join $missing {, }]"
+}}]
 
 test unmet-row-one-corner-1 {a row missed at one corner of one view stays on the list with that corner and figure} -body {
     set results [everywhere 6000]

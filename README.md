@@ -73,10 +73,9 @@ requirements give it no limits: see "line_drive_5p" below).
 ## Figures
 
 Run: `make all` (= `tclsh bin/kosta all sc_buffer_1p`: the sizing flow, then
-every later stage on the generated sizes) at commit 0d0a757 (the benches at
-the numerics of "Bench numerics and cost" below; `taskset -c 0,1 make all`),
-whose figures are, to the digits shown here, those of the run at commit
-8af6825 (the matched layout of issue 14), variant sc_buffer_1p, 3.3 V, 10 uA reference into ibias, input common mode 0.6 V, load 1 pF (no load
+every later stage on the generated sizes) at commit 6dbbe5b (`taskset -c 0,1
+make all`: the corner set of 15 below, the swing measured with the load, the
+benches at the numerics of "Bench numerics and cost"), variant sc_buffer_1p, 3.3 V, 10 uA reference into ibias, input common mode 0.6 V, load 1 pF (no load
 resistor), at every corner of the set below, in both views: schematic (sch)
 and the RC-extracted layout (pex); then 30 mismatch runs. `kosta check`
 prints the table with the bench conditions beside it.
@@ -101,14 +100,14 @@ files for that order).
 
 | row | kind | limit | sch/tt | pex/tt | worst (view/corner) | margin | verdict |
 |---|---|---|---|---|---|---|---|
-| DC gain | binding | at least 5000 V/V | 9901 | 9889 | 5342 (pex/ss_125) | 342 | met |
+| DC gain | binding | at least 5000 V/V | 9901 | 9889 | 5337 (pex/sf_125) | 337 | met |
 | phase margin | binding | at least 60 degrees | 72.9 | 68.4 | 62.0 (pex/ff_m40) | 2.0 | met |
 | unity-gain frequency | binding | at least 100 MHz | 197.1 | 164.1 | 117.2 (pex/ff_125) | 17.2 | met |
 | 0.1% settling | binding | at most 40 ns | 23.1 | 22.4 | 29.9 (pex/ss_m40) | 10.1 | met |
 | supply current at 3.3 V | binding | at most 750 uA | 583.3 | 583.2 | 583.7 (sch/ff_125) | 166.3 | met |
-| DC CMRR | binding | at least 60 dB | 74.8 | 74.8 | 69.2 (sch/ss_125); mismatch runs: least 70.6 (seed 18) | 9.2 | met |
-| PSRR+ at DC | stretch | above 60 dB | 102.1 | 102.0 | 88.5 (sch/ss_125) | 28.5 | met |
-| PSRR+ at 50 kHz | stretch | above 40 dB | 101.9 | 101.6 | 88.6 (sch/ss_125) | 48.6 | met |
+| DC CMRR | binding | at least 60 dB | 74.8 | 74.8 | 67.9 (sch/sf_125); mismatch runs: least 70.6 (seed 18) | 7.9 | met |
+| PSRR+ at DC | stretch | above 60 dB | 102.1 | 102.0 | 86.1 (sch/sf_125) | 26.1 | met |
+| PSRR+ at 50 kHz | stretch | above 40 dB | 101.9 | 101.6 | 86.2 (sch/sf_125) | 46.2 | met |
 | noise, 10 kHz to 500 MHz | stretch | under 400 uV rms | 367.4 | 345.2 | 389.4 (sch/ss_125) | 10.6 | met |
 | settling | stretch | under 15 ns | 23.1 | 22.4 | 29.9 (pex/ss_m40) | -14.9 | missed |
 | swing, low side (from vss) | stretch | within 0.3 V | 0.288 | 0.289 | 0.370 (pex/ss_125) | -0.070 | missed at 125 C |
@@ -116,18 +115,20 @@ files for that order).
 
 Limits are the specification's (KOSTA requirements, "Specification for
 sc_buffer_1p"); they never change. Stretch rows gate nothing. The six binding
-rows are met at all 11 corners in both views, and the CMRR row also over the
-30 mismatch runs; each of those 133 results is recorded in
-`spec/met_rows.txt`, and a miss there fails CI. `kosta check` also prints
-every row at every corner of each view. This run is the matched layout of
-issue 14 (common-centroid pair and load rows with dummies, guard rings) on
-the sizes with the bias mirror in unit devices; every binding row that was
-met before it is still met at every corner in both views.
+rows are met at all 15 corners in both views, and the CMRR row also over the
+30 mismatch runs; each of those 181 results is recorded in
+`spec/met_rows.txt` (the 48 at sf and fs at -40 and 125 C from this run),
+and a miss there fails CI. `kosta check` also prints every row at every
+corner of each view. The sizes and the layout are those of the matched
+layout of issue 14; every binding row that was met before is still met at
+every corner in both views.
 
 The thinnest margins are the phase margin at pex/ff_m40 (62.0 degrees; 63.7
 on the layout before the matched one, 64.6 on the bench-chosen design) and
-the DC gain at 125 C (5342 at pex/ss_125: the output resistances fall as the
-temperature rises). Every size is the sizing flow's output
+the DC gain at 125 C (5337 at pex/sf_125, 5342 at pex/ss_125: the output
+resistances fall as the temperature rises). The skewed corners at 125 C
+added to the set hold the lowest DC gain, DC CMRR (67.9 dB at sch/sf_125,
+against 69.2 dB at sch/ss_125) and PSRR+. Every size is the sizing flow's output
 (`sizes/sc_buffer_1p.tcl`, "How the sizes are made" below).
 
 Mismatch (same run): 30 runs at mos_tt_mismatch, res_typ_mismatch,
@@ -144,25 +145,28 @@ runs any count (one run has no sigma, and says so) and draws the offset histogra
 runs in that folder, so run `make mc` without N before `make check`.
 
 Datasheet MIN / TYP / MAX (printed by `kosta check`; basis: MIN and MAX over
-both views at the 11 corners, and for DC CMRR and the offset the 30 mismatch
+both views at the 15 corners, and for DC CMRR and the offset the 30 mismatch
 runs of seeds 1 to 30; TYP: pex/tt, the offset's TYP is the mean of the runs):
 
 | figure | MIN | TYP | MAX |
 |---|---|---|---|
-| DC gain | 5342 (pex/ss_125) | 9889 | 13180 (sch/tt_m40) |
+| DC gain | 5337 (pex/sf_125) | 9889 | 13220 (sch/fs_m40) |
 | phase margin | 62.0 deg (pex/ff_m40) | 68.4 deg | 78.9 deg (sch/ss_125) |
 | unity-gain frequency | 117.2 MHz (pex/ff_125) | 164.1 MHz | 235.1 MHz (sch/ss_m40) |
 | 0.1 % settling | 19.4 ns (sch/ff) | 22.4 ns | 29.9 ns (pex/ss_m40) |
 | supply current | 582.9 uA (pex/ss) | 583.2 uA | 583.7 uA (sch/ff_125) |
-| DC CMRR | 69.2 dB (sch/ss_125) | 74.8 dB | 77.9 dB (mismatch runs, seed 3) |
+| DC CMRR | 67.9 dB (sch/sf_125) | 74.8 dB | 78.1 dB (pex/fs_m40) |
 | input offset | -1.752 mV (seed 15) | 0.522 mV | 3.912 mV (seed 9) |
-| systematic input offset (no mismatch, signed inp - inn) | 0.407 mV (pex/ff_m40) | 0.478 mV | 0.655 mV (sch/ss_125) |
-| PSRR+ at DC / 50 kHz | 88.5 / 88.6 dB (sch/ss_125) | 102.0 / 101.6 dB | 121.4 / 119.5 dB (sch/sf) |
+| systematic input offset (no mismatch, signed inp - inn) | 0.405 mV (pex/fs_m40) | 0.478 mV | 0.667 mV (sch/sf_125) |
+| PSRR+ at DC / 50 kHz | 86.1 / 86.2 dB (sch/sf_125) | 102.0 / 101.6 dB | 121.4 / 119.5 dB (sch/sf) |
 | noise | 316.8 uV (pex/ff_m40) | 345.2 uV | 389.4 uV (sch/ss_125) |
 | loop crossover, capacitive network | 48.9 MHz (pex/ss_125) | 68.1 MHz | 108.5 MHz (sch/ss_m40) |
 | gain margin, capacitive network | 9.7 dB (sch/ss_m40) | 12.2 dB | 14.5 dB (pex/ff_125) |
 | phase margin, resistive 2 x 10 kOhm (labelled, gates nothing) | 53.9 deg (pex/ff_m40) | 62.8 deg | 76.9 deg (sch/ss_125) |
 | closed-loop output impedance 1 kHz / 1 MHz / 10 MHz | 3.8 / 9.4 / 84 ohm | 4.6 / 14.4 / 134 ohm | 6.7 / 22.7 / 211 ohm |
+
+The DC CMRR's MAX is now a corner (78.13 dB at pex/fs_m40) above the
+mismatch runs' greatest (77.91 dB, seed 3).
 
 Bench conditions (data in `spec/conditions.tcl`, printed by `kosta check`):
 
@@ -189,7 +193,7 @@ Bench conditions (data in `spec/conditions.tcl`, printed by `kosta check`):
   differential input (201 coarse points over +-50 mV for where out passes 3 %
   and 97 % of the way between its least and greatest level there, 201
   points between those for where the gain passes 1000, then 101 points over
-  three medium steps on either side of each such point); reltol 4e-8.
+  three medium steps on either side of each such point, at reltol 1e-7).
 - Systematic offset: open loop, inn at 0.6 V, an ideal servo of gain 100 on
   inp brings out to the common mode (within offset/100); one DC operating
   point at the corner's own sections, no mismatch; signed, inp - inn; the
@@ -200,7 +204,8 @@ with the latch-up rules LU.a and LU.b, antenna; density not run); the
 matching check passes on both groups (pair: D M1 M2 M2 M1 M1 M2 M2 M1 D,
 centroids of M1 and M2 both at x 11.165 um, y 20.370 um; load: D M3 M4 M4 M3
 D); LVS "Circuits match uniquely" with no property errors (the two dummy rows'
-devices included); the extracted netlist holds 46 parasitic capacitors
+devices included) and every device's drawn unit count equal to its ng (M8
+47, M7 10, the pair 4 + 4); the extracted netlist holds 46 parasitic capacitors
 (859.2 fF in all, against 859.3 fF from the capacitance-only extraction) and
 925 parasitic resistors, and its connectivity (resistors shorted, capacitors
 dropped) matches the schematic in netgen.
@@ -222,9 +227,8 @@ to stage1 2.54 fF, inn to mirror 2.42 fF).
 
 The layout of sc_buffer_1p (`docs/sc_buffer_1p/layout.png`), written by the
 layout stage of `make all` at commit 8af6825 (its caption names the command
-and the commit; line_drive_5p's, made by the run beside it, reads "+
-uncommitted changes": the only file changed at that moment was
-sc_buffer_1p's PNG): KLayout's rendering of the GDS with the kit's
+and the commit; the layout has not changed since); line_drive_5p's, of its
+resized layout, by the run at commit 6dbbe5b named above: KLayout's rendering of the GDS with the kit's
 layer properties, every layer named in the legend, a 20 um scale bar. Upper
 row: the pair's row in its n+ ring (left), M6, M7, M8; lower row: the load's
 row in its p+ ring, M5, Rz, Cc, M9; the routing channel between them.
@@ -253,8 +257,8 @@ The convergence study (`make study VARIANT=...`, `kosta study`,
 `lib/study.tcl`) takes the figures of the last `make all` of the variant
 (which must be current and made at the chosen numerics), runs every bench at
 its fine numerics at every corner of the set in both views and the mismatch
-bench on the 30 listed seeds, and runs the benches that chose KLU once more at
-their chosen numerics on the default solver. It holds every figure within
+bench on the 30 listed seeds, and runs any bench that chose KLU once more at
+its chosen numerics on the default solver (none does now). It holds every figure within
 0.1 % of its fine value (0.05 degree for a figure in degrees, 0.05 dB for a
 figure in dB; `numerics_tolerance`) and every verdict unchanged (each row of
 the judging table at every view and corner and on every mismatch seed for
@@ -264,19 +268,29 @@ their run and the main job they read; for each figure they print where its
 difference took the largest share of the tolerance, both values there and
 the share, and end "Study verdict: held". What the study chose:
 
-- settling: maximum step 50 ps on KLU (before: 20 ps on the default solver).
+- settling: maximum step 50 ps on ngspice's default solver (before: 20 ps).
   On one extracted transient (sc_buffer_1p pex/tt, one core) 20 ps took 45 s
-  on the default solver and 37 s on KLU, 50 ps on KLU 15 s, 100 ps 7.7 s with
-  settling_fall 0.09 % above the 5 ps figure; the study holds 50 ps on KLU
-  against 12.5 ps on the default solver at reltol 2.5e-6, and KLU against
-  the default solver at 50 ps (they printed the same six digits at every
-  view-corner of both designs).
+  on the default solver and 37 s on KLU, 50 ps 17.5 s on the default solver
+  and 15 s on KLU, 100 ps 7.7 s with settling_fall 0.09 % above the 5 ps
+  figure; the study holds 50 ps against 12.5 ps at reltol 2.5e-6. KLU was
+  chosen first: the study at commit 6e960d5 held it against the default
+  solver at every view-corner of both designs (the same six printed
+  digits); then, on line_drive_5p resized for its load to mid-supply, KLU
+  failed the settling transient's first time step at sch/fs ("timestep too
+  small") where the default solver ran, and the bench went back to the
+  default solver (settling_klu 0).
 - swing: a bounded search of 604 DC points (201 coarse, 201 medium, 101 in
-  each of two fine sweeps) at reltol 4e-8, where the bench swept 10,001 and
-  then 4,001 points at 1e-8. The fine setting is 4 times each count at 1e-8;
-  a finer reltol was tried: at 2.5e-9 the extracted views' sweeps failed gmin
-  stepping at 5 of the 11 corners of sc_buffer_1p (the benches fail on that
-  line), so 1e-8 is the finest held and 4e-8 the chosen.
+  each of two fine sweeps), where the bench swept 10,001 and then 4,001
+  points at reltol 1e-8. The coarse and medium sweeps, which only find where
+  to look, run at the benches' reltol (1e-5); the two fine sweeps at 1e-7.
+  The fine setting is 4 times each count, and 2.5e-8 for the fine sweeps.
+  Tighter tolerances across the whole transfer were tried and failed: at
+  2.5e-9 the unloaded sweeps of the extracted views met gmin-stepping
+  failures at 5 of the 11 corners of sc_buffer_1p then, and with
+  line_drive_5p's load to mid-supply the same at 4e-8 to 1e-7, in the high-gain
+  middle of the transfer (pex/ss_m40, and pex/tt, pex/sf and pex/sf_m40 in a
+  study run); the benches fail on such a line. With only the fine sweeps at
+  the tighter tolerance, 1e-8 to 1e-7 ran clean at those corners.
 - reltol 1e-5 for every other bench and the AC and noise points as they were
   (100 a decade open loop, 50 for the loop gain, 10 for CMRR, 20 for PSRR+
   and output impedance, 5001 noise points): the study holds each against 4
@@ -290,8 +304,9 @@ and 0.07952 bands at sc_buffer_1p's first refinement round). The settling
 bench now reads each final value in two parts (the value at the window, then
 the rest from it), and the drift has its full precision.
 
-What moved: the sizes in `sizes/*.tcl` did not (byte for byte, both
-variants), nor did either layout (the GDS of both variants against those of
+What moved with the numerics (commit 0d0a757): the sizes in `sizes/*.tcl`
+did not (byte for byte, both variants; line_drive_5p's changed later, with
+its load's return, "line_drive_5p" below), nor did either layout (the GDS of both variants against those of
 commit 3a2a2d4, layer by layer: 28 layers, none differs). `sizes/*.txt`, the
 sizing flow's printed steps, changed in the refinement rounds' printed
 figures only: the settling drift (now to its full precision; for example
@@ -307,15 +322,18 @@ in the `times.txt` of its run folder, each stage's in
 the benches and per bench with their shares, into
 `docs/<variant>/profile.md`; a record that is missing or does not parse, or
 a run folder written after the job's end, fails it. The committed profiles
-are those of `taskset -c 0,1 make all VARIANT=...` at commit 0d0a757 (each
-variant alone on two idle cores of this machine): sc_buffer_1p 205 s wall,
-348 CPU-seconds; line_drive_5p 228 s wall, 388 CPU-seconds. In both the
-extracted view's benches take about 70 % of the CPU and the settling bench
-two thirds of all bench CPU (the profiles print each share). Before, at
-commit 3a2a2d4, `taskset -c 0,1 make all` (sc_buffer_1p) took 539 s wall and
-943 CPU-seconds on the same machine, and tests/flow.test's two main jobs
-1168 s wall in that commit's `.ci/run`. The goals of 10 minutes (sc_buffer_1p)
-and 12 minutes (line_drive_5p) on 2 cores are met with 3.4 and 3.8 minutes.
+are those of `make all VARIANT=...` at commit 6dbbe5b, the two variants side
+by side on two cores each (`taskset -c 0,1` and `taskset -c 2,3`), every one
+of the 15 corners in both views; each profile's head gives its wall and CPU
+seconds (its run's record). The first profiles, at commit 0d0a757 with the
+11 corners of then and each variant alone on two idle cores: sc_buffer_1p
+205 s wall, 348 CPU-seconds; line_drive_5p 228 s, 388 CPU-seconds. Before,
+at commit 3a2a2d4, `taskset -c 0,1 make all` (sc_buffer_1p) took 539 s wall
+and 943 CPU-seconds on the same machine, and tests/flow.test's two main jobs
+1168 s wall in that commit's `.ci/run`. The goals of 10 minutes
+(sc_buffer_1p) and 12 minutes (line_drive_5p) on 2 cores were met with 3.4
+and 3.8 minutes at 0d0a757, and are with the 15 corners (the profiles'
+walls).
 
 ## line_drive_5p
 
@@ -329,84 +347,91 @@ Every other gate (sizing, every bench at every corner in both views, the
 mismatch runs, layout, DRC, LVS, extraction) is the same as for sc_buffer_1p
 and gates CI (`tests/flow.test`).
 
-Where the load resistor goes: from out to vss, as every loaded bench places
-the variant's load (`lib/sim.tcl`, `setup_text`). The benches have no
-mid-supply node (their one reference is the 0.6 V common mode), and to vss
-the resistor draws DC current at every output level (120 uA at the 0.6 V rest
-level), which M8, the class-A stage's current-source pull-up, must supply:
-the harder case for this output stage. The sizing flow adds that current to
-M8 and to the supply current, and puts RL in the second stage's gain
-(gm5/(gds5+gds8+1/RL)).
+Where the load resistor goes: to mid-supply. Every loaded bench places the
+variant's load (`lib/sim.tcl`, `setup_text`): CL from out to vss, and a load
+resistor from out to the level `load_return` of `spec/conditions.tcl`,
+1.65 V, held by an ideal source of the bench (the load subcircuit), as a line
+driver's load usually returns and as the Nested-Miller op-amp design report
+returns its 5 kOhm (to half its supply, the section on DC levels with the
+load connected). Until this change the resistor went to vss. Both were
+measured once, on line_drive_5p's schematic with the sizes of that time
+(every bench, one run folder each; a scratch run of this session, not
+committed):
 
-Parameters (`variants/line_drive_5p.tcl`): load_c 5 pF, load_r 5 kOhm, Cc
-0.5 pF, current budget 700 uA (the same as sc_buffer_1p, under the reference
-supply row), l_min its default. Of Cc 0.5 and 1 pF tried at 700 uA (`kosta
-size` on scratch copies of an earlier state of the flow), 0.5 pF gave the
-higher unity-gain frequency at the worst refinement corner (60 against 38 MHz)
-at about the same DC gain.
+| figure | tt, to vss | tt, to 1.65 V | ss_125, to vss | ss_125, to 1.65 V |
+|---|---|---|---|---|
+| DC gain | 1836 | 2060 | 1234 | 1138 |
+| unity-gain frequency | 80.7 MHz | 95.8 MHz | 61.7 MHz | 70.7 MHz |
+| phase margin | 70.2 deg | 75.8 deg | 75.8 deg | 82.4 deg |
+| 0.1 % settling | 35.9 ns | 40.3 ns | 48.8 ns | 55.6 ns |
+| swing low / high | 0.350 / 1.091 V | 0.408 / 0.367 V | 0.488 / 1.606 V | 0.562 / 0.505 V |
+| supply current | 694.1 uA | 694.1 uA | 693.9 uA | 693.9 uA |
 
-Run: `make all VARIANT=line_drive_5p` at commit 0d0a757 (`taskset -c 4,5`),
-every corner in both views, 30 mismatch runs; to the digits shown, the
-figures of the run at commit 8af6825 (the matched layout and the unit-device
-sizes of issue 14):
+To vss, the class-A output stage had to source the resistor's current at
+every level from M8's fixed current, which capped the high side of the
+swing 1.1 to 1.6 V under vdd; to mid-supply the swing is near symmetric,
+and at the 0.6 V rest level the resistor's 210 uA flow into out from the
+return source and M5 sinks them: vdd does not supply them. The choice is
+mid-supply, and the three-stage option for this load will follow it. The
+sizing flow takes the resistor's current at the rest level as
+(vcm - load_return)/RL, -210 uA here: M8 carries ID5 minus it (an error if
+that leaves M8 none), the supply counts M8's current, and RL enters the
+second stage's gain (gm5/(gds5+gds8+1/RL)) as before.
+
+Parameters (`variants/line_drive_5p.tcl`): load_c 5 pF, load_r 5 kOhm (to
+mid-supply), Cc 0.5 pF, current budget 700 uA (the same as sc_buffer_1p,
+under the reference supply row), l_min its default. Of Cc 0.5 and 1 pF tried
+at 700 uA with the load to vss (`kosta size` on scratch copies of an earlier
+state of the flow), 0.5 pF gave the higher unity-gain frequency at the worst
+refinement corner (60 against 38 MHz) at about the same DC gain; it was not
+tried again with the load to mid-supply.
+
+Run: `make all VARIANT=line_drive_5p` at commit 6dbbe5b (`taskset -c 2,3`),
+every corner of the set (15) in both views, 30 mismatch runs:
 
 | row (sc_buffer_1p's, as a reference) | reference limit | sch/tt | pex/tt | worst (view/corner) | verdict |
 |---|---|---|---|---|---|
-| DC gain | at least 5000 V/V | 1836 | 1835 | 1233 (pex/ss_125) | ref missed |
-| phase margin | at least 60 degrees | 70.2 | 66.5 | 60.3 (pex/ff_m40) | ref met |
-| unity-gain frequency | at least 100 MHz | 80.7 | 71.5 | 53.5 (pex/ff_125) | ref missed |
-| 0.1% settling | at most 40 ns | 35.9 | 38.2 | 48.8 (sch/ss_125) | ref missed |
-| supply current at 3.3 V | at most 750 uA | 694.1 | 694.1 | 694.6 (sch/ff_125) | ref met |
-| DC CMRR | at least 60 dB | 77.0 | 77.0 | 71.6 (sch/ss_125); mismatch runs: least 71.8 (seed 9) | ref met |
-| PSRR+ at DC / 50 kHz | above 60 / 40 dB | 103.0 / 102.7 | 102.9 / 100.5 | 91.7 / 91.8 | ref met |
-| noise | under 400 uV rms | 249.2 | 241.6 | 272.0 (sch/ff_125) | ref met |
-| settling (stretch) | under 15 ns | 35.9 | 38.2 | 48.8 | ref missed |
-| swing low / high (stretch) | within 0.3 V | 0.315 / 0.284 | 0.316 / 0.284 | 0.406 / 0.354 (ss_125) | ref missed |
+| DC gain | at least 5000 V/V | 2589 | 2588 | 1653 (pex/sf_125) | ref missed |
+| phase margin | at least 60 degrees | 73.8 | 70.4 | 63.7 (pex/ff_125) | ref met |
+| unity-gain frequency | at least 100 MHz | 92.3 | 81.6 | 60.7 (pex/fs_125) | ref missed |
+| 0.1% settling | at most 40 ns | 27.5 | 26.3 | 37.7 (sch/ss_125) | ref met |
+| supply current at 3.3 V | at most 750 uA | 694.1 | 694.0 | 694.5 (sch/ff_125) | ref met |
+| DC CMRR | at least 60 dB | 77.7 | 77.8 | 71.3 (sch/sf_125); mismatch runs: least 72.4 (seed 18) | ref met |
+| PSRR+ at DC / 50 kHz | above 60 / 40 dB | 101.5 / 101.2 | 101.4 / 100.9 | 91.0 / 91.1 (sch/sf_125) | ref met |
+| noise | under 400 uV rms | 247.2 | 238.7 | 274.2 (sch/ff_125) | ref met |
+| settling (stretch) | under 15 ns | 27.5 | 26.3 | 37.7 | ref missed |
+| swing low / high (stretch) | within 0.3 V | 0.332 / 0.347 | 0.332 / 0.347 | 0.442 (pex/sf_125) / 0.496 (sch/ff_125) | ref missed |
 
-The sizing took another path with the unit-device mirror (`sizes/line_drive_5p.txt`):
-in round 5 the phase margin came out just under its aim (65.92 against 66
-degrees at ff_125), and the flow gave that aim up (a larger Rz would put the
-Miller zero under the loop crossover) and went on raising gm1 for the
-unity-gain frequency until the budget and the phase margin stopped it: M1/M2
-39.2 um (was 36), M3/M4 9.8 um (was 9), M7 8 units (35.2 um), M8 60 units
-(264 um), M9 468.8 um. Its worst phase
-margin over the corner set is now 60.3 degrees (pex/ff_m40; 62.9 before).
+The sizing with the load to mid-supply (`sizes/line_drive_5p.txt`): M8's
+share of the budget for the resistor went to the stages (M1/M2 43.6 um in 4
+fingers, M3/M4 11 um, M5 94 x 1 um in 5 fingers, M7 9 units, M8 59 units of
+4.4 x 1.5 um, M9 468.8 x 10 um, Rz 1 x 18.3 um, Cc 18.3 x 18.3 um); the
+refinement ran its 8 rounds and gave up the DC gain (a longer pair or
+mirror would raise the first stage's gain less than 1.1 times), the
+unity-gain frequency (the budget spent, the phase margin without 4 degrees
+to spare over its aim) and the settling aim of 34 ns (its change did not
+move it).
 
-Mismatch runs (30, seeds 1 to 30, as for sc_buffer_1p): offset mean 0.415 mV,
-sigma 1.524 mV, least -2.019 mV (seed 15), greatest 3.891 mV (seed 9); DC CMRR
-least 71.79 dB (seed 9), greatest 81.55 dB (seed 3), so the datasheet's DC CMRR
-runs from 71.6 dB (sch/ss_125) to 81.55 dB (the mismatch runs). Systematic
-offset 0.386 mV at pex/tt (0.331 to 0.521 mV over the set). Loop crossover
-in the gain of -1: 25.8 to 49.7 MHz; gain margin 14.5 to 18.6 dB; the
-resistive-network phase margin 53.2 to 73.6 degrees (labelled, gates nothing).
-DRC 0 violations, the matching check passes (pair D M1 M2 M2 M1 D, load D M3
-M4 M4 M3 D), LVS "Circuits match uniquely" with no property errors, 46
-parasitic capacitors (980.1 fF against 980.2 fF from the capacitance-only
-extraction) and 1057 parasitic resistors; block 245.72 x 73.64 um =
-18094.8 um^2 (before the matched layout 247.52 x 81.22 um; -2008.8 um^2,
--10.0 %); inp 11.82 fF against inn 11.36 fF (+0.47 fF, 1.041); the pair's
-routes 12.07 against 10.27 um (`docs/line_drive_5p/layout.png`).
+Mismatch runs (30, seeds 1 to 30, as for sc_buffer_1p): offset mean
+0.381 mV, sigma 1.458 mV, least -1.924 mV (seed 15), greatest 3.761 mV
+(seed 9); DC CMRR least 72.36 dB (seed 18), greatest 82.20 dB (seed 3).
+Systematic offset 0.347 mV at pex/tt (0.308 to 0.461 mV over the set). Loop
+crossover in the gain of -1: 27.9 to 52.1 MHz; gain margin 15.5 to 19.5 dB;
+the resistive-network phase margin 55.7 to 73.5 degrees (labelled, gates
+nothing). DRC 0 violations, the matching check passes (pair D M1 M2 M2 M1
+M1 M2 M2 M1 D, load D M3 M4 M4 M3 D), LVS "Circuits match uniquely" with no
+property errors and every device's unit count equal to its ng; block
+246.30 x 64.94 um = 15994.7 um^2 (against the layout before the matched one,
+`spec/layout_before.tcl`: -20.4 %); inp 15.26 fF against inn 14.13 fF; the
+pair's routes 25.63 against 22.03 um (`docs/line_drive_5p/layout.png`).
 
-What the generator reaches into this load, and at what current: at 700 uA
-(supply 694 to 695 uA, 120 uA of it the resistor's), a DC gain of 1233 to
-2266 and a unity-gain frequency of 53 to 98 MHz, with the phase margin at
-least 60.3 degrees; neither the 5000 of DC gain nor the 100 MHz of the
-reference rows. The sizing's own account (`sizes/line_drive_5p.txt`): the
-second stage's gain is capped near gm5 RL (10.4 predicted), and the first
-stage's by the mirror (218 at the pair's 1 um; the next length step of the
-pair would exceed 0.2 x Cnet of gate capacitance, the mirror's would bring
-its pole under twice the crossover); the crossover aimed at (140 MHz) asked
-2 mA, so the flow scaled it to 42 MHz to fit the budget, then moved current
-from the second stage to the first while the phase margin allowed. At 1 mA (`kosta size` on a
-scratch copy of this project with line_drive_5p's parameters and
-current_budget 1e-3; the refinement's schematic runs at tt, ss_125 and
-ff_125, no layout): supply 982 uA, DC gain 2491 at tt and 1610 at its worst
-corner, unity-gain frequency 92.9 and 68.6 MHz, phase margin 73.3 and 66.0
-degrees, 0.1 % settling 27.6 and 37.6 ns. A study measured earlier in this project found that a
-two-stage Miller at about 1 mA reaches a DC gain of 5000 or a unity-gain
-frequency of 100 MHz into this load, not both; this generator, with its
-choices (`spec/sizing.tcl`), reaches neither at 700 uA. The nested-Miller
-option of a later release is aimed at this load.
+What the generator reaches into this load at 700 uA (supply 694 uA): a DC
+gain of 1653 to 3270 and a unity-gain frequency of 60.7 to 116.1 MHz over
+the set, with the phase margin at least 63.7 degrees and the 0.1 % settling
+at most 37.7 ns; neither the 5000 of DC gain nor the 100 MHz at every
+corner of the reference rows. The second stage's gain is capped near
+gm5 RL, and the first stage's by the mirror and the pair's length guards.
+The nested-Miller option of a later release is aimed at this load.
 
 ## The family sweep
 
@@ -429,17 +454,16 @@ into `build/family/`, never over the committed report; `tests/family.test`
 runs that point in CI and holds its sizes equal to `sizes/sc_buffer_1p.tcl`
 (the same inputs), and holds the committed report to the grid.
 
-In the committed report (its header names the command and the commit), the
-points without a resistor meet every binding row at tt up to 2 pF; at 5
-and 10 pF the unity-gain frequency and the settling fall short within the
-700 uA budget. With 5 kOhm no point reaches the DC gain of 5000 (the second
-stage's gain is capped near gm5 RL), and from 2 pF the unity-gain frequency
-falls under 100 MHz. The report was made again at commit 8af6825 (its
-caption reads "+ uncommitted changes": the layout PNGs of the same moment),
-after the bias mirror went to unit devices: one point, cl2p_r5k, now draws
-704.2 uA at tt, over its 700 uA current budget (the sizing gave that aim up:
-its last change did not move it; the budget is a generator parameter, the
-supply row's 750 uA is met).
+In the committed report (its header names the command and the commit,
+3848e3e: the swing measured with the load, the load resistor returned to
+mid-supply), the points without a resistor meet every binding row at tt up
+to 2 pF; at 5 and 10 pF the unity-gain frequency and the settling fall short
+within the 700 uA budget. With 5 kOhm to mid-supply no point reaches the DC
+gain of 5000 (the second stage's gain is capped near gm5 RL); the
+unity-gain frequency stays above 100 MHz up to 2 pF and falls under it at 5
+and 10 pF. One point, cl5p_r5k, draws 704.3 uA at tt, over its 700 uA
+current budget (the sizing gave that aim up: its last change did not move
+it; the budget is a generator parameter, the supply row's 750 uA is met).
 
 ## The generator's parameters
 
@@ -1380,3 +1404,10 @@ SG13G2 on this machine":
   (settling_fall 22.3973, 22.3971, 22.4015, 22.4166 ns). The same deck took
   196 s and 120 s at 20 ps on the machine of an earlier session (Kit and tool
   notes for IHP SG13G2 on this machine, section ngspice with the kit).
+- KLU (`option klu`) and ngspice's default solver gave the same six printed
+  digits of every settling figure at every view-corner of both designs at
+  commit 6e960d5; on line_drive_5p resized for its load to mid-supply, KLU
+  stopped the settling transient at its first time step at sch/fs
+  ("Timestep too small; time = 2e-14"), where the default solver ran to the
+  end (the kit's `.spiceinit` says KLU does not yet work correctly for every
+  simulation).
