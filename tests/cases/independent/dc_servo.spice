@@ -18,8 +18,14 @@
 * settings, the curvature of the supply dependence, not solver noise.)
 * Vd moves by tens of nV over a supply step, so each sweep runs at two
 * tolerance settings, 1: reltol 1e-8, vntol 1e-11, abstol 1e-14 and
-* 2: reltol 1e-10, vntol 1e-13, abstol 1e-16, written to separate files; the
-* script prints the figures of both. The iteration limits (itl1, itl2 1000)
+* 2: reltol 3e-10, vntol 1e-13, abstol 1e-16, written to separate files; the
+* script prints the figures of both. (Setting 2 had reltol 1e-10 until the
+* corner set gained sf and fs at -40 and 125 C: at sc_buffer_1p pex/fs_m40
+* its target sweep's fourth point failed gmin and source stepping and the
+* transient op; at 3e-10 it converged, with dc_gain 13215.6, cmrr_dc 78.129
+* dB and psrr_dc 93.555 dB there, against 13259.4, 78.135 and 93.538 at 1e-9
+* and 13245.5, 78.133 and 93.542 at setting 1: runs of this deck by hand in
+* that run folder.) The iteration limits (itl1, itl2 1000)
 * are raised at both: with ngspice's defaults the operating point at a
 * sweep's first point did not converge at setting 2 (gmin and source
 * stepping and the transient op failed) on sc_buffer_1p pex/tt_125 with the
@@ -65,7 +71,7 @@ foreach setting 1 2
   if $setting = 1
     option reltol=1e-8 vntol=1e-11 abstol=1e-14 itl1=1000 itl2=1000
   else
-    option reltol=1e-10 vntol=1e-13 abstol=1e-16 itl1=1000 itl2=1000
+    option reltol=3e-10 vntol=1e-13 abstol=1e-16 itl1=1000 itl2=1000
   end
   let lo = vcm - 4e-3
   let hi = vcm + 4.05e-3

@@ -821,16 +821,18 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
   operating point starts with gmin stepping (`.options noopiter`): for some
   sizes ngspice's first direct attempt met a singular matrix at the Rz-Cc node
   before gmin stepping recovered the same operating point, and such a line now
-  fails the bench. Each figures file records the netlist it was made from and
-  its CRC-32. A corner whose section the kit lacks is refused before any
+  fails the bench. Each figures file records the netlist it was made from,
+  `spec/conditions.tcl` and every bench deck, each with its CRC-32; a figure
+  whose netlist, conditions or deck changed since is refused (stale). A corner whose section the kit lacks is refused before any
   bench runs.
 - **Mismatch** (`kosta mc`, also in the main job): the 30 seeds of
   `spec/mismatch.tcl` at mos_tt_mismatch (with res_typ_mismatch and
   cap_typ_mismatch), 27 C, schematic view, split among workers, one ngspice
   run per seed (`benches/mismatch.spice`: `setseed N`, `reset`). Per run: input
   offset and DC CMRR. A seed that is missing, twice there, not a number, whose
-  log shows a failure or whose runs were made from another netlist fails the
-  summary; the count never shrinks.
+  log shows a failure or whose runs were made from another netlist, other
+  conditions or another `mismatch.spice` (CRC-32 of each in `runs.txt`)
+  fails the summary; the count never shrinks.
 - **Specification check** (`kosta check`): for a variant without a table of
   its own (line_drive_5p), the same table against the reference rows, headed
   "Reference only, gating nothing", with "ref met" / "ref missed"; a row of
@@ -844,7 +846,8 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
   each was found, the mismatch figures with their seeds, and the bench
   conditions. A binding row recorded in `spec/met_rows.txt` that is missed or
   not measured fails; so does a figures file made from another netlist than
-  the view's current one (or from one that is gone), and a figure that neither
+  the view's current one (or from one that is gone), under another
+  `spec/conditions.tcl` or by another deck, and a figure that neither
   table names. A figure is converted to the row's unit and rounded to 12
   significant digits, so 40e-9 s is judged at 40 ns. Each stage deletes, when
   it starts, the outputs that it makes stale (`lib/flow.tcl`), so figures of an
@@ -994,7 +997,14 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   bench's fine sweeps), the settling transient's largest step, the solver
   its log names, and the span of the swing bench's fine sweeps (its coarse
   and medium counts, its range and window); reltol and swing_reltol change no
-  count and are not checked there.
+  count and are not checked there. Each deck is held to its conditions: a
+  condition changed in `setup.spice` moves the figure on the ideal op-amp to
+  its closed form at the changed value (the noise band's ends, the settling
+  band, step levels, start, window, edge and trust band, low_freq, the PSRR+
+  and output impedance frequencies, the swing gain, cnet and rres through a
+  loaded loop gain, rnet and cnet through the output impedance); the
+  settling and noise decks' cnet and rnet and low_freq in ac_cmrr and
+  mismatch are not held that way (the unmet list names them).
 - **Numerics** (`tests/numerics.test`): each design's committed study
   (`docs/<variant>/numerics.md`) holds every numeric at the values of
   `spec/conditions.tcl`, names its run and reads "Study verdict: held"; a
@@ -1017,10 +1027,14 @@ exit code; a skipped test counts as failed, and so does a file that crashes
 - **Specification** (`tests/spec.test`): a figure just past each binding row's
   limit in one view while every other figure passes fails, naming row and
   view; the same at the limit passes; the same at one corner (ff_125 in the
-  schematic view, ss_m40 in the extracted view) while the other 21 view-corners
-  pass, and at the mismatch runs' least CMRR; a row recorded at a corner that
-  was not run fails; stale figures (netlist changed, netlist gone, no
-  provenance line) and an unnamed figure fail; bench logs with each failure
+  schematic view, ss_m40 in the extracted view) while every other view-corner
+  passes, and at the mismatch runs' least CMRR; a row recorded at a corner that
+  was not run fails; stale figures (netlist changed, netlist gone, a deck or
+  `spec/conditions.tcl` changed, a deck not named, no provenance line) and
+  an unnamed figure fail; stretch rows with their worst in the extracted
+  view only at ss_125 (both orders), and the least and greatest of a figure
+  and a binding row's worst planted at each view and corner of the set in
+  turn, are found there; bench logs with each failure
   line fail. The worst over corners and where it was found, the datasheet's
   least and greatest, and the mismatch figure of the CMRR row are each tested
   on unequal inputs in both orders; the printed datasheet line's MIN and MAX,
@@ -1036,7 +1050,9 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   asserts); a section the kit lacks (the made-up `nokit`) for MOS, RES or CAP,
   and a temperature that is no number, are refused with the section and file
   named; the corner set is compared with the KOSTA requirements ("Release 2")
-  and with the kit's files, and edited copies fail.
+  and with the kit's files, and edited copies fail; every MOS section of the
+  set, the skewed ones too, must run at -40, 27 and 125 C (sf_125 or fs_m40
+  dropped is reported).
 - **Mismatch** (`tests/mc.test`): the 30 listed seeds are 30 distinct
   integers; a run's summary is recomputed from its per-seed file; the same
   seeds in two build folders with 1 and 2 workers give identical figures; a
@@ -1264,7 +1280,15 @@ on sc_buffer_1p at tt and ff_125 when each was set. None was loosened when
 the extreme corners were added, and not every pair keeps that margin: each
 run of the test prints every pair's largest disagreement, its ratio to the
 tolerance and where ("independent: DESIGN largest disagreement ..." lines of
-CI's output); this README keeps no copy of them. Every tolerance
+CI's output); this README keeps no copy of them. One check of the
+independent decks themselves fails and stands as a listed miss
+(`tests/known_misses.txt`): at sc_buffer_1p pex/fs_m40, where the DC gain
+is highest (13220) and a 1 mV step of the DC servo's target moves the
+differential input by only 77 nV, the dc_servo deck's figures at its looser
+tolerances differ from those at its tighter (reltol 3e-10; 1e-10 did not
+converge there) by more than the tenth of each pair's tolerance that the
+check allows (dc_gain 0.23 %, psrr_dc 0.013 dB); its figures there agree
+with the bench's within the pairs' tolerances. Every tolerance
 catches a figure doubled or halved at every view and corner run, and
 swapped pairs, senses, edges, min for max, and one corner's figures
 reported as the other's at tt and ff_125. What it cannot tell apart: at
