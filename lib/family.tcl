@@ -260,19 +260,9 @@ proc kosta::family::cell {text} {
     return [string map [list | \\| \n " "] [repository_paths $text]]
 }
 
-# The commit of the checkout, with "+ uncommitted changes" when git status
-# shows any outside build/ and docs/ (the outputs runs write, this report
-# among them); a checkout git cannot read says so.
+# The commit of the checkout (kosta::run_commit), as the report prints it.
 proc kosta::family::commit_text {} {
-    set root [kosta::root]
-    if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
-        return "no commit known (git rev-parse: [lindex [split $commit \n] 0])"
-    }
-    if {[catch {exec git -C $root status --porcelain -- . ":!build" ":!docs" 2>@1} status]} {
-        return "commit $commit (git status failed: [lindex [split $status \n] 0])"
-    }
-    if {[string trim $status] ne ""} { return "commit $commit + uncommitted changes" }
-    return "commit $commit"
+    return "commit [kosta::run_commit]"
 }
 
 # The command that made the run: the make target when the Makefile's family

@@ -86,11 +86,7 @@ proc kosta::flow::cpu_total {} {
 # workers), stages.txt gets a line per stage as it ends, end.txt its end.
 proc kosta::flow::start_profile {variant_name} {
     set dir [kosta::fresh_dir [kosta::build_dir $variant_name profile]]
-    set root [kosta::root]
-    if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} { set commit "unknown (git: $commit)" }
-    if {![catch {exec git -C $root status --porcelain -- . ':!build' 2>@1} status] && [string trim $status] ne ""} {
-        append commit " + uncommitted changes"
-    }
+    set commit [kosta::run_commit]
     kosta::write_file [file join $dir run.txt] [join [list \
         [list command "bin/kosta all $variant_name"] \
         [list commit $commit] \

@@ -125,6 +125,23 @@ proc kosta::cpu_seconds {} {
     return [list [expr {($utime + $stime) / double($clock_ticks)}] [expr {($cutime + $cstime) / double($clock_ticks)}]]
 }
 
+# The commit of the checkout a run is made from, for the records that name
+# their run (the main job's profile, the study, the family report): the
+# short hash, with " + uncommitted changes" when git status shows any outside
+# build/ and docs/ (the outputs runs write); "unknown (git: ...)" when git
+# cannot tell.
+proc kosta::run_commit {} {
+    set root [root]
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
+        return "unknown (git: [lindex [split $commit \n] 0])"
+    }
+    if {[catch {exec git -C $root status --porcelain -- . ":!build" ":!docs" 2>@1} status]} {
+        return "$commit (git status failed: [lindex [split $status \n] 0])"
+    }
+    if {[string trim $status] ne ""} { append commit " + uncommitted changes" }
+    return $commit
+}
+
 # Appends one line to the run folder's times.txt (read by kosta profile):
 # "KIND LOG cpu SECONDS wall SECONDS", KIND run (one command of run_status)
 # or job (one worker of kosta::pool, its commands included).

@@ -269,15 +269,6 @@ proc kosta::study::settings_lines {} {
     return $lines
 }
 
-proc kosta::study::run_name {} {
-    set root [kosta::root]
-    if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} { set commit "unknown (git: $commit)" }
-    if {![catch {exec git -C $root status --porcelain -- . ":!build" ":!docs" 2>@1} status] && [string trim $status] ne ""} {
-        append commit " + uncommitted changes"
-    }
-    return $commit
-}
-
 # Shares above 1 in a comparison: the figures not held.
 proc kosta::study::not_held {compared} {
     set names {}
@@ -297,7 +288,7 @@ proc kosta::study::report_text {variant_name main_run compared_fine compared_sol
     set held [expr {$held_fine && $held_solver && $held_mismatch && ![llength $changed]}]
     set corners [kosta::spec::corner_set]
     set lines [list "# Convergence study of the benches' numerics: $variant_name" "" \
-        "Run: `kosta study $variant_name` (`make study VARIANT=$variant_name`) at commit [run_name],\
+        "Run: `kosta study $variant_name` (`make study VARIANT=$variant_name`) at commit [kosta::run_commit],\
 [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1], against the figures of the main job $main_run.\
 Every bench at its fine numerics at every corner of the set ([join $corners {, }]) in both views (sch, pex),\
 and the mismatch bench on the [llength [kosta::mc::listed_seeds]] listed seeds[expr {[llength [klu_benches]] ? "; the benches that chose KLU ([join [klu_benches] {, }]) also at their chosen numerics on ngspice's default solver" : ""}].\
