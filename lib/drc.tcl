@@ -211,13 +211,18 @@ proc kosta::drc::check_logs {dir variant_name exit_code} {
     return $reasons
 }
 
-# Runs run_drc.py in the run folder; returns its exit code.
+# Runs run_drc.py in the run folder; returns its exit code. One thread
+# (--density_thr sets KLayout's threads for every deck): with two, KLayout
+# crashed (signal 11, in a worker thread of the extra rules' deck) in the
+# layout test's DRC of the primitive cells in a CI run of this session's
+# commit 9c814f9, as once before in a main job; one thread ran the same
+# deck on sc_buffer_1p in 14.8 s against 17 s with two.
 proc kosta::drc::run_deck {dir gds variant_name} {
     kosta::require_tool klayout
     return [kosta::run_status $dir run_drc.log env HOME=$dir KLAYOUT_HOME=$dir PDK=ihp-sg13g2 \
         [python_exe] [deck_script] \
         --path=$gds --topcell=$variant_name --run_dir=$dir \
-        --mp=1 --density_thr=2 --antenna --no_density]
+        --mp=1 --density_thr=1 --antenna --no_density]
 }
 
 proc kosta::drc::gds_path {variant_name} {

@@ -913,7 +913,7 @@ Rz 1 x 20, Cc 16 x 16) is what the aims' margins and the choices' reasons in
   that the flow does not understand. The guard rings are not checked by a
   script yet (on the unmet list).
 - **DRC** (`kosta drc`): the kit's `run_drc.py` with the main deck, the extra
-  rules and the antenna rules, `--mp=1`. Density is not run: it belongs to a
+  rules and the antenna rules, `--mp=1`, one KLayout thread (`--density_thr=1`: with two, KLayout once crashed in a worker thread of the extra rules). Density is not run: it belongs to a
   finished tile, and the gate prints that. It passes only on a complete report
   that shows all three parts, with 0 violations, after `run_drc.py` exited 0;
   the extra rules' part must list the latch-up rules LU.a and LU.b (a report
@@ -1389,8 +1389,13 @@ SG13G2 on this machine":
   points that needed gmin or source stepping ("stepping failed" lines) and one
   came out on a wrong solution; at 1e-8 none did.
 - One run of the kit's `run_drc.py` exited with code 11 after its extra-rules
-  deck had finished; the rerun was clean. The DRC gate fails on any non-zero
-  exit, so such a crash fails CI.
+  deck had finished; the rerun was clean. Another, in tests/layout.test's DRC
+  of the primitive cells in a CI run at commit 9c814f9, crashed in a worker
+  thread of the extra rules' deck (KLayout's crash log: a compound region
+  operation in `tl::Worker`); both ran with two threads. The DRC gate fails
+  on any non-zero exit, so such a crash fails CI; the gate now runs KLayout
+  on one thread (`--density_thr=1`, which sets every deck's threads), 14.8 s
+  against 17 s on sc_buffer_1p.
 - ngspice inserts a braced parameter expression into a B-source expression
   without brackets: `x/{(a-b)/2}` was evaluated as `x/(a-b)/2`. Bracket each.
 - ngspice's noise analysis on a decade sweep stops at the sweep's last point
