@@ -581,9 +581,10 @@ foreach design [kosta_test::designs] {
 
 # The same garbling of the offsets, judged at the seeds where it can be seen:
 # a change of an offset smaller than twice offset_tolerance is below what
-# the comparison resolves (line_drive_5p seed 16: 0.52 uV, whose doubling
-# moves it by 0.52 uV against the 2 uV tolerance). The test above keeps
-# asking for every seed and stands as a listed miss (tests/known_misses.txt).
+# the comparison resolves (line_drive_5p's seed 16 had 0.52 uV with its
+# earlier sizes, whose doubling moved it by 0.52 uV against the 2 uV
+# tolerance, and the test above stood as a listed miss then). The test above
+# keeps asking for every seed.
 foreach design [kosta_test::designs] {
     test mc-independent-catches-visible-$design "$design: every offset doubled, halved or negated is flagged at every seed where the change exceeds twice the tolerance; the seeds below it are printed" -body {
         if {![dict exists $mc_test::closed_figures $design]} { error "the closed-loop deck of $design did not run" }

@@ -1068,12 +1068,12 @@ exit code; a skipped test counts as failed, and so does a file that crashes
   main job: offset within 2 uV (largest 0.68 / 1.10 uV, ratio 0.34 / 0.55 on
   sc_buffer_1p / line_drive_5p), CMRR within 0.05 dB (largest 0.0069 /
   0.0218 dB, ratio 0.14 / 0.44). A factor of 2, a negated figure, and the
-  least and greatest seeds swapped are each caught on both designs, with one
-  exception that stands as a listed miss (`tests/known_misses.txt`):
-  line_drive_5p's seed 16 has an offset of 0.52 uV with the unit-device
-  sizes, so its doubling or halving moves it by less than the 2 uV tolerance
-  and is not flagged; a second test holds every seed where the change exceeds
-  twice the tolerance (every other seed, on both designs). The pair
+  least and greatest seeds swapped are each caught on both designs (a
+  second test holds every seed where the change exceeds twice the tolerance;
+  with line_drive_5p's earlier sizes its seed 16 had an offset of 0.52 uV,
+  under what the 2 uV tolerance resolves, and the first test stood as a
+  listed miss; with the sizes for its load to mid-supply that seed's offset
+  is -0.103 mV and both pass). The pair
   shares `setup.spice`, the netlist, the kit's models and mismatch draw,
   ngspice's operating-point solver and the definitions of both figures, so it
   cannot catch a wrong corner or condition, netlist or model, or a
