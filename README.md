@@ -38,33 +38,37 @@ file's wall and CPU seconds ("Time per test file").
 ### CI budget
 
 Measured: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh
-clone of commit 6e23aa8 (both variants, every corner of the set then, 11,
-in both views): 1233 s (20.6 minutes), 1766 passed, 0 failed, one listed
-miss; the minutes below are that run's "Time per test file" (wall, 2 cores;
-other runs of this session used the machine's other cores meanwhile). At
-commit 3a2a2d4 the same command took 36.5 minutes in the run of the stop
-that landed it, and 68.4 minutes in a run with the other cores busy; on this
-machine a run of the same test files at that commit, each timed alone under
-`taskset -c 2,3`, took 32.8 minutes (tests/flow.test 19.5 of them).
+clone of commit 9c814f9 (both variants, the 15 corners of the set in both
+views): 1196 s (19.9 minutes), 1956 passed, 1 failed (KLayout crashed in a
+worker thread in tests/layout.test's DRC of the primitive cells; the DRC
+runs on one thread since, "Tool facts" below), one listed miss; the minutes
+below are that run's "Time per test file" (wall, 2 cores; the machine's
+other cores were nearly idle). The same command at commit 6e23aa8, with the
+11 corners of then, took 1233 s with other runs on the other cores. At
+commit 3a2a2d4 it took 36.5 minutes in the run of the stop that landed it,
+and 68.4 minutes in a run with the other cores busy; on this machine a run
+of the same test files at that commit, each timed alone under `taskset -c
+2,3`, took 32.8 minutes (tests/flow.test 19.5 of them).
 
 | gate (test file) | what it runs | minutes |
 |---|---|---|
-| main jobs (tests/flow.test) | `kosta all` for sc_buffer_1p and line_drive_5p: sizing, every bench at every corner in both views, mismatch runs, layout, DRC, LVS, extraction, check | 8.3 |
-| independent simulations (tests/independent.test) | the independent decks at tt, ff_125 and every extreme view/corner of both designs | 5.7 |
-| DRC (tests/drc.test) | the kit's deck on both layouts, the spacing fault and the at-rule case | 1.9 |
-| model (tests/model.test) | the two-pole model against scipy | 0.9 |
+| main jobs (tests/flow.test) | `kosta all` for sc_buffer_1p and line_drive_5p: sizing, every bench at every corner in both views, mismatch runs, layout, DRC, LVS, extraction, check | 10.0 |
+| independent simulations (tests/independent.test) | the independent decks at tt, ff_125 and every extreme view/corner of both designs | 4.1 |
+| DRC (tests/drc.test) | the kit's deck on both layouts, the spacing fault and the at-rule case | 1.5 |
+| model (tests/model.test) | the two-pole model against scipy | 0.7 |
 | family (tests/family.test) | one family point sized and simulated at tt | 0.7 |
-| extraction (tests/pex.test) | the audits on real and damaged netlists | 0.7 |
-| every other file (20) | | 2.3 |
+| benches (tests/benches.test) | every deck on the ideal op-amp, its numerics and conditions | 0.6 |
+| extraction (tests/pex.test) | the audits on real and damaged netlists | 0.5 |
+| every other file (19) | | 1.8 |
 | install and unmet list | | 0.05 |
-| all | | 20.6 |
+| all | | 19.9 |
 
 Per design the main job, its independent pairs and its layout gates (DRC,
 LVS, matching, faults, extraction) took about 8.7 minutes (half of those
-files). Left of the 60 minutes: 39.4 minutes, for the blocks to come (the
+files). Left of the 60 minutes: 40 minutes, for the blocks to come (the
 bias block, the three-stage option) and for corners or views the later
-issues add; at the present cost per design, about four designs of the op-amp's
-size fit. Nothing is judged on a time: these are records.
+issues add; at the present cost per design, about four more designs of the
+op-amp's size fit. Nothing is judged on a time: these are records.
 
 The variants (`variants/`): sc_buffer_1p (1 pF, the specification of the KOSTA
 requirements) and line_drive_5p (5 pF in parallel with 5 kOhm; the
