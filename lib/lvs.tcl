@@ -122,15 +122,6 @@ proc kosta::lvs::spice_lines {text} {
     }]
 }
 
-# A length in metres from a SPICE value with an SI suffix (4.4u, 1.5e-6).
-proc kosta::lvs::metres {value} {
-    if {[regexp -nocase {^([-+0-9.eE]+?)(u|n|p|m)?$} $value -> number suffix]} {
-        set scale [dict get {{} 1 u 1e-6 U 1e-6 n 1e-9 N 1e-9 p 1e-12 P 1e-12 m 1e-3 M 1e-3} $suffix]
-        if {[string is double -strict $number]} { return [expr {$number * $scale}] }
-    }
-    error "'$value' is not a length"
-}
-
 # The MOS fingers of the top cell of a Magic layout netlist, flattened: a
 # list of dicts {model d g s b w l} in the top cell's net names (nodes inside
 # a cell get the instance path). Terminal order in Magic's lines: d g s b.
@@ -174,7 +165,7 @@ proc kosta::lvs::flatten_fingers {cells cell nets prefix} {
             }
             lassign $terminals d g s b
             lappend fingers [dict create model $model d $d g $g s $s b $b \
-                w [metres [dict get $params w]] l [metres [dict get $params l]]]
+                w [kosta::pex::spice_value [dict get $params w]] l [kosta::pex::spice_value [dict get $params l]]]
         } elseif {[dict exists $cells $model]} {
             lappend fingers {*}[flatten_fingers $cells $model $terminals "$prefix[lindex $words 0]/"]
         }
@@ -197,7 +188,7 @@ proc kosta::lvs::schematic_devices {path top} {
             error "schematic netlist: $name has ng=[dict get $params ng], not a whole number of units"
         }
         lappend devices [dict create name [string range $name 1 end] model $model d $d g $g s $s b $b \
-            w [metres [dict get $params w]] l [metres [dict get $params l]] ng [dict get $params ng]]
+            w [kosta::pex::spice_value [dict get $params w]] l [kosta::pex::spice_value [dict get $params l]] ng [dict get $params ng]]
     }
     if {![llength $devices]} { error "schematic netlist $path: no MOS device in .subckt $top" }
     return $devices

@@ -136,8 +136,7 @@ proc kosta::profile::collect {variant_name run} {
         if {$view eq ""} {
             foreach record $records {
                 lassign $record kind log cpu
-                set label "$folder/$log"
-                dict set tools $label [expr {([dict exists $tools $label] ? [dict get $tools $label] : 0.0) + $cpu}]
+                add tools "$folder/$log" $cpu
             }
             continue
         }
@@ -163,11 +162,12 @@ proc kosta::profile::collect {variant_name run} {
     return [list $benches $tools]
 }
 
-proc kosta::profile::add {dict_name view bench cpu} {
-    upvar 1 $dict_name benches
-    set old 0.0
-    if {[dict exists $benches $view $bench]} { set old [dict get $benches $view $bench] }
-    dict set benches $view $bench [expr {$old + $cpu}]
+# Adds cpu to the sum at the keys (one or more) of the caller's dict dict_name.
+proc kosta::profile::add {dict_name args} {
+    upvar 1 $dict_name sums
+    set keys [lrange $args 0 end-1]
+    set old [expr {[dict exists $sums {*}$keys] ? [dict get $sums {*}$keys] : 0.0}]
+    dict set sums {*}$keys [expr {$old + [lindex $args end]}]
 }
 
 proc kosta::profile::share {part whole} {
@@ -204,8 +204,8 @@ each run folder). CPU seconds are those of the process and every child it waited
     set bench_totals [dict create]
     dict for {view by_bench} $benches {
         dict for {bench cpu} $by_bench {
-            dict set views $view [expr {([dict exists $views $view] ? [dict get $views $view] : 0.0) + $cpu}]
-            dict set bench_totals $bench [expr {([dict exists $bench_totals $bench] ? [dict get $bench_totals $bench] : 0.0) + $cpu}]
+            add views $view $cpu
+            add bench_totals $bench $cpu
         }
     }
     set bench_cpu [tcl::mathop::+ 0.0 {*}[dict values $views]]

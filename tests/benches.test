@@ -522,8 +522,9 @@ test bench-settle-untrusted-1 {a slow tail (a doublet at 1 MHz) makes the final 
 # sweeps and its window). Not checked here: reltol and swing_reltol, which
 # change no count (the study runs the benches at a quarter of each).
 
-# Sets a numeric in a run folder's setup.spice (its .param and .csparam lines).
-proc bench_test::set_numeric {dir name value} {
+# Sets a numeric or a bench condition in a run folder's setup.spice (its
+# .param and .csparam lines).
+proc bench_test::set_param {dir name value} {
     set path [file join $dir setup.spice]
     set text [kosta::read_file $path]
     set changed [regsub -all -line "^(\\.(?:cs)?param $name)=.*\$" $text "\\1=$value" text]
@@ -555,7 +556,7 @@ foreach {tag bench numeric value raw rows} {
 } {
     test bench-numerics-$tag "$bench.spice reads $numeric: at $value its raw data holds $rows rows" -body {
         set dir [bench_test::ideal_run numerics-$tag [dict get $bench_test::numerics_params $bench]]
-        bench_test::set_numeric $dir $numeric $value
+        bench_test::set_param $dir $numeric $value
         bench_test::run $dir $bench
         bench_test::rows $dir $raw
     } -result $rows
@@ -585,7 +586,7 @@ proc bench_test::largest_step {dir} {
 foreach {tag step} {chosen {} coarse 200e-12} {
     test bench-numerics-maxstep-$tag "settling.spice reads tran_maxstep: its largest step is at most the numeric and more than 3/4 of it ($tag)" -body {
         set dir [bench_test::ideal_run numerics-maxstep-$tag {p1 10e3 p2 10e9}]
-        if {$step eq ""} { set step [dict get [kosta::sim::numerics_values chosen] tran_maxstep] } else { bench_test::set_numeric $dir tran_maxstep $step }
+        if {$step eq ""} { set step [dict get [kosta::sim::numerics_values chosen] tran_maxstep] } else { bench_test::set_param $dir tran_maxstep $step }
         bench_test::run $dir settling
         set largest [bench_test::largest_step $dir]
         # The raw data's times have 9 digits: a step read from them errs by 1e-5 of 100 ns.
@@ -596,7 +597,7 @@ foreach {tag step} {chosen {} coarse 200e-12} {
 foreach {tag klu solver} {klu 1 KLU default 0 {SPARSE 1.3}} {
     test bench-numerics-solver-$tag "settling.spice reads settling_klu: at $klu its log names $solver as the solver" -body {
         set dir [bench_test::ideal_run numerics-solver-$tag {p1 10e3 p2 10e9}]
-        bench_test::set_numeric $dir settling_klu $klu
+        bench_test::set_param $dir settling_klu $klu
         bench_test::run $dir settling
         regexp -line "^Using $solver as Direct Linear Solver" [kosta::read_file [file join $dir settling.log]]
     } -result 1
@@ -620,7 +621,7 @@ foreach {numeric value ratio} {
 } {
     test bench-numerics-$numeric "swing.spice reads $numeric: at $value its fine sweeps span [expr {$ratio eq "-" ? "another range" : "$ratio times the range"}]" -body {
         set dir [bench_test::ideal_run numerics-$numeric $swing_params]
-        bench_test::set_numeric $dir $numeric $value
+        bench_test::set_param $dir $numeric $value
         bench_test::run $dir swing
         set got [expr {[bench_test::fine_span $dir] / $swing_base_span}]
         if {$ratio eq "-"} { expr {abs($got - 1) > 0.01} } else { expr {abs($got / $ratio - 1) < 0.01} }
@@ -646,7 +647,7 @@ foreach {numeric value ratio} {
 # Runs bench on the ideal op-amp with condition set to value in setup.spice.
 proc bench_test::run_with {name params bench condition value} {
     set dir [ideal_run $name $params]
-    set_numeric $dir $condition $value
+    set_param $dir $condition $value
     return [run $dir $bench]
 }
 
