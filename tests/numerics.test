@@ -177,6 +177,20 @@ foreach {tag args want} {
     } -result $want
 }
 
+# The same, read from the report's printed table row (place, both values, share).
+foreach {tag args want} {
+    larger-at-tt {8006.0 8000.0 8002.0 8000.0} {sch/tt 8006 8000 0.750 yes}
+    larger-at-ss {8002.0 8000.0 8006.0 8000.0} {pex/ss 8006 8000 0.750 yes}
+    past-at-ss   {8002.0 8000.0 8009.0 8000.0} {pex/ss 8009 8000 1.125 NO}
+} {
+    test numerics-compare-printed-$tag "the report's printed row of dc_gain names the place of the larger share, its values, share and verdict ($tag)" -body {
+        lassign [numerics_test::sets dc_gain {*}$args] chosen fine
+        set lines [kosta::study::comparison_lines [kosta::study::compare $numerics_test::units $chosen $fine]]
+        set row [lsearch -inline -glob $lines "| dc_gain |*"]
+        lmap cell [lrange [split $row |] 3 end-1] { string trim $cell }
+    } -result $want
+}
+
 test numerics-compare-missing-1 {a figure that one setting gives and the other does not is an error} -body {
     lassign [numerics_test::sets dc_gain 8000.0 8000.0 8000.0 8000.0] chosen fine
     dict unset fine {pex ss} cmrr_dc
